@@ -1,0 +1,40 @@
+CONFIG  := signoff/klavet.toml
+CORNER  ?= typical
+PYTHON  ?= python3
+BENCHES := bandgap bias ref_buffer pfd pump loop_filter vtune_preset vco vco_bank \
+           level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos loop
+
+.PHONY: all setup loop test unit signoff rtl $(BENCHES) clean
+
+all: loop
+
+setup:
+	bash scripts/setup.sh
+
+# MAIN JOB: the typical closed loop and its lock-transient plot
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/signoff/klavet.sim.loop/spec/loop/$(CORNER)/phase.csv doc/plots/lock_transient.png
+
+# TESTS: the project's own tests, then the whole sign-off
+test: setup unit signoff
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/modulator.vvp -s klavet_modulator rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top klavet_modulator; check -assert"
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ONE BENCH AT ONE CORNER
+$(filter-out loop,$(BENCHES)):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+pump current per DAC code at the lock voltage
+@PRELUDE@
+
+xbandgap vdd_osc 0 vref bandgap
+xbias vdd 0 vref ib_vco ib_pre ib_odiv ib_mmd0 ib_mmd1 ib_mmd2 ib_mmd3 ib_mmdx ib_c2c ib_cp ib_pst bias
+xpump vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 cp_en ib_cp out charge_pump
+
+* CONTROL THROUGH KIT BUFFERS
+@DRIVERS@
+xcp_en cp_en vdd_logic 0 sg13g2_tiehi
+
+* OUTPUT HELD AT THE LOCK VOLTAGE
+vout out 0 @VTUNE@
+
+.control
+@LOOP@
+quit
+.endc
+.end

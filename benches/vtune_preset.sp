@@ -1,0 +1,167 @@
+vtune preset: ladder taps, settling, comparator offset, leakage
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}                               ; stimulus buffers, kept out of the preset current
+vbias vbias 0 {vdd}
+
+* REFERENCE AND BIAS
+vref vref_src 0 0.6
+rref vref_src vref 10k                          ; bandgap output impedance
+iib vbias ib 10u
+
+* SELECT AND ENABLE
+* The DC values serve the operating points, the PWL the transients.
+vs0 s0_src 0 dc 0 pwl(0 0)
+vs1 s1_src 0 dc 0 pwl(0 0)
+vs2 s2_src 0 dc 0 pwl(0 0)
+vs3 s3_src 0 dc 0 pwl(0 0)
+vs4 s4_src 0 dc 0 pwl(0 0 1u 0 1.0001u {vdd})
+ven en_src 0 dc {vdd} pwl(0 {vdd})
+rs0 s0_src s0_in 50
+rs1 s1_src s1_in 50
+rs2 s2_src s2_in 50
+rs3 s3_src s3_in 50
+rs4 s4_src s4_in 50
+ren en_src en_in 50
+xbs0 s0 s0_in vdig 0 sg13g2_buf_1
+xbs1 s1 s1_in vdig 0 sg13g2_buf_1
+xbs2 s2 s2_in vdig 0 sg13g2_buf_1
+xbs3 s3 s3_in vdig 0 sg13g2_buf_1
+xbs4 s4 s4_in vdig 0 sg13g2_buf_1
+xben en en_in vdig 0 sg13g2_buf_1
+
+* DEVICE UNDER TEST
+xpreset vdd 0 vref s0 s1 s2 s3 s4 en a_cell vtune cmp ib vtune_preset
+vsense a_cell a 0                               ; current into node a
+
+* LOADS
+xfilter a vtune 0 loop_filter
+cvar vtune 0 0.3p                               ; varactor gates, equivalent load
+xcmp_load cmp_next cmp vdig 0 sg13g2_buf_1      ; logic input on cmp
+vdrive drive 0 dc 0.6 pwl(0 0.6)
+rdrive drive vtune 1e12                         ; altered to 6 kOhm for the comparator and leakage runs
+
+.options method=trap
+
+.control
+option noinit
+let vdd_now = @vdd[dc]
+let leak = vector(2)
+
+* TAPS AT NODE A, EN = 1
+let taps = vector(17)
+let idd = vector(17)
+let code = 0
+while code < 17
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b4 = floor(code/16)
+  let lv0 = b0*vdd_now
+  let lv1 = b1*vdd_now
+  let lv2 = b2*vdd_now
+  let lv3 = b3*vdd_now
+  let lv4 = b4*vdd_now
+  alter vs0 dc = $&lv0
+  alter vs1 dc = $&lv1
+  alter vs2 dc = $&lv2
+  alter vs3 dc = $&lv3
+  alter vs4 dc = $&lv4
+  op
+  let taps[code] = v(a)
+  let idd[code] = -i(vdd)
+  destroy
+  let code = code + 1
+end
+let tap0_v = taps[0]
+let tap4_v = taps[4]
+let tap8_v = taps[8]
+let tap12_v = taps[12]
+let tap16_v = taps[16]
+let step_mean_mv = 1000*(taps[16] - taps[0])/16
+let mean_err_pct = 100*abs(step_mean_mv/37.5 - 1)
+let steps = vector(16)
+let k = 0
+while k < 16
+  let steps[k] = 1000*(taps[k+1] - taps[k])
+  let k = k + 1
+end
+let single_err_pct = 100*vecmax(abs(steps/step_mean_mv - 1))
+let step_ratio_err_pct = mean_err_pct
+if single_err_pct > mean_err_pct
+  let step_ratio_err_pct = single_err_pct
+end
+let step_min_mv = vecmin(steps)
+let step_max_mv = vecmax(steps)
+let idd_ua = 1e6*vecmax(idd)
+print tap0_v tap4_v tap8_v tap12_v tap16_v
+print step_mean_mv step_min_mv step_max_mv mean_err_pct single_err_pct step_ratio_err_pct idd_ua
+
+* SETTLING FROM TAP 0 TO TAP 16
+alter vs0 dc = 0
+alter vs1 dc = 0
+alter vs2 dc = 0
+alter vs3 dc = 0
+alter vs4 dc = 0
+tran 2n 9u 0 2n
+let err_a = abs(v(a) - tap16_v)
+let err_c1 = abs(i(vsense))*12k
+let idx = vector(length(time))
+let late_a = vecmax((err_a gt 1m)*idx)
+let late_c1 = vecmax((err_c1 gt 1m)*idx)
+let settle_a_us = 999
+let settle_c1_us = 999
+if late_a < length(time) - 1
+  let settle_a_us = 1e6*(time[late_a + 1] - 1u)
+end
+if late_c1 < length(time) - 1
+  let settle_c1_us = 1e6*(time[late_c1 + 1] - 1u)
+end
+let settle_us = settle_a_us
+if settle_c1_us > settle_a_us
+  let settle_us = settle_c1_us
+end
+let overshoot_mv = 1000*(vecmax(v(a)) - tap16_v)
+let tail_err_mv = 1000*err_a[length(time) - 1]
+print settle_a_us settle_c1_us settle_us overshoot_mv tail_err_mv
+destroy
+
+* LEAKAGE INTO NODE A, EN = 0
+alter ven dc = 0
+alter rdrive resistance = 6k
+alter vs0 dc = 0
+dc vdrive 0.3 0.9 0.01
+let leak[0] = vecmax(abs(i(vsense)))
+destroy
+alter vs4 dc = $&vdd_now
+dc vdrive 0.3 0.9 0.01
+let leak[1] = vecmax(abs(i(vsense)))
+destroy
+let leak_na = 1e9*vecmax(leak)
+print leak_na
+
+* COMPARATOR TRIP AT TAP 8, EN = 0
+* The operating point takes the DC values, so they must match the PWL at t = 0.
+alter vs4 dc = 0
+alter @vs4[pwl] = [ 0 0 ]
+alter vs3 dc = $&vdd_now
+alter @vs3[pwl] = [ 0 $&vdd_now ]
+alter @ven[pwl] = [ 0 0 ]
+alter vdrive dc = 0.59
+alter @vdrive[pwl] = [ 0 0.59 2u 0.59 62u 0.61 ]
+tran 10n 62u 0 20n
+let vhalf = vdd_now/2
+let idx = vector(length(time))
+let above = v(cmp) gt vhalf
+let first = vecmin(idx + (1 - above)*1e9)
+let tap_ref = mean(v(xpreset.tsel))
+let cmp_low = v(cmp)[0]
+let cmp_offset_mv = 999
+if (first < length(time)) & (cmp_low < vhalf)
+  let cmp_offset_mv = 1000*(v(vtune)[first] - tap_ref)
+end
+print tap_ref cmp_low cmp_offset_mv
+.endc
+.end

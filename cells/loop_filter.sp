@@ -1,0 +1,26 @@
+.subckt loop_filter a vtune vss
+* R1 and R3 are rppd like the bias resistor, so R times pump current tracks over corners.
+* rppd w = 1 um measured 257 Ohm/um plus 70 Ohm of heads at typical.
+
+* ZERO
+xr1 a nz vss rppd w=1u l=46.44u b=0            ; R1 12 kOhm, zero at 0.33 MHz with C1
+xc1a nz vss cap_cmim w=57.74u l=57.74u          ; C1 40 pF as eight 5 pF plates
+xc1b nz vss cap_cmim w=57.74u l=57.74u
+xc1c nz vss cap_cmim w=57.74u l=57.74u
+xc1d nz vss cap_cmim w=57.74u l=57.74u
+xc1e nz vss cap_cmim w=57.74u l=57.74u
+xc1f nz vss cap_cmim w=57.74u l=57.74u
+xc1g nz vss cap_cmim w=57.74u l=57.74u
+xc1h nz vss cap_cmim w=57.74u l=57.74u
+
+* SECOND POLE
+xc2 a vss cap_cmim w=31.6u l=31.6u              ; C2 1.5 pF, pole near 5.7 MHz
+
+* THIRD POLE
+xr3 a vtune vss rppd w=1u l=23.08u b=0          ; R3 6 kOhm
+xc3 vtune vss cap_cmim w=18.25u l=18.25u        ; C3 0.5 pF, pole near 54 MHz with the varactor load
+
+* WIRE ESTIMATE
+cw_a a vss 20f                                  ; node A routing to pump, preset and filter
+cw_v vtune vss 15f                              ; vtune routing to the varactors
+.ends loop_filter

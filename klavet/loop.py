@@ -1,0 +1,74 @@
+"""Loop gain of the charge-pump PLL and the pump trim that sets its bandwidth."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .measure import MeasurementError
+
+
+@dataclass
+class LoopFilter:
+    r1: float = 12e3
+    c1: float = 40e-12
+    c2: float = 1.5e-12
+    r3: float = 6e3
+    c3: float = 0.5e-12
+    load: float = 0.3e-12          # oscillator's vtune input
+
+    def transimpedance(self, frequency):
+        """vtune per unit of pump current into node A."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        c_out = self.c3 + self.load
+        branch_zero = self.r1 + 1 / (s * self.c1)
+        branch_pole = self.r3 + 1 / (s * c_out)
+        admittance = 1 / branch_zero + s * self.c2 + 1 / branch_pole
+        node_a = 1 / admittance
+        return node_a / (1 + s * self.r3 * c_out)
+
+
+def open_loop_gain(frequency, pump_current, kvco, total_ratio, loop_filter, delay=0.0):
+    """Icp/(2 pi) Z(s) 2 pi Kvco / s / N, Kvco in Hz/V, with an optional loop delay."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    transimpedance = loop_filter.transimpedance(frequency)
+    return pump_current * transimpedance * kvco / (s * total_ratio) * np.exp(-s * delay)
+
+
+def crossover(pump_current, kvco, total_ratio, loop_filter, low=1e4, high=1e8):
+    """Open-loop unity-gain frequency by bisection on a log scale."""
+    def magnitude(frequency):
+        return abs(open_loop_gain(frequency, pump_current, kvco, total_ratio, loop_filter))
+    if magnitude(low) < 1 or magnitude(high) > 1:
+        raise MeasurementError("no crossover between the search limits")
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def phase_margin(pump_current, kvco, total_ratio, loop_filter, delay=0.0):
+    """Phase margin in degrees at the crossover."""
+    frequency = crossover(pump_current, kvco, total_ratio, loop_filter)
+    gain = open_loop_gain(frequency, pump_current, kvco, total_ratio, loop_filter, delay)
+    return float(180 + np.degrees(np.angle(gain)))
+
+
+def pump_current_for(bandwidth, kvco, total_ratio, loop_filter):
+    """Pump current whose loop crosses over at `bandwidth`."""
+    if kvco <= 0:
+        raise MeasurementError(f"oscillator gain {kvco} Hz/V is not positive")
+    unit = abs(open_loop_gain(bandwidth, 1.0, kvco, total_ratio, loop_filter))
+    return 1.0 / unit
+
+
+def trim_code(bandwidth, kvco, total_ratio, loop_filter, current_per_code):
+    """Pump DAC code nearest to the current for `bandwidth`, clamped to 1..63."""
+    wanted = pump_current_for(bandwidth, kvco, total_ratio, loop_filter)
+    codes = np.arange(1, 64)
+    currents = np.asarray(current_per_code, dtype=float)
+    if currents.shape != codes.shape or np.any(currents <= 0):
+        raise MeasurementError("pump current table must hold 63 positive entries")
+    return int(codes[np.argmin(np.abs(currents - wanted))])

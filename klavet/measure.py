@@ -1,0 +1,158 @@
+"""Measurements on simulated waveforms: edges, phase error, lock error, counts, charge."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file, one (time, value) pair per name."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasurementError(
+            f"{path}: {table.shape[1]} columns for {len(names)} vectors")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: values that are not numbers")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: table[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which `value` crosses `level`, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pair_edges(ref_edges, div_edges, start=0.0):
+    """Reference and divider edges paired in order from the first reference edge after `start`.
+
+    A divider edge belongs to the reference edge nearest to it, so a pairing that
+    skips a cycle (a slip) is refused rather than measured.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    ref = ref[ref >= start]
+    if len(ref) < 2 or len(div) < 2:
+        raise MeasurementError("too few edges to pair")
+    period = np.median(np.diff(ref))
+    first = np.searchsorted(div, ref[0] - period / 2)
+    div = div[first:]
+    count = min(len(ref), len(div))
+    ref, div = ref[:count], div[:count]
+    if np.any(np.abs(div - ref) > period / 2):
+        raise MeasurementError("divider and reference edges are more than half a period apart")
+    return ref, div
+
+
+def modulator_phase(ratios, commanded, prescaler_period):
+    """Divider-edge time offset that the ratio sequence itself puts at each edge.
+
+    Element n sums, over the periods before edge n, the realised ratio less the
+    commanded one times the prescaler period of that period (a scalar or one
+    value a period).
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    commanded = np.asarray(commanded, dtype=float)
+    if ratios.shape != commanded.shape:
+        raise MeasurementError("ratio and commanded sequences differ in length")
+    period = np.broadcast_to(np.asarray(prescaler_period, dtype=float), ratios.shape)
+    return np.concatenate(([0.0], np.cumsum((ratios - commanded) * period)))
+
+
+def least_squares_slope(values):
+    """Slope per sample of the least-squares line through `values`."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 3:
+        raise MeasurementError("too few samples for a slope")
+    index = np.arange(len(values), dtype=float)
+    index -= index.mean()
+    return float(np.dot(index, values - values.mean()) / np.dot(index, index))
+
+
+def lock_error_ppm(phase_error, ref_period, window=64):
+    """Oscillator frequency error over the last `window` cycles, in ppm.
+
+    `phase_error` is the divider edge time less the reference edge time, less the
+    modulator's own phase. A divider that falls further behind each cycle is a slow
+    oscillator, so the error is negative then.
+    """
+    phase_error = np.asarray(phase_error, dtype=float)
+    if len(phase_error) < window:
+        raise MeasurementError(f"{len(phase_error)} cycles, {window} needed")
+    slope = least_squares_slope(phase_error[-window:])
+    return -slope / ref_period * 1e6
+
+
+def cycle_counts(fast_edges, div_edges):
+    """Number of fast-clock rising edges in each divider period."""
+    fast = np.asarray(fast_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    if len(div) < 2:
+        raise MeasurementError("fewer than two divider edges")
+    if len(fast) == 0 or fast[0] > div[0] or fast[-1] < div[-1]:
+        raise MeasurementError("fast clock does not span the divider edges")
+    positions = np.searchsorted(fast, div)
+    return np.diff(positions)
+
+
+def count_errors(fast_edges, div_edges, ratios, prescale=2):
+    """Divider periods whose fast-clock count differs from `prescale` times the ratio."""
+    counts = cycle_counts(fast_edges, div_edges)
+    ratios = np.asarray(ratios, dtype=float)
+    if np.any(ratios != np.round(ratios)):
+        raise MeasurementError("divider ratios must be whole numbers")
+    if len(ratios) != len(counts):
+        raise MeasurementError(f"{len(counts)} periods against {len(ratios)} ratios")
+    return int(np.count_nonzero(counts != prescale * ratios))
+
+
+def wrong_corrections(time_differences, charges, threshold=20e-12):
+    """Cycles whose pump charge does not oppose a PFD time difference over `threshold`.
+
+    A positive time difference is a late divider edge, which the pump must answer
+    with positive charge into node A, because the oscillator speeds up with vtune.
+    """
+    difference = np.asarray(time_differences, dtype=float)
+    charge = np.asarray(charges, dtype=float)
+    if difference.shape != charge.shape:
+        raise MeasurementError("time differences and charges differ in length")
+    judged = np.abs(difference) > threshold
+    wrong = judged & (np.sign(charge) != np.sign(difference))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def frequency_from_edges(edges, cycles_per_edge=1):
+    """Mean frequency from the first and last of a run of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two edges")
+    return cycles_per_edge * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def sample_at(time, value, instants):
+    """Values of a waveform at the given instants, by linear interpolation."""
+    instants = np.asarray(instants, dtype=float)
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise MeasurementError("instant outside the waveform")
+    return np.interp(instants, time, value)
+
+
+def mean_power(time, current, voltage, start, stop):
+    """Mean power drawn from a supply of fixed voltage between two instants."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError("power window outside the waveform")
+    grid = np.linspace(start, stop, 4001)
+    return float(voltage * np.mean(np.interp(grid, time, current)))

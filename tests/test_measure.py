@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from klavet import measure
+
+
+# EDGES
+
+def test_crossings_of_a_sine_land_on_the_zeros():
+    time = np.linspace(0, 3e-9, 3001)
+    wave = np.sin(2 * np.pi * 1e9 * time - 0.3)
+    rising = measure.crossings(time, wave, 0.0)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    expected_rising = (0.3 / (2 * np.pi) + np.arange(3)) * 1e-9
+    assert np.allclose(rising, expected_rising[:len(rising)], atol=1e-15)
+    assert np.allclose(falling - rising[:len(falling)], 0.5e-9, atol=1e-15)
+
+
+def test_frequency_from_edges_counts_cycles_per_edge():
+    edges = np.arange(10) * 6.666e-9
+    assert measure.frequency_from_edges(edges) == pytest.approx(150.015e6, rel=1e-6)
+    assert measure.frequency_from_edges(edges, 24) == pytest.approx(24 * 150.015e6, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency_from_edges([1e-9])
+
+
+def test_pairing_refuses_a_slipped_cycle():
+    ref = np.arange(10) * 6.667e-9
+    div = ref + 0.4e-9
+    paired_ref, paired_div = measure.pair_edges(ref, div)
+    assert np.allclose(paired_div - paired_ref, 0.4e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.pair_edges(ref, np.concatenate((div[:5], div[6:] + 6.667e-9)))
+
+
+def test_pairing_starts_at_the_first_reference_edge_after_start():
+    ref = np.arange(10) * 6.0e-9
+    div = ref - 0.2e-9
+    paired_ref, paired_div = measure.pair_edges(ref, div, start=13e-9)
+    assert paired_ref[0] == pytest.approx(18e-9)
+    assert np.allclose(paired_div - paired_ref, -0.2e-9)
+
+
+# LOCK ERROR
+
+def test_lock_error_sign_and_size():
+    period = 1 / 150e6
+    cycles = np.arange(100)
+    late = cycles * 10e-6 * period        # divider falls behind: slow oscillator
+    assert measure.lock_error_ppm(late, period) == pytest.approx(-10.0, rel=1e-9)
+    assert measure.lock_error_ppm(-2 * late, period) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_lock_error_uses_the_last_window_only():
+    period = 1 / 150e6
+    phase = np.concatenate((np.linspace(0, 5e-9, 100), np.full(64, 5e-9)))
+    assert measure.lock_error_ppm(phase, period) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.lock_error_ppm(phase[:40], period)
+
+
+def test_modulator_phase_accumulates_excess_ratio():
+    phase = measure.modulator_phase([13, 11, 12], [12, 12, 12], 0.5e-9)
+    assert np.allclose(phase, [0, 0.5e-9, 0, 0])
+    phase = measure.modulator_phase([13, 13], [12.5, 12.0], [1e-9, 2e-9])
+    assert np.allclose(phase, [0, 0.5e-9, 2.5e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.modulator_phase([12, 12], [12], 1e-9)
+
+
+# COUNTS AND CORRECTIONS
+
+def test_count_errors_catch_one_missing_cycle():
+    fast = np.arange(0, 200) * 0.28e-9
+    div = fast[[1, 25, 49, 72, 96]] - 0.01e-9
+    assert list(measure.cycle_counts(fast, div)) == [24, 24, 23, 24]
+    assert measure.count_errors(fast, div, [12, 12, 12, 12]) == 1
+    assert measure.count_errors(fast, div, [24, 24, 23, 24], prescale=1) == 0
+    assert measure.count_errors(fast, div, [24, 24, 24, 24]) == 4
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors(fast, div, [12, 12, 11.5, 12])
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors(fast, div, [12, 12, 12])
+
+
+def test_count_errors_need_the_fast_clock_to_span_the_divider():
+    fast = np.arange(10, 50) * 0.28e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_counts(fast, np.array([0.0, 5e-9]))
+
+
+def test_wrong_corrections_in_both_orders():
+    difference = np.array([100e-12, -100e-12, 10e-12, 50e-12])
+    charge = np.array([1e-15, -1e-15, -1e-15, -2e-15])
+    assert measure.wrong_corrections(difference, charge) == (1, 3)
+    assert measure.wrong_corrections(-difference, -charge) == (1, 3)
+    assert measure.wrong_corrections(difference, -charge) == (2, 3)
+
+
+# FILES AND POWER
+
+def test_wrdata_reader(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 0.1 0 1.0\n1e-9 0.2 1e-9 1.1\n2e-9 0.3 2e-9 1.2\n")
+    time, wave = measure.read_wrdata(path, ["a", "b"])
+    assert list(wave["b"]) == [1.0, 1.1, 1.2]
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a"])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+    path.write_text("0 0.1 0 1.0\n1e-9 0.2 1e-9 nan\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
+    path.write_text("0 0.1 0 1.0\n1e-9 garbled 1e-9 0.5\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
+def test_mean_power_of_a_square_current():
+    time = np.linspace(0, 10e-9, 10001)
+    current = np.where((time % 2e-9) < 1e-9, 2e-3, 0.0)
+    assert measure.mean_power(time, current, 1.2, 0, 10e-9) == pytest.approx(1.2e-3, rel=0.01)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_power(time, current, 1.2, 5e-9, 20e-9)

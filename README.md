@@ -1,0 +1,105 @@
+# Klavet
+
+Klavet is a spread-spectrum clock generator IP for IHP SG13G2. It is a fractional-N
+charge-pump PLL that makes a 900 MHz core clock from a 150 MHz reference, with 0.5%
+down-spread at 31.25 kHz. An npn13G2 LC oscillator near 3.6 GHz is divided by two, then
+by a multi-modulus divider that a pipelined MASH 1-1-1 sets once per divider cycle. A
+second divide-by-two and a CML-to-CMOS buffer give the output.
+
+The loop keeps its bandwidth at 1.5 MHz by compensation. After band search the chosen
+band's oscillator gain is measured by counting the divider at two preset tuning
+voltages, and the pump DAC is set inversely to it, so the product of pump current and
+oscillator gain holds across bands and corners.
+
+```
+            +-----------+  up/dn  +-------------+ node A +-------------+ vtune  +---------------------+
+ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->| vco + vco_bank      |
+            +-----------+   ^     | + 6-bit DAC |        +-------------+   ^    | npn13G2 core, coil  |
+                 | ref_clk  |     +-------------+                        |    +---------------------+
+                 v          |            ^ trim[5:0]       vtune_preset  |              | 3.52-3.68 GHz
+   +------------------------+--+         |           (17 taps, compare)  |              v
+   | logic (SystemVerilog)     |---------+-------------------------------+       +-------------+
+   | modulator and spread      |  band[4:0] (level shifted to 1.5 V)             | div2 (CML)  |
+   | (sequencer, search, trim, |<------------------- div_clk -----------+        +-------------+
+   |  lock detect: later)      |  ratio[4:0]                            |          |        |
+   +---------------------------+--------------------------------> +---------+     |        v
+                                                                  |   mmd   |<----+   +-------------+   +-------------+
+   bandgap -> bias (V/R in rppd) -> pump DAC, CML tails, VCO tail  |  8..31  |         | div2 (CML)  |-->| cml_to_cmos |--> clk_out
+                                                                  +---------+         +-------------+   +-------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the command `signoff` (the machine's sign-off tool), the IHP SG13G2
+PDK under `$PDK_ROOT`, ngspice with `d_cosim` for Icarus, Icarus Verilog and Yosys.
+`scripts/setup.sh` installs what can be installed (Debian packages and the Python
+packages numpy, pytest and matplotlib) and stops with a message where a tool cannot be
+installed. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until
+then `signoff run` ends `SIGNOFF OPEN` and every open item stands in `signoff/pending`.
+
+On a fresh machine, two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make loop` | the main job: the typical closed loop (`loop` bench) and the lock-transient plot `doc/plots/lock_transient.png` |
+| `make test` | the tests: the project's own tests, then `signoff run signoff/klavet.toml` whole, then the open items (this is what `.ci/run` calls) |
+
+`make BENCH` runs one bench at the typical corner (`make vco CORNER=slow` at another),
+for the benches `bandgap bias ref_buffer pfd pump loop_filter vtune_preset vco vco_bank
+level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos loop`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per leaf block |
+| `top/` | levels above the leaves (`klavet_core`, `klavet_fast`, `klavet_analog`, `oscillator`, `mmd`), included by the decks |
+| `benches/` | one ngspice deck per block, the `loop` command bench and its decks in `benches/loop/`, the `d_cosim` wrappers in `benches/cosim/` |
+| `rtl/` | the modulator: spread profile and pipelined MASH 1-1-1 |
+| `klavet/` | measurement code (edges, lock error, counts, charge), the loop gain and trim, the modulator's cycle model |
+| `tests/` | tests of that code and of the RTL against its cycle model |
+| `signoff/` | `klavet.toml`, the locked limits and the open items in `pending` |
+| `doc/` | design review table, design notes, plots |
+
+## The loop bench
+
+The command bench `loop` (`benches/loop.py`, every leaf cell listed) runs at each corner
+from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+1. Band search on transistors. A binary search over the five bank bits measures the
+   oscillator (with its prescaler load) at the 0.60 V tap and keeps the band nearest the
+   spread centre, 3.591 GHz.
+2. Oscillator gain. The whole analog deck runs at ratio 12 with the preset holding node A
+   at the 0.45, 0.60 and 0.75 V taps, and the oscillator frequency is taken from the
+   divider edges. The gain is the secant between the 0.45 and 0.75 V taps.
+3. Pump current per code. An operating point for each of the 63 codes, up and down, at
+   the predicted lock voltage, through bandgap, bias and pump.
+4. Trim and lock voltage. The trim code is the one whose current gives a 1.5 MHz
+   crossover with the measured gain (`klavet/loop.py`), and node A starts at the voltage
+   that the three measured points give for the commanded ratio at the start.
+5. The settling run and the transistor run, side by side (below).
+
+A whole transistor loop at 3.6 GHz costs about 10 CPU seconds per ns of simulated time
+at typical (the 42 ns divider-count runs of step 2), and the loop needs about 2.7 us to
+settle from a 0.5 ns phase error. That is several hours a corner, so the two runs that
+the specification allows replace it at every corner, and each figure names its run:
+
+| Run | Contents | Figures |
+|---|---|---|
+| settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, and the modulator with a counting divider in `d_cosim`); 400 reference cycles after the loop closes with a 0.5 ns phase error and the spread mid-ramp | `lock_error_ppm`, `initial_phase_error_ns`, `settle_wrong_corrections` |
+| transistor run | every analog block on transistors with the modulator in `d_cosim`, started at the lock voltage with a 0.1 ns phase error, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
+
+The loop closes the way the PFD's `hold` input allows: both flip-flops are held in reset
+until half a period before the first compared edge pair. Lock error is the least-squares
+slope over the last 64 cycles of the PFD time difference less the modulator's own phase
+(the realised ratios less the commanded ones, read from the modulator's cycle model
+`klavet/modulator.py`, which the tests hold to the RTL). Correction sign compares the
+charge that enters the filter capacitors over each reference cycle with the raw PFD time
+difference. Count errors compare the oscillator cycles between divider edges with twice
+the ratio that the modulator set. Power is the mean from both supplies over the last five
+reference cycles of the transistor run; kit cells that stand for the logic (ties and
+buffers) sit on a separate supply and are not counted.

@@ -1,0 +1,37 @@
+The divider is four identical CML 2/3 cells and `mmd_extend`, which holds the ratio register, the extension to 8..15, the cell 3 clock gate, the output retiming and the synchronous output gate. Every CML stage runs 80 uA from its block's own 10 uA `ib` (diode 1u/0.26u, tails 8x), except the output latch of each cell, which runs 160 uA.
+
+## Cell
+
+Each cell has two flip-flops and one extra latch, all clocked by the cell input:
+
+- `fo` toggles on each rising edge unless the swallow latch `x` is set (D = not (fo or x)).
+- `mo` is `mi and fo`, so it is high for one input period, once per divider period.
+- `x` is `mo and p`, latched in the half period after `mo` rises. The bit is therefore sampled at the start of the cell's modulus window and held through it.
+
+Gates are two-level current switches (lower pair, upper pair, one tail), so no stack is deeper than a latch.
+
+## Extension and ratio register
+
+| Signal | Clock or source | Purpose |
+|---|---|---|
+| `q[4:0]` | kit flip-flops on the ungated output (`outraw`) | ratio for the period after next |
+| `m4` | kit flip-flop on `outraw`, D = `q4` | mode of the running period |
+| `mi2` | CML gate, `mo3 or not m4` | cell 2 acts as last cell in 8..15 |
+| `p3` | `q3 and q4` | cell 3 never swallows before it parks |
+| cell 3 clock | `fo2` through a CML latch and AND gate | edge passed when `q4 or m4 or mo3 or not fo3` |
+
+`outraw` is the retimed `mo1` and rises about half an input period before E, the input edge at which cell 0 acts on its swallow. By then every cell has sampled its bit, and the earliest sample for the next period (cell 3, 8 input periods before the next E) comes after it. In 8..15 cell 3 is parked with `fo3` high and `mo3` low, one edge before it arms, so the first 4-cell period after a 3-cell one starts in phase.
+
+Latency: the value on r[4:0] at a rising edge of `out` sets the length of the period that starts at the following rising edge. In the logic's terms, bits written after edge m set the period that starts at edge m+2. The register is clocked by `outraw`, 139 ps ahead of `out` (mmd_extend typical), so r may change from the rising edge of `out` until about 0.3 ns before the next one.
+
+## Failures and fixes
+
+- A single ratio register clocked by `out` with the bits used directly by the cells miscounted on most 3-cell to 4-cell changes in a behavioural model of the chain. The cells sample their bits at different times up to 7 input periods after E, so one period mixed old and new bits. We added the `x` latch (sample at the start of the window), moved the register clock ahead of E, and delayed the mode by one period (`m4`).
+- Entering 24..31 from 8..15 lost the cell 3 swallow, because a free-running or frozen cell 3 is out of phase. We gate the cell 3 clock and park it one edge before its arming edge.
+- With transistors, cell 1 did not divide and cell 2 free-ran near 2.3 GHz. The `fo` output carried about 80 fF of gates at 80 uA, so the next cell saw 0.3 ns clock edges and its latches rang while both were partly transparent. We gave the output latch 160 uA and 3.1 kOhm (0.5 V swing, the same levels as the prescaler output) and made every hold pair as wide as its track pair. A three-cell chain then divided by 2, 4 and 8.
+- The first 4-cell period after power-up counted 8 instead of 16 (mmd_extend typical), because cell 3 started in a random state. The `not fo3` term in the clock gate lets cell 3 step into its parked state on its own.
+- The first CML-to-CMOS converter (followers into a pair with a PMOS mirror load) took 550 ps from the retimed edge to `outraw`, because the mirror turns off slowly. The register then updated 0.25 ns after E, later than the arming edge of cell 3 when the 3-cell period before a 4-cell one has p0 = p1 = 0. We replaced the mirror with 7 kOhm loads at 120 uA and drive `outraw` with one kit inverter.
+
+## Open problem
+
+A single 8..15 period between two 16..31 periods miscounts the second of them. Cell 3 would have to finish its window and arm again on the same edge. Runs of two or more periods in each range are counted exactly in the behavioural model for every pair of ratios and every power-up state of cell 3. The loop uses 9..16, so a MASH sequence such as 16, 12, 16 will hit this.

@@ -1,0 +1,26 @@
+The PFD is two kit flip-flops (`sg13g2_dfrbp_1`, D tied high) clocked by `ref` and `div`. A C-element on the two Q outputs, an RC (6 kOhm rppd, 14 fF cmim) and an inverter feed a `sg13g2_nor2_2` with `hold`, whose output is the common RESET_B. Each output is its Q gated by RESET_B in a `sg13g2_nand2_2`, then split into true and complement. The true side runs through an always-on pass gate and one inverter, and the complement through two inverters, so the two switch together.
+
+## Results
+
+Bench `benches/pfd.sp`, loads of 20 fF plus a kit `sg13g2_inv_1` on each output (no `cells/charge_pump.sp` existed at the time).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| reset pulse (in phase), ps | 289 | 382 | 216 |
+| up width, div lags 0.5 ns, ps | 787 | 879 | 715 |
+| dn width, div leads 0.5 ns, ps | 783 | 875 | 712 |
+| up minus dn, ref leads 20 ps, ps | 24.6 | 25.8 | 23.2 |
+| up minus dn, ref lags 20 ps, ps | -18.6 | -17.5 | -19.9 |
+| worst up/upb or dn/dnb skew, ps | 4.3 | 3.8 | 2.4 |
+| up rise / fall (20-80%), ps | 66 / 53 | 92 / 74 | 48 / 39 |
+| power, div lags 0.5 ns, uW | 89 | 79 | 100 |
+
+With `hold` high and both inputs running, up and dn stay below 4 uV. After `hold` falls 1 ns past a ref edge, up stays low until the next ref edge, and the first up pulse (divider 0.5 ns late) matches the running lag case.
+
+## Failures and fixes
+
+- The first cut (AND, `sg13g2_dlygate4sd1_1`, NOR, outputs taken from Q) gave a 541 ps reset pulse at typical. The flip-flop alone needs about 265 ps from RESET_B falling to Q falling, because the reset charges the master node through one 0.42 um pmos and then passes the slave and two inverters. Without the delay cell the pulse was still 440 ps, and the corners would have pushed it past 400 ps. We now end each output on RESET_B through the output NAND, so the flip-flop's reset-to-Q no longer counts, and the pulse is set by our own delay.
+- Gating on RESET_B opens a glitch if reset is released while one flip-flop is still clearing (the flop whose clock is already low clears faster). The AND became a C-element, which holds reset until both Q outputs are low.
+- An 8 kOhm / 20 fF RC placed after the inverter gave 457 ps. The NOR took 166 ps on the slow RC ramp, against 68 ps on a sharp edge. We moved the RC ahead of the inverter, stiffened the C-element and reduced the RC to 6 kOhm / 14 fF.
+- Slow to fast spans 216 to 382 ps, so only about 16 ps of margin is left at each end of the 200 to 400 ps window. The pulse has not been run with mismatch.
+- Bench: a `meas` result named like a node (`up_lag`) shadowed the node vector, so later measures on `v(up_lag)` failed. Results now carry an `m_` prefix. The run also ended before the last pulse at the slow corner, so it was extended to 44 ns.
