@@ -29,7 +29,7 @@ BANDWIDTH = 1.5e6
 TAP_LOW, TAP_CENTRE, TAP_HIGH = 4, 8, 12
 
 # RUN LENGTHS, IN REFERENCE CYCLES AFTER THE LOOP CLOSES
-SETTLE_CYCLES = 400
+SETTLE_CYCLES = 360
 TRANSISTOR_CYCLES = 10
 WINDOW = 64
 INITIAL_PHASE_ERROR = 0.5e-9
@@ -40,7 +40,7 @@ RESET_SETTLED = 2e-9
 
 # Edges between the modulator setting a ratio and the divider period that lasts it
 BEHAVIOURAL_LATENCY = 1
-MMD_LATENCY = 1
+MMD_LATENCY = 2
 
 # Oscillator's vtune input, 0.13 to 0.55 pF over vtune and corners on the oscillator bench
 VTUNE_LOAD = 0.44e-12
@@ -104,7 +104,7 @@ def write_kit_cells(corner):
 
 
 def compile_logic(corner, top, name):
-    sources = [ROOT / "benches" / "cosim" / f"{top}.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    sources = sorted((ROOT / "benches" / "cosim").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
     output = corner.folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(output),
                f"-P{top}.START_COUNT={SPREAD.start_count}",
@@ -231,7 +231,7 @@ def counted_frequency(corner, kit, band, tap):
     nominal = 0.30 + 0.0375 * tap
     fields = dict(PRELUDE=prelude(corner, kit), VTUNE=nominal, KICK=kick("xanalog.xfast.", corner),
                   TIES=ties(static_levels(band, 1, tap, 0, 1, ratio=RATIO_INT) | {"hold": 1}),
-                  STEP="4p", STOP="42n")
+                  STEP="4p", STOP="34n")
     return name, "count.sp", fields
 
 
@@ -328,7 +328,7 @@ def run_settle(corner, kit, band, trim, vtune, table, load_width):
                   RELEASE=f"{release:.6e}", RELEASE_END=f"{release + 50e-12:.6e}",
                   ENABLE=f"{release - 1e-9:.6e}", ENABLE_END=f"{release - 0.95e-9:.6e}",
                   TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), VTUNE=vtune,
-                  STOP=f"{stop:.6e}", MAXSTEP="50p")
+                  STOP=f"{stop:.6e}", MAXSTEP="200p")
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
     names = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4"]
@@ -394,7 +394,7 @@ def cycle_charges(time, wave, ref):
     inside = (before >= time[0]) & (after <= time[-1])
     before, after = before[inside], after[inside]
     charge = np.zeros(len(before))
-    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3)):
+    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + VTUNE_LOAD)):
         charge += capacitance * (measure.sample_at(time, wave[net], after)
                                  - measure.sample_at(time, wave[net], before))
     return charge, inside
@@ -430,17 +430,24 @@ TRANSISTOR_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r
 
 # FIGURES
 
-def settle_figures(corner, time, wave, release):
+def compared_cycles(corner, time, wave, release, latency):
+    """Edge pairs, realised ratios and pump corrections of a closed-loop run."""
     level = corner.vdd / 2
-    ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, release, level,
-                                                             BEHAVIOURAL_LATENCY)
+    ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, release, level, latency)
     recorded = realised_ratios(time, wave, div_all[:-1], level)
     if list(recorded) != list(ratios[:len(recorded)]):
         raise BenchError("the modulator's ratios differ from its cycle model")
     difference = div - ref
-    corrected = difference - own_phase[:len(difference)]
     charge, inside = cycle_charges(time, wave, ref)
     wrong, judged = measure.wrong_corrections(difference[inside], charge)
+    return dict(ref=ref, div=div, own_phase=own_phase, first=first, recorded=recorded,
+                difference=difference, wrong=wrong, judged=judged)
+
+
+def settle_figures(corner, time, wave, release):
+    cycles = compared_cycles(corner, time, wave, release, BEHAVIOURAL_LATENCY)
+    ref, difference = cycles["ref"], cycles["difference"]
+    corrected = difference - cycles["own_phase"][:len(difference)]
     np.savetxt(corner.folder / "phase.csv",
                np.column_stack([ref - ref[0], difference, corrected,
                                 measure.sample_at(time, wave["vtune"], ref)]),
@@ -450,34 +457,26 @@ def settle_figures(corner, time, wave, release):
         "lock_error_signed_ppm": measure.lock_error_ppm(corrected, REF_PERIOD, WINDOW),
         "initial_phase_error_ns": difference[0] * 1e9,
         "settle_cycles": len(difference),
-        "settle_wrong_corrections": wrong,
-        "settle_judged_corrections": judged,
+        "settle_wrong_corrections": cycles["wrong"],
+        "settle_judged_corrections": cycles["judged"],
     }
 
 
 def transistor_figures(corner, time, wave, release):
-    level = corner.vdd / 2
-    ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, release, level,
-                                                             MMD_LATENCY)
-    recorded = realised_ratios(time, wave, div_all[:-1], level)
-    if list(recorded) != list(ratios[:len(recorded)]):
-        raise BenchError("the modulator's ratios differ from its cycle model")
-    periods = period_ratios(first, len(div) - 1, recorded, MMD_LATENCY)
+    cycles = compared_cycles(corner, time, wave, release, MMD_LATENCY)
+    ref, div = cycles["ref"], cycles["div"]
+    periods = period_ratios(cycles["first"], len(div) - 1, cycles["recorded"], MMD_LATENCY)
     oscillator_edges = measure.crossings(time, wave["tp"] - wave["tn"], 0.0)
-    errors = measure.count_errors(oscillator_edges, div, periods, PRESCALE)
-    difference = div - ref
-    charge, inside = cycle_charges(time, wave, ref)
-    wrong, judged = measure.wrong_corrections(difference[inside], charge)
     window = (ref[-1] - 5 * REF_PERIOD, ref[-1])
     power = (measure.mean_power(time, -wave["i_vdd"], corner.vdd, *window)
              + measure.mean_power(time, -wave["i_osc"], corner.vdd_osc, *window))
     return {
-        "count_errors": errors,
+        "count_errors": measure.count_errors(oscillator_edges, div, periods, PRESCALE),
         "counted_periods": len(periods),
-        "wrong_corrections": wrong,
-        "judged_corrections": judged,
+        "wrong_corrections": cycles["wrong"],
+        "judged_corrections": cycles["judged"],
         "power_mw": power * 1e3,
-        "transistor_initial_phase_error_ns": difference[0] * 1e9,
+        "transistor_initial_phase_error_ns": cycles["difference"][0] * 1e9,
     }
 
 

@@ -59,13 +59,13 @@ xb4 r4 ra4 vddl 0 sg13g2_buf_1
 .model ratio_ff0 d_dff(clk_delay=0.5n set_delay=0.1n reset_delay=0.1n ic=0 rise_delay=10p fall_delay=10p)
 .model ratio_ff1 d_dff(clk_delay=0.5n set_delay=0.1n reset_delay=0.1n ic=1 rise_delay=10p fall_delay=10p)
 
-* ENABLE, LOW FROM 207 TO 227 NS
-ven ena 0 pwl(0 {vdd} 207.2n {vdd} 207.3n 0 227.2n 0 227.3n {vdd})
+* ENABLE, LOW FROM 207 TO 240 NS
+ven ena 0 pwl(0 {vdd} 207.2n {vdd} 207.3n 0 240n 0 240.1n {vdd})
 xben en ena vddl 0 sg13g2_buf_1
 
 .options method=trap
 .control
-tran 5.5p 239n
+tran 5.5p 250n
 rusage totaltime
 let tp = 1/1.8e9
 let vs = mean(v(vdd))
@@ -155,7 +155,13 @@ let nstep = 0
 while j < nedge - 1
   let cnt = floor((te[j+1] - te[j])/tp + 0.5)
   let want = ratio[j-1]
+  let inside = 0
   if te[j] > 15n
+    if te[j+1] < 207.2n
+      let inside = 1
+    end
+  end
+  if inside = 1
     let nstep = nstep + 1
     echo "count_$&nstep = $&cnt"
     echo "ratio_$&nstep = $&want"
@@ -204,8 +210,8 @@ let high_min_ns = thigh_min*1e9
 let gated = 0
 let j = 0
 while j < nedge
-  if te[j] > 215n
-    if te[j] < 227n
+  if te[j] > 225n
+    if te[j] < 240n
       let gated = gated + 1
     end
   end

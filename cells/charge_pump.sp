@@ -4,10 +4,10 @@
 .subckt charge_pump vdd vss up upb dn dnb t0 t1 t2 t3 t4 t5 en ib out
 
 * REFERENCE AND CASCODE BIAS
-xref_cascode ib ncas ref_drain vss sg13_lv_nmos w=7.2u l=1u ng=4              ; slice cascode density, so the mirror sees the slice Vds
+xref_cascode ib ncas ref_steered vss sg13_lv_nmos w=7.2u l=1u ng=4            ; slice cascode density, so the mirror sees the slice Vds
+xref_steer ref_steered vdd ref_drain vss sg13_lv_nmos w=3.6u l=0.13u ng=4      ; copies the slice steering switch
 xref_diode ref_drain ib ref_source vss sg13_lv_nmos w=10.8u l=15u ng=4         ; 10 uA at the unit density, gate on the cascode drain
-xref_switch ref_switched vdd ref_source vss sg13_lv_nmos w=3.6u l=0.13u ng=4   ; copies the two series slice switches
-xref_select vss vdd ref_switched vss sg13_lv_nmos w=3.6u l=0.13u ng=4
+xref_select ref_source vdd vss vss sg13_lv_nmos w=3.6u l=0.13u ng=4            ; copies the slice code switch
 xref_pmos_sink pmir ib vss vss sg13_lv_nmos w=6u l=15u ng=2                    ; 5.6 uA for the PMOS tail mirror
 xref_pmos_diode pmir pmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2                  ; PMOS tail reference, twice minimum length and more
 xref_ncas_source ncas pmir vdd vdd sg13_lv_pmos w=4u l=2u ng=1                 ; 2.8 uA into the ncas diode
@@ -32,8 +32,8 @@ xinv_te4 te4 teb4 vdd vss sg13g2_inv_1
 xinv_te5 te5 teb5 vdd vss sg13g2_inv_1
 
 * SWITCH DRIVE
-* Both polarities of up and dn go through equal buffers, so each source switch and its
-* hold switch change together.
+* Both polarities of up and dn go through equal buffers, so the two switches of each
+* steering pair change together.
 xbuf_up up_drive up vdd vss sg13g2_buf_4
 xbuf_upb upb_drive upb vdd vss sg13g2_buf_4
 xbuf_dn dn_drive dn vdd vss sg13g2_buf_4
@@ -51,21 +51,21 @@ xslice5 vdd vss up_drive upb_drive dn_drive dnb_drive te5 teb5 pcas ncas pbias i
 * Eight units, always on, built exactly as a slice. A 1 mV difference in switch drop gave
 * 0.8% of mismatch, so the switches are copied device for device. The amplifier moves
 * pbias until the replica midpoint equals out.
-xrep_up_select rep_up_switched vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8           ; eight slice units
-xrep_up_switch rep_up_source vss rep_up_switched vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xrep_up_select rep_up_source vss vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8             ; eight slice units
 xrep_up_source rep_up_drain pbias rep_up_source vdd sg13_lv_pmos w=80u l=5u ng=8
-xrep_up_cascode replica pcas rep_up_drain vdd sg13_lv_pmos w=16u l=0.5u ng=16
-xrep_dn_cascode replica ncas rep_dn_drain vss sg13_lv_nmos w=16u l=1u ng=8
+xrep_up_steer rep_up_steered vss rep_up_drain vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xrep_up_cascode replica pcas rep_up_steered vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xrep_dn_cascode replica ncas rep_dn_steered vss sg13_lv_nmos w=16u l=1u ng=8
+xrep_dn_steer rep_dn_steered vdd rep_dn_drain vss sg13_lv_nmos w=8u l=0.13u ng=8
 xrep_dn_source rep_dn_drain ib rep_dn_source vss sg13_lv_nmos w=24u l=15u ng=8
-xrep_dn_switch rep_dn_source vdd rep_dn_switched vss sg13_lv_nmos w=8u l=0.13u ng=8
-xrep_dn_select rep_dn_switched vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=8
+xrep_dn_select rep_dn_source vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=8
 xamp vdd vss replica out pbias ib pmir charge_pump_ota
 xcomp replica pbias cap_cmim w=26u l=26u                                       ; 1 pF Miller cap, splits the pbias and replica poles
 cwire_replica replica vss 5f                                                   ; wire estimate
 
-* IDLE SOURCE BUFFER
+* PARKING BUFFER
 xbuffer vdd vss out vbuf vbuf ib pmir charge_pump_ota
-xdecap_vbuf vbuf vss cap_cmim w=36u l=36u                                      ; 2 pF, absorbs the source swing of slices that turn off
+xdecap_vbuf vbuf vss cap_cmim w=36u l=36u                                      ; 2 pF, holds the parked nodes of disabled slices
 cwire_vbuf vbuf vss 20f                                                        ; wire estimate
 cwire_out out vss 20f                                                          ; wire estimate
 .ends charge_pump
@@ -84,24 +84,29 @@ xncas_pass_p ncas_local tb ncas vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; 
 xncas_off ncas_local tb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1              ; static
 
 * UP CELL
-xup_select up_switched tb vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}           ; code bit, 2 mV drop at 2.8 uA a unit
-xup_switch up_source upb up_switched vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}    ; 2 mV drop at 2.8 uA a unit
-xup_hold_n up_source upb vbuf vss sg13_lv_nmos w={0.5u*units} l=0.13u ng={units}        ; holds an idle source at out, carries no DC
-xup_hold_p up_source up vbuf vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={units}         ; passes the upper half of 0.3 to 0.9 V
+* The current device always conducts in an enabled slice. up steers it to the output cascode
+* and upb to a dummy cascode that dumps into vss. Both cascodes hold the drain near
+* vdd - 0.23 V, so neither the gate-source nor the drain voltage of the current device moves
+* when the pump switches, and the large gate does not kick pbias.
+xup_select up_source tb vdd vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}             ; code bit, 2 mV drop at 2.8 uA a unit, static
 xup_source up_drain pbias up_source vdd sg13_lv_pmos w={10u*units} l=5u ng={units}       ; 50 um2 a unit for 0.3% sigma
-xup_park_n up_drain tb vbuf vss sg13_lv_nmos w=0.3u l=0.13u ng=1                         ; static
-xup_park_p up_drain t vbuf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1                          ; static
-xup_cascode out pcas_local up_drain vdd sg13_lv_pmos w={2u*units} l=0.5u ng={2*units}    ; W/L 4 stays near saturation at 0.24 V, two fingers share the drain
+xup_steer up_steered upb up_drain vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}       ; 2 mV drop at 2.8 uA a unit
+xup_dump up_dumped up up_drain vdd sg13_lv_pmos w={2u*units} l=0.13u ng={units}          ; as xup_steer, so the drain sees one load
+xup_park_n up_steered tb vbuf vss sg13_lv_nmos w=0.3u l=0.13u ng=1                       ; static
+xup_park_p up_steered t vbuf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1                        ; static
+xup_cascode out pcas_local up_steered vdd sg13_lv_pmos w={2u*units} l=0.5u ng={2*units}  ; W/L 4 stays near saturation at 0.24 V, two fingers share the drain
+xup_dummy vss pcas_local up_dumped vdd sg13_lv_pmos w={2u*units} l=0.5u ng={2*units}     ; as xup_cascode, 0.97 V across it at most
 
 * DOWN CELL
-xdn_cascode out ncas_local dn_drain vss sg13_lv_nmos w={2u*units} l=1u ng={units}        ; moderate inversion, 0.1 V saturation
-xdn_park_n dn_drain tb vbuf vss sg13_lv_nmos w=0.3u l=0.13u ng=1                         ; static
-xdn_park_p dn_drain t vbuf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1                          ; static
+* Mirror image of the up cell, the dummy cascode dumps into vdd.
+xdn_cascode out ncas_local dn_steered vss sg13_lv_nmos w={2u*units} l=1u ng={units}      ; moderate inversion, 0.1 V saturation
+xdn_dummy vdd ncas_local dn_dumped vss sg13_lv_nmos w={2u*units} l=1u ng={units}         ; as xdn_cascode, 1.0 V across it at most
+xdn_park_n dn_steered tb vbuf vss sg13_lv_nmos w=0.3u l=0.13u ng=1                       ; static
+xdn_park_p dn_steered t vbuf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1                        ; static
+xdn_steer dn_steered dn dn_drain vss sg13_lv_nmos w={1u*units} l=0.13u ng={units}        ; 2 mV drop at 2.8 uA a unit
+xdn_dump dn_dumped dnb dn_drain vss sg13_lv_nmos w={1u*units} l=0.13u ng={units}         ; as xdn_steer
 xdn_source dn_drain nbias dn_source vss sg13_lv_nmos w={3u*units} l=15u ng={units}       ; 45 um2 a unit for 0.45% sigma
-xdn_switch dn_source dn dn_switched vss sg13_lv_nmos w={1u*units} l=0.13u ng={units}     ; 2 mV drop at 2.8 uA a unit
-xdn_select dn_switched t vss vss sg13_lv_nmos w={1u*units} l=0.13u ng={units}            ; code bit
-xdn_hold_n dn_source dnb vbuf vss sg13_lv_nmos w={0.5u*units} l=0.13u ng={units}        ; holds an idle source at out, carries no DC
-xdn_hold_p dn_source dn vbuf vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={units}         ; passes the upper half of 0.3 to 0.9 V
+xdn_select dn_source t vss vss sg13_lv_nmos w={1u*units} l=0.13u ng={units}              ; code bit, static
 .ends charge_pump_slice
 
 .subckt charge_pump_ota vdd vss inp inn out nbias pmir

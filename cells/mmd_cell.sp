@@ -1,4 +1,6 @@
 .subckt mmd_cell vdd vss ckp ckn mip min p fop fon mop mon ib
+* Single-finger devices carry junctions from w and a 0.34 um extension. Multi-finger
+* devices leave as/ad to the kit, which shares their inner diffusions.
 
 * BIAS
 Xdiode ib ib vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; 10 uA at about 0.47 V, twice minimum length for matching

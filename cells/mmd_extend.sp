@@ -1,4 +1,6 @@
 .subckt mmd_extend vdd vss ckp ckn m1p m1n m3p m3n f2p f2n f3p f3n mi2p mi2n c3p c3n p0 p1 p2 p3 r0 r1 r2 r3 r4 en ib out
+* Single-finger devices carry junctions from w and a 0.34 um extension. Multi-finger
+* devices leave as/ad to the kit, which shares their inner diffusions.
 
 * BIAS
 Xdiode ib ib vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; 10 uA at about 0.47 V, twice minimum length for matching
@@ -107,17 +109,19 @@ Csrt_p rtp vss 1f ; wire estimate
 Csrt_n rtn vss 1f ; wire estimate
 
 * CML TO CMOS
-* Source followers drop the CML levels by a Vgs so the amplifier output reaches a real low.
-Xfp vdd rtp lsp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; follower, 20 uA
-Xfn vdd rtn lsn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xsp lsp ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; 2x the diode, follower sink
-Xsn lsn ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xt_amp s_amp ib vss vss sg13_lv_nmos w=12u l=0.26u ng=6                                              ; 12x the diode, 120 uA
-Xap amo lsp s_amp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; input pair
-Xan amr lsn s_amp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Resistor loads, not a mirror: a mirror turns off too slowly and cost 0.3 ns here.
-Xrap vdd amo vss rppd w=0.5u l=13u b=0 ; 7 kOhm, low level 0.36 V, well under the inverter threshold
-Xran vdd amr vss rppd w=0.5u l=13u b=0
+* Source followers drop the CML levels by about 0.6 V so a PMOS pair can take them.
+Xfp vdd rtp lsp vss sg13_lv_nmos w=4u l=0.13u ng=2                                                   ; follower, wide for a small drop
+Xfn vdd rtn lsn vss sg13_lv_nmos w=4u l=0.13u ng=2
+Xsp lsp ib vss vss sg13_lv_nmos w=4u l=0.26u ng=2                                                    ; 4x the diode, 40 uA follower sink for the falling edge
+Xsn lsn ib vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+Xpb_n pbias ib vss vss sg13_lv_nmos w=4u l=0.26u ng=2                                                ; 4x the diode, 40 uA into the PMOS diode
+Xpb_p pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2                                             ; PMOS diode, twice minimum length
+Xt_amp s_amp pbias vdd vdd sg13_lv_pmos w=12u l=0.26u ng=6                                           ; 3x the PMOS diode, 120 uA
+Xap amo lsp s_amp vdd sg13_lv_pmos w=4u l=0.13u ng=2                                                 ; PMOS pair, the shifted levels sit well below its source
+Xan amr lsn s_amp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* Resistor loads to vss, not a mirror: a mirror turns off too slowly and cost 0.3 ns here.
+Xrap amo vss vss rppd w=0.5u l=13u b=0 ; 7 kOhm, high level 0.84 V, well over the inverter threshold
+Xran amr vss vss rppd w=0.5u l=13u b=0
 Clsp lsp vss 1f ; wire estimate
 Clsn lsn vss 1f ; wire estimate
 Camo amo vss 1f ; wire estimate

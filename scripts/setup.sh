@@ -19,8 +19,8 @@ command -v signoff >/dev/null 2>&1 || { echo "setup: signoff is not installed" >
 [ -d "${PDK_ROOT:-/nonexistent}/ihp-sg13g2" ] || { echo "setup: PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
 for library in ivlng.so ivlng.vpi; do
     found=$(find /usr/local/lib/ngspice /usr/lib/ngspice /usr/lib/x86_64-linux-gnu/ngspice \
-            -name "$library" 2>/dev/null | head -n 1)
+            -name "$library" 2>/dev/null | head -n 1 || true)
     [ -n "$found" ] || { echo "setup: ngspice has no $library for d_cosim" >&2; exit 1; }
 done
 
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib

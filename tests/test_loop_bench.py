@@ -63,5 +63,5 @@ def test_charges_follow_the_capacitor_voltages():
     wave = {"nz": 0.6 + step, "a": 0.6 + step, "vtune": 0.6 + step}
     charge, inside = bench.cycle_charges(time, wave, ref)
     assert inside.all()
-    expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + bench.C2 + bench.C3), 0)
+    expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + bench.C2 + bench.C3 + bench.VTUNE_LOAD), 0)
     assert charge == pytest.approx(expected, abs=1e-18)

@@ -35,17 +35,13 @@ module settle_logic (
         end
     end
 
-    klavet_modulator modulator (
-        .div_clk     (div_clk),
-        .rst_n       (rst_n),
-        .spread_en   (SPREAD_EN[0]),
-        .ratio_int   (5'd12),
-        .ratio_frac  (24'd0),
-        .spread_step (16'd419),
-        .spread_half (16'd2400),
-        .start_count (16'(START_COUNT)),
-        .start_down  (START_DOWN[0]),
-        .ratio       (ratio)
+    loop_logic #(
+        .START_COUNT (START_COUNT),
+        .START_DOWN  (START_DOWN),
+        .SPREAD_EN   (SPREAD_EN)
+    ) modulator (
+        .in  ({rst_n, div_clk}),
+        .out (ratio)
     );
 
     assign out = {div_clk, ratio, 1'b0};

@@ -2,7 +2,7 @@ behavioural loop, before any block is on transistors
 @PRELUDE@
 
 * DETECTOR
-.model to_digital adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1e-12 fall_delay=1e-12)
+.model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
 .model flop d_dff(clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12 rise_delay=20e-12 fall_delay=20e-12)
 .model gate d_and(rise_delay=300e-12 fall_delay=20e-12)

@@ -3,7 +3,7 @@ behavioural oscillator and divider alone, for the edge times before the loop clo
 + rise_delay=1e-12 fall_delay=1e-12)
 .model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"]
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
-.model to_digital adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1e-12 fall_delay=1e-12)
+.model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 
 vtune vtune 0 @VTUNE@
 vrst rst 0 pwl(0 1.2 100p 1.2 110p 0 500p 0 510p 1.2)

@@ -11,7 +11,7 @@ xcore vdd vdd_osc 0 ref_in div_clk hold t0 t1 t2 t3 t4 t5 cp_en pst_en s0 s1 s2 
 + rise_delay=1e-12 fall_delay=1e-12)
 .model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"]
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
-.model to_digital adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1e-12 fall_delay=1e-12)
+.model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 vrst rst 0 pwl(0 1.2 100p 1.2 110p 0 500p 0 510p 1.2)
 arst [rst] [rst_d] to_digital
 aosc vtune pre_clk pre_osc

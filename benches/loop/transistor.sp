@@ -16,7 +16,9 @@ cclk_wire clk_out 0 100f
 * MODULATOR
 .model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"]
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
-.model to_digital adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1e-12 fall_delay=1e-12)
+* One threshold, because a bridge between two thresholds outputs an unknown level, and
+* 0 to unknown to 1 is two rising edges to Icarus.
+.model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 vrst rst 0 pwl(0 1.2 100p 1.2 110p 0 500p 0 510p 1.2)
 adigital [rst div_clk] [rst_d div_d] to_digital
 * d_cosim maps the first node of a vector to its highest bit

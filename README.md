@@ -30,7 +30,31 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) at the typical corner
+(tt, 27 C, 1.2 V and 1.5 V). Block figures come from `signoff sim signoff/klavet.toml
+BENCH --corner typical`, the bench named in the first column. The open items, including
+every row that is not met or not built, are in `signoff/pending`.
+
+| Bench | Figure | Value | Limit or target |
+|---|---|---|---|
+| `loop` (settling run) | frequency error over the last 64 cycles (`lock_typical`) | LOOP_LOCK | 10 ppm |
+| `loop` (transistor run) | divider count errors, wrong corrections, power | LOOP_TRANSISTOR | 0, 0, 90 mW |
+| `loop` | band, oscillator gain, trim code | LOOP_CAL | |
+| `pump` | worst untrimmed up/down mismatch, 16 samples | 0.45 to 1.28% | 2% |
+| `vco` | band 0 at 0.3 V to band 31 at 0.9 V | 3.284 to 3.961 GHz | covers 3.52 to 3.68 |
+| `vco` | Kvco over 0.3 to 0.9 V, bands 0, 15, 31 | 162, 189, 225 MHz/V | 130 to 310 |
+| `vco` | largest forward Vbc, peak Vce, cycle-mean Vce of the pair | 0.324, 1.81, 1.29 V | 0.4, 2.5, 1.4 V |
+| `vco_bank` | bank capacitance, all off and all on (differential) | 694, 997 fF | |
+| `coil` | apparent inductance and Q at 3.6 GHz | 2.03 nH, 9.9 | 2 nH, 10 |
+| `div2` | ratio at 3.6 GHz and 4.0 GHz, power of both dividers | 2, 2, 5.0 mW | |
+| `cml_to_cmos` | duty cycle of `clk_out` into `sg13g2_buf_8` and 100 fF | 50.7% | 45 to 55% |
+| `pfd` | reset pulse | 289 ps | 200 to 400 ps |
+| `ref_buffer` | hysteresis, output rise and fall | 348 mV, 35 and 32 ps | |
+| `vtune_preset` | tap 0 and tap 16, worst step error, comparator offset | 0.3002, 0.8991 V, 0.24%, 0.79 mV | 2%, 5 mV |
+| `bandgap` | vref, line regulation 1.425 to 1.575 V | 0.5998 V, 0.35 mV | 0.6 V within 3% |
+| `bias` | output current, compliance error at 0.3 and 0.84 V | 10.005 uA, 0.01% and -0.09% | |
+| `loop_filter` | total capacitance, phase boost, third pole with 0.3 pF load | 42.4 pF, 63.6 deg, 32.4 MHz | |
+| `mmd_extend` | MMD_FIGURE | MMD_VALUE | ratios 8 to 31 |
 
 ## Getting started
 
@@ -49,7 +73,7 @@ On a fresh machine, two commands do all the set-up:
 | `make test` | the tests: the project's own tests, then `signoff run signoff/klavet.toml` whole, then the open items (this is what `.ci/run` calls) |
 
 `make BENCH` runs one bench at the typical corner (`make vco CORNER=slow` at another),
-for the benches `bandgap bias ref_buffer pfd pump loop_filter vtune_preset vco vco_bank
+for the benches `bandgap bias ref_buffer pfd pump pump_transient loop_filter vtune_preset vco vco_bank
 level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos loop`.
 
 ## Layout of the project
@@ -84,13 +108,13 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 5. The settling run and the transistor run, side by side (below).
 
 A whole transistor loop at 3.6 GHz costs about 10 CPU seconds per ns of simulated time
-at typical (the 42 ns divider-count runs of step 2), and the loop needs about 2.7 us to
+at typical (the 34 ns divider-count runs of step 2), and the loop needs about 2.4 us to
 settle from a 0.5 ns phase error. That is several hours a corner, so the two runs that
 the specification allows replace it at every corner, and each figure names its run:
 
 | Run | Contents | Figures |
 |---|---|---|
-| settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, and the modulator with a counting divider in `d_cosim`); 400 reference cycles after the loop closes with a 0.5 ns phase error and the spread mid-ramp | `lock_error_ppm`, `initial_phase_error_ns`, `settle_wrong_corrections` |
+| settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, and the modulator with a counting divider in `d_cosim`); 360 reference cycles after the loop closes with a 0.5 ns phase error and the spread mid-ramp | `lock_error_ppm`, `initial_phase_error_ns`, `settle_wrong_corrections` |
 | transistor run | every analog block on transistors with the modulator in `d_cosim`, started at the lock voltage with a 0.1 ns phase error, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
 
 The loop closes the way the PFD's `hold` input allows: both flip-flops are held in reset

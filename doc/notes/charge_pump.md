@@ -1,10 +1,10 @@
 ## Design
 
-The pump is six binary slices of a 2.8 uA unit (1, 2, 4, 8, 16 and 32 units, each a wider device with ng equal to its unit count). Every slice has a cascoded PMOS up cell and a cascoded NMOS down cell. Two switches in series sit at the source of each current device, one driven by up or dn through a kit buffer and one by the slice enable (code bit and en). The output sees only the cascode drains.
+The pump is six binary slices of a 2.8 uA unit (1, 2, 4, 8, 16 and 32 units, each a wider device with ng equal to its unit count). Every slice has a cascoded PMOS up cell and a cascoded NMOS down cell. The first cut had two switches in series at the source of each current device, one driven by up or dn through a kit buffer and one by the slice enable (code bit and en). The up and dn switching now steers the current at the drain instead, as the note on the pump's switching describes, and the code switch stays at the source. The output sees only the cascode drains.
 
 - The 10 uA `ib` enters a low-voltage cascode mirror whose bottom device is diode-connected through the cascode, so the mirror device sees the same drain voltage (about 0.21 V) as a slice. Its source carries copies of the two slice switches.
 - A replica of eight units, always on and built exactly as a slice, feeds a rail-to-rail amplifier (complementary input pairs, mirror-summed output). The amplifier moves `pbias` until the replica midpoint equals `out`, so up and down match at the present output voltage, including where a cascode leaves saturation. A 1 pF Miller capacitor from the replica midpoint to `pbias` compensates the loop.
-- A second amplifier of the same kind, in unity gain, drives `vbuf`. An idle cell holds its current-device source at `vbuf` through a transmission gate, so the cell turns off fast and the charge of its source node is taken from the buffer, not from `out`.
+- A second amplifier of the same kind, in unity gain, drives `vbuf`, which holds the internal nodes of disabled slices.
 - A disabled slice (bit low or en low) has its cascode gates at the rails and its cascode sources parked at `vbuf`. With en low, every slice is disabled, so the pump is tristated.
 
 ## Results

@@ -1,4 +1,4 @@
-The divider is four identical CML 2/3 cells and `mmd_extend`, which holds the ratio register, the extension to 8..15, the cell 3 clock gate, the output retiming and the synchronous output gate. Every CML stage runs 80 uA from its block's own 10 uA `ib` (diode 1u/0.26u, tails 8x), except the output latch of each cell, which runs 160 uA.
+The divider is four identical CML 2/3 cells and `mmd_extend`, which holds the ratio register, the extension to 8..15, the cell 3 clock gate, the output retiming and the synchronous output gate. Every CML stage runs 80 uA from its block's own 10 uA `ib` (diode 1u/0.26u, tails 8x), except the output latch of each cell (160 uA) and the CML-to-CMOS converter in `mmd_extend`.
 
 ## Cell
 
@@ -20,9 +20,9 @@ Gates are two-level current switches (lower pair, upper pair, one tail), so no s
 | `p3` | `q3 and q4` | cell 3 never swallows before it parks |
 | cell 3 clock | `fo2` through a CML latch and AND gate | edge passed when `q4 or m4 or mo3 or not fo3` |
 
-`outraw` is the retimed `mo1` and rises about half an input period before E, the input edge at which cell 0 acts on its swallow. By then every cell has sampled its bit, and the earliest sample for the next period (cell 3, 8 input periods before the next E) comes after it. In 8..15 cell 3 is parked with `fo3` high and `mo3` low, one edge before it arms, so the first 4-cell period after a 3-cell one starts in phase.
+`outraw` is the retimed `mo1`. The register outputs change about 0.13 ns before E, the input edge at which cell 0 acts on its swallow, which is 0.14 ns after cell 0 has latched its bit and about 0.3 ns before cell 3 can arm (typical, 1.8 GHz). By then every cell has sampled its bit, and the earliest sample for the next period (cell 3, 8 input periods before the next E) comes after it. In 8..15 cell 3 is parked with `fo3` high and `mo3` low, one edge before it arms, so the first 4-cell period after a 3-cell one starts in phase.
 
-Latency: the value on r[4:0] at a rising edge of `out` sets the length of the period that starts at the following rising edge. In the logic's terms, bits written after edge m set the period that starts at edge m+2. The register is clocked by `outraw`, 139 ps ahead of `out` (mmd_extend typical), so r may change from the rising edge of `out` until about 0.3 ns before the next one.
+Latency: the value on r[4:0] at a rising edge of `out` sets the length of the period that starts at the following rising edge. In the logic's terms, bits written after edge m set the period that starts at edge m+2. The register is clocked by `outraw`, 156 ps ahead of `out`, so r may change from the rising edge of `out` until about 0.3 ns before the next one (kit flip-flop setup included as an estimate).
 
 ## Failures and fixes
 
@@ -30,7 +30,7 @@ Latency: the value on r[4:0] at a rising edge of `out` sets the length of the pe
 - Entering 24..31 from 8..15 lost the cell 3 swallow, because a free-running or frozen cell 3 is out of phase. We gate the cell 3 clock and park it one edge before its arming edge.
 - With transistors, cell 1 did not divide and cell 2 free-ran near 2.3 GHz. The `fo` output carried about 80 fF of gates at 80 uA, so the next cell saw 0.3 ns clock edges and its latches rang while both were partly transparent. We gave the output latch 160 uA and 3.1 kOhm (0.5 V swing, the same levels as the prescaler output) and made every hold pair as wide as its track pair. A three-cell chain then divided by 2, 4 and 8.
 - The first 4-cell period after power-up counted 8 instead of 16 (mmd_extend typical), because cell 3 started in a random state. The `not fo3` term in the clock gate lets cell 3 step into its parked state on its own.
-- The first CML-to-CMOS converter (followers into a pair with a PMOS mirror load) took 550 ps from the retimed edge to `outraw`, because the mirror turns off slowly. The register then updated 0.25 ns after E, later than the arming edge of cell 3 when the 3-cell period before a 4-cell one has p0 = p1 = 0. We replaced the mirror with 7 kOhm loads at 120 uA and drive `outraw` with one kit inverter.
+- The first CML-to-CMOS converter (followers into a pair with a PMOS mirror load) took 550 ps from the retimed edge to `outraw`, because the mirror turns off slowly. The register then updated 0.25 ns after E, later than the arming edge of cell 3 when the 3-cell period before a 4-cell one has p0 = p1 = 0. We first tried 7 kOhm loads on the NMOS pair, but the followers leave only 0.61 V on its gates, the tail collapsed to 30 mV and `outraw` never switched (mmd_extend typical, no output edge). The pair is now PMOS with 7 kOhm loads to vss at 120 uA, and one kit inverter drives `outraw`. The retimed edge reaches `outraw` in 121 ps and `out` 156 ps later.
 
 ## Open problem
 

@@ -1,0 +1,6 @@
+The first whole transistor run stopped in its operating point with "timestep too small" at the bandgap's npn, and every node read NaN.
+
+- Cause: the pump was enabled by a tie cell, so with the PFD held in reset node A had no DC path and was set only by `.ic`, while the tank nodes carried the start-up imbalance by `.ic` as well. Either alone converged (two short runs of the same deck, one with the pump disabled and one without the tank imbalance), both together did not.
+- Fix: the pump enable comes from a kit buffer that rises 1 ns before the PFD is released, which is also the order of the operating sequence. The operating point now has a disabled pump and the tank imbalance.
+
+The settling run has no tank, but takes the same enable so that both runs close the loop the same way.
