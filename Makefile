@@ -28,9 +28,8 @@ rtl:
 	yosys -q -p "read_slang rtl/*.sv; synth -top klavet_modulator; check -assert"
 
 signoff:
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	signoff run $(CONFIG); status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ONE BENCH AT ONE CORNER
 $(filter-out loop,$(BENCHES)):

@@ -405,7 +405,6 @@ def cycle_charges(time, wave, ref):
 def run_transistor(corner, kit, band, trim, vtune):
     vvp = compile_logic(corner, "loop_logic", "loop")
     base = dict(PRELUDE=prelude(corner, kit), VVP=vvp.name, VTUNE=vtune,
-                KICK=kick("xanalog.xfast.", corner),
                 TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), STEP="4p", MAXSTEP="4p")
     start = dict(base, REF_DELAY="1", RELEASE="1", RELEASE_END="1.00001", ENABLE="1",
                  ENABLE_END="1.00001", STOP="24n")

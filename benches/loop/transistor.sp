@@ -43,7 +43,12 @@ xhold_buffer hold hold_source vdd_logic 0 sg13g2_buf_1
 vpump_enable pump_enable_source 0 pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
 xpump_enable_buffer cp_en pump_enable_source vdd_logic 0 sg13g2_buf_1
 @TIES@
-.ic v(a)=@VTUNE@ v(xanalog.xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@ @KICK@
+.ic v(a)=@VTUNE@ v(xanalog.xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
+
+* START-UP KICK
+* A 50 ps current pulse across the tank starts the symmetric oscillator. An initial condition
+* on the tank instead kept the operating point from converging with this pump.
+ikick xanalog.xfast.tn xanalog.xfast.tp pulse(0 2m 0 10p 10p 40p 1)
 
 .options method=trap
 .tran @STEP@ @STOP@ 0 @MAXSTEP@

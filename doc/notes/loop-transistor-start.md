@@ -4,3 +4,5 @@ The first whole transistor run stopped in its operating point with "timestep too
 - Fix: the pump enable comes from a kit buffer that rises 1 ns before the PFD is released, which is also the order of the operating sequence. The operating point now has a disabled pump and the tank imbalance.
 
 The settling run has no tank, but takes the same enable so that both runs close the loop the same way.
+
+With the steering pump the same operating point failed again at typical, in the first pass of the ten-cycle run (the pass that finds the divider edges, with the pump disabled), during a run of the whole sign-off. Holding node A with the preset, and a defined level for the bridged ratio bits, did not help (short runs of the failing deck, each stopped in the operating point). Dropping the tank's initial condition did, so the oscillator is now started by a 2 mA current pulse of 50 ps across the tank after the operating point; a 3 ns run of the same deck reached 0.67 V of differential swing.
