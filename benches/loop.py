@@ -45,6 +45,9 @@ MMD_LATENCY = 2
 # Oscillator's vtune input, 0.13 to 0.55 pF over vtune and corners on the oscillator bench
 VTUNE_LOAD = 0.44e-12
 
+# Averaging window of the filter voltages, about five oscillator periods
+CHARGE_WINDOW = 1.4e-9
+
 # Nominal filter capacitors, for the charge each cycle puts into the filter
 C1, C2, C3 = 40e-12, 1.5e-12, 0.5e-12
 
@@ -337,13 +340,16 @@ def run_settle(corner, kit, band, trim, vtune, table, load_width):
 
 
 def realised_ratios(time, wave, div_edges, level):
-    """Ratio bits read 0.5 ns after each divider edge."""
-    instants = div_edges + 0.5e-9
-    value = np.zeros(len(div_edges), dtype=int)
+    """Ratio bits read halfway between divider edges, one value for each period.
+
+    The logic may change the bits up to 1.5 ns after an edge, and they hold until
+    after the next edge, so the middle of a period is always settled.
+    """
+    instants = (div_edges[:-1] + div_edges[1:]) / 2
+    value = np.zeros(len(instants), dtype=int)
     for k in range(5):
         value += (measure.sample_at(time, wave[f"r{k}"], instants) > level).astype(int) << k
     return value
-
 
 def divider_edges(time, wave, level):
     """Divider edges after the modulator's reset.
@@ -388,19 +394,26 @@ def loop_phase(time, wave, release, level, latency):
 
 
 def cycle_charges(time, wave, ref):
-    """Charge into the filter over each reference cycle, from its capacitor voltages."""
+    """Charge into the filter over each reference cycle, from its capacitor voltages.
+
+    The varactors put about 40 mV of the oscillator's swing on vtune, so each voltage is
+    averaged over CHARGE_WINDOW (about five oscillator periods) around the sampling instant.
+    """
     before = ref - REF_PERIOD / 2
     after = ref + REF_PERIOD / 2
-    inside = (before >= time[0]) & (after <= time[-1])
+    half = CHARGE_WINDOW / 2
+    inside = (before - half >= time[0]) & (after + half <= time[-1])
     before, after = before[inside], after[inside]
+    offsets = np.linspace(-half, half, 401)
+
+    def averaged(net, instants):
+        grid = instants[:, None] + offsets[None, :]
+        return measure.sample_at(time, wave[net], grid.ravel()).reshape(grid.shape).mean(axis=1)
+
     charge = np.zeros(len(before))
     for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + VTUNE_LOAD)):
-        charge += capacitance * (measure.sample_at(time, wave[net], after)
-                                 - measure.sample_at(time, wave[net], before))
+        charge += capacitance * (averaged(net, after) - averaged(net, before))
     return charge, inside
-
-
-# STEP 4: TEN CYCLES ON TRANSISTORS
 
 def run_transistor(corner, kit, band, trim, vtune):
     vvp = compile_logic(corner, "loop_logic", "loop")
@@ -433,7 +446,7 @@ def compared_cycles(corner, time, wave, release, latency):
     """Edge pairs, realised ratios and pump corrections of a closed-loop run."""
     level = corner.vdd / 2
     ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, release, level, latency)
-    recorded = realised_ratios(time, wave, div_all[:-1], level)
+    recorded = realised_ratios(time, wave, div_all, level)
     if list(recorded) != list(ratios[:len(recorded)]):
         raise BenchError("the modulator's ratios differ from its cycle model")
     difference = div - ref

@@ -146,9 +146,10 @@ Cases of the second review
      - serious
      - The window after the ``div_clk`` edge in which ``ratio[4:0]`` may change is part of
        the divider's description, and the routed outputs must be constrained to it.
-     - The ``mmd_extend`` bench states the window; the flow's constraint and the loop run
-       at the earliest and latest delays are not built yet (pending
-       ``case_ratio_window``).
+     - The divider registers ``ratio[4:0]`` on its own retimed output, so the bits may change
+       from a rising edge of ``out`` until about 0.3 ns before the next (design note of the
+       divider). The flow's constraint and the loop run at the earliest and latest delays
+       are not built yet (pending ``case_ratio_window``).
    * - C4
      - In standby the reference runs and ``div_clk`` stops, so the PFD latches UP, and at
        exit it can see an error of nearly a whole reference period.

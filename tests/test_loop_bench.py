@@ -65,3 +65,13 @@ def test_charges_follow_the_capacitor_voltages():
     assert inside.all()
     expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + bench.C2 + bench.C3 + bench.VTUNE_LOAD), 0)
     assert charge == pytest.approx(expected, abs=1e-18)
+
+
+def test_charges_ignore_the_oscillator_ripple_on_vtune():
+    time = np.linspace(0, 10 * PERIOD, 200001)
+    ref = (np.arange(2, 8) + 0.5) * PERIOD
+    ripple = 0.02 * np.sin(2 * np.pi * 3.6e9 * time)
+    wave = {"nz": np.full_like(time, 0.6), "a": np.full_like(time, 0.6), "vtune": 0.6 + ripple}
+    charge, inside = bench.cycle_charges(time, wave, ref)
+    assert inside.all()
+    assert np.max(np.abs(charge)) < 0.5e-15

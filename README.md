@@ -54,7 +54,8 @@ every row that is not met or not built, are in `signoff/pending`.
 | `bandgap` | vref, line regulation 1.425 to 1.575 V | 0.5998 V, 0.35 mV | 0.6 V within 3% |
 | `bias` | output current, compliance error at 0.3 and 0.84 V | 10.005 uA, 0.01% and -0.09% | |
 | `loop_filter` | total capacitance, phase boost, third pole with 0.3 pF load | 42.4 pF, 63.6 deg, 32.4 MHz | |
-| `mmd_extend` | MMD_FIGURE | MMD_VALUE | ratios 8 to 31 |
+| `mmd_cell` | ratio with p = 0 and 1, highest input for divide-by-3, power of one cell | 2, 3, 3.5 GHz, 0.87 mW | first cell 2.0 GHz at slow |
+| `pump_transient` | charge per cycle into the filter at code 33, divider in phase, 0.5 ns late, 0.5 ns early | +9.7, +45.9, -23.7 fC | 0, +46, -46 fC (ideal) |
 
 ## Getting started
 
