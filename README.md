@@ -32,14 +32,30 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 Every figure below is from the schematic (no block is drawn yet) at the typical corner
 (tt, 27 C, 1.2 V and 1.5 V). Block figures come from `signoff sim signoff/klavet.toml
-BENCH --corner typical`, the bench named in the first column. The open items, including
-every row that is not met or not built, are in `signoff/pending`.
+BENCH --corner typical`, the bench named in the first column. The loop figures come from
+the waveforms of the `loop` bench at typical in the sign-off run of the commit before the
+one that reads the ratio bits mid-period (that run stopped in its analysis because it read
+the bits too early), analysed again with the committed code; the band search and gain come
+from `signoff sim signoff/klavet.toml loop --corner typical`, which reached the same band.
+The open items, including every row that is not met or not built, are in `signoff/pending`.
+
+The lock row is not met yet. The loop closes and pulls the 0.45 ns start error in, but
+vtune then keeps swinging by about 20 mV at about 2.7 MHz, which moves the 64-cycle
+estimate by tens of ppm from one window to the next. The pump gives about 76% of the ideal
+charge per unit of phase error, less on its down side, and +9.7 fC in phase
+(`pump_transient`), which is the first suspect.
+
+![Lock transient](doc/plots/lock_transient.png)
+
+The plot is the settling run at typical (schematic, transistor core with the behavioural
+oscillator and divider): the PFD time difference, the same less the modulator's own
+phase, and vtune.
 
 | Bench | Figure | Value | Limit or target |
 |---|---|---|---|
-| `loop` (settling run) | frequency error over the last 64 cycles (`lock_typical`) | LOOP_LOCK | 10 ppm |
-| `loop` (transistor run) | divider count errors, wrong corrections, power | LOOP_TRANSISTOR | 0, 0, 90 mW |
-| `loop` | band, oscillator gain, trim code | LOOP_CAL | |
+| `loop` (settling run) | frequency error over the last 64 of 360 cycles (`lock_typical`) | 14.0 ppm, not met | 10 ppm |
+| `loop` (transistor run) | divider count errors, cycles whose charge does not oppose the PFD difference, power | 0 of 10 periods, 2 of 8 judged cycles, 15.7 mW | 0, 0, 90 mW |
+| `loop` | band, oscillator gain (secant 0.45 to 0.75 V), trim code | 17, 214.9 MHz/V, 33 | codes 24 to 55 |
 | `pump` | worst untrimmed up/down mismatch, 16 samples | 0.45 to 1.28% | 2% |
 | `vco` | band 0 at 0.3 V to band 31 at 0.9 V | 3.284 to 3.961 GHz | covers 3.52 to 3.68 |
 | `vco` | Kvco over 0.3 to 0.9 V, bands 0, 15, 31 | 162, 189, 225 MHz/V | 130 to 310 |
@@ -109,9 +125,12 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 5. The settling run and the transistor run, side by side (below).
 
 A whole transistor loop at 3.6 GHz costs about 10 CPU seconds per ns of simulated time
-at typical (the 34 ns divider-count runs of step 2), and the loop needs about 2.4 us to
-settle from a 0.5 ns phase error. That is several hours a corner, so the two runs that
-the specification allows replace it at every corner, and each figure names its run:
+at typical: the ten-cycle transistor run (about 88 ns, with the loop closing at 17.5 ns)
+took 1041 CPU s, and its first pass (24 ns) 298 CPU s, in a run of the bench's transistor
+step alone at typical before the pump moved to current steering. The loop needs about
+2.4 us to settle from a 0.5 ns phase error, so a whole transistor run would take about
+7 hours a corner. The two runs that the specification allows replace it at every corner,
+and each figure names its run:
 
 | Run | Contents | Figures |
 |---|---|---|
