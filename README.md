@@ -56,7 +56,7 @@ phase, and vtune.
 | `loop` (settling run) | frequency error over the last 64 of 360 cycles (`lock_typical`) | 14.0 ppm, not met | 10 ppm |
 | `loop` (transistor run) | divider count errors, cycles whose charge does not oppose the PFD difference, power | 0 of 10 periods, 2 of 8 judged cycles, 15.7 mW | 0, 0, 90 mW |
 | `loop` | band, oscillator gain (secant 0.45 to 0.75 V), trim code | 17, 214.9 MHz/V, 33 | codes 24 to 55 |
-| `pump` | worst untrimmed up/down mismatch, 16 samples | 0.45 to 1.28% | 2% |
+| `pump` | worst untrimmed up/down mismatch over codes and 0.3 to 0.9 V, 16 samples | 0.37 to 1.75% (2.62% at slow, not met) | 2% |
 | `vco` | band 0 at 0.3 V to band 31 at 0.9 V | 3.284 to 3.961 GHz | covers 3.52 to 3.68 |
 | `vco` | Kvco over 0.3 to 0.9 V, bands 0, 15, 31 | 162, 189, 225 MHz/V | 130 to 310 |
 | `vco` | largest forward Vbc, peak Vce, cycle-mean Vce of the pair | 0.324, 1.81, 1.29 V | 0.4, 2.5, 1.4 V |
@@ -70,6 +70,7 @@ phase, and vtune.
 | `bandgap` | vref, line regulation 1.425 to 1.575 V | 0.5998 V, 0.35 mV | 0.6 V within 3% |
 | `bias` | output current, compliance error at 0.3 and 0.84 V | 10.005 uA, 0.01% and -0.09% | |
 | `loop_filter` | total capacitance, phase boost, third pole with 0.3 pF load | 42.4 pF, 63.6 deg, 32.4 MHz | |
+| `mmd_extend` | whole divider over ratio changes between 8 and 31: periods counted, miscounted, power | 17, 0, 4.53 mW | ratios 8 to 31 cycle by cycle |
 | `mmd_cell` | ratio with p = 0 and 1, highest input for divide-by-3, power of one cell | 2, 3, 3.5 GHz, 0.87 mW | first cell 2.0 GHz at slow |
 | `pump_transient` | charge per cycle into the filter at code 33, divider in phase, 0.5 ns late, 0.5 ns early | +9.7, +45.9, -23.7 fC | 0, +46, -46 fC (ideal) |
 

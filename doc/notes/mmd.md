@@ -35,3 +35,21 @@ Latency: the value on r[4:0] at a rising edge of `out` sets the length of the pe
 ## Open problem
 
 A single 8..15 period between two 16..31 periods miscounts the second of them. Cell 3 would have to finish its window and arm again on the same edge. Runs of two or more periods in each range are counted exactly in the behavioural model for every pair of ratios and every power-up state of cell 3. The loop uses 9..16, so a MASH sequence such as 16, 12, 16 will hit this.
+
+## Results
+
+Benches `mmd_cell` (prescaler-driven cell, and a copy on a swept CML clock for speed) and `mmd_extend` (whole chain behind the prescaler at 3.6 GHz, ratios 12, 11, 12, 13, 16, 8, 9, 31, 16, 12, 24, then en low).
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| cell ratio, p = 0 / p = 1 | 2 / 3 | 2 / 3 | 2 / 3 |
+| highest clock for divide by 3 (0.5 GHz steps) | 3.5 GHz | 3.5 GHz | 4.0 GHz |
+| cell power | 0.87 mW | 0.77 mW | 0.96 mW |
+| chain periods counted / miscounted | 17 / 0 | 18 / 1 | 17 / 0 |
+| divider power from vdd | 4.53 mW | 4.03 mW | 5.04 mW |
+| out rise, 10 to 90% | 80 ps | 108 ps | 59 ps |
+| retiming input edge to out | 0.35 ns | 0.45 ns | 0.26 ns |
+| narrowest out high pulse | 1.88 ns | 1.88 ns | 2.11 ns |
+| out edges while disabled | 0 | 0 | 0 |
+
+The slow miscount is the open problem below: the stimulus gave a single 12 between 16 and 24, and the 24 counted 8. The power is over the 4.2 mW budget, mostly from the 160 uA output latch in all four cells.
