@@ -1,22 +1,36 @@
-charge pump DC mismatch over every DAC code and 0.3 to 0.9 V out
+charge pump DC currents, bleed and mismatch over every DAC code from 0.3 to 0.9 V out, replica loop gain
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 iib vdd ib 10u
 
 * LOGIC INPUTS
-* DC levels through 50 Ohm, set by alter in the control block
-vup up_src 0 0
-vupb upb_src 0 {vdd}
-vdn dn_src 0 0
-vdnb dnb_src 0 {vdd}
+* Each input is the larger of a manual level, set by alter in the control block, and the
+* level that the selector asks for. Selector value k enables slice floor(k/3) (6 meaning all
+* six) in state k mod 3: up on, dn on, or both off. A negative k asks for nothing, so the
+* manual levels alone apply. Every input reaches the pump through 50 Ohm.
+vselect select 0 -1
+vup up_manual 0 0
+vdn dn_manual 0 0
 ven en_src 0 {vdd}
-vt0 t0_src 0 0
-vt1 t1_src 0 0
-vt2 t2_src 0 0
-vt3 t3_src 0 0
-vt4 t4_src 0 0
-vt5 t5_src 0 0
+vt0 t0_manual 0 0
+vt1 t1_manual 0 0
+vt2 t2_manual 0 0
+vt3 t3_manual 0 0
+vt4 t4_manual 0 0
+vt5 t5_manual 0 0
+bslice slice 0 v = floor((v(select) + 0.5) / 3)
+bstate state 0 v = v(select) - 3 * floor((v(select) + 0.5) / 3)
+bup up_src 0 v = max(v(up_manual), {vdd} * (abs(v(state)) < 0.5))
+bupb upb_src 0 v = {vdd} - v(up_src)
+bdn dn_src 0 v = max(v(dn_manual), {vdd} * (abs(v(state) - 1) < 0.5))
+bdnb dnb_src 0 v = {vdd} - v(dn_src)
+bt0 t0_src 0 v = max(v(t0_manual), {vdd} * ((abs(v(slice)) < 0.5) + (abs(v(slice) - 6) < 0.5)))
+bt1 t1_src 0 v = max(v(t1_manual), {vdd} * ((abs(v(slice) - 1) < 0.5) + (abs(v(slice) - 6) < 0.5)))
+bt2 t2_src 0 v = max(v(t2_manual), {vdd} * ((abs(v(slice) - 2) < 0.5) + (abs(v(slice) - 6) < 0.5)))
+bt3 t3_src 0 v = max(v(t3_manual), {vdd} * ((abs(v(slice) - 3) < 0.5) + (abs(v(slice) - 6) < 0.5)))
+bt4 t4_src 0 v = max(v(t4_manual), {vdd} * ((abs(v(slice) - 4) < 0.5) + (abs(v(slice) - 6) < 0.5)))
+bt5 t5_src 0 v = max(v(t5_manual), {vdd} * ((abs(v(slice) - 5) < 0.5) + (abs(v(slice) - 6) < 0.5)))
 rup up_src up 50
 rupb upb_src upb 50
 rdn dn_src dn 50
@@ -34,21 +48,40 @@ rt5 t5_src t5 50
 xdut vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 en ib out charge_pump
 vout out 0 0.6
 
+* REPLICA LOOP PROBE
+* A voltage source across the link between the replica amplifier and pbias, and a current
+* source into pbias, both 0 at DC. The link carries no current, so the DC runs see the cell
+* as it is.
+vprobe xdut.pbias xdut.pbias_drive dc 0 ac 0
+iprobe 0 xdut.pbias dc 0 ac 0
+
+* Guesses for the replica loop's nodes. Without them a few operating points, each the first
+* of a selector step, found no Newton solution and ended in ngspice's transient fallback,
+* which leaves the replica midpoint unsettled.
+.nodeset v(xdut.pbias)=0.62 v(xdut.pbias_drive)=0.62 v(xdut.replica)=0.3 v(xdut.rep_zero)=0.3 v(xdut.vbuf)=0.3 v(xdut.out_mean)=0.3
+.csparam high = {vdd}
+
+* 200 Newton iterations for each point of a DC sweep, against ngspice's 50. With 50, one
+* point of the nested sweep (fast, sample 15, out at 0.7 V, slice 4 idle) found no solution
+* and neither gmin nor source stepping recovered it.
+.options itl2=200
+
 .control
-* Results of each sweep are copied into one result plot, and the sweep plot is dropped.
-op
-let high = v(vdd)
+* Results are copied into one result plot, and each analysis plot is dropped.
 set high = "$&high"
 setplot new
 set result = $curplot
 
 * IDLE POWER AND LEAKAGE
-* Static power at code 40 with up and dn both off. With en low, out must draw nothing.
+* Static power at code 40 with up and dn both off, bleed included. With en low, out must draw
+* nothing.
 alter vt3 dc = $high
 alter vt5 dc = $high
-op
+dc vout 0.6 0.6 0.1
 let power = -1e6 * v(vdd) * i(vsupply)
 set power_uw = "$&power"
+destroy $curplot
+setplot $result
 alter ven dc = 0
 dc vout 0.3 0.9 0.3
 let leak = 1e9 * vecmax(abs(i(vout)))
@@ -60,61 +93,40 @@ alter vt3 dc = 0
 alter vt5 dc = 0
 
 * SLICE CURRENTS
-* One slice enabled at a time. At DC the slices share only gate nodes held by the bias and
-* the replica loop, so the current of any code is the sum of its slices. The direct run at
-* code 63 below checks that sum.
-foreach sign 1 -1
-  if $sign > 0
-    set direction = up
-    alter vup dc = $high
-    alter vupb dc = 0
-    alter vdn dc = 0
-    alter vdnb dc = $high
-  else
-    set direction = dn
-    alter vup dc = 0
-    alter vupb dc = $high
-    alter vdn dc = $high
-    alter vdnb dc = 0
-  end
-  foreach bit 0 1 2 3 4 5
-    alter vt$bit dc = $high
-    dc vout 0.3 0.9 0.05
-    set sweep = $curplot
-    setplot $result
-    let {$direction}{$bit} = $sign * {$sweep}.i(vout)
-    destroy $sweep
-    alter vt$bit dc = 0
-  end
-end
-
-* DIRECT RUN AT CODE 63
-foreach bit 0 1 2 3 4 5
-  alter vt$bit dc = $high
-end
-dc vout 0.3 0.9 0.05
+* One nested sweep runs every slice in every state, out from 0.3 to 0.9 V in 13 steps. The
+* bleed flows in all three states, so the idle current is taken from the other two. At DC
+* the slices share only gate nodes held by the bias and the replica loop, so the currents of
+* any code are the sums of its slices. The last slice number (6) is code 63 itself, which
+* checks those sums.
+dc vout 0.3 0.9 0.05 vselect 0 20 1
 set sweep = $curplot
 setplot $result
-let idn63 = -{$sweep}.i(vout)
-destroy $sweep
-alter vup dc = $high
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $high
-dc vout 0.3 0.9 0.05
-set sweep = $curplot
-setplot $result
-let iup63 = {$sweep}.i(vout)
+foreach bit 0 1 2 3 4 5 6
+  let first = 39 * $bit
+  let up_on = {$sweep}.i(vout)[first, first + 12]
+  let dn_on = {$sweep}.i(vout)[first + 13, first + 25]
+  let idle = {$sweep}.i(vout)[first + 26, first + 38]
+  let up{$bit} = up_on - idle
+  let dn{$bit} = idle - dn_on
+  let bleed{$bit} = idle
+end
 destroy $sweep
 let sum_up = up0 + up1 + up2 + up3 + up4 + up5
 let sum_dn = dn0 + dn1 + dn2 + dn3 + dn4 + dn5
-let sum_error = vecmax(100 * abs(sum_up - iup63) / iup63)
-let sum_error_dn = vecmax(100 * abs(sum_dn - idn63) / idn63)
+let sum_bleed = bleed0 + bleed1 + bleed2 + bleed3 + bleed4 + bleed5
+let sum_error = vecmax(100 * abs(sum_up - up6) / up6)
+let sum_error_dn = vecmax(100 * abs(sum_dn - dn6) / dn6)
+let sum_error_bleed = vecmax(100 * abs(sum_bleed - bleed6) / bleed6)
 if sum_error_dn > sum_error
   let sum_error = sum_error_dn
 end
+if sum_error_bleed > sum_error
+  let sum_error = sum_error_bleed
+end
 
 * EVERY CODE
+* The bleed of a code is likewise the sum of its slices, over the pump current of the same
+* code at the same output voltage.
 let mismatch_pct = 0
 let worst_code = 0
 let icp_ua = vector(64)
@@ -122,11 +134,13 @@ let code = 1
 while code < 64
   let iup = 0 * up0
   let idn = 0 * dn0
+  let ibleed = 0 * bleed0
   let weight = 1
   foreach bit 0 1 2 3 4 5
     if floor(code / weight) - 2 * floor(code / (2 * weight)) > 0.5
       let iup = iup + up{$bit}
       let idn = idn + dn{$bit}
+      let ibleed = ibleed + bleed{$bit}
     end
     let weight = 2 * weight
   end
@@ -136,7 +150,81 @@ while code < 64
     let worst_code = code
   end
   let icp_ua[code] = 0.5e6 * (iup[6] + idn[6])
+  if (code = 24) | (code = 33) | (code = 55)
+    set code = "$&code"
+    let ratio{$code} = 2 * ibleed / (iup + idn)
+  end
   let code = code + 1
+end
+
+* BLEED FIGURES
+* Codes 24 and 55 with out at 0.3 V (low) and 0.9 V (high), and code 33 at 0.6 V.
+let bleed_ratio_code24_low = ratio24[0]
+let bleed_ratio_code24_high = ratio24[12]
+let bleed_ratio_code33 = ratio33[6]
+let bleed_ratio_code55_low = ratio55[0]
+let bleed_ratio_code55_high = ratio55[12]
+let bleed_ratio_min = vecmin(ratio24)
+let bleed_ratio_max = vecmax(ratio24)
+if vecmin(ratio55) < bleed_ratio_min
+  let bleed_ratio_min = vecmin(ratio55)
+end
+if vecmax(ratio55) > bleed_ratio_max
+  let bleed_ratio_max = vecmax(ratio55)
+end
+
+* REPLICA LOOP
+* Loop gain at pbias from two AC runs at code 63 with the pumps idle: a voltage across the
+* link (vprobe), then a current into pbias (iprobe). The amplifier output is a current source
+* whose input depends on pbias alone, so the gain follows exactly from v(pbias) of the first
+* run and the probe current of the second. The figures are the worst of out at 0.3, 0.6 and
+* 0.9 V.
+foreach bit 0 1 2 3 4 5
+  alter vt$bit dc = $high
+end
+set gain_worst = 1000
+set margin_worst = 1000
+set crossing_worst = 0
+foreach level 0.3 0.6 0.9
+  alter vout dc = $level
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 10 100 1g
+  set voltage_run = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 10 100 1g
+  let sum = {$voltage_run}.v(xdut.pbias) - i(vprobe)
+  let loop = -sum / (1 + sum)
+  let loop_db = db(loop)
+  let loop_deg = 180 * cph(loop) / pi
+  let hertz = real(frequency)
+  let margin = -1000
+  let crossing = 0
+  let index = 1
+  while index < length(loop_db)
+    if (loop_db[index - 1] >= 0) & (loop_db[index] < 0)
+      let fraction = loop_db[index - 1] / (loop_db[index - 1] - loop_db[index])
+      let margin = 180 + loop_deg[index - 1] + fraction * (loop_deg[index] - loop_deg[index - 1])
+      let crossing = 1e-6 * (hertz[index - 1] + fraction * (hertz[index] - hertz[index - 1]))
+    end
+    let index = index + 1
+  end
+  let gain = loop_db[0]
+  if gain < $gain_worst
+    set gain_worst = "$&gain"
+  end
+  if margin < $margin_worst
+    set margin_worst = "$&margin"
+  end
+  if crossing > $crossing_worst
+    set crossing_worst = "$&crossing"
+  end
+  echo "replica loop with out at $level V: $&gain dB, $&margin deg at $&crossing MHz"
+  set current_run = $curplot
+  setplot $result
+  destroy $voltage_run
+  destroy $current_run
 end
 
 * FIGURES
@@ -155,6 +243,19 @@ echo "icp_code63_ua = $&icp_code63_ua"
 echo "sum_error_pct = $&sum_error"
 echo "power_uw = $power_uw"
 echo "leak_na = $leak_na"
+echo "bleed_ratio_code24_low = $&bleed_ratio_code24_low"
+echo "bleed_ratio_code24_high = $&bleed_ratio_code24_high"
+echo "bleed_ratio_code33 = $&bleed_ratio_code33"
+echo "bleed_ratio_code55_low = $&bleed_ratio_code55_low"
+echo "bleed_ratio_code55_high = $&bleed_ratio_code55_high"
+echo "bleed_ratio_min = $&bleed_ratio_min"
+echo "bleed_ratio_max = $&bleed_ratio_max"
+echo "replica_loop_gain_db = $gain_worst"
+echo "replica_phase_margin_deg = $margin_worst"
+echo "replica_crossover_mhz = $crossing_worst"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 
 .end

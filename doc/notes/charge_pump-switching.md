@@ -1,35 +1,77 @@
-# Charge pump switching
-
 ## Design
 
-Each slice now steers its current instead of cutting it. The current device and its code switch stay on while the slice is enabled, and a PMOS (up) or NMOS (down) pair at the current-device drain sends the current either to the output cascode or to a dummy cascode of the same size. The up dummy dumps into vss and the down dummy into vdd. Both cascodes hold the current-device drain at the same voltage (about vdd - 0.23 V for up, 0.21 V for down), so neither the gate-source nor the drain-source voltage of the large device moves when up or dn switches. The output still sees only cascode drains, and the replica and the reference mirror copy the new switch order device for device.
+Each slice steers its current instead of cutting it. The current device and its code switch stay on while the slice is enabled, and a PMOS (up) or NMOS (down) pair at the current-device drain sends the current either to the output cascode or to a dummy cascode of the same size. The up dummy dumps into vss and the down dummy into vdd. Both cascodes hold the current-device drain at the same voltage (about vdd - 0.23 V for up, 0.21 V for down), so the gate-source voltage of the large device does not move when up or dn switches. The output still sees only cascode drains, and the replica and the reference mirror copy the switch order device for device.
 
-The idle dump costs one Icp from each side whenever the slice is enabled (supply current 313 uA against 125 uA at code 33 in the transient bench operating point). We dump into the rails and not into `vbuf`, because the parking buffer is a class-A amplifier with 5.6 uA tails and cannot take the Icp that flows whenever only one side is pulsing.
+The idle dump costs one Icp from each side whenever the slice is enabled. We dump into the rails and not into `vbuf`, because the parking buffer is a class-A amplifier with 5.6 uA tails and cannot take the Icp that flows whenever only one side is pulsing.
+
+The bleed makes the pump work away from zero phase. In lock the divider leads the reference by about 2 ns, the up pulse is the PFD reset pulse every cycle, and only the down pulse changes width (0.6 to 2.8 ns of lead with the MASH). The charge must be affine in the lead over that range, so the bench sweeps the lead and fits a line there.
 
 ## Testbench
 
-`benches/pump_transient.sp` runs bandgap, bias (`ib_cp`), PFD, pump at code 33 and the loop filter with 0.44 pF extra on vtune. Ref and div are 150 MHz square waves through `sg13g2_buf_1` (1 kOhm, 100 ps edges), `hold` is high for the first 3 ns and node A starts at 0.58 V. Each case runs 12 reference cycles, and the charge into node A (a 0 V ammeter between `out` and `a`) is averaged over the last 8. An ideal pump gives 0, +46 fC and -46 fC (92 uA for 0.5 ns).
+`benches/pump_transient.sp` runs bandgap, bias (`ib_cp`), PFD, pump at code 33 and the loop filter with 0.44 pF extra on vtune, so that node A ripples as in the loop. The reference is a 150 MHz square wave and the divider a 0.55 ns pulse (one prescaler period, as the divider's own output), both through `sg13g2_buf_1` from 1 kOhm with 100 ps edges. `hold` is high for the first 3 ns.
+
+- One transient steps the lead (reference edge time less divider edge time) from -1.5 to +3 ns in 0.25 ns steps. The first lead is held for 40 reference cycles while the bias lines settle, then each lead runs two cycles and the second is measured, from 3.5 ns before a reference edge for one period. The control block writes the divider's PWL from this schedule.
+- The charge is the integral of a 0 V ammeter between `out` and node A.
+- A bench-only fixture keeps the mean of node A near 0.6 V. A PWL current source beyond the ammeter takes out the ideal mean current of each lead (bleed 0.25 of 92.4 uA, less 92.4 uA times the lead over the period), and a 2 kOhm anchor to 0.6 V through 100 uH takes the rest. The anchor is 94 kOhm at 150 MHz, so the ripple is untouched.
+- The fit is a least-squares line over the leads inside 0.6 to 2.8 ns (0.75 to 2.75 ns on the grid). The slope is given in fC/ns and as a fraction of 92.4 fC/ns (33 units of 2.8 uA), and the departure as the largest distance from the line over the charge that the fitted slope spans in 2.2 ns.
+- The bench prints its own CPU time (`cpu_s`, read from /proc by `scripts/cpu_seconds.py`), since ngspice keeps it out of reach of vectors.
 
 ## Results
 
-Typical corner, nominal devices.
+Schematic, `signoff sim signoff/klavet.toml pump_transient --corner CORNER`. Charge per cycle in fC.
 
-| Figure | source switches (before) | steering (now) |
+| Lead, ns | typical | slow | fast |
+|---|---|---|---|
+| -1.50 | 287.65 | 262.08 | 321.05 |
+| -1.25 | 263.77 | 240.27 | 295.62 |
+| -1.00 | 242.06 | 219.41 | 269.74 |
+| -0.75 | 220.10 | 199.17 | 246.88 |
+| -0.50 | 200.75 | 181.74 | 225.43 |
+| -0.25 | 184.58 | 166.24 | 207.00 |
+| 0 | 171.39 | 152.76 | 192.75 |
+| 0.25 | 153.71 | 136.25 | 175.28 |
+| 0.50 | 135.10 | 119.00 | 153.38 |
+| 0.75 | 113.38 | 100.85 | 131.16 |
+| 1.00 | 89.88 | 81.21 | 106.08 |
+| 1.25 | 67.39 | 61.37 | 79.63 |
+| 1.50 | 45.35 | 41.03 | 53.54 |
+| 1.75 | 22.24 | 20.48 | 27.14 |
+| 2.00 | -1.07 | -0.22 | 0.90 |
+| 2.25 | -24.34 | -21.04 | -25.25 |
+| 2.50 | -46.89 | -41.91 | -51.61 |
+| 2.75 | -70.17 | -62.79 | -77.71 |
+| 3.00 | -94.08 | -83.73 | -103.79 |
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `slope_fc_per_ns` | 91.62 | 82.00 | 104.73 |
+| `slope_fraction` (of 92.4 fC/ns) | 0.992 | 0.887 | 1.133 |
+| `intercept_fc` (fit at zero lead) | 182.09 | 163.39 | 210.37 |
+| `zero_lead_ns` (static offset) | 1.987 | 1.992 | 2.009 |
+| `affine_error_pct` (limit 2) | 0.34 | 0.57 | 0.29 |
+| `node_a_min_v`, `node_a_max_v` | 0.582, 0.612 | 0.568, 0.612 | 0.601, 0.617 |
+| `cpu_s` | 454 | 525 | 473 |
+
+The slope follows the bias block's `ib_cp`, which is vref over an rppd resistor and so moves with the resistor corner (low at fast, high at slow), as the loop filter's R1 does. The loop model should take the down slope and the bleed of its own corner: at typical 91.62 fC/ns and a bleed of 0.2515 of the pump current (code 33, `out` 0.6 V, from the main pump note).
+
+The previous designs at typical, from the bench of that time (three 12-cycle runs, node A starting at 0.58 V):
+
+| Figure | source switches | steering |
 |---|---|---|
 | `q_zero_fc` | -96.3 | 9.7 |
 | `q_late_fc` (div 0.5 ns late) | -69.9 | 45.9 |
 | `q_early_fc` (div 0.5 ns early) | -118.2 | -23.7 |
-| `mismatch_pct`, 16 samples | 0.45 to 1.28 | 0.37 to 1.75 |
-
-The 16-sample range before the change is the one in `charge_pump.md`. The bench takes about 2.5 minutes a case.
 
 ## Failures and fixes
 
-- With the switches at the source, the pump delivered net negative charge in every case, even with the divider 0.5 ns late. Every pulse moved the source of the selected current devices by about 0.6 V and turned their channels on and off, so the gate charge of several pF at code 33 was drawn from `pbias` (the replica amplifier) and `ib` (the reference diode). Both lines recovered slowly and the currents were wrong for most of the pulse. Steering the current removed the offset of about -96 fC.
-- With steering the charge rises only about 35 fC per 0.5 ns of phase error instead of 46 fC, and the in-phase charge is +9.7 fC. We suspected the replica loop following the 30 mV step that each pulse puts on node A (C2 is 1.5 pF). A 10 pF cmim from `pbias` to vdd gave 9.8, 44.5 and -23.1 fC, no real change, so it was removed and the cause is still open.
+- With the switches at the source, the pump delivered net negative charge in every case, even with the divider 0.5 ns late. Every pulse moved the source of the selected current devices by about 0.6 V and turned their channels on and off, so the gate charge of several pF at code 33 was drawn from `pbias` (the replica amplifier) and `ib` (the reference diode). Steering the current removed the offset of about -96 fC.
+- With steering alone the charge rose about 35 fC per 0.5 ns of phase error instead of 46 fC, with +9.7 fC in phase. The lead sweep showed three causes: the replica loop rang (the replica loop note), the down current devices sat in triode and tied `ib` to their drains, and the cascode gates followed their sources (the bias lines note). A 10 pF cmim on `pbias` had made no difference, because the loop itself was at fault.
+- The short bench recorded the settling of the bias lines as pump behaviour. Its successor measures only after 40 cycles, and a cycle measured right after a step differs from the next by under 0.3 fC in the locked range.
+- The divider pulse of the first sweeps was 1.6 ns wide, so its falling edge landed inside the longer down pulses. The PFD's flip-flop then disturbed that pulse by about 1 fC at one lead (departure 0.59% against 0.33% with a 3 ns pulse, typical). The bench now uses the divider's own 0.55 ns pulse, whose falling edge sits at a fixed place in every down pulse.
+- Without the anchor, node A sat at 0.59 to 0.65 V at typical but 0.77 to 0.79 V at slow, because the pump's extra 28 to 61 fC a cycle at zero lead is not in the ideal fixture. The anchor holds every corner within 0.58 to 0.62 V.
+- The ammeter current rings from one time point to the next after each edge, which is trapezoidal integration of the 0 V source in series with C2. Node voltages do not ring, and the integral of the ammeter current equals the charge change of the filter, so the figures stand. A 50 ps step limit in place of 20 ps moved the old bench's in-phase charge from 9.74 to 12.39 fC, so the bench keeps 20 ps.
 
 ## Open problems
 
-- `q_zero_fc` (+9.7 fC, limit 5 fC) and `q_early_fc` (-23.7 fC against -46 fC) still fail. Against the in-phase case, 0.5 ns of phase error adds +36.2 fC (late) and -33.4 fC (early), about 76% of 46 fC on both sides, and the +9.7 fC offset is what puts `q_late_fc` inside its window. Candidates are charge injection of the steering pair into the cascode sources (the PMOS pair is twice as wide as the NMOS pair), the kick of the down drain on `ib`, which has no decoupling of its own, and the time the down cascode source takes to recover after a short pulse. Probing `ib`, `pbias` and the cascode sources over one cycle is the next step.
-- The 16-sample `mismatch_pct` rose from 1.28% to 1.75% worst case (limit 2%), at codes 1 to 8. The slow and fast corners have not been rerun with the new slices.
-- The stability of the replica loop has not been simulated.
+- The bench holds node A at 0.6 V. A copy of the deck with the anchor and the start at 0.45 V, run at slow (node A 0.44 to 0.46 V), gives a departure of 0.73% and a slope of 84.3 fC/ns. With 0.85 V (node A 0.85 to 0.86 V, the up side of the design review's R24) it is 0.71%, 86.1 fC/ns and a zero-charge lead of 2.14 ns. Neither end is a figure of the bench, and 0.41 and 0.9 V have not been run.
+- The sweep has not been run with mismatch samples.
