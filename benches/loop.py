@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +24,9 @@ PRESCALE = 2
 SPREAD = modulator.SpreadSettings(enable=True, start_count=1200, start_down=True)
 BANDWIDTH = 1.5e6
 
+# Bleed over pump current of the behavioural loop
+BEHAVIOURAL_BLEED = 0.25
+
 # PRESET TAPS (tap k = 0.30 V + k * 37.5 mV)
 TAP_LOW, TAP_CENTRE, TAP_HIGH = 4, 8, 12
 
@@ -32,24 +34,48 @@ TAP_LOW, TAP_CENTRE, TAP_HIGH = 4, 8, 12
 SETTLE_CYCLES = 360
 TRANSISTOR_CYCLES = 10
 WINDOW = 64
-INITIAL_PHASE_ERROR = 0.5e-9
-TRANSISTOR_PHASE_ERROR = 0.1e-9
+# Phase errors at closing (divider edge less reference edge), against the static phase
+# offset that the pump's DC currents give. The loop settles 0.2 to 0.35 ns further ahead
+# than that (pump_transient's zero-charge lead at the three corners), because the down pulse
+# loses more charge to switching than the short up pulse. The settling run therefore starts
+# about 0.5 ns late against the loop's own offset and the transistor run close to it; both
+# print their error against the offset that the settling run finds.
+INITIAL_PHASE_ERROR = 0.2e-9
+TRANSISTOR_PHASE_ERROR = -0.2e-9
 
 # Reset of the modulator ends at 0.51 ns
 RESET_SETTLED = 2e-9
 
-# Edges between the modulator setting a ratio and the divider period that lasts it
-BEHAVIOURAL_LATENCY = 1
-MMD_LATENCY = 2
+# Earliest divider edge that a run may close on, after the oscillator and divider start
+SETTLE_CLOSING = 15e-9
+TRANSISTOR_CLOSING = 12e-9
 
-# Oscillator's vtune input, 0.13 to 0.55 pF over vtune and corners on the oscillator bench
-VTUNE_LOAD = 0.44e-12
+# Divider period at ratio 16 and the lowest band, a bound for the closing edge
+LONGEST_DIVIDER_PERIOD = 10e-9
+
+# Cosim output delay. A delay much shorter than the time step stops ngspice with a time
+# reversal in the Icarus shim when it rejects a step, so the cosim keeps 1 ns.
+COSIM_DELAY = 1e-9
+GATE_DELAY = 1e-12
+
+# From the logic's reference event to ref_clk (100 ps bridge edge and reference buffer), and
+# from the settling run's divider output to div_clk (bridge and kit buffer), typical
+REF_PATH = 161e-12
+DIV_PATH = 84e-12
+
+# Edges between the modulator setting a ratio and the divider period that lasts it,
+# in the transistor divider and in the settling run's counting divider alike
+MMD_LATENCY = 2
 
 # Averaging window of the filter voltages, about five oscillator periods
 CHARGE_WINDOW = 1.4e-9
 
 # Nominal filter capacitors, for the charge each cycle puts into the filter
 C1, C2, C3 = 40e-12, 1.5e-12, 0.5e-12
+
+# Oscillator runs at the preset taps, long enough for 20 prescaler periods after start-up
+TAP_RUN_STOP = 16e-9
+TAP_RUN_SETTLED = 4e-9
 
 
 # ngspice lines that void a run; a singular matrix that gmin stepping then solves does not
@@ -106,13 +132,12 @@ def write_kit_cells(corner):
     return path
 
 
-def compile_logic(corner, top, name):
+def compile_logic(corner, top, name, parameters):
     sources = sorted((ROOT / "benches" / "cosim").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
     output = corner.folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output),
-               f"-P{top}.START_COUNT={SPREAD.start_count}",
-               f"-P{top}.START_DOWN={int(SPREAD.start_down)}",
-               f"-P{top}.SPREAD_EN={int(SPREAD.enable)}"] + [str(s) for s in sources]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
+    command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
+    command += [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
@@ -170,16 +195,23 @@ def run_deck(corner, name, template, fields):
     output = corner.folder / f"{name}.txt"
     if output.exists():
         output.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = result.stdout + result.stderr
+    # The CPU time is that of this ngspice alone, read when it is reaped. The decks run side
+    # by side in threads, so a difference of RUSAGE_CHILDREN would add any other deck that
+    # ended meanwhile.
+    out_path, err_path = corner.folder / f"{name}.out", corner.folder / f"{name}.err"
+    with open(out_path, "w") as out_file, open(err_path, "w") as err_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder,
+                                   stdout=out_file, stderr=err_file)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
     (corner.folder / f"{name}.log").write_text(log)
     failed = [line for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"{name}: ngspice failed: {' | '.join(failed[:3]) or result.returncode}")
+    if process.returncode != 0 or failed:
+        raise BenchError(f"{name}: ngspice failed: {' | '.join(failed[:3]) or process.returncode}")
     return log, cpu
 
 
@@ -197,13 +229,20 @@ def kick(prefix, corner):
 
 # STEP 1: BAND AND GAIN ON TRANSISTORS
 
+OSCILLATOR_NAMES = ["tp", "tn", "vtune", "pre_p", "pre_n"]
+
+
+def oscillator_job(corner, kit, name, band, vtune, stop):
+    fields = dict(PRELUDE=prelude(corner, kit), VTUNE=vtune, KICK=kick("", corner),
+                  TIES=ties(bits("k", band, 5) | {"osc_en": 1}), STEP="4p", STOP=f"{stop:.3e}")
+    return name, "band.sp", fields
+
+
 def oscillator_frequency(corner, kit, band, tap_voltage):
     name = f"band{band:02d}"
-    fields = dict(PRELUDE=prelude(corner, kit), VTUNE=tap_voltage, KICK=kick("", corner),
-                  TIES=ties(bits("k", band, 5) | {"osc_en": 1}), STEP="4p", STOP="8n")
-    _, cpu = run_deck(corner, name, "band.sp", fields)
+    _, cpu = run_deck(corner, *oscillator_job(corner, kit, name, band, tap_voltage, 8e-9))
     corner.cpu_seconds["band"] = corner.cpu_seconds.get("band", 0) + cpu
-    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["tp", "tn", "vtune"])
+    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", OSCILLATOR_NAMES)
     edges = measure.crossings(time, wave["tp"] - wave["tn"], 0.0)
     edges = edges[edges > 4e-9]
     return measure.frequency_from_edges(edges)
@@ -215,7 +254,7 @@ def band_search(corner, kit, target):
 
     def frequency(band):
         if band not in cache:
-            cache[band] = oscillator_frequency(corner, kit, band, 0.30 + 0.0375 * TAP_CENTRE)
+            cache[band] = oscillator_frequency(corner, kit, band, tap_voltage(TAP_CENTRE))
         return cache[band]
 
     band = 0
@@ -228,41 +267,69 @@ def band_search(corner, kit, target):
     return band, cache
 
 
-def counted_frequency(corner, kit, band, tap):
-    """Oscillator frequency from the divider edges at a preset tap, ratio fixed at 12."""
-    name = f"count_tap{tap:02d}"
-    nominal = 0.30 + 0.0375 * tap
-    fields = dict(PRELUDE=prelude(corner, kit), VTUNE=nominal, KICK=kick("xanalog.xfast.", corner),
-                  TIES=ties(static_levels(band, 1, tap, 0, 1, ratio=RATIO_INT) | {"hold": 1}),
-                  STEP="4p", STOP="34n")
-    return name, "count.sp", fields
+def tap_voltage(tap):
+    return 0.30 + 0.0375 * tap
 
 
-def read_count(corner, name):
-    time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["div_clk", "vtune"])
-    edges = measure.crossings(time, wave["div_clk"], corner.vdd / 2)
-    edges = edges[edges > 8e-9]
-    if len(edges) < 4:
-        raise BenchError(f"{name}: {len(edges)} divider edges after start-up")
-    frequency = measure.frequency_from_edges(edges, cycles_per_edge=PRESCALE * RATIO_INT)
-    settled = time > edges[0]
-    return frequency, float(np.mean(wave["vtune"][settled])), len(edges)
+def tap_frequencies(corner, kit, band, taps):
+    """Oscillator frequency of the chosen band at preset taps, from the prescaler's edges."""
+    names = [f"tap{tap:02d}" for tap in taps]
+    jobs = [oscillator_job(corner, kit, name, band, tap_voltage(tap), TAP_RUN_STOP)
+            for name, tap in zip(names, taps)]
+    corner.cpu_seconds["taps"] = sum(cpu for _, cpu in run_many(corner, jobs))
+    frequencies, voltages = [], []
+    for name in names:
+        time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", OSCILLATOR_NAMES)
+        edges = measure.crossings(time, wave["pre_p"] - wave["pre_n"], 0.0)
+        edges = edges[edges > TAP_RUN_SETTLED]
+        if len(edges) < 10:
+            raise BenchError(f"{name}: {len(edges)} prescaler edges after start-up")
+        frequencies.append(measure.frequency_from_edges(edges, cycles_per_edge=PRESCALE))
+        voltages.append(float(np.mean(wave["vtune"][time > edges[0]])))
+    return np.array(frequencies), np.array(voltages)
+
+
+def vtune_load(corner, kit, band, vtune):
+    """Small-signal capacitance of the oscillator's vtune input at 1 MHz."""
+    fields = dict(PRELUDE=prelude(corner, kit), VTUNE=vtune,
+                  TIES=ties(bits("k", band, 5) | {"osc_en": 1}))
+    log, cpu = run_deck(corner, "load", "load.sp", fields)
+    corner.cpu_seconds["load"] = cpu
+    found = re.search(r"^vtune_load\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise BenchError("vtune load not printed")
+    load = float(found.group(1))
+    if not 0.05e-12 < load < 2e-12:
+        raise BenchError(f"vtune load {load:.3e} F is out of range")
+    return load
+
+
+def lock_voltage(frequency, frequencies, voltages):
+    """Tuning voltage for `frequency` between the measured points; refuses to extrapolate."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise BenchError(f"{frequency / 1e9:.4f} GHz lies outside the measured "
+                         f"{frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
+    return float(np.interp(frequency, frequencies, voltages))
 
 
 # STEP 2: PUMP CURRENT PER CODE
 
-def pump_currents(corner, kit, vtune):
-    """Up and down current at every DAC code, one operating point each."""
+def pump_currents(corner, kit, vtune, codes):
+    """Up, down and bleed current at the given DAC codes, one operating point each.
+
+    Every operating point starts again with gmin stepping (about 3 CPU seconds), so only
+    the codes that the run needs are measured.
+    """
     drivers = []
     for net in ("up", "upb", "dn", "dnb") + tuple(f"t{k}" for k in range(6)):
         drivers.append(f"vd_{net} {net}_source 0 dc 0")
         drivers.append(f"xdrive_{net} {net} {net}_source vdd_logic 0 sg13g2_buf_1")
     loop_lines = []
     high = corner.vdd
-    for code in range(1, 64):
+    for code in codes:
         for k in range(6):
             loop_lines.append(f"alter vd_t{k} dc = {high if (code >> k) & 1 else 0}")
-        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1)), ("idle", (0, 0))):
             loop_lines += [f"alter vd_up dc = {high * up}", f"alter vd_upb dc = {high * (1 - up)}",
                            f"alter vd_dn dc = {high * dn}", f"alter vd_dnb dc = {high * (1 - dn)}",
                            "op", f"let {side}_{code} = i(vout)", f"print {side}_{code}"]
@@ -270,19 +337,28 @@ def pump_currents(corner, kit, vtune):
                   LOOP="\n".join(loop_lines))
     log, cpu = run_deck(corner, "pump", "pump.sp", fields)
     corner.cpu_seconds["pump"] = cpu
-    values = dict(re.findall(r"^((?:up|dn)_\d+)\s*=\s*(\S+)", log, re.M))
-    up, down = [], []
-    for code in range(1, 64):
+    return pump_table(log, codes)
+
+
+def pump_table(log, codes):
+    """Up, down and bleed current per code from the printed source currents.
+
+    vout sinks what the pump sources into node A. The bleed flows in every state of an
+    enabled pump, so it is taken off both switched currents.
+    """
+    values = dict(re.findall(r"^((?:up|dn|idle)_\d+)\s*=\s*(\S+)", log, re.M))
+    up, down, bleed = {}, {}, {}
+    for code in codes:
         try:
-            # vout sinks what the up side sources and sources what the down side sinks
-            up.append(float(values[f"up_{code}"]))
-            down.append(-float(values[f"dn_{code}"]))
+            idle = float(values[f"idle_{code}"])
+            up[code] = float(values[f"up_{code}"]) - idle
+            down[code] = idle - float(values[f"dn_{code}"])
+            bleed[code] = idle
         except (KeyError, ValueError):
             raise BenchError(f"pump current at code {code} not printed") from None
-    up, down = np.array(up), np.array(down)
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise BenchError("pump current of the wrong sign")
-    return up, down
+        if up[code] <= 0 or down[code] <= 0 or bleed[code] < 0:
+            raise BenchError(f"pump current of the wrong sign at code {code}")
+    return up, down, bleed
 
 
 # STEP 3: SETTLING RUN
@@ -301,42 +377,61 @@ def fitted_table(voltages, frequencies):
     return f"[{control}]", f"[{frequency}]"
 
 
-def divider_edges_before_closing(corner, table, vtune, vvp):
-    fields = dict(CNTL=table[0], FREQ=table[1], VVP=vvp.name, VTUNE=vtune, STOP="40n")
-    run_deck(corner, "edges", "edges.sp", fields)
-    time, wave = measure.read_wrdata(corner.folder / "edges.txt", ["div"])
-    return divider_edges(time, wave, 0.6)
+def logic_parameters(earliest):
+    """Parameters of the cosim logic: the modulator's spread start and the run's closing.
+
+    The logic enables the pump on the first divider edge after `earliest` and raises
+    start on the next one, the compared edge.
+    """
+    return dict(START_COUNT=SPREAD.start_count, START_DOWN=int(SPREAD.start_down),
+                SPREAD_EN=int(SPREAD.enable), START=f"{earliest * 1e12:.3f}")
 
 
-def closing_times(div_edges, phase_error, earliest):
-    """Reference delay and hold release so that the first compared pair has `phase_error`."""
-    candidates = div_edges[div_edges > earliest]
-    if len(candidates) == 0:
-        raise BenchError("no divider edge to close the loop on")
-    pair = candidates[0]
-    # the reference source's midpoint lies 50 ps into its 100 ps edge
-    first_ref = pair - phase_error - 50e-12
-    delay = first_ref % REF_PERIOD
-    release = pair - REF_PERIOD / 2
-    return pair, delay, release
+def reference(corner, phase_error, start_delay=0.0):
+    """The deck lines that start the reference so that the compared pair has `phase_error`.
+
+    `start_delay` is the time from the compared divider edge at the detector to the
+    logic's start output. It is negative in the settling run, where the divider leaves the
+    cosim with start and reaches the detector through a bridge and a buffer, and it is the
+    cosim delay in the transistor run, where the cosim sees the transistor divider.
+    """
+    lead = closing_lead(phase_error, start_delay)
+    # the first edge passes two gates and every later one the output gate alone
+    fields = dict(LEAD=f"{lead:.6e}", RING_START=f"{lead + GATE_DELAY + REF_PERIOD / 2:.6e}",
+                  HALF=f"{REF_PERIOD / 2:.9e}", GATE=f"{GATE_DELAY:.1e}", VDD=corner.vdd)
+    text = (DECKS / "reference.sp").read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    return text
 
 
-def run_settle(corner, kit, band, trim, vtune, table, load_width):
-    vvp = compile_logic(corner, "settle_logic", "settle")
-    div_edges = divider_edges_before_closing(corner, table, vtune, vvp)
-    pair, delay, release = closing_times(div_edges, INITIAL_PHASE_ERROR, 15e-9)
-    stop = pair + (SETTLE_CYCLES + 0.5) * REF_PERIOD
+def closing_lead(phase_error, start_delay=0.0):
+    """Delay from the logic's start output to the reference's first edge.
+
+    The first edge passes two gates and the reference path. The reference can only
+    follow the divider edge it is timed from, so the divider must be early.
+    """
+    lead = -phase_error - REF_PATH - start_delay - 2 * GATE_DELAY
+    if lead <= 0:
+        raise BenchError(f"a phase error of {phase_error * 1e9:.3f} ns leaves the divider late")
+    return lead
+
+
+def closing_stop(earliest, phase_error, cycles):
+    """End of a run that closes on the second divider edge after `earliest`."""
+    return earliest + 2 * LONGEST_DIVIDER_PERIOD - phase_error + (cycles + 0.6) * REF_PERIOD
+
+
+def run_settle(corner, kit, band, trim, vtune, table, load, offset):
+    phase_error = offset + INITIAL_PHASE_ERROR
+    vvp = compile_logic(corner, "settle_logic", "settle", logic_parameters(SETTLE_CLOSING))
     fields = dict(PRELUDE=prelude(corner, kit), CNTL=table[0], FREQ=table[1], VVP=vvp.name,
-                  LOAD_W=f"{load_width:.3f}u", REF_DELAY=f"{delay:.6e}",
-                  RELEASE=f"{release:.6e}", RELEASE_END=f"{release + 50e-12:.6e}",
-                  ENABLE=f"{release - 1e-9:.6e}", ENABLE_END=f"{release - 0.95e-9:.6e}",
+                  REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
                   TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), VTUNE=vtune,
-                  STOP=f"{stop:.6e}", MAXSTEP="200p")
+                  STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
-    names = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4"]
-    time, wave = measure.read_wrdata(corner.folder / "settle.txt", names)
-    return time, wave, release
+    return measure.read_wrdata(corner.folder / "settle.txt", SETTLE_NAMES)
 
 
 def realised_ratios(time, wave, div_edges, level):
@@ -351,14 +446,14 @@ def realised_ratios(time, wave, div_edges, level):
         value += (measure.sample_at(time, wave[f"r{k}"], instants) > level).astype(int) << k
     return value
 
-def divider_edges(time, wave, level):
+def divider_edges(time, values, level):
     """Divider edges after the modulator's reset.
 
     d_cosim drives its outputs to an unknown level for a moment near 1 ns, which
     is not an edge, and the divider's first true edge is at least 12 prescaler
     periods after reset.
     """
-    edges = measure.crossings(time, wave["div"], level)
+    edges = measure.crossings(time, values, level)
     return edges[edges > RESET_SETTLED]
 
 
@@ -376,13 +471,13 @@ def period_ratios(first, count, ratios, latency):
     return np.asarray(realised)
 
 
-def loop_phase(time, wave, release, level, latency):
+def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     """Paired edges, PFD time differences and the modulator's own phase at each pair."""
-    ref_all = measure.crossings(time, wave["ref"], level)
-    div_all = divider_edges(time, wave, level)
-    ref, div = measure.pair_edges(ref_all, div_all, start=release)
+    ref_all = measure.crossings(time, wave[ref], level)
+    div_all = divider_edges(time, wave[div], level)
+    ref, div = measure.pair_edges(ref_all, div_all, offset=offset)
     first = int(np.searchsorted(div_all, div[0] - 1e-12))
-    cycles = first + len(div) + 8
+    cycles = len(div_all) + 8
     ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
     commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
     realised = period_ratios(first, len(div) - 1, ratios, latency)
@@ -393,7 +488,7 @@ def loop_phase(time, wave, release, level, latency):
     return ref, div, own_phase, first, ratios, div_all
 
 
-def cycle_charges(time, wave, ref):
+def cycle_charges(time, wave, ref, load):
     """Charge into the filter over each reference cycle, from its capacitor voltages.
 
     The varactors put about 40 mV of the oscillator's swing on vtune, so each voltage is
@@ -411,72 +506,89 @@ def cycle_charges(time, wave, ref):
         return measure.sample_at(time, wave[net], grid.ravel()).reshape(grid.shape).mean(axis=1)
 
     charge = np.zeros(len(before))
-    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + VTUNE_LOAD)):
+    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + load)):
         charge += capacitance * (averaged(net, after) - averaged(net, before))
     return charge, inside
 
-def run_transistor(corner, kit, band, trim, vtune):
-    vvp = compile_logic(corner, "loop_logic", "loop")
-    base = dict(PRELUDE=prelude(corner, kit), VVP=vvp.name, VTUNE=vtune,
-                TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), STEP="4p", MAXSTEP="4p")
-    start = dict(base, REF_DELAY="1", RELEASE="1", RELEASE_END="1.00001", ENABLE="1",
-                 ENABLE_END="1.00001", STOP="24n")
-    _, cpu_start = run_deck(corner, "transistor_start", "transistor.sp", start)
-    time, wave = measure.read_wrdata(corner.folder / "transistor_start.txt", TRANSISTOR_NAMES)
-    div_edges = divider_edges(time, wave, corner.vdd / 2)
-    pair, delay, release = closing_times(div_edges, TRANSISTOR_PHASE_ERROR, 12e-9)
-    stop = pair + (TRANSISTOR_CYCLES + 0.6) * REF_PERIOD
-    fields = dict(base, REF_DELAY=f"{delay:.6e}", RELEASE=f"{release:.6e}",
-                  RELEASE_END=f"{release + 50e-12:.6e}", ENABLE=f"{release - 1e-9:.6e}",
-                  ENABLE_END=f"{release - 0.95e-9:.6e}", STOP=f"{stop:.6e}")
+def run_transistor(corner, kit, band, trim, vtune, offset):
+    phase_error = offset + TRANSISTOR_PHASE_ERROR
+    vvp = compile_logic(corner, "loop_logic", "loop", logic_parameters(TRANSISTOR_CLOSING))
+    fields = dict(PRELUDE=prelude(corner, kit), VVP=vvp.name, REFERENCE=reference(corner, phase_error, COSIM_DELAY),
+                  VTUNE=vtune, TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)),
+                  STEP="4p", MAXSTEP="4p",
+                  STOP=f"{closing_stop(TRANSISTOR_CLOSING, phase_error, TRANSISTOR_CYCLES):.6e}")
     _, cpu = run_deck(corner, "transistor", "transistor.sp", fields)
-    corner.cpu_seconds["transistor_start"] = cpu_start
     corner.cpu_seconds["transistor"] = cpu
-    time, wave = measure.read_wrdata(corner.folder / "transistor.txt", TRANSISTOR_NAMES)
-    return time, wave, release
+    return measure.read_wrdata(corner.folder / "transistor.txt", TRANSISTOR_NAMES)
 
 
+SETTLE_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4", "ref_source", "div_source"]
 TRANSISTOR_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4",
                     "tp", "tn", "i_vdd", "i_osc"]
 
 
 # FIGURES
 
-def compared_cycles(corner, time, wave, release, latency):
-    """Edge pairs, realised ratios and pump corrections of a closed-loop run."""
+def compared_cycles(corner, time, wave, latency, load, estimate):
+    """Edge pairs, realised ratios and the charge of each cycle of a closed-loop run.
+
+    Edges are paired about `estimate`, the static phase offset that the pump currents give.
+    """
     level = corner.vdd / 2
-    ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, release, level, latency)
+    ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, level, latency, estimate)
     recorded = realised_ratios(time, wave, div_all, level)
     if list(recorded) != list(ratios[:len(recorded)]):
         raise BenchError("the modulator's ratios differ from its cycle model")
-    difference = div - ref
-    charge, inside = cycle_charges(time, wave, ref)
-    wrong, judged = measure.wrong_corrections(difference[inside], charge)
+    charge, inside = cycle_charges(time, wave, ref, load)
     return dict(ref=ref, div=div, own_phase=own_phase, first=first, recorded=recorded,
-                difference=difference, wrong=wrong, judged=judged)
+                difference=div - ref, charge=charge, inside=inside)
 
 
-def settle_figures(corner, time, wave, release):
-    cycles = compared_cycles(corner, time, wave, release, BEHAVIOURAL_LATENCY)
-    ref, difference = cycles["ref"], cycles["difference"]
-    corrected = difference - cycles["own_phase"][:len(difference)]
+def corrections(cycles, offset):
+    """Cycles whose charge does not oppose the departure from `offset`, and cycles judged."""
+    return measure.wrong_corrections(cycles["difference"][cycles["inside"]], cycles["charge"], offset)
+
+
+def settle_figures(corner, time, wave, load, estimate, sources=("ref_source", "div_source")):
+    """Figures of the settling run.
+
+    The loop's static phase offset is the mean PFD time difference over the last WINDOW
+    cycles, where the pump's mean charge is zero. The currents alone leave out the charge
+    that the short up pulse and the switching add in each cycle.
+
+    The lock error is taken from the edges of the two sources, the reference bridge and
+    the divider's bridge, because their ramps start and end on breakpoints and their
+    crossings are exact. Edges at the PFD inputs fall between time points and read a few
+    ps off, which is too coarse for a 64-cycle slope.
+    """
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
+    difference = cycles["difference"]
+    if len(difference) < 2 * WINDOW:
+        raise BenchError(f"{len(difference)} settling cycles, {2 * WINDOW} needed")
+    static = float(np.mean(difference[-WINDOW:]))
+    wrong, judged = corrections(cycles, static)
+    ref, div, own_phase, *_ = loop_phase(time, wave, corner.vdd / 2, MMD_LATENCY, estimate, *sources)
+    corrected = (div - ref) - own_phase[:len(div)]
     np.savetxt(corner.folder / "phase.csv",
-               np.column_stack([ref - ref[0], difference, corrected,
+               np.column_stack([ref - ref[0], div - ref, corrected,
                                 measure.sample_at(time, wave["vtune"], ref)]),
-               delimiter=",", header="time_s,pfd_difference_s,less_modulator_s,vtune_v",
+               delimiter=",", header="time_s,edge_difference_s,less_modulator_s,vtune_v",
                comments="")
     return {
         "lock_error_signed_ppm": measure.lock_error_ppm(corrected, REF_PERIOD, WINDOW),
-        "initial_phase_error_ns": difference[0] * 1e9,
+        "static_offset_ns": static * 1e9,
+        "initial_phase_error_ns": (difference[0] - static) * 1e9,
         "settle_cycles": len(difference),
-        "settle_wrong_corrections": cycles["wrong"],
-        "settle_judged_corrections": cycles["judged"],
+        "settle_wrong_corrections": wrong,
+        "settle_judged_corrections": judged,
     }
 
 
-def transistor_figures(corner, time, wave, release):
-    cycles = compared_cycles(corner, time, wave, release, MMD_LATENCY)
+def transistor_figures(corner, time, wave, load, estimate, static):
+    """Figures of the ten-cycle transistor run, judged against the settling run's offset."""
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
     ref, div = cycles["ref"], cycles["div"]
+    wrong, judged = corrections(cycles, static)
     periods = period_ratios(cycles["first"], len(div) - 1, cycles["recorded"], MMD_LATENCY)
     oscillator_edges = measure.crossings(time, wave["tp"] - wave["tn"], 0.0)
     window = (ref[-1] - 5 * REF_PERIOD, ref[-1])
@@ -485,10 +597,10 @@ def transistor_figures(corner, time, wave, release):
     return {
         "count_errors": measure.count_errors(oscillator_edges, div, periods, PRESCALE),
         "counted_periods": len(periods),
-        "wrong_corrections": cycles["wrong"],
-        "judged_corrections": cycles["judged"],
+        "wrong_corrections": wrong,
+        "judged_corrections": judged,
         "power_mw": power * 1e3,
-        "transistor_initial_phase_error_ns": cycles["difference"][0] * 1e9,
+        "transistor_initial_phase_error_ns": (cycles["difference"][0] - static) * 1e9,
     }
 
 
@@ -504,22 +616,16 @@ def behavioural_loop():
     frequencies = [f_start + kvco * (v - vtune) for v in voltages]
     table = fitted_table(voltages, frequencies)
     current = loop.pump_current_for(BANDWIDTH, kvco, PRESCALE * start_ratio, loop.LoopFilter())
-    vvp = compile_logic(corner, "settle_logic", "settle")
-    div_edges = divider_edges_before_closing(corner, table, vtune, vvp)
-    pair, delay, _ = closing_times(div_edges, INITIAL_PHASE_ERROR, 0.0)
-    stop = pair + (SETTLE_CYCLES + 0.5) * REF_PERIOD
-    # rising edges of the reference oscillator fall where its phase passes half a cycle
-    first_ref = pair - INITIAL_PHASE_ERROR
-    phase = (0.5 - first_ref * REF_FREQUENCY) % 1.0
+    offset = -BEHAVIOURAL_BLEED * REF_PERIOD
+    vvp = compile_logic(corner, "settle_logic", "settle", logic_parameters(SETTLE_CLOSING))
     fields = dict(PRELUDE=prelude(corner, kit), CNTL=table[0], FREQ=table[1], VVP=vvp.name,
-                  ICP=f"{current:.6e}", REF_PHASE=f"{360 * phase:.6f}",
-                  ENABLE=f"{first_ref - REF_PERIOD / 2:.6e}",
-                  ENABLE_END=f"{first_ref - REF_PERIOD / 2 + 10e-12:.6e}",
-                  VTUNE=vtune, STOP=f"{stop:.6e}", MAXSTEP="50p")
+                  REFERENCE=reference(corner, offset + INITIAL_PHASE_ERROR), ICP=f"{current:.6e}",
+                  BLEED=f"{BEHAVIOURAL_BLEED * current:.6e}", VTUNE=vtune, MAXSTEP="50p",
+                  STOP=f"{closing_stop(SETTLE_CLOSING, offset + INITIAL_PHASE_ERROR, SETTLE_CYCLES):.6e}")
     _, cpu = run_deck(corner, "behavioural", "behavioural.sp", fields)
     names = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4"]
     time, wave = measure.read_wrdata(corner.folder / "behavioural.txt", names)
-    figures = settle_figures(corner, time, wave, 0.0)
+    figures = settle_figures(corner, time, wave, load=0.0, estimate=offset, sources=("ref", "div"))
     figures["cpu_behavioural_s"] = cpu
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
@@ -536,40 +642,48 @@ def main():
     band, searched = band_search(corner, kit, target)
     figures["band"] = band
 
-    # oscillator gain of that band, divider edges counted at three taps
-    jobs = [counted_frequency(corner, kit, band, tap) for tap in (TAP_LOW, TAP_CENTRE, TAP_HIGH)]
-    cpus = run_many(corner, jobs)
-    corner.cpu_seconds["count"] = sum(cpu for _, cpu in cpus)
-    counted = [read_count(corner, job[0]) for job in jobs]
-    frequencies = [c[0] for c in counted]
-    voltages = [c[1] for c in counted]
+    # oscillator gain of that band at three taps
+    frequencies, voltages = tap_frequencies(corner, kit, band, (TAP_LOW, TAP_CENTRE, TAP_HIGH))
+    if not np.all(np.diff(frequencies) > 0):
+        raise BenchError(f"oscillator frequency does not rise with vtune: {frequencies}")
     kvco = (frequencies[2] - frequencies[0]) / (voltages[2] - voltages[0])
     figures.update(f_tap_low_ghz=frequencies[0] / 1e9, f_tap_high_ghz=frequencies[2] / 1e9,
                    v_tap_low=voltages[0], v_tap_high=voltages[2], kvco_mhz_per_v=kvco / 1e6)
-    if not np.all(np.diff(frequencies) > 0):
-        raise BenchError(f"oscillator frequency does not rise with vtune: {frequencies}")
 
-    # lock voltage at the run's start and the pump trim for 1.5 MHz
+    # the logic's trim from the counts it would make at the 0.45 and 0.75 V taps
+    count_high = loop.calibration_count(frequencies[2], RATIO_INT)
+    count_low = loop.calibration_count(frequencies[0], RATIO_INT)
+    constant = loop.trim_constant(BANDWIDTH, RATIO_INT, loop.LoopFilter())
+    trim = loop.trim_code(constant, count_high, count_low)
+    figures.update(count_difference=count_high - count_low, trim_constant=constant, trim_code=trim)
+
+    # lock voltage at the run's start, vtune load and pump currents there
     start_ratio = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, 1)[0]
     f_start = PRESCALE * start_ratio * REF_FREQUENCY
-    vtune = float(np.interp(f_start, frequencies, voltages))
-    up, down = pump_currents(corner, kit, vtune)
-    currents = (up + down) / 2
-    trim = loop.trim_code(BANDWIDTH, kvco, PRESCALE * start_ratio, loop.LoopFilter(load=VTUNE_LOAD),
-                          currents)
-    figures.update(vtune_lock_v=vtune, trim_code=trim, pump_current_ua=currents[trim - 1] * 1e6,
-                   unit_current_ua=currents[0] * 1e6)
+    vtune = lock_voltage(f_start, frequencies, voltages)
+    load = vtune_load(corner, kit, band, vtune)
+    up, down, bleed = pump_currents(corner, kit, vtune, sorted({1, trim}))
+    offset = -bleed[trim] / down[trim] * REF_PERIOD
+    filter_at_corner = loop.LoopFilter(load=load)
+    current = down[trim] * loop.CHARGE_SLOPE
+    figures.update(vtune_lock_v=vtune, vtune_load_pf=load * 1e12,
+                   pump_up_ua=up[trim] * 1e6, pump_down_ua=down[trim] * 1e6,
+                   bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
+                   static_offset_estimate_ns=offset * 1e9,
+                   crossover_mhz=loop.crossover(current, kvco, PRESCALE * start_ratio, filter_at_corner) / 1e6,
+                   phase_margin_deg=loop.phase_margin(current, kvco, PRESCALE * start_ratio, filter_at_corner,
+                                                      delay=REF_PERIOD / 2))
 
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
-    load_width = float(np.sqrt(VTUNE_LOAD / 1.5e-3) * 1e6)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle = pool.submit(run_settle, corner, kit, band, trim, vtune, table, load_width)
-        transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune)
+        settle = pool.submit(run_settle, corner, kit, band, trim, vtune, table, load, offset)
+        transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
         settle_run, transistor_run = settle.result(), transistor.result()
-    figures.update(settle_figures(corner, *settle_run))
+    figures.update(settle_figures(corner, *settle_run, load, offset))
     figures["lock_error_ppm"] = abs(figures["lock_error_signed_ppm"])
-    figures.update(transistor_figures(corner, *transistor_run))
+    static = figures["static_offset_ns"] * 1e-9
+    figures.update(transistor_figures(corner, *transistor_run, load, offset, static))
 
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value

@@ -64,11 +64,40 @@ def pump_current_for(bandwidth, kvco, total_ratio, loop_filter):
     return 1.0 / unit
 
 
-def trim_code(bandwidth, kvco, total_ratio, loop_filter, current_per_code):
-    """Pump DAC code nearest to the current for `bandwidth`, clamped to 1..63."""
-    wanted = pump_current_for(bandwidth, kvco, total_ratio, loop_filter)
-    codes = np.arange(1, 64)
-    currents = np.asarray(current_per_code, dtype=float)
-    if currents.shape != codes.shape or np.any(currents <= 0):
-        raise MeasurementError("pump current table must hold 63 positive entries")
-    return int(codes[np.argmin(np.abs(currents - wanted))])
+# PUMP TRIM
+# The logic counts the divider over CAL_WINDOW reference cycles at the 0.45 and 0.75 V
+# taps and sets trim = round(K / (count_high - count_low)). K is a design constant, so
+# the pump current keeps the bias's V/R tracking of R1 at every corner.
+CAL_WINDOW = 32768
+TAP_SPAN = 0.30                 # 0.45 to 0.75 V
+UNIT_CURRENT = 2.8e-6
+REF_FREQUENCY = 150e6
+PRESCALE = 2
+
+# Charge per unit of lead over code times UNIT_CURRENT at code 33, from pump_transient at
+# typical (91.62 fC/ns against 92.4, schematic)
+CHARGE_SLOPE = 0.992
+
+
+def calibration_count(frequency, ratio, window=CAL_WINDOW):
+    """Divider edges that the logic counts over `window` reference cycles."""
+    return int(np.floor(window * frequency / (PRESCALE * ratio * REF_FREQUENCY)))
+
+
+def trim_constant(bandwidth, ratio, loop_filter, charge_slope=CHARGE_SLOPE, kvco=200e6):
+    """K for a crossover at `bandwidth` with the nominal filter and unit current.
+
+    The crossover depends on Icp times Kvco alone, so K does not depend on the gain at
+    which it is worked out.
+    """
+    current = pump_current_for(bandwidth, kvco, PRESCALE * ratio, loop_filter) / charge_slope
+    difference = CAL_WINDOW * kvco * TAP_SPAN / (PRESCALE * ratio * REF_FREQUENCY)
+    return int(round(current / UNIT_CURRENT * difference))
+
+
+def trim_code(constant, count_high, count_low):
+    """The logic's trim code, round(K / (count_high - count_low)), clamped to 1..63."""
+    difference = count_high - count_low
+    if difference <= 0:
+        raise MeasurementError(f"count difference {difference} is not positive")
+    return int(min(max(round(constant / difference), 1), 63))

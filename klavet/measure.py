@@ -36,11 +36,12 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def pair_edges(ref_edges, div_edges, start=0.0):
+def pair_edges(ref_edges, div_edges, start=0.0, offset=0.0):
     """Reference and divider edges paired in order from the first reference edge after `start`.
 
-    A divider edge belongs to the reference edge nearest to it, so a pairing that
-    skips a cycle (a slip) is refused rather than measured.
+    A divider edge belongs to the reference edge nearest to it once the loop's static
+    phase offset (divider edge less reference edge in lock) is taken off, so a pairing
+    that skips a cycle (a slip) is refused rather than measured.
     """
     ref = np.asarray(ref_edges, dtype=float)
     div = np.asarray(div_edges, dtype=float)
@@ -48,12 +49,13 @@ def pair_edges(ref_edges, div_edges, start=0.0):
     if len(ref) < 2 or len(div) < 2:
         raise MeasurementError("too few edges to pair")
     period = np.median(np.diff(ref))
-    first = np.searchsorted(div, ref[0] - period / 2)
+    first = np.searchsorted(div, ref[0] + offset - period / 2)
     div = div[first:]
     count = min(len(ref), len(div))
     ref, div = ref[:count], div[:count]
-    if np.any(np.abs(div - ref) > period / 2):
-        raise MeasurementError("divider and reference edges are more than half a period apart")
+    if np.any(np.abs(div - ref - offset) > period / 2):
+        raise MeasurementError("divider and reference edges are more than half a period "
+                               "from the static phase offset")
     return ref, div
 
 
@@ -119,18 +121,22 @@ def count_errors(fast_edges, div_edges, ratios, prescale=2):
     return int(np.count_nonzero(counts != prescale * ratios))
 
 
-def wrong_corrections(time_differences, charges, threshold=20e-12):
-    """Cycles whose pump charge does not oppose a PFD time difference over `threshold`.
+def wrong_corrections(time_differences, charges, offset=0.0, threshold=20e-12):
+    """Cycles whose pump charge does not oppose a departure of the PFD time difference
+    from the loop's static phase offset by more than `threshold`.
 
-    A positive time difference is a late divider edge, which the pump must answer
-    with positive charge into node A, because the oscillator speeds up with vtune.
+    A time difference is the divider edge less the reference edge. The bleed makes the
+    loop settle with the divider early, at a difference of `offset` (negative). A
+    difference later than that must be answered with positive charge into node A,
+    because the oscillator speeds up with vtune.
     """
     difference = np.asarray(time_differences, dtype=float)
     charge = np.asarray(charges, dtype=float)
     if difference.shape != charge.shape:
         raise MeasurementError("time differences and charges differ in length")
-    judged = np.abs(difference) > threshold
-    wrong = judged & (np.sign(charge) != np.sign(difference))
+    departure = difference - offset
+    judged = np.abs(departure) > threshold
+    wrong = judged & (np.sign(charge) != np.sign(departure))
     return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
 
 

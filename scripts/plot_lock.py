@@ -14,7 +14,8 @@ def main(source, target):
     time_us = table["time_s"] * 1e6
 
     figure, (phase, tune) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    phase.plot(time_us, table["pfd_difference_s"] * 1e12, lw=0.6, color="0.6", label="PFD time difference")
+    phase.plot(time_us, table["edge_difference_s"] * 1e12, lw=0.6, color="0.6",
+               label="divider edge less reference edge")
     phase.plot(time_us, table["less_modulator_s"] * 1e12, lw=1.0, color="C0",
                label="less the modulator's own phase")
     phase.set_ylabel("divider late by (ps)")

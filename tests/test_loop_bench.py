@@ -1,21 +1,34 @@
+import types
+
 import numpy as np
 import pytest
 
 import loop as bench
+from klavet import modulator
 
 PERIOD = bench.REF_PERIOD
 
 
-def test_closing_times_put_the_reference_ahead_by_the_phase_error():
-    edges = np.array([8.0e-9, 14.7e-9, 21.4e-9, 28.0e-9])
-    pair, delay, release = bench.closing_times(edges, 0.5e-9, 15e-9)
-    assert pair == pytest.approx(21.4e-9)
-    midpoints = delay + 50e-12 + PERIOD * np.arange(10)
-    assert np.min(np.abs(midpoints - (pair - 0.5e-9))) == pytest.approx(0, abs=1e-15)
-    assert 0 <= delay < PERIOD
-    assert pair - PERIOD < release < pair - 0.5e-9
+def test_closing_lead_puts_the_reference_midpoint_after_the_divider():
+    assert bench.closing_lead(-1.7e-9) == pytest.approx(1.537e-9)
+    assert bench.closing_lead(-0.5e-9) == pytest.approx(0.337e-9)
+    # the divider reaches the detector after the start output
+    assert bench.closing_lead(-1.7e-9, -0.084e-9) == pytest.approx(1.621e-9)
+    # where the cosim sees the divider edge, its start output follows by the cosim delay
+    assert bench.closing_lead(-1.7e-9, 1e-9) == pytest.approx(0.537e-9)
     with pytest.raises(bench.BenchError):
-        bench.closing_times(edges, 0.5e-9, 40e-9)
+        bench.closing_lead(0.1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.closing_lead(-0.15e-9)
+    with pytest.raises(bench.BenchError):
+        bench.closing_lead(-1.1e-9, 1e-9)
+
+
+def test_closing_stop_covers_the_run():
+    stop = bench.closing_stop(12e-9, -1.8e-9, 10)
+    latest_pair = 12e-9 + 2 * bench.LONGEST_DIVIDER_PERIOD
+    assert stop > latest_pair + 1.8e-9 + 10 * PERIOD
+    assert stop < latest_pair + 1.8e-9 + 11 * PERIOD
 
 
 def test_period_ratios_follow_the_latency():
@@ -61,9 +74,9 @@ def test_charges_follow_the_capacitor_voltages():
     ref = (np.arange(2, 8) + 0.5) * PERIOD
     step = np.where(time > 4.5 * PERIOD, 0.01, 0.0)
     wave = {"nz": 0.6 + step, "a": 0.6 + step, "vtune": 0.6 + step}
-    charge, inside = bench.cycle_charges(time, wave, ref)
+    charge, inside = bench.cycle_charges(time, wave, ref, 0.44e-12)
     assert inside.all()
-    expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + bench.C2 + bench.C3 + bench.VTUNE_LOAD), 0)
+    expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + bench.C2 + bench.C3 + 0.44e-12), 0)
     assert charge == pytest.approx(expected, abs=1e-18)
 
 
@@ -72,6 +85,96 @@ def test_charges_ignore_the_oscillator_ripple_on_vtune():
     ref = (np.arange(2, 8) + 0.5) * PERIOD
     ripple = 0.02 * np.sin(2 * np.pi * 3.6e9 * time)
     wave = {"nz": np.full_like(time, 0.6), "a": np.full_like(time, 0.6), "vtune": 0.6 + ripple}
-    charge, inside = bench.cycle_charges(time, wave, ref)
+    charge, inside = bench.cycle_charges(time, wave, ref, 0.44e-12)
     assert inside.all()
     assert np.max(np.abs(charge)) < 0.5e-15
+
+
+def test_pump_table_takes_the_bleed_off_both_sides():
+    lines = []
+    for code in range(1, 64):
+        up, down, bleed = 2.8e-6 * code, 2.7e-6 * code, 0.7e-6 * code
+        # vout sinks what the pump sources into node A
+        lines += [f"up_{code} = {up + bleed:.6e}", f"dn_{code} = {bleed - down:.6e}",
+                  f"idle_{code} = {bleed:.6e}"]
+    up, down, bleed = bench.pump_table("\n".join(lines), [1, 33])
+    assert up[33] == pytest.approx(2.8e-6 * 33)
+    assert down[33] == pytest.approx(2.7e-6 * 33)
+    assert bleed[33] == pytest.approx(0.7e-6 * 33)
+    assert down[1] == pytest.approx(2.7e-6)
+    with pytest.raises(bench.BenchError):
+        bench.pump_table("\n".join(lines[:-1]), [63])
+    with pytest.raises(bench.BenchError):
+        bench.pump_table("\n".join(lines).replace("dn_7 = -", "dn_7 = "), [7])
+
+
+def test_lock_voltage_refuses_to_extrapolate():
+    frequencies, voltages = np.array([3.55e9, 3.59e9, 3.62e9]), np.array([0.45, 0.6, 0.75])
+    assert bench.lock_voltage(3.59e9, frequencies, voltages) == pytest.approx(0.6)
+    assert bench.lock_voltage(3.605e9, frequencies, voltages) == pytest.approx(0.675)
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage(3.63e9, frequencies, voltages)
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage(3.54e9, frequencies, voltages)
+
+
+def synthetic_run(error_ppm, edges=220, lead=1.0e-9, latency=bench.MMD_LATENCY):
+    """Waveforms of a loop whose oscillator follows the commanded ratio at a known error.
+
+    The divider realises the MASH sequence with `latency`, the ratio bits change 1.2 ns
+    after each divider edge, and the reference is a fixed 150 MHz clock.
+    """
+    ratios = modulator.mash_ratios(bench.RATIO_INT, 0, bench.SPREAD, edges)
+    commanded = modulator.commanded_ratios(bench.RATIO_INT, 0, bench.SPREAD, edges)
+    realised = bench.period_ratios(0, edges - 1, ratios, latency)
+    wanted = np.asarray([commanded[max(i - latency - 2, 0)] for i in range(edges - 1)])
+    periods = realised * PERIOD / (wanted * (1 + error_ppm * 1e-6))
+    div = 5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    ref = div[10] + lead + PERIOD * np.arange(edges - 20)
+
+    time = np.arange(0, div[-1] + 2e-9, 5e-12)
+    ramp = 20e-12
+
+    def clock(rising):
+        points_t, points_v = [0.0], [0.0]
+        for edge in rising:
+            points_t += [edge - ramp / 2, edge + ramp / 2, edge + 2e-9, edge + 2e-9 + ramp]
+            points_v += [0.0, 1.2, 1.2, 0.0]
+        return np.interp(time, points_t, points_v)
+
+    wave = {"ref": clock(ref), "div": clock(div)}
+    for k in range(5):
+        level = np.zeros_like(time)
+        for j, edge in enumerate(div):
+            level[time >= edge + 1.2e-9] = 1.2 * ((ratios[j] >> k) & 1)
+        wave[f"r{k}"] = level
+    for net in ("nz", "a", "vtune"):
+        wave[net] = np.full_like(time, 0.6)
+    return time, wave
+
+
+@pytest.mark.parametrize("error_ppm", [15.0, -15.0, 0.0])
+def test_settle_figures_recover_a_known_error_from_waveforms(tmp_path, error_ppm):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2)
+    time, wave = synthetic_run(error_ppm)
+    figures = bench.settle_figures(corner, time, wave, load=0.44e-12, estimate=-1.0e-9, sources=("ref", "div"))
+    assert figures["lock_error_signed_ppm"] == pytest.approx(error_ppm, abs=0.5)
+    own = figures["static_offset_ns"]
+    assert -2.5 < own < -0.5
+    assert figures["initial_phase_error_ns"] == pytest.approx(-1.0 - own, abs=1e-3)
+    assert (tmp_path / "phase.csv").is_file()
+
+
+def test_settle_figures_catch_a_wrong_latency(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2)
+    time, wave = synthetic_run(0.0, latency=bench.MMD_LATENCY - 1)
+    figures = bench.settle_figures(corner, time, wave, load=0.44e-12, estimate=-1.0e-9, sources=("ref", "div"))
+    assert abs(figures["lock_error_signed_ppm"]) > 20
+
+
+def test_settle_figures_refuse_ratio_bits_that_differ_from_the_modulator(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2)
+    time, wave = synthetic_run(0.0)
+    wave["r0"] = 1.2 - wave["r0"]
+    with pytest.raises(bench.BenchError):
+        bench.settle_figures(corner, time, wave, load=0.44e-12, estimate=-1.0e-9, sources=("ref", "div"))

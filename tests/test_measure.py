@@ -33,6 +33,22 @@ def test_pairing_refuses_a_slipped_cycle():
         measure.pair_edges(ref, np.concatenate((div[:5], div[6:] + 6.667e-9)))
 
 
+def test_pairing_follows_the_static_phase_offset():
+    ref = np.arange(10) * 6.667e-9 + 20e-9
+    div = ref - 1.7e-9 + np.array([0, -1.7, 0.8, -1.0, 0, 0.5, -1.6, 0, 0.3, 0]) * 1e-9
+    paired_ref, paired_div = measure.pair_edges(ref, div, offset=-1.7e-9)
+    assert np.allclose(paired_div - paired_ref, div - ref)
+    with pytest.raises(measure.MeasurementError):
+        measure.pair_edges(ref, div)
+    with pytest.raises(measure.MeasurementError):
+        measure.pair_edges(ref, np.concatenate((div[:5], div[6:] + 6.667e-9)), offset=-1.7e-9)
+    late = ref + (ref - div)
+    late_ref, late_div = measure.pair_edges(ref, late, offset=1.7e-9)
+    assert np.allclose(late_div - late_ref, ref - div)
+    with pytest.raises(measure.MeasurementError):
+        measure.pair_edges(ref, late, offset=-1.7e-9)
+
+
 def test_pairing_starts_at_the_first_reference_edge_after_start():
     ref = np.arange(10) * 6.0e-9
     div = ref - 0.2e-9
@@ -95,6 +111,16 @@ def test_wrong_corrections_in_both_orders():
     assert measure.wrong_corrections(difference, charge) == (1, 3)
     assert measure.wrong_corrections(-difference, -charge) == (1, 3)
     assert measure.wrong_corrections(difference, -charge) == (2, 3)
+
+
+def test_wrong_corrections_are_judged_against_the_static_offset():
+    offset = -1.7e-9
+    difference = offset + np.array([100e-12, -100e-12, 10e-12, -300e-12, 400e-12])
+    charge = np.array([1e-15, -1e-15, -5e-15, -4e-15, -3e-15])
+    assert measure.wrong_corrections(difference, charge, offset) == (1, 4)
+    assert measure.wrong_corrections(-difference, -charge, -offset) == (1, 4)
+    # against zero every cycle is early, so the positive charge of the first reads wrong
+    assert measure.wrong_corrections(difference, charge) == (1, 5)
 
 
 # FILES AND POWER

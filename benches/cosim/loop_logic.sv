@@ -1,13 +1,17 @@
-// Modulator in the transistor loop, clocked by the transistor divider.
-`timescale 1ps/1ps
+// Modulator in the transistor loop, clocked by the transistor divider, and the loop-closing controls.
+`timescale 1ps/1fs
 module loop_logic (
     input  logic [1:0] in,      // {rst_n, div_clk}
-    output logic [4:0] out      // ratio[4:0]
+    output logic [6:0] out      // {start, pump_enable, ratio[4:0]}
 );
 
-    parameter int START_COUNT = 1200;
-    parameter int START_DOWN  = 1;
-    parameter int SPREAD_EN   = 1;
+    parameter int  START_COUNT = 1200;
+    parameter int  START_DOWN  = 1;
+    parameter int  SPREAD_EN   = 1;
+    parameter real START       = 12000.0;
+
+    logic [4:0] ratio;
+    logic [1:0] closing;
 
     klavet_modulator modulator (
         .div_clk     (in[0]),
@@ -19,7 +23,14 @@ module loop_logic (
         .spread_half (16'd2400),
         .start_count (16'(START_COUNT)),
         .start_down  (START_DOWN[0]),
-        .ratio       (out)
+        .ratio       (ratio)
     );
+
+    closing_source #(.START(START)) source (
+        .in  ({in[0], 1'b0}),
+        .out (closing)
+    );
+
+    assign out = {closing, ratio};
 
 endmodule

@@ -1,4 +1,4 @@
-oscillator frequency for band search
+oscillator frequency for band search and at the preset taps
 @PRELUDE@
 .include @ROOT@/top/oscillator.sp
 
@@ -15,7 +15,7 @@ xprescaler vdd 0 tp tn ib_pre pre_p pre_n div2
 .tran @STEP@ @STOP@
 .control
 run
-wrdata @OUT@ v(tp) v(tn) v(vtune)
+wrdata @OUT@ v(tp) v(tn) v(vtune) v(pre_p) v(pre_n)
 quit
 .endc
 .end

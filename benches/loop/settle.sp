@@ -9,38 +9,31 @@ xcore vdd vdd_osc 0 ref_in div_clk hold t0 t1 t2 t3 t4 t5 cp_en pst_en s0 s1 s2 
 * The prescaler frequency against vtune is the one measured on transistors at this corner.
 .model pre_osc d_osc(cntl_array=@CNTL@ freq_array=@FREQ@ duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
-.model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"]
+.model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1e-9
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 vrst rst 0 pwl(0 1.2 100p 1.2 110p 0 500p 0 510p 1.2)
 arst [rst] [rst_d] to_digital
 aosc vtune pre_clk pre_osc
 * d_cosim maps the first node of a vector to its highest bit
-acosim [rst_d pre_clk] [div_d r4_d r3_d r2_d r1_d r0_d spare_d] modulator
+acosim [rst_d pre_clk] [div_d r4_d r3_d r2_d r1_d r0_d start_d enable_d] modulator
 aout [div_d r4_d r3_d r2_d r1_d r0_d] [div_a r4 r3 r2 r1 r0] to_analog
 xdiv_buffer div_clk div_a vdd_logic 0 sg13g2_buf_1
-xvtune_load vtune 0 cap_cmim w=@LOAD_W@ l=@LOAD_W@
+cvtune_load vtune 0 @LOAD@ ; oscillator's vtune input at the lock voltage, measured at this corner
 
-* REFERENCE
-vref_source ref_source 0 pulse(0 {vdd} @REF_DELAY@ 100p 100p 3.233333333n 6.666666667n)
-rref_source ref_source ref_in 50
-
-* LOOP CLOSES WHEN HOLD FALLS
-vhold hold_source 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
-xhold_buffer hold hold_source vdd_logic 0 sg13g2_buf_1
-
-* PUMP ENABLED JUST BEFORE THE LOOP CLOSES
-* The operating point does not converge at times with the pump enabled and node A held only by .ic.
-vpump_enable pump_enable_source 0 pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
-xpump_enable_buffer cp_en pump_enable_source vdd_logic 0 sg13g2_buf_1
+@REFERENCE@
 @TIES@
 .ic v(a)=@VTUNE@ v(xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
 
 .options method=trap
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
+* With any XSPICE device ngspice cuts trtol to 1, which halves the step of this deck and
+* doubles its run time. Its only analog-to-digital paths are the reset bridge and the
+* oscillator's control, so the analog default of 7 is kept.
+set xtrtol=7
 run
-wrdata @OUT@ v(xcore.ref_clk) v(div_clk) v(a) v(xcore.xfilter.nz) v(vtune) v(r0) v(r1) v(r2) v(r3) v(r4)
+wrdata @OUT@ v(xcore.ref_clk) v(div_clk) v(a) v(xcore.xfilter.nz) v(vtune) v(r0) v(r1) v(r2) v(r3) v(r4) v(ref_source) v(div_a)
 quit
 .endc
 .end

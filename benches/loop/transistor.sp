@@ -14,7 +14,7 @@ xclk_load clk_load clk_out vdd_logic 0 sg13g2_buf_8
 cclk_wire clk_out 0 100f
 
 * MODULATOR
-.model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"]
+.model modulator d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1e-9
 .model to_analog dac_bridge(out_low=0 out_high=1.2 t_rise=30e-12 t_fall=30e-12)
 * One threshold, because a bridge between two thresholds outputs an unknown level, and
 * 0 to unknown to 1 is two rising edges to Icarus.
@@ -22,7 +22,7 @@ cclk_wire clk_out 0 100f
 vrst rst 0 pwl(0 1.2 100p 1.2 110p 0 500p 0 510p 1.2)
 adigital [rst div_clk] [rst_d div_d] to_digital
 * d_cosim maps the first node of a vector to its highest bit
-acosim [rst_d div_d] [r4_d r3_d r2_d r1_d r0_d] modulator
+acosim [rst_d div_d] [start_d enable_d r4_d r3_d r2_d r1_d r0_d] modulator
 aratio [r4_d r3_d r2_d r1_d r0_d] [r4_a r3_a r2_a r1_a r0_a] to_analog
 xr4_buffer r4 r4_a vdd_logic 0 sg13g2_buf_1
 xr3_buffer r3 r3_a vdd_logic 0 sg13g2_buf_1
@@ -30,18 +30,7 @@ xr2_buffer r2 r2_a vdd_logic 0 sg13g2_buf_1
 xr1_buffer r1 r1_a vdd_logic 0 sg13g2_buf_1
 xr0_buffer r0 r0_a vdd_logic 0 sg13g2_buf_1
 
-* REFERENCE
-vref_source ref_source 0 pulse(0 {vdd} @REF_DELAY@ 100p 100p 3.233333333n 6.666666667n)
-rref_source ref_source ref_in 50
-
-* LOOP CLOSES WHEN HOLD FALLS
-vhold hold_source 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
-xhold_buffer hold hold_source vdd_logic 0 sg13g2_buf_1
-
-* PUMP ENABLED JUST BEFORE THE LOOP CLOSES
-* The operating point does not converge at times with the pump enabled and node A held only by .ic.
-vpump_enable pump_enable_source 0 pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
-xpump_enable_buffer cp_en pump_enable_source vdd_logic 0 sg13g2_buf_1
+@REFERENCE@
 @TIES@
 .ic v(a)=@VTUNE@ v(xanalog.xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
 
@@ -50,7 +39,11 @@ xpump_enable_buffer cp_en pump_enable_source vdd_logic 0 sg13g2_buf_1
 * on the tank instead kept the operating point from converging with this pump.
 ikick xanalog.xfast.tn xanalog.xfast.tp pulse(0 2m 0 10p 10p 40p 1)
 
-.options method=trap
+* OPERATING POINT
+* 1 TOhm from every node to ground, 1 pA a volt, far below the pump's 0.09 nA of leakage.
+* Without it gmin and source stepping both failed once the pump's selected slices conducted
+* with en low (typical, transient operating point).
+.options method=trap rshunt=1e12
 .tran @STEP@ @STOP@ 0 @MAXSTEP@
 .control
 run
