@@ -29,6 +29,8 @@ rtl:
 
 signoff:
 	signoff run $(CONFIG); status=$$?; \
+	echo "CPU time of the sign-off run and all it started (second line, user then system):"; times; \
+	echo "CPU time of each bench run:"; $(PYTHON) scripts/bench_cpu.py build/signoff/klavet; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ONE BENCH AT ONE CORNER

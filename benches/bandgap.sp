@@ -62,5 +62,8 @@ echo "vref_end_v = $&vref_end"
 echo "vref_peak_v = $&peak_v"
 echo "settle_us = $&settle_us"
 echo "startup_ok = $&start_ok"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -91,5 +91,8 @@ let comp_low = error[0]
 let comp_high = error[1]
 echo "comp_err_0v30_pct = $&comp_low"
 echo "comp_err_0v84_pct = $&comp_high"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -93,6 +93,9 @@ echo "out_high_v = $&out_high"
 echo "out_low_v = $&out_low"
 echo "buffer_mw = $&buffer_mw"
 echo "ib_v = $&ib_v"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 
 .end

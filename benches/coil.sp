@@ -13,5 +13,8 @@ let l_apparent_nh = 1e9 * imag(z) / omega
 let q_apparent = imag(z) / real(z)
 let r_parallel_ohm = mag(z) ^ 2 / real(z)
 print l_apparent_nh q_apparent r_parallel_ohm
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

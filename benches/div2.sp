@@ -137,6 +137,9 @@ end
 let ib_level = v(ib_pre)
 let ib_v = mean(ib_level[1,n-1]*window)/mean(window)
 echo "ib_v = $&ib_v"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 
 .end

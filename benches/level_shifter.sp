@@ -41,5 +41,8 @@ echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "out_high_v = $&out_high_v"
 echo "out_low_v = $&out_low_v"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

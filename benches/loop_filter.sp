@@ -17,8 +17,12 @@ meas ac pm_peak max zp from=1e5 to=1e8
 meas ac f3 when h3=0.7071
 meas ac re_mid find zr at=3e6
 let phase_boost_deg = pm_peak + 90
-let pole3_mhz = f3/1e6
+* R3 corner: -3 dB of vtune against node A, which is not a pole of the whole loop
+let r3_corner_mhz = f3/1e6
 let r_mid_kohm = re_mid/1e3
-print c_total_pf phase_boost_deg pole3_mhz r_mid_kohm
+print c_total_pf phase_boost_deg r3_corner_mhz r_mid_kohm
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -77,41 +77,28 @@ while ip < 2
     tran $&tstep $&tstop 0 $&tstep
 
     * RISING EDGES OF BOTH CELL OUTPUTS AFTER 8 NS
+    * Crossings are found on whole vectors of neighbouring points. A control loop
+    * over the points costs time in the square of their number.
     let va = v(fop) - v(fon)
     let vb = v(ffop) - v(ffon)
     let n = length(time)
-    let k = 1
-    let ca = 0
-    let cb = 0
-    let ta1 = 0
-    let ta2 = 0
-    let tb1 = 0
-    let tb2 = 0
-    while k < n
-      if time[k] > 8n
-        if va[k-1] < 0
-          if va[k] >= 0
-            let tc = time[k-1] + (time[k]-time[k-1])*(-va[k-1])/(va[k]-va[k-1])
-            if ca = 0
-              let ta1 = tc
-            end
-            let ta2 = tc
-            let ca = ca + 1
-          end
-        end
-        if vb[k-1] < 0
-          if vb[k] >= 0
-            let tc = time[k-1] + (time[k]-time[k-1])*(-vb[k-1])/(vb[k]-vb[k-1])
-            if cb = 0
-              let tb1 = tc
-            end
-            let tb2 = tc
-            let cb = cb + 1
-          end
-        end
-      end
-      let k = k + 1
-    end
+    let t0 = time[0,n-2]
+    let t1 = time[1,n-1]
+    let late = t1 gt 8n
+    let a0 = va[0,n-2]
+    let a1 = va[1,n-1]
+    let b0 = vb[0,n-2]
+    let b1 = vb[1,n-1]
+    let a_rise = (a0 lt 0) and (a1 ge 0) and late
+    let b_rise = (b0 lt 0) and (b1 ge 0) and late
+    let a_time = t0 + (t1-t0)*(-a0)/((a1-a0)*a_rise + (1-a_rise))
+    let b_time = t0 + (t1-t0)*(-b0)/((b1-b0)*b_rise + (1-b_rise))
+    let ca = floor(mean(a_rise)*(n-1) + 0.5)
+    let cb = floor(mean(b_rise)*(n-1) + 0.5)
+    let ta1 = vecmin(a_time*a_rise + (1-a_rise))
+    let ta2 = vecmax(a_time*a_rise)
+    let tb1 = vecmin(b_time*b_rise + (1-b_rise))
+    let tb2 = vecmax(b_time*b_rise)
 
     * RATIOS, PRESCALER CELL IN UNITS OF ITS 1.8 GHZ CLOCK
     let ra = 0
@@ -145,5 +132,8 @@ echo "ratio_p0 = $&ratio2"
 echo "ratio_p1 = $&ratio3"
 echo "fmax_div3_ghz = $&fmax_ghz"
 echo "cell_power_mw = $&power_mw"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -65,164 +65,22 @@ xben en ena vddl 0 sg13g2_buf_1
 
 .options method=trap
 .control
-tran 5.5p 250n
-rusage totaltime
-let tp = 1/1.8e9
-let vs = mean(v(vdd))
-let vo = v(out)
-let vout = v(out) - vs/2
-let r0v = v(r0)
-let r1v = v(r1)
-let r2v = v(r2)
-let r3v = v(r3)
-let r4v = v(r4)
+* The step limit is 15 ps and not the print step, which gives the same counts, edges and
+* power in about half the time.
+tran 5.5p 250n 0 15p
+* FIGURES
+* benches/mmd_extend_post.py reads these waveforms and prints the counts, edges and times. The
+* same loops over every time point in the control language took several CPU minutes.
 let vin = v(inp) - v(inn)
-let n = length(time)
-let te = vector(400)
-let ratio = vector(400)
-let nedge = 0
-let tin0 = 0
-let trise = 0
-let nrise = 0
-let tlo = 0
-let thigh_min = 1
-let tfall = 0
-let k = 1
-while k < n
-  if tin0 = 0
-    if time[k] > 20n
-      if vin[k-1] < 0
-        if vin[k] >= 0
-          let tin0 = time[k-1] + (time[k]-time[k-1])*(-vin[k-1])/(vin[k]-vin[k-1])
-        end
-      end
-    end
-  end
-  if vo[k-1] < 0.1*vs
-    if vo[k] >= 0.1*vs
-      let tlo = time[k]
-    end
-  end
-  if vout[k-1] < 0
-    if vout[k] >= 0
-      let tc = time[k-1] + (time[k]-time[k-1])*(-vout[k-1])/(vout[k]-vout[k-1])
-      let te[nedge] = tc
-      let rb = 0
-      if r0v[k] > vs/2
-        let rb = rb + 1
-      end
-      if r1v[k] > vs/2
-        let rb = rb + 2
-      end
-      if r2v[k] > vs/2
-        let rb = rb + 4
-      end
-      if r3v[k] > vs/2
-        let rb = rb + 8
-      end
-      if r4v[k] > vs/2
-        let rb = rb + 16
-      end
-      let ratio[nedge] = rb
-      let nedge = nedge + 1
-    end
-  end
-  if vo[k-1] < 0.9*vs
-    if vo[k] >= 0.9*vs
-      if tlo > 0
-        let trise = trise + time[k] - tlo
-        let nrise = nrise + 1
-      end
-    end
-  end
-  if vout[k-1] >= 0
-    if vout[k] < 0
-      if nedge > 0
-        let tf = time[k]
-        let hw = tf - te[nedge-1]
-        if hw < thigh_min
-          let thigh_min = hw
-        end
-      end
-    end
-  end
-  let k = k + 1
-end
-echo "edges = $&nedge"
-let j = 2
-let bad = 0
-let nstep = 0
-while j < nedge - 1
-  let cnt = floor((te[j+1] - te[j])/tp + 0.5)
-  let want = ratio[j-1]
-  let inside = 0
-  if te[j] > 15n
-    if te[j+1] < 207.2n
-      let inside = 1
-    end
-  end
-  if inside = 1
-    let nstep = nstep + 1
-    echo "count_$&nstep = $&cnt"
-    echo "ratio_$&nstep = $&want"
-    if cnt <> want
-      let bad = bad + 1
-    end
-  end
-  let j = j + 1
-end
-echo "miscounts = $&bad"
 let vrt = v(xmmd.xextend.rtp) - v(xmmd.xextend.rtn)
-let delay = 0
-let nd = 0
-let tin = 0
-let k = 1
-let j = 0
-while k < n
-  if vin[k-1] < 0
-    if vin[k] >= 0
-      let tin = time[k-1] + (time[k]-time[k-1])*(-vin[k-1])/(vin[k]-vin[k-1])
-    end
-  end
-  if vrt[k-1] < 0
-    if vrt[k] >= 0
-      if time[k] > 20n
-        let trt = tin
-        let j = 1
-      end
-    end
-  end
-  if j = 1
-    if vout[k-1] < 0
-      if vout[k] >= 0
-        let tc = time[k-1] + (time[k]-time[k-1])*(-vout[k-1])/(vout[k]-vout[k-1])
-        let delay = delay + tc - trt
-        let nd = nd + 1
-        let j = 0
-      end
-    end
-  end
-  let k = k + 1
-end
-let delay_ns = delay/nd*1e9
-let rise_ps = trise/nrise*1e12
-let high_min_ns = thigh_min*1e9
-let gated = 0
-let j = 0
-while j < nedge
-  if te[j] > 225n
-    if te[j] < 240n
-      let gated = gated + 1
-    end
-  end
-  let j = j + 1
-end
+set wr_singlescale
+wrdata mmd_extend.txt v(vdd) vin v(out) v(r0) v(r1) v(r2) v(r3) v(r4) vrt
+let vs = mean(v(vdd))
 meas tran isup avg i(vsup) from=20n to=207n
 let power_mw = -isup*vs*1000
 echo "power_mw = $&power_mw"
-echo "rise_10_90_ps = $&rise_ps"
-echo "delay_in_to_out_ns = $&delay_ns"
-echo "out_high_min_ns = $&high_min_ns"
-echo "edges_while_disabled = $&gated"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -72,7 +72,7 @@ xpfd_hold vdd 0 ref_hold div_hold hold up_hold upb_hold dn_hold dnb_hold pfd
 xload_hold vdd up_hold upb_hold dn_hold dnb_hold loads
 
 .control
-tran 2p 44n 0 2p
+tran 2p 44n 0 5p
 
 let half = v(vdd)[0]/2
 let low = 0.2*v(vdd)[0]
@@ -172,5 +172,8 @@ echo "release_stale_up_mv = $&release_stale_up_mv"
 echo "release_up_width_ps = $&release_up_width_ps"
 echo "power_lag_uw = $&power_lag_uw"
 echo "power_phase_uw = $&power_phase_uw"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

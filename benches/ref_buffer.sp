@@ -35,7 +35,7 @@ xramp vdd 0 in_ramp out_ramp ref_buffer
 xload_ramp vdd out_ramp ref_load
 
 .control
-tran 2p 60n 0 2p
+tran 2p 60n 0 5p
 
 let half = v(vdd)[0]/2
 let low = 0.2*v(vdd)[0]
@@ -95,5 +95,8 @@ echo "threshold_up_mv = $&threshold_up_mv"
 echo "threshold_down_mv = $&threshold_down_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "power_uw = $&power_uw"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

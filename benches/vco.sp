@@ -157,5 +157,8 @@ echo "power_mw = $&power_mw"
 echo "vtune_cin_low_ff = $&vtune_cin_low_ff"
 echo "vtune_cin_mid_ff = $&vtune_cin_mid_ff"
 echo "vtune_cin_high_ff = $&vtune_cin_high_ff"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

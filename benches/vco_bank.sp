@@ -65,5 +65,8 @@ let c_all_on_ff = imag(y)/22.6194671e9*1e15
 let q_all_on = imag(y)/real(y)
 echo "c_all_on_ff = $&c_all_on_ff"
 echo "q_all_on = $&q_all_on"
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

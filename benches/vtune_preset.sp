@@ -163,5 +163,8 @@ if (first < length(time)) & (cmp_low < vhalf)
   let cmp_offset_mv = 1000*(v(vtune)[first] - tap_ref)
 end
 print tap_ref cmp_low cmp_offset_mv
+
+* CPU TIME
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -32,6 +32,10 @@ Latency: the value on r[4:0] at a rising edge of `out` sets the length of the pe
 - The first 4-cell period after power-up counted 8 instead of 16 (mmd_extend typical), because cell 3 started in a random state. The `not fo3` term in the clock gate lets cell 3 step into its parked state on its own.
 - The first CML-to-CMOS converter (followers into a pair with a PMOS mirror load) took 550 ps from the retimed edge to `outraw`, because the mirror turns off slowly. The register then updated 0.25 ns after E, later than the arming edge of cell 3 when the 3-cell period before a 4-cell one has p0 = p1 = 0. We first tried 7 kOhm loads on the NMOS pair, but the followers leave only 0.61 V on its gates, the tail collapsed to 30 mV and `outraw` never switched (mmd_extend typical, no output edge). The pair is now PMOS with 7 kOhm loads to vss at 120 uA, and one kit inverter drives `outraw`. The retimed edge reaches `outraw` in 121 ps and `out` 156 ps later.
 
+- The `mmd_extend` bench ran out of its 30-minute limit at typical on a loaded machine (1794 CPU s and not finished), because the default step limit of a transient is its print step, 5.5 ps. With a 15 ps limit the same deck printed the same counts (22 edges, 0 miscounts), power (4.528 mW), rise (79.8 ps), delay (0.348 ns) and narrowest high pulse (1.883 ns) in about 17.5 CPU minutes, in a run of a copy of the deck that `signoff sim` generated at typical (schematic). A 30 ps limit took 20 minutes, because more steps were rejected.
+- In two copies of that deck run side by side at typical on a loaded machine, one that stops after the transient took 548 CPU s and the whole deck 941 s. The rest went to loops over every time point in the control language. `benches/mmd_extend_post.py` now reads the written waveforms and prints the same figures to every printed digit, and the deck took 492 CPU s (`signoff sim signoff/klavet.toml mmd_extend --corner typical`, schematic, loaded machine).
+- The `mmd_cell` bench found its crossings by the same kind of loop. Comparisons of whole shifted vectors give the same figures (ratios 2 and 3, 3.5 GHz, 0.87102 mW) in 447 CPU s against 572 (`signoff sim signoff/klavet.toml mmd_cell --corner typical`, both).
+
 ## Open problem
 
 A single 8..15 period between two 16..31 periods miscounts the second of them. Cell 3 would have to finish its window and arm again on the same edge. Runs of two or more periods in each range are counted exactly in the behavioural model for every pair of ratios and every power-up state of cell 3. The loop uses 9..16, so a MASH sequence such as 16, 12, 16 will hit this.

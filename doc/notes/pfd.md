@@ -24,3 +24,4 @@ With `hold` high and both inputs running, up and dn stay below 4 uV. After `hold
 - An 8 kOhm / 20 fF RC placed after the inverter gave 457 ps. The NOR took 166 ps on the slow RC ramp, against 68 ps on a sharp edge. We moved the RC ahead of the inverter, stiffened the C-element and reduced the RC to 6 kOhm / 14 fF.
 - Slow to fast spans 216 to 382 ps, so only about 16 ps of margin is left at each end of the 200 to 400 ps window. The pulse has not been run with mismatch.
 - Bench: a `meas` result named like a node (`up_lag`) shadowed the node vector, so later measures on `v(up_lag)` failed. Results now carry an `m_` prefix. The run also ended before the last pulse at the slow corner, so it was extended to 44 ns.
+- Bench run time: the transient's step limit was its 2 ps print step. A 5 ps limit gives the same figures within 0.3 ps and 1% (the reset pulse 288.68 against 288.63 ps) in 52 CPU s against 106 (`signoff sim signoff/klavet.toml pfd --corner typical`, both).

@@ -19,3 +19,4 @@ The added jitter has not been estimated yet.
 ## Failures and fixes
 
 - Bench: the sine crosses 0.6 V rising exactly at the start of the measurement window (20 ns), so the first rising delay came out at -6.1 ns. The sine measures now open at 19.5 ns.
+- Bench run time: the transient's step limit was its 2 ps print step. A 5 ps limit gives the same figures within 0.2 ps and 0.01 mV (square rise 35.42 against 35.30 ps, hysteresis 347.56 mV in both) in 35 CPU s against 77 (`signoff sim signoff/klavet.toml ref_buffer --corner typical`, both).
