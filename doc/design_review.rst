@@ -160,3 +160,138 @@ Cases of the second review
      - ``pfd`` bench (no output pulses under ``hold``); the ``loop`` bench closes the loop
        this way. The standby sequence that drives ``hold`` is not built yet (pending
        ``case_standby_pfd``).
+
+Findings of the review of the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The steering pairs put 12 to 22 fC into each pulse and a pulse shorter than the
+       0.6 ns handover gets two thirds of its slope, so with the MASH the loop wanders by
+       tens of ppm.
+     - serious
+     - A sourced bleed of a quarter of Icp, scaled with the code, so the loop locks with the
+       divider about 2 ns early and only long down pulses vary. Local capacitors hold the
+       cascode gates.
+     - ``pump_transient`` sweeps the lead from -1.5 to +3 ns after 40 cycles and prints the
+       departure from an affine law; ``lock_typical`` in the ``loop`` bench.
+   * - R15
+     - ``ib``, ``pbias`` and the replica node follow the pump's activity, so the up and down
+       currents move by several percent over 20 cycles.
+     - serious
+     - Decoupled ``ib`` at the slices, and a replica loop that compares against a low-pass
+       copy of ``out`` with its second pole set by a resistor load. The code bits alone
+       select slices and ``en`` only steers, so enabling the pump draws no gate charge from
+       the bias lines.
+     - ``pump`` prints the replica loop's gain and phase margin; ``pump_transient`` measures
+       after its first 40 cycles and prints the charge of the 20 cycles after ``en`` rises.
+   * - R16
+     - The bench trimmed to an absolute current with the nominal filter and without the
+       pump's charge slope, so the crossover came out near 1.1 MHz.
+     - serious
+     - The ``loop`` bench trims with the logic's formula, ``round(K / (count_high -
+       count_low))``, where K includes the measured charge slope, and prints the crossover
+       that the trim gives.
+     - ``tests/test_loop.py`` (trim from counts, trim with the resistors moved by 10%); the
+       ``loop`` bench's ``crossover_mhz``. The bandwidth rows need the model (pending).
+   * - R17
+     - At slow the dividers divide wrongly at the oscillator's own swing of 0.34 V a side.
+     - serious
+     - Not done yet: size the dividers for the measured swing and drive their benches with it.
+     - Pending (``corners``, ``divider_count``).
+   * - R18
+     - At fast the varactor gain falls to 57 to 149 MHz/V below 0.6 V.
+     - serious
+     - Not done yet: varactor gate biases from vref through replicas.
+     - Pending (``corners``); the oscillator rows of local gain are not built.
+   * - R19
+     - The oscillator's gain falls by a third from -40 to 125 C after trim.
+     - serious
+     - Not done yet, as R18; the model's hot and cold case.
+     - Pending (``model``).
+   * - R20
+     - The varactor slices' isolated p-well diode is missing from the netlist.
+     - serious
+     - Not done yet.
+     - Pending (``corners``).
+   * - R21
+     - The loop's MASH never gives two 4-cell periods close together, and the listed divider
+       miscount cannot occur below a mean of 12.33.
+     - serious
+     - Not done yet: state the supported sequences and test them.
+     - Pending (``mmd_short_period``).
+   * - R22
+     - The settling run's divider had a latency of one edge against two in the transistor
+       divider, a fixed vtune load and the nominal trim.
+     - serious
+     - The behavioural divider has the transistor latency, the vtune load is measured at the
+       corner's lock voltage, and the trim is the logic's.
+     - ``tests/test_settle_divider.py`` compares the behavioural divider's periods with the
+       transistor latency for a MASH sequence; the ``loop`` bench prints ``vtune_load_pf``.
+   * - R23
+     - Figures did not all name their run, the lock voltage was interpolated with a silent
+       clamp, and the edge pairing and ratio read-back had no tests.
+     - serious
+     - Figures name their run in the README; the lock voltage refuses to extrapolate.
+     - ``tests/test_loop_bench.py`` (synthetic waveforms with a known frequency error and
+       latency, ratio bits that differ, the pump table, the clamp).
+   * - R24
+     - The up side has about 35 mV across its cascode at slow with node A at 0.9 V.
+     - serious
+     - Not done yet beyond the bleed's own headroom.
+     - Pending (``corners``).
+   * - R25
+     - A 64-cycle window near a triangle vertex reads 10 to 50 ppm with an ideal loop.
+     - serious
+     - The loop runs start mid-ramp, so no vertex falls in them; the relock measurement
+       needs the model.
+     - Pending (``model``).
+   * - R26
+     - The PFD reset pulse has 16 ps of margin and no mismatch run.
+     - minor
+     - Not done yet.
+     - Pending (``corners``).
+   * - R27
+     - Reasons and wire loads are missing in places.
+     - minor
+     - Not done yet for ``vtune_preset``, ``vco``, ``vco_bank`` and ``level_shifter``.
+     - Pending (``corners``).
+   * - R28
+     - CI took 37 minutes and setup did not check for ``read_slang``.
+     - minor
+     - ``scripts/setup.sh`` checks that Yosys reads ``read_slang``; the CI time is recorded
+       in the README.
+     - ``make setup``.
+   * - R29
+     - The ``loop_filter`` bench called the R3 corner the third pole.
+     - minor
+     - The figure is now ``r3_corner_mhz``.
+     - ``loop_filter`` bench.
+   * - R30
+     - A bleed at 0.15 of Icp lets the wander return.
+     - serious
+     - The bleed is a quarter of Icp at every code.
+     - ``pump`` prints the bleed over Icp at codes 24 and 55 with ``out`` at 0.3 and 0.9 V.
+   * - R31
+     - A single varactor transition cannot hold the local gain within 6% of the secant.
+     - serious
+     - Not done yet.
+     - Pending (``corners``, ``model``).
+   * - R32
+     - Relock keeps little margin with the bleed.
+     - minor
+     - The PFD is held through standby by its ``hold`` input.
+     - Pending (``model``, ``relock_time``).
+   * - R33
+     - The bleed raises the pump's noise about sixfold.
+     - minor
+     - The jitter estimate must use the real duty cycle.
+     - Pending (``jitter``).

@@ -23,4 +23,7 @@ for library in ivlng.so ivlng.vpi; do
     [ -n "$found" ] || { echo "setup: ngspice has no $library for d_cosim" >&2; exit 1; }
 done
 
+# The RTL check reads SystemVerilog through the read_slang front end built into Yosys.
+yosys -q -p "help read_slang" >/dev/null 2>&1 || { echo "setup: yosys has no read_slang" >&2; exit 1; }
+
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib

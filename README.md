@@ -31,32 +31,37 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) at the typical corner
-(tt, 27 C, 1.2 V and 1.5 V). Block figures come from `signoff sim signoff/klavet.toml
-BENCH --corner typical`, the bench named in the first column. The loop figures come from
-the waveforms of the `loop` bench at typical in the sign-off run of the commit before the
-one that reads the ratio bits mid-period (that run stopped in its analysis because it read
-the bits too early), analysed again with the committed code; the band search and gain come
-from `signoff sim signoff/klavet.toml loop --corner typical`, which reached the same band.
-The open items, including every row that is not met or not built, are in `signoff/pending`.
+(tt, 27 C, 1.2 V and 1.5 V) unless its row says otherwise. Block figures come from
+`signoff sim signoff/klavet.toml BENCH --corner typical`, the bench named in the first
+column; the mismatch figures from the same command without `--samples 0`, which runs the
+16 samples of the row. The loop figures come from `signoff sim signoff/klavet.toml loop
+--corner typical` (the settling run or the transistor run, as named), and those at fast
+from the same at `--corner fast`. The open items, including every row that is not met or
+not built, are in `signoff/pending`.
 
-The lock row is not met yet. The loop closes and pulls the 0.45 ns start error in, but
-vtune then keeps swinging by about 20 mV at about 2.7 MHz, which moves the 64-cycle
-estimate by tens of ppm from one window to the next. The pump gives about 76% of the ideal
-charge per unit of phase error, less on its down side, and +9.7 fC in phase
-(`pump_transient`), which is the first suspect.
+The typical loop meets the lock row: the settling run closes from 0.58 ns of phase error
+against the loop's static offset of -2.05 ns and settles to 9.29 ppm over its last 64
+cycles, with the modulator and the spread acting. The ten transistor cycles count every
+divider period right and correct in the right sense in every judged cycle.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
 The plot is the settling run at typical (schematic, transistor core with the behavioural
 oscillator and divider): the PFD time difference, the same less the modulator's own
-phase, and vtune.
+phase, and vtune. `make loop` writes it.
 
 | Bench | Figure | Value | Limit or target |
 |---|---|---|---|
-| `loop` (settling run) | frequency error over the last 64 of 360 cycles (`lock_typical`) | 14.0 ppm, not met | 10 ppm |
-| `loop` (transistor run) | divider count errors, cycles whose charge does not oppose the PFD difference, power | 0 of 10 periods, 2 of 8 judged cycles, 15.7 mW | 0, 0, 90 mW |
-| `loop` | band, oscillator gain (secant 0.45 to 0.75 V), trim code | 17, 214.9 MHz/V, 33 | codes 24 to 55 |
-| `pump` | worst untrimmed up/down mismatch over codes and 0.3 to 0.9 V, 16 samples | 0.37 to 1.75% (2.62% at slow, not met) | 2% |
+| `loop` (settling run) | frequency error over the last 64 of 362 cycles (`lock_typical`) | 9.29 ppm, met | 10 ppm |
+| `loop` (settling run) | static phase offset, initial phase error against it, cycles whose charge does not oppose the departure | -2.05 ns, +0.58 ns, 4 of 349 | |
+| `loop` (transistor run) | divider count errors, cycles whose charge does not oppose the departure, power | 0 of 11 periods, 0 of 12 judged cycles, 15.9 mW | 0, 0, 90 mW |
+| `loop` | band, oscillator gain (secant 0.45 to 0.76 V), count difference, trim code | 17, 215.6 MHz/V, 606, 33 | codes 24 to 55 |
+| `loop` | crossover and phase margin from the trim, the corner's gain, pump current and vtune load | 1.47 MHz, 58.3 deg | 1.5 MHz |
+| `loop` at fast | lock error (settling run), count errors and wrong corrections (transistor run), power | 76.3 ppm (not met), 0, 0, 17.9 mW | 10 ppm, 0, 0 |
+| `pump` | worst untrimmed up/down mismatch over codes and 0.3 to 0.9 V, 16 samples | 0.34 to 1.27% (slow 0.39 to 2.09%, not met; fast 0.28 to 1.62%) | 2% |
+| `pump` | bleed over pump current at codes 24 and 55, replica loop margin | 0.2514 to 0.2517, 59.5 deg | |
+| `pump_transient` | charge slope at code 33 against the ideal 92.4 fC/ns, departure from affine over leads of 0.6 to 2.8 ns, zero-charge lead | 91.62 fC/ns, 0.34%, 1.99 ns | |
+| `pump_transient` | charge of the first cycle after `en` rises against steady state, cycles until within 2 fC | -20.3 fC, 3 | |
 | `vco` | band 0 at 0.3 V to band 31 at 0.9 V | 3.284 to 3.961 GHz | covers 3.52 to 3.68 |
 | `vco` | Kvco over 0.3 to 0.9 V, bands 0, 15, 31 | 162, 189, 225 MHz/V | 130 to 310 |
 | `vco` | largest forward Vbc, peak Vce, cycle-mean Vce of the pair | 0.324, 1.81, 1.29 V | 0.4, 2.5, 1.4 V |
@@ -69,10 +74,9 @@ phase, and vtune.
 | `vtune_preset` | tap 0 and tap 16, worst step error, comparator offset | 0.3002, 0.8991 V, 0.24%, 0.79 mV | 2%, 5 mV |
 | `bandgap` | vref, line regulation 1.425 to 1.575 V | 0.5998 V, 0.35 mV | 0.6 V within 3% |
 | `bias` | output current, compliance error at 0.3 and 0.84 V | 10.005 uA, 0.01% and -0.09% | |
-| `loop_filter` | total capacitance, phase boost, third pole with 0.3 pF load | 42.4 pF, 63.6 deg, 32.4 MHz | |
+| `loop_filter` | total capacitance, phase boost, R3 corner with 0.3 pF load | 42.4 pF, 63.6 deg, 32.4 MHz | |
 | `mmd_extend` | whole divider over ratio changes between 8 and 31: periods counted, miscounted, power | 17, 0, 4.53 mW | ratios 8 to 31 cycle by cycle |
 | `mmd_cell` | ratio with p = 0 and 1, highest input for divide-by-3, power of one cell | 2, 3, 3.5 GHz, 0.87 mW | first cell 2.0 GHz at slow |
-| `pump_transient` | charge per cycle into the filter at code 33, divider in phase, 0.5 ns late, 0.5 ns early | +9.7, +45.9, -23.7 fC | 0, +46, -46 fC (ideal) |
 
 ## Getting started
 
@@ -115,36 +119,53 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 1. Band search on transistors. A binary search over the five bank bits measures the
    oscillator (with its prescaler load) at the 0.60 V tap and keeps the band nearest the
    spread centre, 3.591 GHz.
-2. Oscillator gain. The whole analog deck runs at ratio 12 with the preset holding node A
-   at the 0.45, 0.60 and 0.75 V taps, and the oscillator frequency is taken from the
-   divider edges. The gain is the secant between the 0.45 and 0.75 V taps.
-3. Pump current per code. An operating point for each of the 63 codes, up and down, at
-   the predicted lock voltage, through bandgap, bias and pump.
-4. Trim and lock voltage. The trim code is the one whose current gives a 1.5 MHz
-   crossover with the measured gain (`klavet/loop.py`), and node A starts at the voltage
-   that the three measured points give for the commanded ratio at the start.
+2. Oscillator gain. The same oscillator deck runs the chosen band at the 0.45, 0.60 and
+   0.75 V taps, and the frequency is taken from the prescaler's output edges over 12 ns.
+   The gain is the secant between the 0.45 and 0.75 V taps.
+3. Trim. The counts that the logic would make over 32768 reference cycles at the two
+   taps give the trim code by the logic's formula, `round(K / (count_high - count_low))`.
+   K is the design constant of `klavet/loop.py`, which includes the pump's charge slope
+   measured by `pump_transient` at typical. The bench prints the crossover and phase
+   margin that this trim gives with the corner's measured gain, pump current and vtune
+   load.
+4. Lock voltage, vtune load and pump currents. Node A starts at the voltage that the
+   three measured points give for the commanded ratio at the start (the bench refuses to
+   extrapolate). The oscillator's vtune input capacitance is measured at that voltage,
+   and the up, down and bleed currents at the trim code through bandgap, bias and pump.
 5. The settling run and the transistor run, side by side (below).
 
 A whole transistor loop at 3.6 GHz costs about 10 CPU seconds per ns of simulated time
-at typical: the ten-cycle transistor run (about 88 ns, with the loop closing at 17.5 ns)
-took 1041 CPU s, and its first pass (24 ns) 298 CPU s, in a run of the bench's transistor
-step alone at typical before the pump moved to current steering. The loop needs about
-2.4 us to settle from a 0.5 ns phase error, so a whole transistor run would take about
-7 hours a corner. The two runs that the specification allows replace it at every corner,
-and each figure names its run:
+at typical, and the loop needs about 2.4 us to settle from a 0.5 ns phase error, so a
+whole transistor run would take about 7 hours a corner. The two runs that the
+specification allows replace it at every corner, and each figure names its run:
 
 | Run | Contents | Figures |
 |---|---|---|
-| settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, and the modulator with a counting divider in `d_cosim`); 360 reference cycles after the loop closes with a 0.5 ns phase error and the spread mid-ramp | `lock_error_ppm`, `initial_phase_error_ns`, `settle_wrong_corrections` |
-| transistor run | every analog block on transistors with the modulator in `d_cosim`, started at the lock voltage with a 0.1 ns phase error, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
+| settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, loaded by the measured vtune capacitance, and the modulator with a counting divider of the transistor divider's latency in `d_cosim`); 360 reference cycles after the loop closes with the spread mid-ramp | `lock_error_ppm`, `static_offset_ns`, `initial_phase_error_ns`, `settle_wrong_corrections` |
+| transistor run | every analog block on transistors with the modulator in `d_cosim`, started near lock, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
 
-The loop closes the way the PFD's `hold` input allows: both flip-flops are held in reset
-until half a period before the first compared edge pair. Lock error is the least-squares
-slope over the last 64 cycles of the PFD time difference less the modulator's own phase
-(the realised ratios less the commanded ones, read from the modulator's cycle model
-`klavet/modulator.py`, which the tests hold to the RTL). Correction sign compares the
-charge that enters the filter capacitors over each reference cycle with the raw PFD time
-difference. Count errors compare the oscillator cycles between divider edges with twice
-the ratio that the modulator set. Power is the mean from both supplies over the last five
-reference cycles of the transistor run; kit cells that stand for the logic (ties and
-buffers) sit on a separate supply and are not counted.
+The bleed makes the loop settle with the divider early, so every run closes the loop with
+the divider ahead of the reference. The cosim logic enables the pump on the first divider
+edge after start-up and raises a start output on the next one. Digital delays in the deck
+release the PFD's `hold` 300 ps after the pump is enabled and start the 150 MHz reference
+a set time after the start output, so the first compared pair has the wanted phase error.
+The runs are placed against the static phase offset that the DC currents give, bleed
+over down current times the reference period. The loop's own static phase offset is the
+mean PFD time difference over the last 64 cycles of the settling run. It lies 0.2 to
+0.35 ns further ahead, because the down pulse loses more charge to switching than the
+short up pulse, so the settling run starts 0.2 ns late against the DC estimate (about
+0.5 ns against the loop's own offset) and the transistor run 0.2 ns early (close to lock).
+Both runs judge their corrections and state their initial phase error against the
+offset that the settling run finds.
+
+Lock error is the least-squares slope over the last 64 cycles of the divider edge less the
+reference edge, less the modulator's own phase (the realised ratios less the commanded
+ones, read from the modulator's cycle model `klavet/modulator.py`, which the tests hold to
+the RTL). In the settling run the edges are those of the two bridges that drive the
+reference and the divider, whose crossings are exact. Correction sign compares the charge
+that enters the filter capacitors over each reference cycle with the departure of the PFD
+time difference from the loop's static phase offset. Count errors compare the oscillator
+cycles between divider edges with twice the ratio that the modulator set. Power is the
+mean from both supplies over the last five reference cycles of the transistor run; kit
+cells that stand for the logic (ties and buffers) sit on a separate supply and are not
+counted.
