@@ -134,9 +134,10 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
    and the up, down and bleed currents at the trim code through bandgap, bias and pump.
 5. The settling run and the transistor run, side by side (below).
 
-A whole transistor loop at 3.6 GHz costs about 10 CPU seconds per ns of simulated time
-at typical, and the loop needs about 2.4 us to settle from a 0.5 ns phase error, so a
-whole transistor run would take about 7 hours a corner. The two runs that the
+A whole transistor loop at 3.6 GHz costs 10 to 20 CPU seconds per ns of simulated time
+at typical (the ten-cycle run of 105 ns took 2049 CPU s in the CI run below), and the
+loop needs about 2.4 us to settle from a 0.5 ns phase error, so a whole transistor run
+would take 7 to 13 hours a corner. The two runs that the
 specification allows replace it at every corner, and each figure names its run:
 
 | Run | Contents | Figures |
@@ -169,3 +170,26 @@ cycles between divider edges with twice the ratio that the modulator set. Power 
 mean from both supplies over the last five reference cycles of the transistor run; kit
 cells that stand for the logic (ties and buffers) sit on a separate supply and are not
 counted.
+
+## Run time
+
+The whole of `.ci/run` ran once on a clean clone of commit 4af58f3 with the shared
+documents beside it and an empty HOME, on this machine (8 hardware threads): exit 0,
+`SIGNOFF OPEN`, 3193 s of wall time and 19688 CPU s (328 CPU minutes) for all that it
+started. The sign-off runs only the benches that a row reads: `loop`, `pump` and `vco`.
+CPU seconds as CI printed them:
+
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| `loop`, whole | 4277 | not printed (the bench stopped before its figures) | 4393 |
+| `loop`, settling run | 2005 | | 2129 |
+| `loop`, transistor run (ten cycles, 105 ns) | 2049 | | 2040 |
+| `loop`, band search, taps, vtune load, pump currents | 92, 105, 3, 22 | | 96, 103, 3, 22 |
+| `pump`, 16 samples | 2033 | 2274 | 2182 |
+| `vco` | 173 | 158 | 181 |
+
+Every core was busy in the first 15 minutes, and the CPU time of a deck grows with the
+load: the same typical settling run took 1506 CPU s in an earlier run of the loop bench
+beside two other loop corners, and 2005 s here. The sign-off
+exceeds the 200 CPU minutes that the project allows, by the loop's three corners (about
+70 minutes each) and the pump's 48 samples (about 2 minutes each).

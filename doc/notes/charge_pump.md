@@ -43,7 +43,7 @@ Schematic, `signoff sim signoff/klavet.toml pump --corner CORNER --samples 0` fo
 | `power_uw` (idle, code 40, ib and bleed included) | 416.5 | 391.8 | 445.0 | | | |
 | `sum_error_pct` | 0.012 | 0.14 | 0.022 | | | |
 
-The bleed at each code and voltage is in the note on the bleed. One slow sample of 16 (sample 16, 2.09%) misses the mismatch row. With `en` still gating the code switches the worst slow sample was sample 5 (2.66%, code 1, `out` at 0.9 V, where the up path is in triode), and the design before the bleed missed by 2.62% (sample 11). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER`; the nominal columns from the same with `--samples 0`. The bench took 43 to 54 CPU seconds a run before the enable change; with it, 74 to 121 s a run were seen on a fully loaded machine (fast, sample 15, two copies run side by side), which is not a clean figure.
+The bleed at each code and voltage is in the note on the bleed. One slow sample of 16 (sample 16, 2.09%) misses the mismatch row. With `en` still gating the code switches the worst slow sample was sample 5 (2.66%, code 1, `out` at 0.9 V, where the up path is in triode), and the design before the bleed missed by 2.62% (sample 11). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER`; the nominal columns from the same with `--samples 0`. The bench took 43 to 54 CPU seconds a run before the enable change. With it the CI run took 2033, 2274 and 2182 CPU s for the 16 samples at typical, slow and fast, about 130 s a run; a copy of one typical sample took 118 s without `itl2` and 181 s with it, side by side on a quiet machine.
 
 ## Failures and fixes
 
@@ -53,10 +53,10 @@ The bleed at each code and voltage is in the note on the bleed. One slow sample 
 - Disabled slices with floating sources leaked up to 200 nA into `out` at 0.3 V, which gave 14% at code 1. Cascode gates at the rails for disabled slices fixed it.
 - At the slow corner (125 C) `out` drew 30 nA with en low. The current scaled with the PMOS cascode width, did not change when two fingers shared each drain, and fell as `out` rose, so we take it to be drain leakage (GIDL) of the off cascodes rather than junction leakage. Narrowing the cascode from 6 um to 2 um a unit brought it to 10 nA. Parking the cascode gates at `vbuf` instead of the rails made it 25 nA.
 - The replica loop had no margin, the down current device sat in triode, and the bleed first went through the up output cascode. Each has its own note (replica loop, bias lines, bleed).
-- One point of the nested DC sweep (fast, sample 15, `out` at 0.7 V, slice 4 idle) found no Newton solution in ngspice's 50 iterations once `en` stopped gating the code switches, and gmin and source stepping did not recover it. The bench now allows 200 iterations a point (`itl2`), which gives 0.61% for that sample; 1 TOhm from every node to ground (`rshunt`) also converged, with the same mismatch, but changes the leakage figure by 4%.
+- One point of the nested DC sweep (fast, sample 15, `out` at 0.7 V, slice 4 idle) found no Newton solution in ngspice's 50 iterations once `en` stopped gating the code switches, and gmin and source stepping did not recover it. The bench now allows 200 iterations a point (`itl2`), which gives 0.61% for that sample. 1 TOhm from every node to ground (`rshunt`) also converged that sample, and over all 48 samples it gave the same mismatch figures in a quarter less CPU time, but four operating points then needed ngspice's transient fallback and one fast sample read 10.46 nA of en-low leakage against 0.14 to 0.15 nA in the others, so `itl2` stays. With it one operating point (slow, sample 5) still needs the fallback.
 
 ## Open problems
 
 - At the slow corner the en-low leakage is 24.5 nA (12.4 nA before the enable change, 9.95 nA before the bleed). No row of the specification covers it.
 - The mismatch row still misses at slow, by one sample of 16 (2.09%).
-- The bench's time a run, times 48 runs for the mismatch row, is a large part of a full sign-off run.
+- The bench's time a run, times 48 runs for the mismatch row, is a large part of a full sign-off run. A copy of one typical sample with the mux inputs on the rails in place of the two tie cells took 87.5 CPU s against 118 s (both without `itl2`; the sample's mismatch draw differs, because the device list changed). Not adopted yet: it needs the 48 samples and the loop run again.
