@@ -16,11 +16,11 @@ from klavet import loop, measure, modulator  # noqa: E402
 DECKS = ROOT / "benches" / "loop"
 KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_8")
 
-# FREQUENCY PLAN
-REF_FREQUENCY = 150e6
+# FREQUENCY PLAN (the reference and prescaler of the logic's trim arithmetic)
+REF_FREQUENCY = loop.REF_FREQUENCY
 REF_PERIOD = 1 / REF_FREQUENCY
 RATIO_INT = 12
-PRESCALE = 2
+PRESCALE = loop.PRESCALE
 SPREAD = modulator.SpreadSettings(enable=True, start_count=1200, start_down=True)
 BANDWIDTH = 1.5e6
 
@@ -182,11 +182,16 @@ def static_levels(band, trim, tap, pump_enable, preset_enable, ratio=None):
 
 # RUNNING NGSPICE
 
-def run_deck(corner, name, template, fields):
+def fill(template, fields):
+    """The text of a deck template in benches/loop with its @KEY@ fields replaced."""
     text = (DECKS / template).read_text()
-    fields = dict(fields, ROOT=str(ROOT), OUT=f"{name}.txt")
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
+    return text
+
+
+def run_deck(corner, name, template, fields):
+    text = fill(template, dict(fields, ROOT=str(ROOT), OUT=f"{name}.txt"))
     leftover = re.findall(r"@[A-Z_]+@", text)
     if leftover:
         raise BenchError(f"{template}: fields {leftover} not filled")
@@ -399,10 +404,7 @@ def reference(corner, phase_error, start_delay=0.0):
     # the first edge passes two gates and every later one the output gate alone
     fields = dict(LEAD=f"{lead:.6e}", RING_START=f"{lead + GATE_DELAY + REF_PERIOD / 2:.6e}",
                   HALF=f"{REF_PERIOD / 2:.9e}", GATE=f"{GATE_DELAY:.1e}", VDD=corner.vdd)
-    text = (DECKS / "reference.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    return text
+    return fill("reference.sp", fields)
 
 
 def closing_lead(phase_error, start_delay=0.0):

@@ -51,6 +51,8 @@ xbuf_dn dn_drive dn_gated vdd vss sg13g2_buf_4
 xbuf_dnb dnb_drive dnb_gated vdd vss sg13g2_buf_4
 
 * BLEED DRIVE
+* Gate levels of the bleed's PMOS steering pair: bleed_on is low, turning the steering switch
+* on, while en is high, and bleed_off is its complement for the dump switch.
 xinv_bleed_on bleed_on en vdd vss sg13g2_inv_1
 xinv_bleed_off bleed_off bleed_on vdd vss sg13g2_inv_1
 

@@ -12,7 +12,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LINE = re.compile(r"^\s*cpu(?:_(\w+))?_s\s*=\s*([0-9.eE+-]+)\s*$")
+LINE = re.compile(r"^\s*cpu(?:_\w+)?_s\s*=\s*([0-9.eE+-]+)\s*$")
 SAMPLE = re.compile(r"^(?P<corner>.+?)_sample_\d+$")
 
 
@@ -26,7 +26,7 @@ def run_seconds(folder):
         for line in path.read_text(errors="replace").splitlines():
             match = LINE.match(line)
             if match:
-                total += float(match.group(2))
+                total += float(match.group(1))
                 found = True
     return total if found else None
 
