@@ -135,7 +135,7 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 5. The settling run and the transistor run, side by side (below).
 
 A whole transistor loop at 3.6 GHz costs 10 to 20 CPU seconds per ns of simulated time
-at typical (the ten-cycle run of 105 ns took 2049 CPU s in the CI run below), and the
+at typical (the ten-cycle run of 105 ns took 1859 CPU s in the CI run below), and the
 loop needs about 2.4 us to settle from a 0.5 ns phase error, so a whole transistor run
 would take 7 to 13 hours a corner. The two runs that the
 specification allows replace it at every corner, and each figure names its run:
@@ -173,23 +173,23 @@ counted.
 
 ## Run time
 
-The whole of `.ci/run` ran once on a clean clone of commit 4af58f3 with the shared
-documents beside it and an empty HOME, on this machine (8 hardware threads): exit 0,
-`SIGNOFF OPEN`, 3193 s of wall time and 19688 CPU s (328 CPU minutes) for all that it
-started. The sign-off runs only the benches that a row reads: `loop`, `pump` and `vco`.
-CPU seconds as CI printed them:
+The whole of `.ci/run` ran on a clean clone of commit a6903d0 with the shared documents
+beside it and an empty HOME, on this machine (8 hardware threads): exit 0, `SIGNOFF OPEN`,
+3336 s of wall time and 20817 CPU s (347 CPU minutes) for all that it started. The
+sign-off runs only the benches that a row reads: `loop`, `pump` and `vco`. CPU seconds as
+CI printed them:
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `loop`, whole | 4277 | not printed (the bench stopped before its figures) | 4393 |
-| `loop`, settling run | 2005 | | 2129 |
-| `loop`, transistor run (ten cycles, 105 ns) | 2049 | | 2040 |
-| `loop`, band search, taps, vtune load, pump currents | 92, 105, 3, 22 | | 96, 103, 3, 22 |
-| `pump`, 16 samples | 2033 | 2274 | 2182 |
-| `vco` | 173 | 158 | 181 |
+| `loop`, whole | 3926 | not printed (the bench stopped before its figures) | 4120 |
+| `loop`, settling run | 1824 | | 1975 |
+| `loop`, transistor run (ten cycles, 105 ns) | 1859 | | 1898 |
+| `loop`, band search, taps, vtune load, pump currents | 105, 114, 3, 21 | | 98, 119, 3, 27 |
+| `pump`, 16 samples | 2918 | 2764 | 2688 |
+| `vco` | 192 | 191 | 205 |
 
 Every core was busy in the first 15 minutes, and the CPU time of a deck grows with the
-load: the same typical settling run took 1506 CPU s in an earlier run of the loop bench
-beside two other loop corners, and 2005 s here. The sign-off
-exceeds the 200 CPU minutes that the project allows, by the loop's three corners (about
-70 minutes each) and the pump's 48 samples (about 2 minutes each).
+load: the run of the commit before (4af58f3, same decks) took 328 CPU minutes, with 2005 s
+for the typical settling run and 2033 s for the typical pump samples. The sign-off exceeds
+the 200 CPU minutes that the project allows, by the loop's three corners (about 65 minutes
+each) and the pump's 48 samples (about 3 minutes each).

@@ -43,7 +43,7 @@ Schematic, `signoff sim signoff/klavet.toml pump --corner CORNER --samples 0` fo
 | `power_uw` (idle, code 40, ib and bleed included) | 416.5 | 391.8 | 445.0 | | | |
 | `sum_error_pct` | 0.012 | 0.14 | 0.022 | | | |
 
-The bleed at each code and voltage is in the note on the bleed. One slow sample of 16 (sample 16, 2.09%) misses the mismatch row. With `en` still gating the code switches the worst slow sample was sample 5 (2.66%, code 1, `out` at 0.9 V, where the up path is in triode), and the design before the bleed missed by 2.62% (sample 11). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER`; the nominal columns from the same with `--samples 0`. The bench took 43 to 54 CPU seconds a run before the enable change. With it the CI run took 2033, 2274 and 2182 CPU s for the 16 samples at typical, slow and fast, about 130 s a run; a copy of one typical sample took 118 s without `itl2` and 181 s with it, side by side on a quiet machine.
+The bleed at each code and voltage is in the note on the bleed. One slow sample of 16 (sample 16, 2.09%) misses the mismatch row. With `en` still gating the code switches the worst slow sample was sample 5 (2.66%, code 1, `out` at 0.9 V, where the up path is in triode), and the design before the bleed missed by 2.62% (sample 11). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER`; the nominal columns from the same with `--samples 0`. The bench took 43 to 54 CPU seconds a run before the enable change. With it the CI run of commit 4af58f3 took 2033, 2274 and 2182 CPU s for the 16 samples at typical, slow and fast, and that of a6903d0 2918, 2764 and 2688 s, 130 to 180 s a run; a copy of one typical sample took 118 s without `itl2` and 181 s with it, side by side on a quiet machine.
 
 ## Failures and fixes
 
