@@ -1,4 +1,4 @@
-charge pump DC currents, bleed and mismatch over every DAC code from 0.3 to 0.9 V out, replica loop gain
+charge pump DC currents, bleed and mismatch over every DAC code from 0.3 to 0.9 V out
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -48,18 +48,10 @@ rt5 t5_src t5 50
 xdut vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 en ib out charge_pump
 vout out 0 0.6
 
-* REPLICA LOOP PROBE
-* A voltage source across the link between the replica amplifier and pbias, and a current
-* source into pbias, both 0 at DC. The link carries no current, so the DC runs see the cell
-* as it is.
-vprobe xdut.pbias xdut.pbias_drive dc 0 ac 0
-iprobe 0 xdut.pbias dc 0 ac 0
-
 * Guesses for the replica loop's nodes. Without them a few operating points, each the first
 * of a selector step, found no Newton solution and ended in ngspice's transient fallback,
 * which leaves the replica midpoint unsettled.
 .nodeset v(xdut.pbias)=0.62 v(xdut.pbias_drive)=0.62 v(xdut.replica)=0.3 v(xdut.rep_zero)=0.3 v(xdut.vbuf)=0.3 v(xdut.out_mean)=0.3
-.csparam high = {vdd}
 
 * 200 Newton iterations for each point of a DC sweep, against ngspice's 50. With 50, one
 * point of the nested sweep (fast, sample 15, out at 0.7 V, slice 4 idle) found no solution
@@ -68,39 +60,20 @@ iprobe 0 xdut.pbias dc 0 ac 0
 
 .control
 * Results are copied into one result plot, and each analysis plot is dropped.
-set high = "$&high"
 setplot new
 set result = $curplot
-
-* IDLE POWER AND LEAKAGE
-* Static power at code 40 with up and dn both off, bleed included. With en low, out must draw
-* nothing.
-alter vt3 dc = $high
-alter vt5 dc = $high
-dc vout 0.6 0.6 0.1
-let power = -1e6 * v(vdd) * i(vsupply)
-set power_uw = "$&power"
-destroy $curplot
-setplot $result
-alter ven dc = 0
-dc vout 0.3 0.9 0.3
-let leak = 1e9 * vecmax(abs(i(vout)))
-set leak_na = "$&leak"
-destroy $curplot
-setplot $result
-alter ven dc = $high
-alter vt3 dc = 0
-alter vt5 dc = 0
 
 * SLICE CURRENTS
 * One nested sweep runs every slice in every state, out from 0.3 to 0.9 V in 13 steps. The
 * bleed flows in all three states, so the idle current is taken from the other two. At DC
 * the slices share only gate nodes held by the bias and the replica loop, so the currents of
 * any code are the sums of its slices. The last slice number (6) is code 63 itself, which
-* checks those sums.
+* checks those sums. Each selector step starts a new operating point, and those 21
+* operating points take most of the run.
 dc vout 0.3 0.9 0.05 vselect 0 20 1
 set sweep = $curplot
 setplot $result
+let out_v = {$sweep}.v(out)[0, 12]
 foreach bit 0 1 2 3 4 5 6
   let first = 39 * $bit
   let up_on = {$sweep}.i(vout)[first, first + 12]
@@ -126,9 +99,12 @@ end
 
 * EVERY CODE
 * The bleed of a code is likewise the sum of its slices, over the pump current of the same
-* code at the same output voltage.
+* code at the same output voltage. The bleed extremes cover the codes in use (24 to 55).
 let mismatch_pct = 0
 let worst_code = 0
+let worst_out_v = 0
+let bleed_ratio_min = 1
+let bleed_ratio_max = 0
 let icp_ua = vector(64)
 let code = 1
 while code < 64
@@ -144,90 +120,42 @@ while code < 64
     end
     let weight = 2 * weight
   end
-  let mismatch = vecmax(200 * abs(iup - idn) / (iup + idn))
-  if mismatch > mismatch_pct
-    let mismatch_pct = mismatch
+  let mismatch = 200 * abs(iup - idn) / (iup + idn)
+  if vecmax(mismatch) > mismatch_pct
+    let mismatch_pct = vecmax(mismatch)
     let worst_code = code
+    let point = 0
+    while point < length(mismatch)
+      if mismatch[point] >= mismatch_pct
+        let worst_out_v = out_v[point]
+      end
+      let point = point + 1
+    end
   end
   let icp_ua[code] = 0.5e6 * (iup[6] + idn[6])
+  let ratio = 2 * ibleed / (iup + idn)
+  if (code >= 24) & (code <= 55)
+    if vecmin(ratio) < bleed_ratio_min
+      let bleed_ratio_min = vecmin(ratio)
+    end
+    if vecmax(ratio) > bleed_ratio_max
+      let bleed_ratio_max = vecmax(ratio)
+    end
+  end
   if (code = 24) | (code = 33) | (code = 55)
     set code = "$&code"
-    let ratio{$code} = 2 * ibleed / (iup + idn)
+    let ratio{$code} = ratio
   end
   let code = code + 1
 end
 
-* BLEED FIGURES
-* Codes 24 and 55 with out at 0.3 V (low) and 0.9 V (high), and code 33 at 0.6 V.
+* FIGURES
+* Bleed at codes 24 and 55 with out at 0.3 V (low) and 0.9 V (high), and code 33 at 0.6 V.
 let bleed_ratio_code24_low = ratio24[0]
 let bleed_ratio_code24_high = ratio24[12]
 let bleed_ratio_code33 = ratio33[6]
 let bleed_ratio_code55_low = ratio55[0]
 let bleed_ratio_code55_high = ratio55[12]
-let bleed_ratio_min = vecmin(ratio24)
-let bleed_ratio_max = vecmax(ratio24)
-if vecmin(ratio55) < bleed_ratio_min
-  let bleed_ratio_min = vecmin(ratio55)
-end
-if vecmax(ratio55) > bleed_ratio_max
-  let bleed_ratio_max = vecmax(ratio55)
-end
-
-* REPLICA LOOP
-* Loop gain at pbias from two AC runs at code 63 with the pumps idle: a voltage across the
-* link (vprobe), then a current into pbias (iprobe). The amplifier output is a current source
-* whose input depends on pbias alone, so the gain follows exactly from v(pbias) of the first
-* run and the probe current of the second. The figures are the worst of out at 0.3, 0.6 and
-* 0.9 V.
-foreach bit 0 1 2 3 4 5
-  alter vt$bit dc = $high
-end
-set gain_worst = 1000
-set margin_worst = 1000
-set crossing_worst = 0
-foreach level 0.3 0.6 0.9
-  alter vout dc = $level
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-  ac dec 10 100 1g
-  set voltage_run = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 10 100 1g
-  let sum = {$voltage_run}.v(xdut.pbias) - i(vprobe)
-  let loop = -sum / (1 + sum)
-  let loop_db = db(loop)
-  let loop_deg = 180 * cph(loop) / pi
-  let hertz = real(frequency)
-  let margin = -1000
-  let crossing = 0
-  let index = 1
-  while index < length(loop_db)
-    if (loop_db[index - 1] >= 0) & (loop_db[index] < 0)
-      let fraction = loop_db[index - 1] / (loop_db[index - 1] - loop_db[index])
-      let margin = 180 + loop_deg[index - 1] + fraction * (loop_deg[index] - loop_deg[index - 1])
-      let crossing = 1e-6 * (hertz[index - 1] + fraction * (hertz[index] - hertz[index - 1]))
-    end
-    let index = index + 1
-  end
-  let gain = loop_db[0]
-  if gain < $gain_worst
-    set gain_worst = "$&gain"
-  end
-  if margin < $margin_worst
-    set margin_worst = "$&margin"
-  end
-  if crossing > $crossing_worst
-    set crossing_worst = "$&crossing"
-  end
-  echo "replica loop with out at $level V: $&gain dB, $&margin deg at $&crossing MHz"
-  set current_run = $curplot
-  setplot $result
-  destroy $voltage_run
-  destroy $current_run
-end
-
-* FIGURES
 let icp_code1_ua = icp_ua[1]
 let icp_code24_ua = icp_ua[24]
 let icp_code32_ua = icp_ua[32]
@@ -235,14 +163,13 @@ let icp_code55_ua = icp_ua[55]
 let icp_code63_ua = icp_ua[63]
 echo "mismatch_pct = $&mismatch_pct"
 echo "worst_code = $&worst_code"
+echo "worst_out_v = $&worst_out_v"
 echo "icp_code1_ua = $&icp_code1_ua"
 echo "icp_code24_ua = $&icp_code24_ua"
 echo "icp_code32_ua = $&icp_code32_ua"
 echo "icp_code55_ua = $&icp_code55_ua"
 echo "icp_code63_ua = $&icp_code63_ua"
 echo "sum_error_pct = $&sum_error"
-echo "power_uw = $power_uw"
-echo "leak_na = $leak_na"
 echo "bleed_ratio_code24_low = $&bleed_ratio_code24_low"
 echo "bleed_ratio_code24_high = $&bleed_ratio_code24_high"
 echo "bleed_ratio_code33 = $&bleed_ratio_code33"
@@ -250,9 +177,6 @@ echo "bleed_ratio_code55_low = $&bleed_ratio_code55_low"
 echo "bleed_ratio_code55_high = $&bleed_ratio_code55_high"
 echo "bleed_ratio_min = $&bleed_ratio_min"
 echo "bleed_ratio_max = $&bleed_ratio_max"
-echo "replica_loop_gain_db = $gain_worst"
-echo "replica_phase_margin_deg = $margin_worst"
-echo "replica_crossover_mhz = $crossing_worst"
 
 * CPU TIME
 shell python3 $ROOT/scripts/cpu_seconds.py

@@ -1,6 +1,7 @@
 charge pump transient: charge per reference cycle against the divider lead at code 33
 
 .param per = {1/150e6}
+.param node_a = 0.6
 .options method=trap klu
 
 * SUPPLIES AND BIAS
@@ -40,17 +41,17 @@ xpump vdd 0 up upb dn dnb code_high code_low code_low code_low code_low code_hig
 vsense out a 0
 xfilter a vtune 0 loop_filter
 cvaractor vtune 0 0.44p
-.ic v(a)=0.6 v(xfilter.nz)=0.6 v(vtune)=0.6
+.ic v(a)={node_a} v(xfilter.nz)={node_a} v(vtune)={node_a}
 
 * MEAN CURRENT FIXTURE
 * Bench only. Away from lock the pump delivers up to 44 uA on average, which would move node a
 * by R1 times that and charge C1 within a few leads. The source takes out the ideal mean
 * current of each lead (bleed 0.25 of 92.4 uA, less 92.4 uA times the lead over the period).
-* The switching charge leaves up to 10 uA more at the corners, so a 2 kOhm anchor to 0.6 V
-* through 100 uH takes the rest. At 150 MHz the anchor is 94 kOhm, so node a ripples as
-* without it. Both sit beyond the ammeter.
+* The switching charge leaves up to 10 uA more at the corners, so a 2 kOhm anchor to node_a
+* through 100 uH takes the rest and sets the mean level of node a. At 150 MHz the anchor is
+* 94 kOhm, so node a ripples as without it. Both sit beyond the ammeter.
 ifixture 0 a pwl(0 0 1 0)
-vanchor anchor 0 0.6
+vanchor anchor 0 {node_a}
 lanchor anchor anchor_mid 100u
 ranchor anchor_mid a 2k
 
@@ -197,9 +198,16 @@ while step < lead_count
 end
 
 * AFFINE FIT OVER THE LOCKED RANGE
-* Leads from 0.6 to 2.8 ns, the range that the modulator sweeps in lock. The slope is given
-* as a fraction of the ideal down slope (92.4 fC/ns), and the largest departure from the fit
-* as a percent of the charge that the fitted slope spans over those 2.2 ns.
+* In lock the static offset is the bleed over the down current times the period (1.67 ns
+* for 0.25), and the modulator moves the lead by up to 1.08 ns about it, so the locked range
+* is 0.59 to 2.75 ns. The fit takes the sweep leads that just cover it, 0.5 to 2.75 ns. The
+* slope is given as a fraction of the ideal down slope (92.4 fC/ns), and the largest
+* departure from the fit as a percent of the charge that the fitted slope spans over the
+* locked range.
+let range_low = bleed_ideal / icp_ideal * period - 1.08n
+let range_high = bleed_ideal / icp_ideal * period + 1.08n
+let fit_low_ns = 0.25 * floor(range_low / 0.25n + 1e-6)
+let fit_high_ns = 0.25 * floor(range_high / 0.25n + 1 - 1e-6)
 let count = 0
 let sum_x = 0
 let sum_y = 0
@@ -208,7 +216,7 @@ let sum_xy = 0
 let step = 0
 while step < lead_count
   let x = lead[step] / 1n
-  if (x > 0.6) & (x < 2.8)
+  if (x > fit_low_ns - 0.001) & (x < fit_high_ns + 0.001)
     let count = count + 1
     let sum_x = sum_x + x
     let sum_y = sum_y + charge_fc[step]
@@ -225,7 +233,7 @@ let departure = 0
 let step = 0
 while step < lead_count
   let x = lead[step] / 1n
-  if (x > 0.6) & (x < 2.8)
+  if (x > fit_low_ns - 0.001) & (x < fit_high_ns + 0.001)
     let error = abs(charge_fc[step] - intercept_fc - slope * x)
     if error > departure
       let departure = error
@@ -233,7 +241,8 @@ while step < lead_count
   end
   let step = step + 1
 end
-let affine_error_pct = 100 * departure / abs(slope * 2.2)
+let affine_error_pct = 100 * departure / abs(slope * (range_high - range_low) / 1n)
+let fit_points = count
 
 * FIGURES
 let slope_fc_per_ns = -slope
@@ -242,6 +251,9 @@ echo "slope_fraction = $&slope_fraction"
 echo "intercept_fc = $&intercept_fc"
 echo "zero_lead_ns = $&zero_lead_ns"
 echo "affine_error_pct = $&affine_error_pct"
+echo "fit_low_ns = $&fit_low_ns"
+echo "fit_high_ns = $&fit_high_ns"
+echo "fit_points = $&fit_points"
 echo "node_a_min_v = $&node_a_min_v"
 echo "node_a_max_v = $&node_a_max_v"
 echo "disabled_charge_fc = $&disabled_charge_fc"

@@ -173,12 +173,15 @@ xtail_n tail_n nbias vss vss sg13_lv_nmos w=24u l=12u ng=2      ; two units, 5.6
 xtail_p tail_p pmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2         ; 5.6 uA from the PMOS reference
 
 * NMOS PAIR, ACTIVE ABOVE ABOUT 0.45 V
-xin_na n_a inp tail_n vss sg13_lv_nmos w=4u l=1u ng=2           ; weak inversion for a low common-mode floor
-xin_nb n_b inn tail_n vss sg13_lv_nmos w=4u l=1u ng=2           ; matches xin_na
-xload_na n_a n_a vdd vdd sg13_lv_pmos w=4u l=2u ng=1            ; long mirrors for about 40 dB of gain
-xload_nb n_b n_b vdd vdd sg13_lv_pmos w=4u l=2u ng=1            ; as xload_na
-xout_na out n_a vdd vdd sg13_lv_pmos w=4u l=2u ng=1             ; as xload_na
-xturn_nb n_c n_b vdd vdd sg13_lv_pmos w=4u l=2u ng=1            ; as xload_na
+* At 1.14 V and 125 C with the inputs at 0.9 V, W/L 2 loads held the pair's drains 60 mV
+* above its sources, so the pair sat in triode and the replica settled up to 15 mV from out.
+* The wide pair and loads leave about 0.12 V across the pair there.
+xin_na n_a inp tail_n vss sg13_lv_nmos w=16u l=1u ng=2          ; weak inversion, Vgs near 0.25 V at slow
+xin_nb n_b inn tail_n vss sg13_lv_nmos w=16u l=1u ng=2          ; matches xin_na
+xload_na n_a n_a vdd vdd sg13_lv_pmos w=16u l=1u ng=2           ; W/L 16, n_a near vdd - 0.37 V at slow
+xload_nb n_b n_b vdd vdd sg13_lv_pmos w=16u l=1u ng=2           ; as xload_na
+xout_na out n_a vdd vdd sg13_lv_pmos w=16u l=1u ng=2            ; as xload_na
+xturn_nb n_c n_b vdd vdd sg13_lv_pmos w=16u l=1u ng=2           ; as xload_na
 xturn_nc n_c n_c vss vss sg13_lv_nmos w=1u l=2u ng=1            ; low W/L, output swings to 0.1 V
 xout_nc out n_c vss vss sg13_lv_nmos w=1u l=2u ng=1             ; as xturn_nc
 
@@ -189,6 +192,6 @@ xload_pa p_a p_a vss vss sg13_lv_nmos w=1u l=2u ng=1            ; as xturn_nc
 xload_pb p_b p_b vss vss sg13_lv_nmos w=1u l=2u ng=1            ; as xturn_nc
 xout_pa out p_a vss vss sg13_lv_nmos w=1u l=2u ng=1             ; as xturn_nc
 xturn_pb p_c p_b vss vss sg13_lv_nmos w=1u l=2u ng=1            ; as xturn_nc
-xturn_pc p_c p_c vdd vdd sg13_lv_pmos w=4u l=2u ng=1            ; as xload_na
-xout_pc out p_c vdd vdd sg13_lv_pmos w=4u l=2u ng=1             ; as xload_na
+xturn_pc p_c p_c vdd vdd sg13_lv_pmos w=16u l=1u ng=2           ; as xload_na
+xout_pc out p_c vdd vdd sg13_lv_pmos w=16u l=1u ng=2            ; as xload_na
 .ends charge_pump_ota

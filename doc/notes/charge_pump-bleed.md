@@ -16,6 +16,8 @@ Bench `pump`, schematic, `signoff sim signoff/klavet.toml pump --corner CORNER -
 
 Every value lies within 0.22 to 0.30, and over 16 mismatch samples the range is 0.2510 to 0.2526 at typical, 0.2482 to 0.2516 at slow and 0.2558 to 0.2576 at fast. With en low, `out` draws 0.09, 24.5 and 0.15 nA at typical, slow and fast (12.4 nA at slow before the enable change, the note on the pump's enable).
 
+The project row `pump_bleed` holds the least bleed ratio at 0.22 or more. The `pump` bench takes it over every code from 24 to 55 and every output voltage from 0.3 to 0.9 V (`bleed_ratio_min`), in every mismatch sample at each corner. With the wide replica amplifier (`signoff sim signoff/klavet.toml pump --corner CORNER`, 16 samples) it reads 0.2507 to 0.2516 at typical, 0.2479 to 0.2486 at slow and 0.2556 to 0.2567 at fast. The largest ratio over the same codes and voltages is 0.2526 at typical, 0.2505 at slow and 0.2576 at fast, under the 0.30 that the ripple and relock budgets allow.
+
 ## Failures and fixes
 
 - The first copy used the up device's width over four (2.5 um a unit) and gave 0.269 at typical, since the narrower devices do not scale exactly. 2.32 um gives 0.252.

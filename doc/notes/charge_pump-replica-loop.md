@@ -2,7 +2,7 @@ The replica loop sets `pbias` so that the eight-unit replica's up and down curre
 
 ## Results
 
-Bench `pump`, schematic, `signoff sim signoff/klavet.toml pump --corner CORNER --samples 0`. Code 63, pumps idle, worst of `out` at 0.3, 0.6 and 0.9 V.
+Before the amplifier change, bench `pump` (which then held the loop run), schematic, `signoff sim signoff/klavet.toml pump --corner CORNER --samples 0`. Code 63, pumps idle, worst of `out` at 0.3, 0.6 and 0.9 V.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -11,6 +11,16 @@ Bench `pump`, schematic, `signoff sim signoff/klavet.toml pump --corner CORNER -
 | `replica_crossover_mhz` | 4.21 | 2.59 | 5.43 |
 
 Over 16 mismatch samples the margin stays within 58.6 to 60.1 deg at typical, 61.6 to 62.1 at slow and 55.3 to 57.1 at fast. The gain is lowest with `out` at 0.9 V, where the up path leaves saturation and the replica midpoint loses its own resistance. The margin is lowest at 0.6 V at typical and fast and at 0.3 V at slow.
+
+With the wide replica amplifier (the replica amplifier note) the loop has more gain and crosses over higher. Bench `pump_bias`, `signoff sim signoff/klavet.toml pump_bias --corner CORNER`, no mismatch:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `replica_loop_gain_db` | 71.4 | 50.2 | 80.6 |
+| `replica_phase_margin_deg` (row `pump_replica_margin`, 45) | 54.3 | 58.9 | 50.2 |
+| `replica_crossover_mhz` | 5.18 | 3.20 | 6.75 |
+
+The margin is lowest with `out` at 0.6 V at typical and fast (54.3 and 50.2 deg) and at 0.3 V at slow (58.9 deg). These runs have no mismatch samples.
 
 ## Failures and fixes
 

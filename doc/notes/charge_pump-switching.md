@@ -12,8 +12,8 @@ The bleed makes the pump work away from zero phase. In lock the divider leads th
 
 - One transient steps the lead (reference edge time less divider edge time) from -1.5 to +3 ns in 0.25 ns steps. The first lead is held for 40 reference cycles while the bias lines settle, then each lead runs two cycles and the second is measured, from 3.5 ns before a reference edge for one period. The control block writes the divider's PWL from this schedule.
 - The charge is the integral of a 0 V ammeter between `out` and node A.
-- A bench-only fixture keeps the mean of node A near 0.6 V. A PWL current source beyond the ammeter takes out the ideal mean current of each lead (bleed 0.25 of 92.4 uA, less 92.4 uA times the lead over the period), and a 2 kOhm anchor to 0.6 V through 100 uH takes the rest. The anchor is 94 kOhm at 150 MHz, so the ripple is untouched.
-- The fit is a least-squares line over the leads inside 0.6 to 2.8 ns (0.75 to 2.75 ns on the grid). The slope is given in fC/ns and as a fraction of 92.4 fC/ns (33 units of 2.8 uA), and the departure as the largest distance from the line over the charge that the fitted slope spans in 2.2 ns.
+- A bench-only fixture keeps the mean of node A near the deck parameter `node_a` (0.6 V unless a row sets it). A PWL current source beyond the ammeter takes out the ideal mean current of each lead (bleed 0.25 of 92.4 uA, less 92.4 uA times the lead over the period), and a 2 kOhm anchor to `node_a` through 100 uH takes the rest. The anchor is 94 kOhm at 150 MHz, so the ripple is untouched.
+- The locked range is the static offset, a bleed of 0.25 of the down current times the 6.67 ns period (1.67 ns), plus and minus the modulator's 1.08 ns, which gives 0.59 to 2.75 ns. The fit is a least-squares line over the sweep leads that just cover that range (0.5 to 2.75 ns, ten points). The slope is given in fC/ns and as a fraction of 92.4 fC/ns (33 units of 2.8 uA), and the departure (`affine_error_pct`) as the largest distance from the line over the charge that the fitted slope spans across the 2.16 ns of the locked range. The bench prints the fitted leads (`fit_low_ns`, `fit_high_ns`, `fit_points`). The tables below that come before the amplifier change used a fit over 0.75 to 2.75 ns and a span of 2.2 ns.
 - The bench prints its own CPU time (`cpu_s`, read from /proc by `scripts/cpu_seconds.py`), since ngspice keeps it out of reach of vectors.
 
 ## Results
@@ -53,6 +53,24 @@ Schematic, `signoff sim signoff/klavet.toml pump_transient --corner CORNER`. Cha
 | `cpu_s` | 454 | 525 | 473 |
 
 The slope follows the bias block's `ib_cp`, which is vref over an rppd resistor and so moves with the resistor corner (low at fast, high at slow), as the loop filter's R1 does. The loop model should take the down slope and the bleed of its own corner: at typical 91.62 fC/ns and a bleed of 0.2515 of the pump current (code 33, `out` 0.6 V, from the main pump note).
+
+### After the amplifier change
+
+The replica amplifier was widened (its own note), and the fit now covers 0.5 to 2.75 ns. Schematic, `signoff sim signoff/klavet.toml pump_transient --corner CORNER --at node_a=LEVEL -j 1`.
+
+| Figure | typical, 0.6 V | slow, 0.6 V | slow, 0.85 V | slow, 0.9 V | fast, 0.6 V |
+|---|---|---|---|---|---|
+| `slope_fc_per_ns` | 91.52 | 81.21 | 81.17 | 81.41 | 103.81 |
+| `slope_fraction` | 0.990 | 0.879 | 0.878 | 0.881 | 1.124 |
+| `zero_lead_ns` | 1.987 | 1.993 | 1.750 | 1.620 | 2.007 |
+| `affine_error_pct` (row 2) | 0.41 | 1.35 | 1.08 | 1.33 | 1.35 |
+| `node_a_min_v`, `node_a_max_v` | 0.582, 0.613 | 0.568, 0.612 | 0.820, 0.857 | 0.867, 0.904 | 0.600, 0.617 |
+| `enable_error_fc`, `enable_settle_cycles` | 20.5, 3 | 23.7, 3 | 5.7, 3 | 9.3, 1 | 18.5, 7 |
+| `cpu_s` | 638 | 529 | 485 | 600 | 529 |
+
+At typical the charge of every lead from 0.25 to 3 ns lies within 0.22 fC of the run before the change (2.75 ns: -70.24 against -70.17 fC), and of every lead below within 0.9 fC (-1 ns: 241.17 against 242.06 fC), so the charge law that the typical loop depends on is unchanged. Over the old fit range and span the departure is 0.33% (0.34% before). The extra point at 0.5 ns, where the down pulse is still short, raises it to 0.41%. At fast the charge of every lead lies within 0.2 fC of the run before the change, and the departure is 0.26% over the old range, but the 0.5 ns point sits 3.0 fC off the new line, which gives 1.35%. At slow with node A at 0.6 V every lead lies within 0.42 fC of the run before, the departure over the old range is 0.63% (0.57% before), and the 0.5 ns point again raises it, to 1.35%.
+
+At slow with node A at 0.9 V the charge stays affine within 1.33%, but the zero-charge lead falls from 1.99 ns (node A at 0.6 V) through 1.75 ns (0.85 V) to 1.62 ns. The DC bleed ratio there is still 0.2485 to 0.2504 at codes 24 and 55 (`pump` bench, 16 samples), so the difference comes from the pulses. Which part of them was not measured further. In lock at the window top the shortest lead is then about 0.54 ns, near the 0.6 ns handover that the bleed was sized to clear.
 
 The previous designs at typical, from the bench of that time (three 12-cycle runs, node A starting at 0.58 V):
 

@@ -20,30 +20,34 @@ The pump is six binary slices of a 2.8 uA unit (1, 2, 4, 8, 16 and 32 units, eac
 
 ## Results
 
-Bench `pump`. The control block runs one nested DC sweep: `out` from 0.3 to 0.9 V in 13 points, inside a selector that enables each slice in turn in three states (up on, dn on, both off). The bleed flows in all three states, so the idle current is taken from the other two. The currents and the bleed of every code 1 to 63 are the sums of their slices, which holds at DC because the slices share only gate nodes. The last selector pass is code 63 itself, which checks the sums (`sum_error_pct`). The replica loop gain comes from two AC runs at code 63 with the pumps idle, a voltage across the link and then a current into `pbias`, with `out` at 0.3, 0.6 and 0.9 V. The figures are the worst of the three.
+Bench `pump`. The control block runs one nested DC sweep: `out` from 0.3 to 0.9 V in 13 points, inside a selector that enables each slice in turn in three states (up on, dn on, both off). The bleed flows in all three states, so the idle current is taken from the other two. The currents and the bleed of every code 1 to 63 are the sums of their slices, which holds at DC because the slices share only gate nodes. The last selector pass is code 63 itself, which checks the sums (`sum_error_pct`). The bench also prints the output voltage of the worst point (`worst_out_v`). Bench `pump_bias` holds the replica loop gain, the idle power and the leakage with `en` low (the note on the pump's bench time).
 
-Schematic, `signoff sim signoff/klavet.toml pump --corner CORNER --samples 0` for the nominal columns, and the same without `--samples 0` for the 16 mismatch samples.
+Schematic, cell with the wide amplifier (the replica amplifier note). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER -j N`, and the `pump_bias` rows from `signoff sim signoff/klavet.toml pump_bias --corner CORNER`.
 
-| Figure | typical | slow | fast | typical, 16 samples | slow, 16 samples | fast, 16 samples |
-|---|---|---|---|---|---|---|
-| `mismatch_pct` (worst code, 0.3 to 0.9 V, limit 2) | 0.09 | 0.54 | 0.06 | 0.34 to 1.27 | 0.39 to 2.09 | 0.28 to 1.62 |
-| worst code | 1 | 1 | 2 | | | |
-| `icp_code1_ua` | 2.81 | 2.83 | 2.82 | | | |
-| `icp_code24_ua` | 67.4 | 67.9 | 67.7 | | | |
-| `icp_code32_ua` | 89.9 | 90.6 | 90.2 | | | |
-| `icp_code55_ua` | 154.6 | 155.7 | 155.0 | | | |
-| `icp_code63_ua` | 177.0 | 178.4 | 177.6 | | | |
-| `bleed_ratio_min` (codes 24 and 55, `out` 0.3 to 0.9 V) | 0.2514 | 0.2486 | 0.2564 | 0.2510 to 0.2519 | 0.2482 to 0.2489 | 0.2558 to 0.2570 |
-| `bleed_ratio_max` | 0.2517 | 0.2498 | 0.2566 | | | |
-| `bleed_ratio_code33` (`out` 0.6 V) | 0.2515 | 0.2486 | 0.2565 | | | |
-| `replica_loop_gain_db` | 68.8 | 41.0 | 79.6 | 67.6 to 69.9 | 38.3 to 43.4 | 79.3 to 79.9 |
-| `replica_phase_margin_deg` | 59.5 | 61.8 | 56.4 | 59.0 to 59.9 | 61.6 to 62.0 | 55.7 to 56.8 |
-| `replica_crossover_mhz` | 4.21 | 2.59 | 5.43 | | | |
-| `leak_na` (en low, 0.3 to 0.9 V) | 0.09 | 24.46 | 0.15 | | | |
-| `power_uw` (idle, code 40, ib and bleed included) | 416.5 | 391.8 | 445.0 | | | |
-| `sum_error_pct` | 0.012 | 0.14 | 0.022 | | | |
+| Figure | typical, 16 samples | slow, 16 samples | fast, 16 samples |
+|---|---|---|---|
+| `mismatch_pct` (worst code, 0.3 to 0.9 V, limit 2) | 0.30 to 1.30 | 0.26 to 1.39 | 0.30 to 1.65 |
+| worst sample, code, `out` | 16, code 1, 0.35 V | 13, code 1, 0.9 V | 16, code 1, 0.3 V |
+| `icp_code1_ua` | 2.79 to 2.84 | 2.81 to 2.85 | 2.79 to 2.85 |
+| `icp_code24_ua` | 67.2 to 67.8 | 67.7 to 68.2 | 67.3 to 68.1 |
+| `icp_code32_ua` | 89.5 to 90.4 | 90.3 to 90.9 | 89.7 to 90.8 |
+| `icp_code55_ua` | 153.9 to 155.4 | 155.2 to 156.3 | 154.3 to 156.1 |
+| `icp_code63_ua` | 176.3 to 177.9 | 177.8 to 179.0 | 176.7 to 178.7 |
+| `bleed_ratio_min` (codes 24 to 55, `out` 0.3 to 0.9 V, row 0.22) | 0.2507 to 0.2516 | 0.2479 to 0.2486 | 0.2556 to 0.2567 |
+| `bleed_ratio_max` | 0.2516 to 0.2526 | 0.2488 to 0.2505 | 0.2565 to 0.2576 |
+| `sum_error_pct` | 0.011 to 0.013 | 0.140 to 0.141 | 0.022 |
+| `cpu_s` | 80 to 162 | 84 to 132 | 86 to 119 |
 
-The bleed at each code and voltage is in the note on the bleed. One slow sample of 16 (sample 16, 2.09%) misses the mismatch row. With `en` still gating the code switches the worst slow sample was sample 5 (2.66%, code 1, `out` at 0.9 V, where the up path is in triode), and the design before the bleed missed by 2.62% (sample 11). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER`; the nominal columns from the same with `--samples 0`. The bench took 43 to 54 CPU seconds a run before the enable change. With it the CI run of commit 4af58f3 took 2033, 2274 and 2182 CPU s for the 16 samples at typical, slow and fast, and that of a6903d0 2918, 2764 and 2688 s, 130 to 180 s a run; a copy of one typical sample took 118 s without `itl2` and 181 s with it, side by side on a quiet machine.
+| Figure (`pump_bias`, no mismatch) | typical | slow | fast |
+|---|---|---|---|
+| `replica_loop_gain_db` (worst of `out` 0.3, 0.6, 0.9 V) | 71.4 | 50.2 | 80.6 |
+| `replica_phase_margin_deg` (row 45) | 54.3 | 58.9 | 50.2 |
+| `replica_crossover_mhz` | 5.18 | 3.20 | 6.75 |
+| `leak_na` (en low, 0.3 to 0.9 V) | 0.09 | 24.46 | 0.15 |
+| `power_uw` (idle, code 40, ib and bleed included) | 417.7 | 392.9 | 446.4 |
+| `cpu_s` | 66.6 | 54.6 | 53.5 |
+
+Before the amplifier change the same runs gave 0.34 to 1.27% at typical, 0.39 to 2.09% at slow (sample 16 missed) and 0.28 to 1.62% at fast, and replica margins of 59.5, 61.8 and 56.4 deg. The wider amplifier has more gain, so the replica loop crosses over higher (5.18 against 4.21 MHz at typical) with a few degrees less margin.
 
 ## Failures and fixes
 
@@ -52,11 +56,11 @@ The bleed at each code and voltage is in the note on the bleed. One slow sample 
 - The replica first had single switches, which dropped 0.8 mV less than the slice pair and gave 0.72% of mismatch at every voltage. Copying the switches brought it to 0.02%.
 - Disabled slices with floating sources leaked up to 200 nA into `out` at 0.3 V, which gave 14% at code 1. Cascode gates at the rails for disabled slices fixed it.
 - At the slow corner (125 C) `out` drew 30 nA with en low. The current scaled with the PMOS cascode width, did not change when two fingers shared each drain, and fell as `out` rose, so we take it to be drain leakage (GIDL) of the off cascodes rather than junction leakage. Narrowing the cascode from 6 um to 2 um a unit brought it to 10 nA. Parking the cascode gates at `vbuf` instead of the rails made it 25 nA.
-- The replica loop had no margin, the down current device sat in triode, and the bleed first went through the up output cascode. Each has its own note (replica loop, bias lines, bleed).
+- The replica loop had no margin, the down current device sat in triode, the bleed first went through the up output cascode, and the replica amplifier's NMOS pair sat in triode with its inputs at 0.9 V at slow. Each has its own note (replica loop, bias lines, bleed, replica amplifier headroom).
 - One point of the nested DC sweep (fast, sample 15, `out` at 0.7 V, slice 4 idle) found no Newton solution in ngspice's 50 iterations once `en` stopped gating the code switches, and gmin and source stepping did not recover it. The bench now allows 200 iterations a point (`itl2`), which gives 0.61% for that sample. 1 TOhm from every node to ground (`rshunt`) also converged that sample, and over all 48 samples it gave the same mismatch figures in a quarter less CPU time, but four operating points then needed ngspice's transient fallback and one fast sample read 10.46 nA of en-low leakage against 0.14 to 0.15 nA in the others, so `itl2` stays. With it one operating point (slow, sample 5) still needs the fallback.
 
 ## Open problems
 
 - At the slow corner the en-low leakage is 24.5 nA (12.4 nA before the enable change, 9.95 nA before the bleed). No row of the specification covers it.
-- The mismatch row still misses at slow, by one sample of 16 (2.09%).
-- The bench's time a run, times 48 runs for the mismatch row, is a large part of a full sign-off run. A copy of one typical sample with the mux inputs on the rails in place of the two tie cells took 87.5 CPU s against 118 s (both without `itl2`; the sample's mismatch draw differs, because the device list changed). Not adopted yet: it needs the 48 samples and the loop run again.
+- The `pump` bench still takes 84 to 132 CPU s a run (slow, 16 samples, on a loaded machine), against an aim of 25 s. Its time goes into the operating point of each selector step (the note on the pump's bench time). A copy of one typical sample with the mux inputs on the rails in place of the two tie cells took 87.5 CPU s against 118 s (both without `itl2`, on the cell before the amplifier change; the sample's mismatch draw differs, because the device list changed). Not adopted: it needs the 48 samples and the loop run again.
+- The up current device leaves saturation above about 0.6 V at slow (the replica amplifier note). The replica loop covers it for DC matching, and `pump_transient` at slow with node A at 0.9 V checks the charge law there.

@@ -17,11 +17,22 @@ Bench `benches/pfd.sp`, loads of 20 fF plus a kit `sg13g2_inv_1` on each output 
 
 With `hold` high and both inputs running, up and dn stay below 4 uV. After `hold` falls 1 ns past a ref edge, up stays low until the next ref edge, and the first up pulse (divider 0.5 ns late) matches the running lag case.
 
+### Mismatch
+
+The project row `pfd_reset_pulse` holds the reset pulse within 200 to 400 ps in 16 mismatch samples at slow and at fast, where the pulse is longest and shortest. Schematic, `signoff sim signoff/klavet.toml pfd --corner CORNER` (16 samples, the same deck, loads as above).
+
+| Corner | reset pulse over 16 samples, ps | least margin, ps | `cpu_s` a run |
+|---|---|---|---|
+| slow | 367.1 to 389.4 | 10.6 (sample 3) | 47 to 70 |
+| fast | 207.7 to 221.9 | 7.7 (sample 8) | 51 to 63 |
+
+Every sample holds, so the cell is unchanged. The least margin is 7.7 ps at fast and 10.6 ps at slow, so the RC delay has little room for a change in the kit's corners or in the PFD's load.
+
 ## Failures and fixes
 
 - The first cut (AND, `sg13g2_dlygate4sd1_1`, NOR, outputs taken from Q) gave a 541 ps reset pulse at typical. The flip-flop alone needs about 265 ps from RESET_B falling to Q falling, because the reset charges the master node through one 0.42 um pmos and then passes the slave and two inverters. Without the delay cell the pulse was still 440 ps, and the corners would have pushed it past 400 ps. We now end each output on RESET_B through the output NAND, so the flip-flop's reset-to-Q no longer counts, and the pulse is set by our own delay.
 - Gating on RESET_B opens a glitch if reset is released while one flip-flop is still clearing (the flop whose clock is already low clears faster). The AND became a C-element, which holds reset until both Q outputs are low.
 - An 8 kOhm / 20 fF RC placed after the inverter gave 457 ps. The NOR took 166 ps on the slow RC ramp, against 68 ps on a sharp edge. We moved the RC ahead of the inverter, stiffened the C-element and reduced the RC to 6 kOhm / 14 fF.
-- Slow to fast spans 216 to 382 ps, so only about 16 ps of margin is left at each end of the 200 to 400 ps window. The pulse has not been run with mismatch.
+- Slow to fast spans 216 to 382 ps, so only about 16 ps of margin is left at each end of the 200 to 400 ps window. The mismatch runs above leave 7.7 and 10.6 ps.
 - Bench: a `meas` result named like a node (`up_lag`) shadowed the node vector, so later measures on `v(up_lag)` failed. Results now carry an `m_` prefix. The run also ended before the last pulse at the slow corner, so it was extended to 44 ns.
 - Bench run time: the transient's step limit was its 2 ps print step. A 5 ps limit gives the same figures within 0.3 ps and 1% (the reset pulse 288.68 against 288.63 ps) in 52 CPU s against 106 (`signoff sim signoff/klavet.toml pfd --corner typical`, both).
