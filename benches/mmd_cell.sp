@@ -3,7 +3,7 @@ mmd_cell testbench: one 2/3 cell, divide by 2 and 3 from the prescaler, highest 
 .param fin=2g
 .param tper={1/fin}
 .param ptop=0 ; ratio bit level, set from the control block
-.param amp=0.9
+.param amp=0.18
 
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
@@ -18,6 +18,7 @@ ib4 vdd ib_fnext 10u
 ib5 vdd ib_fprev 10u
 
 * TANK STIMULUS, 3.6 GHZ, 50 OHM PER SIDE
+* 0.18 V peak per side. The div2 bench takes the prescaler down to the oscillator's lowest swing.
 vtank_p tank_sp 0 dc {vdd_osc} sin({vdd_osc} {amp} 3.6g 0 0 0)
 vtank_n tank_sn 0 dc {vdd_osc} sin({vdd_osc} {amp} 3.6g 0 0 180)
 rtank_p tank_sp tank_p 50

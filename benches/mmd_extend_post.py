@@ -1,7 +1,7 @@
 """Figures of the mmd_extend bench from the waveforms that its deck writes.
 
 The deck writes mmd_extend.txt (wrdata, one time column, then the supply, the prescaler
-output difference, out, the five ratio bits and the retimed clock difference) into
+output difference, out, the five ratio bits, the retimed clock difference and outraw) into
 $SIGNOFF_DIR.
 This script prints, as "name = number":
 
@@ -9,13 +9,21 @@ This script prints, as "name = number":
 - count_N and ratio_N: for each period that starts after 15 ns and ends before the enable
   falls (207.2 ns), the prescaler periods counted and the ratio that the bits held at the
   rising edge of out before it (the divider's latency of one period);
-- miscounts: periods whose count differs from that ratio;
+- miscounts: periods whose count differs from that ratio, except single-gap periods;
+- single_gap_miscounts: the same over single-gap periods, 4-cell periods (16 or more) that
+  follow a single 3-cell period after another 4-cell one, which the modulator never gives
+  over the plan's range of means;
 - rise_10_90_ps: mean 10-90% rise of out, taken at the first sample past each level;
 - delay_in_to_out_ns: mean delay from the prescaler edge that the retimed clock took after
   20 ns to the next rising edge of out;
 - out_high_min_ns: shortest time out stays above vdd/2, from its crossing to the first sample
   below;
-- edges_while_disabled: rising edges of out from 225 to 240 ns, while en is low.
+- edges_while_disabled: rising edges of out from 225 to 240 ns, while en is low;
+- register_lead_ps: mean time from a rising edge of outraw, which clocks the ratio register,
+  to the rising edge of out that follows it;
+- ratio_change_first_ns and ratio_change_last_ns: earliest and latest crossing of vdd/2 by
+  any ratio bit after the rising edge of out before it, and ratio_change_ahead_ns: the least
+  time from such a crossing to the next rising edge of out.
 """
 
 import os
@@ -44,10 +52,10 @@ def rising_index(value, level):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = np.loadtxt(folder / "mmd_extend.txt", ndmin=2)
-    if table.shape[1] != 10 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+    if table.shape[1] != 11 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
         print(f"mmd_extend_post: unexpected table of shape {table.shape}", file=sys.stderr)
         sys.exit(1)
-    time, vdd, vin, out, r0, r1, r2, r3, r4, retimed = table.T
+    time, vdd, vin, out, r0, r1, r2, r3, r4, retimed, raw = table.T
     supply = vdd.mean()
     half = supply / 2
 
@@ -60,6 +68,7 @@ def main():
 
     # counts of every whole period inside the window against the bits before it
     miscounts = 0
+    single_gap_miscounts = 0
     number = 0
     for j in range(2, len(edges) - 1):
         if edges[j] > FIRST_COUNTED and edges[j + 1] < ENABLE_FALLS:
@@ -68,8 +77,13 @@ def main():
             number += 1
             print(f"count_{number} = {count}")
             print(f"ratio_{number} = {wanted}")
-            miscounts += count != wanted
+            single_gap = j >= 3 and wanted >= 16 and ratios[j - 2] < 16 and ratios[j - 3] >= 16
+            if single_gap:
+                single_gap_miscounts += count != wanted
+            else:
+                miscounts += count != wanted
     print(f"miscounts = {miscounts}")
+    print(f"single_gap_miscounts = {single_gap_miscounts}")
 
     # 10-90% rise, each 90% sample paired with the latest 10% sample at or before it
     low = rising_index(out, 0.1 * supply)
@@ -100,14 +114,35 @@ def main():
     before = np.searchsorted(edges, time[falls], side="right") - 1
     high_times = time[falls[before >= 0]] - edges[before[before >= 0]]
 
+    # register clock ahead of out, each outraw edge paired with the next edge of out
+    raw_edges = crossings(time, raw, half)
+    following = np.searchsorted(edges, raw_edges, side="left")
+    paired = following < len(edges)
+    leads = edges[following[paired]] - raw_edges[paired]
+    leads = leads[leads < 1e-9]
+
+    # ratio bit changes against the edges of out around them
+    changes = np.concatenate([np.concatenate([crossings(time, bit, half),
+                                              crossings(time, bit, half, rising=False)])
+                              for bit in (r0, r1, r2, r3, r4)])
+    previous = np.searchsorted(edges, changes, side="right") - 1
+    inside = (previous >= 0) & (previous + 1 < len(edges))
+    since = changes[inside] - edges[previous[inside]]
+    ahead = edges[previous[inside] + 1] - changes[inside]
+
     disabled = int(np.count_nonzero((edges > DISABLED[0]) & (edges < DISABLED[1])))
-    if not (len(rise) and len(delays) and len(high_times)):
-        print("mmd_extend_post: no rise, delay or high time was found", file=sys.stderr)
+    if not (len(rise) and len(delays) and len(high_times) and len(leads) and len(since)):
+        print("mmd_extend_post: no rise, delay, high time, register lead or ratio change was found",
+              file=sys.stderr)
         sys.exit(1)
     print(f"rise_10_90_ps = {1e12 * rise.mean():.6g}")
     print(f"delay_in_to_out_ns = {1e9 * np.mean(delays):.6g}")
     print(f"out_high_min_ns = {1e9 * high_times.min():.6g}")
     print(f"edges_while_disabled = {disabled}")
+    print(f"register_lead_ps = {1e12 * leads.mean():.6g}")
+    print(f"ratio_change_first_ns = {1e9 * since.min():.6g}")
+    print(f"ratio_change_last_ns = {1e9 * since.max():.6g}")
+    print(f"ratio_change_ahead_ns = {1e9 * ahead.min():.6g}")
 
 
 if __name__ == "__main__":

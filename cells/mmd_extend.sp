@@ -8,6 +8,10 @@ Xdiode ib ib vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * RATIO REGISTER
 * Clocked by the ungated output just before E, the edge where cell 0 decides its swallow.
 * Every cell has sampled its bit by then, and cell 3 arms for the next 4-cell period after it.
+* Bits written after rising edge m of out set the period that starts at edge m+2. outraw
+* leads out by 0.21 ns at slow, so r[4:0] may change from 0.1 ns to 3.9 ns after a rising
+* edge of out, the latest being 0.45 ns before the next edge of a ratio 8 period at 3.68 GHz
+* (0.23 ns of kit setup for a 0.1 ns data slew at 1.08 V and 125 C included).
 Xreg0 p0 qb0 outraw r0 vdd vdd vss sg13g2_dfrbp_1
 Xreg1 p1 qb1 outraw r1 vdd vdd vss sg13g2_dfrbp_1
 Xreg2 p2 qb2 outraw r2 vdd vdd vss sg13g2_dfrbp_1

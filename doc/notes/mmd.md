@@ -22,7 +22,28 @@ Gates are two-level current switches (lower pair, upper pair, one tail), so no s
 
 `outraw` is the retimed `mo1`. The register outputs change about 0.13 ns before E, the input edge at which cell 0 acts on its swallow, which is 0.14 ns after cell 0 has latched its bit and about 0.3 ns before cell 3 can arm (typical, 1.8 GHz). By then every cell has sampled its bit, and the earliest sample for the next period (cell 3, 8 input periods before the next E) comes after it. In 8..15 cell 3 is parked with `fo3` high and `mo3` low, one edge before it arms, so the first 4-cell period after a 3-cell one starts in phase.
 
-Latency: the value on r[4:0] at a rising edge of `out` sets the length of the period that starts at the following rising edge. In the logic's terms, bits written after edge m set the period that starts at edge m+2. The register is clocked by `outraw`, 156 ps ahead of `out`, so r may change from the rising edge of `out` until about 0.3 ns before the next one (kit flip-flop setup included as an estimate).
+Latency: the value on r[4:0] at a rising edge of `out` sets the length of the period that starts at the following rising edge. In the logic's terms, bits written after edge m set the period that starts at edge m+2.
+
+## Ratio window
+
+The register is clocked by `outraw`, which leads `out` by 156 ps at typical, 214 ps at slow and 120 ps at fast. The kit flip-flop needs 0.19 to 0.23 ns of setup for data slews up to 0.1 ns, and at most 0.1 ns of hold for clock slews up to 0.5 ns, at 1.08 V and 125 C (its slow Liberty table). At the slow corner r[4:0] may therefore change inside this window after a rising edge of `out` (`div_clk`):
+
+| Bound | Time after the edge | Ground |
+|---|---|---|
+| earliest | 0.1 ns | hold ends 0.1 ns before the edge of `out` |
+| latest | 3.9 ns | 0.45 ns before the next edge of the shortest period (ratio 8 at 3.68 GHz, 4.35 ns) |
+
+We ran both ends at slow in copies of the `mmd_extend` deck that `signoff sim` generated (schematic), with the tank at 0.18 V per side and the stand-in register's delay set to 1 ps and to 3.89 ns. The bits then crossed mid-supply 0.14 to 0.16 ns after an edge of `out` in one run and 4.03 to 4.05 ns after it in the other, which is 0.41 ns before the next edge of a ratio 8 period at 3.6 GHz. Both runs counted all 22 periods right (12, 9, 16, 9, 12, 8, 16, 8, 12, 11, 12, 13, 8, 9, 12, 31, 16, 16, 12, 12, 24, 24), in 500 and 506 CPU s.
+
+## Ratio sequences
+
+Over means of 11.67 to 12.27, with spread on or off, the modulator gives the divider these sequences (`tests/test_ratio_sequences.py`, steps of 0.005 and 40 random means on each side):
+
+- every ratio lies between 8 and 16, so 16 is the only 4-cell ratio;
+- every 16 stands alone as 9, 16, 9;
+- two 4-cell periods never fall within two periods of each other.
+
+A 16 first appears in our sweep at 12.09 without spread and at a mean of 12.11 with it. The first pair of 4-cell periods two periods apart appears at 12.45 in both cases. The single short period of the open problem below therefore cannot occur in the plan's range. The test checks its own sweep against known answers: 12 alone at 12.0 without spread, 9 to 15 at 12.0 with spread, the two ends of the range as realised means, and pairs that it must find at 12.55.
 
 ## Failures and fixes
 
@@ -36,24 +57,30 @@ Latency: the value on r[4:0] at a rising edge of `out` sets the length of the pe
 - In two copies of that deck run side by side at typical on a loaded machine, one that stops after the transient took 548 CPU s and the whole deck 941 s. The rest went to loops over every time point in the control language. `benches/mmd_extend_post.py` now reads the written waveforms and prints the same figures to every printed digit, and the deck took 492 CPU s (`signoff sim signoff/klavet.toml mmd_extend --corner typical`, schematic, loaded machine).
 - The `mmd_cell` bench found its crossings by the same kind of loop. Comparisons of whole shifted vectors give the same figures (ratios 2 and 3, 3.5 GHz, 0.87102 mW) in 447 CPU s against 572 (`signoff sim signoff/klavet.toml mmd_cell --corner typical`, both).
 
+- The earlier stand-in stepped the wanted ratio at fixed times, and the register took it at the next edge of `out`. The periods it gave depended on the corner's edge times. Its typical run counted 31, 31, 31, 31, 16, 24 with no 12 at all, and its slow run gave a single 12 between 16 and 24, the only miscount. A shift register clocked by `out` now plays one value a period at every corner.
+
 ## Open problem
 
-A single 8..15 period between two 16..31 periods miscounts the second of them. Cell 3 would have to finish its window and arm again on the same edge. Runs of two or more periods in each range are counted exactly in the behavioural model for every pair of ratios and every power-up state of cell 3. The loop uses 9..16, so a MASH sequence such as 16, 12, 16 will hit this.
+A single 3-cell period between two 4-cell periods miscounts the second of them as 8, because cell 3 would have to finish its window and arm again on the same edge. The `mmd_extend` bench runs three such periods (the 24 of 16, 12, 24, the 16 of 24, 12, 16 and the 24 of 16, 9, 24) and counts all three as 8 at typical, slow and fast, so the swallow bits of the 3-cell period (p0 = 0 in 12, p0 = 1 in 9) play no part. The same bench counts 12, 12, 24, 24 and 8, 16, 8 right at every corner, and so does the earlier stimulus with 16, 16, 12, 12, 24, 24 at slow. Runs of two or more periods in each range are counted exactly, as in the behavioural model for every pair of ratios and every power-up state of cell 3. The modulator never gives a single gap over the plan's range of means (see Ratio sequences), so the loop does not meet it. The bench prints these periods apart as `single_gap_miscounts`, and the project's row judges `miscounts` over the others.
 
 ## Results
 
-Benches `mmd_cell` (prescaler-driven cell, and a copy on a swept CML clock for speed) and `mmd_extend` (whole chain behind the prescaler at 3.6 GHz, ratios 12, 11, 12, 13, 16, 8, 9, 31, 16, 12, 24, then en low).
+Benches `mmd_cell` (prescaler-driven cell, and a copy on a swept CML clock for speed) and `mmd_extend` (whole chain behind the prescaler at 3.6 GHz, periods 12, 12, 9, 16, 9, 12, 8, 16, 8, 12, 11, 12, 13, 8, 9, 31, 16, 12, 24, 12, 16, 9, 24, 12, 12, then en low). The tank drives the prescaler with 0.14 V per side in `mmd_extend` and 0.18 V in `mmd_cell`. Figures come from `signoff sim signoff/klavet.toml mmd_cell` and `mmd_extend` at each corner (schematic).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | cell ratio, p = 0 / p = 1 | 2 / 3 | 2 / 3 | 2 / 3 |
 | highest clock for divide by 3 (0.5 GHz steps) | 3.5 GHz | 3.5 GHz | 4.0 GHz |
-| cell power | 0.87 mW | 0.77 mW | 0.96 mW |
-| chain periods counted / miscounted | 17 / 0 | 18 / 1 | 17 / 0 |
-| divider power from vdd | 4.53 mW | 4.03 mW | 5.04 mW |
-| out rise, 10 to 90% | 80 ps | 108 ps | 59 ps |
-| retiming input edge to out | 0.35 ns | 0.45 ns | 0.26 ns |
-| narrowest out high pulse | 1.88 ns | 1.88 ns | 2.11 ns |
+| cell power | 0.87 mW | 0.78 mW | 0.97 mW |
+| chain periods counted | 25 | 25 | 26 |
+| `miscounts` | 0 | 0 | 0 |
+| `single_gap_miscounts` (of 3) | 3 | 3 | 3 |
+| divider power from vdd | 4.55 mW | 4.06 mW | 5.07 mW |
+| out rise, 10 to 90% | 81 ps | 111 ps | 61 ps |
+| retiming input edge to out | 0.34 ns | 0.44 ns | 0.25 ns |
+| narrowest out high pulse | 1.78 ns | 1.81 ns | 1.94 ns |
 | out edges while disabled | 0 | 0 | 0 |
+| `outraw` ahead of out | 156 ps | 214 ps | 120 ps |
+| bench CPU time, `mmd_extend` / `mmd_cell` | 512 / 487 s | 467 / 536 s | 476 / 537 s |
 
-The slow miscount is the open problem below: the stimulus gave a single 12 between 16 and 24, and the 24 counted 8. The power is over the 4.2 mW budget, mostly from the 160 uA output latch in all four cells.
+The power is over the 4.2 mW budget, mostly from the 160 uA output latch in all four cells.
