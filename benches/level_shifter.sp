@@ -13,7 +13,7 @@ rsrc src in 50
 * DEVICE AND LOAD
 xdut vdd vdd_osc 0 in out level_shifter
 xload 0 out 0 0 sg13_hv_nmos w=480u l=0.45u ng=48
-cwire out 0 10f ; wire estimate to the bank
+cwire out 0 18f ; bit line, as estimated in the bank for bit 4
 
 * STATIC COPIES
 vdd_static vdd_static 0 {vdd}

@@ -31,7 +31,7 @@ op
 let osc_level = v(vdd_osc)
 set vosc_v = "$&osc_level"
 
-* all bits off, the 600 fF fixed part included
+* all bits off, the fixed part included
 ac lin 1 3.6e9 3.6e9
 let y = -i(vp)/(v(tp) - v(tn))
 let c_all_off_ff = imag(y)/22.6194671e9*1e15

@@ -16,4 +16,8 @@ xm_bp out_b node_b vdd_osc vdd_osc sg13_hv_pmos w=16u l=0.45u ng=4 ; first stage
 xm_bn out_b node_b vss vss sg13_hv_nmos w=8u l=0.45u ng=2 ; first stage
 xm_op out out_b vdd_osc vdd_osc sg13_hv_pmos w=48u l=0.45u ng=8 ; settles 1 pF of switch gate within a 150 MHz half period at 125 C
 xm_on out out_b vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; drives the switch gate low
+cw_latch_a node_a vss 1f ; wire estimate, cross-coupled latch
+cw_latch_b node_b vss 1f ; wire estimate
+cw_buffer out_b vss 2f ; wire estimate, buffer to output stage
+cw_out out vss 3f ; wire estimate, output stub to the bit line
 .ends level_shifter

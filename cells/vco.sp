@@ -4,6 +4,7 @@
 * CROSS-COUPLED PAIR
 xq_p tp base_p emitter vss npn13G2 Nx=4 ; ikf 9 mA, twice the peak collector current
 xq_n tn base_n emitter vss npn13G2 Nx=4 ; matched to xq_p
+cw_emitter emitter vss 6f ; wire estimate, emitters to the tail drain
 
 * BASE COUPLING
 xc_bp tn base_p cap_cmim w=7u l=7u ; 75 fF coupling
@@ -12,27 +13,71 @@ xc_sp base_p vss cap_cmim w=10u l=10u ; 150 fF shunt, base swing 0.33 of the tan
 xc_sn base_n vss cap_cmim w=10u l=10u ; matched to xc_sp
 xr_bp base_p bias vss rppd w=1u l=19u b=0 ; 5 kOhm, far above the 300 Ohm of the coupling cap
 xr_bn base_n bias vss rppd w=1u l=19u b=0 ; matched to xr_bp
+cw_base_p base_p vss 3f ; wire estimate, crossed coupling run
+cw_base_n base_n vss 3f ; wire estimate
 
-* BIAS DIVIDER
-* A divider, not a mirror, so that the varactor gates stay low in standby too. Bases and gates
-* share the node at 0.7 of vdd_osc, 0.45 V under it, which leaves the tail 0.2 V at -40 C.
+* BASE BIAS
+* The bases sit 0.45 V under vdd_osc, which leaves the tail 0.2 V at -40 C.
 xr_top vdd_osc bias vss rppd w=1u l=17.2u b=0 ; 4.5 kOhm, 100 uA through the divider
-xr_bot bias vss vss rppd w=1u l=39.9u b=0 ; 10.5 kOhm
+xr_bot bias vss vss rppd w=1u l=39.9u b=0 ; 10.5 kOhm, sets 0.7 of vdd_osc
 xc_bias bias vss cap_cmim w=40u l=40u ; 2.4 pF decoupling
 
+* VARACTOR GATE LADDER
+* The ladder carries a copy of the bias block's V/R current, so each tap sits a fixed fraction
+* of vref above the gate-source voltage of an lv NMOS replica. The four groups then turn on at
+* vtune levels set by vref and follow the varactor threshold over process and temperature.
+xm_copy ladder_mirror ib vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size as xm_diode, 10 uA copy of ib
+xm_mirror ladder_mirror ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=32u l=1u ng=4 ; wide for a low saturation voltage, long for the vdd_osc rejection
+xm_source gate_bias_4 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=32u l=1u ng=4 ; matched, the 1.27 V top tap leaves it 0.16 V at the slow corner
+xr_step_4 gate_bias_4 gate_bias_3 vss rppd w=1u l=102.9u b=0 ; 0.25 V group step at 10 uA
+xr_step_3 gate_bias_3 gate_bias_2 vss rppd w=1u l=102.9u b=0 ; as xr_step_4
+xr_step_2 gate_bias_2 gate_bias_1 vss rppd w=1u l=102.9u b=0 ; as xr_step_4
+xr_offset gate_bias_1 replica vss rppd w=1u l=55.2u b=0 ; 0.14 V, centres the four groups on 0.6 V of vtune
+xm_replica replica replica vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; varactor length for the same threshold, near threshold at 10 uA
+xc_tap_1 gate_bias_1 vss cap_cmim w=26u l=26u ; 1 pF, holds the tap under the second harmonic of the gates
+xc_tap_2 gate_bias_2 vss cap_cmim w=26u l=26u ; 1 pF
+xc_tap_3 gate_bias_3 vss cap_cmim w=26u l=26u ; 1 pF
+xc_tap_4 gate_bias_4 vss cap_cmim w=26u l=26u ; 1 pF
+
 * VARACTOR SLICES
-* The slices sit in an isolated p-well (nBuLay) whose body follows vtune, so no oxide sees more
-* than the gate swing above vtune. A grounded body would put 1.5 V across gate and bulk.
-xc_vp tp gate_p cap_cmim w=26u l=26u ; 1 pF, four times the largest varactor capacitance
-xc_vn tn gate_n cap_cmim w=26u l=26u ; matched to xc_vp
-xr_gp gate_p bias vss rppd w=1u l=19u b=0 ; 5 kOhm gate bias, 6 ns to settle after start-up, about 5% of the tank loss by estimate
-xr_gn gate_n bias vss rppd w=1u l=19u b=0 ; matched to xr_gp
-xv_p1 vtune gate_p vtune vtune sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ; slice, l of 0.5 um for a 5:1 swing, Q near 10 in inversion
-xv_p2 vtune gate_p vtune vtune sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ; slice
-xv_p3 vtune gate_p vtune vtune sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ; slice
-xv_n1 vtune gate_n vtune vtune sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ; slice
-xv_n2 vtune gate_n vtune vtune sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ; slice
-xv_n3 vtune gate_n vtune vtune sg13_lv_nmos w=10u l=0.5u ng=10 rfmode=1 ; slice
+* The slices sit in isolated p-wells whose body follows vtune, so no oxide sees more than the
+* gate swing above vtune. Each well is the kit's isolbox (p-well to buried layer on vtune, ring on vdd_osc).
+xc_v1p tp gate_1p cap_cmim w=16u l=16u ; 384 fF, about four times the slice capacitance in inversion
+xc_v1n tn gate_1n cap_cmim w=16u l=16u ; matched
+xr_g1p gate_1p gate_bias_1 vss rppd w=1u l=77u b=0 ; 20 kOhm, four groups together load the tank as 5 kOhm per side
+xr_g1n gate_1n gate_bias_1 vss rppd w=1u l=77u b=0 ; matched
+xv_1p vtune gate_1p vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; l of 0.5 um for a 5:1 capacitance ratio, outer groups wider to hold the gain at the window's ends
+xv_1n vtune gate_1n vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; matched
+xd_1p vtune vdd_osc vss isolbox w=4u l=16u ; well of one 13-finger slice, 26.4 um2 and 31.6 um by estimate
+xd_1n vtune vdd_osc vss isolbox w=4u l=16u ; matched
+
+xc_v2p tp gate_2p cap_cmim w=16u l=16u ; as group 1
+xc_v2n tn gate_2n cap_cmim w=16u l=16u ; as group 1
+xr_g2p gate_2p gate_bias_2 vss rppd w=1u l=77u b=0 ; as group 1
+xr_g2n gate_2n gate_bias_2 vss rppd w=1u l=77u b=0 ; as group 1
+xv_2p vtune gate_2p vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; inner group, 11 fingers
+xv_2n vtune gate_2n vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; matched
+xd_2p vtune vdd_osc vss isolbox w=4u l=14u ; well of one 11-finger slice, 22.6 um2 and 27.6 um by estimate
+xd_2n vtune vdd_osc vss isolbox w=4u l=14u ; matched
+
+xc_v3p tp gate_3p cap_cmim w=16u l=16u ; as group 1
+xc_v3n tn gate_3n cap_cmim w=16u l=16u ; as group 1
+xr_g3p gate_3p gate_bias_3 vss rppd w=1u l=77u b=0 ; as group 1
+xr_g3n gate_3n gate_bias_3 vss rppd w=1u l=77u b=0 ; as group 1
+xv_3p vtune gate_3p vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; as group 2
+xv_3n vtune gate_3n vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; as group 2
+xd_3p vtune vdd_osc vss isolbox w=4u l=14u ; as group 2
+xd_3n vtune vdd_osc vss isolbox w=4u l=14u ; as group 2
+
+xc_v4p tp gate_4p cap_cmim w=16u l=16u ; as group 1
+xc_v4n tn gate_4n cap_cmim w=16u l=16u ; as group 1
+xr_g4p gate_4p gate_bias_4 vss rppd w=1u l=77u b=0 ; as group 1
+xr_g4n gate_4n gate_bias_4 vss rppd w=1u l=77u b=0 ; as group 1
+xv_4p vtune gate_4p vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; as group 1
+xv_4n vtune gate_4n vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; as group 1
+xd_4p vtune vdd_osc vss isolbox w=4u l=16u ; as group 1
+xd_4n vtune vdd_osc vss isolbox w=4u l=16u ; as group 1
+cw_vtune vtune vss 8f ; wire estimate, vtune spine along the eight wells
 
 * TAIL MIRROR
 xm_diode ib ib vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA reference

@@ -23,29 +23,29 @@ xreg_cc reg_g tap16 cap_cmim w=31.6u l=31.6u           ; 1.5 pF Miller compensat
 * LADDER
 * 24 equal units from vss to the top, so tap k sits at (8 + k)/16 of vref and tap 8 is fed back.
 xlad_b0 vss lb1 vss rppd w=1u l=14u b=0                ; unit 3.7 kOhm, 10 uA of ladder current
-xlad_b1 lb1 lb2 vss rppd w=1u l=14u b=0
-xlad_b2 lb2 lb3 vss rppd w=1u l=14u b=0
-xlad_b3 lb3 lb4 vss rppd w=1u l=14u b=0
-xlad_b4 lb4 lb5 vss rppd w=1u l=14u b=0
-xlad_b5 lb5 lb6 vss rppd w=1u l=14u b=0
-xlad_b6 lb6 lb7 vss rppd w=1u l=14u b=0
-xlad_b7 lb7 tap0 vss rppd w=1u l=14u b=0
-xlad_00 tap0 tap1 vss rppd w=1u l=14u b=0
-xlad_01 tap1 tap2 vss rppd w=1u l=14u b=0
-xlad_02 tap2 tap3 vss rppd w=1u l=14u b=0
-xlad_03 tap3 tap4 vss rppd w=1u l=14u b=0
-xlad_04 tap4 tap5 vss rppd w=1u l=14u b=0
-xlad_05 tap5 tap6 vss rppd w=1u l=14u b=0
-xlad_06 tap6 tap7 vss rppd w=1u l=14u b=0
-xlad_07 tap7 vfb vss rppd w=1u l=14u b=0
-xlad_08 vfb tap9 vss rppd w=1u l=14u b=0
-xlad_09 tap9 tap10 vss rppd w=1u l=14u b=0
-xlad_10 tap10 tap11 vss rppd w=1u l=14u b=0
-xlad_11 tap11 tap12 vss rppd w=1u l=14u b=0
-xlad_12 tap12 tap13 vss rppd w=1u l=14u b=0
-xlad_13 tap13 tap14 vss rppd w=1u l=14u b=0
-xlad_14 tap14 tap15 vss rppd w=1u l=14u b=0
-xlad_15 tap15 tap16 vss rppd w=1u l=14u b=0
+xlad_b1 lb1 lb2 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_b2 lb2 lb3 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_b3 lb3 lb4 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_b4 lb4 lb5 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_b5 lb5 lb6 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_b6 lb6 lb7 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_b7 lb7 tap0 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_00 tap0 tap1 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_01 tap1 tap2 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_02 tap2 tap3 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_03 tap3 tap4 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_04 tap4 tap5 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_05 tap5 tap6 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_06 tap6 tap7 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_07 tap7 vfb vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_08 vfb tap9 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_09 tap9 tap10 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_10 tap10 tap11 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_11 tap11 tap12 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_12 tap12 tap13 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_13 tap13 tap14 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_14 tap14 tap15 vss rppd w=1u l=14u b=0 ; as xlad_b0
+xlad_15 tap15 tap16 vss rppd w=1u l=14u b=0 ; as xlad_b0
 
 * SELECT COMPLEMENTS
 xinv_s0 s0b s0 vdd vss sg13g2_inv_1
@@ -60,72 +60,72 @@ xinv_en enb en vdd vss sg13g2_inv_1
 * on resistance sets settling, never accuracy. Codes 16 to 31 all select tap 16.
 xm1_0n m1_0 s0b tap0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum switch, gate load only
 xm1_0p m1_0 s0 tap0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for the upper taps
-xm1_1n m1_0 s0 tap1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_1p m1_0 s0b tap1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_2n m1_1 s0b tap2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_2p m1_1 s0 tap2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_3n m1_1 s0 tap3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_3p m1_1 s0b tap3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_4n m1_2 s0b tap4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_4p m1_2 s0 tap4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_5n m1_2 s0 tap5 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_5p m1_2 s0b tap5 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_6n m1_3 s0b tap6 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_6p m1_3 s0 tap6 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_7n m1_3 s0 tap7 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_7p m1_3 s0b tap7 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_8n m1_4 s0b vfb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_8p m1_4 s0 vfb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_9n m1_4 s0 tap9 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_9p m1_4 s0b tap9 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_10n m1_5 s0b tap10 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_10p m1_5 s0 tap10 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_11n m1_5 s0 tap11 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_11p m1_5 s0b tap11 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_12n m1_6 s0b tap12 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_12p m1_6 s0 tap12 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_13n m1_6 s0 tap13 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_13p m1_6 s0b tap13 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_14n m1_7 s0b tap14 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_14p m1_7 s0 tap14 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1_15n m1_7 s0 tap15 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_15p m1_7 s0b tap15 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1_1n m1_0 s0 tap1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_1p m1_0 s0b tap1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_2n m1_1 s0b tap2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_2p m1_1 s0 tap2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_3n m1_1 s0 tap3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_3p m1_1 s0b tap3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_4n m1_2 s0b tap4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_4p m1_2 s0 tap4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_5n m1_2 s0 tap5 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_5p m1_2 s0b tap5 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_6n m1_3 s0b tap6 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_6p m1_3 s0 tap6 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_7n m1_3 s0 tap7 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_7p m1_3 s0b tap7 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_8n m1_4 s0b vfb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_8p m1_4 s0 vfb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_9n m1_4 s0 tap9 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_9p m1_4 s0b tap9 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_10n m1_5 s0b tap10 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_10p m1_5 s0 tap10 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_11n m1_5 s0 tap11 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_11p m1_5 s0b tap11 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_12n m1_6 s0b tap12 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_12p m1_6 s0 tap12 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_13n m1_6 s0 tap13 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_13p m1_6 s0b tap13 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_14n m1_7 s0b tap14 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_14p m1_7 s0 tap14 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm1_15n m1_7 s0 tap15 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm1_15p m1_7 s0b tap15 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
 
-xm2_0n m2_0 s1b m1_0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_0p m2_0 s1 m1_0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_1n m2_0 s1 m1_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_1p m2_0 s1b m1_1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_2n m2_1 s1b m1_2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_2p m2_1 s1 m1_2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_3n m2_1 s1 m1_3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_3p m2_1 s1b m1_3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_4n m2_2 s1b m1_4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_4p m2_2 s1 m1_4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_5n m2_2 s1 m1_5 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_5p m2_2 s1b m1_5 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_6n m2_3 s1b m1_6 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_6p m2_3 s1 m1_6 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2_7n m2_3 s1 m1_7 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_7p m2_3 s1b m1_7 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2_0n m2_0 s1b m1_0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_0p m2_0 s1 m1_0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_1n m2_0 s1 m1_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_1p m2_0 s1b m1_1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_2n m2_1 s1b m1_2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_2p m2_1 s1 m1_2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_3n m2_1 s1 m1_3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_3p m2_1 s1b m1_3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_4n m2_2 s1b m1_4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_4p m2_2 s1 m1_4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_5n m2_2 s1 m1_5 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_5p m2_2 s1b m1_5 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_6n m2_3 s1b m1_6 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_6p m2_3 s1 m1_6 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm2_7n m2_3 s1 m1_7 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm2_7p m2_3 s1b m1_7 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
 
-xm3_0n m3_0 s2b m2_0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm3_0p m3_0 s2 m2_0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3_1n m3_0 s2 m2_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm3_1p m3_0 s2b m2_1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3_2n m3_1 s2b m2_2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm3_2p m3_1 s2 m2_2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3_3n m3_1 s2 m2_3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm3_3p m3_1 s2b m2_3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm3_0n m3_0 s2b m2_0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm3_0p m3_0 s2 m2_0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm3_1n m3_0 s2 m2_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm3_1p m3_0 s2b m2_1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm3_2n m3_1 s2b m2_2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm3_2p m3_1 s2 m2_2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm3_3n m3_1 s2 m2_3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm3_3p m3_1 s2b m2_3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
 
-xm4_0n m4 s3b m3_0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4_0p m4 s3 m3_0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4_1n m4 s3 m3_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4_1p m4 s3b m3_1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm4_0n m4 s3b m3_0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm4_0p m4 s3 m3_0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm4_1n m4 s3 m3_1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm4_1p m4 s3b m3_1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
 
-xm5_0n tsel s4b m4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm5_0p tsel s4 m4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm5_1n tsel s4 tap16 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm5_1p tsel s4b tap16 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5_0n tsel s4b m4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm5_0p tsel s4 m4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
+xm5_1n tsel s4 tap16 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
+xm5_1p tsel s4b tap16 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
 cw_tsel tsel vss 30f                                   ; wire estimate, mux to buffer and comparator
 
 * BUFFER

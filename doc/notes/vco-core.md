@@ -9,4 +9,4 @@ Nine L = 0.25 um slices per side loaded vtune with 0.72 pF at 0.3 V. Three L = 0
 
 The tail is headroom bound. A 2 um diode against a 1100 um tail gives 3.2 mA at typical but 2.6 mA at the fast corner, where Vbe at -40 C leaves the tail about 0.2 V of drain. Raising the mirror ratio would also raise the swing and the forward Vbc of the top band.
 
-A symmetric core sits at its balanced point in a noiseless transient. The benches start it with `.ic v(tp)=1.6 v(tn)=1.4` and measure the device stress from 2 ns on, after the step that the initial condition leaves.
+A symmetric core sits at its balanced point in a noiseless transient. The oscillator bench starts it with a 0.4 pC current kick across the tank and measures the device stress from 2 ns on. An initial condition on the tank nodes also starts it, but it leaves the AC-coupled varactor gates off their DC bias, which they regain with a 9 ns time constant.
