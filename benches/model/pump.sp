@@ -1,0 +1,20 @@
+pump currents of each DAC slice with node A held at the lock voltage
+@PRELUDE@
+@BIAS@
+
+* SLICE AND STATE
+vselect select 0 dc 0
+@SOURCES@
+xcp_en cp_en vdd_logic 0 sg13g2_tiehi
+
+* PUMP
+xpump vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 cp_en ib_cp out charge_pump
+vout out 0 @NODE_A@
+
+.options itl2=200
+.control
+dc vselect 0 20 1
+wrdata @OUT@ i(vout)
+quit
+.endc
+.end

@@ -1,0 +1,258 @@
+import re
+
+import numpy as np
+
+from .measure import MeasurementError, crossings
+
+TUNE_VOLTAGES = (0.30, 0.45, 0.60, 0.75, 0.90)
+TAP_COUNT = 17
+CODE_COUNT = 64
+PUMP_STATES = ("up", "down", "idle")     # order of the DC sweep within each code
+
+
+# PRINTED FIGURES
+
+def printed_values(log, names):
+    """Values printed as `name = number` in an ngspice log, each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"{name} printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{name} = {found[0]} is not a number") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} = {found[0]} is not finite")
+        values[name] = value
+    return values
+
+
+def sweep_table(path, columns, rows=None):
+    """A `wrdata` file of a DC sweep: the swept value and one array per column."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 2 * columns:
+        raise MeasurementError(f"{path}: {table.shape[1]} columns for {columns} vectors")
+    if rows is not None and table.shape[0] != rows:
+        raise MeasurementError(f"{path}: {table.shape[0]} sweep points, {rows} expected")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: values that are not numbers")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]
+
+
+# OSCILLATOR
+
+def window_frequency(time, differential, start, stop, least_cycles=4):
+    """Mean frequency from the rising zero crossings between `start` and `stop`."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the run")
+    edges = crossings(time, differential, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least_cycles + 1:
+        raise MeasurementError(f"{len(edges)} edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def band_direction(curves):
+    """+1 when frequency rises with the band code, -1 when it falls; anything else fails."""
+    centres = np.mean(np.asarray(curves, dtype=float), axis=1)
+    steps = np.diff(centres)
+    if np.all(steps > 0):
+        return 1
+    if np.all(steps < 0):
+        return -1
+    raise MeasurementError("band centres do not run one way with the code")
+
+
+def pair_overlap(first, second):
+    """Overlap of two tuning curves (frequency against rising vtune) over the narrower width.
+
+    The lower band is the one with the lower centre, whichever comes first.
+    """
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    for curve in (first, second):
+        if not np.all(np.diff(curve) > 0):
+            raise MeasurementError("a tuning curve does not rise with vtune")
+    low, high = (first, second) if first.mean() < second.mean() else (second, first)
+    width = min(low[-1] - low[0], high[-1] - high[0])
+    return (low[-1] - high[0]) / width
+
+
+def band_overlap(curves):
+    """Least overlap of adjacent bands and the lower code of that pair."""
+    band_direction(curves)
+    overlaps = [pair_overlap(curves[k], curves[k + 1]) for k in range(len(curves) - 1)]
+    worst = int(np.argmin(overlaps))
+    return overlaps[worst], worst
+
+
+def band_search(centre_frequencies, target):
+    """The logic's binary search over the bank bits, then the nearer of the two neighbours.
+
+    Frequencies are those at the centre tap and rise with the code.
+    """
+    frequencies = np.asarray(centre_frequencies, dtype=float)
+    bits = int(round(np.log2(len(frequencies))))
+    band = 0
+    for bit in range(bits - 1, -1, -1):
+        trial = band | (1 << bit)
+        if frequencies[trial] <= target:
+            band = trial
+    if band < len(frequencies) - 1 and abs(frequencies[band + 1] - target) < abs(frequencies[band] - target):
+        band += 1
+    return band
+
+
+def lock_voltage(voltages, frequencies, target):
+    """Tuning voltage of `target` on one band's curve; refuses to extrapolate."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(np.diff(frequencies) > 0):
+        raise MeasurementError("the tuning curve does not rise with vtune")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasurementError(f"{target / 1e9:.4f} GHz lies outside the band, "
+                               f"{frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, frequencies, voltages))
+
+
+# PUMP
+
+def pump_currents(sweep, tolerance=0.01):
+    """Up, down and bleed currents by code from the current into node A, slice by slice.
+
+    The sweep holds slices 0 to 5 and then all six, three points each (up on, down on, both
+    off). The bleed flows in every state of an enabled pump, so it is taken off both switched
+    currents. At DC the slices share only held gate lines, so a code's currents are the sums
+    of its slices, which the all-six point checks within `tolerance`.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.shape != (21,):
+        raise MeasurementError(f"{sweep.size} pump points, 21 expected")
+    up_on, down_on, idle = sweep[0::3], sweep[1::3], sweep[2::3]
+    slice_up, slice_down, slice_bleed = up_on - idle, idle - down_on, idle
+    if np.any(slice_up <= 0) or np.any(slice_down <= 0) or np.any(slice_bleed <= 0):
+        raise MeasurementError("a pump current of the wrong sign")
+    codes = np.arange(CODE_COUNT)
+    selected = np.array([(codes >> k) & 1 for k in range(6)], dtype=float)
+    up, down, bleed = slice_up[:6] @ selected, slice_down[:6] @ selected, slice_bleed[:6] @ selected
+    for name, summed, whole in (("up", up[63], slice_up[6]), ("down", down[63], slice_down[6]),
+                                ("bleed", bleed[63], slice_bleed[6])):
+        if abs(summed / whole - 1) > tolerance:
+            raise MeasurementError(f"{name} current of the six slices is {summed:.4g} A, "
+                                   f"of code 63 {whole:.4g} A")
+    if not (slice_up[5] > slice_up[0] and slice_down[5] > slice_down[0]):
+        raise MeasurementError("pump slices do not grow with their bit")
+    return up, down, bleed
+
+
+def pulse_width(time, wave, level, start, stop):
+    """Width of the first high pulse of `wave` that rises between `start` and `stop`."""
+    rising = crossings(time, wave, level)
+    falling = crossings(time, wave, level, rising=False)
+    rising = rising[(rising >= start) & (rising < stop)]
+    if len(rising) == 0:
+        raise MeasurementError(f"no pulse from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    after = falling[falling > rising[0]]
+    if len(after) == 0 or after[0] > stop:
+        raise MeasurementError(f"the pulse at {rising[0] * 1e9:.2f} ns does not end in its cycle")
+    return after[0] - rising[0]
+
+
+def window_charge(time, current, start, stop):
+    """Charge of `current` between two instants, trapezoidal on the simulator's points."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("charge window outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+
+
+def charge_law(leads, charges, up, down, bleed, reset, period):
+    """Slope fraction and switching charge of the pump's affine charge law.
+
+    Charge into node A per cycle is bleed*T + up*t_r - down*(t_r + slope*lead) + switching,
+    with the lead positive when the divider is early.
+    """
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if leads.shape != charges.shape or len(leads) < 3:
+        raise MeasurementError("the charge law needs three leads or more, one charge each")
+    if down <= 0:
+        raise MeasurementError("down current is not positive")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    fitted = intercept + slope * leads
+    span = abs(slope) * (leads.max() - leads.min())
+    return {
+        "slope_fraction": float(-slope / down),
+        "switching_charge_c": float(intercept - bleed * period - (up - down) * reset),
+        "affine_error_pct": float(100 * np.max(np.abs(charges - fitted)) / span),
+    }
+
+
+# FILTER
+
+def filter_parts(low_frequency, admittance_a_low, high_frequency, admittance_a_high, admittance_vtune_high):
+    """R1, C1, C2, R3 and C3 from the filter's port admittances.
+
+    Node A is driven with vtune held at AC ground, and vtune with node A held. At vtune
+    the admittance is jw C3 + 1/R3. At node A it is jw C2 + 1/R3 + jw C1 / (1 + jw R1 C1),
+    whose capacitance at the low frequency is C1 + C2 and whose R1 branch is solved at the
+    high frequency.
+    """
+    y_vtune = complex(admittance_vtune_high)
+    if y_vtune.real <= 0 or y_vtune.imag <= 0:
+        raise MeasurementError("vtune admittance is not a resistor beside a capacitor")
+    r3 = 1 / y_vtune.real
+    c3 = y_vtune.imag / (2 * np.pi * high_frequency)
+    w_low, w_high = 2 * np.pi * low_frequency, 2 * np.pi * high_frequency
+    y_low = complex(admittance_a_low) - 1 / r3
+    y_high = complex(admittance_a_high) - 1 / r3
+    if y_low.imag <= 0 or y_high.real <= 0:
+        raise MeasurementError("node A admittance has no series R1 and C1")
+    total = y_low.imag / w_low
+    conductance, susceptance = y_high.real, y_high.imag
+
+    # C2 is small against C1, so C1 starts at the whole capacitance and R1 follows from the
+    # conductance (the root with w R1 C1 above 1) until C1 and C2 agree with both frequencies.
+    c1 = total
+    for _ in range(100):
+        a = (w_high * c1) ** 2
+        discriminant = a * a - 4 * conductance ** 2 * a
+        if discriminant <= 0:
+            raise MeasurementError("node A conductance is too high for a series R1 and C1")
+        r1 = (a + np.sqrt(discriminant)) / (2 * conductance * a)
+        c2 = (susceptance - w_high * c1 / (1 + (w_high * r1 * c1) ** 2)) / w_high
+        c1 = (total - c2) * (1 + (w_low * r1 * c1) ** 2)
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise MeasurementError("filter parts do not solve to positive values")
+    return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}
+
+
+# PRESET
+
+def tap_voltages(values):
+    """The 17 preset taps, rising in steps that are all within a third of the mean step."""
+    taps = np.asarray(values, dtype=float)
+    if taps.shape != (TAP_COUNT,):
+        raise MeasurementError(f"{taps.size} taps, {TAP_COUNT} expected")
+    steps = np.diff(taps)
+    mean = (taps[-1] - taps[0]) / (TAP_COUNT - 1)
+    if mean <= 0 or np.any(np.abs(steps / mean - 1) > 1 / 3):
+        raise MeasurementError("preset taps do not rise in even steps")
+    return [float(tap) for tap in taps]
+
+
+def comparator_trip(sweep, output, level):
+    """Swept input at which the comparator output first rises through `level`."""
+    sweep = np.asarray(sweep, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if output[0] >= level:
+        raise MeasurementError("comparator output is high at the start of its sweep")
+    trips = crossings(sweep, output, level)
+    if len(trips) == 0:
+        raise MeasurementError("comparator output never rises")
+    return float(trips[0])

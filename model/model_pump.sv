@@ -1,0 +1,36 @@
+// Charge pump with the measured currents of each code, its bleed and its switching charge.
+`timescale 1ns / 1fs
+module model_pump (
+    input  logic       enable,      // pump_en, bleed included
+    input  logic       up,
+    input  logic       dn,
+    input  logic [5:0] code,
+    input  bit         open,        // delivers nothing, as if never enabled
+    output real        current_a,   // into node A
+    output real        kick_c       // charge of the last switching kick
+);
+    import model_parameters::*;
+
+    event kicked;
+
+    // Up and down alone deliver slope_fraction of their DC current, which is the slope of the
+    // measured charge law. In the reset overlap both sides conduct their full DC currents.
+    always @(enable, up, dn, code, open) begin
+        if (!enable || open) current_a = 0.0;
+        else if (up && dn)   current_a = bleed_a[code] + up_a[code] - down_a[code];
+        else if (up)         current_a = bleed_a[code] + slope_fraction * up_a[code];
+        else if (dn)         current_a = bleed_a[code] - slope_fraction * down_a[code];
+        else                 current_a = bleed_a[code];
+    end
+
+    // One switching charge for each pulse pair, scaled by code from the code it was measured at
+    always @(negedge up) begin
+        if (enable && !open && !dn && switching_charge_c != 0.0) begin
+            kick_c = switching_charge_c * code / code_measured;
+            -> kicked;
+        end
+    end
+
+    initial current_a = 0.0;
+
+endmodule

@@ -1,0 +1,312 @@
+import json
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from klavet import loop, model
+
+ROOT = model.ROOT
+CASE = ROOT / "tests" / "cases" / "model_handmade.json"
+BENCHES = ROOT / "tests" / "model"
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return model.load_parameters(CASE)
+
+
+def run_bench(tmp_path, top, text, plusargs=(), with_analog=False):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    sources = [ROOT / "model" / "model_parameters.sv", ROOT / "model" / "model_filter.sv",
+               ROOT / "model" / "model_oscillator.sv", ROOT / "model" / "model_pfd.sv",
+               ROOT / "model" / "model_pump.sv", ROOT / "model" / "model_assertions.sv",
+               BENCHES / f"{top}.sv"]
+    if with_analog:
+        sources += [ROOT / "model" / name for name in
+                    ("model_divider.sv", "model_preset.sv", "model_analog.sv")]
+    binary = model.compile_model(tmp_path, top, sources)
+    params = tmp_path / "params.txt"
+    params.write_text(text)
+    output, _ = model.run_model(binary, [f"params={params}", *plusargs], tmp_path,
+                                expect_assertions=False)
+    return output
+
+
+# FILTER
+def closed_form_vtune(network, current, start_v, times):
+    """vtune after a current step into the network at rest, from its impedance by partial
+    fractions: V(s) = I (1 + s R1 C1) / (s^2 Q(s))."""
+    r1, c1, c2 = network["r1_ohm"], network["c1_f"], network["c2_f"]
+    r3, c_out = network["r3_ohm"], network["c3_f"] + network["load_f"]
+    q = np.array([c2 * r1 * c1 * r3 * c_out,
+                  c2 * (r3 * c_out + r1 * c1) + c1 * r3 * c_out + c_out * r1 * c1,
+                  c1 + c2 + c_out])
+    dq = np.polyder(q)
+    poles = np.roots(q)
+    q0, dq0 = q[-1], dq[-1]
+    ramp = current / q0
+    constant = current * (r1 * c1 * q0 - dq0) / q0**2
+    times = np.asarray(times)
+    value = start_v + ramp * times + constant
+    for pole in poles:
+        residue = current * (1 + pole * r1 * c1) / (pole**2 * np.polyval(dq, pole))
+        value = value + np.real(residue * np.exp(pole * times))
+    return value
+
+
+def test_filter_step_matches_the_closed_form(tmp_path, parameters):
+    output = run_bench(tmp_path, "filter_tb", model.model_text(parameters))
+    rows = np.array([[float(x) for x in line.split()[1:]]
+                     for line in output.splitlines() if line.startswith("STEP")])
+    assert len(rows) == 7
+    expected = closed_form_vtune(parameters["filter"], 50e-6, 0.5, rows[:, 0] * 1e-9)
+    assert np.max(np.abs(rows[:, 1] - expected)) < 1e-7
+    network = parameters["filter"]
+    total = network["c1_f"] + network["c2_f"] + network["c3_f"] + network["load_f"]
+    slope = (rows[-1, 1] - rows[-2, 1]) / ((rows[-1, 0] - rows[-2, 0]) * 1e-9)
+    assert slope == pytest.approx(50e-6 / total, rel=0.02)
+
+
+def test_filter_modes_are_the_network_poles(parameters):
+    values, _, _ = model.network_modes(parameters["filter"], held=False)
+    poles = sorted(-values[values != 0] * 1e9 / (2 * np.pi))
+    assert poles[0] == pytest.approx(5.7e6, rel=0.02)
+    assert poles[1] == pytest.approx(54e6, rel=0.02)
+
+
+# PUMP
+def pump_text(parameters):
+    changed = json.loads(json.dumps(parameters))
+    changed["pump"]["up_a"] = [3.0e-6 * c for c in range(64)]
+    changed["pump"]["down_a"] = [2.6e-6 * c for c in range(64)]
+    changed["pump"]["switching_charge_c"] = 9e-15
+    return changed, model.model_text(changed)
+
+
+@pytest.mark.parametrize("lead", [1.2e-9, -0.8e-9])
+def test_pump_charge_of_one_pulse_pair(tmp_path, parameters, lead):
+    changed, text = pump_text(parameters)
+    output = run_bench(tmp_path, "pump_tb", text, [f"lead_ns={lead * 1e9}"])
+    charge, kicks = re.search(r"CHARGE (\S+) (\d+)", output).groups()
+    pump = changed["pump"]
+    code = 40
+    up, down, bleed = pump["up_a"][code], pump["down_a"][code], pump["bleed_a"][code]
+    overlap, fraction = pump["reset_overlap_s"], pump["slope_fraction"]
+    switching = pump["switching_charge_c"] * code / pump["code_measured"]
+    period = 1 / changed["reference_hz"]
+    if lead > 0:
+        expected = bleed * period + up * overlap - down * (overlap + fraction * lead) + switching
+    else:
+        expected = bleed * period + up * (overlap - fraction * lead) - down * overlap + switching
+    assert int(kicks) == 1
+    assert float(charge) == pytest.approx(expected, rel=1e-4)
+
+
+# OSCILLATOR
+def flat_band_text(parameters, frequency):
+    lines = model.model_text(parameters).splitlines()
+    points = len(parameters["vco"]["tune_v"])
+    flat = " ".join(["band 0"] + [repr(frequency / 1e9)] * points + ["0.0"] * points)
+    return "\n".join(flat if line.startswith("band 0 ") else line for line in lines) + "\n"
+
+
+def test_edge_of_a_constant_frequency(tmp_path, parameters):
+    output = run_bench(tmp_path, "oscillator_tb", flat_band_text(parameters, 3.6e9))
+    edge = float(re.search(r"EDGE (\S+)", output).group(1))
+    assert edge == pytest.approx(1000 / 3.6, abs=1e-6)
+
+
+def test_edge_with_vtune_ramping(tmp_path, parameters):
+    current = 40e-6
+    output = run_bench(tmp_path, "oscillator_tb", model.model_text(parameters),
+                       [f"current={current}"])
+    edge = float(re.search(r"EDGE (\S+)", output).group(1)) * 1e-9
+    times = np.linspace(0, 400e-9, 400001)
+    vtune = closed_form_vtune(parameters["filter"], current, 0.6, times)
+    frequency = 3.30e9 + 215e6 * (vtune - 0.30)
+    cycles = np.concatenate(([0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(times))))
+    expected = np.interp(1000.0, cycles, times)
+    assert edge == pytest.approx(expected, abs=2e-15)
+    assert abs(edge - 1000 / frequency[0]) > 1e-12
+
+
+# DIVIDER
+def test_divider_latency_on_a_ratio_sequence(tmp_path, parameters):
+    output = run_bench(tmp_path, "divider_tb", flat_band_text(parameters, 3.6e9), with_analog=True)
+    edges = np.array([float(line.split()[1]) for line in output.splitlines()
+                      if line.startswith("DIV")]) * 1e-9
+    written = [12, 9, 16, 11, 13, 8, 15, 10, 14, 12, 9, 16]
+    ratios = np.diff(edges) * 3.6e9 / 2
+    # bits written after edge m set the period from edge m + 2
+    for m in range(len(ratios) - 2):
+        assert ratios[m + 2] == pytest.approx(written[m % 12], abs=1e-4)
+
+
+# ASSERTIONS
+def test_node_a_assertion_fires_outside_its_window(tmp_path):
+    output = run_bench(tmp_path, "assertion_tb", "", ["node_a=0.95"])
+    with pytest.raises(model.ModelError, match="node_a_window failed 2 of 2"):
+        model.check_assertions(output)
+    output = run_bench(tmp_path, "assertion_tb", "", ["node_a=0.6"])
+    assert model.check_assertions(output)["node_a_window"][:2] == (2, 0)
+
+
+def test_missing_assertion_counts_fail():
+    with pytest.raises(model.ModelError, match="no count"):
+        model.check_assertions("ASSERTION ratio_range checks 3 failures 0 first -1.000 ns\n")
+
+
+# PARAMETER FILE
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("change", ["garbled", "no_pump", "short_band", "falling_band", "nan"])
+def test_garbled_parameter_file_fails(tmp_path, parameters, change):
+    path = tmp_path / "bad.json"
+    data = json.loads(json.dumps(parameters))
+    if change == "garbled":
+        path.write_text(CASE.read_text()[:500])
+    else:
+        if change == "no_pump":
+            del data["pump"]
+        elif change == "short_band":
+            data["vco"]["freq_hz"][3] = data["vco"]["freq_hz"][3][:-1]
+        elif change == "falling_band":
+            data["vco"]["freq_hz"][7][2] = data["vco"]["freq_hz"][7][1] - 1e6
+        else:
+            data["pump"]["down_a"][5] = float("nan")
+        path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)
+
+
+def test_garbled_model_text_stops_the_run(tmp_path, parameters):
+    text = model.model_text(parameters).replace("slope_fraction", "slope_fractoin")
+    with pytest.raises(model.ModelError, match="unknown key"):
+        run_bench(tmp_path, "filter_tb", text)
+    text = model.model_text(parameters).replace("\nend\n", "\n")
+    with pytest.raises(model.ModelError, match="end line"):
+        run_bench(tmp_path, "filter_tb", text)
+
+
+# TUNING CURVE
+def test_tuning_curve_is_exact_on_a_straight_band():
+    curve = model.TuningCurve([0.3, 0.45, 0.6, 0.75, 0.9], [3.3e9 + 215e6 * v for v in (0, .15, .3, .45, .6)])
+    assert curve.frequency(0.52) == pytest.approx(3.3e9 + 215e6 * 0.22, rel=1e-12)
+    assert curve.gain(0.52) == pytest.approx(215e6, rel=1e-9)
+
+
+def test_tuning_curve_stays_monotone_and_keeps_local_gain():
+    volts = [0.3, 0.45, 0.6, 0.75, 0.9]
+    freq = [3.50e9, 3.52e9, 3.56e9, 3.59e9, 3.60e9]
+    curve = model.TuningCurve(volts, freq)
+    grid = np.linspace(0.3, 0.9, 601)
+    values = np.array([curve.frequency(v) for v in grid])
+    assert np.all(np.diff(values) > 0)
+    assert curve.gain(0.3) < curve.gain(0.55) and curve.gain(0.88) < curve.gain(0.55)
+
+
+# SPREAD AND RELOCK MEASUREMENTS
+def triangle_cycles(depth, cycles=9600, period=4800, frequency=900e6, rate=150e6):
+    n = np.arange(cycles + 1)
+    position = (n % period) / period
+    shape = np.where(position < 0.5, 2 * position, 2 - 2 * position)
+    instantaneous = frequency * (1 - depth * shape)
+    return np.concatenate(([0], np.cumsum(instantaneous[:-1] / rate))), n / rate
+
+
+def test_peak_reduction_of_an_ideal_triangle():
+    spread, _ = triangle_cycles(0.005)
+    plain, _ = triangle_cycles(0.0)
+    reduction = model.peak_reduction_db(plain, spread, 150e6, divide=1)
+    assert 13.0 < reduction < 14.6
+    assert model.peak_reduction_db(plain, plain, 150e6, divide=1) == pytest.approx(0, abs=1e-9)
+
+
+def test_spread_depth_of_a_triangle():
+    cycles, times = triangle_cycles(0.005, frequency=3.6e9)
+    assert model.spread_depth(times, cycles) == pytest.approx(0.5, rel=0.02)
+
+
+def synthetic_loop(error_ppm, settle_after, count=900, ratio=12.0, period=1 / 150e6):
+    """Edges of an ideal integer-N loop whose frequency is off by error_ppm until edge
+    settle_after, and exact after it."""
+    ref = np.arange(count) * period
+    steps = np.where(np.arange(count) < settle_after, 1 + error_ppm * 1e-6, 1.0)
+    div = np.concatenate(([0.0], np.cumsum(period / steps[:-1]))) - 1.7e-9
+    ratios = np.full(count, ratio)
+    return ref, div, ratios, ratios.copy()
+
+
+def test_frequency_error_has_the_sign_and_size_of_the_offset():
+    ref, div, ratios, asked = synthetic_loop(25.0, 10_000)
+    _, errors = model.frequency_errors(ref, div, ratios, asked, 1 / 150e6, lag=4)
+    assert np.allclose(errors, 25.0, rtol=1e-3)
+    ref, div, ratios, asked = synthetic_loop(-40.0, 10_000)
+    _, errors = model.frequency_errors(ref, div, ratios, asked, 1 / 150e6, lag=4)
+    assert np.allclose(errors, -40.0, rtol=1e-3)
+
+
+def test_settling_time_waits_for_the_whole_hold():
+    ref, div, ratios, asked = synthetic_loop(30.0, 300)
+    ends, errors = model.frequency_errors(ref, div, ratios, asked, 1 / 150e6, lag=4)
+    settle = model.settling_time(ends, errors, 0.0, hold=2e-6)
+    phase = div - ref
+    slopes = np.array([np.polyfit(np.arange(64), phase[end - 64:end], 1)[0]
+                       for end in range(64, len(phase) + 1)])
+    first = np.nonzero(np.abs(slopes * 150e6 * 1e6) < 10)[0][0]
+    assert settle == pytest.approx(ref[first + 63], abs=1 / 150e6)
+    assert 300 / 150e6 < settle < (300 + 64) / 150e6
+    with pytest.raises(model.ModelError):
+        model.settling_time(ends, errors, 0.0, hold=10e-6)
+
+
+def test_bandwidth_at_the_lock_point_uses_the_trimmed_down_current(parameters):
+    point = model.loop_point(parameters, 14, 34, 3.6e9)
+    current = parameters["pump"]["down_a"][34] * parameters["pump"]["slope_fraction"]
+    assert point["kvco"] == pytest.approx(215e6, rel=1e-6)
+    assert point["bandwidth"] == pytest.approx(
+        loop.crossover(current, 215e6, 24, model.filter_of(parameters)), rel=1e-9)
+    halved = model.loop_point(parameters, 14, 17, 3.6e9)
+    assert halved["bandwidth"] < 0.6 * point["bandwidth"]
+
+
+def test_calibration_curves_apply_until_the_loop_closes(tmp_path, parameters):
+    calibration = tmp_path / "calibration.txt"
+    lines = flat_band_text(parameters, 3.5e9).splitlines()
+    calibration.write_text("\n".join(line for line in lines
+                                     if line.startswith(("tune_v", "band"))) + "\nend\n")
+    output = run_bench(tmp_path, "curves_tb", flat_band_text(parameters, 3.6e9),
+                       [f"calibrate_params={calibration}"], with_analog=True)
+    edges = np.array([float(line.split()[1]) for line in output.splitlines()
+                      if line.startswith("DIV")])
+    periods = np.diff(edges)
+    assert periods[2] == pytest.approx(24 / 3.5, abs=1e-6)
+    assert periods[-1] == pytest.approx(24 / 3.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_is_picked_in_either_order(order):
+    cases = [dict(bandwidth=1.3e6, margin=58.0, node_a_min=0.45, node_a_max=0.70),
+             dict(bandwidth=1.7e6, margin=61.0, node_a_min=0.40, node_a_max=0.78)][::order]
+    relocks = (2.1e-6, 2.6e-6)[::order]
+    worst = model.worst_of(cases, relocks)
+    assert worst == pytest.approx(dict(bandwidth_min_mhz=1.3, bandwidth_max_mhz=1.7,
+                                       phase_margin_deg=58.0, node_a_min_v=0.40,
+                                       node_a_max_v=0.78, relock_us=2.6))
+
+
+def test_phase_step_settles_at_the_static_phase_offset(tmp_path, parameters):
+    error = model.phase_step(parameters, 14, 34, 0.60, -0.5e-9, 1000, None, workdir=tmp_path)
+    assert len(error) == 1000
+    assert error[0] == pytest.approx(-0.5e-9, abs=1e-14)
+    pump = parameters["pump"]
+    offset = (pump["bleed_a"][34] / (pump["down_a"][34] * pump["slope_fraction"])
+              / parameters["reference_hz"])
+    assert np.mean(error[-200:]) == pytest.approx(-offset, rel=0.02)
+    assert np.std(error[-200:]) < 2e-12

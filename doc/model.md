@@ -1,0 +1,67 @@
+# Loop model
+
+The loop model in `model/` is a SystemVerilog real-number model of the analog loop, closed around the unchanged logic (`klavet_logic`). It runs in Icarus (`iverilog -g2012`). Time is in nanoseconds with a resolution of 1 fs. `klavet/model.py` writes its parameters from the JSON parameter file of a corner, compiles and runs it, and computes the model's figures from what it prints and logs.
+
+Every block is event driven. Between two events the pump current, the preset switch, the band and the oscillator enable are constant, and the state is carried across the interval in closed form. No event is spent on single oscillator cycles.
+
+## Oscillator
+
+The tuning curve of each band is the monotone piecewise-cubic Hermite curve (Fritsch and Carlson slopes) through the measured points. Beyond the first and last point it continues as a straight line with the end slope, and each evaluation out there is counted and printed with the reports. The phase in oscillator cycles is the integral of f(vtune) over time. Over each piece of at most 3.5 ns the curve is replaced by its tangent at the middle of the piece, and vtune is integrated exactly from the filter's own solution. The frequency is zero while `osc_en` is low, so the phase holds.
+
+The divider asks for the time at which the phase reaches its next edge count. That time is found by Newton's method on the phase. After a change of the pump current the edge is solved again only once it may be near, at the remaining cycles divided by 1.25 times the present frequency.
+
+## Divider
+
+The prescaler and the multi-modulus divider are one counter in oscillator cycles, and a period of ratio R lasts `prescale * R` cycles. Ratio bits written after output edge m are sampled at internal edge m + 1 and set the period that starts at edge m + `latency_edges` (2 for the transistor divider). `div_clk` rises `delay_s` after the internal edge and stays high for half the period. When `div_en` is low at an internal edge, that edge and all later ones are dropped, so `div_clk` stops after a whole cycle. When `div_en` and `osc_en` are both high again, counting restarts from the present phase, and the first edge follows a whole period later.
+
+## Phase detector
+
+`up` is set by a rising reference edge and `dn` by a rising `div_clk` edge. Once both are set they clear together after `reset_overlap_s`. `pfd_hold` clears both and blocks new edges, so an UP that is left set when the divider stops stays set until the hold or the next divider edge.
+
+## Pump
+
+With the pump enabled, the current into node A is the bleed of the trim code plus the following:
+
+| State | Current |
+|---|---|
+| `up` alone | `slope_fraction * up_a` |
+| `dn` alone | `-slope_fraction * down_a` |
+| both (reset overlap) | `up_a - down_a` |
+
+At the end of each pulse pair a charge of `switching_charge_c * code / code_measured` lands on node A. Over one reference period with the divider ahead by `lead`, this gives the measured law Q = bleed T + up t_r - down (t_r + slope_fraction lead) + switching charge. The same slope is applied to the up side when the reference leads. With `pump_en` low, or with `+pump_open`, no current flows.
+
+## Filter
+
+The state is v(C1), node A and vtune, with R1 and C1 in series from node A to ground, C2 at node A, and R3 into C3 plus the measured vtune load. The network has one integrating mode and two decaying ones, whose eigenvalues and eigenvectors are computed once from the parameter file. Over an interval of constant current each mode is advanced exactly, the integrating mode as a ramp and the others as exponentials towards their forced values. While the preset holds node A, the same is done with node A fixed at the tap, so C1 and vtune settle through R1 and R3.
+
+## Preset and comparator
+
+The preset holds node A at `taps_v[tap]` while `preset_en` is high. `+rail_high` and `+rail_low` hold node A at 1.2 V and 0 V instead, which makes a railed loop. The comparator output is vtune above `taps_v[tap] + comparator_offset_v`, evaluated at every event, at every reference edge and when the tap changes.
+
+## Assertions
+
+Each check is counted and printed at the end of the run, and a failure of any of them is an error in `klavet/model.py`.
+
+| Check | When |
+|---|---|
+| node A within 0.3 to 0.9 V | every event while `locked` is high |
+| ratio within 8 to 16 | every ratio that the divider samples |
+| trim unchanged | every event while `pump_en` is high |
+
+## Figures
+
+| Key | Run |
+|---|---|
+| `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | every target from 3.52 to 3.68 GHz in 10 MHz steps, spread off at the target and spread on at its floor, after the logic's band search and trim |
+| `node_a_min_v`, `node_a_max_v` | the same runs, over 512 reference cycles in lock with spread off, and with spread on from lock (the top of the triangle) to 400 cycles past its floor |
+| `spread_depth_pct`, `peak_reduction_db` | ratio 12 with the codes of its own cases, two whole triangles in lock, spread on against spread off |
+| `relock_us` | the same runs, standby entered 100 cycles after a vertex, the worse of spread off and on |
+| `bandwidth_cold_to_hot_mhz`, `bandwidth_hot_to_cold_mhz` | ratio 12 at the spread floor, calibrated on one set of curves and run on the other |
+
+The bandwidth is the crossover of `Icp/(2 pi) Z(s) Kvco/s / N` with the full network (`klavet/loop.py`). Icp is `down_a` of the trimmed code times `slope_fraction`, Kvco is the local slope of the band's curve where it gives the lock frequency, and N is the total ratio there. The phase margin includes half a reference period of delay. With spread off, the mean vtune of the run must lie within 10 mV of that lock point, to catch a model that locks elsewhere.
+
+The Kvco measurement depends only on the band. The logic's band search therefore runs alone for every case first, with the trim overridden and the logic disabled and enabled again between cases. The full calibration then runs once for each band found, and the other cases of that band load their own band and that trim through the overrides of the CAL register.
+
+Relock uses the 64-cycle least-squares slope of the PFD phase error less the phase that the ratio sequence itself puts there, against the commanded ratio of the logic's modulator. The period that starts at divider edge k realises the command logged `latency_edges + 2` edges earlier. Relock is the time from standby exit until that error stays under 10 ppm for 6 us. A vertex of the triangle inside the record is an error.
+
+The output peak is the largest share of the output power in any 100 kHz, from the oscillator phase at each reference edge divided by 4, over two whole triangles made periodic by removing the straight line through their ends.
