@@ -253,23 +253,20 @@ def oscillator_frequency(corner, kit, band, tap_voltage):
     return measure.frequency_from_edges(edges)
 
 
-def band_search(corner, kit, target):
-    """Binary search over the bank bits at the centre tap, as the logic does."""
-    cache = {}
+def band_search(corner, kit, ratio):
+    """The logic's band search on counts made from the oscillator deck at the centre tap.
 
-    def frequency(band):
-        if band not in cache:
-            cache[band] = oscillator_frequency(corner, kit, band, tap_voltage(TAP_CENTRE))
-        return cache[band]
+    Only the oscillator and its prescaler load are simulated. The transistor divider's
+    count is checked by the ten-cycle transistor run instead.
+    """
+    def count(band):
+        frequency = oscillator_frequency(corner, kit, band, tap_voltage(TAP_CENTRE))
+        return loop.calibration_count(frequency, loop.SEARCH_RATIO, loop.SEARCH_WINDOW)
 
-    band = 0
-    for bit in range(4, -1, -1):
-        trial = band | (1 << bit)
-        if frequency(trial) <= target:
-            band = trial
-    if band < 31 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
-        band += 1
-    return band, cache
+    try:
+        return loop.band_search(count, loop.search_target(ratio, SPREAD.enable))
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from None
 
 
 def tap_voltage(tap):
@@ -300,10 +297,17 @@ def vtune_load(corner, kit, band, vtune):
                   TIES=ties(bits("k", band, 5) | {"osc_en": 1}))
     log, cpu = run_deck(corner, "load", "load.sp", fields)
     corner.cpu_seconds["load"] = cpu
-    found = re.search(r"^vtune_load\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise BenchError("vtune load not printed")
-    load = float(found.group(1))
+    return load_from_log(log)
+
+
+def load_from_log(log):
+    found = re.findall(r"^vtune_load\s*=\s*(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"vtune load printed {len(found)} times")
+    try:
+        load = float(found[0])
+    except ValueError:
+        raise BenchError(f"vtune load {found[0]!r} is not a number") from None
     if not 0.05e-12 < load < 2e-12:
         raise BenchError(f"vtune load {load:.3e} F is out of range")
     return load
@@ -311,6 +315,11 @@ def vtune_load(corner, kit, band, vtune):
 
 def lock_voltage(frequency, frequencies, voltages):
     """Tuning voltage for `frequency` between the measured points; refuses to extrapolate."""
+    frequencies, voltages = np.asarray(frequencies, dtype=float), np.asarray(voltages, dtype=float)
+    if frequencies.shape != voltages.shape or len(frequencies) < 2:
+        raise BenchError("tuning curve needs two or more points of frequency and voltage")
+    if not (np.all(np.diff(frequencies) > 0) and np.all(np.diff(voltages) > 0)):
+        raise BenchError("tuning curve does not rise with vtune")
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise BenchError(f"{frequency / 1e9:.4f} GHz lies outside the measured "
                          f"{frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
@@ -434,6 +443,19 @@ def run_settle(corner, kit, band, trim, vtune, table, load, offset):
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
     return measure.read_wrdata(corner.folder / "settle.txt", SETTLE_NAMES)
+
+
+def tuning_span(vtune, voltages):
+    """Lowest and highest vtune of a settling run, which must stay on the measured curve.
+
+    The behavioural oscillator extends the curve linearly past its end points, so a run that
+    leaves them would be read on a frequency nobody measured.
+    """
+    low, high = float(np.min(vtune)), float(np.max(vtune))
+    if low < voltages[0] or high > voltages[-1]:
+        raise BenchError(f"vtune spans {low:.3f} to {high:.3f} V, outside the measured "
+                         f"{voltages[0]:.3f} to {voltages[-1]:.3f} V")
+    return low, high
 
 
 def realised_ratios(time, wave, div_edges, level):
@@ -640,9 +662,9 @@ def main():
     figures = {}
 
     # band search at the spread centre
-    target = PRESCALE * RATIO_INT * REF_FREQUENCY * (1 - 0.0025)
-    band, searched = band_search(corner, kit, target)
+    band, searched = band_search(corner, kit, RATIO_INT)
     figures["band"] = band
+    figures["band_count"] = searched[band]
 
     # oscillator gain of that band at three taps
     frequencies, voltages = tap_frequencies(corner, kit, band, (TAP_LOW, TAP_CENTRE, TAP_HIGH))
@@ -655,7 +677,7 @@ def main():
     # the logic's trim from the counts it would make at the 0.45 and 0.75 V taps
     count_high = loop.calibration_count(frequencies[2], RATIO_INT)
     count_low = loop.calibration_count(frequencies[0], RATIO_INT)
-    constant = loop.trim_constant(BANDWIDTH, RATIO_INT, loop.LoopFilter())
+    constant = loop.LOGIC_TRIM_CONSTANT
     trim = loop.trim_code(constant, count_high, count_low)
     figures.update(count_difference=count_high - count_low, trim_constant=constant, trim_code=trim)
 
@@ -683,6 +705,7 @@ def main():
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
         settle_run, transistor_run = settle.result(), transistor.result()
     figures.update(settle_figures(corner, *settle_run, load, offset))
+    figures["settle_vtune_low_v"], figures["settle_vtune_high_v"] = tuning_span(settle_run[1]["vtune"], voltages)
     figures["lock_error_ppm"] = abs(figures["lock_error_signed_ppm"])
     static = figures["static_offset_ns"] * 1e-9
     figures.update(transistor_figures(corner, *transistor_run, load, offset, static))

@@ -79,6 +79,17 @@ PRESCALE = 2
 CHARGE_SLOPE = 0.992
 
 
+# Default K of the logic's CAL register, which trim_constant() gives for ratio 12 and the nominal filter
+LOGIC_TRIM_CONSTANT = 19792
+
+# BAND SEARCH
+# The divider is held at ratio 12 and counted over SEARCH_WINDOW reference cycles for each
+# trial band. Counts rise with the band code.
+SEARCH_WINDOW = 2048
+SEARCH_RATIO = 12
+SPREAD_CENTRE = 0.9975
+
+
 def calibration_count(frequency, ratio, window=CAL_WINDOW):
     """Divider edges that the logic counts over `window` reference cycles."""
     return int(np.floor(window * frequency / (PRESCALE * ratio * REF_FREQUENCY)))
@@ -101,3 +112,41 @@ def trim_code(constant, count_high, count_low):
     if difference <= 0:
         raise MeasurementError(f"count difference {difference} is not positive")
     return int(min(max(round(constant / difference), 1), 63))
+
+
+def search_target(ratio, spread=True):
+    """Divider count over SEARCH_WINDOW cycles at ratio 12 that puts the band at `ratio`.
+
+    With spread on, the target is the centre of the spread.
+    """
+    scale = SPREAD_CENTRE if spread else 1.0
+    return SEARCH_WINDOW * ratio / SEARCH_RATIO * scale
+
+
+def band_search(count_of, target):
+    """Band code from a binary search over the five bank bits on divider counts.
+
+    `count_of(band)` is the count over SEARCH_WINDOW cycles at ratio 12. A bit is kept while
+    the count stays below the target. The band above the result is then counted as well,
+    and taken if its count lies nearer the target, a tie keeping the lower band.
+    """
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = count_of(band)
+        return counts[band]
+
+    band = 0
+    for bit in range(4, -1, -1):
+        trial = band | (1 << bit)
+        if count(trial) < target:
+            band = trial
+    if count(band) >= target:
+        if band == 0:
+            raise MeasurementError(f"band 0 already counts {count(0)} against {target:.2f}")
+    elif band == 31:
+        raise MeasurementError(f"band 31 counts {count(31)}, below the target of {target:.2f}")
+    elif count(band + 1) - target < target - count(band):
+        band += 1
+    return band, counts

@@ -98,6 +98,29 @@ def lock_error_ppm(phase_error, ref_period, window=64):
     return -slope / ref_period * 1e6
 
 
+def step_error_pct(transistor, model, transistor_own, model_own):
+    """Disagreement of two phase-step trajectories, in percent of the transistor one.
+
+    Each trajectory is the PFD phase error at every reference cycle of its run, and
+    the modulator's own phase of that run is taken off before they are compared.
+    The result is the rms of the difference over the rms of the transistor trajectory.
+    """
+    series = [np.asarray(a, dtype=float) for a in (transistor, model, transistor_own, model_own)]
+    if any(a.ndim != 1 for a in series) or len({len(a) for a in series}) != 1:
+        raise MeasurementError("phase trajectories and modulator phases differ in length")
+    if len(series[0]) < 2:
+        raise MeasurementError("too few cycles to compare")
+    if not all(np.all(np.isfinite(a)) for a in series):
+        raise MeasurementError("phase trajectory with values that are not numbers")
+    transistor, model, transistor_own, model_own = series
+    reference = transistor - transistor_own
+    difference = (model - model_own) - reference
+    scale = np.sqrt(np.mean(reference ** 2))
+    if scale == 0:
+        raise MeasurementError("the transistor trajectory is zero")
+    return float(100 * np.sqrt(np.mean(difference ** 2)) / scale)
+
+
 def cycle_counts(fast_edges, div_edges):
     """Number of fast-clock rising edges in each divider period."""
     fast = np.asarray(fast_edges, dtype=float)

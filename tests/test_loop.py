@@ -79,3 +79,68 @@ def test_trim_code_is_clamped_and_refuses_a_bad_count():
         loop.trim_code(constant, 500, 500)
     with pytest.raises(measure.MeasurementError):
         loop.trim_code(constant, 400, 600)
+
+
+def test_logic_constant_is_the_trim_constant_of_the_nominal_filter():
+    assert loop.trim_constant(1.5e6, 12, FILTER) == loop.LOGIC_TRIM_CONSTANT
+
+
+def test_trim_against_resistors_ten_percent_high():
+    # rppd high by 10%: the filter resistors rise and the unit current falls with V/R
+    moved = loop.LoopFilter(r1=FILTER.r1 * 1.1, r3=FILTER.r3 * 1.1)
+    for kvco in (130e6, 215e6, 310e6):
+        code = loop.trim_code(loop.LOGIC_TRIM_CONSTANT, *counts_for(kvco))
+        tracked = code * loop.UNIT_CURRENT / 1.1 * loop.CHARGE_SLOPE
+        assert loop.crossover(tracked, kvco, 24, moved) == pytest.approx(1.5e6, rel=0.05)
+        # a pump current that did not follow the resistors would leave 8% or more
+        fixed = code * loop.UNIT_CURRENT * loop.CHARGE_SLOPE
+        assert loop.crossover(fixed, kvco, 24, moved) > 1.08 * loop.crossover(tracked, kvco, 24, moved)
+
+
+# BAND SEARCH
+
+def band_counts(step=9.6, centre_band=17, centre_count=2046.6):
+    """Counts over 2048 cycles at ratio 12, rising by `step` a band."""
+    return {band: int(np.floor(centre_count + step * (band - centre_band))) for band in range(32)}
+
+
+def test_search_target_is_the_spread_centre():
+    assert loop.search_target(12) == pytest.approx(2042.88)
+    assert loop.search_target(12, spread=False) == pytest.approx(2048)
+    assert loop.search_target(12.5) == pytest.approx(2048 * 12.5 / 12 * 0.9975)
+
+
+def test_band_search_takes_the_nearer_of_the_two_bands_around_the_target():
+    counts = band_counts()
+    visited = []
+
+    def count(band):
+        visited.append(band)
+        return counts[band]
+
+    band, measured = loop.band_search(count, 2042.88)
+    assert band == 17
+    assert measured[16] == 2037 and measured[17] == 2046
+    assert len(visited) == len(set(visited)) <= 6
+    # the same pair the other way round keeps the lower band
+    band, _ = loop.band_search(band_counts(centre_count=2049.6).__getitem__, 2042.88)
+    assert band == 16
+
+
+def test_band_search_follows_the_target():
+    counts = band_counts()
+    assert loop.band_search(counts.__getitem__, loop.search_target(12, spread=False))[0] == 17
+    assert loop.band_search(counts.__getitem__, 2052.0)[0] == 18
+    assert loop.band_search(counts.__getitem__, counts[5] + 0.5)[0] == 5
+    assert loop.band_search(counts.__getitem__, counts[31] - 0.5)[0] == 31
+    # halfway between two bands the lower one is kept
+    assert loop.band_search(counts.__getitem__, (counts[5] + counts[6]) / 2)[0] == 5
+
+
+def test_band_search_fails_when_no_band_reaches_the_target():
+    counts = band_counts()
+    with pytest.raises(measure.MeasurementError):
+        loop.band_search(counts.__getitem__, counts[31] + 5)
+    with pytest.raises(measure.MeasurementError):
+        loop.band_search(counts.__getitem__, counts[0])
+    assert loop.band_search(counts.__getitem__, counts[0] + 0.5)[0] == 0

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop as bench
-from klavet import modulator
+from klavet import measure, modulator
 
 PERIOD = bench.REF_PERIOD
 
@@ -106,6 +106,8 @@ def test_pump_table_takes_the_bleed_off_both_sides():
         bench.pump_table("\n".join(lines[:-1]), [63])
     with pytest.raises(bench.BenchError):
         bench.pump_table("\n".join(lines).replace("dn_7 = -", "dn_7 = "), [7])
+    with pytest.raises(bench.BenchError):
+        bench.pump_table("\n".join(lines).replace("up_33 = 1", "up_33 = x1"), [33])
 
 
 def test_lock_voltage_refuses_to_extrapolate():
@@ -178,3 +180,119 @@ def test_settle_figures_refuse_ratio_bits_that_differ_from_the_modulator(tmp_pat
     wave["r0"] = 1.2 - wave["r0"]
     with pytest.raises(bench.BenchError):
         bench.settle_figures(corner, time, wave, load=0.44e-12, estimate=-1.0e-9, sources=("ref", "div"))
+
+
+def synthetic_transistor_run(latency=bench.MMD_LATENCY, edges=16, lead=1.0e-9):
+    """Waveforms of the ten-cycle run: a 3.6 GHz tank, a divider that counts it with
+    `latency`, ratio bits 1.2 ns after each divider edge and a fixed reference."""
+    oscillator = 1 / 3.6e9
+    ratios = modulator.mash_ratios(bench.RATIO_INT, 0, bench.SPREAD, edges)
+    realised = bench.period_ratios(0, edges - 1, ratios, latency)
+    first = 6e-9
+    div = first + oscillator * np.concatenate(([0], np.cumsum(bench.PRESCALE * realised)))
+    ref = div[3] + lead + PERIOD * np.arange(10)
+    time = np.arange(0, div[-1] + 1e-9, 2e-12)
+    ramp = 20e-12
+
+    def clock(rising):
+        points_t, points_v = [0.0], [0.0]
+        for edge in rising:
+            points_t += [edge - ramp / 2, edge + ramp / 2, edge + 2e-9, edge + 2e-9 + ramp]
+            points_v += [0.0, 1.2, 1.2, 0.0]
+        return np.interp(time, points_t, points_v)
+
+    # the divider edge follows its tank edge by 20 ps
+    tank = 0.3 * np.sin(2 * np.pi * (time - first + 20e-12) / oscillator)
+    wave = {"ref": clock(ref), "div": clock(div), "tp": 1.2 + tank / 2, "tn": 1.2 - tank / 2,
+            "i_vdd": np.full_like(time, -10e-3), "i_osc": np.full_like(time, -4e-3)}
+    for k in range(5):
+        level = np.zeros_like(time)
+        for j, edge in enumerate(div):
+            level[time >= edge + 1.2e-9] = 1.2 * ((ratios[j] >> k) & 1)
+        wave[f"r{k}"] = level
+    for net in ("nz", "a", "vtune"):
+        wave[net] = np.full_like(time, 0.6)
+    return time, wave
+
+
+def test_transistor_figures_count_the_divider_against_the_latency(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, vdd_osc=1.5)
+    time, wave = synthetic_transistor_run()
+    figures = bench.transistor_figures(corner, time, wave, 0.44e-12, -1.0e-9, -1.0e-9)
+    assert figures["count_errors"] == 0
+    assert figures["counted_periods"] == 9
+    assert figures["power_mw"] == pytest.approx(1.2 * 10 + 1.5 * 4, rel=1e-6)
+    assert figures["transistor_initial_phase_error_ns"] == pytest.approx(0.0, abs=1e-3)
+    late = bench.transistor_figures(corner, time, wave, 0.44e-12, -1.0e-9, -1.3e-9)
+    assert late["transistor_initial_phase_error_ns"] == pytest.approx(0.3, abs=1e-3)
+
+    time, wave = synthetic_transistor_run(latency=bench.MMD_LATENCY - 1)
+    figures = bench.transistor_figures(corner, time, wave, 0.44e-12, -1.0e-9, -1.0e-9)
+    assert figures["count_errors"] >= 5
+
+
+def test_transistor_figures_refuse_a_missing_tank(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, vdd_osc=1.5)
+    time, wave = synthetic_transistor_run()
+    wave["tp"] = wave["tn"].copy()
+    with pytest.raises(measure.MeasurementError):
+        bench.transistor_figures(corner, time, wave, 0.44e-12, -1.0e-9, -1.0e-9)
+
+
+def test_vtune_load_is_read_once_from_the_log():
+    assert bench.load_from_log("Note: ok\nvtune_load = 4.476498e-13\n") == pytest.approx(0.4476498e-12)
+    for log in ("vtune_load = garbled\n", "no load here\n", "vtune_load = 4e-13\nvtune_load = 4e-13\n",
+                "vtune_load = 4e-11\n", "vtune_load = -4e-13\n"):
+        with pytest.raises(bench.BenchError):
+            bench.load_from_log(log)
+
+
+def test_lock_voltage_refuses_a_curve_that_does_not_rise():
+    voltages = np.array([0.45, 0.6, 0.75])
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage(3.58e9, np.array([3.55e9, 3.62e9, 3.59e9]), voltages)
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage(3.58e9, np.array([3.55e9, 3.59e9]), voltages)
+
+
+def test_tuning_span_stays_on_the_measured_curve():
+    voltages = np.array([0.4516, 0.6069, 0.7602])
+    assert bench.tuning_span(np.array([0.58, 0.57, 0.59]), voltages) == (0.57, 0.59)
+    with pytest.raises(bench.BenchError):
+        bench.tuning_span(np.array([0.58, 0.77]), voltages)
+    with pytest.raises(bench.BenchError):
+        bench.tuning_span(np.array([0.44, 0.58]), voltages)
+
+
+def test_ratio_bits_are_read_mid_period():
+    time = np.arange(0, 30e-9, 5e-12)
+    div = np.array([2e-9, 8e-9, 14e-9, 20e-9, 26e-9])
+    written = [12, 9, 15, 10]
+    wave = {}
+    for k in range(5):
+        level = np.zeros_like(time)
+        for edge, value in zip(div, written):
+            level[time >= edge + 1.4e-9] = 1.2 * ((value >> k) & 1)
+        wave[f"r{k}"] = level
+    assert list(bench.realised_ratios(time, wave, div, 0.6)) == written
+    # bits that settle after mid-period are read as the previous value
+    late = {net: np.interp(time - 2.0e-9, time, values, left=0.0) for net, values in wave.items()}
+    assert list(bench.realised_ratios(time, late, div, 0.6)) != written
+
+
+def test_band_search_counts_the_oscillator_at_the_centre_tap(monkeypatch):
+    measured = []
+
+    def frequency(corner, kit, band, vtune):
+        measured.append((band, vtune))
+        return 3.4e9 + band * 11.5e6
+
+    monkeypatch.setattr(bench, "oscillator_frequency", frequency)
+    band, counts = bench.band_search(None, None, bench.RATIO_INT)
+    # the spread centre, 3.591 GHz, lies 0.6 of a band above band 16
+    assert band == 17
+    assert counts[17] == 2045 and counts[16] == 2038
+    assert [vtune for _, vtune in measured] == pytest.approx([0.60] * len(measured))
+    monkeypatch.setattr(bench, "oscillator_frequency", lambda corner, kit, band, vtune: 3.3e9 + band * 5e6)
+    with pytest.raises(bench.BenchError):
+        bench.band_search(None, None, bench.RATIO_INT)

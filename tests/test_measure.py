@@ -148,3 +148,42 @@ def test_mean_power_of_a_square_current():
     assert measure.mean_power(time, current, 1.2, 0, 10e-9) == pytest.approx(1.2e-3, rel=0.01)
     with pytest.raises(measure.MeasurementError):
         measure.mean_power(time, current, 1.2, 5e-9, 20e-9)
+
+
+# MODEL AGREEMENT
+
+def step_trajectory(cycles=200):
+    index = np.arange(cycles)
+    settled = 0.5e-9 * np.exp(-index / 40) * np.cos(2 * np.pi * index / 90)
+    own = 0.3e-9 * np.sin(2 * np.pi * index / 7)
+    return settled, own
+
+
+def test_step_error_of_a_scaled_trajectory():
+    settled, own = step_trajectory()
+    zero = np.zeros_like(own)
+    assert measure.step_error_pct(settled, 1.2 * settled, zero, zero) == pytest.approx(20.0, rel=1e-9)
+    # the transistor run is the reference, so the other order reads 0.2 / 1.2
+    assert measure.step_error_pct(1.2 * settled, settled, zero, zero) == pytest.approx(100 * 0.2 / 1.2, rel=1e-9)
+
+
+def test_step_error_takes_off_each_run_own_modulator_phase():
+    settled, own = step_trajectory()
+    other_own = np.roll(own, 3)
+    error = measure.step_error_pct(settled + own, 1.2 * settled + other_own, own, other_own)
+    assert error == pytest.approx(20.0, rel=1e-9)
+    assert measure.step_error_pct(settled + own, 1.2 * settled + other_own, own, own) > 40
+
+
+def test_step_error_refuses_bad_trajectories():
+    settled, own = step_trajectory()
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct(settled, settled[:-1], own, own)
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct(settled, settled, own, own[:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct(own, settled, own, own)
+    garbled = settled.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct(settled, garbled, own, own)

@@ -12,3 +12,35 @@ The whole transistor deck costs about 10 s per ns, so the 2.4 us that the loop n
 - What we did: a maximum step of 200 ps, which saved 30% of the time points in a 60 ns comparison and leaves the pump edges to the step control and the oscillator's breakpoints; 360 cycles after the loop closes, which the behavioural loop showed to be within 3 ppm; divider-count runs of 34 ns; and the settling run and the ten-cycle transistor run side by side, so a corner takes about as long as the settling run plus the measurements before it. KLU saved 5%, which is not worth a second solver.
 
 The bench's CPU figures were wrong while the two runs shared the process. Each deck's time was the growth of the CPU time of all finished child processes over its own run, so the run that ended second also counted the first: the typical run printed 1506 s for the settling run and 3047 s for the transistor run, against 3224 s for the whole bench (`signoff sim signoff/klavet.toml loop --corner typical`, on a machine loaded with three loop runs and the pump's samples). Each deck's time is now that of its own ngspice process, read when it is reaped.
+
+## Where the settling run spends its time
+
+We reran the typical settling deck of the CI run of commit a6903d0 by itself (same netlist, same compiled logic) with `rusage all`, first for 400 ns (the operating point and the first 56 cycles) and then for the whole run. The unchanged deck reproduces the CI waveforms exactly, so the run is deterministic and any difference below comes from the change alone.
+
+- The deck has 3011 equations. The core holds 653 MOS devices: the pump 370, the preset 125, the PFD 104, the bias 34, the bandgap 12 (with its npn pair) and the reference buffer 8. The kit cells add 88 (19 ties and 3 buffers).
+- Device evaluation takes 88% of the analysis time, factor and solve 8%. One Newton iteration costs about 10 ms on the loaded machine.
+- The CI run accepted 30190 time points over 2.44 us, about 83 per reference cycle. They are spread over the whole cycle rather than gathered in the down pulse. After each edge the step restarts near 20 ps and doubles, and 15% of the steps reach the 200 ps maximum. About a fifth of the attempted points are rejected, and each attempted point takes about five iterations.
+- The operating point and the 35 ns before the loop closes cost about 2% of the run. Writing the waveforms (12 MB) costs nothing that shows.
+
+| Change, 400 ns runs | Accepted points | Rejected points | Transient iterations | CPU | Outcome |
+|---|---|---|---|---|---|
+| none | 4868 | 1162 | 30537 | 326 s | |
+| no ratio-bit bridges, no ties on unused nets | 4850 | 1176 | 30463 | 314 s | the operating point needed source stepping |
+| maximum step 1 ns | 4450 | 1252 | 30942 | 335 s | |
+| `abstol=1e-10 chgtol=1e-13` | 3062 | 227 | 27328 | 219 s | the whole run stopped at 0.97 us (timestep too small in the bandgap's npn) |
+| `chgtol=1e-13` | 3069 | 230 | 27405 | 317 s | the whole run wandered and stopped at 2.32 us |
+
+CPU seconds moved by a third with the load on the machine (load average 6 to 13), so the iteration count is the fair measure. Only the looser charge tolerance saved iterations (10%). Its whole run read 64-cycle windows of up to 183 ppm and stopped with a timestep too small in a PFD flip-flop, because 100 fC is more than the switching charge of a pump pulse. A larger maximum step trades accepted points for rejected ones.
+
+Every change moved the phase less the modulator's own phase by 10 to 20 ps within the first 56 cycles. A drift of 10 ps across a 64-cycle window is 23 ppm. We ran the whole deck once more with the 1 ns maximum step and nothing else changed:
+
+| Whole settling run, typical | Lock error | Static offset | Wrong corrections | Accepted, rejected points | CPU |
+|---|---|---|---|---|---|
+| 200 ps maximum step (CI run of a6903d0) | -9.29 ppm | -2.047 ns | 4 of 349 | 30190, not recorded | 1824 s |
+| 1 ns maximum step | -20.40 ppm | -2.051 ns | 7 of 348 | 27986, 7971 | 1857 s |
+
+The two trajectories differ by up to 21 ps. The 64-cycle windows that end in the last 112 cycles range from -28 to +20 ppm in the first run and from -34 to +34 ppm in the second. The settling figure therefore depends on the step control by more than its margin under the 10 ppm row, so no change of step control can keep it to a few tenths of a ppm. We kept the deck as it was.
+
+## Ten-cycle transistor run
+
+The CI run accepted 27226 points over 105 ns, 80% of them at the 4 ps maximum step. The first compared reference edge came at 26.1 ns and the run stopped at 104.5 ns, one reference cycle more than ten, because the stop allows two divider periods of 10 ns before closing. A 5.5 ps step (50 a period) would save about a quarter of the points, but the trapezoidal rule then shifts the tank frequency by about 0.13% instead of 0.07%, away from the curve that the oscillator deck measured at 4 ps. We left this deck unchanged as well.

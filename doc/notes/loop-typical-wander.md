@@ -14,4 +14,4 @@ The `lock_typical` row (10 ppm over the last 64 reference cycles of the settling
 
 ## Open problem
 
-9.29 ppm leaves little margin under the 10 ppm row. The estimate over a 64-cycle window still moves with the MASH's residual phase; it has not been run over other windows or start phases.
+9.29 ppm leaves little margin under the 10 ppm row. The estimate over a 64-cycle window still moves with the MASH's residual phase; it has not been run over other windows or start phases. The same deck with a 1 ns maximum step instead of 200 ps reads -20.40 ppm (the run time note), so the figure is not settled numerically either.
