@@ -25,13 +25,26 @@ unit: rtl
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/modulator.vvp -s klavet_modulator rtl/*.sv
-	yosys -q -p "read_slang rtl/*.sv; synth -top klavet_modulator; check -assert"
+	iverilog -g2012 -o build/rtl/logic.vvp -s klavet_logic rtl/*.sv
+	yosys -q -p "read_slang --top klavet_modulator rtl/*.sv; synth -top klavet_modulator; check -assert"
+	yosys -q -l build/rtl/logic_synth.log -p "read_slang --top klavet_logic rtl/*.sv; synth -top klavet_logic; check -assert; stat"
 
 signoff:
 	signoff run $(CONFIG); status=$$?; \
 	echo "CPU time of the sign-off run and all it started (second line, user then system):"; times; \
 	echo "CPU time of each bench run:"; $(PYTHON) scripts/bench_cpu.py build/signoff/klavet; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# LOOP MODEL PARAMETERS
+# The model bench's measurement step alone, at typical. The file is copied only when the run
+# has written it, which it does once every measurement has succeeded.
+.PHONY: model-parameters
+model-parameters: setup
+	rm -rf build/model-parameters
+	MODEL_STEP=measure signoff sim $(CONFIG) model --corner typical --out build/model-parameters; \
+	test -f build/model-parameters/spec/model/typical/model_parameters.json
+	mkdir -p tests/cases
+	cp build/model-parameters/spec/model/typical/model_parameters.json tests/cases/model_typical.json
 
 # ONE BENCH AT ONE CORNER
 $(filter-out loop,$(BENCHES)):
