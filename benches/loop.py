@@ -191,7 +191,10 @@ def fill(template, fields):
 
 
 def run_deck(corner, name, template, fields):
-    text = fill(template, dict(fields, ROOT=str(ROOT), OUT=f"{name}.txt"))
+    return run_text(corner, name, fill(template, dict(fields, ROOT=str(ROOT), OUT=f"{name}.txt")), template)
+
+
+def run_text(corner, name, text, template):
     leftover = re.findall(r"@[A-Z_]+@", text)
     if leftover:
         raise BenchError(f"{template}: fields {leftover} not filled")
@@ -226,26 +229,20 @@ def run_many(corner, jobs):
         return [future.result() for future in futures]
 
 
-def kick(prefix, corner):
-    """Small tank imbalance at time zero, so the symmetric oscillator starts."""
-    high, low = corner.vdd_osc + 0.1, corner.vdd_osc - 0.1
-    return f"v({prefix}tp)={high} v({prefix}tn)={low}"
-
-
 # STEP 1: BAND AND GAIN ON TRANSISTORS
 
 OSCILLATOR_NAMES = ["tp", "tn", "vtune", "pre_p", "pre_n"]
 
 
-def oscillator_job(corner, kit, name, band, vtune, stop):
-    fields = dict(PRELUDE=prelude(corner, kit), VTUNE=vtune, KICK=kick("", corner),
-                  TIES=ties(bits("k", band, 5) | {"osc_en": 1}), STEP="4p", STOP=f"{stop:.3e}")
+def oscillator_job(corner, kit, name, band, tap, stop):
+    levels = bits("k", band, 5) | bits("s", tap, 5) | {"osc_en": 1, "pst_en": 1}
+    fields = dict(PRELUDE=prelude(corner, kit), TIES=ties(levels), STEP="4p", STOP=f"{stop:.3e}")
     return name, "band.sp", fields
 
 
-def oscillator_frequency(corner, kit, band, tap_voltage):
+def oscillator_frequency(corner, kit, band, tap):
     name = f"band{band:02d}"
-    _, cpu = run_deck(corner, *oscillator_job(corner, kit, name, band, tap_voltage, 8e-9))
+    _, cpu = run_deck(corner, *oscillator_job(corner, kit, name, band, tap, 8e-9))
     corner.cpu_seconds["band"] = corner.cpu_seconds.get("band", 0) + cpu
     time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", OSCILLATOR_NAMES)
     edges = measure.crossings(time, wave["tp"] - wave["tn"], 0.0)
@@ -260,7 +257,7 @@ def band_search(corner, kit, ratio):
     count is checked by the ten-cycle transistor run instead.
     """
     def count(band):
-        frequency = oscillator_frequency(corner, kit, band, tap_voltage(TAP_CENTRE))
+        frequency = oscillator_frequency(corner, kit, band, TAP_CENTRE)
         return loop.calibration_count(frequency, loop.SEARCH_RATIO, loop.SEARCH_WINDOW)
 
     try:
@@ -269,14 +266,10 @@ def band_search(corner, kit, ratio):
         raise BenchError(str(error)) from None
 
 
-def tap_voltage(tap):
-    return 0.30 + 0.0375 * tap
-
-
 def tap_frequencies(corner, kit, band, taps):
     """Oscillator frequency of the chosen band at preset taps, from the prescaler's edges."""
     names = [f"tap{tap:02d}" for tap in taps]
-    jobs = [oscillator_job(corner, kit, name, band, tap_voltage(tap), TAP_RUN_STOP)
+    jobs = [oscillator_job(corner, kit, name, band, tap, TAP_RUN_STOP)
             for name, tap in zip(names, taps)]
     corner.cpu_seconds["taps"] = sum(cpu for _, cpu in run_many(corner, jobs))
     frequencies, voltages = [], []
@@ -541,9 +534,33 @@ def run_transistor(corner, kit, band, trim, vtune, offset):
                   VTUNE=vtune, TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)),
                   STEP="4p", MAXSTEP="4p",
                   STOP=f"{closing_stop(TRANSISTOR_CLOSING, phase_error, TRANSISTOR_CYCLES):.6e}")
-    _, cpu = run_deck(corner, "transistor", "transistor.sp", fields)
-    corner.cpu_seconds["transistor"] = cpu
+    nodeset, op_cpu = transistor_nodeset(corner, fields, vtune)
+    _, cpu = run_deck(corner, "transistor", "transistor.sp", dict(fields, NODESET=nodeset))
+    corner.cpu_seconds["transistor"] = cpu + op_cpu
     return measure.read_wrdata(corner.folder / "transistor.txt", TRANSISTOR_NAMES)
+
+
+def transistor_nodeset(corner, fields, vtune):
+    """.nodeset lines from the transistor deck's operating point with node A held at vtune."""
+    text = fill("transistor.sp", dict(fields, ROOT=str(ROOT), OUT="transistor_op.txt", NODESET=""))
+    text = re.sub(r"^\.ic .*$", f"vop_hold a 0 {vtune}", text, count=1, flags=re.M)
+    text = re.sub(r"^\.tran .*$", "", text, count=1, flags=re.M)
+    text = re.sub(r"^\.control$.*^\.endc$", ".control\nop\nprint all\nquit\n.endc", text,
+                  count=1, flags=re.M | re.S)
+    log, cpu = run_text(corner, "transistor_op", text, "transistor.sp")
+    return nodeset_lines(log), cpu
+
+
+def nodeset_lines(log):
+    """Node voltages of a printed operating point as .nodeset lines, device-internal nodes left out."""
+    voltages = re.findall(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$", log, re.M)
+    voltages = [(node, value) for node, value in voltages if not node.startswith("n.")]
+    if len(voltages) < 100:
+        raise BenchError(f"operating point printed {len(voltages)} node voltages")
+    lines = [".nodeset"]
+    for node, value in voltages:
+        lines.append(f"+ v({node})={float(value):.9g}")
+    return "\n".join(lines)
 
 
 SETTLE_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4", "ref_source", "div_source"]

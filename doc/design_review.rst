@@ -138,7 +138,8 @@ Cases of the second review
      - serious
      - A reference watchdog in the ``div_clk`` domain that clears ``locked`` and raises
        ``irq`` after a few divider cycles without a reference edge.
-     - Lock detection is not built yet (pending ``case_reference_loss``).
+     - ``logic`` bench, reference-loss case (``locked`` falls, ``irq`` rises), and the
+       planted fault ``logic_watchdog_width``.
    * - C3
      - Ratio bits that arrive late at one 2/3 cell make the divider count a mixed ratio,
        for example 8 for a change from 11 to 12, while the loop deck drives the ratio
@@ -146,10 +147,11 @@ Cases of the second review
      - serious
      - The window after the ``div_clk`` edge in which ``ratio[4:0]`` may change is part of
        the divider's description, and the routed outputs must be constrained to it.
-     - The divider registers ``ratio[4:0]`` on its own retimed output, so the bits may change
-       from a rising edge of ``out`` until about 0.3 ns before the next (design note of the
-       divider). The flow's constraint and the loop run at the earliest and latest delays
-       are not built yet (pending ``case_ratio_window``).
+     - The divider states the window: bits written after edge m set the period that starts
+       at edge m+2, and they may change from 0.1 to 3.9 ns after the rising edge at slow
+       (``mmd_extend`` bench). The RTL states it at its ratio register. The flow's
+       constraint and the loop run at the earliest and latest delays are not built yet
+       (pending ``case_ratio_window``).
    * - C4
      - In standby the reference runs and ``div_clk`` stops, so the PFD latches UP, and at
        exit it can see an error of nearly a whole reference period.
@@ -157,9 +159,9 @@ Cases of the second review
      - The PFD has a ``hold`` input that keeps both flip-flops in reset while the loop is
        open; it is released after the starting reference edge and before the first
        divider edge.
-     - ``pfd`` bench (no output pulses under ``hold``); the ``loop`` bench closes the loop
-       this way. The standby sequence that drives ``hold`` is not built yet (pending
-       ``case_standby_pfd``).
+     - ``pfd`` bench (no output pulses under ``hold``); ``logic`` bench, standby case
+       (PFD held through standby, released on the starting reference edge, no stale
+       state).
 
 Findings of the review of the first loop
 ----------------------------------------
@@ -180,90 +182,105 @@ Findings of the review of the first loop
      - serious
      - A sourced bleed of a quarter of Icp, scaled with the code, so the loop locks with the
        divider about 2 ns early and only long down pulses vary. Local capacitors hold the
-       cascode gates.
-     - ``pump_transient`` sweeps the lead from -1.5 to +3 ns after 40 cycles and prints the
-       departure from an affine law; ``lock_typical`` in the ``loop`` bench.
+       cascode gates. Done for the first loop.
+     - ``pump_transient`` sweeps the lead from -1.5 to +3 ns in 0.25 ns steps after 40
+       cycles and fits the locked leads (0.5 to 2.75 ns); row ``pump_affine`` (2%) at every
+       corner. ``lock_typical`` and ``lock`` in the ``loop`` bench.
    * - R15
      - ``ib``, ``pbias`` and the replica node follow the pump's activity, so the up and down
        currents move by several percent over 20 cycles.
      - serious
      - Decoupled ``ib`` at the slices, and a replica loop that compares against a low-pass
        copy of ``out`` with its second pole set by a resistor load. The code bits alone
-       select slices and ``en`` only steers, so enabling the pump draws no gate charge from
-       the bias lines.
-     - ``pump`` prints the replica loop's gain and phase margin; ``pump_transient`` measures
-       after its first 40 cycles and prints the charge of the 20 cycles after ``en`` rises.
+       select slices and ``en`` only steers. Done for the first loop.
+     - ``pump_bias`` prints the replica loop's gain and phase margin, held at 45 deg by row
+       ``pump_replica_margin`` at every corner; ``pump_transient`` measures after its first
+       40 cycles.
    * - R16
      - The bench trimmed to an absolute current with the nominal filter and without the
        pump's charge slope, so the crossover came out near 1.1 MHz.
      - serious
-     - The ``loop`` bench trims with the logic's formula, ``round(K / (count_high -
-       count_low))``, where K includes the measured charge slope, and prints the crossover
-       that the trim gives.
-     - ``tests/test_loop.py`` (trim from counts, trim with the resistors moved by 10%); the
-       ``loop`` bench's ``crossover_mhz``. The bandwidth rows need the model (pending).
+     - The ``loop`` bench and the logic trim with ``round(K / (count_high - count_low))`` and
+       the same K (19792); the bench prints the crossover that the trim gives.
+     - ``tests/test_loop.py`` (trim with the resistors 10% high); ``bandwidth_low`` and
+       ``bandwidth_high`` from the model after the logic's own band search and trim.
    * - R17
      - At slow the dividers divide wrongly at the oscillator's own swing of 0.34 V a side.
      - serious
-     - Not done yet: size the dividers for the measured swing and drive their benches with it.
-     - Pending (``corners``, ``divider_count``).
+     - ``div2`` resized (clock pair, coupling, hold pair). Its bench and that of
+       ``cml_to_cmos`` are driven at 0.14 V a side, below the least swing that the ``vco``
+       bench measures, into their real loads.
+     - Rows ``div2_count_errors``, ``cml_to_cmos_count_errors``, ``cml_to_cmos_duty`` and
+       ``vco_prescaler_count`` at every corner; ``divider_count`` in the ``loop`` bench.
    * - R18
      - At fast the varactor gain falls to 57 to 149 MHz/V below 0.6 V.
      - serious
-     - Not done yet: varactor gate biases from vref through replicas.
-     - Pending (``corners``); the oscillator rows of local gain are not built.
+     - Four varactor groups whose gate biases come from a ladder carrying a copy of the bias
+       block's V/R current above an lv NMOS replica, stepped by 0.25 V.
+     - Rows ``vco_kvco_local_min`` and ``vco_kvco_local_max`` (130 to 310 MHz/V in every
+       0.15 V step, bands 0, 15 and 31) at every corner.
    * - R19
      - The oscillator's gain falls by a third from -40 to 125 C after trim.
      - serious
-     - Not done yet, as R18; the model's hot and cold case.
-     - Pending (``model``).
+     - The replica-referenced ladder of R18. The band 15 secant now moves from 208.6 to
+       193.7 MHz/V over -40 to 125 C (ratio 0.93, was 0.65).
+     - ``vco_temperature`` bench (printed, no row). The model's cold and hot case is built
+       but has not run on measured curves (pending ``model_bench_time``).
    * - R20
      - The varactor slices' isolated p-well diode is missing from the netlist.
      - serious
-     - Not done yet.
-     - Pending (``corners``).
+     - The kit's ``isolbox`` per slice, its p-well on vtune.
+     - ``vco`` bench: vtune capacitance and leakage (slow 816, 678 and 569 fF, 1.1 nA).
    * - R21
      - The loop's MASH never gives two 4-cell periods close together, and the listed divider
        miscount cannot occur below a mean of 12.33.
      - serious
-     - Not done yet: state the supported sequences and test them.
-     - Pending (``mmd_short_period``).
+     - The supported sequences are stated and tested. ``mmd_extend`` runs 9 16 9 and
+       8 16 8 period by period. The 16 12 24 case is the single-gap miscount, listed.
+     - ``tests/test_ratio_sequences.py``; row ``mmd_extend_count_errors`` at every corner;
+       pending ``mmd_short_period``.
    * - R22
      - The settling run's divider had a latency of one edge against two in the transistor
        divider, a fixed vtune load and the nominal trim.
      - serious
      - The behavioural divider has the transistor latency, the vtune load is measured at the
        corner's lock voltage, and the trim is the logic's.
-     - ``tests/test_settle_divider.py`` compares the behavioural divider's periods with the
-       transistor latency for a MASH sequence; the ``loop`` bench prints ``vtune_load_pf``.
+     - ``tests/test_settle_divider.py`` holds the behavioural divider to a recorded
+       transistor count; the ``loop`` bench prints ``vtune_load_pf``.
    * - R23
      - Figures did not all name their run, the lock voltage was interpolated with a silent
        clamp, and the edge pairing and ratio read-back had no tests.
      - serious
-     - Figures name their run in the README; the lock voltage refuses to extrapolate.
+     - Figures name their run in the README; the lock voltage refuses to extrapolate, the
+       tuning curve must rise and the settling run must keep vtune on the measured span.
      - ``tests/test_loop_bench.py`` (synthetic waveforms with a known frequency error and
-       latency, ratio bits that differ, the pump table, the clamp).
+       latency, ratio bits that differ, the pump table, the load log, the clamp).
    * - R24
      - The up side has about 35 mV across its cascode at slow with node A at 0.9 V.
      - serious
-     - Not done yet beyond the bleed's own headroom.
-     - Pending (``corners``).
+     - The replica amplifier's input pair and loads were widened, because at 0.9 V on 1.14 V
+       they sat in triode and left the replica 14.6 mV from ``out``.
+     - Row ``pump_affine_top`` (``pump_transient`` at slow with node A at 0.85 and 0.9 V);
+       ``pump_mismatch`` with 16 samples at every corner.
    * - R25
      - A 64-cycle window near a triangle vertex reads 10 to 50 ppm with an ideal loop.
      - serious
-     - The loop runs start mid-ramp, so no vertex falls in them; the relock measurement
-       needs the model.
-     - Pending (``model``).
+     - The loop runs start mid-ramp, so no vertex falls in them; the model's relock window
+       refuses a vertex.
+     - ``tests/test_lock_estimator.py`` (an ideal loop across a vertex reads 8.8 to 49.3
+       ppm); ``relock_time``.
    * - R26
      - The PFD reset pulse has 16 ps of margin and no mismatch run.
      - minor
-     - Not done yet.
-     - Pending (``corners``).
+     - No change to the PFD. The pulse runs 367 to 389 ps at slow and 208 to 222 ps at fast
+       over 16 samples.
+     - Row ``pfd_reset_pulse`` (``pfd_reset`` bench, 16 samples at slow and fast).
    * - R27
      - Reasons and wire loads are missing in places.
      - minor
-     - Not done yet for ``vtune_preset``, ``vco``, ``vco_bank`` and ``level_shifter``.
-     - Pending (``corners``).
+     - Reasons on every sized device of ``vtune_preset``, ``vco``, ``vco_bank`` and
+       ``level_shifter``, and wire estimates in the last three.
+     - Reading the cells.
    * - R28
      - CI took 37 minutes and setup did not check for ``read_slang``.
      - minor
@@ -279,17 +296,21 @@ Findings of the review of the first loop
      - A bleed at 0.15 of Icp lets the wander return.
      - serious
      - The bleed is a quarter of Icp at every code.
-     - ``pump`` prints the bleed over Icp at codes 24 and 55 with ``out`` at 0.3 and 0.9 V.
+     - Row ``pump_bleed`` (0.22 least, codes 24 to 55, ``out`` at 0.3 and 0.9 V, 16
+       samples at every corner).
    * - R31
      - A single varactor transition cannot hold the local gain within 6% of the secant.
      - serious
-     - Not done yet.
-     - Pending (``corners``, ``model``).
+     - The four varactor groups of R18.
+     - Row ``vco_kvco_linearity`` (6% from the 0.45 to 0.75 V secant over 0.41 to 0.79 V)
+       at every corner; the model's bandwidth rows take the local gain at the lock point.
    * - R32
      - Relock keeps little margin with the bleed.
      - minor
-     - The PFD is held through standby by its ``hold`` input.
-     - Pending (``model``, ``relock_time``).
+     - The PFD is held through standby by ``pfd_hold`` and released with the divider on the
+       starting reference edge. The standby search parks on the tap below vtune, so the
+       start error can reach a whole tap (pending ``logic``).
+     - ``logic`` bench (standby case); ``relock_time`` (model).
    * - R33
      - The bleed raises the pump's noise about sixfold.
      - minor

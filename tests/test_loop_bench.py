@@ -283,8 +283,8 @@ def test_ratio_bits_are_read_mid_period():
 def test_band_search_counts_the_oscillator_at_the_centre_tap(monkeypatch):
     measured = []
 
-    def frequency(corner, kit, band, vtune):
-        measured.append((band, vtune))
+    def frequency(corner, kit, band, tap):
+        measured.append((band, tap))
         return 3.4e9 + band * 11.5e6
 
     monkeypatch.setattr(bench, "oscillator_frequency", frequency)
@@ -292,7 +292,7 @@ def test_band_search_counts_the_oscillator_at_the_centre_tap(monkeypatch):
     # the spread centre, 3.591 GHz, lies 0.6 of a band above band 16
     assert band == 17
     assert counts[17] == 2045 and counts[16] == 2038
-    assert [vtune for _, vtune in measured] == pytest.approx([0.60] * len(measured))
-    monkeypatch.setattr(bench, "oscillator_frequency", lambda corner, kit, band, vtune: 3.3e9 + band * 5e6)
+    assert [tap for _, tap in measured] == [8] * len(measured)
+    monkeypatch.setattr(bench, "oscillator_frequency", lambda corner, kit, band, tap: 3.3e9 + band * 5e6)
     with pytest.raises(bench.BenchError):
         bench.band_search(None, None, bench.RATIO_INT)

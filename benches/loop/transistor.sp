@@ -32,6 +32,12 @@ xr0_buffer r0 r0_a vdd_logic 0 sg13g2_buf_1
 
 @REFERENCE@
 @TIES@
+
+* STARTING POINT
+* The node voltages of an operating point found with node A held at the lock voltage guide the
+* one below. Without them gmin and source stepping both failed once the dividers were sized
+* for the slow corner's swing (typical).
+@NODESET@
 .ic v(a)=@VTUNE@ v(xanalog.xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
 
 * START-UP KICK

@@ -36,3 +36,11 @@ Every sample holds, so the cell is unchanged. The least margin is 7.7 ps at fast
 - Slow to fast spans 216 to 382 ps, so only about 16 ps of margin is left at each end of the 200 to 400 ps window. The mismatch runs above leave 7.7 and 10.6 ps.
 - Bench: a `meas` result named like a node (`up_lag`) shadowed the node vector, so later measures on `v(up_lag)` failed. Results now carry an `m_` prefix. The run also ended before the last pulse at the slow corner, so it was extended to 44 ns.
 - Bench run time: the transient's step limit was its 2 ps print step. A 5 ps limit gives the same figures within 0.3 ps and 1% (the reset pulse 288.68 against 288.63 ps) in 52 CPU s against 106 (`signoff sim signoff/klavet.toml pfd --corner typical`, both).
+
+## Reset pulse under mismatch
+
+The 16-sample row on the reset pulse runs at slow and fast, so its deck is the short
+`pfd_reset` bench: one PFD with both inputs from one source, three reference cycles, the
+pulse measured in the third. At slow it reads 382.48 ps without mismatch, against 382.49 ps
+from the whole `pfd` bench, and it takes about 13 CPU s a run against 50 to 70 s
+(`signoff sim signoff/klavet.toml pfd_reset --corner slow --samples 0`).
