@@ -296,3 +296,15 @@ def test_band_search_counts_the_oscillator_at_the_centre_tap(monkeypatch):
     monkeypatch.setattr(bench, "oscillator_frequency", lambda corner, kit, band, tap: 3.3e9 + band * 5e6)
     with pytest.raises(bench.BenchError):
         bench.band_search(None, None, bench.RATIO_INT)
+
+
+def test_nodeset_lines_from_a_printed_operating_point():
+    nodes = "\n".join(f"xanalog.xcore.node{k} = {0.01 * k:.6e}" for k in range(120))
+    internal = "n.xbias.xm0.nsg13_lv_pmos#gp = 7.6e-01\nvdd#branch = -1.4e-03\n"
+    lines = bench.nodeset_lines(nodes + "\n" + internal).splitlines()
+    assert lines[0] == ".nodeset"
+    assert len(lines) == 121
+    assert lines[5] == "+ v(xanalog.xcore.node4)=0.04"
+    assert not any("#" in line or "n.xbias" in line for line in lines)
+    with pytest.raises(bench.BenchError):
+        bench.nodeset_lines("error: no convergence\n" + internal)
