@@ -1,8 +1,8 @@
 CONFIG  := signoff/klavet.toml
 CORNER  ?= typical
 PYTHON  ?= python3
-BENCHES := bandgap bias ref_buffer pfd pump pump_transient loop_filter vtune_preset vco vco_bank \
-           level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos loop
+BENCHES := bandgap bias ref_buffer pfd pfd_reset pump pump_bias pump_transient loop_filter vtune_preset \
+           vco vco_temperature vco_bank level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos model logic loop
 
 .PHONY: all setup loop test unit signoff rtl $(BENCHES) clean
 
