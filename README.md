@@ -19,9 +19,9 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
                  v          |            ^ trim[5:0]       vtune_preset  |              | 3.52-3.68 GHz
    +------------------------+--+         |           (17 taps, compare)  |              v
    | logic (SystemVerilog)     |---------+-------------------------------+       +-------------+
-   | modulator and spread      |  band[4:0] (level shifted to 1.5 V)             | div2 (CML)  |
-   | (sequencer, search, trim, |<------------------- div_clk -----------+        +-------------+
-   |  lock detect: later)      |  ratio[4:0]                            |          |        |
+   | sequencer, band search,   |  band[4:0] (level shifted to 1.5 V)             | div2 (CML)  |
+   | Kvco trim, MASH + spread, |<------------------- div_clk -----------+        +-------------+
+   | lock detect, registers    |  ratio[4:0]                            |          |        |
    +---------------------------+--------------------------------> +---------+     |        v
                                                                   |   mmd   |<----+   +-------------+   +-------------+
    bandgap -> bias (V/R in rppd) -> pump DAC, CML tails, VCO tail  |  8..31  |         | div2 (CML)  |-->| cml_to_cmos |--> clk_out
@@ -30,73 +30,91 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner
-(tt, 27 C, 1.2 V and 1.5 V) unless its row says otherwise. Block figures come from
-`signoff sim signoff/klavet.toml BENCH --corner typical`, the bench named in the first
-column; the mismatch figures from the same command without `--samples 0`, which runs the
-16 samples of the row. The loop figures come from `signoff sim signoff/klavet.toml loop
---corner typical` (the settling run or the transistor run, as named), and those at fast
-from the same at `--corner fast`. The open items, including every row that is not met or
-not built, are in `signoff/pending`.
+Every figure below comes from the CI run of commit c5ae75d (`.ci/run` on a clean clone,
+`signoff run signoff/klavet.toml` whole), on the schematic, since no block is drawn yet.
+Rows marked model come from the `model` bench, which measures the blocks on transistors at
+the corner and runs the loop model on them; the loop rows come from the `loop` bench's
+settling run or its ten-cycle transistor run, as named. Mismatch rows give the range over
+their 16 samples. The open items, including every row that is not met or not built, are
+in `signoff/pending`.
 
-The typical loop meets the lock row: the settling run closes from 0.58 ns of phase error
-against the loop's static offset of -2.05 ns and settles to 9.29 ppm over its last 64
-cycles, with the modulator and the spread acting. The ten transistor cycles count every
-divider period right and correct in the right sense in every judged cycle.
+The loop does not meet its lock rows. The ten-cycle transistor runs count every divider
+period right and correct in the right sense in every judged cycle at all three corners,
+and the dividers now work at the slow corner's own swing. The settling runs close from
+0.54 to 0.58 ns of phase error against the loop's static offset of -2.02 to -2.05 ns, but the 64-cycle
+frequency error still wanders by tens of ppm from window to window, as in the review's
+first finding, so the last window reads 17.8 to 40.4 ppm. The model rows, the oscillator,
+divider, pump and logic rows are met at every corner.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the settling run at typical (schematic, transistor core with the behavioural
-oscillator and divider): the PFD time difference, the same less the modulator's own
-phase, and vtune. `make loop` writes it.
+The plot is the settling run at typical of the CI run above (schematic, transistor core
+with the behavioural oscillator and divider): the PFD time difference, the same less the
+modulator's own phase, and vtune. `make loop` writes it.
 
-| Bench | Figure | Value | Limit or target |
-|---|---|---|---|
-| `loop` (settling run) | frequency error over the last 64 of 362 cycles (`lock_typical`) | 9.29 ppm, met | 10 ppm |
-| `loop` (settling run) | static phase offset, initial phase error against it, cycles whose charge does not oppose the departure | -2.05 ns, +0.58 ns, 4 of 349 | |
-| `loop` (transistor run) | divider count errors, cycles whose charge does not oppose the departure, power | 0 of 11 periods, 0 of 12 judged cycles, 15.9 mW | 0, 0, 90 mW |
-| `loop` | band, oscillator gain (secant 0.45 to 0.76 V), count difference, trim code | 17, 215.6 MHz/V, 606, 33 | codes 24 to 55 |
-| `loop` | crossover and phase margin from the trim, the corner's gain, pump current and vtune load | 1.47 MHz, 58.3 deg | 1.5 MHz |
-| `loop` at fast | lock error (settling run), count errors and wrong corrections (transistor run), power | 76.3 ppm (not met), 0, 0, 17.9 mW | 10 ppm, 0, 0 |
-| `pump` | worst untrimmed up/down mismatch over codes and 0.3 to 0.9 V, 16 samples | 0.34 to 1.27% (slow 0.39 to 2.09%, not met; fast 0.28 to 1.62%) | 2% |
-| `pump` | bleed over pump current at codes 24 and 55, replica loop margin | 0.2514 to 0.2517, 59.5 deg | |
-| `pump_transient` | charge slope at code 33 against the ideal 92.4 fC/ns, departure from affine over leads of 0.6 to 2.8 ns, zero-charge lead | 91.62 fC/ns, 0.34%, 1.99 ns | |
-| `pump_transient` | charge of the first cycle after `en` rises against steady state, cycles until within 2 fC | -20.3 fC, 3 | |
-| `vco` | band 0 at 0.3 V to band 31 at 0.9 V | 3.284 to 3.961 GHz | covers 3.52 to 3.68 |
-| `vco` | Kvco over 0.3 to 0.9 V, bands 0, 15, 31 | 162, 189, 225 MHz/V | 130 to 310 |
-| `vco` | largest forward Vbc, peak Vce, cycle-mean Vce of the pair | 0.324, 1.81, 1.29 V | 0.4, 2.5, 1.4 V |
-| `vco_bank` | bank capacitance, all off and all on (differential) | 694, 997 fF | |
-| `coil` | apparent inductance and Q at 3.6 GHz | 2.03 nH, 9.9 | 2 nH, 10 |
-| `div2` | ratio at 3.6 GHz and 4.0 GHz, power of both dividers | 2, 2, 5.0 mW | |
-| `cml_to_cmos` | duty cycle of `clk_out` into `sg13g2_buf_8` and 100 fF | 50.7% | 45 to 55% |
-| `pfd` | reset pulse | 289 ps | 200 to 400 ps |
-| `ref_buffer` | hysteresis, output rise and fall | 348 mV, 35 and 32 ps | |
-| `vtune_preset` | tap 0 and tap 16, worst step error, comparator offset | 0.3002, 0.8991 V, 0.24%, 0.79 mV | 2%, 5 mV |
-| `bandgap` | vref, line regulation 1.425 to 1.575 V | 0.5998 V, 0.35 mV | 0.6 V within 3% |
-| `bias` | output current, compliance error at 0.3 and 0.84 V | 10.005 uA, 0.01% and -0.09% | |
-| `loop_filter` | total capacitance, phase boost, R3 corner with 0.3 pF load | 42.4 pF, 63.6 deg, 32.4 MHz | |
-| `mmd_extend` | whole divider over ratio changes between 8 and 31: periods counted, miscounted, power | 17, 0, 4.53 mW | ratios 8 to 31 cycle by cycle |
-| `mmd_cell` | ratio with p = 0 and 1, highest input for divide-by-3, power of one cell | 2, 3, 3.5 GHz, 0.87 mW | first cell 2.0 GHz at slow |
+| Row | Kind, run | typical | slow | fast | Limit |
+|---|---|---|---|---|---|
+| `vco_low_end`, `vco_high_end` | transistors, `model` | 3.276, 3.940 GHz | 3.150, 3.798 GHz | 3.423, 4.097 GHz | 3.52 at most, 3.68 at least |
+| `band_overlap` | transistors, `model` | 77.2% | 75.3% | 78.5% | 30% |
+| `bandwidth_low`, `bandwidth_high` | model | 1.426, 1.551 MHz | 1.405, 1.511 MHz | 1.471, 1.541 MHz | 1.2 to 1.8 MHz |
+| `phase_margin` | model | 55.7 deg | 54.6 deg | 56.0 deg | 45 deg |
+| `tune_window_low`, `tune_window_high` | model | 0.428, 0.799 V | 0.416, 0.743 V | 0.384, 0.741 V | 0.3 to 0.9 V |
+| `spread_depth` | model | 0.4998% | 0.4998% | 0.5000% | 0.45 to 0.55% |
+| `peak_reduction` | model | 13.80 dB | 13.82 dB | 13.79 dB | 12 dB |
+| `relock_time` | model | 2.43 us | 2.78 us | 2.19 us | 3 us |
+| `pump_mismatch` | `pump`, 16 samples | 0.30 to 1.30% | 0.26 to 1.39% | 0.30 to 1.65% | 2% |
+| `power` | `loop`, transistor run | 15.6 mW | | | 90 mW |
+| `lock_typical`, `lock` | `loop`, settling run | 40.4 ppm, not met | 29.3 ppm, not met | 17.8 ppm, not met | 10 ppm |
+| `divider_count` | `loop`, transistor run | 0 | 0 | 0 | 0 |
+| `correction_sign` | `loop`, transistor run | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
+| `model_agreement` | | not built | not built | not built | 20% |
+| `logic_bench`, `logic_reset` | `logic`, Icarus | 0 failures of 120 checks, 0 unknown outputs | | | 0, 0 |
+| `random_jitter`, `reference_spur`, flow rows | | not built | | | |
+
+The project's own rows, met at every corner:
+
+| Row | Bench | typical | slow | fast | Limit |
+|---|---|---|---|---|---|
+| `vco_vbc_forward`, `vco_vce_peak`, `vco_vce_dc` | `vco` | 0.181, 1.70, 1.288 V | 0.042, 1.64, 1.265 V | 0.152, 1.70, 1.328 V | 0.4, 2.5, 1.4 V |
+| `vco_kvco_local_min`, `vco_kvco_local_max` | `vco`, every 0.15 V step of bands 0, 15 and 31 | 164.9, 265.1 MHz/V | 142.2, 237.6 MHz/V | 184.2, 295.2 MHz/V | 130 to 310 MHz/V |
+| `vco_kvco_linearity` | `vco`, local gain against the 0.45 to 0.75 V secant over 0.41 to 0.79 V | 4.63% | 4.80% | 5.57% | 6% |
+| `vco_prescaler_count`, `vco_counter_check` | `vco` | 0, 0 | 0, 0 | 0, 0 | 0 |
+| `pump_bleed` | `pump`, 16 samples, codes 24 to 55, out 0.3 to 0.9 V | 0.251 least | 0.248 least | 0.256 least | 0.22 |
+| `pump_replica_margin` | `pump_bias` | 54.3 deg | 58.9 deg | 50.2 deg | 45 deg |
+| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns | 0.41% | 1.35% | 1.35% | 2% |
+| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V | | 1.08, 1.33% | | 2% |
+| `pfd_reset_pulse` | `pfd_reset`, 16 samples | | 367 to 389 ps | 208 to 222 ps | 200 to 400 ps |
+| `div2_count_errors` | `div2`, tank at 0.14 V a side | 0 | 0 | 0 | 0 |
+| `cml_to_cmos_count_errors`, `cml_to_cmos_duty` | `cml_to_cmos`, tank at 0.14 V a side | 0, 50.5% | 0, 50.6% | 0, 50.4% | 0, 45 to 55% |
+| `mmd_extend_count_errors` | `mmd_extend`, 9 16 9 and 8 16 8 included | 0 | 0 | 0 | 0 |
+
+Loop details from the same run (`loop` bench): band 16, 24 and 8 at typical, slow and fast;
+gain 209.0, 209.7 and 206.2 MHz/V; trim 35, 34 and 35; crossover from the trim 1.49, 1.33
+and 1.62 MHz (nominal filter); vtune load 0.68, 0.70 and 0.72 pF.
 
 ## Getting started
 
 The project needs the command `signoff` (the machine's sign-off tool), the IHP SG13G2
-PDK under `$PDK_ROOT`, ngspice with `d_cosim` for Icarus, Icarus Verilog and Yosys.
-`scripts/setup.sh` installs what can be installed (Debian packages and the Python
-packages numpy, pytest and matplotlib) and stops with a message where a tool cannot be
-installed. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until
-then `signoff run` ends `SIGNOFF OPEN` and every open item stands in `signoff/pending`.
+PDK under `$PDK_ROOT`, ngspice with `d_cosim` for Icarus, Icarus Verilog and Yosys with
+its built-in `read_slang`. `scripts/setup.sh` installs what can be installed (Debian
+packages and the Python packages numpy, pytest and matplotlib) and stops with a message
+where a tool cannot be installed. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. Until then `signoff run` ends `SIGNOFF OPEN` and every open item stands in
+`signoff/pending`.
 
 On a fresh machine, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the typical closed loop (`loop` bench) and the lock-transient plot `doc/plots/lock_transient.png` |
-| `make test` | the tests: the project's own tests, then `signoff run signoff/klavet.toml` whole, then the open items (this is what `.ci/run` calls) |
+| `make test` | the tests: the RTL build and synthesis, the project's own tests, then `signoff run signoff/klavet.toml` whole, then the open items (this is what `.ci/run` calls) |
 
 `make BENCH` runs one bench at the typical corner (`make vco CORNER=slow` at another),
-for the benches `bandgap bias ref_buffer pfd pump pump_transient loop_filter vtune_preset vco vco_bank
-level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos loop`.
+for the benches `bandgap bias ref_buffer pfd pfd_reset pump pump_bias pump_transient
+loop_filter vtune_preset vco vco_temperature vco_bank level_shifter coil div2 mmd_cell
+mmd_extend cml_to_cmos model logic loop`. `make model-parameters` runs the model bench's
+measurement step at typical and writes the committed parameter set
+`tests/cases/model_typical.json`, which the logic bench uses.
 
 ## Layout of the project
 
@@ -104,92 +122,112 @@ level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos loop`.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per leaf block |
 | `top/` | levels above the leaves (`klavet_core`, `klavet_fast`, `klavet_analog`, `oscillator`, `mmd`), included by the decks |
-| `benches/` | one ngspice deck per block, the `loop` command bench and its decks in `benches/loop/`, the `d_cosim` wrappers in `benches/cosim/` |
-| `rtl/` | the modulator: spread profile and pipelined MASH 1-1-1 |
-| `klavet/` | measurement code (edges, lock error, counts, charge), the loop gain and trim, the modulator's cycle model |
-| `tests/` | tests of that code and of the RTL against its cycle model |
+| `benches/` | one ngspice deck per block, the command benches `model`, `loop` and `logic` with their deck templates in `benches/model/` and `benches/loop/`, the `d_cosim` wrappers in `benches/cosim/` |
+| `rtl/` | the logic: top `klavet_logic`, registers, sequencer, lock detector, divider-side modulator and spread |
+| `model/` | the real-number model of the loop around the unchanged RTL |
+| `klavet/` | measurement code, block measurements, the loop gain and trim, the model's driver and figures, the modulator's cycle model |
+| `tests/` | tests of that code, of the RTL and of the model; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted test bugs |
 | `signoff/` | `klavet.toml`, the locked limits and the open items in `pending` |
-| `doc/` | design review table, design notes, plots |
+| `doc/` | design review table, notes on the logic and the model, design notes, plots |
+
+## The model and the logic
+
+The logic (`doc/logic.md`) runs the plan's sequence: bias settling, band search by
+2048-cycle counts at the 0.60 V tap, the gain count over 32768 cycles at the 0.45 and
+0.75 V taps, `trim = round(K / (count_high - count_low))` with K = 19792, the loop closed
+with divider and PFD released on one reference edge, lock after 4096 cycles without a
+slip, slip and window detection, a reference watchdog in the `div_clk` domain, and standby
+with the divider stopped on a whole cycle. The model (`doc/model.md`) instantiates the RTL
+unchanged and closes the loop around it with the measured tuning curves of all 32 bands,
+the pump's measured charge law, the filter stepped exactly between events, the preset and
+comparator, and the divider with the transistor divider's latency.
+
+The `model` bench measures the blocks at its corner on transistors (tuning curves of all
+32 bands at five voltages, the pump's currents at every code and its charge law, the
+filter, the vtune load at the lock voltage, the PFD reset pulse, the preset's taps and
+comparator offset), writes the parameter file and runs the model: band search and trim for
+every target from 3.52 to 3.68 GHz in 10 MHz steps, spread off and at its floor, then the
+crossover and margin with the local gain at the lock point, node A in lock over the whole
+spread, the spread's depth and peak reduction, and relock from standby. The `logic` bench
+runs the logic around the model with the typical parameter set: calibration and lock at
+3.52, 3.60 and 3.68 GHz with spread off and on, standby and relock, two calibrations that
+cannot succeed, a reference that stops, a railed loop, a pump left open and the refused
+register writes, and the reset test in Icarus.
 
 ## The loop bench
 
 The command bench `loop` (`benches/loop.py`, every leaf cell listed) runs at each corner
 from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
 
-1. Band search on transistors. A binary search over the five bank bits measures the
-   oscillator (with its prescaler load) at the 0.60 V tap and keeps the band nearest the
-   spread centre, 3.591 GHz.
-2. Oscillator gain. The same oscillator deck runs the chosen band at the 0.45, 0.60 and
-   0.75 V taps, and the frequency is taken from the prescaler's output edges over 12 ns.
-   The gain is the secant between the 0.45 and 0.75 V taps.
-3. Trim. The counts that the logic would make over 32768 reference cycles at the two
-   taps give the trim code by the logic's formula, `round(K / (count_high - count_low))`.
-   K is the design constant of `klavet/loop.py`, which includes the pump's charge slope
-   measured by `pump_transient` at typical. The bench prints the crossover and phase
-   margin that this trim gives with the corner's measured gain, pump current and vtune
-   load.
-4. Lock voltage, vtune load and pump currents. Node A starts at the voltage that the
-   three measured points give for the commanded ratio at the start (the bench refuses to
-   extrapolate). The oscillator's vtune input capacitance is measured at that voltage,
-   and the up, down and bleed currents at the trim code through bandgap, bias and pump.
+1. Band search. The logic's search over the five bank bits counts the oscillator (with its
+   prescaler load) over 2048 reference cycles at ratio 12, with the preset holding node A
+   at the 0.60 V tap, and aims at the spread centre. Only the oscillator deck runs here;
+   the ten-cycle transistor run checks the transistor divider's count.
+2. Oscillator gain. The same deck runs the chosen band at the 0.45, 0.60 and 0.75 V taps,
+   and the frequency is taken from the prescaler's output edges. The gain is the secant
+   between the 0.45 and 0.75 V taps.
+3. Trim. The counts that the logic would make over 32768 reference cycles at the two taps
+   give the trim code by the logic's formula with the logic's K. The bench prints the
+   crossover and phase margin that this trim gives with the corner's measured gain, pump
+   current and vtune load.
+4. Lock voltage, vtune load and pump currents. Node A starts at the voltage that the three
+   measured points give for the commanded ratio at the start (the bench refuses to
+   extrapolate). The oscillator's vtune input capacitance is measured at that voltage, and
+   the up, down and bleed currents at the trim code through bandgap, bias and pump.
 5. The settling run and the transistor run, side by side (below).
 
-A whole transistor loop at 3.6 GHz costs 10 to 20 CPU seconds per ns of simulated time
-at typical (the ten-cycle run of 105 ns took 1859 CPU s in the CI run below), and the
-loop needs about 2.4 us to settle from a 0.5 ns phase error, so a whole transistor run
-would take 7 to 13 hours a corner. The two runs that the
-specification allows replace it at every corner, and each figure names its run:
+A whole transistor loop at 3.6 GHz costs 10 to 20 CPU seconds per ns of simulated time,
+and the loop needs about 2.4 us to settle from a 0.5 ns phase error, so a whole transistor
+run would take 7 to 13 hours a corner. The two runs that the specification allows replace
+it at every corner, and each figure names its run:
 
 | Run | Contents | Figures |
 |---|---|---|
 | settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, loaded by the measured vtune capacitance, and the modulator with a counting divider of the transistor divider's latency in `d_cosim`); 360 reference cycles after the loop closes with the spread mid-ramp | `lock_error_ppm`, `static_offset_ns`, `initial_phase_error_ns`, `settle_wrong_corrections` |
-| transistor run | every analog block on transistors with the modulator in `d_cosim`, started near lock, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
+| transistor run | every analog block on transistors with the modulator in `d_cosim`, started near lock from an operating point found with node A held at the lock voltage, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
 
 The bleed makes the loop settle with the divider early, so every run closes the loop with
-the divider ahead of the reference. The cosim logic enables the pump on the first divider
-edge after start-up and raises a start output on the next one. Digital delays in the deck
-release the PFD's `hold` 300 ps after the pump is enabled and start the 150 MHz reference
-a set time after the start output, so the first compared pair has the wanted phase error.
-The runs are placed against the static phase offset that the DC currents give, bleed
-over down current times the reference period. The loop's own static phase offset is the
-mean PFD time difference over the last 64 cycles of the settling run. It lies 0.2 to
-0.35 ns further ahead, because the down pulse loses more charge to switching than the
-short up pulse, so the settling run starts 0.2 ns late against the DC estimate (about
-0.5 ns against the loop's own offset) and the transistor run 0.2 ns early (close to lock).
-Both runs judge their corrections and state their initial phase error against the
-offset that the settling run finds.
-
-Lock error is the least-squares slope over the last 64 cycles of the divider edge less the
-reference edge, less the modulator's own phase (the realised ratios less the commanded
-ones, read from the modulator's cycle model `klavet/modulator.py`, which the tests hold to
-the RTL). In the settling run the edges are those of the two bridges that drive the
-reference and the divider, whose crossings are exact. Correction sign compares the charge
-that enters the filter capacitors over each reference cycle with the departure of the PFD
-time difference from the loop's static phase offset. Count errors compare the oscillator
-cycles between divider edges with twice the ratio that the modulator set. Power is the
-mean from both supplies over the last five reference cycles of the transistor run; kit
-cells that stand for the logic (ties and buffers) sit on a separate supply and are not
-counted.
+the divider ahead of the reference, and the runs state their phase error and judge their
+corrections against the loop's own static phase offset, the mean PFD time difference over
+the last 64 cycles of the settling run. Lock error is the least-squares slope over the last
+64 cycles of the divider edge less the reference edge, less the modulator's own phase.
+Correction sign compares the charge that enters the filter capacitors over each reference
+cycle with the departure of the PFD time difference from the static offset. Count errors
+compare the oscillator cycles between divider edges with twice the ratio that the
+modulator set. Power is the mean from both supplies over the last five reference cycles
+of the transistor run; kit cells that stand for the logic sit on a separate supply.
 
 ## Run time
 
-The whole of `.ci/run` ran on a clean clone of commit a6903d0 with the shared documents
-beside it and an empty HOME, on this machine (8 hardware threads): exit 0, `SIGNOFF OPEN`,
-3336 s of wall time and 20817 CPU s (347 CPU minutes) for all that it started. The
-sign-off runs only the benches that a row reads: `loop`, `pump` and `vco`. CPU seconds as
-CI printed them:
+The whole of `.ci/run` ran on a clean clone of commit c5ae75d with the shared documents
+beside it and an empty HOME, on this machine (8 hardware threads): exit 2 after 4768 s of wall time with `SIGNOFF FAIL`. Every miss
+was covered by `signoff/pending` except two pending rows, `divider_count` and
+`correction_sign`, under which nothing failed any longer. Both rows are met at every corner
+and were removed in the next commit, which changes only `signoff/pending`, this README and
+the lock plot; the whole of CI has not been run again on it. Both faults were caught (970 s).
+`times` gave 508.8 CPU minutes of user time and 2.2 of system time for all that the
+sign-off started. CPU seconds
+of each bench as CI printed them (the sign-off runs only the benches that a row reads):
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `loop`, whole | 3926 | not printed (the bench stopped before its figures) | 4120 |
-| `loop`, settling run | 1824 | | 1975 |
-| `loop`, transistor run (ten cycles, 105 ns) | 1859 | | 1898 |
-| `loop`, band search, taps, vtune load, pump currents | 105, 114, 3, 21 | | 98, 119, 3, 27 |
-| `pump`, 16 samples | 2918 | 2764 | 2688 |
-| `vco` | 192 | 191 | 205 |
+| `loop`, whole | 3775 | 3485 | 3931 |
+| `loop`, settling run | 1613 | 1533 | 1650 |
+| `loop`, transistor run (ten cycles, operating point included) | 1789 | 1575 | 1904 |
+| `loop`, band search and taps | 173, 178 | 169, 185 | 175, 177 |
+| `model` | 3654 | 3501 | 3994 |
+| `pump`, 16 samples | 1385 | 1600 | 1358 |
+| `pump_transient` | 524 | 529, and 551 and 572 at node A 0.85 and 0.9 V | 536 |
+| `mmd_extend` | 414 | 391 | 432 |
+| `vco` | 244 | 243 | 272 |
+| `pfd_reset`, 16 samples | | 199 | 190 |
+| `logic` | 132 | | |
+| `pump_bias`, `div2`, `cml_to_cmos` | 51, 36, 19 | 42, 35, 18 | 55, 35, 20 |
 
-Every core was busy in the first 15 minutes, and the CPU time of a deck grows with the
-load: the run of the commit before (4af58f3, same decks) took 328 CPU minutes, with 2005 s
-for the typical settling run and 2033 s for the typical pump samples. The sign-off exceeds
-the 200 CPU minutes that the project allows, by the loop's three corners (about 65 minutes
-each) and the pump's 48 samples (about 3 minutes each).
+The CPU times that the benches print add up to 537 minutes, and `times` gave 511 for
+everything that the sign-off started, the faults' reruns of the pump's 48 samples and the
+logic bench included. The two are counted differently, and both are far above the 200
+minutes that the project allows. The loop
+(about 60 minutes a corner), the model bench (about 60 a corner under this load and 32 in
+a run of its own at slow, most of it the 32 tuning runs) and the pump with its fault are the largest parts.
+On a 2-core machine this sign-off would exceed the 120-minute CI limit.
