@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import subprocess
@@ -11,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from klavet import loop, measure, modulator  # noqa: E402
+from klavet import blocks, loop, measure, model, modulator  # noqa: E402
 
 DECKS = ROOT / "benches" / "loop"
 KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_8")
@@ -645,6 +646,146 @@ def transistor_figures(corner, time, wave, load, estimate, static):
     }
 
 
+# STEP 4: MODEL AGREEMENT
+
+MODEL_DECKS = ROOT / "benches" / "model"
+
+# Charge law at the trim code, from the model bench's deck
+CHARGE_FIRST_EDGE, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_STEP
+BIAS_OUTPUTS = ("ib_vco", "ib_pre", "ib_odiv", "ib_mmd0", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_mmdx",
+                "ib_c2c", "ib_cp", "ib_pst")
+
+# Filter admittances
+FILTER_LOW, FILTER_HIGH = 100.0, 10e6
+
+# Output delay of the model's divider. A constant delay only moves the model's release, so it
+# need not match the settling run's path.
+MODEL_DIVIDER_DELAY = 0.5e-9
+
+# The settling run's oscillator is linear between its taps. Knots this close on either side
+# of the middle tap keep the model's monotone cubic on the same straight segments.
+KNOT_SPACING = 5e-3
+
+
+def run_model_deck(corner, name, template, fields):
+    text = (MODEL_DECKS / template).read_text()
+    for key, value in dict(fields, ROOT=str(ROOT), OUT=f"{name}.txt").items():
+        text = text.replace(f"@{key}@", str(value))
+    return run_text(corner, name, text, template)
+
+
+def filter_parts(corner, kit):
+    """R1, C1, C2, R3 and C3 of the loop filter cell at this corner."""
+    fields = dict(PRELUDE=prelude(corner, kit), LOW=FILTER_LOW, HIGH=FILTER_HIGH)
+    log, cpu = run_model_deck(corner, "filter", "filter.sp", fields)
+    corner.cpu_seconds["filter"] = cpu
+    names = ["a_low_re", "a_low_im", "a_high_re", "a_high_im", "vtune_high_re", "vtune_high_im"]
+    values = blocks.printed_values(log, names)
+    return blocks.filter_parts(FILTER_LOW, complex(values["a_low_re"], values["a_low_im"]),
+                               FILTER_HIGH, complex(values["a_high_re"], values["a_high_im"]),
+                               complex(values["vtune_high_re"], values["vtune_high_im"]))
+
+
+def charge_schedule(vdd, down, bleed):
+    return blocks.charge_schedule(vdd, down, bleed, REF_PERIOD)
+
+
+def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed):
+    """Slope fraction, switching charge and reset overlap of the pump at the trim code."""
+    divider, fixture, measured, stop = charge_schedule(corner.vdd, down, bleed)
+    pwl = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)  # noqa: E731
+    bias = ["xbandgap vdd_osc 0 vref bandgap", "xbias vdd 0 vref " + " ".join(BIAS_OUTPUTS) + " bias"]
+    bias += [f"rterm_{net} {net} 0 60k" for net in BIAS_OUTPUTS if net != "ib_cp"]
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS="\n".join(bias), VDD=corner.vdd,
+                  FIRST_EDGE=f"{CHARGE_FIRST_EDGE:.4e}", HIGH=f"{REF_PERIOD / 2 - 100e-12:.6e}",
+                  PERIOD=f"{REF_PERIOD:.6e}", DIVIDER=pwl(divider), FIXTURE=pwl(fixture),
+                  LOAD=f"{load:.6e}", NODE_A=f"{vtune:.4f}",
+                  TIES=ties(bits("t", trim, 6) | {"cp_en": 1}), STEP=CHARGE_STEP, STOP=f"{stop:.6e}")
+    _, cpu = run_model_deck(corner, "charge", "charge.sp", fields)
+    corner.cpu_seconds["charge"] = cpu
+    time, wave = measure.read_wrdata(corner.folder / "charge.txt", ["current", "up", "dn"])
+    return charge_law_from(time, wave, measured, corner.vdd / 2, up, down, bleed, stop)
+
+
+def charge_law_from(time, wave, measured, level, up, down, bleed, stop):
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"charge: the run ends at {time[-1] * 1e9:.2f} ns")
+    leads, charges, resets = blocks.lead_charges(time, wave, measured, level)
+    reset = float(np.mean(resets))
+    law = blocks.charge_law(leads, charges, up, down, bleed, reset, REF_PERIOD)
+    return dict(law, reset_overlap_s=reset)
+
+
+def model_blocks(corner, kit, trim, vtune, load, up, down, bleed):
+    law = pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed)
+    return law, filter_parts(corner, kit)
+
+
+def step_parameters(band, trim, voltages, frequencies, currents, law, parts, load):
+    """One-band parameter set of the loop model, all from this bench's runs at the corner."""
+    voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
+    middle = len(voltages) // 2
+    knots = np.sort(np.concatenate([voltages, voltages[middle] + KNOT_SPACING * np.array([-1, 1])]))
+    up, down, bleed = currents
+    return {
+        "reference_hz": REF_FREQUENCY,
+        "prescale": PRESCALE,
+        "vco": {"band": band, "tune_v": list(map(float, knots)),
+                "freq_hz": list(map(float, np.interp(knots, voltages, frequencies)))},
+        "pump": {"code": trim, "up_a": up, "down_a": down, "bleed_a": bleed,
+                 "slope_fraction": law["slope_fraction"], "switching_charge_c": law["switching_charge_c"],
+                 "reset_overlap_s": law["reset_overlap_s"]},
+        "filter": dict({key: float(value) for key, value in parts.items()}, load_f=load),
+        "divider": {"latency_edges": MMD_LATENCY, "delay_s": MODEL_DIVIDER_DELAY},
+    }
+
+
+def filter_state(time, wave, instant):
+    """C1, node A and vtune at `instant`, each averaged over CHARGE_WINDOW around it."""
+    offsets = np.linspace(-CHARGE_WINDOW / 2, CHARGE_WINDOW / 2, 401)
+    if instant + offsets[0] < time[0] or instant + offsets[-1] > time[-1]:
+        raise BenchError("the filter state is asked for outside the run")
+    return tuple(float(np.mean(measure.sample_at(time, wave[net], instant + offsets)))
+                 for net in ("nz", "a", "vtune"))
+
+
+def agreement_figures(corner, time, wave, load, estimate, static, parameters):
+    """The settling run's phase step repeated in the model, and the agreement of the two.
+
+    The model starts from the run's filter state when its pump is enabled, with the
+    compared edge's phase error, and its divider runs the same number of edges before the
+    compared one, so that the modulator gives the same sequence.
+    """
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
+    difference, first = cycles["difference"], cycles["first"]
+    count = len(difference)
+    own = cycles["own_phase"][:count]
+    start = filter_state(time, wave, cycles["div"][0] - model.STEP_PUMP_LEAD)
+    spread = (SPREAD.start_count, SPREAD.start_down) if SPREAD.enable else None
+    band, trim = parameters["vco"]["band"], parameters["pump"]["code"]
+    began = os.times()
+    stepped, logged = model.phase_step(parameters, band, trim, start, difference[0], count, spread,
+                                       workdir=corner.folder / "model_step", with_ratios=True,
+                                       lead_edges=first)
+    ended = os.times()
+    corner.cpu_seconds["model_step"] = (ended.children_user - began.children_user
+                                        + ended.children_system - began.children_system)
+    stepped_own = model.step_own_phase(logged, first, RATIO_INT, SPREAD, REF_PERIOD, MMD_LATENCY)[:count]
+    np.savetxt(corner.folder / "model_phase.csv",
+               np.column_stack([cycles["ref"] - cycles["ref"][0], difference, difference - own,
+                                stepped, stepped - stepped_own]),
+               delimiter=",", comments="",
+               header="time_s,edge_difference_s,less_modulator_s,model_edge_difference_s,model_less_modulator_s")
+    (corner.folder / "model_step_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    return {
+        "step_error_pct": measure.step_error_pct(difference, stepped, own, stepped_own, static),
+        "model_static_offset_ns": float(np.mean((stepped - stepped_own)[-WINDOW:])) * 1e9,
+        "transistor_static_less_modulator_ns": float(np.mean((difference - own)[-WINDOW:])) * 1e9,
+        "model_start_c1_v": start[0], "model_start_node_a_v": start[1], "model_start_vtune_v": start[2],
+        "model_lead_edges": first,
+    }
+
+
 def behavioural_loop():
     """The loop with every block behavioural, at Kvco 200 MHz/V and a centred band."""
     corner = Corner()
@@ -720,12 +861,23 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle = pool.submit(run_settle, corner, kit, band, trim, vtune, table, load, offset)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
+        # queued behind the two long runs, so no more than two decks run at once
+        pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
+                                      up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
+        law, parts = pump_and_filter.result()
     figures.update(settle_figures(corner, *settle_run, load, offset))
     figures["settle_vtune_low_v"], figures["settle_vtune_high_v"] = tuning_span(settle_run[1]["vtune"], voltages)
     figures["lock_error_ppm"] = abs(figures["lock_error_signed_ppm"])
     static = figures["static_offset_ns"] * 1e-9
     figures.update(transistor_figures(corner, *transistor_run, load, offset, static))
+
+    # the settling run's phase step repeated in the model
+    parameters = step_parameters(band, trim, voltages, frequencies, (up[trim], down[trim], bleed[trim]),
+                                 law, parts, load)
+    figures.update(slope_fraction=law["slope_fraction"], switching_charge_fc=law["switching_charge_c"] * 1e15,
+                   reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"])
+    figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
 
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value

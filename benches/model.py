@@ -29,10 +29,13 @@ SPREAD_CENTRE = 0.9975
 CENTRE_TAP_VOLTAGE = 0.60
 
 # TUNING RUNS
-# vtune starts at the lowest voltage and steps up once a level. After a step the varactor
-# gates, AC-coupled with 5 kOhm of bias, take several ns to follow, so each level is held
-# for DWELL and measured over its last WINDOW. The drift between the two halves of that
-# window is printed as a figure of how far the curve is from settled.
+# vtune starts at the lowest voltage and steps up once a level. The varactor gates are
+# AC-coupled and biased through 20 kOhm, so after a step the frequency is still about 8% of
+# the step short and makes that up with a time constant of about 4.5 ns (band 15, typical).
+# Each level is held for DWELL and measured over its last WINDOW. The drift between the two
+# halves of that window is printed as a figure of how far the curve is from settled. Keep
+# this timing. A 3 ns dwell kept every point within 0.03%, but the model's band choice at
+# slow turns on about 0.5 MHz and changed with it.
 TUNE_VOLTAGES = blocks.TUNE_VOLTAGES
 START_UP = 5e-9
 DWELL = 4e-9
@@ -55,17 +58,7 @@ NOMINAL_BLEED = 0.25
 VARACTOR_LOAD = "0.44p"
 
 # CHARGE LAW RUN
-# The lead is the reference edge less the divider edge, so a positive lead has the divider
-# early, as in lock. SETTLE_CYCLES at the zero-charge lead let the bias lines follow the pump's
-# activity before the sweep. Each lead then lasts two cycles and the second is measured.
-FIRST_EDGE = 8e-9
-SETTLE_LEAD = 2.0e-9
-SETTLE_CYCLES = 10
-LEADS = (0.75e-9, 1.25e-9, 1.75e-9, 2.25e-9, 2.75e-9)
-CYCLES_PER_LEAD = 2
-WINDOW_LEAD = 3.5e-9                   # a window opens this long before its reference edge
-DIVIDER_HIGH = 0.55e-9
-CHARGE_STEP = "25p"
+FIRST_EDGE, LEADS, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_LEADS, blocks.CHARGE_STEP
 
 # FILTER
 FILTER_LOW = 100.0
@@ -336,26 +329,8 @@ def pump_currents(corner, kit):
 
 def charge_schedule(vdd):
     """Divider PWL, fixture PWL, measured windows with their leads, and the stop time."""
-    leads = [SETTLE_LEAD] * SETTLE_CYCLES
-    for lead in LEADS:
-        leads += [lead] * CYCLES_PER_LEAD
     icp = CODE_MEASURED * UNIT_CURRENT
-    divider = [(0.0, 0.0)]
-    fixture = [(0.0, 0.0)]
-    measured = []
-    for cycle, lead in enumerate(leads):
-        reference = FIRST_EDGE + cycle * REF_PERIOD
-        edge = reference - lead
-        divider += [(edge, 0.0), (edge + 100e-12, vdd), (edge + DIVIDER_HIGH, vdd),
-                    (edge + DIVIDER_HIGH + 100e-12, 0.0)]
-        opening = reference - WINDOW_LEAD
-        if cycle == 0 or lead != leads[cycle - 1]:
-            fixture += [(opening, fixture[-1][1]),
-                         (opening + 100e-12, icp * lead / REF_PERIOD - NOMINAL_BLEED * icp)]
-        if cycle >= SETTLE_CYCLES and (cycle - SETTLE_CYCLES) % CYCLES_PER_LEAD == CYCLES_PER_LEAD - 1:
-            measured.append((opening, opening + REF_PERIOD, reference, lead))
-    stop = FIRST_EDGE + len(leads) * REF_PERIOD - WINDOW_LEAD + 0.1e-9
-    return divider, fixture, measured, stop
+    return blocks.charge_schedule(vdd, icp, NOMINAL_BLEED * icp, REF_PERIOD)
 
 
 def charge_run(corner, kit):
@@ -371,18 +346,7 @@ def charge_run(corner, kit):
     time, wave = measure.read_wrdata(corner.folder / "charge.txt", ["current", "up", "dn"])
     if time[-1] < stop * 0.999:
         raise BenchError(f"charge: the run ends at {time[-1] * 1e9:.2f} ns")
-    level = corner.vdd / 2
-    leads, charges, resets = [], [], []
-    for opening, closing, reference, lead in measured:
-        up_width = blocks.pulse_width(time, wave["up"], level, reference - 1e-9, closing)
-        down_width = blocks.pulse_width(time, wave["dn"], level, opening, closing)
-        if abs(down_width - up_width - lead) > 0.15e-9:
-            raise BenchError(f"at a lead of {lead * 1e9:.2f} ns the down pulse is "
-                             f"{(down_width - up_width) * 1e9:.3f} ns longer than the up pulse")
-        leads.append(lead)
-        charges.append(blocks.window_charge(time, wave["current"], opening, closing))
-        resets.append(up_width)
-    return np.array(leads), np.array(charges), np.array(resets)
+    return blocks.lead_charges(time, wave, measured, corner.vdd / 2)
 
 
 # FILTER, LOAD AND PRESET

@@ -7,8 +7,10 @@ iib vdd ib 10u
 * LOGIC INPUTS
 * Each input is the larger of a manual level, set by alter in the control block, and the
 * level that the selector asks for. Selector value k enables slice floor(k/3) (6 meaning all
-* six) in state k mod 3: up on, dn on, or both off. A negative k asks for nothing, so the
-* manual levels alone apply. Every input reaches the pump through 50 Ohm.
+* six) in state k mod 3 (up on, both off, dn on). A negative k asks for nothing, so the
+* manual levels alone apply. Every input reaches the pump through 50 Ohm. The idle state sits
+* between the other two, because that order needed gmin stepping at 9 of the 21 selector
+* steps at typical, against 14 with idle last.
 vselect select 0 -1
 vup up_manual 0 0
 vdn dn_manual 0 0
@@ -23,7 +25,7 @@ bslice slice 0 v = floor((v(select) + 0.5) / 3)
 bstate state 0 v = v(select) - 3 * floor((v(select) + 0.5) / 3)
 bup up_src 0 v = max(v(up_manual), {vdd} * (abs(v(state)) < 0.5))
 bupb upb_src 0 v = {vdd} - v(up_src)
-bdn dn_src 0 v = max(v(dn_manual), {vdd} * (abs(v(state) - 1) < 0.5))
+bdn dn_src 0 v = max(v(dn_manual), {vdd} * (abs(v(state) - 2) < 0.5))
 bdnb dnb_src 0 v = {vdd} - v(dn_src)
 bt0 t0_src 0 v = max(v(t0_manual), {vdd} * ((abs(v(slice)) < 0.5) + (abs(v(slice) - 6) < 0.5)))
 bt1 t1_src 0 v = max(v(t1_manual), {vdd} * ((abs(v(slice) - 1) < 0.5) + (abs(v(slice) - 6) < 0.5)))
@@ -53,10 +55,12 @@ vout out 0 0.6
 * which leaves the replica midpoint unsettled.
 .nodeset v(xdut.pbias)=0.62 v(xdut.pbias_drive)=0.62 v(xdut.replica)=0.3 v(xdut.rep_zero)=0.3 v(xdut.vbuf)=0.3 v(xdut.out_mean)=0.3
 
-* 200 Newton iterations for each point of a DC sweep, against ngspice's 50. With 50, one
-* point of the nested sweep (fast, sample 15, out at 0.7 V, slice 4 idle) found no solution
-* and neither gmin nor source stepping recovered it.
-.options itl2=200
+* Newton fails from the last point at most selector steps, which then end in dynamic gmin
+* stepping with up to itl2 iterations at each gmin value, so a large itl2 mostly buys time.
+* noopiter skips the plain attempt from the junction guess, which saved no gmin stepping in
+* the runs made for it. After any change here the logs must be searched for "Transient op",
+* because a point that reaches ngspice's transient fallback is not settled.
+.options itl2=50 noopiter
 
 .control
 * Results are copied into one result plot, and each analysis plot is dropped.
@@ -77,8 +81,8 @@ let out_v = {$sweep}.v(out)[0, 12]
 foreach bit 0 1 2 3 4 5 6
   let first = 39 * $bit
   let up_on = {$sweep}.i(vout)[first, first + 12]
-  let dn_on = {$sweep}.i(vout)[first + 13, first + 25]
-  let idle = {$sweep}.i(vout)[first + 26, first + 38]
+  let idle = {$sweep}.i(vout)[first + 13, first + 25]
+  let dn_on = {$sweep}.i(vout)[first + 26, first + 38]
   let up{$bit} = up_on - idle
   let dn{$bit} = idle - dn_on
   let bleed{$bit} = idle

@@ -42,7 +42,12 @@ iprobe 0 xdut.pbias dc 0 ac 0
 
 .nodeset v(xdut.pbias)=0.62 v(xdut.pbias_drive)=0.62 v(xdut.replica)=0.3 v(xdut.rep_zero)=0.3 v(xdut.vbuf)=0.3 v(xdut.out_mean)=0.3
 .csparam high = {vdd}
-.options itl2=200
+
+* Each analysis starts its operating point afresh, and nearly all of them end in dynamic gmin
+* stepping with up to itl2 iterations at each gmin value. ngspice's 50 with noopiter gives
+* the same figures as 200 in less time. A point that reaches ngspice's transient fallback is
+* not settled, so the logs must be searched for "Transient op" after any change here.
+.options itl2=50 noopiter
 
 .control
 set high = "$&high"

@@ -182,7 +182,9 @@ Findings of the review of the first loop
      - serious
      - A sourced bleed of a quarter of Icp, scaled with the code, so the loop locks with the
        divider about 2 ns early and only long down pulses vary. Local capacitors hold the
-       cascode gates. Done for the first loop.
+       cascode gates. Done for the first loop. The settling run integrates with Gear, since
+       trapezoidal steps across the pump's edges left about 2 fC of error in each cycle's
+       charge.
      - ``pump_transient`` sweeps the lead from -1.5 to +3 ns in 0.25 ns steps after 40
        cycles and fits the locked leads (0.5 to 2.75 ns); row ``pump_affine`` (2%) at every
        corner. ``lock_typical`` and ``lock`` in the ``loop`` bench.
@@ -192,10 +194,13 @@ Findings of the review of the first loop
      - serious
      - Decoupled ``ib`` at the slices, and a replica loop that compares against a low-pass
        copy of ``out`` with its second pole set by a resistor load. The code bits alone
-       select slices and ``en`` only steers. Done for the first loop.
+       select slices and ``en`` only steers. Done for the first loop. The replica's 6 pF
+       compensation capacitor now returns to ``vbuf`` and its resistor is 33 kOhm, because
+       returned to vss it drew charge through the replica whenever node A's mean moved, and
+       the bleed carried that error for about 100 cycles after closing.
      - ``pump_bias`` prints the replica loop's gain and phase margin, held at 45 deg by row
        ``pump_replica_margin`` at every corner; ``pump_transient`` measures after its first
-       40 cycles.
+       40 cycles; the ``loop`` bench's settling run and ``model_agreement``.
    * - R16
      - The bench trimmed to an absolute current with the nominal filter and without the
        pump's charge slope, so the crossover came out near 1.1 MHz.

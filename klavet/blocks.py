@@ -171,6 +171,64 @@ def window_charge(time, current, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
 
 
+# CHARGE LAW RUN
+# The lead is the reference edge less the divider edge, so a positive lead has the divider
+# early, as in lock. Ten cycles at a 2 ns lead let the bias lines follow the pump's activity,
+# then each lead lasts two cycles and the second is measured.
+CHARGE_FIRST_EDGE = 8e-9
+CHARGE_SETTLE_LEAD = 2.0e-9
+CHARGE_SETTLE_CYCLES = 10
+CHARGE_LEADS = (0.75e-9, 1.25e-9, 1.75e-9, 2.25e-9, 2.75e-9)
+CHARGE_CYCLES_PER_LEAD = 2
+CHARGE_WINDOW_LEAD = 3.5e-9  # a window opens this long before its reference edge
+CHARGE_DIVIDER_HIGH = 0.55e-9
+CHARGE_STEP = "25p"
+
+
+def charge_schedule(vdd, down, bleed, period):
+    """Divider PWL, mean-current fixture PWL, measured windows with their leads, and the stop.
+
+    The fixture takes out the mean current that `down` and `bleed` give at each lead, so that
+    node A stays near its set voltage.
+    """
+    leads = [CHARGE_SETTLE_LEAD] * CHARGE_SETTLE_CYCLES
+    for lead in CHARGE_LEADS:
+        leads += [lead] * CHARGE_CYCLES_PER_LEAD
+    divider, fixture, measured = [(0.0, 0.0)], [(0.0, 0.0)], []
+    for cycle, lead in enumerate(leads):
+        reference = CHARGE_FIRST_EDGE + cycle * period
+        edge = reference - lead
+        divider += [(edge, 0.0), (edge + 100e-12, vdd), (edge + CHARGE_DIVIDER_HIGH, vdd),
+                    (edge + CHARGE_DIVIDER_HIGH + 100e-12, 0.0)]
+        opening = reference - CHARGE_WINDOW_LEAD
+        if cycle == 0 or lead != leads[cycle - 1]:
+            fixture += [(opening, fixture[-1][1]), (opening + 100e-12, down * lead / period - bleed)]
+        settled = cycle - CHARGE_SETTLE_CYCLES
+        if settled >= 0 and settled % CHARGE_CYCLES_PER_LEAD == CHARGE_CYCLES_PER_LEAD - 1:
+            measured.append((opening, opening + period, reference, lead))
+    stop = CHARGE_FIRST_EDGE + len(leads) * period - CHARGE_WINDOW_LEAD + 0.1e-9
+    return divider, fixture, measured, stop
+
+
+def lead_charges(time, wave, measured, level):
+    """Lead, charge and up-pulse width of each measured cycle of a charge-law run.
+
+    `measured` holds (opening, closing, reference edge, lead) for each cycle, and `wave` the
+    pump current and the detector's up and down outputs.
+    """
+    leads, charges, resets = [], [], []
+    for opening, closing, reference, lead in measured:
+        up_width = pulse_width(time, wave["up"], level, reference - 1e-9, closing)
+        down_width = pulse_width(time, wave["dn"], level, opening, closing)
+        if abs(down_width - up_width - lead) > 0.15e-9:
+            raise MeasurementError(f"at a lead of {lead * 1e9:.2f} ns the down pulse is "
+                                   f"{(down_width - up_width) * 1e9:.3f} ns longer than the up pulse")
+        leads.append(lead)
+        charges.append(window_charge(time, wave["current"], opening, closing))
+        resets.append(up_width)
+    return np.array(leads), np.array(charges), np.array(resets)
+
+
 def charge_law(leads, charges, up, down, bleed, reset, period):
     """Slope fraction and switching charge of the pump's affine charge law.
 

@@ -98,26 +98,28 @@ def lock_error_ppm(phase_error, ref_period, window=64):
     return -slope / ref_period * 1e6
 
 
-def step_error_pct(transistor, model, transistor_own, model_own):
+def step_error_pct(transistor, model, transistor_own, model_own, offset=0.0):
     """Disagreement of two phase-step trajectories, in percent of the transistor one.
 
-    Each trajectory is the PFD phase error at every reference cycle of its run, and
-    the modulator's own phase of that run is taken off before they are compared.
-    The result is the rms of the difference over the rms of the transistor trajectory.
+    Each trajectory is the PFD phase error at every reference cycle of its run, less the
+    modulator's own phase of that run and less `offset`, the transistor run's static phase
+    offset. What is left is the response to the step, so a model that settles at another
+    offset differs by that much in every cycle. The result is the rms of the difference over
+    the rms of the transistor response.
     """
     series = [np.asarray(a, dtype=float) for a in (transistor, model, transistor_own, model_own)]
     if any(a.ndim != 1 for a in series) or len({len(a) for a in series}) != 1:
         raise MeasurementError("phase trajectories and modulator phases differ in length")
     if len(series[0]) < 2:
         raise MeasurementError("too few cycles to compare")
-    if not all(np.all(np.isfinite(a)) for a in series):
-        raise MeasurementError("phase trajectory with values that are not numbers")
+    if not all(np.all(np.isfinite(a)) for a in series) or not np.isfinite(offset):
+        raise MeasurementError("phase trajectory or offset with values that are not numbers")
     transistor, model, transistor_own, model_own = series
-    reference = transistor - transistor_own
-    difference = (model - model_own) - reference
+    reference = transistor - transistor_own - offset
+    difference = (model - model_own - offset) - reference
     scale = np.sqrt(np.mean(reference ** 2))
     if scale == 0:
-        raise MeasurementError("the transistor trajectory is zero")
+        raise MeasurementError("the transistor response is zero")
     return float(100 * np.sqrt(np.mean(difference ** 2)) / scale)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure
+from . import loop, measure, modulator
 from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -203,6 +203,19 @@ def _line(key, *values):
                              for v in values])
 
 
+def filter_lines(network, initial_v):
+    """Model lines of the filter's modes, open and held, and its starting voltage."""
+    lines = []
+    for mode, held in ((0, False), (1, True)):
+        values, vectors, inverse = network_modes(network, held)
+        lines.append(_line("mode", mode, *values, *vectors.ravel(), *inverse.ravel()))
+    return lines + [
+        _line("volts_per_amp_ns", 1e-9 / float(network["c2_f"])),
+        _line("volts_per_coulomb", 1 / float(network["c2_f"])),
+        _line("initial_v", float(initial_v)),
+    ]
+
+
 def model_text(parameters, initial_v=0.60, curves=None):
     """The plain text that the model's parameter package reads."""
     tune, freq = _curves(curves or parameters["vco"], "vco")
@@ -224,13 +237,8 @@ def model_text(parameters, initial_v=0.60, curves=None):
         _line("switching_charge_c", float(pump["switching_charge_c"])),
         _line("reset_overlap_ns", float(pump["reset_overlap_s"]) * 1e9),
     ]
-    for mode, held in ((0, False), (1, True)):
-        values, vectors, inverse = network_modes(network, held)
-        lines.append(_line("mode", mode, *values, *vectors.ravel(), *inverse.ravel()))
+    lines += filter_lines(network, initial_v)
     lines += [
-        _line("volts_per_amp_ns", 1e-9 / float(network["c2_f"])),
-        _line("volts_per_coulomb", 1 / float(network["c2_f"])),
-        _line("initial_v", float(initial_v)),
         _line("taps_v", *map(float, preset["taps_v"])),
         _line("comparator_offset_v", float(preset["comparator_offset_v"])),
         _line("rail_v", RAIL_V),
@@ -762,17 +770,28 @@ def figures(parameters: dict, workdir: Path) -> dict:
 
 
 # PHASE STEP
-def phase_step(parameters, band, trim, node_a_start_v, phase_error_s, cycles, spread_start,
-               workdir=None, ratio=12.0):
-    """PFD phase error (divider edge less reference edge, seconds) per reference cycle of a
-    closed loop started from the given codes, node A voltage and first phase error.
+STEP_PUMP_LEAD = 0.1e-9           # pump enabled, filter state loaded, before the first compared edge
+MASH_DELAY = 2                    # a MASH output realises the command of two cycles before
 
-    spread_start is None for spread off, a position in the half period (ramping down), or a
-    (position, down) pair.
+
+def phase_step(parameters, band, trim, start_v, phase_error_s, cycles, spread_start,
+               workdir=None, ratio=12.0, with_ratios=False, lead_edges=0):
+    """PFD phase error (divider edge less reference edge, seconds) per reference cycle of a
+    closed loop started from the given codes, filter state and first phase error.
+
+    start_v is node A alone, with C1 and vtune at the same voltage, or the three voltages
+    (C1, node A, vtune) at the instant the pump is enabled, STEP_PUMP_LEAD before the first
+    compared edge. parameters is the model bench's whole set or a one-band set (see
+    step_text). spread_start is None for spread off, a position in the half period (ramping
+    down), or a (position, down) pair. The divider runs lead_edges edges with the detector
+    held before the compared one, which is then edge lead_edges of the modulator. With
+    with_ratios the ratio of every logged period from the first divider edge on is returned
+    as well.
     """
-    check_parameters(parameters)
-    if not (0 <= band < BANDS and 1 <= trim < CODES and cycles >= 1):
-        raise ModelError("band, trim or cycles out of range")
+    if not (0 <= band < BANDS and 1 <= trim < CODES and cycles >= 1 and 0 <= lead_edges <= 8):
+        raise ModelError("band, trim, cycles or lead_edges out of range")
+    filter_v = _start_voltages(start_v)
+    text = step_text(parameters, band, trim, filter_v[2] if len(filter_v) == 3 else filter_v[0])
     if spread_start is None:
         spread, position, down = 0, 0, 1
     elif isinstance(spread_start, (tuple, list)):
@@ -780,30 +799,153 @@ def phase_step(parameters, band, trim, node_a_start_v, phase_error_s, cycles, sp
     else:
         spread, position, down = 1, int(spread_start), 1
     word = ratio_word(ratio)
+    whole, fraction = word >> FRACTION_BITS, word & ((1 << FRACTION_BITS) - 1)
+    settings = modulator.SpreadSettings(enable=bool(spread), start_count=position, start_down=bool(down))
+    latency = int(parameters["divider"]["latency_edges"])
+    early = expected_ratios(whole, fraction, settings, lead_edges + 1, latency)
+    release_cycles = int(parameters["prescale"]) * sum(early)
     context = tempfile.TemporaryDirectory() if workdir is None else None
     directory = Path(context.name if context else workdir)
     try:
         directory.mkdir(parents=True, exist_ok=True)
         binary = compile_model(directory, "model_phase_step", model_sources(False))
         params = directory / "phase_step.txt"
-        params.write_text(model_text(parameters, initial_v=node_a_start_v))
+        params.write_text(text)
         log = directory / "phase_step.log"
         plusargs = [f"params={params}", f"band={band}", f"trim={trim}", f"cycles={cycles + 4}",
-                    f"phase_error_ns={phase_error_s * 1e9:.9f}", f"ratio_int={word >> FRACTION_BITS}",
-                    f"ratio_frac={word & ((1 << FRACTION_BITS) - 1)}", f"spread={spread}",
-                    f"start_count={position}", f"start_down={down}", f"log={log}"]
+                    f"phase_error_ns={phase_error_s * 1e9:.9f}", f"ratio_int={whole}",
+                    f"ratio_frac={fraction}", f"spread={spread}",
+                    f"start_count={position}", f"start_down={down}", f"log={log}",
+                    f"pump_lead_ns={STEP_PUMP_LEAD * 1e9:.6f}", f"release_cycles={release_cycles}"]
+        if len(filter_v) == 3:
+            plusargs += [f"{name}={value:.9f}" for name, value in zip(("c1_v", "node_a_v", "vtune_v"), filter_v)]
         run_model(binary, plusargs, directory)
         reference, divider = _phase_log(log)
     finally:
         if context:
             context.cleanup()
-    error = divider[:, 0][:cycles] - reference[1:cycles + 1, 0]
+    if len(divider) < lead_edges + cycles or len(reference) < cycles + 1:
+        raise ModelError(f"the phase step gave {min(len(divider) - lead_edges, len(reference) - 1)} "
+                         f"of {cycles} cycles")
+    error = divider[lead_edges:lead_edges + cycles, 0] - reference[1:cycles + 1, 0]
     period = 1 / float(parameters["reference_hz"])
-    if len(error) < cycles:
-        raise ModelError(f"the phase step gave {len(error)} of {cycles} cycles")
     if np.any(np.abs(error) > period / 2):
         raise ModelError("the phase step slipped a cycle")
+    if with_ratios:
+        return error, divider[:lead_edges + cycles, 1].astype(int)
     return error
+
+
+def _start_voltages(start_v):
+    try:
+        values = np.atleast_1d(np.asarray(start_v, dtype=float))
+    except (TypeError, ValueError) as error:
+        raise ModelError("the start voltages are not numbers") from error
+    if values.ndim != 1 or len(values) not in (1, 3) or not np.all(np.isfinite(values)):
+        raise ModelError("start with node A alone or with C1, node A and vtune")
+    if np.any(values < 0) or np.any(values > RAIL_V):
+        raise ModelError(f"a start voltage lies outside 0 to {RAIL_V} V")
+    return values
+
+
+def step_text(parameters, band, trim, initial_v):
+    """Model text of a phase step.
+
+    A one-band set holds in `vco` the band it runs on ("band", "tune_v" with 3 to 16
+    voltages, "freq_hz") and in `pump` the currents of the one code ("code", "up_a",
+    "down_a", "bleed_a") beside the charge law. It needs no preset, because the step never
+    enables it, and no other band or code is written, so none is made up.
+    """
+    if not isinstance(parameters, dict) or not isinstance(parameters.get("vco"), dict):
+        raise ModelError("the model parameters are not a JSON object with a vco entry")
+    if "band" not in parameters["vco"]:
+        check_parameters(parameters)
+        return model_text(parameters, initial_v=initial_v)
+    try:
+        vco, pump, network = parameters["vco"], parameters["pump"], parameters["filter"]
+        if int(vco["band"]) != band or int(pump["code"]) != trim:
+            raise ModelError(f"the one-band set holds band {vco['band']} and code {pump['code']}, "
+                             f"the step asks for band {band} and code {trim}")
+        tune = np.asarray(vco["tune_v"], dtype=float)
+        if tune.ndim != 1 or not 3 <= len(tune) <= 16 or np.any(np.diff(tune) <= 0):
+            raise ModelError("vco.tune_v must hold 3 to 16 ascending voltages")
+        freq = _numbers(vco["freq_hz"], len(tune), "vco.freq_hz", positive=True)
+        if np.any(np.diff(freq) <= 0):
+            raise ModelError("the band's frequency does not rise with vtune")
+        currents = _numbers([pump[k] for k in ("up_a", "down_a", "bleed_a")], 3, "pump currents")
+        if np.any(currents[:2] <= 0) or currents[2] < 0:
+            raise ModelError("pump currents of the wrong sign")
+        law = _numbers([pump[k] for k in ("slope_fraction", "switching_charge_c", "reset_overlap_s")],
+                       3, "pump charge law")
+        if not 0 < law[0] <= 2 or not 0 <= law[2] < 5e-9:
+            raise ModelError("pump slope_fraction or reset_overlap_s out of range")
+        _numbers([network[k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")], 5,
+                 "filter", positive=True)
+        if float(network["load_f"]) < 0:
+            raise ModelError("filter.load_f must not be negative")
+        latency = int(parameters["divider"]["latency_edges"])
+        delay = float(parameters["divider"]["delay_s"])
+        if not 1 <= latency <= 8 or delay < 0:
+            raise ModelError("divider latency or delay out of range")
+        reference_hz, prescale = float(parameters["reference_hz"]), int(parameters["prescale"])
+        if reference_hz <= 0 or prescale < 1:
+            raise ModelError("reference_hz and prescale must be positive")
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"one-band parameters: missing or malformed entry ({error!r})") from error
+    curve = TuningCurve(tune, freq)
+    lines = [
+        _line("reference_period_ns", 1e9 / reference_hz),
+        _line("prescale", prescale),
+        _line("tune_v", len(tune), *map(float, tune)),
+        _line("band", band, *(curve.freq / 1e9), *(curve.slopes / 1e9)),
+        _line("pump", trim, *map(float, currents)),
+        _line("code_measured", trim),
+        _line("slope_fraction", float(law[0])),
+        _line("switching_charge_c", float(law[1])),
+        _line("reset_overlap_ns", float(law[2]) * 1e9),
+    ]
+    lines += filter_lines(network, initial_v)
+    lines += [
+        _line("rail_v", RAIL_V),
+        _line("latency_edges", latency),
+        _line("divider_delay_ns", delay * 1e9),
+        "end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def expected_ratios(whole, fraction, settings, count, latency):
+    """Ratio of each divider period from the modulator's first edge: the programmed integer
+    until the first MASH output reaches the divider `latency` edges later, then the MASH."""
+    mash = modulator.mash_ratios(whole, fraction, settings, count)
+    return ([whole] * latency + list(mash))[:count]
+
+
+def step_own_phase(logged, first, ratio, spread, reference_period, latency):
+    """The modulator's own phase at each compared divider edge of a phase step.
+
+    logged[k] is the ratio of the period that starts at divider edge k, counted from the
+    modulator's first edge, and the compared edges start at edge `first`. A MASH output
+    realises the command of MASH_DELAY cycles before it. Periods that start before that
+    command exists are wanted at the first command, because the loop starts locked to it.
+    Element n sums (realised less wanted) times the prescaler period over the n periods
+    after edge `first`.
+    """
+    logged = np.asarray(logged)
+    count = len(logged)
+    if logged.ndim != 1 or not 0 <= first < count:
+        raise ModelError("the ratio log is empty or shorter than its first compared edge")
+    word = ratio_word(ratio)
+    whole, fraction = word >> FRACTION_BITS, word & ((1 << FRACTION_BITS) - 1)
+    expected = expected_ratios(whole, fraction, spread, count, latency)
+    wrong = [k for k in range(count) if logged[k] != expected[k]]
+    if wrong:
+        raise ModelError(f"the logged ratio of period {wrong[0]} is {logged[wrong[0]]}, "
+                         f"the modulator gives {expected[wrong[0]]}")
+    commanded = modulator.commanded_ratios(whole, fraction, spread, count)
+    lag = latency + MASH_DELAY
+    wanted = np.asarray([commanded[max(k - lag, 0)] for k in range(first, count)])
+    return measure.modulator_phase(logged[first:], wanted, reference_period / wanted)
 
 
 def _phase_log(path):

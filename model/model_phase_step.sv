@@ -1,4 +1,4 @@
-// Closed loop started from given codes, node A voltage and phase error, with the modulator alone.
+// Closed loop started from given codes, filter state and phase error, with the modulator alone.
 `timescale 1ns / 1fs
 module model_phase_step;
     import model_parameters::*;
@@ -11,9 +11,13 @@ module model_phase_step;
     logic [15:0] start_count;
     real node_a, vtune, f_osc, phase_error_s;
 
-    localparam real FIRST_REF = 20.0;   // ns, first reference edge
+    localparam real FIRST_REF = 60.0;   // ns, first reference edge, after up to 8 early divider edges
 
     real phase_error_ns, release_time, enable_time, period;
+    real pump_lead_ns;
+    real release_cycles;            // oscillator cycles from release to the compared edge
+    real c1_start_v, node_a_start_v, vtune_start_v;
+    bit  filter_given;
     int  cycles, value;
 
     model_analog analog (
@@ -49,6 +53,12 @@ module model_phase_step;
         spread_en = $value$plusargs("spread=%d", value) ? value : 0;
         start_count = $value$plusargs("start_count=%d", value) ? value : 0;
         start_down = $value$plusargs("start_down=%d", value) ? value : 1;
+        if (!$value$plusargs("release_cycles=%f", release_cycles)) release_cycles = 0.0;
+        pump_lead_ns = $value$plusargs("pump_lead_ns=%f", pump_lead_ns) ? pump_lead_ns : 0.1;
+        filter_given = $value$plusargs("c1_v=%f", c1_start_v);
+        if (filter_given != $value$plusargs("node_a_v=%f", node_a_start_v)
+                || filter_given != $value$plusargs("vtune_v=%f", vtune_start_v))
+            $fatal(1, "phase step: +c1_v, +node_a_v and +vtune_v go together");
         ref_clk = 0;
         rst_n = 0;
         pump_en = 0;
@@ -58,21 +68,44 @@ module model_phase_step;
     end
 
     // START
-    // The oscillator runs at a constant frequency until the divider is released, so its
-    // first edge falls exactly phase_error_ns after the second reference edge.
+    // The oscillator runs at a constant frequency until the pump is enabled, so the compared
+    // edge falls exactly phase_error_ns after the second reference edge. The divider may run
+    // some edges before it with the detector held, so that the modulator has the same history
+    // as in the transistor run. A given filter state is held at its vtune until then and
+    // loaded whole with the pump, because an unbalanced network would relax before the step.
     initial begin
-        #1;
+        #0.5;
+        if (filter_given) load_filter(vtune_start_v, vtune_start_v, vtune_start_v);
+        #0.5;
         period = reference_period_ns;
+        if (release_cycles == 0.0) release_cycles = prescale * ratio_int;
         release_time = FIRST_REF + period + phase_error_ns - divider_delay_ns
-                     - prescale * ratio_int / analog.oscillator.frequency_at($realtime);
+                     - release_cycles / analog.oscillator.frequency_at($realtime);
         if (release_time < 2.0) $fatal(1, "phase step: phase error too early for the start");
-        enable_time = FIRST_REF + period + (phase_error_ns < 0.0 ? phase_error_ns : 0.0) - 0.1;
+        enable_time = FIRST_REF + period + (phase_error_ns < 0.0 ? phase_error_ns : 0.0)
+                    - pump_lead_ns;
         #(release_time - $realtime) rst_n = 1;
         div_en = 1;
         #(enable_time - $realtime);
+        // The load's own update must be checked before the pump is enabled, because the
+        // trim assertion only takes the closed trim on the enable edge.
+        if (filter_given) begin
+            load_filter(c1_start_v, node_a_start_v, vtune_start_v);
+            #0;
+        end
         pfd_hold = 0;
         pump_en = 1;
     end
+
+    task load_filter(input real c1_v, input real node_a_v, input real vtune_v);
+        analog.oscillator.advance($realtime);
+        analog.filter.carry($realtime);
+        analog.filter.c1_v = c1_v;
+        analog.filter.node_a_v = node_a_v;
+        analog.filter.vtune_v = vtune_v;
+        analog.filter.prepare();
+        analog.update(0.0);
+    endtask
 
     // REFERENCE
     initial begin

@@ -1,8 +1,10 @@
 """Print the CPU time of every bench run that a sign-off run left in its folder.
 
 Each deck prints its own ngspice CPU time as `cpu_s`, and the loop bench one `cpu_NAME_s`
-for each of its decks. This script adds them up by bench and corner and prints a table. It
-judges nothing: a run that printed no CPU time is listed as such.
+for each of its decks. The model bench prints its parts and their total as `cpu_s`, so a run
+that prints `cpu_s` counts that line alone, and the parts are added only where no total is
+printed. This script adds them up by bench and corner and prints a table. It judges nothing:
+a run that printed no CPU time is listed as such.
 
     python3 scripts/bench_cpu.py [build/signoff/klavet]
 """
@@ -12,13 +14,13 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LINE = re.compile(r"^\s*cpu(?:_\w+)?_s\s*=\s*([0-9.eE+-]+)\s*$")
+LINE = re.compile(r"^\s*cpu(?P<part>_\w+)?_s\s*=\s*(?P<value>[0-9.eE+-]+)\s*$")
 SAMPLE = re.compile(r"^(?P<corner>.+?)_sample_\d+$")
 
 
 def run_seconds(folder):
     """CPU seconds that the logs of one run folder print, or None where none is printed."""
-    total, found = 0.0, False
+    totals, parts = [], []
     for log in ("run.log", "command.log"):
         path = folder / log
         if not path.exists():
@@ -26,9 +28,10 @@ def run_seconds(folder):
         for line in path.read_text(errors="replace").splitlines():
             match = LINE.match(line)
             if match:
-                total += float(match.group(1))
-                found = True
-    return total if found else None
+                (parts if match.group("part") else totals).append(float(match.group("value")))
+    if totals:
+        return sum(totals)
+    return sum(parts) if parts else None
 
 
 def main():

@@ -205,3 +205,17 @@ def test_a_template_field_left_unfilled_stops_the_bench():
 
     with pytest.raises(bench.BenchError):
         bench.fill("filter.sp", {"PRELUDE": "", "LOW": 100})
+
+
+def test_lead_charges_reads_each_cycle_and_refuses_a_wrong_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    up = np.where((time >= 5e-9) & (time < 5.3e-9), 1.2, 0.0)
+    down = np.where((time >= 3e-9) & (time < 5.3e-9), 1.2, 0.0)
+    current = np.where((time >= 3e-9) & (time < 5e-9), -100e-6, 0.0)
+    wave = {"up": up, "dn": down, "current": current}
+    leads, charges, resets = blocks.lead_charges(time, wave, [(2e-9, 8e-9, 5e-9, 2e-9)], 0.6)
+    assert leads[0] == 2e-9
+    assert charges[0] == pytest.approx(-200e-15, rel=0.01)
+    assert resets[0] == pytest.approx(0.3e-9, abs=2e-12)
+    with pytest.raises(MeasurementError):
+        blocks.lead_charges(time, wave, [(2e-9, 8e-9, 5e-9, 1e-9)], 0.6)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop as bench
-from klavet import measure, modulator
+from klavet import blocks, measure, model, modulator
 
 PERIOD = bench.REF_PERIOD
 
@@ -120,11 +120,12 @@ def test_lock_voltage_refuses_to_extrapolate():
         bench.lock_voltage(3.54e9, frequencies, voltages)
 
 
-def synthetic_run(error_ppm, edges=220, lead=1.0e-9, latency=bench.MMD_LATENCY):
+def synthetic_run(error_ppm, edges=220, lead=1.0e-9, latency=bench.MMD_LATENCY, step=None):
     """Waveforms of a loop whose oscillator follows the commanded ratio at a known error.
 
     The divider realises the MASH sequence with `latency`, the ratio bits change 1.2 ns
-    after each divider edge, and the reference is a fixed 150 MHz clock.
+    after each divider edge, and the reference is a fixed 150 MHz clock. `step`, a function
+    of the edge index, moves each divider edge by that much more.
     """
     ratios = modulator.mash_ratios(bench.RATIO_INT, 0, bench.SPREAD, edges)
     commanded = modulator.commanded_ratios(bench.RATIO_INT, 0, bench.SPREAD, edges)
@@ -133,6 +134,8 @@ def synthetic_run(error_ppm, edges=220, lead=1.0e-9, latency=bench.MMD_LATENCY):
     periods = realised * PERIOD / (wanted * (1 + error_ppm * 1e-6))
     div = 5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
     ref = div[10] + lead + PERIOD * np.arange(edges - 20)
+    if step is not None:
+        div = div + step(np.arange(len(div)))
 
     time = np.arange(0, div[-1] + 2e-9, 5e-12)
     ramp = 20e-12
@@ -308,3 +311,155 @@ def test_nodeset_lines_from_a_printed_operating_point():
     assert not any("#" in line or "n.xbias" in line for line in lines)
     with pytest.raises(bench.BenchError):
         bench.nodeset_lines("error: no convergence\n" + internal)
+
+
+# MODEL AGREEMENT
+
+def test_charge_schedule_holds_each_lead_and_measures_its_second_cycle():
+    down, bleed = 100e-6, 25e-6
+    divider, fixture, measured, stop = bench.charge_schedule(1.2, down, bleed)
+    assert [lead for *_, lead in measured] == list(blocks.CHARGE_LEADS)
+    cycles = blocks.CHARGE_SETTLE_CYCLES + blocks.CHARGE_CYCLES_PER_LEAD * len(blocks.CHARGE_LEADS)
+    assert len(divider) == 1 + 4 * cycles
+    opening, closing, reference, lead = measured[0]
+    assert reference == pytest.approx(blocks.CHARGE_FIRST_EDGE + (blocks.CHARGE_SETTLE_CYCLES + 1) * PERIOD)
+    assert closing - opening == pytest.approx(PERIOD)
+    # the fixture takes out the mean current of an ideal pump at each lead
+    assert fixture[-1][1] == pytest.approx(down * blocks.CHARGE_LEADS[-1] / PERIOD - bleed)
+    assert stop > measured[-1][1]
+
+
+def charge_waves(slope_fraction, switching, up, down, bleed, reset=0.3e-9, cut=None):
+    """Pump current, up and dn of the charge run for a pump with a known affine law."""
+    divider, _, measured, stop = bench.charge_schedule(1.2, down, bleed)
+    time = np.arange(0, stop + 1e-10, 2e-12)
+    current = np.full_like(time, bleed)
+    up_wave, dn_wave = np.zeros_like(time), np.zeros_like(time)
+    leads = [blocks.CHARGE_SETTLE_LEAD] * blocks.CHARGE_SETTLE_CYCLES
+    for lead in blocks.CHARGE_LEADS:
+        leads += [lead] * blocks.CHARGE_CYCLES_PER_LEAD
+    for cycle, lead in enumerate(leads):
+        reference = blocks.CHARGE_FIRST_EDGE + cycle * PERIOD
+        down_on = (time >= reference - lead) & (time < reference + reset)
+        up_on = (time >= reference) & (time < reference + reset)
+        dn_wave[down_on], up_wave[up_on] = 1.2, 1.2
+        current[down_on & ~up_on] -= slope_fraction * down
+        current[up_on] += up - down
+        kick = (time >= reference + reset) & (time < reference + reset + 100e-12)
+        current[kick] += switching / 100e-12
+    if cut is not None:
+        keep = time < cut
+        time, current, up_wave, dn_wave = time[keep], current[keep], up_wave[keep], dn_wave[keep]
+    return time, {"current": current, "up": up_wave, "dn": dn_wave}, measured, stop
+
+
+@pytest.mark.parametrize("slope_fraction, switching", [(0.9, 20e-15), (1.05, -10e-15)])
+def test_charge_law_recovers_a_known_pump(slope_fraction, switching):
+    up, down, bleed = 101e-6, 99e-6, 25e-6
+    time, wave, measured, stop = charge_waves(slope_fraction, switching, up, down, bleed)
+    law = bench.charge_law_from(time, wave, measured, 0.6, up, down, bleed, stop)
+    assert law["slope_fraction"] == pytest.approx(slope_fraction, rel=0.01)
+    assert law["switching_charge_c"] == pytest.approx(switching, abs=1e-15)
+    assert law["reset_overlap_s"] == pytest.approx(0.3e-9, abs=5e-12)
+
+
+def test_charge_law_refuses_a_short_run():
+    up, down, bleed = 101e-6, 99e-6, 25e-6
+    divider, _, measured, stop = bench.charge_schedule(1.2, down, bleed)
+    time, wave, measured, stop = charge_waves(1.0, 0.0, up, down, bleed, cut=stop / 2)
+    with pytest.raises(bench.BenchError):
+        bench.charge_law_from(time, wave, measured, 0.6, up, down, bleed, stop)
+
+
+def test_step_parameters_keep_the_settling_run_straight_segments():
+    voltages = [0.455, 0.605, 0.755]
+    frequencies = [3.5535e9, 3.5853e9, 3.6162e9]
+    law = {"slope_fraction": 0.99, "switching_charge_c": 30e-15, "reset_overlap_s": 0.28e-9}
+    parts = {"r1_ohm": 12e3, "c1_f": 40e-12, "c2_f": 1.5e-12, "r3_ohm": 6e3, "c3_f": 0.5e-12}
+    parameters = bench.step_parameters(16, 35, voltages, frequencies, (98e-6, 97e-6, 24e-6), law,
+                                       parts, 0.68e-12)
+    vco = parameters["vco"]
+    assert vco["band"] == 16 and parameters["pump"]["code"] == 35
+    assert parameters["pump"]["down_a"] == 97e-6 and parameters["pump"]["bleed_a"] == 24e-6
+    assert parameters["filter"]["load_f"] == 0.68e-12
+    curve = model.TuningCurve(vco["tune_v"], vco["freq_hz"])
+    for volts in (0.40, 0.50, 0.59, 0.62, 0.70, 0.80):
+        expected = np.interp(volts, voltages, frequencies)
+        if volts < voltages[0] or volts > voltages[-1]:
+            side = 0 if volts < voltages[0] else -2
+            slope = (frequencies[side + 1] - frequencies[side]) / (voltages[side + 1] - voltages[side])
+            expected = frequencies[side] + slope * (volts - voltages[side])
+        assert curve.frequency(volts) == pytest.approx(expected, rel=1e-9)
+    assert model.step_text(parameters, 16, 35, 0.6).count("\nband ") == 1
+
+
+def test_filter_state_averages_the_ripple():
+    time = np.arange(0, 20e-9, 1e-12)
+    ripple = 0.02 * np.sin(2 * np.pi * 3.6e9 * time)
+    wave = {"nz": np.full_like(time, 0.63), "a": 0.69 + ripple, "vtune": 0.65 + 1e6 * (time - 10e-9) + ripple}
+    c1, node_a, vtune = bench.filter_state(time, wave, 10e-9)
+    assert (c1, node_a, vtune) == pytest.approx((0.63, 0.69, 0.65), abs=1e-3)
+    with pytest.raises(bench.BenchError):
+        bench.filter_state(time, wave, 0.2e-9)
+
+
+def stepped_run():
+    """A settling run whose divider edges approach the reference by 0.6 ns, ringing."""
+    def step(index):
+        return 0.6e-9 * (1 - np.exp(-index / 30) * np.cos(2 * np.pi * index / 120))
+    return synthetic_run(0.0, edges=300, lead=1.9e-9, step=step)
+
+
+def agreement_case(folder):
+    corner = types.SimpleNamespace(folder=folder, vdd=1.2, cpu_seconds={})
+    time, wave = stepped_run()
+    cycles = bench.compared_cycles(corner, time, wave, bench.MMD_LATENCY, 0.44e-12, -1.0e-9)
+    own = cycles["own_phase"][:len(cycles["difference"])]
+    static = float(np.mean(cycles["difference"][-bench.WINDOW:]))
+    return corner, time, wave, cycles, static, cycles["difference"] - own - static
+
+
+@pytest.mark.parametrize("scale", [1.2, 0.9])
+def test_agreement_of_a_model_with_a_scaled_response(tmp_path, monkeypatch, scale):
+    corner, time, wave, cycles, static, response = agreement_case(tmp_path)
+    asked = {}
+
+    def phase_step(parameters, band, trim, start, phase_error, count, spread, workdir=None,
+                   with_ratios=False, lead_edges=0):
+        asked.update(start=start, phase_error=phase_error, count=count, lead=lead_edges, spread=spread)
+        logged = model.expected_ratios(bench.RATIO_INT, 0, bench.SPREAD, lead_edges + count, bench.MMD_LATENCY)
+        model_own = model.step_own_phase(logged, lead_edges, bench.RATIO_INT, bench.SPREAD, PERIOD,
+                                         bench.MMD_LATENCY)[:count]
+        return static + scale * response + model_own, np.asarray(logged)
+
+    monkeypatch.setattr(bench.model, "phase_step", phase_step)
+    parameters = {"vco": {"band": 16}, "pump": {"code": 35}}
+    figures = bench.agreement_figures(corner, time, wave, 0.44e-12, -1.0e-9, static, parameters)
+    assert figures["step_error_pct"] == pytest.approx(100 * abs(scale - 1), rel=1e-6)
+    assert asked["lead"] == cycles["first"] == 10
+    assert asked["phase_error"] == cycles["difference"][0]
+    assert asked["count"] == len(cycles["difference"])
+    assert asked["spread"] == (bench.SPREAD.start_count, bench.SPREAD.start_down)
+    assert asked["start"] == pytest.approx((0.6, 0.6, 0.6))
+    table = np.loadtxt(tmp_path / "model_phase.csv", delimiter=",", skiprows=1)
+    assert table.shape == (len(cycles["difference"]), 5)
+
+
+def test_agreement_counts_a_model_that_settles_elsewhere(tmp_path, monkeypatch):
+    corner, time, wave, cycles, static, response = agreement_case(tmp_path)
+    shift = 0.1e-9
+
+    def phase_step(parameters, band, trim, start, phase_error, count, spread, workdir=None,
+                   with_ratios=False, lead_edges=0):
+        logged = model.expected_ratios(bench.RATIO_INT, 0, bench.SPREAD, lead_edges + count, bench.MMD_LATENCY)
+        model_own = model.step_own_phase(logged, lead_edges, bench.RATIO_INT, bench.SPREAD, PERIOD,
+                                         bench.MMD_LATENCY)[:count]
+        return static + shift + response + model_own, np.asarray(logged)
+
+    monkeypatch.setattr(bench.model, "phase_step", phase_step)
+    parameters = {"vco": {"band": 16}, "pump": {"code": 35}}
+    figures = bench.agreement_figures(corner, time, wave, 0.44e-12, -1.0e-9, static, parameters)
+    expected = 100 * shift / np.sqrt(np.mean(response ** 2))
+    assert figures["step_error_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["model_static_offset_ns"] - figures["transistor_static_less_modulator_ns"] == \
+        pytest.approx(shift * 1e9, abs=1e-6)

@@ -187,3 +187,28 @@ def test_step_error_refuses_bad_trajectories():
     garbled[10] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.step_error_pct(settled, garbled, own, own)
+
+
+def test_step_error_is_taken_against_the_static_offset():
+    settled, own = step_trajectory()
+    offset = -2.0e-9
+    transistor = offset + settled + own
+    model = offset + 1.2 * settled + own
+    assert measure.step_error_pct(transistor, model, own, own, offset) == pytest.approx(20.0, rel=1e-9)
+    # with the offset left in, the scale compares the offsets and no longer the responses
+    assert measure.step_error_pct(transistor, model, own, own) < 10
+
+
+@pytest.mark.parametrize("error", [-0.1e-9, 0.05e-9])
+def test_step_error_counts_a_wrong_static_offset_of_the_model(error):
+    settled, own = step_trajectory()
+    offset = -2.0e-9
+    expected = 100 * abs(error) / np.sqrt(np.mean(settled ** 2))
+    result = measure.step_error_pct(offset + settled + own, offset + error + settled + own, own, own, offset)
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_step_error_refuses_an_offset_that_is_not_a_number():
+    settled, own = step_trajectory()
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_pct(settled, settled, own, own, float("nan"))

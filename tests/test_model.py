@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from klavet import loop, model
+from klavet import loop, model, modulator
 
 ROOT = model.ROOT
 CASE = ROOT / "tests" / "cases" / "model_handmade.json"
@@ -310,3 +310,134 @@ def test_phase_step_settles_at_the_static_phase_offset(tmp_path, parameters):
               / parameters["reference_hz"])
     assert np.mean(error[-200:]) == pytest.approx(-offset, rel=0.02)
     assert np.std(error[-200:]) < 2e-12
+
+
+def test_phase_step_from_equal_filter_voltages_is_the_node_a_start(tmp_path, parameters):
+    alone = model.phase_step(parameters, 14, 34, 0.60, -0.5e-9, 60, None, workdir=tmp_path / "alone")
+    loaded = model.phase_step(parameters, 14, 34, (0.60, 0.60, 0.60), -0.5e-9, 60, None,
+                              workdir=tmp_path / "loaded")
+    assert np.max(np.abs(loaded - alone)) < 1e-15
+
+
+@pytest.mark.parametrize("step_v", [0.02, -0.03])
+def test_phase_step_loads_vtune_apart_from_node_a(tmp_path, parameters, step_v):
+    """A higher vtune at the start runs the oscillator fast while vtune relaxes towards node
+    A through R3, so the second edge comes early by the gain times the integral of that
+    relaxation over the first period."""
+    band, trim, start = 14, 34, 0.60
+    base = model.phase_step(parameters, band, trim, (start, start, start), -0.5e-9, 4, None,
+                            workdir=tmp_path / "base")
+    lifted = model.phase_step(parameters, band, trim, (start, start, start + step_v), -0.5e-9, 4,
+                              None, workdir=tmp_path / "lifted")
+    assert lifted[0] == pytest.approx(base[0], abs=5e-15)
+
+    curve = model.TuningCurve(parameters["vco"]["tune_v"], parameters["vco"]["freq_hz"][band])
+    values, vectors = np.linalg.eig(model.network_matrix(parameters["filter"], held=False))
+    weights = np.linalg.solve(vectors, [0.0, 0.0, step_v])
+    span = 1 / parameters["reference_hz"] + model.STEP_PUMP_LEAD + base[1] - base[0]
+    integral = sum(vectors[2, k] * weights[k] * (span if abs(values[k]) < 1 else
+                                                 (np.exp(values[k] * span) - 1) / values[k])
+                   for k in range(3)).real
+    expected = -curve.gain(start) * integral / curve.frequency(start)
+    assert lifted[1] - base[1] == pytest.approx(expected, rel=0.05)
+
+
+def one_band_set(parameters, band, code):
+    return dict(parameters,
+                vco={"band": band, "tune_v": parameters["vco"]["tune_v"],
+                     "freq_hz": parameters["vco"]["freq_hz"][band]},
+                pump={"code": code, "up_a": parameters["pump"]["up_a"][code],
+                      "down_a": parameters["pump"]["down_a"][code],
+                      "bleed_a": parameters["pump"]["bleed_a"][code],
+                      "slope_fraction": parameters["pump"]["slope_fraction"],
+                      "switching_charge_c": parameters["pump"]["switching_charge_c"] * code
+                      / parameters["pump"]["code_measured"],
+                      "reset_overlap_s": parameters["pump"]["reset_overlap_s"]})
+
+
+def test_one_band_set_steps_as_the_whole_set(tmp_path, parameters):
+    whole = model.phase_step(parameters, 14, 34, 0.62, -0.8e-9, 120, (1200, True), workdir=tmp_path / "whole")
+    single = one_band_set(parameters, 14, 34)
+    del single["preset"]
+    one = model.phase_step(single, 14, 34, 0.62, -0.8e-9, 120, (1200, True), workdir=tmp_path / "one")
+    assert np.max(np.abs(one - whole)) < 1e-14
+
+
+@pytest.mark.parametrize("change", ["other_band", "other_code", "no_filter", "falling", "two_points"])
+def test_one_band_set_refuses_what_it_does_not_hold(tmp_path, parameters, change):
+    single = one_band_set(parameters, 14, 34)
+    if change == "other_band":
+        single["vco"]["band"] = 15
+    elif change == "other_code":
+        single["pump"]["code"] = 33
+    elif change == "no_filter":
+        del single["filter"]
+    elif change == "falling":
+        single["vco"]["freq_hz"] = single["vco"]["freq_hz"][::-1]
+    else:
+        single["vco"]["tune_v"] = single["vco"]["tune_v"][:2]
+        single["vco"]["freq_hz"] = single["vco"]["freq_hz"][:2]
+    with pytest.raises(model.ModelError):
+        model.phase_step(single, 14, 34, 0.62, -0.8e-9, 10, None, workdir=tmp_path)
+
+
+def test_phase_step_refuses_a_garbled_start_state(tmp_path, parameters):
+    for start in ((0.6, 0.6), (0.6, float("nan"), 0.6), (0.6, 0.6, 1.5)):
+        with pytest.raises(model.ModelError):
+            model.phase_step(parameters, 14, 34, start, -0.5e-9, 10, None, workdir=tmp_path)
+
+
+# OWN PHASE OF THE MODULATOR
+def test_own_phase_of_a_synthetic_log():
+    """Spread off at 12.5 the wanted ratio is 12.5 in every period, so each of the two
+    periods at the programmed 12 before the MASH reaches the divider puts -0.5 prescaler
+    periods of 1/(12.5 f_ref) on the edges that follow."""
+    period = 1 / 150e6
+    plain = modulator.SpreadSettings(enable=False)
+    logged = model.expected_ratios(12, 1 << 23, plain, 40, 2)
+    assert logged[:2] == [12, 12]
+    own = model.step_own_phase(logged, 0, 12.5, plain, period, 2)
+    assert own[:3] == pytest.approx([0.0, -0.5 * period / 12.5, -period / 12.5], abs=1e-18)
+    assert own == pytest.approx(np.concatenate(([0.0], np.cumsum((np.array(logged) - 12.5) * period / 12.5))),
+                                abs=1e-18)
+    later = model.step_own_phase(logged, 3, 12.5, plain, period, 2)
+    assert later[1] == pytest.approx((logged[3] - 12.5) * period / 12.5, abs=1e-18)
+    assert len(later) == len(logged) - 3 + 1
+
+
+def test_own_phase_with_spread_wants_the_command_of_four_edges_before():
+    period = 1 / 150e6
+    spread = modulator.SpreadSettings(enable=True, start_count=1200, start_down=True)
+    logged = model.expected_ratios(12, 0, spread, 30, 2)
+    commanded = modulator.commanded_ratios(12, 0, spread, 30)
+    own = model.step_own_phase(logged, 0, 12.0, spread, period, 2)
+    # periods 0 and 1 hold 12 against the first command, which lies below 12
+    assert own[1] == pytest.approx((12 - commanded[0]) * period / commanded[0], rel=1e-12)
+    assert own[1] > 0
+    assert own[7] - own[6] == pytest.approx((logged[6] - commanded[2]) * period / commanded[2], rel=1e-12)
+
+
+@pytest.mark.parametrize("fault", ["shifted", "wrong_value", "empty"])
+def test_own_phase_refuses_a_log_the_modulator_did_not_give(fault):
+    spread = modulator.SpreadSettings(enable=True, start_count=1200, start_down=True)
+    logged = model.expected_ratios(12, 0, spread, 30, 2)
+    if fault == "shifted":
+        logged = [12] + logged[:-1]
+    elif fault == "wrong_value":
+        logged[9] += 1
+    else:
+        logged = []
+    with pytest.raises(model.ModelError):
+        model.step_own_phase(logged, 0, 12.0, spread, 1 / 150e6, 2)
+
+
+def test_model_step_less_its_own_phase_is_smooth(tmp_path, parameters):
+    spread = modulator.SpreadSettings(enable=True, start_count=1200, start_down=True)
+    error, logged = model.phase_step(parameters, 14, 34, 0.62, -1.2e-9, 200, (1200, True),
+                                     workdir=tmp_path, with_ratios=True, lead_edges=3)
+    own = model.step_own_phase(logged, 3, 12.0, spread, 1 / parameters["reference_hz"], 2)[:200]
+    assert error[0] == pytest.approx(-1.2e-9, abs=1e-14)
+    raw = np.std(np.diff(error[100:]))
+    residual = np.std(np.diff((error - own)[100:]))
+    assert raw > 100e-12
+    assert residual < 5e-12

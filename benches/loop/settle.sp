@@ -25,7 +25,10 @@ cvtune_load vtune 0 @LOAD@ ; oscillator's vtune input at the lock voltage, measu
 @TIES@
 .ic v(a)=@VTUNE@ v(xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
 
-.options method=trap
+* Gear, because trapezoidal steps across the pump's edges left 1.5 to 2 fC of error in each
+* cycle's charge, and that alone moved the 64-cycle estimate by tens of ppm. The deck has no
+* transistor oscillator for Gear to damp.
+.options method=gear
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
 * With any XSPICE device ngspice cuts trtol to 1, which halves the step of this deck and

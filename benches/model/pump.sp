@@ -11,6 +11,9 @@ xcp_en cp_en vdd_logic 0 sg13g2_tiehi
 xpump vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 cp_en ib_cp out charge_pump
 vout out 0 @NODE_A@
 
+* Without guesses for the replica loop the operating point of one selector step found no
+* solution after the replica capacitor moved to vbuf.
+.nodeset v(xpump.pbias)=0.62 v(xpump.pbias_drive)=0.62 v(xpump.replica)=0.6 v(xpump.rep_zero)=0.6 v(xpump.vbuf)=0.6 v(xpump.out_mean)=0.6
 .options itl2=200
 .control
 dc vselect 0 20 1

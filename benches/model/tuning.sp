@@ -20,7 +20,8 @@ rtune tune_source vtune 100
 ctune vtune 0 @C3@
 
 .ic v(vtune)=@VTUNE@ @KICK@
-.options method=trap
+* KLU gave the same edges as the default solver here, for about 13% less CPU.
+.options method=trap klu
 .tran @STEP@ @STOP@
 .control
 run

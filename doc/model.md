@@ -65,3 +65,23 @@ The Kvco measurement depends only on the band. The logic's band search therefore
 Relock uses the 64-cycle least-squares slope of the PFD phase error less the phase that the ratio sequence itself puts there, against the commanded ratio of the logic's modulator. The period that starts at divider edge k realises the command logged `latency_edges + 2` edges earlier. Relock is the time from standby exit until that error stays under 10 ppm for 6 us. A vertex of the triangle inside the record is an error.
 
 The output peak is the largest share of the output power in any 100 kHz, from the oscillator phase at each reference edge divided by 4, over two whole triangles made periodic by removing the straight line through their ends.
+
+## Phase step
+
+`phase_step` in `klavet/model.py` runs the loop without the sequencer (`model/model_phase_step.sv`), with the modulator alone from the RTL. It repeats the phase step of the transistor settling run, and the `loop` bench compares the two.
+
+The run takes its codes, its spread start and a start state from the caller. The start state is node A alone, with C1 and vtune at the same voltage, or the three filter voltages (C1, node A, vtune). Until the pump is enabled the filter is held at the start vtune, so the oscillator runs at a constant frequency and the compared edge falls exactly at the requested phase error. The three voltages are loaded whole when the pump is enabled, 0.1 ns before the compared edge, because an unbalanced network would otherwise relax before the step begins. The divider may run some edges before the compared one with the detector held (`lead_edges`), so that the modulator has the same history as in the transistor run.
+
+The parameters are either the model bench's whole set or a one-band set. A one-band set holds the tuning points of the band in use (3 to 16 of them) and the pump currents of the trim code, with the charge law, the filter parts and the divider. It needs no preset, because the step never enables it, and no other band or code is written.
+
+The modulator's own phase is taken off each trajectory before they are compared. The period that starts at divider edge k has the ratio logged with that edge, which must be the programmed integer for the first `latency_edges` periods and the MASH output after them. It is wanted at the command of `latency_edges + 2` edges before, and at the first command until then, because the loop starts locked to it. The own phase at an edge is the sum, over the periods since the compared edge, of the realised less the wanted ratio times the prescaler period.
+
+| Key of the `loop` bench | Meaning |
+|---|---|
+| `step_error_pct` | rms difference of the two trajectories over the settling run, each less its own phase and less `static_offset_ns`, over the rms of the transistor one |
+| `model_static_offset_ns` | mean of the model trajectory less its own phase over the last 64 cycles |
+| `transistor_static_less_modulator_ns` | the same for the settling run |
+| `slope_fraction`, `switching_charge_fc`, `reset_overlap_ps` | charge law of the pump at the trim code, from `benches/model/charge.sp` at the lock voltage and the measured vtune load |
+| `cpu_charge_s`, `cpu_filter_s`, `cpu_model_step_s` | CPU time of the charge run, the filter run and the model step |
+
+The model's parameters for the step are all measured by the `loop` bench at its corner: the band's three tap frequencies, the pump currents at the trim code, the charge law, the filter parts and the vtune load. The settling run's oscillator is linear between its taps, so two extra knots 5 mV either side of the middle tap keep the model's curve on the same straight segments. The trajectories are written to `model_phase.csv` and the parameter set to `model_step_parameters.json`.

@@ -58,9 +58,10 @@ Before the amplifier change the same runs gave 0.34 to 1.27% at typical, 0.39 to
 - At the slow corner (125 C) `out` drew 30 nA with en low. The current scaled with the PMOS cascode width, did not change when two fingers shared each drain, and fell as `out` rose, so we take it to be drain leakage (GIDL) of the off cascodes rather than junction leakage. Narrowing the cascode from 6 um to 2 um a unit brought it to 10 nA. Parking the cascode gates at `vbuf` instead of the rails made it 25 nA.
 - The replica loop had no margin, the down current device sat in triode, the bleed first went through the up output cascode, and the replica amplifier's NMOS pair sat in triode with its inputs at 0.9 V at slow. Each has its own note (replica loop, bias lines, bleed, replica amplifier headroom).
 - One point of the nested DC sweep (fast, sample 15, `out` at 0.7 V, slice 4 idle) found no Newton solution in ngspice's 50 iterations once `en` stopped gating the code switches, and gmin and source stepping did not recover it. The bench now allows 200 iterations a point (`itl2`), which gives 0.61% for that sample. 1 TOhm from every node to ground (`rshunt`) also converged that sample, and over all 48 samples it gave the same mismatch figures in a quarter less CPU time, but four operating points then needed ngspice's transient fallback and one fast sample read 10.46 nA of en-low leakage against 0.14 to 0.15 nA in the others, so `itl2` stays. With it one operating point (slow, sample 5) still needs the fallback.
+- The `pump` bench now runs with `itl2=50` and `noopiter`, and each slice's states run up, idle, down, so that fewer selector steps end in gmin stepping. Every printed figure matched the earlier deck within 1e-6 in the runs recorded in the bench time note, and no run needed the transient fallback.
 
 ## Open problems
 
 - At the slow corner the en-low leakage is 24.5 nA (12.4 nA before the enable change, 9.95 nA before the bleed). No row of the specification covers it.
-- The `pump` bench still takes 84 to 132 CPU s a run (slow, 16 samples, on a loaded machine), against an aim of 25 s. Its time goes into the operating point of each selector step (the note on the pump's bench time). A copy of one typical sample with the mux inputs on the rails in place of the two tie cells took 87.5 CPU s against 118 s (both without `itl2`, on the cell before the amplifier change; the sample's mismatch draw differs, because the device list changed). Not adopted: it needs the 48 samples and the loop run again.
+- The `pump` bench still takes 40 to 56 CPU s a run at slow (16 samples, loaded machine) against an aim of 25 s, because nearly every selector step there ends in gmin stepping (the bench time note).
 - The up current device leaves saturation above about 0.6 V at slow (the replica amplifier note). The replica loop covers it for DC matching, and `pump_transient` at slow with node A at 0.9 V checks the charge law there.

@@ -15,3 +15,24 @@ The `lock_typical` row (10 ppm over the last 64 reference cycles of the settling
 ## Open problem
 
 9.29 ppm leaves little margin under the 10 ppm row. The estimate over a 64-cycle window still moves with the MASH's residual phase; it has not been run over other windows or start phases. The same deck with a 1 ns maximum step instead of 200 ps reads -20.40 ppm (the run time note), so the figure is not settled numerically either.
+
+## The wander with the replica-biased oscillator
+
+With the new oscillator the typical settling run read 40.4 ppm (CI run of c5ae75d). We reran that corner's settling deck alone, one change at a time, and fitted each cycle's charge into the filter (C1, C2 and C3 with the vtune load, sampled 2 ns after each reference edge) against the PFD time difference of that cycle.
+
+| Settling deck, typical | Lock error | Windows starting at cycles 100 to 292 | Charge residual | CPU |
+|---|---|---|---|---|
+| trapezoidal, 200 ps maximum step (CI) | -40.4 ppm | -52.2 to +66.6 ppm | 2.23 fC rms | 1613 s |
+| trapezoidal, 50 ps | -12.6 ppm | -35.7 to +70.3 ppm | 1.55 fC rms, lag-1 correlation 0.73 | 2239 s |
+| Gear, 200 ps | -0.8 ppm | -27.8 to +54.7 ppm, within 5 ppm from cycle 212 | 1.52 fC rms | 2452 s |
+| Gear, 500 ps | -3.3 ppm | -30.8 to +57.0 ppm | | 2298 s |
+| trapezoidal, 200 ps, replica capacitor to `vbuf` | -13.5 ppm | -98.8 to +22.6 ppm | 2.04 fC rms, no correlation | 1805 s |
+| Gear, 200 ps, replica capacitor to `vbuf` | +4.3 ppm | -85.6 at first, falling steadily, within 7 ppm from cycle 164 | | 2461 s |
+
+The charge law itself is affine (83.0 uA a ns and 166.5 fC at zero, no trend with the lead), so the estimate was moved by two things that the fit leaves over.
+
+- Cause 1: the trapezoidal rule rings across the pump's switching edges, which left a charge error of about 2 fC in each cycle. A cycle model of the loop with a white charge error of 2.2 fC a cycle reads 22 ppm rms over 64-cycle windows, so this alone explains most of the wander. Tighter `chgtol` or `reltol` made the deck three to six times slower, and those runs were stopped.
+- Cause 2: the residual of the 50 ps run was mostly slow, -3.9 fC a cycle after closing and decaying over about 100 cycles. The replica's 6 pF compensation capacitor was returned to vss, so each movement of node A's mean drew its charge through the replica node, and the replica loop moved `pbias` and with it the bleed, a quarter-size copy of the up path. This is the memory of review finding R15 in a new place.
+- Fix: the settling deck runs with Gear (it holds no transistor oscillator for Gear to damp), and the capacitor returns to `vbuf`, which follows `out`, so a slow movement of node A moves both of its plates. At DC nothing changes, because the capacitor carries no current there.
+
+Gear alone still left a wander of tens of ppm at slow (-12.0 ppm, windows from -47.2 to +120.7) and fast (+2.1 ppm, windows from -34.3 to +38.0), with the old pump. The model's phase step agreed with the typical run to 32.1% with the trapezoidal deck, 23.9% with Gear and 17.8% with both changes (the `loop` bench's agreement step run on each settling run).

@@ -6,7 +6,7 @@ The model bench (`benches/model.py`) measures every block that the loop model ne
 
 | Deck | Blocks | Result |
 |---|---|---|
-| `tuning.sp`, one run a band | bandgap, bias, oscillator wrapper, prescaler with 45 fF a side | frequency of all 32 bands at 0.30, 0.45, 0.60, 0.75 and 0.90 V |
+| `tuning.sp`, one run a band | bandgap, bias, oscillator wrapper, prescaler with 45 fF a side | frequency of all 32 bands at 0.30, 0.45, 0.60, 0.75 and 0.90 V, each read over the last 2 ns of its level |
 | `pump.sp` | bandgap, bias, charge pump, node A held at 0.6 V | up, down and bleed current of each slice, and of all six |
 | `charge.sp` | bandgap, bias, kit buffers, PFD, pump at code 33, filter | charge per cycle at leads of 0.75 to 2.75 ns, and the up pulse width |
 | `filter.sp` | loop filter | R1, C1, C2, R3 and C3 from the port admittances at 100 Hz and 10 MHz |
@@ -23,46 +23,102 @@ The comparator offset in the file is the trip at tap 8 less the tap voltage at n
 
 ## Hazards found
 
-- The varactor gates are AC-coupled and biased through 5 kOhm, so a vtune step also lands on the gates through the varactor capacitance and leaks away over several ns. After a 0.15 V step the frequency still moved by 1.5 MHz over the following 10 ns (band 15 at typical, in a 45 ns run), and a start-up from the operating point at the new vtune settled no faster. We hold each level for 4 ns after a 5 ns start-up and measure over its last 2 ns, which read 0.8 MHz under the value 10 ns later in that run, so the curves sit slightly low and their steps slightly small. The bench prints the largest drift between the two halves of a window (`tuning_drift_mhz_per_ns`), so an unsettled curve shows.
+- A vtune step reaches the varactors only in part at once. The gates are AC-coupled and biased through 20 kOhm, and the frequency makes up the last 8 to 9% of its step with a time constant of about 4.5 ns, so the curves are read before they have fully settled. The settling and the dwells tried are given under Tuning schedule below. The bench prints the largest drift between the two halves of a window (`tuning_drift_mhz_per_ns`), so an unsettled curve shows.
 - A DC sweep through all 64 codes of the pump needed gmin stepping at every point (6 to 9 CPU s a point), with an ideal bias current as well and with nodesets and `rshunt`. The sweep now covers each slice and all six (21 points), and a code's currents are the sums of its slices. The all-six point must match the sum within 1%.
 - The bias cell's unused outputs float and leave the first operating point singular. Each deck ends them in 60 kOhm (0.6 V at 10 uA).
+- At slow the model's band search alone and its full calibration part on about 0.5 MHz of the curves for some targets (3.56 and 3.65 GHz with spread off). Curves read after a 3 ns dwell stopped the model there, so the bench keeps the 4 ns dwell until the model's searches agree.
+
+## Tuning schedule
+
+Each band runs on its own. vtune starts at 0.30 V for a 5 ns start-up and then steps by 0.15 V every 4 ns, 21 ns in all, and each level is read over its last 2 ns. This timing is the one the bench had before, because shorter dwells moved the model's band choice at slow (below). The tuning deck now uses the KLU solver.
+
+We measured the settling on a copy of the typical tuning deck for band 15, held at 0.45 V for 25 ns, stepped to 0.60 V and at 45 ns to 0.75 V, 65 ns in all. The table gives the frequency over 1 ns about each time, against the mean over the last 3 ns of the same level.
+
+| Time after the step, ns | 0.5 | 1.5 | 2.5 | 3.5 | 4.5 | 6.5 | 8.5 | 10.5 |
+|---|---|---|---|---|---|---|---|---|
+| 0.45 to 0.60 V (step of 28.8 MHz), MHz short | 2.20 | 1.61 | 1.23 | 0.98 | 0.80 | 0.53 | 0.30 | 0.15 |
+| 0.60 to 0.75 V (step of 27.5 MHz), MHz short | 2.39 | 1.75 | 1.37 | 1.18 | 0.92 | 0.62 | 0.43 | 0.25 |
+
+An exponential fits the two steps with time constants of 4.2 and 4.7 ns, starting 8.2% and 8.9% of the step short. Because the lag of one step carries into the next levels, it grows along the curve. The start-up settles from above instead, and in the same run it read 2.87, 1.45, 0.81, 0.56 and 0.26 MHz high at 2, 3, 4, 5 and 8 ns, against the mean from 22 to 25 ns.
+
+We tried shorter dwells, each level read from its last five rising zero crossings of `tp - tn` (four cycles, about 1.2 ns), with the drift taken between the first two and the last two of those cycles. Whole runs at typical were compared point by point over all 32 bands with a run of the bench as committed (4 ns a level, read over its last 2 ns).
+
+| Start-up and dwell | Largest difference from the committed bench at typical | Tuning CPU at typical, s | Model |
+|---|---|---|---|
+| 5 ns and 4 ns, last 2 ns (committed) | | 1535 | rows met at typical |
+| 4 ns and 2.5 ns, last four cycles | 0.050% (1.93 MHz, band 29 at 0.90 V) | 830 | rows met at typical, slow not run |
+| 4 ns and 3 ns, last four cycles | 0.028% (1.07 MHz, band 27 at 0.90 V) | 1029 | rows met at typical, stopped at slow |
+| 4 ns and 4 ns, last four cycles | not run at typical | | stopped at slow |
+
+A shorter dwell reads each level earlier after its step, so every level above 0.30 V reads lower. Both runs at slow stopped in the model, because the band that its band search alone gave for a target with spread off differed from the band of its full calibration:
+
+- With 3 ns, at 3.65 GHz the search gave band 27 and the calibration band 26. Band 27 read 3650.22 MHz at 0.60 V.
+- With 4 ns and the four-cycle reading, at 3.56 GHz the search gave band 23 and the calibration band 22. Bands 22 and 23 read 9.33 MHz under and 7.99 MHz over the target at 0.60 V, and the same case had passed with 9.81 and 7.50 MHz in the 3 ns run.
+
+In both cases the calibration chose the lower of two bands that straddle the target where the search alone chose the upper one, and a change of about 0.5 MHz in the curves decided which case failed (band 27 read 3650.72 MHz in the second run). That lies in the model's band searches and not in the measurement, and it is left to the model. Until it is mended the bench keeps the committed timing, whose curves the model has passed with at every corner, and only KLU saves time.
+
+We also tried the following on copies of the band 15 deck at typical and kept only KLU:
+
+- Several bands in one run. Turning bank bit 4 off (band 15 to band 31 at 0.60 V, bits driven through 1 kOhm with 100 ps edges) left the frequency still rising by about 1.5 MHz/ns 14.5 ns later (3.5716 GHz at 4 ns, 3.5871 GHz at 14.5 ns), because the off plates are lifted by the weak pull-ups alone. Turning it on again settled within 0.2 MHz in 4 ns. A run that only turns bits on covers at most six bands, and each switch settles about as long as a start-up, so one run a band stays.
+- A larger kick (0.35 V on each side of the tank in place of 0.1 V). The amplitude overshot to 1.13 V at 1.75 ns, and from 4 to 5 ns the frequency read 2.7 MHz higher than with the normal kick.
+- A maximum step of 10 ps. Every level read 0.30 to 0.32% lower than at 5 ps, well outside 0.05%, although the run took 25.8 CPU s against 30.1 s in separate runs.
+- KLU. The five readings agreed with the default solver to seven digits, at 30.1 against 34.7 CPU s in two runs side by side, and in the whole typical run no point of the 32 bands moved by more than 5.3 kHz. In the pump's DC sweep KLU stopped at point 12 (timestep too small in the bandgap), so the other decks keep the default solver.
+- `reltol=3e-3` took 33.6 CPU s against 30.1 s in separate runs, so it was dropped.
+- A 50 ps maximum step in the charge law run gave a reset pulse of 287.9 to 288.7 ps against 282.1 to 282.2 ps and a departure from the affine law of 0.72% against 0.21%, so the 25 ps step stays.
 
 ## Results
 
-Measurement step at typical (`make model-parameters`, which runs `MODEL_STEP=measure signoff sim signoff/klavet.toml model --corner typical`) and at slow and fast (the same with `--corner slow` and `--corner fast`), schematic, with the oscillator as it stood in the working tree on those runs. The slow run came before a change of the oscillator bank, the typical and fast runs after it.
+Whole bench at typical, slow and fast (`signoff sim signoff/klavet.toml model --corner CORNER`), schematic, with the committed bench at typical beside them (the same command on the bench as committed). The parameter files of these runs hold R1, C1, C2, R3 and C3, where C2 and C3 include the filter's wire estimates (20 fF and 15 fF).
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| lowest band at 0.3 V, GHz | 3.2763 | 3.1112 | 3.4228 |
-| highest band at 0.9 V, GHz | 3.9403 | 3.7304 | 4.0968 |
-| least band overlap, % (bands 15 and 16) | 77.1 | 75.4 | 78.5 |
-| largest drift over a tuning window, MHz/ns | 0.82 | 0.72 | 0.82 |
-| band in use at 3.591 GHz, lock voltage | 17, 0.591 V | 27, 0.605 V | 8, 0.596 V |
-| vtune load at the lock voltage, pF | 0.690 | 0.678 | 0.706 |
-| down current at code 33, uA | 92.78 | 83.95 | 103.89 |
-| bleed over down current at code 33 | 0.2515 | 0.2486 | 0.2561 |
-| charge slope fraction, switching charge | 0.9947, 29.2 fC | 0.9936, 27.9 fC | 0.9840, 28.3 fC |
-| departure from the affine law, % | 0.21 | 0.28 | 0.36 |
-| PFD reset pulse (up width), ps | 282.1 | 373.2 | 213.6 |
-| R1, C1, C2, R3, C3 | 12.00 kOhm, 40.08 pF, 1.528 pF, 6.000 kOhm, 0.519 pF | 13.46 kOhm, 44.10 pF, 1.678 pF, 6.720 kOhm, 0.569 pF | 10.71 kOhm, 36.08 pF, 1.378 pF, 5.360 kOhm, 0.469 pF |
-| taps 0 and 16, V | 0.30005, 0.89876 | 0.30135, 0.90347 | 0.29953, 0.89593 |
-| comparator offset at taps 0, 8, 16, mV | 0.58, 0.39, 0.61 | 0.77, 0.54, 0.90 | 0.59, 0.37, 0.45 |
+| Figure | Committed, typical | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `vco_low_ghz` | 3.2763 | 3.2763 | 3.1502 | 3.4228 |
+| `vco_high_ghz` | 3.9403 | 3.9403 | 3.7983 | 4.0968 |
+| `band_overlap_pct` | 77.147 | 77.146 | 75.347 | 78.526 |
+| `band_overlap_pair` | 15 | 15 | 15 | 15 |
+| `tuning_drift_mhz_per_ns` | 0.82113 | 0.82057 | 0.73301 | 0.82572 |
+| `band` | 17 | 17 | 24 | 8 |
+| `vtune_lock_v` | 0.59111 | 0.59111 | 0.58863 | 0.59634 |
+| `vtune_load_pf` | 0.6901 | 0.6901 | 0.68343 | 0.70571 |
+| `slope_fraction` | 0.99471 | 0.99471 | 0.99361 | 1.0048 |
+| `switching_charge_fc` | 29.223 | 29.223 | 27.944 | 31.038 |
+| `charge_affine_error_pct` | 0.2065 | 0.2065 | 0.27832 | 0.48056 |
+| `reset_pulse_ps` | 282.13 | 282.13 | 373.18 | 213.61 |
+| `reset_pulse_min_ps` | 282.06 | 282.06 | 373.07 | 213.54 |
+| `reset_pulse_max_ps` | 282.2 | 282.2 | 373.32 | 213.69 |
+| `pump_down_code33_ua` | 92.781 | 92.781 | 83.946 | 103.89 |
+| `bleed_fraction_code33` | 0.25147 | 0.25147 | 0.24856 | 0.25609 |
+| `comparator_offset_tap0_mv` | 0.57586 | 0.57586 | 0.7699 | 0.59012 |
+| `comparator_offset_tap8_mv` | 0.38846 | 0.38846 | 0.53673 | 0.37026 |
+| `comparator_offset_tap16_mv` | 0.61483 | 0.61483 | 0.90403 | 0.44894 |
+| `tap0_v` | 0.30005 | 0.30005 | 0.30135 | 0.29953 |
+| `tap16_v` | 0.89876 | 0.89876 | 0.90347 | 0.89593 |
+| `bandwidth_min_mhz` | 1.4256 | 1.4256 | 1.4053 | 1.4986 |
+| `bandwidth_max_mhz` | 1.551 | 1.551 | 1.5112 | 1.569 |
+| `phase_margin_deg` | 55.653 | 55.653 | 54.567 | 55.946 |
+| `node_a_min_v` | 0.42828 | 0.42828 | 0.41618 | 0.3806 |
+| `node_a_max_v` | 0.79847 | 0.79847 | 0.74338 | 0.74189 |
+| `relock_us` | 2.4333 | 2.4333 | 2.78 | 2.1867 |
+| `spread_depth_pct` | 0.4998 | 0.4998 | 0.49975 | 0.49994 |
+| `peak_reduction_db` | 13.801 | 13.801 | 13.821 | 13.787 |
 
-C2 and C3 include the filter's wire estimates (20 fF and 15 fF).
-
-Called on its own with the slow parameter file, the model stopped with a band search that did not finish (its case 32, band 31, `irq` raised). At slow the top band gives 3.671 GHz at the 0.60 V tap, under the 3.68 GHz top target, so that target needs the top band above its centre. The model has not been run at fast.
-
-The whole bench (`signoff sim signoff/klavet.toml model --corner typical`) measured the same figures at typical, and the model then gave the following on that parameter file.
-
-| Model figure | Typical |
-|---|---|
-| bandwidth, least and greatest, MHz | 1.426, 1.551 |
-| phase margin, deg | 55.65 |
-| node A in lock, V | 0.428 to 0.798 |
-| spread depth, % | 0.4998 |
-| peak reduction, dB | 13.80 |
-| relock, us | 2.433 |
+Every model row is met at the three corners. The tuning runs keep the committed timing, and with KLU the 160 points at typical moved by 5.3 kHz at most (1.4 ppm), which shows only in the band overlap (77.1462 against 77.1467%) and the drift (0.8206 against 0.8211 MHz/ns). The fast run took the charge pump as it stood in the working tree when it started, with its 6 pF replica capacitor returned to vbuf, while the other runs had it returned to vss.
 
 ## Run time
 
-The measurement step took 1330 to 1822 CPU s at typical over three runs on a machine shared with other work, 1721 s at slow and 1698 s at fast. The whole bench took 2146 s at typical (418 s of it the model), against 600 s aimed at. About four fifths of the step is the 32 tuning runs of 21 ns each. The pump's 21 DC points took 104 to 131 s and the charge law run 117 to 148 s. The temperature extremes would add two more sets of 32 tuning runs, so they are left out unless `MODEL_TEMPERATURES=1` is set.
+CPU seconds as the bench prints them, from the same runs. The machine was shared with other work at a load of 9 to 12 on 8 hardware threads, which inflates every figure. Parts that did not change differ by 8 to 13% between the two typical runs.
+
+| Figure | Committed, typical | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `cpu_pump_s` | 113 | 125 | 117 | 116 |
+| `cpu_charge_s` | 122 | 132 | 120 | 110 |
+| `cpu_preset_s` | 9.2 | 9.9 | 8.7 | 16 |
+| `cpu_filter_s` | 0.3 | 0.3 | 0.3 | 0.2 |
+| `cpu_tuning_s` | 1535 | 1116 | 936 | 1085 |
+| `cpu_load_s` | 2.8 | 2.4 | 2.4 | 3.3 |
+| `cpu_model_s` | 340 | 296 | 372 | 334 |
+| `cpu_s` | 2123 | 1682 | 1558 | 1665 |
+
+The 32 tuning runs keep their 21 ns each, so KLU is their only saving, and the bench stays far above the 600 s aimed at. At the committed timing the tuning runs alone take over 900 s, the model 296 to 372 s, and the pump and charge decks 225 to 257 s. A 3 ns dwell took a third off the tuning time at typical (Tuning schedule) and is the next step once the model's band searches agree. The temperature extremes would add two more sets of 32 tuning runs, so they are left out unless `MODEL_TEMPERATURES=1` is set.
+
+The bench prints each part as `cpu_NAME_s` and their total as `cpu_s`. `scripts/bench_cpu.py` counts a run's printed `cpu_s` alone and adds the parts only for a run that prints no total, so the model bench is no longer counted twice in its table.
