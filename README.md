@@ -30,7 +30,7 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 ## Results
 
-Every figure below comes from the CI run of commit c5ae75d (`.ci/run` on a clean clone,
+Every figure below comes from the CI run of commit 141beb6 (`.ci/run` on a clean clone,
 `signoff run signoff/klavet.toml` whole), on the schematic, since no block is drawn yet.
 Rows marked model come from the `model` bench, which measures the blocks on transistors at
 the corner and runs the loop model on them; the loop rows come from the `loop` bench's
@@ -38,36 +38,35 @@ settling run or its ten-cycle transistor run, as named. Mismatch rows give the r
 their 16 samples. The open items, including every row that is not met or not built, are
 in `signoff/pending`.
 
-The loop does not meet its lock rows. The ten-cycle transistor runs count every divider
-period right and correct in the right sense in every judged cycle at all three corners,
-and the dividers now work at the slow corner's own swing. The settling runs close from
-0.54 to 0.58 ns of phase error against the loop's static offset of -2.02 to -2.05 ns, but the 64-cycle
-frequency error still wanders by tens of ppm from window to window, as in the review's
-first finding, so the last window reads 17.8 to 40.4 ppm. The model rows, the oscillator,
-divider, pump and logic rows are met at every corner.
+The loop meets its lock rows at every corner. The settling runs close from 0.53 to 0.57 ns
+of phase error against the loop's static offset of about -2.03 ns and read well under
+10 ppm over the last 64 cycles. The ten-cycle transistor runs count every divider period
+right and correct in the right sense in every judged cycle. The model's phase step does not
+yet agree with the transistors within 20%: the transistor loop overshoots deeper than the
+model, and the model settles 11 to 19 ps from the transistor offset.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the settling run at typical of the CI run above (schematic, transistor core
-with the behavioural oscillator and divider): the PFD time difference, the same less the
-modulator's own phase, and vtune. `make loop` writes it.
+The plot is the settling run at typical (schematic, transistor core with the behavioural
+oscillator and divider): the PFD time difference, the same less the modulator's own phase,
+and vtune. `make loop` writes it; the committed plot was drawn from that CI run's record.
 
 | Row | Kind, run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
 | `vco_low_end`, `vco_high_end` | transistors, `model` | 3.276, 3.940 GHz | 3.150, 3.798 GHz | 3.423, 4.097 GHz | 3.52 at most, 3.68 at least |
-| `band_overlap` | transistors, `model` | 77.2% | 75.3% | 78.5% | 30% |
-| `bandwidth_low`, `bandwidth_high` | model | 1.426, 1.551 MHz | 1.405, 1.511 MHz | 1.471, 1.541 MHz | 1.2 to 1.8 MHz |
-| `phase_margin` | model | 55.7 deg | 54.6 deg | 56.0 deg | 45 deg |
-| `tune_window_low`, `tune_window_high` | model | 0.428, 0.799 V | 0.416, 0.743 V | 0.384, 0.741 V | 0.3 to 0.9 V |
-| `spread_depth` | model | 0.4998% | 0.4998% | 0.5000% | 0.45 to 0.55% |
+| `band_overlap` | transistors, `model` | 77.1% | 75.3% | 78.5% | 30% |
+| `bandwidth_low`, `bandwidth_high` | model | 1.413, 1.537 MHz | 1.392, 1.497 MHz | 1.496, 1.566 MHz | 1.2 to 1.8 MHz |
+| `phase_margin` | model | 55.7 deg | 54.7 deg | 56.0 deg | 45 deg |
+| `tune_window_low`, `tune_window_high` | model | 0.430, 0.798 V | 0.418, 0.743 V | 0.381, 0.742 V | 0.3 to 0.9 V |
+| `spread_depth` | model | 0.4998% | 0.4998% | 0.4999% | 0.45 to 0.55% |
 | `peak_reduction` | model | 13.80 dB | 13.82 dB | 13.79 dB | 12 dB |
 | `relock_time` | model | 2.43 us | 2.78 us | 2.19 us | 3 us |
 | `pump_mismatch` | `pump`, 16 samples | 0.30 to 1.30% | 0.26 to 1.39% | 0.30 to 1.65% | 2% |
 | `power` | `loop`, transistor run | 15.6 mW | | | 90 mW |
-| `lock_typical`, `lock` | `loop`, settling run | 40.4 ppm, not met | 29.3 ppm, not met | 17.8 ppm, not met | 10 ppm |
+| `lock_typical`, `lock` | `loop`, settling run | 0.35 ppm | 0.64 ppm | 2.67 ppm | 10 ppm |
 | `divider_count` | `loop`, transistor run | 0 | 0 | 0 | 0 |
 | `correction_sign` | `loop`, transistor run | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
-| `model_agreement` | | not built | not built | not built | 20% |
+| `model_agreement` | `loop`, model against settling run | 20.3%, not met | 25.6%, not met | 23.0%, not met | 20% |
 | `logic_bench`, `logic_reset` | `logic`, Icarus | 0 failures of 120 checks, 0 unknown outputs | | | 0, 0 |
 | `random_jitter`, `reference_spur`, flow rows | | not built | | | |
 
@@ -75,14 +74,14 @@ The project's own rows, met at every corner:
 
 | Row | Bench | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| `vco_vbc_forward`, `vco_vce_peak`, `vco_vce_dc` | `vco` | 0.181, 1.70, 1.288 V | 0.042, 1.64, 1.265 V | 0.152, 1.70, 1.328 V | 0.4, 2.5, 1.4 V |
+| `vco_vbc_forward`, `vco_vce_peak`, `vco_vce_dc` | `vco` | 0.181, 1.70, 1.288 V | 0.042, 1.63, 1.265 V | 0.152, 1.70, 1.328 V | 0.4, 2.5, 1.4 V |
 | `vco_kvco_local_min`, `vco_kvco_local_max` | `vco`, every 0.15 V step of bands 0, 15 and 31 | 164.9, 265.1 MHz/V | 142.2, 237.6 MHz/V | 184.2, 295.2 MHz/V | 130 to 310 MHz/V |
 | `vco_kvco_linearity` | `vco`, local gain against the 0.45 to 0.75 V secant over 0.41 to 0.79 V | 4.63% | 4.80% | 5.57% | 6% |
 | `vco_prescaler_count`, `vco_counter_check` | `vco` | 0, 0 | 0, 0 | 0, 0 | 0 |
 | `pump_bleed` | `pump`, 16 samples, codes 24 to 55, out 0.3 to 0.9 V | 0.251 least | 0.248 least | 0.256 least | 0.22 |
-| `pump_replica_margin` | `pump_bias` | 54.3 deg | 58.9 deg | 50.2 deg | 45 deg |
-| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns | 0.41% | 1.35% | 1.35% | 2% |
-| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V | | 1.08, 1.33% | | 2% |
+| `pump_replica_margin` | `pump_bias` | 54.6 deg | 56.2 deg | 52.5 deg | 45 deg |
+| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns | 0.31% | 0.83% | 0.79% | 2% |
+| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V | | 1.12, 1.37% | | 2% |
 | `pfd_reset_pulse` | `pfd_reset`, 16 samples | | 367 to 389 ps | 208 to 222 ps | 200 to 400 ps |
 | `div2_count_errors` | `div2`, tank at 0.14 V a side | 0 | 0 | 0 | 0 |
 | `cml_to_cmos_count_errors`, `cml_to_cmos_duty` | `cml_to_cmos`, tank at 0.14 V a side | 0, 50.5% | 0, 50.6% | 0, 50.4% | 0, 45 to 55% |
@@ -90,7 +89,8 @@ The project's own rows, met at every corner:
 
 Loop details from the same run (`loop` bench): band 16, 24 and 8 at typical, slow and fast;
 gain 209.0, 209.7 and 206.2 MHz/V; trim 35, 34 and 35; crossover from the trim 1.49, 1.33
-and 1.62 MHz (nominal filter); vtune load 0.68, 0.70 and 0.72 pF.
+and 1.62 MHz (nominal filter); vtune load 0.68, 0.70 and 0.72 pF; static offset -2.026,
+-2.043 and -2.039 ns; phase error at closing 0.546, 0.570 and 0.532 ns against it.
 
 ## Getting started
 
@@ -175,6 +175,12 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
    extrapolate). The oscillator's vtune input capacitance is measured at that voltage, and
    the up, down and bleed currents at the trim code through bandgap, bias and pump.
 5. The settling run and the transistor run, side by side (below).
+6. Model agreement. The bench measures the pump's charge law at the trim code and the
+   filter parts itself, builds a one-band model parameter set from its own measurements,
+   and repeats the settling run's phase step in the loop model from the run's filter state
+   at its first compared edge. `step_error_pct` is the rms difference of the two
+   trajectories, each less its own modulator phase and less the settling run's static
+   offset, over the rms of the transistor one.
 
 A whole transistor loop at 3.6 GHz costs 10 to 20 CPU seconds per ns of simulated time,
 and the loop needs about 2.4 us to settle from a 0.5 ns phase error, so a whole transistor
@@ -185,6 +191,11 @@ it at every corner, and each figure names its run:
 |---|---|---|
 | settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, loaded by the measured vtune capacitance, and the modulator with a counting divider of the transistor divider's latency in `d_cosim`); 360 reference cycles after the loop closes with the spread mid-ramp | `lock_error_ppm`, `static_offset_ns`, `initial_phase_error_ns`, `settle_wrong_corrections` |
 | transistor run | every analog block on transistors with the modulator in `d_cosim`, started near lock from an operating point found with node A held at the lock voltage, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
+
+The settling run integrates with Gear. With the trapezoidal rule, each cycle's charge
+carried about 2 fC of numerical error from the pump's edges, which moved the 64-cycle
+estimate by tens of ppm; the deck has no transistor oscillator for Gear to damp. The
+transistor run keeps the trapezoidal rule and a 4 ps step.
 
 The bleed makes the loop settle with the divider early, so every run closes the loop with
 the divider ahead of the reference, and the runs state their phase error and judge their
@@ -199,35 +210,27 @@ of the transistor run; kit cells that stand for the logic sit on a separate supp
 
 ## Run time
 
-The whole of `.ci/run` ran on a clean clone of commit c5ae75d with the shared documents
-beside it and an empty HOME, on this machine (8 hardware threads): exit 2 after 4768 s of wall time with `SIGNOFF FAIL`. Every miss
-was covered by `signoff/pending` except two pending rows, `divider_count` and
-`correction_sign`, under which nothing failed any longer. Both rows are met at every corner
-and were removed in the next commit, which changes only `signoff/pending`, this README and
-the lock plot; the whole of CI has not been run again on it. Both faults were caught (970 s).
-`times` gave 508.8 CPU minutes of user time and 2.2 of system time for all that the
-sign-off started. CPU seconds
-of each bench as CI printed them (the sign-off runs only the benches that a row reads):
+The whole of `.ci/run` ran on a clean clone of commit 141beb6 with the shared documents
+beside it and an empty HOME, on this machine (8 hardware threads). Its specification check
+took 4339 s of wall time and ended open, every miss on the pending list. CPU seconds of each
+bench, from `scripts/bench_cpu.py` on that run's folders before the faults ran (the
+sign-off runs only the benches that a row reads):
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `loop`, whole | 3775 | 3485 | 3931 |
-| `loop`, settling run | 1613 | 1533 | 1650 |
-| `loop`, transistor run (ten cycles, operating point included) | 1789 | 1575 | 1904 |
-| `loop`, band search and taps | 173, 178 | 169, 185 | 175, 177 |
-| `model` | 3654 | 3501 | 3994 |
-| `pump`, 16 samples | 1385 | 1600 | 1358 |
-| `pump_transient` | 524 | 529, and 551 and 572 at node A 0.85 and 0.9 V | 536 |
-| `mmd_extend` | 414 | 391 | 432 |
-| `vco` | 244 | 243 | 272 |
-| `pfd_reset`, 16 samples | | 199 | 190 |
-| `logic` | 132 | | |
-| `pump_bias`, `div2`, `cml_to_cmos` | 51, 36, 19 | 42, 35, 18 | 55, 35, 20 |
+| `loop`, whole | 5371 | 4932 | 5491 |
+| `loop`, settling run | 2649 | 2404 | 2653 |
+| `model` | 2123 | 2059 | 2187 |
+| `pump`, 16 samples | 713 | 900 | 590 |
+| `pump_transient` | 597 | 612, and 625 and 654 at node A 0.85 and 0.9 V | 589 |
+| `mmd_extend` | 507 | 494 | 540 |
+| `vco` | 308 | 309 | 337 |
+| `pfd_reset`, 16 samples | | 217 | 221 |
+| `logic` | 167 | | |
+| `pump_bias`, `div2`, `cml_to_cmos` | 40, 45, 23 | 28, 41, 25 | 44, 41, 24 |
 
-The CPU times that the benches print add up to 537 minutes, and `times` gave 511 for
-everything that the sign-off started, the faults' reruns of the pump's 48 samples and the
-logic bench included. The two are counted differently, and both are far above the 200
-minutes that the project allows. The loop
-(about 60 minutes a corner), the model bench (about 60 a corner under this load and 32 in
-a run of its own at slow, most of it the 32 tuning runs) and the pump with its fault are the largest parts.
-On a 2-core machine this sign-off would exceed the 120-minute CI limit.
+The benches add up to 514 CPU minutes, and the three faults rerun the pump's 48 samples, the
+model bench at every corner and the logic bench on top. That is far above the 200 minutes
+that the project allows. The loop alone takes about 85 CPU minutes a corner: its settling
+run integrates with Gear (2400 to 2650 s under this load) and its ten-cycle transistor run
+keeps a 4 ps step. On a 2-core machine this sign-off would exceed the 120-minute CI limit.

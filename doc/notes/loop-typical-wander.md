@@ -36,3 +36,5 @@ The charge law itself is affine (83.0 uA a ns and 166.5 fC at zero, no trend wit
 - Fix: the settling deck runs with Gear (it holds no transistor oscillator for Gear to damp), and the capacitor returns to `vbuf`, which follows `out`, so a slow movement of node A moves both of its plates. At DC nothing changes, because the capacitor carries no current there.
 
 Gear alone still left a wander of tens of ppm at slow (-12.0 ppm, windows from -47.2 to +120.7) and fast (+2.1 ppm, windows from -34.3 to +38.0), with the old pump. The model's phase step agreed with the typical run to 32.1% with the trapezoidal deck, 23.9% with Gear and 17.8% with both changes (the `loop` bench's agreement step run on each settling run).
+
+With both changes the CI run of commit 141beb6 reads 0.35, 0.64 and 2.67 ppm at typical, slow and fast (settling runs, schematic), with no wrong correction and no count error in the ten-cycle transistor runs.
