@@ -229,8 +229,10 @@ sign-off runs only the benches that a row reads):
 | `logic` | 167 | | |
 | `pump_bias`, `div2`, `cml_to_cmos` | 40, 45, 23 | 28, 41, 25 | 44, 41, 24 |
 
-The benches add up to 514 CPU minutes, and the three faults rerun the pump's 48 samples, the
-model bench at every corner and the logic bench on top. That is far above the 200 minutes
+The benches add up to 514 CPU minutes. In that run three faults reran the pump's 48 samples,
+the model bench at every corner and the logic bench on top; the model bench's fault took
+about 100 CPU minutes and over 30 minutes of wall time, so it is not a sign-off fault now
+(pending `fault_circuit_model`), and the sign-off keeps the pump and logic faults. That is far above the 200 minutes
 that the project allows. The loop alone takes about 85 CPU minutes a corner: its settling
 run integrates with Gear (2400 to 2650 s under this load) and its ten-cycle transistor run
 keeps a 4 ps step. On a 2-core machine this sign-off would exceed the 120-minute CI limit.
