@@ -499,9 +499,7 @@ def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
     commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
     realised = period_ratios(first, len(div) - 1, ratios, latency)
-    # the MASH output set at edge j realises the command of cycle j - 2
-    wanted = np.asarray([commanded[max(i - latency - 2, 0)]
-                         for i in range(first, first + len(div) - 1)])
+    wanted = model.wanted_ratios(commanded, first, first + len(div) - 1, latency)
     own_phase = measure.modulator_phase(realised, wanted, REF_PERIOD / wanted)
     return ref, div, own_phase, first, ratios, div_all
 
@@ -652,11 +650,6 @@ MODEL_DECKS = ROOT / "benches" / "model"
 
 # Charge law at the trim code, from the model bench's deck
 CHARGE_FIRST_EDGE, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_STEP
-BIAS_OUTPUTS = ("ib_vco", "ib_pre", "ib_odiv", "ib_mmd0", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_mmdx",
-                "ib_c2c", "ib_cp", "ib_pst")
-
-# Filter admittances
-FILTER_LOW, FILTER_HIGH = 100.0, 10e6
 
 # Output delay of the model's divider. A constant delay only moves the model's release, so it
 # need not match the settling run's path.
@@ -676,14 +669,10 @@ def run_model_deck(corner, name, template, fields):
 
 def filter_parts(corner, kit):
     """R1, C1, C2, R3 and C3 of the loop filter cell at this corner."""
-    fields = dict(PRELUDE=prelude(corner, kit), LOW=FILTER_LOW, HIGH=FILTER_HIGH)
+    fields = dict(PRELUDE=prelude(corner, kit), LOW=blocks.FILTER_LOW, HIGH=blocks.FILTER_HIGH)
     log, cpu = run_model_deck(corner, "filter", "filter.sp", fields)
     corner.cpu_seconds["filter"] = cpu
-    names = ["a_low_re", "a_low_im", "a_high_re", "a_high_im", "vtune_high_re", "vtune_high_im"]
-    values = blocks.printed_values(log, names)
-    return blocks.filter_parts(FILTER_LOW, complex(values["a_low_re"], values["a_low_im"]),
-                               FILTER_HIGH, complex(values["a_high_re"], values["a_high_im"]),
-                               complex(values["vtune_high_re"], values["vtune_high_im"]))
+    return blocks.printed_filter_parts(log)
 
 
 def charge_schedule(vdd, down, bleed):
@@ -694,9 +683,7 @@ def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed):
     """Slope fraction, switching charge and reset overlap of the pump at the trim code."""
     divider, fixture, measured, stop = charge_schedule(corner.vdd, down, bleed)
     pwl = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)  # noqa: E731
-    bias = ["xbandgap vdd_osc 0 vref bandgap", "xbias vdd 0 vref " + " ".join(BIAS_OUTPUTS) + " bias"]
-    bias += [f"rterm_{net} {net} 0 60k" for net in BIAS_OUTPUTS if net != "ib_cp"]
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS="\n".join(bias), VDD=corner.vdd,
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), VDD=corner.vdd,
                   FIRST_EDGE=f"{CHARGE_FIRST_EDGE:.4e}", HIGH=f"{REF_PERIOD / 2 - 100e-12:.6e}",
                   PERIOD=f"{REF_PERIOD:.6e}", DIVIDER=pwl(divider), FIXTURE=pwl(fixture),
                   LOAD=f"{load:.6e}", NODE_A=f"{vtune:.4f}",

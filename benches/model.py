@@ -60,10 +60,6 @@ VARACTOR_LOAD = "0.44p"
 # CHARGE LAW RUN
 FIRST_EDGE, LEADS, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_LEADS, blocks.CHARGE_STEP
 
-# FILTER
-FILTER_LOW = 100.0
-FILTER_HIGH = 10e6
-
 # PRESET
 COMPARATOR_TAPS = (0, 8, 16)
 COMPARATOR_SPAN = 0.03
@@ -151,23 +147,6 @@ def header_at(corner, temperature):
     path = corner.folder / f"header_{temperature:+.0f}.spice".replace("+", "p").replace("-", "m")
     path.write_text(re.sub(r"^\.temp\s.*$", f".temp {temperature}", text, flags=re.M))
     return path
-
-
-BIAS_OUTPUTS = ("ib_vco", "ib_pre", "ib_odiv", "ib_mmd0", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_mmdx",
-                "ib_c2c", "ib_cp", "ib_pst")
-
-
-def bias(used):
-    """Bandgap and bias cell, each output that the deck does not use ending in 60 kOhm.
-
-    A floating mirror output leaves the matrix singular, so every operating point would
-    start again with gmin stepping. 60 kOhm puts 0.6 V on it at 10 uA, near the diode
-    of the block it feeds.
-    """
-    lines = ["xbandgap vdd_osc 0 vref bandgap",
-             "xbias vdd 0 vref " + " ".join(BIAS_OUTPUTS) + " bias"]
-    lines += [f"rterm_{net} {net} 0 60k" for net in BIAS_OUTPUTS if net not in used]
-    return "\n".join(lines)
 
 
 def oscillator_instance():
@@ -284,7 +263,7 @@ def tuning_curve(corner, kit, band, header=None, label=""):
     points, windows, stop = tuning_schedule()
     name = f"tuning{label}_{band:02d}"
     fields = dict(PRELUDE=prelude(corner, kit, header), OSCILLATOR=oscillator_instance(),
-                  BIAS=bias(("ib_vco", "ib_pre")),
+                  BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
                   TIES=ties(bits("k", band, 5) | {"osc_en": 1}), C3=C3,
                   TUNE=" ".join(f"{t:.4e} {v}" for t, v in points), VTUNE=TUNE_VOLTAGES[0],
                   KICK=kick(corner), STEP=TUNE_STEP, STOP=f"{stop:.4e}")
@@ -320,7 +299,7 @@ def extreme_curves(corner, kit):
 # PUMP
 
 def pump_currents(corner, kit):
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=bias(("ib_cp",)), SOURCES=pump_sources(),
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), SOURCES=pump_sources(),
                   NODE_A=NODE_A)
     run_deck(corner, "pump", "pump_dc", "pump.sp", fields)
     _, (current,) = blocks.sweep_table(corner.folder / "pump_dc.txt", 1, rows=3 * 7)
@@ -337,7 +316,7 @@ def charge_run(corner, kit):
     """Charge of each measured cycle and the reset overlap, at CODE_MEASURED."""
     divider, fixture, measured, stop = charge_schedule(corner.vdd)
     pwl = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)  # noqa: E731
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=bias(("ib_cp",)), VDD=corner.vdd, FIRST_EDGE=f"{FIRST_EDGE:.4e}",
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), VDD=corner.vdd, FIRST_EDGE=f"{FIRST_EDGE:.4e}",
                   HIGH=f"{REF_PERIOD / 2 - 100e-12:.6e}", PERIOD=f"{REF_PERIOD:.6e}",
                   DIVIDER=pwl(divider), FIXTURE=pwl(fixture), LOAD=VARACTOR_LOAD, NODE_A=NODE_A,
                   TIES=ties(bits("t", CODE_MEASURED, 6) | {"cp_en": 1}),
@@ -352,17 +331,12 @@ def charge_run(corner, kit):
 # FILTER, LOAD AND PRESET
 
 def filter_parts(corner, kit):
-    fields = dict(PRELUDE=prelude(corner, kit), LOW=FILTER_LOW, HIGH=FILTER_HIGH)
-    log = run_deck(corner, "filter", "filter", "filter.sp", fields)
-    names = ["a_low_re", "a_low_im", "a_high_re", "a_high_im", "vtune_high_re", "vtune_high_im"]
-    values = blocks.printed_values(log, names)
-    return blocks.filter_parts(FILTER_LOW, complex(values["a_low_re"], values["a_low_im"]),
-                               FILTER_HIGH, complex(values["a_high_re"], values["a_high_im"]),
-                               complex(values["vtune_high_re"], values["vtune_high_im"]))
+    fields = dict(PRELUDE=prelude(corner, kit), LOW=blocks.FILTER_LOW, HIGH=blocks.FILTER_HIGH)
+    return blocks.printed_filter_parts(run_deck(corner, "filter", "filter", "filter.sp", fields))
 
 
 def vtune_load(corner, kit, band, vtune):
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=bias(("ib_vco", "ib_pre")),
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
                   OSCILLATOR=oscillator_instance(), VTUNE=f"{vtune:.4f}",
                   TIES=ties(bits("k", band, 5) | {"osc_en": 1}))
     log = run_deck(corner, "load", "load", "load.sp", fields)
@@ -381,7 +355,7 @@ def preset(corner, kit):
         sweeps += [f"alter vselect dc = {tap}",
                    f"dc vdrive {low:.4f} {high:.4f} {COMPARATOR_STEP}",
                    f"wrdata comparator_{tap:02d}.txt v(cmp)"]
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=bias(("ib_pst",)), BITS=bit_sources("s", 5, 1),
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_pst",)), BITS=bit_sources("s", 5, 1),
                   LOAD="0.3p",
                   TAPS="preset_taps.txt", SWEEPS="\n".join(sweeps))
     run_deck(corner, "preset", "preset", "preset.sp", fields)

@@ -253,6 +253,34 @@ def charge_law(leads, charges, up, down, bleed, reset, period):
 
 # FILTER
 
+# BIAS AND FILTER DECKS
+BIAS_OUTPUTS = ("ib_vco", "ib_pre", "ib_odiv", "ib_mmd0", "ib_mmd1", "ib_mmd2", "ib_mmd3", "ib_mmdx",
+                "ib_c2c", "ib_cp", "ib_pst")
+FILTER_LOW, FILTER_HIGH = 100.0, 10e6
+
+
+def bias_lines(used):
+    """Bandgap and bias cell, each output that the deck does not use ending in 60 kOhm.
+
+    A floating mirror output leaves the matrix singular, so every operating point would
+    start again with gmin stepping. 60 kOhm puts 0.6 V on it at 10 uA, near the diode
+    of the block it feeds.
+    """
+    lines = ["xbandgap vdd_osc 0 vref bandgap",
+             "xbias vdd 0 vref " + " ".join(BIAS_OUTPUTS) + " bias"]
+    lines += [f"rterm_{net} {net} 0 60k" for net in BIAS_OUTPUTS if net not in used]
+    return "\n".join(lines)
+
+
+def printed_filter_parts(log):
+    """Filter parts from the admittances that the filter deck prints at FILTER_LOW and FILTER_HIGH."""
+    names = ["a_low_re", "a_low_im", "a_high_re", "a_high_im", "vtune_high_re", "vtune_high_im"]
+    values = printed_values(log, names)
+    return filter_parts(FILTER_LOW, complex(values["a_low_re"], values["a_low_im"]),
+                        FILTER_HIGH, complex(values["a_high_re"], values["a_high_im"]),
+                        complex(values["vtune_high_re"], values["vtune_high_im"]))
+
+
 def filter_parts(low_frequency, admittance_a_low, high_frequency, admittance_a_high, admittance_vtune_high):
     """R1, C1, C2, R3 and C3 from the filter's port admittances.
 

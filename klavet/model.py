@@ -943,9 +943,19 @@ def step_own_phase(logged, first, ratio, spread, reference_period, latency):
         raise ModelError(f"the logged ratio of period {wrong[0]} is {logged[wrong[0]]}, "
                          f"the modulator gives {expected[wrong[0]]}")
     commanded = modulator.commanded_ratios(whole, fraction, spread, count)
-    lag = latency + MASH_DELAY
-    wanted = np.asarray([commanded[max(k - lag, 0)] for k in range(first, count)])
+    wanted = wanted_ratios(commanded, first, count, latency)
     return measure.modulator_phase(logged[first:], wanted, reference_period / wanted)
+
+
+def wanted_ratios(commanded, first, stop, latency):
+    """Commanded ratio that each period from divider edge `first` to `stop` realises.
+
+    The period that starts at edge k carries the MASH output of `latency` edges before, which
+    realises the command of MASH_DELAY cycles before that, and the first command stands for
+    every earlier one.
+    """
+    lag = latency + MASH_DELAY
+    return np.asarray([commanded[max(k - lag, 0)] for k in range(first, stop)])
 
 
 def _phase_log(path):
