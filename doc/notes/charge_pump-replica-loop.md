@@ -31,3 +31,4 @@ The margin is lowest with `out` at 0.6 V at typical and fast (54.3 and 50.2 deg)
 - Four times the area in every amplifier device, to lower its offset, gave 2.38% in the worst slow sample against 2.56%, and the margin fell to 44 deg. The offset is not the main term there, and the amplifier stays as it was.
 - The cell had no place to open the loop. The amplifier now reaches `pbias` through a small rppd link that carries no current. The bench puts a voltage source across the link and a current source into `pbias`, both 0 at DC. Because the amplifier output is a current source whose input depends on `pbias` alone, the loop gain is exactly T = -(v + i) / (1 + v + i), with v the voltage at `pbias` for 1 V across the link and i the current from the amplifier side into `pbias` for 1 A injected. The formula was run on a two-node loop with a known gain, where it agreed to every printed digit.
 - The 6 pF went to vss at first. In the settling run of the loop, every movement of node A's mean then drew the capacitor's charge through the replica midpoint, and the replica loop moved `pbias` and the bleed with it, a slow charge error of about 4 fC a cycle after closing (the loop wander note). The capacitor now returns to `vbuf`, which follows `out`, so its plates move together. `vbuf` is not quiet at the replica loop's crossover, and with 49 kOhm the margin fell to 48.0, 54.1 and 44.4 deg at typical, slow and fast. More capacitance on `vbuf` gave back little (46.2 deg at fast with 8 pF, 48.0 deg with 16 pF), and 65 kOhm gave 33.8 deg. With 39 kOhm the margin is 52.7, 56.1 and 50.1 deg, and with 33 kOhm, which the cell now uses, 54.6, 56.2 and 52.5 deg at crossovers of 4.30, 2.85 and 5.50 MHz (`signoff sim signoff/klavet.toml pump_bias` at each corner, schematic).
+- With the capacitor on `vbuf`, the model bench's DC sweep of the pump currents (no node guesses) found no operating point at selector step 9 at typical, and ngspice's transient fallback then stopped in the bandgap's npn. The replica loop's nodes now get the same guesses as in the `pump` bench, and the sweep converges with currents within 0.1 nA of the earlier cell's (a copy of that deck run by itself).
