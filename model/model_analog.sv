@@ -21,6 +21,7 @@ module model_analog (
     import model_parameters::*;
 
     logic up, dn;
+    int   resets;
     logic holds;
     real  held_v;
     real  current_a, kick_c;
@@ -40,8 +41,9 @@ module model_analog (
     model_filter filter ();
     model_oscillator oscillator ();
     model_divider divider (.enable(div_en), .ratio(ratio), .div_clk(div_clk));
-    model_pfd pfd (.ref_clk(ref_clk), .div_clk(div_clk), .hold(pfd_hold), .up(up), .dn(dn));
-    model_pump pump (.enable(pump_en), .up(up), .dn(dn), .code(trim), .open(pump_open),
+    model_pfd pfd (.ref_clk(ref_clk), .div_clk(div_clk), .hold(pfd_hold), .up(up), .dn(dn),
+                   .resets(resets));
+    model_pump pump (.enable(pump_en), .up(up), .dn(dn), .resets(resets), .code(trim), .open(pump_open),
                      .current_a(current_a), .kick_c(kick_c));
     model_preset preset (.enable(preset_en), .tap(tap), .vtune(comparator_vtune),
                          .rail_high(rail_high), .rail_low(rail_low), .cmp(cmp),

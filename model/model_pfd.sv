@@ -5,7 +5,8 @@ module model_pfd (
     input  logic div_clk,
     input  logic hold,          // pfd_hold, flip-flops held in reset
     output logic up,
-    output logic dn
+    output logic dn,
+    output int   resets         // counts the ends of pulse pairs
 );
     import model_parameters::*;
 
@@ -15,6 +16,7 @@ module model_pfd (
     initial begin
         up = 1'b0;
         dn = 1'b0;
+        resets = 0;
     end
 
     always @(posedge ref_clk) begin
@@ -38,6 +40,7 @@ module model_pfd (
         #(reset_overlap_ns);
         up = 1'b0;
         dn = 1'b0;
+        resets++;
     end
 
 endmodule

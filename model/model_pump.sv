@@ -4,6 +4,7 @@ module model_pump (
     input  logic       enable,      // pump_en, bleed included
     input  logic       up,
     input  logic       dn,
+    input  int         resets,      // the detector's count of pulse pairs
     input  logic [5:0] code,
     input  bit         open,        // delivers nothing, as if never enabled
     output real        current_a,   // into node A
@@ -23,9 +24,11 @@ module model_pump (
         else                 current_a = bleed_a[code];
     end
 
-    // One switching charge for each pulse pair, scaled by code from the code it was measured at
-    always @(negedge up) begin
-        if (enable && !open && !dn && switching_charge_c != 0.0) begin
+    // One switching charge for each pulse pair, scaled by code from the code it was measured at.
+    // It follows the detector's reset and not the order in which up and dn fall, which the
+    // language leaves open.
+    always @(resets) begin
+        if (enable && !open && switching_charge_c != 0.0) begin
             kick_c = switching_charge_c * code / code_measured;
             -> kicked;
         end

@@ -86,23 +86,36 @@ def pump_text(parameters):
     return changed, model.model_text(changed)
 
 
-@pytest.mark.parametrize("lead", [1.2e-9, -0.8e-9])
-def test_pump_charge_of_one_pulse_pair(tmp_path, parameters, lead):
-    changed, text = pump_text(parameters)
-    output = run_bench(tmp_path, "pump_tb", text, [f"lead_ns={lead * 1e9}"])
-    charge, kicks = re.search(r"CHARGE (\S+) (\d+)", output).groups()
-    pump = changed["pump"]
-    code = 40
+def charge_law(pump, period, lead, code=40):
+    """Charge into node A over one reference period at a fixed lead, divider early positive."""
     up, down, bleed = pump["up_a"][code], pump["down_a"][code], pump["bleed_a"][code]
     overlap, fraction = pump["reset_overlap_s"], pump["slope_fraction"]
     switching = pump["switching_charge_c"] * code / pump["code_measured"]
-    period = 1 / changed["reference_hz"]
     if lead > 0:
-        expected = bleed * period + up * overlap - down * (overlap + fraction * lead) + switching
-    else:
-        expected = bleed * period + up * (overlap - fraction * lead) - down * overlap + switching
-    assert int(kicks) == 1
-    assert float(charge) == pytest.approx(expected, rel=1e-4)
+        return bleed * period + up * overlap - down * (overlap + fraction * lead) + switching
+    return bleed * period + up * (overlap - fraction * lead) - down * overlap + switching
+
+
+@pytest.mark.parametrize("lead", [1.2e-9, 2.05e-9, -0.8e-9])
+def test_pump_charge_per_cycle_at_a_fixed_lead_is_the_charge_law(tmp_path, parameters, lead):
+    changed, text = pump_text(parameters)
+    output = run_bench(tmp_path, "pump_tb", text, [f"lead_ns={lead * 1e9}", "cycles=12"])
+    cycles = [line.split() for line in output.splitlines() if line.startswith("CYCLE")]
+    assert len(cycles) == 12
+    expected = charge_law(changed["pump"], 1 / changed["reference_hz"], lead)
+    for index, (_, number, charge, kicks) in enumerate(cycles):
+        assert int(number) == index
+        assert int(kicks) == index + 1
+        assert float(charge) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["", "down_first"])
+def test_switching_kick_follows_the_reset_in_either_order(tmp_path, parameters, order):
+    changed, text = pump_text(parameters)
+    output = run_bench(tmp_path, "pump_order_tb", text, [order] if order else [])
+    kicks, kick = re.search(r"KICKS (\d+) (\S+)", output).groups()
+    assert int(kicks) == 5
+    assert float(kick) == pytest.approx(9e-15 * 40 / changed["pump"]["code_measured"], rel=1e-9)
 
 
 # OSCILLATOR
