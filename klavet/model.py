@@ -7,6 +7,7 @@ import subprocess
 import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -87,6 +88,8 @@ def check_parameters(parameters):
         float(pump["switching_charge_c"])
         if not 0 <= float(pump["reset_overlap_s"]) < 5e-9:
             raise ModelError("pump.reset_overlap_s must lie in [0, 5 ns)")
+        pump_memory(pump)
+        gate_network(parameters["vco"])
         network = parameters["filter"]
         _numbers([network[k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")], 5,
                  "filter", positive=True)
@@ -167,33 +170,98 @@ class TuningCurve:
                 + (-6 * s**2 + 6 * s) * self.freq[k + 1] / width + (3 * s**2 - 2 * s) * self.slopes[k + 1])
 
 
+# PUMP MEMORY AND GATE NETWORK
+# An absent memory or gate keeps its state, which then follows its input within a fraction of
+# a nanosecond and reaches nothing that the loop reads.
+IDLE_MEMORY_TIME = 0.2e-9
+IDLE_GATE_RATE = 1e10             # 1/s
+
+
+def pump_memory(pump):
+    """Conductance (S) and time constant (s) of the pump's memory, both zero for none.
+
+    The memory adds g (v_a - x) to the pump's current into node A, where tau dx/dt = v_a - x.
+    """
+    try:
+        conductance = float(pump.get("memory_conductance_s") or 0.0)
+        time = float(pump.get("memory_time_s") or 0.0)
+    except (TypeError, ValueError) as error:
+        raise ModelError("pump.memory_conductance_s and memory_time_s must be numbers") from error
+    if not (np.isfinite(conductance) and np.isfinite(time)) or time < 0:
+        raise ModelError("pump.memory_conductance_s must be finite and memory_time_s not negative")
+    return (conductance, time) if conductance != 0.0 and time > 0.0 else (0.0, 0.0)
+
+
+def gate_network(vco):
+    """Pole and zero (Hz) of the oscillator's tuning path, None where absent.
+
+    The frequency follows vtune through (1 + s/(2 pi zero)) / (1 + s/(2 pi pole)).
+    """
+    pole, zero = vco.get("gate_pole_hz"), vco.get("gate_zero_hz")
+    if pole is None:
+        if zero is not None:
+            raise ModelError("vco.gate_zero_hz needs a vco.gate_pole_hz")
+        return None, None
+    try:
+        pole = float(pole)
+        zero = None if zero is None else float(zero)
+    except (TypeError, ValueError) as error:
+        raise ModelError("vco.gate_pole_hz and gate_zero_hz must be numbers") from error
+    if not (np.isfinite(pole) and pole > 0) or (zero is not None and not (np.isfinite(zero) and zero > 0)):
+        raise ModelError("vco.gate_pole_hz and gate_zero_hz must be positive")
+    return pole, zero
+
+
+def gate_direct(pole, zero):
+    """Share of vtune that reaches the oscillator at once, the rest going through the pole."""
+    if pole is None:
+        return 1.0
+    return 0.0 if zero is None else pole / zero
+
+
 # FILTER MODES
-def network_matrix(network, held):
-    """State matrix of (v(C1), node A, vtune) in 1/s, node A free or held."""
+PUMPING, HELD, IDLE = 0, 1, 2     # node A free with the pump on, held, free with the pump off
+
+
+def network_matrix(network, mode, memory=(0.0, 0.0), gate=(None, None)):
+    """State matrix in 1/s of (v(C1), node A, vtune, pump memory, gate)."""
     r1, c1, c2 = network["r1_ohm"], network["c1_f"], network["c2_f"]
     r3, c_out = network["r3_ohm"], network["c3_f"] + network["load_f"]
+    conductance, time = memory
+    drive = conductance if mode == PUMPING else 0.0
+    follow = 1 / (time or IDLE_MEMORY_TIME)
+    pole = IDLE_GATE_RATE if gate[0] is None else 2 * np.pi * gate[0]
     matrix = np.array([
-        [-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
-        [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2)],
-        [0.0, 1 / (r3 * c_out), -1 / (r3 * c_out)],
+        [-1 / (r1 * c1), 1 / (r1 * c1), 0.0, 0.0, 0.0],
+        [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2) + drive / c2, 1 / (r3 * c2), -drive / c2, 0.0],
+        [0.0, 1 / (r3 * c_out), -1 / (r3 * c_out), 0.0, 0.0],
+        [0.0, follow, 0.0, -follow, 0.0],
+        [0.0, 0.0, pole, 0.0, -pole],
     ])
-    if held:
+    if mode == HELD:
         matrix[1, :] = 0.0
     return matrix
 
 
-def network_modes(network, held):
-    """Eigenvalues (1/ns), eigenvectors and their inverse, with the integrating mode exactly zero."""
-    values, vectors = np.linalg.eig(network_matrix(network, held) * 1e-9)
+def network_modes(network, mode, memory=(0.0, 0.0), gate=(None, None)):
+    """Eigenvalues (1/ns), eigenvectors and their inverse, with the integrating mode exactly
+    zero and first. Entries far below their eigenvector's largest are set to zero, so that a
+    mode which does not reach a voltage has no weight on it."""
+    values, vectors = np.linalg.eig(network_matrix(network, mode, memory, gate) * 1e-9)
     if np.max(np.abs(values.imag)) > 1e-9 * np.max(np.abs(values.real)):
         raise ModelError("the filter network has complex modes")
     values, vectors = values.real, vectors.real
     zero = np.abs(values) < 1e-9 * np.max(np.abs(values))
     if np.count_nonzero(zero) != 1:
         raise ModelError("the filter network must have exactly one integrating mode")
+    if np.any(values[~zero] > 0):
+        raise ModelError("the filter network has a growing mode")
     values[zero] = 0.0
     order = np.argsort(~zero, kind="stable")
     values, vectors = values[order], vectors[:, order]
+    vectors[np.abs(vectors) < 1e-12 * np.max(np.abs(vectors), axis=0)] = 0.0
+    if np.linalg.cond(vectors) > 1e10:
+        raise ModelError("two modes of the filter network nearly coincide")
     return values, vectors, np.linalg.inv(vectors)
 
 
@@ -203,13 +271,15 @@ def _line(key, *values):
                              for v in values])
 
 
-def filter_lines(network, initial_v):
-    """Model lines of the filter's modes, open and held, and its starting voltage."""
+def filter_lines(network, initial_v, memory=(0.0, 0.0), gate=(None, None)):
+    """Model lines of the filter's modes, its gate and memory, and its starting voltage."""
     lines = []
-    for mode, held in ((0, False), (1, True)):
-        values, vectors, inverse = network_modes(network, held)
+    for mode in (PUMPING, HELD, IDLE):
+        values, vectors, inverse = network_modes(network, mode, memory, gate)
         lines.append(_line("mode", mode, *values, *vectors.ravel(), *inverse.ravel()))
     return lines + [
+        _line("gate_direct", float(gate_direct(*gate))),
+        _line("memory_conductance_s", float(memory[0])),
         _line("volts_per_amp_ns", 1e-9 / float(network["c2_f"])),
         _line("volts_per_coulomb", 1 / float(network["c2_f"])),
         _line("initial_v", float(initial_v)),
@@ -237,7 +307,7 @@ def model_text(parameters, initial_v=0.60, curves=None):
         _line("switching_charge_c", float(pump["switching_charge_c"])),
         _line("reset_overlap_ns", float(pump["reset_overlap_s"]) * 1e9),
     ]
-    lines += filter_lines(network, initial_v)
+    lines += filter_lines(network, initial_v, pump_memory(pump), gate_network(parameters["vco"]))
     lines += [
         _line("taps_v", *map(float, preset["taps_v"])),
         _line("comparator_offset_v", float(preset["comparator_offset_v"])),
@@ -373,10 +443,37 @@ def floor_ratio(ratio):
     return ratio - SPREAD_STEP * SPREAD_HALF / (1 << FRACTION_BITS)
 
 
+@dataclass
+class ModelNetwork(loop.LoopFilter):
+    """The filter with the pump's memory at node A and the oscillator's gate network after vtune."""
+
+    memory_conductance: float = 0.0
+    memory_time: float = 0.0
+    gate_pole: float = None
+    gate_zero: float = None
+
+    def transimpedance(self, frequency):
+        """Effective tuning voltage per unit of pump current into node A."""
+        base = super().transimpedance(frequency)
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        if self.memory_conductance:
+            # the memory is a conductance g s tau / (1 + s tau) out of node A, in parallel with the filter
+            memory = self.memory_conductance * s * self.memory_time / (1 + s * self.memory_time)
+            node_a = base * (1 + s * self.r3 * (self.c3 + self.load))
+            base = base / (1 - memory * node_a)
+        if self.gate_pole is not None:
+            zero = 1 if self.gate_zero is None else 1 + s / (2 * np.pi * self.gate_zero)
+            base = base * zero / (1 + s / (2 * np.pi * self.gate_pole))
+        return base
+
+
 def filter_of(parameters):
     network = parameters["filter"]
-    return loop.LoopFilter(r1=network["r1_ohm"], c1=network["c1_f"], c2=network["c2_f"],
-                           r3=network["r3_ohm"], c3=network["c3_f"], load=network["load_f"])
+    conductance, time = pump_memory(parameters["pump"])
+    pole, zero = gate_network(parameters["vco"])
+    return ModelNetwork(r1=network["r1_ohm"], c1=network["c1_f"], c2=network["c2_f"],
+                        r3=network["r3_ohm"], c3=network["c3_f"], load=network["load_f"],
+                        memory_conductance=conductance, memory_time=time, gate_pole=pole, gate_zero=zero)
 
 
 def lock_voltage(curve, frequency):
@@ -904,7 +1001,7 @@ def step_text(parameters, band, trim, initial_v):
         _line("switching_charge_c", float(law[1])),
         _line("reset_overlap_ns", float(law[2]) * 1e9),
     ]
-    lines += filter_lines(network, initial_v)
+    lines += filter_lines(network, initial_v, pump_memory(pump), gate_network(vco))
     lines += [
         _line("rail_v", RAIL_V),
         _line("latency_edges", latency),

@@ -80,7 +80,7 @@ module model_analog (
     // CONTINUOUS STATE
     // Every change of an input of the filter or oscillator carries the phase and the filter
     // to the present under the old inputs before the new ones take effect.
-    always @(current_a, holds, held_v, band, osc_en, calibrating) if (ready) update(0.0);
+    always @(current_a, pump_en, holds, held_v, band, osc_en, calibrating) if (ready) update(0.0);
     always @(pump.kicked) if (ready) update(kick_c);
 
     task update(input real kick);
@@ -88,7 +88,7 @@ module model_analog (
         now = $realtime;
         oscillator.advance(now);
         if (kick != 0.0) filter.inject(now, kick);
-        else filter.restart(now, current_a, holds, held_v);
+        else filter.restart(now, current_a, holds, held_v, pump_en && !pump_open);
         oscillator.take(band, osc_en, calibrating);
         oscillator.schedule();
         record(filter.node_a_v, filter.vtune_v);

@@ -1,80 +1,119 @@
-// Loop filter (R1 C1 parallel to C2, R3 into C3 and the vtune load) stepped exactly in its own modes.
+// Loop filter with the pump's memory and the oscillator's gate network, stepped exactly in their modes.
 `timescale 1ns / 1fs
 module model_filter;
     import model_parameters::*;
 
-    // Mode 0 of each network is its integrating mode (eigenvalue exactly zero), and modes 1
-    // and 2 decay. The arithmetic is written out, because loops cost more than the sums in
-    // the simulator.
-    real c1_v, node_a_v, vtune_v;   // state at the segment start
+    // The state is v(C1), node A, vtune, the pump's memory state and the gate state. Mode 0
+    // of each network is its integrating mode (eigenvalue exactly zero) and modes 1 to 4
+    // decay. A feature that is absent leaves its mode with zero weight on every voltage the
+    // loop reads, and such terms skip their exponential. The arithmetic is written out,
+    // because loops cost more than the sums in the simulator.
+    real c1_v, node_a_v, vtune_v, memory_v, gate_v;    // state at the segment start
     real segment_start;             // ns
-    int  mode;                      // 0 node A free, 1 node A held
+    int  mode;                      // 0 node A free with the pump on, 1 held, 2 free with the pump off
     real current;                   // into node A, A
-    real rate_1, rate_2;            // decaying eigenvalues, 1/ns
+    real rate_1, rate_2, rate_3, rate_4;    // 1/ns
 
-    // Node x over the segment is offset + ramp * dt + weight_1 * exp(rate_1 dt) + weight_2 * exp(rate_2 dt)
-    real c1_offset, c1_ramp, c1_weight_1, c1_weight_2;
-    real a_offset, a_ramp, a_weight_1, a_weight_2;
-    real t_offset, t_ramp, t_weight_1, t_weight_2;
-    real quiet_after;               // ns, vtune then stays at t_offset within a nanovolt
+    // Modal coordinates: mode k is amplitude_k * exp(rate_k dt) + relaxed_k, mode 0 is
+    // amplitude_0 + drive_0 * dt
+    real amplitude_0, amplitude_1, amplitude_2, amplitude_3, amplitude_4;
+    real drive_0, relaxed_1, relaxed_2, relaxed_3, relaxed_4;
+
+    // Node A, vtune and the effective tuning voltage over the segment are
+    // offset + ramp * dt + the sum of weight_k * exp(rate_k dt)
+    real a_offset, a_ramp, a_weight_1, a_weight_2, a_weight_3, a_weight_4;
+    real t_offset, t_ramp, t_weight_1, t_weight_2, t_weight_3, t_weight_4;
+    real e_offset, e_ramp, e_weight_1, e_weight_2, e_weight_3, e_weight_4;
+    real quiet_after;               // ns, vtune and the effective voltage then stay within a nanovolt
     int  segment;                   // counts new segments
 
     task reset_to(input real now, input real volts);
         c1_v = volts;
         node_a_v = volts;
         vtune_v = volts;
-        mode = 0;
+        memory_v = volts;
+        gate_v = volts;
+        mode = 2;
         current = 0.0;
         segment_start = now;
         prepare();
     endtask
 
     // STATE AT A TIME IN THE SEGMENT
+    function real decay(input real weight, input real rate, input real dt);
+        return weight == 0.0 ? 0.0 : weight * $exp(rate * dt);
+    endfunction
+
     function real vtune_at(input real now);
         real dt;
         if (now >= quiet_after) return t_offset;
         dt = now - segment_start;
-        return t_offset + t_ramp * dt + t_weight_1 * $exp(rate_1 * dt) + t_weight_2 * $exp(rate_2 * dt);
-    endfunction
-
-    function real vtune_integral(input real from, input real to);
-        real t0, t1;
-        t0 = from - segment_start;
-        t1 = to - segment_start;
-        return t_offset * (t1 - t0) + 0.5 * t_ramp * (t1 * t1 - t0 * t0)
-             + t_weight_1 * ($exp(rate_1 * t1) - $exp(rate_1 * t0)) / rate_1
-             + t_weight_2 * ($exp(rate_2 * t1) - $exp(rate_2 * t0)) / rate_2;
+        return t_offset + t_ramp * dt + decay(t_weight_1, rate_1, dt) + decay(t_weight_2, rate_2, dt)
+             + decay(t_weight_3, rate_3, dt) + decay(t_weight_4, rate_4, dt);
     endfunction
 
     function real node_a_at(input real now);
         real dt;
         dt = now - segment_start;
-        return a_offset + a_ramp * dt + a_weight_1 * $exp(rate_1 * dt) + a_weight_2 * $exp(rate_2 * dt);
+        return a_offset + a_ramp * dt + decay(a_weight_1, rate_1, dt) + decay(a_weight_2, rate_2, dt)
+             + decay(a_weight_3, rate_3, dt) + decay(a_weight_4, rate_4, dt);
     endfunction
 
-    function real c1_at(input real now);
+    // Voltage that sets the oscillator's frequency, vtune through the gate network
+    function real effective_at(input real now);
         real dt;
+        if (now >= quiet_after) return e_offset;
         dt = now - segment_start;
-        return c1_offset + c1_ramp * dt + c1_weight_1 * $exp(rate_1 * dt) + c1_weight_2 * $exp(rate_2 * dt);
+        return e_offset + e_ramp * dt + decay(e_weight_1, rate_1, dt) + decay(e_weight_2, rate_2, dt)
+             + decay(e_weight_3, rate_3, dt) + decay(e_weight_4, rate_4, dt);
     endfunction
 
-    // vtune stays within a nanovolt from `from` to `to`
+    function real effective_integral(input real from, input real to);
+        real t0, t1;
+        t0 = from - segment_start;
+        t1 = to - segment_start;
+        return e_offset * (t1 - t0) + 0.5 * e_ramp * (t1 * t1 - t0 * t0)
+             + (decay(e_weight_1, rate_1, t1) - decay(e_weight_1, rate_1, t0)) / rate_1
+             + (decay(e_weight_2, rate_2, t1) - decay(e_weight_2, rate_2, t0)) / rate_2
+             + (decay(e_weight_3, rate_3, t1) - decay(e_weight_3, rate_3, t0)) / rate_3
+             + (decay(e_weight_4, rate_4, t1) - decay(e_weight_4, rate_4, t0)) / rate_4;
+    endfunction
+
+    // The effective voltage stays within a nanovolt from `from` to `to`
     function bit settled(input real from, input real to);
         real drift, dt;
         if (from >= quiet_after) return 1'b1;
         dt = from - segment_start;
-        drift = (t_ramp < 0.0 ? -t_ramp : t_ramp) * (to - from)
-              + (t_weight_1 < 0.0 ? -t_weight_1 : t_weight_1) * $exp(rate_1 * dt)
-              + (t_weight_2 < 0.0 ? -t_weight_2 : t_weight_2) * $exp(rate_2 * dt);
+        drift = (e_ramp < 0.0 ? -e_ramp : e_ramp) * (to - from)
+              + magnitude(decay(e_weight_1, rate_1, dt)) + magnitude(decay(e_weight_2, rate_2, dt))
+              + magnitude(decay(e_weight_3, rate_3, dt)) + magnitude(decay(e_weight_4, rate_4, dt));
         return drift < 1e-9;
+    endfunction
+
+    function real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // Memory current that the pump puts into node A while it is on
+    function real memory_current_at(input real now);
+        real dt, e1, e2, e3, e4, a_now, memory_now;
+        dt = now - segment_start;
+        e1 = amplitude_1 == 0.0 ? 0.0 : amplitude_1 * $exp(rate_1 * dt);
+        e2 = amplitude_2 == 0.0 ? 0.0 : amplitude_2 * $exp(rate_2 * dt);
+        e3 = amplitude_3 == 0.0 ? 0.0 : amplitude_3 * $exp(rate_3 * dt);
+        e4 = amplitude_4 == 0.0 ? 0.0 : amplitude_4 * $exp(rate_4 * dt);
+        a_now = node_a_at(now);
+        memory_now = state(3, dt, e1, e2, e3, e4);
+        return memory_conductance_s * (a_now - memory_now);
     endfunction
 
     // NEW SEGMENT
     // The state is carried to `now` under the old inputs before the new ones apply.
-    task restart(input real now, input real new_current, input bit held, input real held_v);
+    task restart(input real now, input real new_current, input bit held, input real held_v,
+                 input bit pumping);
         carry(now);
         if (held) node_a_v = held_v;
-        mode = held ? 1 : 0;
+        mode = held ? 1 : pumping ? 0 : 2;
         current = new_current;
         prepare();
     endtask
@@ -83,63 +122,98 @@ module model_filter;
     // shorter than any time constant of the network.
     task inject(input real now, input real charge);
         carry(now);
-        if (mode == 0) node_a_v += charge * volts_per_coulomb;
+        if (mode != 1) node_a_v += charge * volts_per_coulomb;
         prepare();
     endtask
 
     task carry(input real now);
-        real c1_now, a_now, t_now;
-        c1_now = c1_at(now);
-        a_now = node_a_at(now);
-        t_now = vtune_at(now);
-        c1_v = c1_now;
-        node_a_v = a_now;
-        vtune_v = t_now;
+        real dt, e1, e2, e3, e4;
+        dt = now - segment_start;
+        e1 = amplitude_1 == 0.0 ? 0.0 : amplitude_1 * $exp(rate_1 * dt);
+        e2 = amplitude_2 == 0.0 ? 0.0 : amplitude_2 * $exp(rate_2 * dt);
+        e3 = amplitude_3 == 0.0 ? 0.0 : amplitude_3 * $exp(rate_3 * dt);
+        e4 = amplitude_4 == 0.0 ? 0.0 : amplitude_4 * $exp(rate_4 * dt);
+        c1_v = state(0, dt, e1, e2, e3, e4);
+        node_a_v = state(1, dt, e1, e2, e3, e4);
+        vtune_v = state(2, dt, e1, e2, e3, e4);
+        memory_v = state(3, dt, e1, e2, e3, e4);
+        gate_v = state(4, dt, e1, e2, e3, e4);
         segment_start = now;
     endtask
 
+    function real state(input int row, input real dt, input real e1, input real e2, input real e3,
+                        input real e4);
+        return eigenvector[mode][row][0] * (amplitude_0 + drive_0 * dt)
+             + eigenvector[mode][row][1] * (e1 + relaxed_1) + eigenvector[mode][row][2] * (e2 + relaxed_2)
+             + eigenvector[mode][row][3] * (e3 + relaxed_3) + eigenvector[mode][row][4] * (e4 + relaxed_4);
+    endfunction
+
     // SEGMENT COEFFICIENTS
     task prepare();
-        real modal_0, modal_1, modal_2, drive_0, drive_1, drive_2, gain;
-        modal_0 = eigenvector_inverse[mode][0][0] * c1_v + eigenvector_inverse[mode][0][1] * node_a_v
-                + eigenvector_inverse[mode][0][2] * vtune_v;
-        modal_1 = eigenvector_inverse[mode][1][0] * c1_v + eigenvector_inverse[mode][1][1] * node_a_v
-                + eigenvector_inverse[mode][1][2] * vtune_v;
-        modal_2 = eigenvector_inverse[mode][2][0] * c1_v + eigenvector_inverse[mode][2][1] * node_a_v
-                + eigenvector_inverse[mode][2][2] * vtune_v;
-        gain = (mode == 0) ? volts_per_amp_ns * current : 0.0;
+        real gain;
+        amplitude_0 = modal(0);
+        gain = (mode != 1) ? volts_per_amp_ns * current : 0.0;
         drive_0 = eigenvector_inverse[mode][0][1] * gain;
-        drive_1 = eigenvector_inverse[mode][1][1] * gain;
-        drive_2 = eigenvector_inverse[mode][2][1] * gain;
         rate_1 = eigenvalue[mode][1];
         rate_2 = eigenvalue[mode][2];
+        rate_3 = eigenvalue[mode][3];
+        rate_4 = eigenvalue[mode][4];
 
-        // modal 0 integrates, modes 1 and 2 relax to -drive / rate
-        c1_offset   = eigenvector[mode][0][0] * modal_0 - eigenvector[mode][0][1] * drive_1 / rate_1
-                    - eigenvector[mode][0][2] * drive_2 / rate_2;
-        c1_ramp     = eigenvector[mode][0][0] * drive_0;
-        c1_weight_1 = eigenvector[mode][0][1] * (modal_1 + drive_1 / rate_1);
-        c1_weight_2 = eigenvector[mode][0][2] * (modal_2 + drive_2 / rate_2);
-        a_offset    = eigenvector[mode][1][0] * modal_0 - eigenvector[mode][1][1] * drive_1 / rate_1
-                    - eigenvector[mode][1][2] * drive_2 / rate_2;
-        a_ramp      = eigenvector[mode][1][0] * drive_0;
-        a_weight_1  = eigenvector[mode][1][1] * (modal_1 + drive_1 / rate_1);
-        a_weight_2  = eigenvector[mode][1][2] * (modal_2 + drive_2 / rate_2);
-        t_offset    = eigenvector[mode][2][0] * modal_0 - eigenvector[mode][2][1] * drive_1 / rate_1
-                    - eigenvector[mode][2][2] * drive_2 / rate_2;
-        t_ramp      = eigenvector[mode][2][0] * drive_0;
-        t_weight_1  = eigenvector[mode][2][1] * (modal_1 + drive_1 / rate_1);
-        t_weight_2  = eigenvector[mode][2][2] * (modal_2 + drive_2 / rate_2);
+        // modes 1 to 4 relax to -drive / rate, where drive is their share of the current
+        relaxed_1 = -eigenvector_inverse[mode][1][1] * gain / rate_1;
+        relaxed_2 = -eigenvector_inverse[mode][2][1] * gain / rate_2;
+        relaxed_3 = -eigenvector_inverse[mode][3][1] * gain / rate_3;
+        relaxed_4 = -eigenvector_inverse[mode][4][1] * gain / rate_4;
+        amplitude_1 = modal(1) - relaxed_1;
+        amplitude_2 = modal(2) - relaxed_2;
+        amplitude_3 = modal(3) - relaxed_3;
+        amplitude_4 = modal(4) - relaxed_4;
+
+        a_offset   = offset(1);
+        a_ramp     = eigenvector[mode][1][0] * drive_0;
+        a_weight_1 = eigenvector[mode][1][1] * amplitude_1;
+        a_weight_2 = eigenvector[mode][1][2] * amplitude_2;
+        a_weight_3 = eigenvector[mode][1][3] * amplitude_3;
+        a_weight_4 = eigenvector[mode][1][4] * amplitude_4;
+        t_offset   = offset(2);
+        t_ramp     = eigenvector[mode][2][0] * drive_0;
+        t_weight_1 = eigenvector[mode][2][1] * amplitude_1;
+        t_weight_2 = eigenvector[mode][2][2] * amplitude_2;
+        t_weight_3 = eigenvector[mode][2][3] * amplitude_3;
+        t_weight_4 = eigenvector[mode][2][4] * amplitude_4;
+
+        // the gate network passes gate_direct of vtune at once and the rest through its state
+        e_offset   = gate_direct * t_offset + (1.0 - gate_direct) * offset(4);
+        e_ramp     = gate_direct * t_ramp + (1.0 - gate_direct) * eigenvector[mode][4][0] * drive_0;
+        e_weight_1 = gate_direct * t_weight_1 + (1.0 - gate_direct) * eigenvector[mode][4][1] * amplitude_1;
+        e_weight_2 = gate_direct * t_weight_2 + (1.0 - gate_direct) * eigenvector[mode][4][2] * amplitude_2;
+        e_weight_3 = gate_direct * t_weight_3 + (1.0 - gate_direct) * eigenvector[mode][4][3] * amplitude_3;
+        e_weight_4 = gate_direct * t_weight_4 + (1.0 - gate_direct) * eigenvector[mode][4][4] * amplitude_4;
 
         segment++;
         quiet_after = 1e30;
-        if (t_ramp == 0.0)
-            quiet_after = segment_start + quiet_time(t_weight_1, rate_1) + quiet_time(t_weight_2, rate_2);
+        if (t_ramp == 0.0 && e_ramp == 0.0)
+            quiet_after = segment_start + quiet_time(t_weight_1, e_weight_1, rate_1)
+                        + quiet_time(t_weight_2, e_weight_2, rate_2)
+                        + quiet_time(t_weight_3, e_weight_3, rate_3)
+                        + quiet_time(t_weight_4, e_weight_4, rate_4);
     endtask
 
-    function real quiet_time(input real weight, input real rate);
+    function real modal(input int row);
+        return eigenvector_inverse[mode][row][0] * c1_v + eigenvector_inverse[mode][row][1] * node_a_v
+             + eigenvector_inverse[mode][row][2] * vtune_v + eigenvector_inverse[mode][row][3] * memory_v
+             + eigenvector_inverse[mode][row][4] * gate_v;
+    endfunction
+
+    function real offset(input int row);
+        return eigenvector[mode][row][0] * amplitude_0 + eigenvector[mode][row][1] * relaxed_1
+             + eigenvector[mode][row][2] * relaxed_2 + eigenvector[mode][row][3] * relaxed_3
+             + eigenvector[mode][row][4] * relaxed_4;
+    endfunction
+
+    function real quiet_time(input real first, input real second, input real rate);
         real size;
-        size = weight < 0.0 ? -weight : weight;
+        size = magnitude(first) > magnitude(second) ? magnitude(first) : magnitude(second);
         return size > 1e-10 ? $ln(size / 1e-10) / -rate : 0.0;
     endfunction
 

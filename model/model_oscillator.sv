@@ -56,12 +56,12 @@ module model_oscillator;
     function real frequency_at(input real now);
         if (!running) return 0.0;
         if (now >= filter.quiet_after) return quiet_rate();
-        return frequency_ghz(filter.vtune_at(now));
+        return frequency_ghz(filter.effective_at(now));
     endfunction
 
     function real quiet_rate();
         if (quiet_segment != filter.segment) begin
-            quiet_frequency = frequency_ghz(filter.t_offset);
+            quiet_frequency = frequency_ghz(filter.e_offset);
             quiet_segment = filter.segment;
         end
         return quiet_frequency;
@@ -76,16 +76,16 @@ module model_oscillator;
         real width, start, middle, volts, sum;
         if (!running || to <= from) return 0.0;
         if (from >= filter.quiet_after) return quiet_rate() * (to - from);
-        if (filter.settled(from, to)) return frequency_ghz(filter.vtune_at(from)) * (to - from);
+        if (filter.settled(from, to)) return frequency_ghz(filter.effective_at(from)) * (to - from);
         pieces = $rtoi((to - from) / 3.5) + 1;
         width = (to - from) / pieces;
         sum = 0.0;
         for (int p = 0; p < pieces; p++) begin
             start = from + p * width;
             middle = start + 0.5 * width;
-            volts = filter.vtune_at(middle);
+            volts = filter.effective_at(middle);
             sum += frequency_ghz(volts) * width
-                 + local_slope * (filter.vtune_integral(start, start + width) - volts * width);
+                 + local_slope * (filter.effective_integral(start, start + width) - volts * width);
         end
         return sum;
     endfunction
@@ -154,13 +154,13 @@ module model_oscillator;
         need = target - phase;
         edge_time = now;
         if (need > 0.0) begin
-            edge_time = now + need / frequency_ghz(filter.vtune_at(now));
+            edge_time = now + need / frequency_ghz(filter.effective_at(now));
             reached_cycles = cycles_between(now, edge_time);
-            rate = frequency_ghz(filter.vtune_at(edge_time));
+            rate = frequency_ghz(filter.effective_at(edge_time));
             for (int i = 0; i < 20; i++) begin
                 step = (need - reached_cycles) / rate;
                 if (edge_time + step < now) step = now - edge_time;
-                moved_rate = frequency_ghz(filter.vtune_at(edge_time + step));
+                moved_rate = frequency_ghz(filter.effective_at(edge_time + step));
                 reached_cycles += 0.5 * (rate + moved_rate) * step;
                 edge_time += step;
                 rate = moved_rate;

@@ -6,6 +6,8 @@ package model_parameters;
     localparam int BANDS      = 32;
     localparam int CODES      = 64;
     localparam int TAPS       = 17;
+    localparam int STATES     = 5;      // C1, node A, vtune, pump memory, gate
+    localparam int MODES      = 3;      // node A free with the pump on, held, free with the pump off
 
     // FREQUENCY PLAN
     real reference_period_ns;
@@ -25,11 +27,13 @@ package model_parameters;
     real slope_fraction;
     real switching_charge_c;
     real reset_overlap_ns;
+    real memory_conductance_s;
 
-    // FILTER MODES (mode 0 with node A free, mode 1 with node A held)
-    real eigenvalue [2][3];         // 1/ns
-    real eigenvector [2][3][3];
-    real eigenvector_inverse [2][3][3];
+    // FILTER MODES
+    real eigenvalue [MODES][STATES];        // 1/ns
+    real eigenvector [MODES][STATES][STATES];
+    real eigenvector_inverse [MODES][STATES][STATES];
+    real gate_direct;                       // share of vtune that reaches the oscillator at once
     real volts_per_amp_ns;          // 1e-9 / C2
     real volts_per_coulomb;         // 1 / C2
     real initial_v;
@@ -44,6 +48,8 @@ package model_parameters;
     real divider_delay_ns;
 
     int  loaded_keys;
+    int  modes_read;
+    bit  gate_read;
 
     // Reads one file. With curves_only set, its tuning curves go to set 1 and the rest is
     // ignored, so that a second file can hold the calibration curves.
@@ -53,6 +59,8 @@ package model_parameters;
         real   value;
 
         set = curves_only ? 1 : 0;
+        modes_read = 0;
+        gate_read = 0;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
         loaded_keys = 0;
@@ -97,13 +105,20 @@ package model_parameters;
             else if (key == "slope_fraction") slope_fraction = read_real(fd, key);
             else if (key == "switching_charge_c") switching_charge_c = read_real(fd, key);
             else if (key == "reset_overlap_ns") reset_overlap_ns = read_real(fd, key);
+            else if (key == "memory_conductance_s") memory_conductance_s = read_real(fd, key);
             else if (key == "mode") begin
                 mode = read_int(fd, key);
-                for (i = 0; i < 3; i++) eigenvalue[mode][i] = read_real(fd, key);
-                for (i = 0; i < 3; i++)
-                    for (j = 0; j < 3; j++) eigenvector[mode][i][j] = read_real(fd, key);
-                for (i = 0; i < 3; i++)
-                    for (j = 0; j < 3; j++) eigenvector_inverse[mode][i][j] = read_real(fd, key);
+                if (mode < 0 || mode >= MODES) $fatal(1, "model parameters: filter mode %0d", mode);
+                for (i = 0; i < STATES; i++) eigenvalue[mode][i] = read_real(fd, key);
+                for (i = 0; i < STATES; i++)
+                    for (j = 0; j < STATES; j++) eigenvector[mode][i][j] = read_real(fd, key);
+                for (i = 0; i < STATES; i++)
+                    for (j = 0; j < STATES; j++) eigenvector_inverse[mode][i][j] = read_real(fd, key);
+                modes_read++;
+            end
+            else if (key == "gate_direct") begin
+                gate_direct = read_real(fd, key);
+                gate_read = 1;
             end
             else if (key == "volts_per_amp_ns") volts_per_amp_ns = read_real(fd, key);
             else if (key == "volts_per_coulomb") volts_per_coulomb = read_real(fd, key);
@@ -119,6 +134,8 @@ package model_parameters;
         end
 
         if (key != "end") $fatal(1, "model parameters: %s ends before its end line", path);
+        if (!curves_only && (modes_read != MODES || !gate_read))
+            $fatal(1, "model parameters: %s lacks filter modes or gate_direct", path);
         $fclose(fd);
     endtask
 

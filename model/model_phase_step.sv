@@ -103,6 +103,8 @@ module model_phase_step;
         analog.filter.c1_v = c1_v;
         analog.filter.node_a_v = node_a_v;
         analog.filter.vtune_v = vtune_v;
+        analog.filter.memory_v = node_a_v;
+        analog.filter.gate_v = vtune_v;
         analog.filter.prepare();
         analog.update(0.0);
     endtask

@@ -71,10 +71,107 @@ def test_filter_step_matches_the_closed_form(tmp_path, parameters):
 
 
 def test_filter_modes_are_the_network_poles(parameters):
-    values, _, _ = model.network_modes(parameters["filter"], held=False)
+    values, _, _ = model.network_modes(parameters["filter"], model.PUMPING)
     poles = sorted(-values[values != 0] * 1e9 / (2 * np.pi))
     assert poles[0] == pytest.approx(5.7e6, rel=0.02)
     assert poles[1] == pytest.approx(54e6, rel=0.02)
+
+
+# PUMP MEMORY AND GATE NETWORK
+def with_entries(parameters, pump=None, vco=None):
+    changed = json.loads(json.dumps(parameters))
+    changed["pump"].update(pump or {})
+    changed["vco"].update(vco or {})
+    return changed
+
+
+def rk4(matrix, state, step, count):
+    """States of dx/dt = matrix x at every step, by the classical Runge-Kutta rule."""
+    states = []
+    for _ in range(count):
+        k1 = matrix @ state
+        k2 = matrix @ (state + 0.5 * step * k1)
+        k3 = matrix @ (state + 0.5 * step * k2)
+        k4 = matrix @ (state + step * k3)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        states.append(state)
+    return np.array(states)
+
+
+@pytest.mark.parametrize("conductance", [4e-6, -4e-6])
+def test_memory_current_after_a_step_of_node_a_carries_the_known_charge(tmp_path, parameters, conductance):
+    time = 150e-9
+    changed = with_entries(parameters, pump={"memory_conductance_s": conductance, "memory_time_s": time})
+    output = run_bench(tmp_path, "memory_tb", model.model_text(changed))
+    held = np.array([[float(x) for x in line.split()[1:]] for line in output.splitlines()
+                     if line.startswith("HELD")])
+    after, current = held[:, 0] * 1e-9, held[:, 1]
+    assert current == pytest.approx(conductance * 0.1 * np.exp(-after / time), rel=1e-6, abs=1e-15)
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(after)) + current[0] * after[0]
+    tail = conductance * 0.1 * time * np.exp(-after[-1] / time)
+    assert charge + tail == pytest.approx(conductance * 0.1 * time, rel=1e-4)
+
+
+@pytest.mark.parametrize("conductance", [6e-6, -6e-6])
+def test_free_network_with_memory_follows_the_state_equations(tmp_path, parameters, conductance):
+    changed = with_entries(parameters, pump={"memory_conductance_s": conductance, "memory_time_s": 120e-9})
+    output = run_bench(tmp_path, "memory_tb", model.model_text(changed))
+    free = np.array([[float(x) for x in line.split()[1:]] for line in output.splitlines()
+                     if line.startswith("FREE")])
+    matrix = model.network_matrix(changed["filter"], model.PUMPING, (conductance, 120e-9))
+    start = np.full(5, 0.6)
+    start[1] += 20e-15 / changed["filter"]["c2_f"]
+    states = rk4(matrix, start, 5e-12, 1000 * 100)[999::1000]
+    assert free[:, 1] == pytest.approx(states[:, 1], abs=2e-9)
+    assert free[:, 2] == pytest.approx(states[:, 2], abs=2e-9)
+    plain = rk4(model.network_matrix(changed["filter"], model.PUMPING), start, 5e-12, 1000 * 100)[999::1000]
+    assert np.max(np.abs(plain[:, 1] - states[:, 1])) > 1e-5
+
+
+@pytest.mark.parametrize("zero_hz", [None, 80e6])
+def test_gate_network_step_response(tmp_path, parameters, zero_hz):
+    pole = 35e6
+    changed = with_entries(parameters, vco={"gate_pole_hz": pole, "gate_zero_hz": zero_hz})
+    output = run_bench(tmp_path, "gate_tb", flat_band_text(changed, 3.6e9, slope=0.2e9))
+    rows = np.array([[float(x) for x in line.split()[1:]] for line in output.splitlines()
+                     if line.startswith("GATE")])
+    after = rows[:, 0] * 1e-9
+    network = changed["filter"]
+    slow = network["r3_ohm"] * (network["c3_f"] + network["load_f"])
+    fast = 1 / (2 * np.pi * pole)
+    vtune = 0.5 + 0.1 * (1 - np.exp(-after / slow))
+    state = 0.5 + 0.1 * (1 - (slow * np.exp(-after / slow) - fast * np.exp(-after / fast)) / (slow - fast))
+    direct = 0.0 if zero_hz is None else pole / zero_hz
+    effective = direct * vtune + (1 - direct) * state
+    assert rows[:, 1] == pytest.approx(vtune, abs=1e-9)
+    assert rows[:, 2] == pytest.approx(effective, abs=1e-9)
+    assert rows[:, 3] * 1e9 == pytest.approx(3.6e9 + 0.2e9 * (effective - 0.6), rel=1e-12)
+    assert np.max(np.abs(effective - vtune)) > 5e-3
+
+
+def test_absent_memory_and_gate_leave_the_model_as_before(parameters):
+    plain = model.model_text(parameters)
+    zeros = with_entries(parameters, pump={"memory_conductance_s": 0.0, "memory_time_s": 0.0})
+    assert model.model_text(zeros) == plain
+    assert "gate_direct 1.0" in plain and "memory_conductance_s 0.0" in plain
+
+
+@pytest.mark.parametrize("pump, vco", [({"memory_time_s": -1e-7, "memory_conductance_s": 1e-6}, {}),
+                                       ({"memory_conductance_s": "much"}, {}),
+                                       ({}, {"gate_zero_hz": 80e6}),
+                                       ({}, {"gate_pole_hz": -35e6}),
+                                       ({}, {"gate_pole_hz": 35e6, "gate_zero_hz": 0.0})])
+def test_garbled_memory_or_gate_entries_fail(parameters, pump, vco):
+    with pytest.raises(model.ModelError):
+        model.check_parameters(with_entries(parameters, pump=pump, vco=vco))
+
+
+def test_gate_pole_costs_its_phase_in_the_margin(parameters):
+    plain = model.loop_point(parameters, 14, 34, 3.6e9)
+    gated = model.loop_point(with_entries(parameters, vco={"gate_pole_hz": 35e6}), 14, 34, 3.6e9)
+    lag = np.degrees(np.arctan(plain["bandwidth"] / 35e6))
+    assert plain["margin"] - gated["margin"] == pytest.approx(lag, rel=0.05)
+    assert gated["bandwidth"] == pytest.approx(plain["bandwidth"], rel=0.01)
 
 
 # PUMP
@@ -119,11 +216,13 @@ def test_switching_kick_follows_the_reset_in_either_order(tmp_path, parameters, 
 
 
 # OSCILLATOR
-def flat_band_text(parameters, frequency):
+def flat_band_text(parameters, frequency, slope=0.0):
+    """Model text whose band 0 runs at `frequency` at 0.6 V with `slope` in Hz/V."""
     lines = model.model_text(parameters).splitlines()
-    points = len(parameters["vco"]["tune_v"])
-    flat = " ".join(["band 0"] + [repr(frequency / 1e9)] * points + ["0.0"] * points)
-    return "\n".join(flat if line.startswith("band 0 ") else line for line in lines) + "\n"
+    volts = parameters["vco"]["tune_v"]
+    band = " ".join(["band 0"] + [repr((frequency + slope * (v - 0.6)) / 1e9) for v in volts]
+                    + [repr(slope / 1e9)] * len(volts))
+    return "\n".join(band if line.startswith("band 0 ") else line for line in lines) + "\n"
 
 
 def test_edge_of_a_constant_frequency(tmp_path, parameters):
@@ -345,7 +444,7 @@ def test_phase_step_loads_vtune_apart_from_node_a(tmp_path, parameters, step_v):
     assert lifted[0] == pytest.approx(base[0], abs=5e-15)
 
     curve = model.TuningCurve(parameters["vco"]["tune_v"], parameters["vco"]["freq_hz"][band])
-    values, vectors = np.linalg.eig(model.network_matrix(parameters["filter"], held=False))
+    values, vectors = np.linalg.eig(model.network_matrix(parameters["filter"], model.PUMPING)[:3, :3])
     weights = np.linalg.solve(vectors, [0.0, 0.0, step_v])
     span = 1 / parameters["reference_hz"] + model.STEP_PUMP_LEAD + base[1] - base[0]
     integral = sum(vectors[2, k] * weights[k] * (span if abs(values[k]) < 1 else
