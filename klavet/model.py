@@ -423,7 +423,7 @@ RELOCK_LIMIT_PPM = 10.0
 ERROR_WINDOW = 64
 RESOLUTION_BANDWIDTH = 100e3
 
-WORKERS = 4
+WORKERS = 2
 TARGETS_HZ = tuple(3.52e9 + 10e6 * k for k in range(17))
 
 REPORT = re.compile(r"^REPORT (\S+) (.*)$", re.M)
@@ -499,12 +499,19 @@ def parse_reports(output):
 
 
 def start_lines(ratio, spread, trim=None, band=None):
+    """Reset, the overrides, ratio and enable, then wait for lock.
+
+    A band alone makes the logic skip its band search and measure the gain of that band, and
+    a band with a trim skips the gain measurement as well.
+    """
     control = CTRL_ENABLE | (CTRL_SPREAD if spread else 0)
     lines = ["reset 4", "write 0 00000000"]
+    word = 0
     if trim is not None:
-        word = TRIM_OVERRIDE | trim << 16
-        if band is not None:
-            word |= BAND_OVERRIDE | band
+        word |= TRIM_OVERRIDE | trim << 16
+    if band is not None:
+        word |= BAND_OVERRIDE | band
+    if word:
         lines.append(f"write {CAL_OVERRIDE} {word:08x}")
     lines += [f"write {RATIO} {ratio_word(ratio):08x}", f"write {CTRL} {control:08x}",
               f"until_locked {LOCK_LIMIT}", "report locked"]
@@ -633,28 +640,31 @@ def locked_case(model, target, spread, trim=None, band=None):
 
 
 def loop_cases(model, targets=TARGETS_HZ):
-    """Every target, spread off and on. The Kvco measurement depends on the band alone, so it
-    runs in full once for each band that the search picks. The other cases of that band load
-    the band of their own search and that trim through the override."""
+    """Every target, spread off and on, each in the band that the logic's search gives it.
+
+    The search runs once for every case, and no other run chooses a band. The gain
+    measurement depends on the band alone, so the first case of each band loads that band
+    and lets the logic measure its gain and set the trim. The other cases of the band load
+    the band and that trim.
+    """
     cases = [(target, spread) for target in targets for spread in (False, True)]
     bands = search_bands(model, cases)
     first = {}
     for index, band in enumerate(bands):
         first.setdefault(band, index)
     with ThreadPoolExecutor(WORKERS) as pool:
-        full = dict(zip(first.values(), pool.map(lambda i: locked_case(model, *cases[i]),
-                                                 first.values())))
-    trims = {bands[i]: result["trim"] for i, result in full.items()}
-    rest = [i for i in range(len(cases)) if i not in full]
+        measured = dict(zip(first.values(), pool.map(
+            lambda i: locked_case(model, *cases[i], band=bands[i]), first.values())))
+    trims = {bands[i]: result["trim"] for i, result in measured.items()}
+    rest = [i for i in range(len(cases)) if i not in measured]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = dict(zip(rest, pool.map(
             lambda i: locked_case(model, *cases[i], trim=trims[bands[i]], band=bands[i]), rest)))
-    results.update(full)
+    results.update(measured)
     ordered = [results[i] for i in range(len(cases))]
     for index, result in enumerate(ordered):
         if result["band"] != bands[index]:
-            raise ModelError(f"{result['name']}: band {result['band']} after the search gave "
-                             f"{bands[index]}")
+            raise ModelError(f"{result['name']}: band {result['band']} where band {bands[index]} was loaded")
     return ordered
 
 

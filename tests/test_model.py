@@ -1,6 +1,8 @@
 import json
 import re
 import shutil
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -553,3 +555,57 @@ def test_model_step_less_its_own_phase_is_smooth(tmp_path, parameters):
     residual = np.std(np.diff((error - own)[100:]))
     assert raw > 100e-12
     assert residual < 5e-12
+
+
+# ONE CALIBRATION PATH
+def spec_limits():
+    with open(ROOT / "signoff" / "klavet.limits.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return rows
+
+
+def nearest_tie(parameters):
+    """The case whose search target lies nearest the midpoint of two neighbouring bands at the
+    0.60 V tap, with those two bands."""
+    tune = list(parameters["vco"]["tune_v"])
+    centre = np.array(parameters["vco"]["freq_hz"])[:, tune.index(0.60)]
+    best = None
+    for target in model.TARGETS_HZ:
+        for spread in (False, True):
+            aim = target * (loop.SPREAD_CENTRE if spread else 1.0)
+            low = int(np.searchsorted(centre, aim)) - 1
+            distance = abs((centre[low] + centre[low + 1]) / 2 - aim)
+            if best is None or distance < best[0]:
+                best = (distance, target, spread, low)
+    return best[1:]
+
+
+def test_a_case_near_a_band_tie_holds_its_rows_in_either_band(tmp_path):
+    """The curves move by 0.5 MHz either way. The search picks one of the two neighbouring
+    bands, and a calibration in each of them holds every row of its case."""
+    typical = model.load_parameters(ROOT / "tests" / "cases" / "model_typical.json")
+    target, spread, low = nearest_tie(typical)
+    moved = {}
+    for shift in (-0.5e6, 0.5e6):
+        changed = json.loads(json.dumps(typical))
+        changed["vco"]["freq_hz"] = (np.array(changed["vco"]["freq_hz"]) + shift).tolist()
+        moved[shift] = model.Model(changed, tmp_path / f"shift_{shift:+.0e}")
+        assert model.search_bands(moved[shift], [(target, spread)])[0] in (low, low + 1)
+    with ThreadPoolExecutor(2) as pool:
+        cases = list(pool.map(lambda pair: model.locked_case(pair[0], target, spread, band=pair[1]),
+                              ((moved[-0.5e6], low), (moved[0.5e6], low + 1))))
+    limits = spec_limits()
+    for case, band in zip(cases, (low, low + 1)):
+        assert case["band"] == band
+        assert limits["bandwidth_low"]["min"] <= case["bandwidth"] / 1e6 <= limits["bandwidth_high"]["max"]
+        assert case["margin"] >= limits["phase_margin"]["min"]
+        assert case["node_a_min"] >= limits["tune_window_low"]["min"]
+        assert case["node_a_max"] <= limits["tune_window_high"]["max"]
+
+
+def test_a_loaded_band_skips_the_search_and_a_loaded_trim_the_gain_count():
+    lines = model.start_lines(12.0, False, band=17)
+    assert f"write {model.CAL_OVERRIDE} {model.BAND_OVERRIDE | 17:08x}" in lines
+    lines = model.start_lines(12.0, True, trim=35, band=17)
+    assert f"write {model.CAL_OVERRIDE} {model.TRIM_OVERRIDE | 35 << 16 | model.BAND_OVERRIDE | 17:08x}" in lines
+    assert not any(line.startswith(f"write {model.CAL_OVERRIDE} ") for line in model.start_lines(12.0, False))
