@@ -51,14 +51,12 @@ C3 = "0.5p"
 EXTREMES = {"cold": -40.0, "hot": 125.0}
 
 # PUMP
+# The charge law runs on a vtune load of 0.7 pF, the oscillator's input measured at the lock
+# voltage at the three corners (0.68 to 0.72 pF), because the band in use is known only
+# after the tuning runs.
 NODE_A = 0.6
 CODE_MEASURED = 33
-UNIT_CURRENT = 2.8e-6
-NOMINAL_BLEED = 0.25
-VARACTOR_LOAD = "0.44p"
-
-# CHARGE LAW RUN
-FIRST_EDGE, LEADS, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_LEADS, blocks.CHARGE_STEP
+CHARGE_LOAD = 0.7e-12
 
 # PRESET
 COMPARATOR_TAPS = (0, 8, 16)
@@ -76,6 +74,9 @@ OSCILLATOR_NETS = {"vdd": "vdd", "vdd_osc": "vdd_osc", "vss": "0", "vtune": "vtu
 # first operating point, which gmin stepping then solves, so that warning alone does not.
 FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|could not find|aborted|"
                      r"no such vector|not converge", re.I)
+
+# A transient that starts from ngspice's fallback can leave the pump's replica loop unsettled
+FALLBACK = re.compile(r"^Note: Transient op started", re.M)
 
 
 class BenchError(RuntimeError):
@@ -238,6 +239,8 @@ def run_deck(corner, step, name, template, fields):
     err_path.unlink()
     (corner.folder / f"{name}.log").write_text(log)
     failed = [line for line in log.splitlines() if FAILURE.search(line)]
+    if FALLBACK.search(log):
+        failed.append("the operating point came from the transient fallback")
     code = os.waitstatus_to_exitcode(status)
     if code != 0 or failed:
         raise BenchError(f"{name}: ngspice failed: {' | '.join(failed[:3]) or code}")
@@ -306,26 +309,23 @@ def pump_currents(corner, kit):
     return blocks.pump_currents(current)
 
 
-def charge_schedule(vdd):
-    """Divider PWL, fixture PWL, measured windows with their leads, and the stop time."""
-    icp = CODE_MEASURED * UNIT_CURRENT
-    return blocks.charge_schedule(vdd, icp, NOMINAL_BLEED * icp, REF_PERIOD)
-
-
 def charge_run(corner, kit):
-    """Charge of each measured cycle and the reset overlap, at CODE_MEASURED."""
-    divider, fixture, measured, stop = charge_schedule(corner.vdd)
-    pwl = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)  # noqa: E731
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), VDD=corner.vdd, FIRST_EDGE=f"{FIRST_EDGE:.4e}",
-                  HIGH=f"{REF_PERIOD / 2 - 100e-12:.6e}", PERIOD=f"{REF_PERIOD:.6e}",
-                  DIVIDER=pwl(divider), FIXTURE=pwl(fixture), LOAD=VARACTOR_LOAD, NODE_A=NODE_A,
-                  TIES=ties(bits("t", CODE_MEASURED, 6) | {"cp_en": 1}),
-                  STEP=CHARGE_STEP, STOP=f"{stop:.6e}")
-    run_deck(corner, "charge", "charge", "charge.sp", fields)
-    time, wave = measure.read_wrdata(corner.folder / "charge.txt", ["current", "up", "dn"])
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"charge: the run ends at {time[-1] * 1e9:.2f} ns")
-    return blocks.lead_charges(time, wave, measured, corner.vdd / 2)
+    """Lead, charge and up-pulse width of every cycle of the lock charge run at CODE_MEASURED."""
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
+                  TIES=ties(bits("t", CODE_MEASURED, 6) | {"cp_en": 1}))
+    run = lambda name, template, own: run_deck(corner, "charge", name, template, own)  # noqa: E731
+    return blocks.lock_charge_run(run, corner.folder, fields, corner.vdd, REF_PERIOD, CODE_MEASURED,
+                                  NODE_A, CHARGE_LOAD)
+
+
+def pump_memory(corner, kit):
+    """The pump's memory from its output admittance, enabled and idle at CODE_MEASURED."""
+    levels = bits("t", CODE_MEASURED, 6) | {"cp_en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), TIES=ties(levels),
+                  NODE_A=NODE_A, POINTS=blocks.MEMORY_POINTS, LOW=blocks.MEMORY_LOW, HIGH=blocks.MEMORY_HIGH)
+    run_deck(corner, "memory", "memory", "memory.sp", fields)
+    frequency, (real_part, _) = blocks.sweep_table(corner.folder / "memory.txt", 2)
+    return blocks.memory_fit(frequency, real_part)
 
 
 # FILTER, LOAD AND PRESET
@@ -380,11 +380,13 @@ def measure_blocks(corner):
     try:
         charge_job = pool.submit(charge_run, corner, kit)
         pump_job = pool.submit(pump_currents, corner, kit)
+        memory_job = pool.submit(pump_memory, corner, kit)
         preset_job = pool.submit(preset, corner, kit)
         filter_job = pool.submit(filter_parts, corner, kit)
         tuning_jobs = [pool.submit(tuning_curve, corner, kit, band) for band in range(32)]
         up, down, bleed = pump_job.result()
         leads, charges, resets = charge_job.result()
+        memory = memory_job.result()
         taps, offsets = preset_job.result()
         parts = filter_job.result()
         curves, drifts = zip(*(job.result() for job in tuning_jobs))
@@ -411,16 +413,24 @@ def measure_blocks(corner):
     figures.update(band=band, vtune_lock_v=vtune, vtune_load_pf=load * 1e12)
 
     # charge law at CODE_MEASURED
-    reset = float(np.mean(resets))
-    law = blocks.charge_law(leads, charges, up[CODE_MEASURED], down[CODE_MEASURED],
-                            bleed[CODE_MEASURED], reset, REF_PERIOD)
+    law = blocks.lock_charge_law(leads, charges, resets, up[CODE_MEASURED], down[CODE_MEASURED],
+                                 bleed[CODE_MEASURED], REF_PERIOD)
+    lock = resets[blocks.LOCK_CYCLES - blocks.LOCK_AVERAGED:blocks.LOCK_CYCLES]
     figures.update(slope_fraction=law["slope_fraction"],
                    switching_charge_fc=law["switching_charge_c"] * 1e15,
+                   zero_charge_lead_ps=law["zero_charge_lead_s"] * 1e12,
+                   lock_charge_fc=law["lock_charge_c"] * 1e15,
+                   lock_lead_spread_ps=law["lock_lead_spread_s"] * 1e12,
                    charge_affine_error_pct=law["affine_error_pct"],
-                   reset_pulse_ps=reset * 1e12, reset_pulse_min_ps=resets.min() * 1e12,
-                   reset_pulse_max_ps=resets.max() * 1e12,
+                   reset_pulse_ps=law["reset_overlap_s"] * 1e12, reset_pulse_min_ps=lock.min() * 1e12,
+                   reset_pulse_max_ps=lock.max() * 1e12,
                    pump_down_code33_ua=down[CODE_MEASURED] * 1e6,
                    bleed_fraction_code33=bleed[CODE_MEASURED] / down[CODE_MEASURED])
+    figures.update(pump_memory_us=memory["memory_conductance_s"] * 1e6,
+                   pump_memory_ns=memory["memory_time_s"] * 1e9,
+                   pump_memory_fc_per_100mv=memory["memory_conductance_s"] * 0.1 * REF_PERIOD * 1e15,
+                   pump_memory_misfit=memory["memory_misfit"],
+                   pump_output_conductance_us=memory["output_conductance_s"] * 1e6)
     figures.update({f"comparator_offset_tap{tap}_mv": offset * 1e3 for tap, offset in offsets.items()})
     figures.update(tap0_v=taps[0], tap16_v=taps[-1])
 
@@ -435,7 +445,9 @@ def measure_blocks(corner):
             "code_measured": CODE_MEASURED,
             "slope_fraction": law["slope_fraction"],
             "switching_charge_c": law["switching_charge_c"],
-            "reset_overlap_s": reset,
+            "reset_overlap_s": law["reset_overlap_s"],
+            "memory_conductance_s": memory["memory_conductance_s"],
+            "memory_time_s": memory["memory_time_s"],
         },
         "filter": dict(parts, load_f=load),
         "preset": {"taps_v": taps, "comparator_offset_v": offsets[8]},

@@ -1,8 +1,9 @@
 import re
+from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasurementError, crossings
+from .measure import MeasurementError, crossings, read_wrdata
 
 TUNE_VOLTAGES = (0.30, 0.45, 0.60, 0.75, 0.90)
 TAP_COUNT = 17
@@ -171,10 +172,12 @@ def window_charge(time, current, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
 
 
-# CHARGE LAW RUN
+# CHARGE LAW RUN AT STEADY LEADS
 # The lead is the reference edge less the divider edge, so a positive lead has the divider
 # early, as in lock. Ten cycles at a 2 ns lead let the bias lines follow the pump's activity,
-# then each lead lasts two cycles and the second is measured.
+# then each lead lasts two cycles and the second is measured. Node A is held near its set
+# voltage by a fixture. The model bench measures at the lock lead instead (below), and only
+# the loop bench still calls this.
 CHARGE_FIRST_EDGE = 8e-9
 CHARGE_SETTLE_LEAD = 2.0e-9
 CHARGE_SETTLE_CYCLES = 10
@@ -249,6 +252,165 @@ def charge_law(leads, charges, up, down, bleed, reset, period):
         "switching_charge_c": float(intercept - bleed * period - (up - down) * reset),
         "affine_error_pct": float(100 * np.max(np.abs(charges - fitted)) / span),
     }
+
+
+# CHARGE LAW AT THE LOCK LEAD
+# Node A is free on the filter and the vtune load. The divider lead follows C1, so it
+# settles at the zero-charge lead within about 40 cycles from a guess 0.3 ns off, and the
+# lock section lasts LOCK_CYCLES in all. The excursions after it give the slope, each lead
+# held for two cycles.
+LOCK_FIRST_EDGE = 4.5e-9         # the divider starts low, in the second half of its period
+LOCK_LEAD_GUESS = 2.0e-9
+LOCK_CYCLES = 110
+LOCK_AVERAGED = 20               # last lock cycles that give the zero-charge lead
+LOCK_EXCURSIONS = (-1.0e-9, -1.0e-9, 1.0e-9, 1.0e-9, -0.5e-9, -0.5e-9, 0.5e-9, 0.5e-9)
+LOCK_SETTLING = 0.15             # share of a lead error taken out each cycle
+LOCK_CAPACITANCE = 42e-12        # C1, C2, C3 and the vtune load, nominal
+LOCK_LEAD_SPREAD = 20e-12        # the lock cycles must agree on their lead within this
+UNIT_CURRENT = 2.8e-6
+CHARGE_VECTORS = ("current", "up", "dn", "ref", "div", "a")
+
+
+def lock_charge_fields(vdd, period, code, node_a_v, load_f):
+    """Fields of the lock charge deck other than PRELUDE, BIAS and TIES, and its stop time."""
+    if not 1 <= code < CODE_COUNT:
+        raise MeasurementError(f"pump code {code} is out of range")
+    gain = LOCK_SETTLING * LOCK_CAPACITANCE / (code * UNIT_CURRENT)
+    offsets = [(0.0, 0.0)]
+    for index, excursion in enumerate(LOCK_EXCURSIONS):
+        change = LOCK_FIRST_EDGE + (LOCK_CYCLES + index) * period - CHARGE_WINDOW_LEAD
+        offsets += [(change, offsets[-1][1]), (change + 100e-12, excursion * 1e9)]
+    cycles = LOCK_CYCLES + len(LOCK_EXCURSIONS)
+    stop = LOCK_FIRST_EDGE + cycles * period - CHARGE_WINDOW_LEAD + 0.1e-9
+    fields = dict(VDD=vdd, FIRST_EDGE=f"{LOCK_FIRST_EDGE:.4e}", HIGH=f"{period / 2 - 100e-12:.6e}",
+                  PERIOD=f"{period:.6e}", LEAD=f"{LOCK_LEAD_GUESS * 1e9:.4f}", GAIN=f"{gain * 1e9:.4f}",
+                  NODE_A=f"{node_a_v:.4f}", LOAD=f"{load_f:.4e}", STOP=f"{stop:.6e}",
+                  OFFSET=" ".join(f"{t:.6e} {v:.4f}" for t, v in offsets))
+    return fields, stop
+
+
+def lock_charge_cycles(time, wave, level, period):
+    """Lead, charge and up-pulse width of every cycle of a lock charge run.
+
+    The lead is read at the detector's inputs, the reference edge less the divider edge.
+    """
+    cycles = LOCK_CYCLES + len(LOCK_EXCURSIONS)
+    stop = LOCK_FIRST_EDGE + cycles * period - CHARGE_WINDOW_LEAD
+    if time[-1] < stop:
+        raise MeasurementError(f"the charge run ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    references = crossings(time, wave["ref"], level)
+    dividers = crossings(time, wave["div"], level)
+    leads, charges, resets = [], [], []
+    for cycle in range(cycles):
+        opening = LOCK_FIRST_EDGE + cycle * period - CHARGE_WINDOW_LEAD
+        closing = opening + period
+        reference = references[(references >= opening) & (references < closing)]
+        divider = dividers[(dividers >= opening) & (dividers < closing)]
+        if len(reference) != 1 or len(divider) != 1:
+            raise MeasurementError(f"cycle {cycle} holds {len(reference)} reference and "
+                                   f"{len(divider)} divider edges")
+        lead = reference[0] - divider[0]
+        up_width = pulse_width(time, wave["up"], level, reference[0] - 0.2e-9, closing)
+        down_width = pulse_width(time, wave["dn"], level, divider[0] - 0.2e-9, closing)
+        if abs(down_width - up_width - lead) > 0.15e-9:
+            raise MeasurementError(f"at a lead of {lead * 1e9:.3f} ns the down pulse is "
+                                   f"{(down_width - up_width) * 1e9:.3f} ns longer than the up pulse")
+        leads.append(lead)
+        charges.append(window_charge(time, wave["current"], opening, closing))
+        resets.append(up_width)
+    return np.array(leads), np.array(charges), np.array(resets)
+
+
+def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f):
+    """Lead, charge and up-pulse width of every cycle of the lock charge deck.
+
+    `run(name, template, fields)` runs a deck of benches/model in `folder`, and `fields`
+    holds its PRELUDE, BIAS and TIES.
+    """
+    own, _ = lock_charge_fields(vdd, period, code, node_a_v, load_f)
+    run("charge", "charge.sp", dict(fields, **own))
+    time, wave = read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
+    return lock_charge_cycles(time, wave, vdd / 2, period)
+
+
+def lock_charge_law(leads, charges, resets, up, down, bleed, period):
+    """Charge law whose zero-charge lead is the one found at lock.
+
+    The slope is fitted over the last lock cycles and the excursions. The zero-charge lead
+    is the mean lead of the last lock cycles, less their mean charge over that slope, and
+    the switching charge is what puts the law's zero there:
+    bleed*T + up*t_r - down*(t_r + slope_fraction*lead) + switching = 0.
+    """
+    leads, charges, resets = (np.asarray(x, dtype=float) for x in (leads, charges, resets))
+    count = LOCK_CYCLES + len(LOCK_EXCURSIONS)
+    if not leads.shape == charges.shape == resets.shape == (count,):
+        raise MeasurementError(f"the charge law needs {count} cycles of lead, charge and pulse width")
+    if down <= 0 or up <= 0 or bleed < 0:
+        raise MeasurementError("pump currents of the wrong sign")
+    lock = slice(LOCK_CYCLES - LOCK_AVERAGED, LOCK_CYCLES)
+    spread = np.ptp(leads[lock])
+    if spread > LOCK_LEAD_SPREAD:
+        raise MeasurementError(f"the lead has not settled at lock ({spread * 1e12:.1f} ps over "
+                               f"the last {LOCK_AVERAGED} cycles)")
+    fitted = slice(LOCK_CYCLES - LOCK_AVERAGED, count)
+    slope, intercept = np.polyfit(leads[fitted], charges[fitted], 1)
+    if slope >= 0:
+        raise MeasurementError("the charge does not fall as the divider leads further")
+    zero = float(np.mean(leads[lock]) - np.mean(charges[lock]) / slope)
+    reset = float(np.mean(resets[lock]))
+    fraction = float(-slope / down)
+    residual = charges[fitted] - (intercept + slope * leads[fitted])
+    span = abs(slope) * np.ptp(leads[fitted])
+    return {
+        "slope_fraction": fraction,
+        "switching_charge_c": float(down * (reset + fraction * zero) - bleed * period - up * reset),
+        "reset_overlap_s": reset,
+        "zero_charge_lead_s": zero,
+        "lock_charge_c": float(np.mean(charges[lock])),
+        "lock_lead_spread_s": float(spread),
+        "affine_error_pct": float(100 * np.max(np.abs(residual)) / span),
+    }
+
+
+# PUMP MEMORY
+# The pump's output current against node A with the pump idle is -G0 + g s tau / (1 + s tau)
+# - s C: its DC output conductance, a memory that follows node A's mean with time constant
+# tau, and its capacitance. The real part alone carries G0 and the memory. It is fitted from
+# MEMORY_LOW to MEMORY_HIGH, a decade above the crossover.
+MEMORY_LOW, MEMORY_HIGH, MEMORY_POINTS = 1e4, 3e7, 10    # Hz, Hz, points a decade
+MEMORY_TIMES = np.logspace(-9, -5, 801)                   # s, tried in turn
+MEMORY_FLOOR = 1e-8              # S, 0.007 fC a reference cycle for 100 mV, taken as none
+
+
+def memory_fit(frequency, real_part):
+    """Memory conductance g (S), its time constant tau (s), the DC output conductance G0 (S)
+    and the rms misfit over the largest change, from the real part of the output admittance."""
+    frequency = np.asarray(frequency, dtype=float)
+    real_part = np.asarray(real_part, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != real_part.shape or len(frequency) < 10:
+        raise MeasurementError("the memory fit needs ten points or more of frequency and admittance")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(real_part))) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the admittance sweep is not a rising run of finite numbers")
+    def fitted(time):
+        shape = (2 * np.pi * frequency * time) ** 2
+        basis = np.column_stack([np.ones_like(frequency), shape / (1 + shape)])
+        (constant, conductance), *_ = np.linalg.lstsq(basis, real_part, rcond=None)
+        misfit = float(np.sqrt(np.mean((basis @ [constant, conductance] - real_part) ** 2)))
+        return misfit, conductance, time, constant
+
+    best = min((fitted(time) for time in MEMORY_TIMES), key=lambda fit: fit[0])
+    if best[2] not in (MEMORY_TIMES[0], MEMORY_TIMES[-1]):
+        step = MEMORY_TIMES[1] / MEMORY_TIMES[0]
+        best = min((fitted(best[2] * step ** x) for x in np.linspace(-1, 1, 201)), key=lambda fit: fit[0])
+    misfit, conductance, time, constant = best
+    if abs(conductance) < MEMORY_FLOOR:
+        conductance, time = 0.0, 0.0
+    elif time in (MEMORY_TIMES[0], MEMORY_TIMES[-1]):
+        raise MeasurementError(f"the memory's time constant lies at the edge of the search ({time:.2e} s)")
+    change = max(abs(conductance), np.ptp(real_part))
+    return {"memory_conductance_s": float(conductance), "memory_time_s": float(time),
+            "output_conductance_s": float(-constant),
+            "memory_misfit": misfit / change if change > 0 else 0.0}
 
 
 # FILTER

@@ -134,6 +134,139 @@ def test_pulse_width_and_window_charge():
     assert blocks.window_charge(time, current, 3e-9, 6e-9) == pytest.approx(100e-15, rel=1e-3)
 
 
+# CHARGE LAW AT THE LOCK LEAD
+
+PERIOD = 1 / 150e6
+LOCK_PUMP = dict(up=93e-6, down=92e-6, bleed=23e-6)
+
+
+def law_zero(slope_fraction, switching, reset, up, down, bleed):
+    return (bleed * PERIOD + (up - down) * reset + switching) / (slope_fraction * down)
+
+
+def lock_waves(slope_fraction, switching, reset=0.28e-9, swap=False, jitter=2e-12, up=93e-6, down=92e-6,
+               bleed=23e-6):
+    """Reference, divider, up, dn and pump current of a lock charge run for a pump with a known
+    affine law, the lock cycles at its zero-charge lead and the excursions after them."""
+    zero = law_zero(slope_fraction, switching, reset, up, down, bleed)
+    wobble = jitter * np.sin(np.arange(blocks.LOCK_CYCLES))
+    leads = list(zero + wobble) + [zero + excursion for excursion in blocks.LOCK_EXCURSIONS]
+    count = len(leads)
+    stop = blocks.LOCK_FIRST_EDGE + count * PERIOD
+    time = np.arange(0, stop, 2e-12)
+    level = np.zeros((4, len(time)))
+    current = np.full(len(time), bleed)
+    for cycle, lead in enumerate(leads):
+        reference = blocks.LOCK_FIRST_EDGE + cycle * PERIOD
+        divider = reference - lead
+        for row, begin, end in ((0, reference, reference + 1e-9), (1, divider, divider + 1e-9),
+                                (2, reference, reference + reset), (3, divider, reference + reset)):
+            level[row, (time >= begin) & (time < end)] = 1.2
+        current[(time >= reference) & (time < reference + reset)] += up
+        current[(time >= divider) & (time < reference + reset)] -= down
+        # switching charge and the slope's shortfall as a 0.2 ns pulse after the reset
+        extra = switching + down * (1 - slope_fraction) * lead
+        current[(time >= reference + 0.5e-9) & (time < reference + 0.7e-9)] += extra / 0.2e-9
+    names = ("div", "ref") if swap else ("ref", "div")
+    wave = {names[0]: level[0], names[1]: level[1], "up": level[2], "dn": level[3], "current": current}
+    return time, wave, zero
+
+
+@pytest.mark.parametrize("slope_fraction, switching", [(0.9, 20e-15), (1.0, -5e-15)])
+def test_lock_charge_law_of_a_known_pump(slope_fraction, switching):
+    time, wave, zero = lock_waves(slope_fraction, switching)
+    leads, charges, resets = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    assert len(leads) == blocks.LOCK_CYCLES + len(blocks.LOCK_EXCURSIONS)
+    law = blocks.lock_charge_law(leads, charges, resets, LOCK_PUMP["up"], LOCK_PUMP["down"],
+                                 LOCK_PUMP["bleed"], PERIOD)
+    assert law["slope_fraction"] == pytest.approx(slope_fraction, rel=2e-3)
+    assert law["switching_charge_c"] == pytest.approx(switching, abs=0.1e-15)
+    assert law["zero_charge_lead_s"] == pytest.approx(zero, abs=0.5e-12)
+    assert law["reset_overlap_s"] == pytest.approx(0.28e-9, abs=3e-12)
+    assert law["affine_error_pct"] < 0.5
+
+
+def test_lock_charge_law_moves_with_the_currents_given():
+    time, wave, zero = lock_waves(0.9, 20e-15)
+    cycles = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    law = blocks.lock_charge_law(*cycles, LOCK_PUMP["up"], 2 * LOCK_PUMP["down"], LOCK_PUMP["bleed"], PERIOD)
+    assert law["slope_fraction"] == pytest.approx(0.45, rel=2e-3)
+    assert law["zero_charge_lead_s"] == pytest.approx(zero, abs=0.5e-12)
+
+
+def test_lock_charge_run_refuses_swapped_edges_a_short_run_and_a_missing_edge():
+    time, wave, _ = lock_waves(0.9, 20e-15, swap=True)
+    with pytest.raises(MeasurementError):
+        blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    time, wave, _ = lock_waves(0.9, 20e-15)
+    cut = time < time[-1] - 5e-9
+    with pytest.raises(MeasurementError):
+        blocks.lock_charge_cycles(time[cut], {k: v[cut] for k, v in wave.items()}, 0.6, PERIOD)
+    gap = (time > blocks.LOCK_FIRST_EDGE + 40 * PERIOD - 3e-9) & (time < blocks.LOCK_FIRST_EDGE + 40 * PERIOD)
+    wave["div"][gap] = 0.0
+    with pytest.raises(MeasurementError):
+        blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+
+
+def test_lock_charge_law_refuses_an_unsettled_lead_a_rising_charge_and_a_short_record():
+    time, wave, _ = lock_waves(0.9, 20e-15, jitter=15e-12)
+    cycles = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    with pytest.raises(MeasurementError, match="settled"):
+        blocks.lock_charge_law(*cycles, **LOCK_PUMP, period=PERIOD)
+    time, wave, _ = lock_waves(0.9, 20e-15)
+    leads, charges, resets = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    with pytest.raises(MeasurementError, match="fall"):
+        blocks.lock_charge_law(leads, -charges, resets, **LOCK_PUMP, period=PERIOD)
+    with pytest.raises(MeasurementError):
+        blocks.lock_charge_law(leads[:-1], charges[:-1], resets[:-1], **LOCK_PUMP, period=PERIOD)
+
+
+def test_lock_charge_fields_start_at_the_guess_and_step_each_excursion():
+    fields, stop = blocks.lock_charge_fields(1.2, PERIOD, 33, 0.6, 0.7e-12)
+    values = [float(v) for v in fields["OFFSET"].split()]
+    times, offsets = values[0::2], values[1::2]
+    assert offsets[0] == 0.0 and offsets[-1] == pytest.approx(blocks.LOCK_EXCURSIONS[-1] * 1e9)
+    first = blocks.LOCK_FIRST_EDGE + blocks.LOCK_CYCLES * PERIOD - blocks.CHARGE_WINDOW_LEAD
+    assert times[1] == pytest.approx(first)
+    assert float(fields["GAIN"]) == pytest.approx(blocks.LOCK_SETTLING * 42e-12 / (33 * 2.8e-6) * 1e9, rel=1e-3)
+    assert stop > first + len(blocks.LOCK_EXCURSIONS) * PERIOD - 0.2e-9
+    with pytest.raises(MeasurementError):
+        blocks.lock_charge_fields(1.2, PERIOD, 0, 0.6, 0.7e-12)
+
+
+# PUMP MEMORY
+
+def memory_admittance(frequency, conductance, time, output=0.3e-6, capacitance=100e-15):
+    s = 2j * np.pi * frequency
+    return -output + conductance * s * time / (1 + s * time) - s * capacitance
+
+
+@pytest.mark.parametrize("conductance, time", [(2e-6, 150e-9), (-0.5e-6, 40e-9)])
+def test_memory_fit_of_a_known_pump(conductance, time):
+    frequency = np.logspace(4, np.log10(3e7), 35)
+    fit = blocks.memory_fit(frequency, memory_admittance(frequency, conductance, time).real)
+    assert fit["memory_conductance_s"] == pytest.approx(conductance, rel=1e-3)
+    assert fit["memory_time_s"] == pytest.approx(time, rel=0.01)
+    assert fit["output_conductance_s"] == pytest.approx(0.3e-6, rel=1e-3)
+    assert fit["memory_misfit"] < 1e-3
+    doubled = blocks.memory_fit(frequency, memory_admittance(frequency, 2 * conductance, time).real)
+    assert doubled["memory_conductance_s"] == pytest.approx(2 * conductance, rel=1e-3)
+
+
+def test_memory_fit_of_a_pump_without_memory_and_of_garbled_sweeps():
+    frequency = np.logspace(4, np.log10(3e7), 35)
+    fit = blocks.memory_fit(frequency, memory_admittance(frequency, 0.0, 100e-9).real)
+    assert fit["memory_conductance_s"] == 0.0 and fit["memory_time_s"] == 0.0
+    with pytest.raises(MeasurementError):
+        blocks.memory_fit(frequency[:5], memory_admittance(frequency[:5], 1e-6, 1e-7).real)
+    with pytest.raises(MeasurementError):
+        blocks.memory_fit(frequency[::-1], memory_admittance(frequency, 1e-6, 1e-7).real)
+    broken = memory_admittance(frequency, 1e-6, 1e-7).real
+    broken[4] = np.nan
+    with pytest.raises(MeasurementError):
+        blocks.memory_fit(frequency, broken)
+
+
 # FILTER
 
 def test_filter_parts_from_admittances_of_a_known_network():
@@ -173,18 +306,6 @@ def test_tap_voltages_and_comparator_trip():
 
 
 # BENCH SCHEDULES AND PORTS
-
-def test_charge_schedule_puts_the_divider_ahead_by_each_lead():
-    import model as bench
-
-    divider, fixture, measured, stop = bench.charge_schedule(1.2)
-    assert [lead for *_, lead in measured] == list(bench.LEADS)
-    rising = [start for (start, low), (_, high) in zip(divider[:-1], divider[1:]) if high > low]
-    for opening, closing, reference, lead in measured:
-        edge = min(rising, key=lambda time: abs(time - (reference - lead)))
-        assert edge == pytest.approx(reference - lead, abs=1e-15)
-        assert opening < edge < reference < closing <= stop
-
 
 def test_oscillator_ports_are_read_from_the_wrapper(tmp_path, monkeypatch):
     import model as bench

@@ -1,16 +1,24 @@
-charge per reference cycle against the divider lead, and the PFD reset pulse, at one pump code
+charge per reference cycle at the lock lead with node A free, then at leads either side of it
 @PRELUDE@
 
 * REFERENCES
 @BIAS@
 
-* CLOCKS
-* Kit buffers driven through 1 kOhm with 100 ps edges. The divider is high for one prescaler
-* period, as the divider's own output is.
+* REFERENCE
 vref_source ref_source 0 pulse(0 @VDD@ @FIRST_EDGE@ 100p 100p @HIGH@ @PERIOD@)
 rref ref_source ref_in 1k
 xref_buffer ref ref_in vdd_logic 0 sg13g2_buf_1
-vdiv_source div_source 0 pwl(@DIVIDER@)
+
+* DIVIDER
+* Bench only. The divider leads the reference by the starting guess, the scheduled excursion
+* and a term that follows C1, all in ns. A cycle that leaves charge on C1 moves the next
+* lead towards the zero-charge lead, so node A stays free and the lead settles where the
+* mean charge is zero, as in lock. The term on C1 is engaged after the operating point,
+* because with it the operating point failed every stepping method.
+voffset offset 0 pwl(@OFFSET@)
+vengage engage 0 pwl(0 0 1n 1)
+bdiv div_source 0 v = @VDD@ / 2 * (1 + tanh(23 * sin(6.283185307 / @PERIOD@
++ * (time - @FIRST_EDGE@ + 1e-9 * (@LEAD@ + v(offset) + v(engage) * @GAIN@ * (v(xfilter.nz) - @NODE_A@))))))
 rdiv div_source div_in 1k
 xdiv_buffer div div_in vdd_logic 0 sg13g2_buf_1
 xhold hold vdd_logic 0 sg13g2_tielo
@@ -20,27 +28,19 @@ xpfd vdd 0 ref div hold up upb dn dnb pfd
 @TIES@
 xpump vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 cp_en ib_cp out charge_pump
 
-* FILTER
+* FILTER AND VTUNE LOAD
 vsense out a 0
 xfilter a vtune 0 loop_filter
 cvaractor vtune 0 @LOAD@
-
-* MEAN CURRENT FIXTURE
-* Bench only. Away from the zero-charge lead the pump delivers up to 30 uA on average, which
-* would move node A by R1 times that. The source takes out the ideal mean current of each
-* lead and a 2 kOhm anchor to the lock voltage through 100 uH takes the rest. At 150 MHz the
-* anchor is 94 kOhm, so node A ripples as in the loop. Both sit beyond the ammeter.
-ifixture 0 a pwl(@FIXTURE@)
-vanchor anchor 0 @NODE_A@
-lanchor anchor anchor_mid 100u
-ranchor anchor_mid a 2k
 .ic v(a)=@NODE_A@ v(xfilter.nz)=@NODE_A@ v(vtune)=@NODE_A@
 
-.options method=trap
-.tran @STEP@ @STOP@
+* Gear and the step limit of the settling run, so that the pump's edges carry the same
+* numerical charge here as there.
+.options method=gear
+.tran 5p @STOP@ 0 200p
 .control
 run
-wrdata @OUT@ i(vsense) v(up) v(dn)
+wrdata @OUT@ i(vsense) v(up) v(dn) v(ref) v(div) v(a)
 quit
 .endc
 .end
