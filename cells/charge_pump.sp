@@ -81,20 +81,19 @@ cwire_replica replica vss 5f                                                   ;
 * REPLICA LOOP
 * pbias carries about 35 pF of slice gates and is the dominant pole. A Miller capacitor
 * across the replica left at most 13 deg of margin at typical and pbias rang at about 4 MHz,
-* so the replica midpoint is loaded instead by about 33 kOhm in series with 6 pF, which leaves
-* the midpoint nearly unloaded at DC. A plain resistor to
-* vbuf let the loop's own error through as up/down mismatch where the up cascodes leave
-* saturation (4.0% at slow with out at 0.9 V in one mismatch sample, 2.7% now). The amplifier
-* compares against a low-pass copy of out, so it follows the mean of out and not the ripple
-* of each pulse. The 6 pF returns to vbuf, which follows out, because returned to vss it drew
-* its charge through the replica whenever node A moved, and the bleed then carried a few fC
-* a cycle of error that decayed over about 50 cycles.
+* so the replica midpoint is loaded instead by 33 kOhm in series with 6 pF. A plain resistor
+* let the loop's own error through as up/down mismatch where the up cascodes leave
+* saturation (4.0% at slow with out at 0.9 V in one mismatch sample). The amplifier compares
+* against a low-pass copy of out, so it follows the mean of out and not the ripple of each
+* pulse. The 6 pF and its hold return to that copy (out_mean), which the replica follows, so
+* both plates move together. Returned to vss or to vbuf, the capacitor drew its charge through
+* the replica whenever node A's mean moved, and the bleed carried it back over 1 to 2 us.
 xamp vdd vss replica out_mean pbias_drive ib pmir charge_pump_ota
 xpbias_link pbias_drive pbias vss rppd w=2u l=0.5u b=0                         ; carries no current, the pump bench injects across it to probe the loop
-xrep_load replica rep_zero vss rhigh w=0.5u l=10u b=0                          ; 33 kOhm, 52 deg at fast with the 6 pF on vbuf
-xrep_zero rep_zero vbuf cap_cmim w=63u l=63u                                   ; 6 pF, zero near 800 kHz, well below the crossover
-xrep_hold rep_zero vbuf vss rhigh w=0.5u l=300u b=0                            ; 1 MOhm, a DC path for the operating point
-xmean_filter out out_mean vss rhigh w=0.5u l=31u b=0                           ; 100 kOhm, carries only the amplifier's gate current
+xrep_load replica rep_zero vss rhigh w=0.5u l=10u b=0                          ; 33 kOhm, 57 deg at fast
+xrep_zero rep_zero out_mean cap_cmim w=63u l=63u                               ; 6 pF, zero near 800 kHz, well below the crossover
+xrep_hold rep_zero out_mean vss rhigh w=0.5u l=300u b=0                        ; 1 MOhm, a DC path for the operating point
+xmean_filter out out_mean vss rhigh w=0.5u l=31u b=0                           ; 100 kOhm, carries gate current and a few nA from the hold
 xmean_cap out_mean vss cap_cmim w=26u l=26u                                    ; 1 pF, 100 ns, about 15 reference cycles
 
 * PARKING BUFFER
