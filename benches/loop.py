@@ -170,7 +170,7 @@ def bits(prefix, value, width):
 
 
 def static_levels(band, trim, tap, pump_enable, preset_enable, ratio=None):
-    levels = {"osc_en": 1, "div_en": 1, "pst_en": preset_enable}
+    levels = {"osc_en": 1, "div_en": 1, "pst_en": preset_enable, "pst_search": 0}
     if pump_enable is not None:
         levels["cp_en"] = pump_enable
     levels.update(bits("k", band, 5))
@@ -236,7 +236,7 @@ OSCILLATOR_NAMES = ["tp", "tn", "vtune", "pre_p", "pre_n"]
 
 
 def oscillator_job(corner, kit, name, band, tap, stop):
-    levels = bits("k", band, 5) | bits("s", tap, 5) | {"osc_en": 1, "pst_en": 1}
+    levels = bits("k", band, 5) | bits("s", tap, 5) | {"osc_en": 1, "pst_en": 1, "pst_search": 0}
     fields = dict(PRELUDE=prelude(corner, kit), TIES=ties(levels), STEP="4p", STOP=f"{stop:.3e}")
     return name, "band.sp", fields
 

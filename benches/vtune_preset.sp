@@ -18,21 +18,24 @@ vs2 s2_src 0 dc 0 pwl(0 0)
 vs3 s3_src 0 dc 0 pwl(0 0)
 vs4 s4_src 0 dc 0 pwl(0 0 1u 0 1.0001u {vdd})
 ven en_src 0 dc {vdd} pwl(0 {vdd})
+vsearch search_src 0 dc 0 pwl(0 0)
 rs0 s0_src s0_in 50
 rs1 s1_src s1_in 50
 rs2 s2_src s2_in 50
 rs3 s3_src s3_in 50
 rs4 s4_src s4_in 50
 ren en_src en_in 50
+rsearch search_src search_in 50
 xbs0 s0 s0_in vdig 0 sg13g2_buf_1
 xbs1 s1 s1_in vdig 0 sg13g2_buf_1
 xbs2 s2 s2_in vdig 0 sg13g2_buf_1
 xbs3 s3 s3_in vdig 0 sg13g2_buf_1
 xbs4 s4 s4_in vdig 0 sg13g2_buf_1
 xben en en_in vdig 0 sg13g2_buf_1
+xbsearch search search_in vdig 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-xpreset vdd 0 vref s0 s1 s2 s3 s4 en a_cell vtune cmp ib vtune_preset
+xpreset vdd 0 vref s0 s1 s2 s3 s4 en search a_cell vtune cmp ib vtune_preset
 vsense a_cell a 0                               ; current into node a
 
 * LOADS

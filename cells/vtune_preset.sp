@@ -1,4 +1,4 @@
-.subckt vtune_preset vdd vss vref s0 s1 s2 s3 s4 en a vtune cmp ib
+.subckt vtune_preset vdd vss vref s0 s1 s2 s3 s4 en search a vtune cmp ib
 
 * BIAS
 xbias_in ib ib vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; ib diode near 0.58 V, inside 0.35 V to vdd - 0.3 V at every corner, doubles as the NMOS cascode bias

@@ -19,7 +19,7 @@ module klavet_model (
 
     logic [4:0] band, tap, ratio;
     logic [5:0] trim;
-    logic       pump_en, preset_en, cmp, osc_en, div_en, pfd_hold, div_clk;
+    logic       pump_en, preset_en, preset_search, cmp, osc_en, div_en, pfd_hold, div_clk;
 
     real node_a, vtune, f_osc, phase_error_s;
 
@@ -60,6 +60,7 @@ module klavet_model (
         .trim      (trim),
         .pump_en   (pump_en),
         .preset_en (preset_en),
+        .preset_search (preset_search),
         .tap       (tap),
         .cmp       (cmp),
         .osc_en    (osc_en),
@@ -75,6 +76,7 @@ module klavet_model (
         .trim          (trim),
         .pump_en       (pump_en),
         .preset_en     (preset_en),
+        .preset_search (preset_search),
         .tap           (tap),
         .cmp           (cmp),
         .osc_en        (osc_en),

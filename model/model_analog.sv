@@ -6,6 +6,7 @@ module model_analog (
     input  logic [5:0] trim,
     input  logic       pump_en,
     input  logic       preset_en,
+    input  logic       preset_search = 1'b0,
     input  logic [4:0] tap,
     output logic       cmp,
     input  logic       osc_en,
@@ -43,9 +44,9 @@ module model_analog (
     model_pfd pfd (.ref_clk(ref_clk), .div_clk(div_clk), .hold(pfd_hold), .up(up), .dn(dn));
     model_pump pump (.enable(pump_en), .up(up), .dn(dn), .code(trim), .open(pump_open),
                      .current_a(current_a), .kick_c(kick_c));
-    model_preset preset (.enable(preset_en), .tap(tap), .vtune(comparator_vtune),
-                         .rail_high(rail_high), .rail_low(rail_low), .cmp(cmp),
-                         .holds(holds), .held_v(held_v));
+    model_preset preset (.enable(preset_en), .search(preset_search), .tap(tap),
+                         .vtune(comparator_vtune), .rail_high(rail_high), .rail_low(rail_low),
+                         .cmp(cmp), .holds(holds), .held_v(held_v));
 
     // PARAMETERS AND TEST HOOKS
     initial begin

@@ -2,6 +2,7 @@
 `timescale 1ns / 1fs
 module model_preset (
     input  logic       enable,      // preset_en
+    input  logic       search,      // preset_search
     input  logic [4:0] tap,
     input  real        vtune,       // refreshed at every event and reference edge
     input  bit         rail_high,

@@ -27,6 +27,7 @@ module klavet_sequencer (
     output logic [5:0]  trim,
     output logic        pump_en,
     output logic        preset_en,
+    output logic        preset_search,    // comparator threshold half a step down
     output logic [4:0]  tap,
     input  logic        cmp,              // synchronised
     output logic        osc_en,
@@ -164,6 +165,7 @@ module klavet_sequencer (
             trim             <= 6'd32;
             pump_en          <= 1'b0;
             preset_en        <= 1'b0;
+            preset_search    <= 1'b0;
             tap              <= TAP_CENTRE;
             osc_en           <= 1'b0;
             div_en           <= 1'b0;

@@ -13,7 +13,7 @@ xprescaler vdd 0 tp tn ib_pre pre_p pre_n div2
 * During band search and the gain counts the preset holds node A at a tap, so the operating
 * point sets the whole filter. An initial condition on the filter or the tank instead stopped
 * the slow corner's first time step at exactly 0.6 V on vtune.
-xpreset vdd 0 vref s0 s1 s2 s3 s4 pst_en a vtune cmp ib_pst vtune_preset
+xpreset vdd 0 vref s0 s1 s2 s3 s4 pst_en pst_search a vtune cmp ib_pst vtune_preset
 ikick tn tp pulse(0 2m 0 10p 10p 40p 1)
 
 .options method=trap

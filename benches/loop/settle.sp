@@ -2,7 +2,7 @@ settling run, transistor core with a behavioural oscillator and dividers fitted 
 @PRELUDE@
 .include @ROOT@/top/klavet_core.sp
 
-xcore vdd vdd_osc 0 ref_in div_clk hold t0 t1 t2 t3 t4 t5 cp_en pst_en s0 s1 s2 s3 s4 cmp a vtune
+xcore vdd vdd_osc 0 ref_in div_clk hold t0 t1 t2 t3 t4 t5 cp_en pst_en pst_search s0 s1 s2 s3 s4 cmp a vtune
 + ib_vco ib_pre ib_odiv ib_mmd0 ib_mmd1 ib_mmd2 ib_mmd3 ib_mmdx ib_c2c klavet_core
 
 * BEHAVIOURAL OSCILLATOR, PRESCALER AND DIVIDER

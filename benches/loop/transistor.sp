@@ -6,7 +6,7 @@ whole loop on transistors, started in lock
 .include @ROOT@/top/klavet_fast.sp
 .include @ROOT@/top/klavet_analog.sp
 
-xanalog vdd vdd_osc 0 ref_in hold t0 t1 t2 t3 t4 t5 cp_en pst_en s0 s1 s2 s3 s4 cmp osc_en k0 k1 k2 k3 k4
+xanalog vdd vdd_osc 0 ref_in hold t0 t1 t2 t3 t4 t5 cp_en pst_en pst_search s0 s1 s2 s3 s4 cmp osc_en k0 k1 k2 k3 k4
 + r0 r1 r2 r3 r4 div_en a vtune div_clk clk_out klavet_analog
 
 * OUTPUT LOAD

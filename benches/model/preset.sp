@@ -9,9 +9,11 @@ vselect select 0 dc 0
 @BITS@
 ven en_source 0 dc {vdd}
 ren en_source pst_en 50
+vsearch search_source 0 dc 0
+rsearch search_source pst_search 50
 
 * PRESET, FILTER AND LOADS
-xpreset vdd 0 vref s0 s1 s2 s3 s4 pst_en a vtune cmp ib_pst vtune_preset
+xpreset vdd 0 vref s0 s1 s2 s3 s4 pst_en pst_search a vtune cmp ib_pst vtune_preset
 xfilter a vtune 0 loop_filter
 cvaractor vtune 0 @LOAD@
 xcmp_load cmp_next cmp vdd_logic 0 sg13g2_buf_1

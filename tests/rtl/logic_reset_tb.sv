@@ -14,32 +14,33 @@ module logic_reset_tb;
     wire         pready, pslverr, locked, irq;
     wire  [4:0]  band, tap, ratio;
     wire  [5:0]  trim;
-    wire         pump_en, preset_en, osc_en, div_en, pfd_hold;
+    wire         pump_en, preset_en, preset_search, osc_en, div_en, pfd_hold;
 
     klavet_logic dut (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (pwrite),
-        .paddr     (paddr),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .pready    (pready),
-        .pslverr   (pslverr),
-        .locked    (locked),
-        .irq       (irq),
-        .band      (band),
-        .trim      (trim),
-        .pump_en   (pump_en),
-        .preset_en (preset_en),
-        .tap       (tap),
-        .cmp       (cmp),
-        .osc_en    (osc_en),
-        .div_en    (div_en),
-        .pfd_hold  (pfd_hold),
-        .div_clk   (div_clk),
-        .ratio     (ratio)
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .psel          (psel),
+        .penable       (penable),
+        .pwrite        (pwrite),
+        .paddr         (paddr),
+        .pwdata        (pwdata),
+        .prdata        (prdata),
+        .pready        (pready),
+        .pslverr       (pslverr),
+        .locked        (locked),
+        .irq           (irq),
+        .band          (band),
+        .trim          (trim),
+        .pump_en       (pump_en),
+        .preset_en     (preset_en),
+        .preset_search (preset_search),
+        .tap           (tap),
+        .cmp           (cmp),
+        .osc_en        (osc_en),
+        .div_en        (div_en),
+        .pfd_hold      (pfd_hold),
+        .div_clk       (div_clk),
+        .ratio         (ratio)
     );
 
     // OBSERVED OUTPUTS
@@ -51,12 +52,12 @@ module logic_reset_tb;
         end
     endgenerate
 
-    wire [65:0] outputs = {prdata, pready, pslverr, locked, observed_irq, band, trim, pump_en,
-                           preset_en, tap, osc_en, div_en, pfd_hold, ratio};
+    wire [62:0] outputs = {prdata, pready, pslverr, locked, observed_irq, band, trim, pump_en,
+                           preset_en, preset_search, tap, osc_en, div_en, pfd_hold, ratio};
 
-    function automatic int unknown_bits(input logic [65:0] value);
+    function automatic int unknown_bits(input logic [62:0] value);
         int count = 0;
-        for (int i = 0; i < 66; i++) if (value[i] === 1'bx || value[i] === 1'bz) count++;
+        for (int i = 0; i < 63; i++) if (value[i] === 1'bx || value[i] === 1'bz) count++;
         return count;
     endfunction
 

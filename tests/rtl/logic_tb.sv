@@ -16,7 +16,7 @@ module logic_tb;
     logic        pready, pslverr, locked, irq;
     logic [4:0]  band, tap, ratio;
     logic [5:0]  trim;
-    logic        pump_en, preset_en, osc_en, div_en, pfd_hold;
+    logic        pump_en, preset_en, preset_search, osc_en, div_en, pfd_hold;
 
     klavet_logic dut (.*);
 
