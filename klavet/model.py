@@ -245,9 +245,11 @@ def network_matrix(network, mode, memory=(0.0, 0.0), gate=(None, None)):
 
 def network_modes(network, mode, memory=(0.0, 0.0), gate=(None, None)):
     """Eigenvalues (1/ns), eigenvectors and their inverse, with the integrating mode exactly
-    zero and first. Entries far below their eigenvector's largest are set to zero, so that a
-    mode which does not reach a voltage has no weight on it."""
-    values, vectors = np.linalg.eig(network_matrix(network, mode, memory, gate) * 1e-9)
+    zero and first and the modes of an absent memory or gate last. Entries far below their
+    column's largest are set to zero, so that a mode which does not reach a voltage has no
+    weight on it."""
+    matrix = network_matrix(network, mode, memory, gate)
+    values, vectors = np.linalg.eig(matrix * 1e-9)
     if np.max(np.abs(values.imag)) > 1e-9 * np.max(np.abs(values.real)):
         raise ModelError("the filter network has complex modes")
     values, vectors = values.real, vectors.real
@@ -257,12 +259,23 @@ def network_modes(network, mode, memory=(0.0, 0.0), gate=(None, None)):
     if np.any(values[~zero] > 0):
         raise ModelError("the filter network has a growing mode")
     values[zero] = 0.0
-    order = np.argsort(~zero, kind="stable")
+    idle = np.zeros_like(zero)
+    for state, absent in ((3, memory[0] == 0.0), (4, gate[0] is None)):
+        if absent:
+            idle |= np.isclose(values, matrix[state, state] * 1e-9, rtol=1e-9, atol=0.0)
+    order = np.lexsort((idle, ~zero))
     values, vectors = values[order], vectors[:, order]
     vectors[np.abs(vectors) < 1e-12 * np.max(np.abs(vectors), axis=0)] = 0.0
     if np.linalg.cond(vectors) > 1e10:
         raise ModelError("two modes of the filter network nearly coincide")
-    return values, vectors, np.linalg.inv(vectors)
+    inverse = np.linalg.inv(vectors)
+    inverse[np.abs(inverse) < 1e-12 * np.max(np.abs(inverse), axis=1, keepdims=True)] = 0.0
+    return values, vectors, inverse
+
+
+def active_modes(memory=(0.0, 0.0), gate=(None, None)):
+    """Decaying modes with weight on node A, vtune or the oscillator's voltage."""
+    return 2 + (memory[0] != 0.0) + (gate[0] is not None)
 
 
 # MODEL FILE
@@ -278,6 +291,7 @@ def filter_lines(network, initial_v, memory=(0.0, 0.0), gate=(None, None)):
         values, vectors, inverse = network_modes(network, mode, memory, gate)
         lines.append(_line("mode", mode, *values, *vectors.ravel(), *inverse.ravel()))
     return lines + [
+        _line("active_modes", active_modes(memory, gate)),
         _line("gate_direct", float(gate_direct(*gate))),
         _line("memory_conductance_s", float(memory[0])),
         _line("volts_per_amp_ns", 1e-9 / float(network["c2_f"])),

@@ -34,6 +34,7 @@ package model_parameters;
     real eigenvector [MODES][STATES][STATES];
     real eigenvector_inverse [MODES][STATES][STATES];
     real gate_direct;                       // share of vtune that reaches the oscillator at once
+    int  active_modes;                      // decaying modes with weight on what the loop reads
     real volts_per_amp_ns;          // 1e-9 / C2
     real volts_per_coulomb;         // 1 / C2
     real initial_v;
@@ -116,6 +117,10 @@ package model_parameters;
                     for (j = 0; j < STATES; j++) eigenvector_inverse[mode][i][j] = read_real(fd, key);
                 modes_read++;
             end
+            else if (key == "active_modes") begin
+                active_modes = read_int(fd, key);
+                if (active_modes < 2 || active_modes >= STATES) $fatal(1, "model parameters: %0d active modes", active_modes);
+            end
             else if (key == "gate_direct") begin
                 gate_direct = read_real(fd, key);
                 gate_read = 1;
@@ -134,8 +139,8 @@ package model_parameters;
         end
 
         if (key != "end") $fatal(1, "model parameters: %s ends before its end line", path);
-        if (!curves_only && (modes_read != MODES || !gate_read))
-            $fatal(1, "model parameters: %s lacks filter modes or gate_direct", path);
+        if (!curves_only && (modes_read != MODES || !gate_read || active_modes == 0))
+            $fatal(1, "model parameters: %s lacks filter modes, gate_direct or active_modes", path);
         $fclose(fd);
     endtask
 
