@@ -309,23 +309,21 @@ def pump_currents(corner, kit):
     return blocks.pump_currents(current)
 
 
-def charge_run(corner, kit):
-    """Lead, charge and up-pulse width of every cycle of the lock charge run at CODE_MEASURED."""
+def charge_run(corner, kit, memory):
+    """Lead, pulse charge and up-pulse width of every cycle of the lock charge run at CODE_MEASURED."""
     fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
                   TIES=ties(bits("t", CODE_MEASURED, 6) | {"cp_en": 1}))
     run = lambda name, template, own: run_deck(corner, "charge", name, template, own)  # noqa: E731
     return blocks.lock_charge_run(run, corner.folder, fields, corner.vdd, REF_PERIOD, CODE_MEASURED,
-                                  NODE_A, CHARGE_LOAD)
+                                  NODE_A, CHARGE_LOAD, memory=memory)
 
 
 def pump_memory(corner, kit):
-    """The pump's memory from its output admittance, enabled and idle at CODE_MEASURED."""
+    """Conductance and time constant of the pump's memory at CODE_MEASURED, and their fit."""
     levels = bits("t", CODE_MEASURED, 6) | {"cp_en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), TIES=ties(levels),
-                  NODE_A=NODE_A, POINTS=blocks.MEMORY_POINTS, LOW=blocks.MEMORY_LOW, HIGH=blocks.MEMORY_HIGH)
-    run_deck(corner, "memory", "memory", "memory.sp", fields)
-    frequency, (real_part, _) = blocks.sweep_table(corner.folder / "memory.txt", 2)
-    return blocks.memory_fit(frequency, real_part)
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), TIES=ties(levels))
+    run = lambda name, template, own: run_deck(corner, "memory", name, template, own)  # noqa: E731
+    return blocks.pump_memory_run(run, corner.folder, fields, NODE_A)
 
 
 # FILTER, LOAD AND PRESET
@@ -375,18 +373,19 @@ def measure_blocks(corner):
     kit = write_kit_cells(corner)
     figures = {}
 
-    # A failed deck cancels the decks still queued, so the bench stops without running them.
+    # The memory comes first, because the charge law takes it off the pulses. A failed deck
+    # cancels the decks still queued, so the bench stops without running them.
+    memory = pump_memory(corner, kit)
     pool = ThreadPoolExecutor(max_workers=THREADS)
     try:
-        charge_job = pool.submit(charge_run, corner, kit)
+        charge_job = pool.submit(charge_run, corner, kit,
+                                 (memory["memory_conductance_s"], memory["memory_time_s"]))
         pump_job = pool.submit(pump_currents, corner, kit)
-        memory_job = pool.submit(pump_memory, corner, kit)
         preset_job = pool.submit(preset, corner, kit)
         filter_job = pool.submit(filter_parts, corner, kit)
         tuning_jobs = [pool.submit(tuning_curve, corner, kit, band) for band in range(32)]
         up, down, bleed = pump_job.result()
         leads, charges, resets = charge_job.result()
-        memory = memory_job.result()
         taps, offsets = preset_job.result()
         parts = filter_job.result()
         curves, drifts = zip(*(job.result() for job in tuning_jobs))

@@ -256,14 +256,16 @@ def charge_law(leads, charges, up, down, bleed, reset, period):
 
 # CHARGE LAW AT THE LOCK LEAD
 # Node A is free on the filter and the vtune load. The divider lead follows C1, so it
-# settles at the zero-charge lead within about 40 cycles from a guess 0.3 ns off, and the
-# lock section lasts LOCK_CYCLES in all. The excursions after it give the slope, each lead
-# held for two cycles.
+# settles at the zero-charge lead within about 60 cycles from a guess 0.1 ns off, and the
+# lock section lasts LOCK_CYCLES in all. The lead is then released and held at the guess
+# plus each excursion for HOLD_CYCLES. The first cycle of a hold delivers 1 to 3 fC less
+# than the ones after it, so the slope is fitted on the others.
 LOCK_FIRST_EDGE = 4.5e-9         # the divider starts low, in the second half of its period
 LOCK_LEAD_GUESS = 2.0e-9
 LOCK_CYCLES = 110
 LOCK_AVERAGED = 20               # last lock cycles that give the zero-charge lead
-LOCK_EXCURSIONS = (-1.0e-9, -1.0e-9, 1.0e-9, 1.0e-9, -0.5e-9, -0.5e-9, 0.5e-9, 0.5e-9)
+LOCK_EXCURSIONS = (0.5e-9, -0.5e-9, 1.0e-9, -1.0e-9)
+HOLD_CYCLES = 3
 LOCK_SETTLING = 0.15             # share of a lead error taken out each cycle
 LOCK_CAPACITANCE = 42e-12        # C1, C2, C3 and the vtune load, nominal
 LOCK_LEAD_SPREAD = 20e-12        # the lock cycles must agree on their lead within this
@@ -271,35 +273,59 @@ UNIT_CURRENT = 2.8e-6
 CHARGE_VECTORS = ("current", "up", "dn", "ref", "div", "a")
 
 
+def lock_cycle_count():
+    return LOCK_CYCLES + HOLD_CYCLES * len(LOCK_EXCURSIONS)
+
+
 def lock_charge_fields(vdd, period, code, node_a_v, load_f):
     """Fields of the lock charge deck other than PRELUDE, BIAS and TIES, and its stop time."""
     if not 1 <= code < CODE_COUNT:
         raise MeasurementError(f"pump code {code} is out of range")
     gain = LOCK_SETTLING * LOCK_CAPACITANCE / (code * UNIT_CURRENT)
+    release = LOCK_FIRST_EDGE + LOCK_CYCLES * period - CHARGE_WINDOW_LEAD
     offsets = [(0.0, 0.0)]
     for index, excursion in enumerate(LOCK_EXCURSIONS):
-        change = LOCK_FIRST_EDGE + (LOCK_CYCLES + index) * period - CHARGE_WINDOW_LEAD
+        change = release + index * HOLD_CYCLES * period
         offsets += [(change, offsets[-1][1]), (change + 100e-12, excursion * 1e9)]
-    cycles = LOCK_CYCLES + len(LOCK_EXCURSIONS)
-    stop = LOCK_FIRST_EDGE + cycles * period - CHARGE_WINDOW_LEAD + 0.1e-9
+    stop = LOCK_FIRST_EDGE + lock_cycle_count() * period - CHARGE_WINDOW_LEAD + 0.1e-9
     fields = dict(VDD=vdd, FIRST_EDGE=f"{LOCK_FIRST_EDGE:.4e}", HIGH=f"{period / 2 - 100e-12:.6e}",
                   PERIOD=f"{period:.6e}", LEAD=f"{LOCK_LEAD_GUESS * 1e9:.4f}", GAIN=f"{gain * 1e9:.4f}",
                   NODE_A=f"{node_a_v:.4f}", LOAD=f"{load_f:.4e}", STOP=f"{stop:.6e}",
-                  OFFSET=" ".join(f"{t:.6e} {v:.4f}" for t, v in offsets))
+                  OFFSET=" ".join(f"{t:.6e} {v:.4f}" for t, v in offsets),
+                  ENGAGE=f"0 0 1e-09 1 {release:.6e} 1 {release + 100e-12:.6e} 0")
     return fields, stop
 
 
-def lock_charge_cycles(time, wave, level, period):
+def memory_current(time, node_a, memory):
+    """Current g (v_a - x) of the pump's memory along a waveform of node A, with
+    tau dx/dt = v_a - x and x starting at the first value of node A."""
+    conductance, constant = memory
+    node_a = np.asarray(node_a, dtype=float)
+    if conductance == 0.0 or constant == 0.0:
+        return np.zeros_like(node_a)
+    follow = 1 - np.exp(-np.diff(time) / constant)
+    middle = (node_a[1:] + node_a[:-1]) / 2
+    state = np.empty_like(node_a)
+    state[0] = node_a[0]
+    for index in range(len(follow)):
+        state[index + 1] = state[index] + follow[index] * (middle[index] - state[index])
+    return conductance * (node_a - state)
+
+
+def lock_charge_cycles(time, wave, level, period, memory=(0.0, 0.0)):
     """Lead, charge and up-pulse width of every cycle of a lock charge run.
 
-    The lead is read at the detector's inputs, the reference edge less the divider edge.
+    The lead is read at the detector's inputs, the reference edge less the divider edge. The
+    charge is that of the pulses, the current of the pump's memory (conductance, time
+    constant) driven by node A taken off, because the model adds the memory of its own.
     """
-    cycles = LOCK_CYCLES + len(LOCK_EXCURSIONS)
+    cycles = lock_cycle_count()
     stop = LOCK_FIRST_EDGE + cycles * period - CHARGE_WINDOW_LEAD
     if time[-1] < stop:
         raise MeasurementError(f"the charge run ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
     references = crossings(time, wave["ref"], level)
     dividers = crossings(time, wave["div"], level)
+    pulses = wave["current"] - memory_current(time, wave["a"], memory)
     leads, charges, resets = [], [], []
     for cycle in range(cycles):
         opening = LOCK_FIRST_EDGE + cycle * period - CHARGE_WINDOW_LEAD
@@ -316,43 +342,44 @@ def lock_charge_cycles(time, wave, level, period):
             raise MeasurementError(f"at a lead of {lead * 1e9:.3f} ns the down pulse is "
                                    f"{(down_width - up_width) * 1e9:.3f} ns longer than the up pulse")
         leads.append(lead)
-        charges.append(window_charge(time, wave["current"], opening, closing))
+        charges.append(window_charge(time, pulses, opening, closing))
         resets.append(up_width)
     return np.array(leads), np.array(charges), np.array(resets)
 
 
-def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f):
-    """Lead, charge and up-pulse width of every cycle of the lock charge deck.
+def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0)):
+    """Lead, pulse charge and up-pulse width of every cycle of the lock charge deck.
 
     `run(name, template, fields)` runs a deck of benches/model in `folder`, and `fields`
-    holds its PRELUDE, BIAS and TIES.
+    holds its PRELUDE, BIAS and TIES. `memory` is the pump's (conductance, time constant).
     """
     own, _ = lock_charge_fields(vdd, period, code, node_a_v, load_f)
     run("charge", "charge.sp", dict(fields, **own))
     time, wave = read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
-    return lock_charge_cycles(time, wave, vdd / 2, period)
+    return lock_charge_cycles(time, wave, vdd / 2, period, memory)
 
 
 def lock_charge_law(leads, charges, resets, up, down, bleed, period):
     """Charge law whose zero-charge lead is the one found at lock.
 
-    The slope is fitted over the last lock cycles and the excursions. The zero-charge lead
-    is the mean lead of the last lock cycles, less their mean charge over that slope, and
-    the switching charge is what puts the law's zero there:
+    The slope is fitted over the last lock cycles and every cycle of a hold but its first.
+    The zero-charge lead is the mean lead of the last lock cycles, less their mean charge
+    over that slope, and the switching charge is what puts the law's zero there:
     bleed*T + up*t_r - down*(t_r + slope_fraction*lead) + switching = 0.
     """
     leads, charges, resets = (np.asarray(x, dtype=float) for x in (leads, charges, resets))
-    count = LOCK_CYCLES + len(LOCK_EXCURSIONS)
+    count = lock_cycle_count()
     if not leads.shape == charges.shape == resets.shape == (count,):
         raise MeasurementError(f"the charge law needs {count} cycles of lead, charge and pulse width")
     if down <= 0 or up <= 0 or bleed < 0:
         raise MeasurementError("pump currents of the wrong sign")
-    lock = slice(LOCK_CYCLES - LOCK_AVERAGED, LOCK_CYCLES)
+    lock = np.arange(LOCK_CYCLES - LOCK_AVERAGED, LOCK_CYCLES)
     spread = np.ptp(leads[lock])
     if spread > LOCK_LEAD_SPREAD:
         raise MeasurementError(f"the lead has not settled at lock ({spread * 1e12:.1f} ps over "
                                f"the last {LOCK_AVERAGED} cycles)")
-    fitted = slice(LOCK_CYCLES - LOCK_AVERAGED, count)
+    held = np.arange(LOCK_CYCLES, count)
+    fitted = np.concatenate([lock, held[(held - LOCK_CYCLES) % HOLD_CYCLES != 0]])
     slope, intercept = np.polyfit(leads[fitted], charges[fitted], 1)
     if slope >= 0:
         raise MeasurementError("the charge does not fall as the divider leads further")
@@ -389,7 +416,8 @@ def memory_fit(frequency, real_part):
     real_part = np.asarray(real_part, dtype=float)
     if frequency.ndim != 1 or frequency.shape != real_part.shape or len(frequency) < 10:
         raise MeasurementError("the memory fit needs ten points or more of frequency and admittance")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(real_part))) or np.any(np.diff(frequency) <= 0):
+    finite = np.all(np.isfinite(frequency)) and np.all(np.isfinite(real_part))
+    if not finite or np.any(np.diff(frequency) <= 0):
         raise MeasurementError("the admittance sweep is not a rising run of finite numbers")
     def fitted(time):
         shape = (2 * np.pi * frequency * time) ** 2
@@ -411,6 +439,18 @@ def memory_fit(frequency, real_part):
     return {"memory_conductance_s": float(conductance), "memory_time_s": float(time),
             "output_conductance_s": float(-constant),
             "memory_misfit": misfit / change if change > 0 else 0.0}
+
+
+def pump_memory_run(run, folder, fields, node_a_v):
+    """The pump's memory from the memory deck, enabled and idle with node A at `node_a_v`.
+
+    `run(name, template, fields)` runs a deck of benches/model in `folder`, and `fields`
+    holds its PRELUDE, BIAS and TIES (the code, cp_en high, up and dn low, upb and dnb high).
+    """
+    run("memory", "memory.sp", dict(fields, NODE_A=f"{node_a_v:.4f}", POINTS=MEMORY_POINTS,
+                                    LOW=MEMORY_LOW, HIGH=MEMORY_HIGH))
+    frequency, (real_part, _) = sweep_table(Path(folder) / "memory.txt", 2)
+    return memory_fit(frequency, real_part)
 
 
 # FILTER

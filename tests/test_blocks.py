@@ -145,12 +145,14 @@ def law_zero(slope_fraction, switching, reset, up, down, bleed):
 
 
 def lock_waves(slope_fraction, switching, reset=0.28e-9, swap=False, jitter=2e-12, up=93e-6, down=92e-6,
-               bleed=23e-6):
-    """Reference, divider, up, dn and pump current of a lock charge run for a pump with a known
-    affine law, the lock cycles at its zero-charge lead and the excursions after them."""
+               bleed=23e-6, memory=(0.0, 0.0)):
+    """Reference, divider, up, dn, node A and pump current of a lock charge run for a pump with
+    a known affine law, the lock cycles at its zero-charge lead and the excursions after them.
+    Node A steps by 20 mV at each excursion, and a memory adds its current to the pump's."""
     zero = law_zero(slope_fraction, switching, reset, up, down, bleed)
     wobble = jitter * np.sin(np.arange(blocks.LOCK_CYCLES))
-    leads = list(zero + wobble) + [zero + excursion for excursion in blocks.LOCK_EXCURSIONS]
+    leads = list(zero + wobble) + [blocks.LOCK_LEAD_GUESS + excursion for excursion in blocks.LOCK_EXCURSIONS
+                                   for _ in range(blocks.HOLD_CYCLES)]
     count = len(leads)
     stop = blocks.LOCK_FIRST_EDGE + count * PERIOD
     time = np.arange(0, stop, 2e-12)
@@ -167,8 +169,12 @@ def lock_waves(slope_fraction, switching, reset=0.28e-9, swap=False, jitter=2e-1
         # switching charge and the slope's shortfall as a 0.2 ns pulse after the reset
         extra = switching + down * (1 - slope_fraction) * lead
         current[(time >= reference + 0.5e-9) & (time < reference + 0.7e-9)] += extra / 0.2e-9
+    excursion = np.floor((time - blocks.LOCK_FIRST_EDGE + blocks.CHARGE_WINDOW_LEAD) / PERIOD) - blocks.LOCK_CYCLES
+    node_a = 0.6 + 0.02 * np.clip(excursion + 1, 0, None) % 3
+    current = current + blocks.memory_current(time, node_a, memory)
     names = ("div", "ref") if swap else ("ref", "div")
-    wave = {names[0]: level[0], names[1]: level[1], "up": level[2], "dn": level[3], "current": current}
+    wave = {names[0]: level[0], names[1]: level[1], "up": level[2], "dn": level[3], "current": current,
+            "a": node_a}
     return time, wave, zero
 
 
@@ -176,14 +182,36 @@ def lock_waves(slope_fraction, switching, reset=0.28e-9, swap=False, jitter=2e-1
 def test_lock_charge_law_of_a_known_pump(slope_fraction, switching):
     time, wave, zero = lock_waves(slope_fraction, switching)
     leads, charges, resets = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
-    assert len(leads) == blocks.LOCK_CYCLES + len(blocks.LOCK_EXCURSIONS)
+    assert len(leads) == blocks.LOCK_CYCLES + blocks.HOLD_CYCLES * len(blocks.LOCK_EXCURSIONS)
     law = blocks.lock_charge_law(leads, charges, resets, LOCK_PUMP["up"], LOCK_PUMP["down"],
                                  LOCK_PUMP["bleed"], PERIOD)
     assert law["slope_fraction"] == pytest.approx(slope_fraction, rel=2e-3)
-    assert law["switching_charge_c"] == pytest.approx(switching, abs=0.1e-15)
+    assert law["switching_charge_c"] == pytest.approx(switching, abs=0.3e-15)
     assert law["zero_charge_lead_s"] == pytest.approx(zero, abs=0.5e-12)
     assert law["reset_overlap_s"] == pytest.approx(0.28e-9, abs=3e-12)
     assert law["affine_error_pct"] < 0.5
+
+
+def test_lock_charge_law_takes_the_memory_off_the_pulses():
+    memory = (-10e-6, 100e-9)
+    time, wave, zero = lock_waves(0.9, 20e-15, memory=memory)
+    cycles = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD, memory)
+    law = blocks.lock_charge_law(*cycles, **LOCK_PUMP, period=PERIOD)
+    assert law["slope_fraction"] == pytest.approx(0.9, rel=2e-3)
+    assert law["zero_charge_lead_s"] == pytest.approx(zero, abs=0.5e-12)
+    blind = blocks.lock_charge_law(*blocks.lock_charge_cycles(time, wave, 0.6, PERIOD), **LOCK_PUMP, period=PERIOD)
+    assert abs(blind["slope_fraction"] - 0.9) > 0.01
+
+
+def test_memory_current_after_a_step_of_node_a():
+    time = np.linspace(0, 1e-6, 20001)
+    node_a = np.where(time >= 0.2e-6, 0.65, 0.6)
+    current = blocks.memory_current(time, node_a, (-8e-6, 120e-9))
+    after = time >= 0.2e-6 + 1e-9
+    expected = -8e-6 * 0.05 * np.exp(-(time[after] - 0.2e-6) / 120e-9)
+    assert current[after] == pytest.approx(expected, rel=2e-3, abs=1e-12)
+    assert np.all(current[time < 0.2e-6] == 0)
+    assert np.all(blocks.memory_current(time, node_a, (0.0, 0.0)) == 0)
 
 
 def test_lock_charge_law_moves_with_the_currents_given():
@@ -221,15 +249,18 @@ def test_lock_charge_law_refuses_an_unsettled_lead_a_rising_charge_and_a_short_r
         blocks.lock_charge_law(leads[:-1], charges[:-1], resets[:-1], **LOCK_PUMP, period=PERIOD)
 
 
-def test_lock_charge_fields_start_at_the_guess_and_step_each_excursion():
+def test_lock_charge_fields_release_the_lead_and_hold_each_excursion():
     fields, stop = blocks.lock_charge_fields(1.2, PERIOD, 33, 0.6, 0.7e-12)
     values = [float(v) for v in fields["OFFSET"].split()]
     times, offsets = values[0::2], values[1::2]
-    assert offsets[0] == 0.0 and offsets[-1] == pytest.approx(blocks.LOCK_EXCURSIONS[-1] * 1e9)
     first = blocks.LOCK_FIRST_EDGE + blocks.LOCK_CYCLES * PERIOD - blocks.CHARGE_WINDOW_LEAD
-    assert times[1] == pytest.approx(first)
+    assert offsets[0] == 0.0 and offsets[2] == pytest.approx(blocks.LOCK_EXCURSIONS[0] * 1e9)
+    assert offsets[-1] == pytest.approx(blocks.LOCK_EXCURSIONS[-1] * 1e9)
+    assert times[1] == pytest.approx(first) and times[3] == pytest.approx(first + blocks.HOLD_CYCLES * PERIOD)
+    engage = [float(v) for v in fields["ENGAGE"].split()]
+    assert engage[1::2] == [0, 1, 1, 0] and engage[4] == pytest.approx(first)
     assert float(fields["GAIN"]) == pytest.approx(blocks.LOCK_SETTLING * 42e-12 / (33 * 2.8e-6) * 1e9, rel=1e-3)
-    assert stop > first + len(blocks.LOCK_EXCURSIONS) * PERIOD - 0.2e-9
+    assert stop > first + blocks.HOLD_CYCLES * len(blocks.LOCK_EXCURSIONS) * PERIOD - 0.2e-9
     with pytest.raises(MeasurementError):
         blocks.lock_charge_fields(1.2, PERIOD, 0, 0.6, 0.7e-12)
 

@@ -14,9 +14,10 @@ xref_buffer ref ref_in vdd_logic 0 sg13g2_buf_1
 * and a term that follows C1, all in ns. A cycle that leaves charge on C1 moves the next
 * lead towards the zero-charge lead, so node A stays free and the lead settles where the
 * mean charge is zero, as in lock. The term on C1 is engaged after the operating point,
-* because with it the operating point failed every stepping method.
+* because with it the operating point failed every stepping method, and released for the
+* excursions, so that each lead holds.
 voffset offset 0 pwl(@OFFSET@)
-vengage engage 0 pwl(0 0 1n 1)
+vengage engage 0 pwl(@ENGAGE@)
 bdiv div_source 0 v = @VDD@ / 2 * (1 + tanh(23 * sin(6.283185307 / @PERIOD@
 + * (time - @FIRST_EDGE@ + 1e-9 * (@LEAD@ + v(offset) + v(engage) * @GAIN@ * (v(xfilter.nz) - @NODE_A@))))))
 rdiv div_source div_in 1k
@@ -34,10 +35,11 @@ xfilter a vtune 0 loop_filter
 cvaractor vtune 0 @LOAD@
 .ic v(a)=@NODE_A@ v(xfilter.nz)=@NODE_A@ v(vtune)=@NODE_A@
 
-* Gear and the step limit of the settling run, so that the pump's edges carry the same
-* numerical charge here as there.
+* Gear as in the settling run. A largest step of 200 ps moved the zero-charge lead by 93 ps
+* and let it wander by 7 ps from cycle to cycle, where 25 ps held it within 0.1 ps and gave
+* the lead of the trapezoidal rule at 25 ps within 0.6 ps.
 .options method=gear
-.tran 5p @STOP@ 0 200p
+.tran 5p @STOP@ 0 25p
 .control
 run
 wrdata @OUT@ i(vsense) v(up) v(dn) v(ref) v(div) v(a)
