@@ -6,7 +6,7 @@ Every block is event driven. Between two events the pump current, the preset swi
 
 ## Oscillator
 
-The tuning curve of each band is the monotone piecewise-cubic Hermite curve (Fritsch and Carlson slopes) through the measured points. Beyond the first and last point it continues as a straight line with the end slope, and each evaluation out there is counted and printed with the reports. The phase in oscillator cycles is the integral of f(vtune) over time. Over each piece of at most 3.5 ns the curve is replaced by its tangent at the middle of the piece, and vtune is integrated exactly from the filter's own solution. The frequency is zero while `osc_en` is low, so the phase holds.
+The tuning curve of each band is the monotone piecewise-cubic Hermite curve (Fritsch and Carlson slopes) through the measured points. Beyond the first and last point it continues as a straight line with the end slope, and each evaluation out there is counted and printed with the reports. The frequency follows vtune through the gate network of the varactor taps, (1 + s/(2 pi `gate_zero_hz`)) / (1 + s/(2 pi `gate_pole_hz`)), which is a state of the filter (below). The curve is evaluated at the voltage after that network, which is vtune itself when `vco.gate_pole_hz` is absent. The phase in oscillator cycles is the integral of the frequency over time. Over each piece of at most 3.5 ns the curve is replaced by its tangent at the middle of the piece, and the voltage is integrated exactly from the filter's own solution. The frequency is zero while `osc_en` is low, so the phase holds.
 
 The divider asks for the time at which the phase reaches its next edge count. That time is found by Newton's method on the phase. After a change of the pump current the edge is solved again only once it may be near, at the remaining cycles divided by 1.25 times the present frequency.
 
@@ -28,11 +28,15 @@ With the pump enabled, the current into node A is the bleed of the trim code plu
 | `dn` alone | `-slope_fraction * down_a` |
 | both (reset overlap) | `up_a - down_a` |
 
-At the end of each pulse pair a charge of `switching_charge_c * code / code_measured` lands on node A. Over one reference period with the divider ahead by `lead`, this gives the measured law Q = bleed T + up t_r - down (t_r + slope_fraction lead) + switching charge. The same slope is applied to the up side when the reference leads. With `pump_en` low, or with `+pump_open`, no current flows.
+When the detector resets a pulse pair, a charge of `switching_charge_c * code / code_measured` lands on node A. The kick follows the detector's count of resets, so it does not depend on the order in which `up` and `dn` fall. Over one reference period with the divider ahead by `lead`, this gives the measured law Q = bleed T + up t_r - down (t_r + slope_fraction lead) + switching charge. The same slope is applied to the up side when the reference leads. With `pump_en` low, or with `+pump_open`, no current flows.
+
+The pump's bias network follows node A's mean with a delay, so its current moves with node A against that mean. The model carries this memory as a state x driven by node A, tau dx/dt = v_a - x, which adds g (v_a - x) to the pump's current while the pump is on (`pump.memory_conductance_s` is g and `pump.memory_time_s` is tau). An absent or zero entry leaves the memory out.
 
 ## Filter
 
-The state is v(C1), node A and vtune, with R1 and C1 in series from node A to ground, C2 at node A, and R3 into C3 plus the measured vtune load. The network has one integrating mode and two decaying ones, whose eigenvalues and eigenvectors are computed once from the parameter file. Over an interval of constant current each mode is advanced exactly, the integrating mode as a ramp and the others as exponentials towards their forced values. While the preset holds node A, the same is done with node A fixed at the tap, so C1 and vtune settle through R1 and R3.
+The state is v(C1), node A, vtune, the pump's memory state and the gate state, with R1 and C1 in series from node A to ground, C2 at node A, and R3 into C3 plus the measured vtune load. The network has one integrating mode and four decaying ones, whose eigenvalues and eigenvectors are computed once from the parameter file for three cases: node A free with the pump on, node A held by the preset, and node A free with the pump off. Over an interval of constant current each mode is advanced exactly, the integrating mode as a ramp and the others as exponentials towards their forced values. While the preset holds node A, C1, vtune and the two states settle towards it.
+
+An absent memory or gate keeps its state with a fast stand-in rate, and its mode then has no weight on node A, vtune or the oscillator's voltage, so those terms are skipped. The parameter file is refused if the network has complex or growing modes, or two modes so close that their eigenvectors cannot be inverted.
 
 ## Preset and comparator
 
@@ -58,9 +62,9 @@ Each check is counted and printed at the end of the run, and a failure of any of
 | `relock_us` | the same runs, standby entered 100 cycles after a vertex, the worse of spread off and on |
 | `bandwidth_cold_to_hot_mhz`, `bandwidth_hot_to_cold_mhz` | ratio 12 at the spread floor, calibrated on one set of curves and run on the other |
 
-The bandwidth is the crossover of `Icp/(2 pi) Z(s) Kvco/s / N` with the full network (`klavet/loop.py`). Icp is `down_a` of the trimmed code times `slope_fraction`, Kvco is the local slope of the band's curve where it gives the lock frequency, and N is the total ratio there. The phase margin includes half a reference period of delay. With spread off, the mean vtune of the run must lie within 10 mV of that lock point, to catch a model that locks elsewhere.
+The bandwidth is the crossover of `Icp/(2 pi) Z(s) H(s) Kvco/s / N` with the full network (`klavet/loop.py`), where Z includes the pump's memory as the admittance g s tau / (1 + s tau) at node A and H is the gate network. Icp is `down_a` of the trimmed code times `slope_fraction`, Kvco is the local slope of the band's curve where it gives the lock frequency, and N is the total ratio there. The phase margin includes half a reference period of delay. With spread off, the mean vtune of the run must lie within 10 mV of that lock point, to catch a model that locks elsewhere.
 
-The Kvco measurement depends only on the band. The logic's band search therefore runs alone for every case first, with the trim overridden and the logic disabled and enabled again between cases. The full calibration then runs once for each band found, and the other cases of that band load their own band and that trim through the overrides of the CAL register.
+Each case gets its band from one place, the logic's band search, which runs for every case first with the trim overridden and the logic disabled and enabled again between cases. The Kvco measurement depends only on the band, so it runs once for each band found, with that band loaded through the override of the CAL register, and the logic sets the trim from its own counts. The other cases of that band load their band and that trim. No second search runs, so a case whose target lies between two bands keeps the band of its search. With a band overlap near 75%, either neighbour holds the target, and a test moves the curves by 0.5 MHz either way at the case nearest a tie and checks its rows in both bands.
 
 Relock uses the 64-cycle least-squares slope of the PFD phase error less the phase that the ratio sequence itself puts there, against the commanded ratio of the logic's modulator. The period that starts at divider edge k realises the command logged `latency_edges + 2` edges earlier. Relock is the time from standby exit until that error stays under 10 ppm for 6 us. A vertex of the triangle inside the record is an error.
 
@@ -70,9 +74,9 @@ The output peak is the largest share of the output power in any 100 kHz, from th
 
 `phase_step` in `klavet/model.py` runs the loop without the sequencer (`model/model_phase_step.sv`), with the modulator alone from the RTL. It repeats the phase step of the transistor settling run, and the `loop` bench compares the two.
 
-The run takes its codes, its spread start and a start state from the caller. The start state is node A alone, with C1 and vtune at the same voltage, or the three filter voltages (C1, node A, vtune). Until the pump is enabled the filter is held at the start vtune, so the oscillator runs at a constant frequency and the compared edge falls exactly at the requested phase error. The three voltages are loaded whole when the pump is enabled, 0.1 ns before the compared edge, because an unbalanced network would otherwise relax before the step begins. The divider may run some edges before the compared one with the detector held (`lead_edges`), so that the modulator has the same history as in the transistor run.
+The run takes its codes, its spread start and a start state from the caller. The start state is node A alone, with C1 and vtune at the same voltage, or the three filter voltages (C1, node A, vtune). Until the pump is enabled the filter is held at the start vtune, so the oscillator runs at a constant frequency and the compared edge falls exactly at the requested phase error. The three voltages are loaded whole when the pump is enabled, 0.1 ns before the compared edge, because an unbalanced network would otherwise relax before the step begins. The memory state starts at node A and the gate state at vtune. The divider may run some edges before the compared one with the detector held (`lead_edges`), so that the modulator has the same history as in the transistor run.
 
-The parameters are either the model bench's whole set or a one-band set. A one-band set holds the tuning points of the band in use (3 to 16 of them) and the pump currents of the trim code, with the charge law, the filter parts and the divider. It needs no preset, because the step never enables it, and no other band or code is written.
+The parameters are either the model bench's whole set or a one-band set. A one-band set holds the tuning points of the band in use (3 to 16 of them) and the pump currents of the trim code, with the charge law, the filter parts and the divider, and the memory and gate entries where it has them. It needs no preset, because the step never enables it, and no other band or code is written.
 
 The modulator's own phase is taken off each trajectory before they are compared. The period that starts at divider edge k has the ratio logged with that edge, which must be the programmed integer for the first `latency_edges` periods and the MASH output after them. It is wanted at the command of `latency_edges + 2` edges before, and at the first command until then, because the loop starts locked to it. The own phase at an edge is the sum, over the periods since the compared edge, of the realised less the wanted ratio times the prescaler period.
 
