@@ -189,12 +189,13 @@ def bit_sources(prefix, width, divisor):
 
 def pump_sources():
     """Up, down and code bits of sweep point n: slice floor(n / 3) (6 for all six) in state
-    n mod 3 (up on, down on, both off), each through 50 Ohm."""
+    n mod 3 (up on, both off, down on), each through 50 Ohm. With the idle state between the
+    other two, the sweep at slow needed 30 CPU s where down before idle stopped at point 4."""
     lines = ["bslice slice 0 v = floor((v(select) + 0.5) / 3)",
              "bstate state 0 v = floor(v(select) + 0.5) - 3 * v(slice)",
              "bup up_source 0 v = {vdd} * (abs(v(state)) < 0.5)",
              "bupb upb_source 0 v = {vdd} - v(up_source)",
-             "bdn dn_source 0 v = {vdd} * (abs(v(state) - 1) < 0.5)",
+             "bdn dn_source 0 v = {vdd} * (abs(v(state) - 2) < 0.5)",
              "bdnb dnb_source 0 v = {vdd} - v(dn_source)"]
     for k in range(6):
         lines.append(f"bt{k} t{k}_source 0 v = {{vdd}} * ((abs(v(slice) - {k}) < 0.5) + (abs(v(slice) - 6) < 0.5))")

@@ -8,7 +8,7 @@ from .measure import MeasurementError, crossings, read_wrdata
 TUNE_VOLTAGES = (0.30, 0.45, 0.60, 0.75, 0.90)
 TAP_COUNT = 17
 CODE_COUNT = 64
-PUMP_STATES = ("up", "down", "idle")     # order of the DC sweep within each code
+PUMP_STATES = ("up", "idle", "down")     # order of the DC sweep within each code
 
 
 # PRINTED FIGURES
@@ -124,15 +124,15 @@ def lock_voltage(voltages, frequencies, target):
 def pump_currents(sweep, tolerance=0.01):
     """Up, down and bleed currents by code from the current into node A, slice by slice.
 
-    The sweep holds slices 0 to 5 and then all six, three points each (up on, down on, both
-    off). The bleed flows in every state of an enabled pump, so it is taken off both switched
+    The sweep holds slices 0 to 5 and then all six, three points each (up on, both off, down
+    on). The bleed flows in every state of an enabled pump, so it is taken off both switched
     currents. At DC the slices share only held gate lines, so a code's currents are the sums
     of its slices, which the all-six point checks within `tolerance`.
     """
     sweep = np.asarray(sweep, dtype=float)
     if sweep.shape != (21,):
         raise MeasurementError(f"{sweep.size} pump points, 21 expected")
-    up_on, down_on, idle = sweep[0::3], sweep[1::3], sweep[2::3]
+    up_on, idle, down_on = sweep[0::3], sweep[1::3], sweep[2::3]
     slice_up, slice_down, slice_bleed = up_on - idle, idle - down_on, idle
     if np.any(slice_up <= 0) or np.any(slice_down <= 0) or np.any(slice_bleed <= 0):
         raise MeasurementError("a pump current of the wrong sign")

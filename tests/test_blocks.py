@@ -91,7 +91,7 @@ def pump_sweep(unit_up, unit_down, unit_bleed, error=0.0):
     for k in list(range(6)) + [None]:
         weight = 63 * (1 + error) if k is None else 2 ** k
         idle = unit_bleed * weight
-        points += [idle + unit_up * weight, idle - unit_down * weight, idle]
+        points += [idle + unit_up * weight, idle, idle - unit_down * weight]
     return points
 
 

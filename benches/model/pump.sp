@@ -14,7 +14,11 @@ vout out 0 @NODE_A@
 * Without guesses for the replica loop the operating point of one selector step found no
 * solution after the replica capacitor moved to vbuf.
 .nodeset v(xpump.pbias)=0.62 v(xpump.pbias_drive)=0.62 v(xpump.replica)=0.6 v(xpump.rep_zero)=0.6 v(xpump.vbuf)=0.6 v(xpump.out_mean)=0.6
-.options itl2=200
+
+* Newton fails from the last point at every selector step and dynamic gmin stepping takes
+* over, so a large itl2 only buys time, and the plain attempt from the junction guess is
+* skipped. With itl2=200 the sweep stopped at slow in the bandgap.
+.options itl2=50 noopiter
 .control
 dc vselect 0 20 1
 wrdata @OUT@ i(vout)

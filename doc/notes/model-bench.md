@@ -8,7 +8,8 @@ The model bench (`benches/model.py`) measures every block that the loop model ne
 |---|---|---|
 | `tuning.sp`, one run a band | bandgap, bias, oscillator wrapper, prescaler with 45 fF a side | frequency of all 32 bands at 0.30, 0.45, 0.60, 0.75 and 0.90 V, each read over the last 2 ns of its level |
 | `pump.sp` | bandgap, bias, charge pump, node A held at 0.6 V | up, down and bleed current of each slice, and of all six |
-| `charge.sp` | bandgap, bias, kit buffers, PFD, pump at code 33, filter | charge per cycle at leads of 0.75 to 2.75 ns, and the up pulse width |
+| `memory.sp` | bandgap, bias, pump at code 33, enabled and idle, node A driven at 0.6 V | output admittance from 10 kHz to 30 MHz, for the pump's memory |
+| `charge.sp` | bandgap, bias, kit buffers, PFD, pump at code 33, filter with 0.7 pF of vtune load | charge per cycle and up pulse width at the lock lead, then at four leads held three cycles each |
 | `filter.sp` | loop filter | R1, C1, C2, R3 and C3 from the port admittances at 100 Hz and 10 MHz |
 | `load.sp` | bandgap, bias, oscillator, prescaler | vtune capacitance at 1 MHz in the band in use, at its lock voltage |
 | `preset.sp` | bandgap, bias, preset, filter | the 17 taps at node A, and the comparator trip at taps 0, 8 and 16 |
@@ -17,7 +18,15 @@ Frequency rises with the band code, because the wrapper inverts each bank bit. T
 
 The oscillator's ports are read from the `.subckt oscillator` line of `top/oscillator.sp` when the bench starts, and each is connected by name (a `vref` port goes to the bandgap output). A port without a known net stops the bench.
 
-The charge law follows the parameter file's definition. A straight line is fitted to the measured charge against the lead. The slope over the down current at code 33 gives `slope_fraction`, and the intercept less `bleed*T + (up - down)*t_r` gives `switching_charge_c`. The reset overlap `t_r` is the mean up pulse width at the PFD output over the measured cycles. The bench stops if a down pulse is not longer than its up pulse by the lead within 0.15 ns, which catches swapped edges.
+The charge law is measured at the lock lead, with node A free on the filter and integrated with Gear as in the loop's settling run. For 110 cycles the divider's lead is the starting guess of 2.0 ns plus a term that follows C1's voltage, which moves the lead by 15% of its error each cycle, so the lead settles where the mean charge per cycle is zero. The lead is then released and held at the guess plus 0.5, -0.5, 1.0 and -1.0 ns for three cycles each. Every cycle's lead is read at the detector's inputs.
+
+- The slope is fitted over the last 20 lock cycles and the holds. The first cycle of a hold delivers 1 to 3 fC less than the two after it, so it is left out of the fit.
+- The zero-charge lead is the mean lead of the last 20 lock cycles less their mean charge over the slope, and `switching_charge_c` is the charge that puts the law's zero there, down (t_r + slope_fraction lead) - bleed T - up t_r. The reset overlap `t_r` is the mean up pulse width of those cycles.
+- The pump's memory current along the run's node A is taken off each cycle's charge first, because the model adds its memory on top of the law. At lock it nets to zero over a cycle, so it leaves the zero-charge lead where it is.
+
+The bench stops if the lock cycles spread their lead over more than 20 ps, if the charge does not fall as the lead grows, or if a down pulse is not longer than its up pulse by the lead within 0.15 ns, which catches swapped edges.
+
+The pump's memory is fitted to the real part of its output admittance with the pump enabled and idle at code 33, as -G0 + g (w tau)^2 / (1 + (w tau)^2). The fit gives the memory's conductance g and time constant tau, which go to `pump.memory_conductance_s` and `pump.memory_time_s`, and the bench prints the misfit over the largest change. A conductance below 10 nS (0.007 fC a cycle for 100 mV) is taken as none.
 
 The comparator offset in the file is the trip at tap 8 less the tap voltage at node A, so the model's threshold is `taps_v[k] + comparator_offset_v`.
 
@@ -26,7 +35,10 @@ The comparator offset in the file is the trip at tap 8 less the tap voltage at n
 - A vtune step reaches the varactors only in part at once. The gates are AC-coupled and biased through 20 kOhm, and the frequency makes up the last 8 to 9% of its step with a time constant of about 4.5 ns, so the curves are read before they have fully settled. The settling and the dwells tried are given under Tuning schedule below. The bench prints the largest drift between the two halves of a window (`tuning_drift_mhz_per_ns`), so an unsettled curve shows.
 - A DC sweep through all 64 codes of the pump needed gmin stepping at every point (6 to 9 CPU s a point), with an ideal bias current as well and with nodesets and `rshunt`. The sweep now covers each slice and all six (21 points), and a code's currents are the sums of its slices. The all-six point must match the sum within 1%.
 - The bias cell's unused outputs float and leave the first operating point singular. Each deck ends them in 60 kOhm (0.6 V at 10 uA).
-- At slow the model's band search alone and its full calibration part on about 0.5 MHz of the curves for some targets (3.56 and 3.65 GHz with spread off). Curves read after a 3 ns dwell stopped the model there, so the bench keeps the 4 ns dwell until the model's searches agree.
+- At slow the model's band search alone and its full calibration parted on about 0.5 MHz of the curves for some targets (3.56 and 3.65 GHz with spread off), which stopped the bench. The model's figures now take every band from the search alone and measure the gain in that band (Loop model, Figures), so the choice between two neighbours can no longer stop the bench.
+- A charge run integrated with Gear at a 200 ps largest step, the step of the settling run, found the zero-charge lead at 1.909 ns at typical, and its lead wandered by 7 ps from cycle to cycle. At a 25 ps step Gear gave 2.002 ns and the trapezoidal rule 2.002 ns, steady within 0.1 ps, so the numerical error of the coarse step was about 8.6 fC a cycle. The deck keeps 25 ps (dev runs of the deck, typical, schematic).
+- With the lead moved every cycle as the modulator moves it (ratio 12, spread from mid-ramp), the same deck at 200 ps put the mean lead of zero charge 23 ps below the steady lead. The lock section holds a steady lead.
+- The operating point of the charge deck failed every stepping method while the divider's lead followed C1, and fell back to the transient operating point. The term is engaged 1 ns into the run, and every deck whose log shows the transient fallback now stops the bench.
 
 ## Tuning schedule
 
