@@ -371,3 +371,27 @@ def test_lead_charges_reads_each_cycle_and_refuses_a_wrong_pulse():
     assert resets[0] == pytest.approx(0.3e-9, abs=2e-12)
     with pytest.raises(MeasurementError):
         blocks.lead_charges(time, wave, [(2e-9, 8e-9, 5e-9, 1e-9)], 0.6)
+
+
+def test_pump_sources_step_through_the_states_in_the_order_the_reader_takes():
+    import model as bench
+
+    lines = {line.split()[0]: line.split(" v = ")[1] for line in bench.pump_sources().splitlines()
+             if line.startswith("b")}
+    for state, name in enumerate(blocks.PUMP_STATES):
+        level = {source: eval(lines[source].replace("{vdd}", "1.0").replace("v(state)", str(state)))
+                 for source in ("bup", "bdn")}
+        assert level == {"bup": name == "up", "bdn": name == "down"}
+
+
+def test_charge_and_memory_decks_take_every_field_they_are_given():
+    import model as bench
+
+    common = dict(PRELUDE="", BIAS="", TIES="", ROOT="/", OUT="out.txt")
+    fields, _ = blocks.lock_charge_fields(1.2, PERIOD, 33, 0.6, 0.7e-12)
+    text = bench.fill("charge.sp", dict(common, **fields))
+    assert "v(engage)" in text and ".tran 5p" in text
+    bench.fill("memory.sp", dict(common, NODE_A="0.6000", POINTS=blocks.MEMORY_POINTS, LOW=blocks.MEMORY_LOW,
+                                 HIGH=blocks.MEMORY_HIGH))
+    with pytest.raises(bench.BenchError):
+        bench.fill("charge.sp", dict(common, **{k: v for k, v in fields.items() if k != "GAIN"}))
