@@ -54,6 +54,7 @@ xinv_s2 s2b s2 vdd vss sg13g2_inv_1
 xinv_s3 s3b s3 vdd vss sg13g2_inv_1
 xinv_s4 s4b s4 vdd vss sg13g2_inv_1
 xinv_en enb en vdd vss sg13g2_inv_1
+xinv_search searchb search vdd vss sg13g2_inv_1
 
 * TAP MUX
 * Binary tree of transmission gates. The mux output drives gates only, so its
@@ -126,11 +127,12 @@ xm5_0n tsel s4b m4 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xm5_0p tsel s4 m4 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
 xm5_1n tsel s4 tap16 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as xm1_0n
 xm5_1p tsel s4b tap16 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as xm1_0p
-cw_tsel tsel vss 30f                                   ; wire estimate, mux to buffer and comparator
+cw_tsel tsel vss 30f                                   ; wire estimate, mux to buffer
 
 * BUFFER
 * Feedback is taken ahead of the switch, so the loop stays closed with en = 0 and
-* node a is met by a settled output when the switch closes.
+* node a is met by a settled output when the switch closes. With en = 0 the output
+* is also the comparator's reference.
 xbuf_ota vdd vss buf_out tsel buf_o2 vbn vbp ib vbpc vtune_preset_ota
 xbuf_src buf_out buf_o2 vdd vdd sg13_lv_pmos w=16u l=0.26u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 60 uA at rest, slews node a with the 50 uA that R1 and C1 draw
 xbuf_snk buf_out vbn vss vss sg13_lv_nmos w=48u l=1u as=16.32p ad=16.32p ps=96.68u pd=96.68u ; 60 uA sink, C1 discharges at 50 uA
@@ -145,8 +147,20 @@ xsw_n a en buf_out vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8
 xsw_p a enb buf_out vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as wide as the NMOS, since its drain junction to the well sets the leakage at 125 C
 cw_a a vss 20f                                         ; wire estimate, switch to node a
 
+* SEARCH OFFSET
+* With search high the comparator's reference drops half a step below the tap, so the
+* standby search ends on the nearest tap. The drop is a copy of ib (vref over the bias
+* cell's rppd resistor) across rppd, so it follows vref and the sheet resistance as the
+* ladder step does. The buffer supplies the current, because DC drawn through the mux
+* would move the tap itself.
+xsh_on sh_g search ib vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; passes the ib diode level, gate load only
+xsh_off sh_g searchb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the sink off, no current with search low
+xsh_sink tsh sh_g vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xbias_in, 10 uA at its 0.58 V drain, 5% less at the lowest tap
+xsh_r buf_out tsh vss rppd w=1u l=7.45u b=0            ; 1.94 kOhm, a 31st of the bias resistor, which centres the sink's drain spread on half a step
+cw_tsh tsh vss 5f                                      ; wire estimate
+
 * COMPARATOR
-xcmp_ota vdd vss vtune tsel cmp_o2 vbn vbp ib vbpc vtune_preset_ota
+xcmp_ota vdd vss vtune tsh cmp_o2 vbn vbp ib vbpc vtune_preset_ota
 xcmp_src cmp_o3 cmp_o2 vdd vdd sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second gain stage
 xcmp_snk cmp_o3 vbn vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA sink
 xcmp_inv cmp cmp_o3 vdd vss sg13g2_inv_1
