@@ -141,6 +141,18 @@ module klavet_sequencer (
     assign trial         = quotient | (6'd1 << (3'd5 - stage));
     assign trial_product = 28'(trial) * 28'(divisor);
 
+    // STANDBY SEARCH
+    // With preset_search the comparator trips half a step below the tap, so the largest tap
+    // that vtune passes is the nearest. Four comparisons reach taps 0 to 15, and a fifth at
+    // tap 16 follows only when they end on 15.
+    logic [4:0] search_next;
+    logic       search_last;
+    logic [4:0] search_tap;
+
+    assign search_next = cmp ? code | bit_mask : code;
+    assign search_last = bit_mask == 5'd0 || (bit_mask == 5'd1 && search_next != 5'd15);
+    assign search_tap  = bit_mask == 5'd0 ? (cmp ? 5'd16 : 5'd15) : search_next;
+
     // EVENTS
     logic closed;
     logic fault;
@@ -215,6 +227,7 @@ module klavet_sequencer (
                 div_en         <= 1'b0;
                 pump_en        <= 1'b0;
                 preset_en      <= 1'b0;
+                preset_search  <= 1'b0;
                 pfd_hold       <= 1'b1;
                 window         <= 1'b0;
                 modulator_run  <= 1'b0;
@@ -231,6 +244,7 @@ module klavet_sequencer (
                 div_en         <= 1'b1;
                 pump_en        <= 1'b0;
                 preset_en      <= 1'b1;
+                preset_search  <= 1'b0;
                 tap            <= TAP_CENTRE;
                 pfd_hold       <= 1'b1;
                 window         <= 1'b0;
@@ -475,34 +489,34 @@ module klavet_sequencer (
                             current        <= LOCKED;
                         end
                         if (standby && !(fault || reference_lost)) begin
-                            locked   <= 1'b0;
-                            current  <= SEARCH;
-                            code     <= '0;
-                            bit_mask <= 5'd8;
-                            tap      <= 5'd8;
-                            timer    <= 16'(TAP_SETTLE);
+                            locked        <= 1'b0;
+                            current       <= SEARCH;
+                            preset_search <= 1'b1;
+                            code          <= '0;
+                            bit_mask      <= 5'd8;
+                            tap           <= 5'd8;
+                            timer         <= 16'(TAP_SETTLE);
                         end
                     end
 
-                    // 4-bit search for the taps around vtune, loop still closed
+                    // search for the tap nearest vtune, loop still closed
                     SEARCH: begin
                         if (timer != 0) begin
                             timer <= timer - 16'd1;
+                        end else if (search_last) begin
+                            tap           <= search_tap;
+                            preset_en     <= 1'b1;
+                            preset_search <= 1'b0;
+                            pump_en       <= 1'b0;
+                            pfd_hold      <= 1'b1;
+                            current       <= PARK;
+                            stage         <= '0;
+                            timer         <= 16'(STOP_CYCLES);
                         end else begin
-                            if (bit_mask == 5'd1) begin
-                                tap       <= cmp ? code | bit_mask : code;
-                                preset_en <= 1'b1;
-                                pump_en   <= 1'b0;
-                                pfd_hold  <= 1'b1;
-                                current   <= PARK;
-                                stage     <= '0;
-                                timer     <= 16'(STOP_CYCLES);
-                            end else begin
-                                code     <= cmp ? code | bit_mask : code;
-                                tap      <= (cmp ? code | bit_mask : code) | (bit_mask >> 1);
-                                bit_mask <= bit_mask >> 1;
-                                timer    <= 16'(TAP_SETTLE);
-                            end
+                            code     <= search_next;
+                            tap      <= bit_mask == 5'd1 ? 5'd16 : search_next | (bit_mask >> 1);
+                            bit_mask <= bit_mask >> 1;
+                            timer    <= 16'(TAP_SETTLE);
                         end
                     end
 

@@ -168,8 +168,14 @@ def test_clear_and_recalibrate(logic_tb):
 
 
 # STANDBY
-@pytest.mark.parametrize("volts, tap", [(0.62, 8), (0.80, 13), (0.44, 3)])
-def test_standby_parks_on_the_tap_below_vtune(logic_tb, volts, tap):
+# Taps lie at 0.30 V + k * 37.5 mV, midpoints 18.75 mV above each.
+@pytest.mark.parametrize("volts, tap", [
+    (0.62, 9), (0.80, 13), (0.44, 4),
+    (0.5822, 8), (0.5803, 7),      # either side of the 0.58125 V midpoint
+    (0.885, 16), (0.880, 15),      # the fifth comparison, at tap 16
+    (0.320, 1), (0.310, 0),
+])
+def test_standby_parks_on_the_nearest_tap(logic_tb, volts, tap):
     output = simulate(logic_tb, "standby", {0: 0x1, 1: 12 << 24, 6: OVERRIDE_20_36}, closed_v=volts)
     parked = re.search(r"^PARKED tap (\d+) preset_en (\d) pump_en (\d) pfd_hold (\d) osc_en (\d) "
                        r"div_en (\d)$", output, re.M)
@@ -179,6 +185,14 @@ def test_standby_parks_on_the_tap_below_vtune(logic_tb, volts, tap):
     assert float(releases[-1]) == float(reference.group(1))
     status = statuses(output)[-1]
     assert status["locked"] == 1 and status["lost_lock"] == 0
+
+
+def test_search_offset_only_while_searching(logic_tb):
+    output = simulate(logic_tb, "standby", {0: 0x1, 1: 12 << 24, 6: OVERRIDE_20_36}, closed_v=0.62)
+    changes = re.findall(r"^SEARCH (\d) preset_en (\d) state (\d+)$", output, re.M)
+    assert changes == [("1", "0", "9"), ("0", "1", "10")]
+    output = simulate(logic_tb, "lock", {0: 0x1, 1: 12 << 24, 6: OVERRIDE_20_36}, closed_v=0.95, hold_us=10)
+    assert "SEARCH" not in output
 
 
 # REGISTERS

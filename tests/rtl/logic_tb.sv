@@ -29,7 +29,7 @@ module logic_tb;
     // TUNING VOLTAGE AND COMPARATOR
     always @(preset_en, tap) if (preset_en) vtune = tap_v(tap);
     always @(posedge pump_en) vtune = closed_v;
-    always @(vtune, tap) cmp = vtune > tap_v(tap);
+    always @(vtune, tap, preset_search) cmp = vtune > tap_v(tap) - (preset_search ? 0.01875 : 0.0);
 
     // REFERENCE
     initial ref_clk = 1'b0;
@@ -124,6 +124,8 @@ module logic_tb;
     always @(posedge pump_en) $display("EVENT closed at %.3f us", $realtime / 1000.0);
     always @(negedge pfd_hold) $display("EVENT pfd_release at %.4f ns div_en %b", $realtime, div_en);
     always @(posedge div_en) $display("EVENT div_release at %.4f ns", $realtime);
+    always @(preset_search) if ($realtime > 0)
+        $display("SEARCH %b preset_en %b state %0d", preset_search, preset_en, dut.sequencer.current);
 
     // MAIN
     string       case_name;
