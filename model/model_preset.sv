@@ -17,6 +17,15 @@ module model_preset (
         return taps_v[index > 16 ? 16 : index];
     endfunction
 
+    // The search offset puts the trip on the midpoint below the tap. Tap 0 is never
+    // compared with it, and takes the step above.
+    function real threshold_v(input logic [4:0] index, input logic shifted);
+        real below;
+        if (shifted !== 1'b1) return tap_v(index) + comparator_offset_v;
+        below = index == 0 ? 2.0 * tap_v(0) - tap_v(1) : tap_v(index - 5'd1);
+        return (tap_v(index) + below) / 2.0 + comparator_offset_v;
+    endfunction
+
     always @(enable, tap, rail_high, rail_low) begin
         holds = enable || rail_high || rail_low;
         if (rail_high)     held_v = rail_v;
@@ -24,7 +33,7 @@ module model_preset (
         else               held_v = tap_v(tap);
     end
 
-    always @(vtune, tap) cmp = vtune > tap_v(tap) + comparator_offset_v;
+    always @(vtune, tap, search) cmp = vtune > threshold_v(tap, search);
 
     initial cmp = 1'b0;
 
