@@ -98,10 +98,13 @@ def closed_cases(override, parameters):
         open_pump = [f"ratio={ratio_word(float(middle)):08x}", "pump_open", f"override={override:08x}"]
     return [
         Case("standby", "standby",
-             ["locked_first", "spread_running", "tap_brackets_vtune", "preset_holds",
+             ["locked_first", "spread_running", "tap_nearest_vtune", "preset_holds",
               "locked_low", "divider_stopped", "oscillator_off", "modulator_kept", "pfd_held",
               "pfd_released_after_reference_edge", "pfd_clean_at_release", "spread_resumes",
               "relocked", "no_lost_lock"], common, overridden=override is not None),
+        Case("search_nearest", "search_nearest",
+             ["above_midpoint", "below_midpoint", "above_top_midpoint", "below_top_midpoint"],
+             common, overridden=override is not None),
         Case("reference_loss", "reference_loss",
              ["locked_first", "locked_falls", "irq_rises", "divider_runs", "lost_lock_sticky",
               "irq_held"], common, overridden=override is not None),

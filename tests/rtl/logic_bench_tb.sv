@@ -383,7 +383,7 @@ module logic_bench_tb;
         bit           done, ok;
         logic [127:0] saved, resumed;
         logic [15:0]  saved_count;
-        real          entry_vtune, tap_low, tap_high, stop_ns;
+        real          entry_vtune, held_v, half_step, stop_ns;
         int           held_tap;
         longint       edges_at_stop;
 
@@ -406,11 +406,13 @@ module logic_bench_tb;
         saved = modulator_state();
         saved_count = model.logic_top.divider_side.modulator.spread.count;
 
+        // vtune moves a few mV with the spread between the write and the last comparison
         held_tap = model.logic_top.tap;
-        tap_low = model_parameters::taps_v[held_tap];
-        tap_high = model_parameters::taps_v[held_tap < 16 ? held_tap + 1 : 16];
-        check("tap_brackets_vtune", entry_vtune >= tap_low - 0.005 && entry_vtune <= tap_high + 0.005,
-              $sformatf("vtune %.4f V, tap %0d at %.4f V", entry_vtune, held_tap, tap_low));
+        held_v = model_parameters::taps_v[held_tap];
+        half_step = (model_parameters::taps_v[16] - model_parameters::taps_v[0]) / 32.0;
+        check("tap_nearest_vtune", entry_vtune >= held_v - half_step - 0.005 &&
+                                   entry_vtune <= held_v + half_step + 0.005,
+              $sformatf("vtune %.4f V, tap %0d at %.4f V", entry_vtune, held_tap, held_v));
         check("preset_holds", model.logic_top.preset_en === 1'b1 && model.logic_top.pump_en === 1'b0,
               $sformatf("preset_en %b pump_en %b", model.logic_top.preset_en, model.logic_top.pump_en));
         check("locked_low", locked === 1'b0, "");
@@ -445,6 +447,54 @@ module logic_bench_tb;
         check("relocked", ok, $sformatf("at %.3f us after exit", ($realtime - release_ns) / 1000.0));
         read_register(STATUS, status_word);
         check("no_lost_lock", !status_bit(3), $sformatf("status %h", status_word));
+    endtask
+
+    // The comparator sees vtune 2 mV either side of a midpoint while the loop runs on, and
+    // the search must park on the tap nearer that value.
+    real placed_vtune;              // static, because a force cannot read an automatic
+
+    task automatic nearest_search(input string name, input real placed, input bit stay_closed);
+        int  held, nearest;
+        real distance;
+        placed_vtune = placed;
+        force model.analog.comparator_vtune = placed_vtune;
+        write_register(CTRL, ENABLE | SPREAD_ON | STANDBY);
+        wait (model.logic_top.sequencer.current == 4'd11);
+        held = model.logic_top.tap;
+        release model.analog.comparator_vtune;
+        nearest = 0;
+        distance = 1e9;
+        for (int k = 0; k <= 16; k++) begin
+            real from_tap;
+            from_tap = placed > model_parameters::taps_v[k] ? placed - model_parameters::taps_v[k]
+                                                           : model_parameters::taps_v[k] - placed;
+            if (from_tap < distance) begin
+                distance = from_tap;
+                nearest = k;
+            end
+        end
+        check(name, held == nearest && model.logic_top.preset_search === 1'b0,
+              $sformatf("vtune %.4f V, tap %0d held, nearest %0d, search %b", placed, held,
+                        nearest, model.logic_top.preset_search));
+        if (stay_closed) begin
+            write_register(CTRL, ENABLE | SPREAD_ON);
+            wait (model.logic_top.sequencer.current == 4'd7);
+        end
+    endtask
+
+    task automatic search_case();
+        int  below;
+        real middle, top;
+        start(1'b1);
+        wait (model.logic_top.sequencer.current == 4'd7);
+        below = 0;
+        for (int k = 0; k < 16; k++) if (model.vtune >= model_parameters::taps_v[k]) below = k;
+        middle = (model_parameters::taps_v[below] + model_parameters::taps_v[below + 1]) / 2.0;
+        top = (model_parameters::taps_v[15] + model_parameters::taps_v[16]) / 2.0;
+        nearest_search("above_midpoint", middle + 0.002, 1'b1);
+        nearest_search("below_midpoint", middle - 0.002, 1'b1);
+        nearest_search("above_top_midpoint", top + 0.002, 1'b1);
+        nearest_search("below_top_midpoint", top - 0.002, 1'b0);
     endtask
 
     // Every refused access must leave every writable register as it was.
@@ -530,6 +580,7 @@ module logic_bench_tb;
         else if (case_name == "auto_recal") railed_case(1'b1);
         else if (case_name == "pump_open") pump_open_case();
         else if (case_name == "standby") standby_case();
+        else if (case_name == "search_nearest") search_case();
         else if (case_name == "registers") register_case();
         else $fatal(1, "logic bench: unknown case %s", case_name);
 
