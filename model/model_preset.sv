@@ -35,6 +35,13 @@ module model_preset (
 
     always @(vtune, tap, search) cmp = vtune > threshold_v(tap, search);
 
+    // The start error of a relock is the held tap less vtune at the end of the search
+    always @(negedge search) if ($realtime > 0) begin
+        #0.001;
+        $display("PRESET search ended on tap %0d (%.4f V), vtune %.4f V at %.3f ns", tap, tap_v(tap),
+                 vtune, $realtime);
+    end
+
     initial cmp = 1'b0;
 
 endmodule
