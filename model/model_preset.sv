@@ -26,21 +26,38 @@ module model_preset (
         return (tap_v(index) + below) / 2.0 + comparator_offset_v;
     endfunction
 
-    always @(enable, tap, rail_high, rail_low) begin
+    // TEST HOOK
+    // +start_error_v=X holds node A X volts from vtune after a standby search instead of on
+    // the tap, so that relock can be run from a chosen start error.
+    real start_error_v, searched_v;
+    bit  forced_start, searched;
+
+    initial begin
+        forced_start = $value$plusargs("start_error_v=%f", start_error_v);
+        searched = 0;
+    end
+
+    always @(enable, tap, rail_high, rail_low, searched) begin
         holds = enable || rail_high || rail_low;
-        if (rail_high)     held_v = rail_v;
-        else if (rail_low) held_v = 0.0;
-        else               held_v = tap_v(tap);
+        if (rail_high)                    held_v = rail_v;
+        else if (rail_low)                held_v = 0.0;
+        else if (forced_start && searched) held_v = searched_v + start_error_v;
+        else                              held_v = tap_v(tap);
     end
 
     always @(vtune, tap, search) cmp = vtune > threshold_v(tap, search);
 
-    // The start error of a relock is the held tap less vtune at the end of the search
+    // The start error of a relock is the held voltage less vtune at the end of the search
     always @(negedge search) if ($realtime > 0) begin
         #0.001;
-        $display("PRESET search ended on tap %0d (%.4f V), vtune %.4f V at %.3f ns", tap, tap_v(tap),
-                 vtune, $realtime);
+        searched_v = vtune;
+        searched = 1;
+        #0.001;
+        $display("PRESET search ended on tap %0d (%.4f V), vtune %.4f V, held %.4f V at %.3f ns",
+                 tap, tap_v(tap), vtune, held_v, $realtime);
     end
+
+    always @(negedge enable) searched = 0;
 
     initial cmp = 1'b0;
 
