@@ -497,6 +497,27 @@ module logic_bench_tb;
         nearest_search("below_top_midpoint", top - 0.002, 1'b0);
     endtask
 
+    // The lock window reads vtune only through the comparator, which sees the held value.
+    task automatic window_case();
+        bit  ok, rose;
+        real held;
+        if (!$value$plusargs("vtune=%f", held)) $fatal(1, "logic bench: +vtune=V is missing");
+        start(1'b1);
+        wait_locked(150.0, ok);
+        check("locked_first", ok, $sformatf("vtune %.4f V", model.vtune));
+        placed_vtune = held;
+        force model.analog.comparator_vtune = placed_vtune;
+        rose = 0;
+        repeat (1000) begin
+            @(posedge ref_clk);
+            if (irq === 1'b1) rose = 1;
+        end
+        read_register(STATUS, status_word);
+        release model.analog.comparator_vtune;
+        $display("WINDOW held %.4f irq_rose %0d locked %b out_of_window %0d state %0d", held, rose,
+                 locked, status_word[4], status_word[31:28]);
+    endtask
+
     // Every refused access must leave every writable register as it was.
     task automatic register_case();
         logic [31:0] read;
@@ -581,6 +602,7 @@ module logic_bench_tb;
         else if (case_name == "pump_open") pump_open_case();
         else if (case_name == "standby") standby_case();
         else if (case_name == "search_nearest") search_case();
+        else if (case_name == "window") window_case();
         else if (case_name == "registers") register_case();
         else $fatal(1, "logic bench: unknown case %s", case_name);
 
