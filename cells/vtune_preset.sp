@@ -155,8 +155,8 @@ cw_a a vss 20f                                         ; wire estimate, switch t
 * would move the tap itself.
 xsh_on sh_g search ib vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; passes the ib diode level, gate load only
 xsh_off sh_g searchb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds the sink off, no current with search low
-xsh_sink tsh sh_g vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xbias_in, 10 uA at its 0.58 V drain, 5% less at the lowest tap
-xsh_r buf_out tsh vss rppd w=1u l=7.45u b=0            ; 1.94 kOhm, a 31st of the bias resistor, which centres the sink's drain spread on half a step
+xsh_sink tsh sh_g vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as xbias_in, 10 uA near its 0.58 V drain, about 5% less at tap 1 and more at tap 16
+xsh_r buf_out tsh vss rppd w=1u l=7.45u b=0            ; 1.98 kOhm, 19.8 mV at 10 uA: half a step plus the comparator's own 1 mV
 cw_tsh tsh vss 5f                                      ; wire estimate
 
 * COMPARATOR

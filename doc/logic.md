@@ -29,6 +29,23 @@ For timing, the paths from `count` to its copy and from the held settings to the
 
 `locked` and `irq` each combine a reference-domain flip-flop with the watchdog's `div_clk` flip-flop. The reference domain is frozen while the reference is missing, so the watchdog acts on the pins directly.
 
+## Analog controls
+
+Every control below leaves a flip-flop in the `ref_clk` domain, except `ratio`, which leaves the modulator in the `div_clk` domain.
+
+| Signal | Direction | Function |
+|---|---|---|
+| `band[4:0]` | out | oscillator bank code |
+| `trim[5:0]` | out | pump DAC code |
+| `pump_en` | out | pump and bleed on |
+| `preset_en` | out | preset drives node A with the selected tap |
+| `preset_search` | out | comparator threshold half a step below the tap, high in `SEARCH` only |
+| `tap[4:0]` | out | preset tap, 0 to 16 |
+| `cmp` | in | vtune above the threshold, synchronised in the logic |
+| `osc_en`, `div_en` | out | oscillator on, divider output released |
+| `pfd_hold` | out | PFD held in reset |
+| `ratio[4:0]` | out | divider ratio for the next period |
+
 ## Sequence
 
 The sequencer runs by itself after reset, because `enable` resets to 1. The band target takes `RATIO` and `spread_en` at the end of the oscillator settling time, so registers written before then apply to that calibration.
@@ -57,12 +74,12 @@ A slip sets `lost_lock`, a tuning fault sets `out_of_window`, and either one dro
 
 Standby is accepted in `LOCKING` and `LOCKED`, and waits otherwise.
 
-1. The loop stays closed while a 4-bit search compares vtune with taps 8, then 4 or 12, and so on, 16 cycles each. It finds the tap k with vtune between tap k and tap k+1.
-2. The preset takes tap k, the pump is disabled and the PFD is held (`PARK`).
+1. The loop stays closed while `preset_search` drops the comparator's threshold half a step below the tap, and a binary search compares vtune with taps 8, then 4 or 12, and so on, 16 cycles each. The largest tap that vtune passes is the nearest one. When the four comparisons end on tap 15, a fifth at tap 16 decides between 15 and 16.
+2. `preset_search` falls, the preset takes the tap found, the pump is disabled and the PFD is held (`PARK`).
 3. After 8 cycles `div_en` falls and `div_clk` stops on a whole cycle. After 8 more `osc_en` falls (`STANDBY`).
 4. On exit `osc_en` rises, and after 16 cycles the divider, PFD, preset and pump are released on one reference edge as at the first closing.
 
-The `div_clk` domain is not reset, so the modulator and spread state resume where they stopped. Note that the search can only place vtune between two taps, so the preset holds the lower one and the start error is up to one tap (37.5 mV), not the half tap that the relock estimate assumes.
+The `div_clk` domain is not reset, so the modulator and spread state resume where they stopped. `preset_search` is high in `SEARCH` alone, so the lock window's checks at taps 16 and 0 keep their thresholds.
 
 ### Reference watchdog
 
@@ -125,7 +142,8 @@ The `logic` bench (`benches/logic.py`) closes `klavet_logic` around the loop mod
 | `lock_3520`, `lock_3600`, `lock_3680`, spread off and on | calibration done, band nearest to the target on the model's curves, count difference within 3 counts of the curves, trim formula, lock, lock held for 3000 cycles, frequency error under 10 ppm (least-squares slope of divider against reference edges), spread running or not |
 | `fail_band` | ratio 15 (4.5 GHz): `cal_fail`, `irq`, loop open, not locked |
 | `fail_floor` | floor 60000: the same, with the difference below the floor |
-| `standby` | tap below vtune, preset holds, divider stopped, oscillator off, modulator and spread state equal across standby, PFD held throughout, PFD and divider released on the same reference edge with no stale PFD state, spread resumes, relock |
+| `standby` | tap within half a step and 5 mV of vtune at the standby write, preset holds, divider stopped, oscillator off, modulator and spread state equal across standby, PFD held throughout, PFD and divider released on the same reference edge with no stale PFD state, spread resumes, relock |
+| `search_nearest` | the comparator's vtune held 2 mV above and below the midpoint next to the lock voltage, then the midpoint of taps 15 and 16, one standby each: the parked tap is the nearest and `preset_search` is low again |
 | `reference_loss` | `ref_run` low for 1 us: `locked` falls and `irq` rises while the divider runs, then `lost_lock` is set |
 | `rail_high` | `irq`, `out_of_window`, never locked |
 | `auto_recal` | a railed loop with `auto_recal` goes back to calibration |
@@ -133,6 +151,8 @@ The `logic` bench (`benches/logic.py`) closes `klavet_logic` around the loop mod
 | `registers` | each refused access answers `pslverr` and leaves the seven writable registers unchanged |
 
 The closed-loop cases after the lock cases start from the band and trim of the 3.60 GHz spread-on calibration through `CAL_OVERRIDE`, to save run time. The bench prints `failures`, the name of each failed check, `unknown_outputs` and `cpu_s`.
+
+`tests/test_logic.py` runs the logic alone against an ideal loop and comparator, the standby search among its cases at nine voltages. `tests/test_model_window.py` runs the testbench's `window` case, which locks the model with the typical parameter set and then holds the comparator's vtune at 0.91, 0.29, 0.89 or 0.31 V for 1000 cycles. It expects `irq` and `out_of_window` with `locked` low for the first two, and lock held without `irq` for the others.
 
 ## Results
 
