@@ -156,17 +156,17 @@ The closed-loop cases after the lock cases start from the band and trim of the 3
 
 ## Results
 
-These come from `signoff sim signoff/klavet.toml logic --corner typical` with the committed typical parameter set (model). The bench ran 120 checks with 0 failures and 0 unknown outputs in 166 CPU seconds.
+These come from `signoff sim signoff/klavet.toml logic --corner typical` with the committed typical parameter set (model), run with `LOGIC_JOBS=1`. The bench ran 125 checks with 0 failures and 0 unknown outputs in 52.1 CPU seconds, at a machine load of about 8 on 8 cores.
 
 | Case | Band | Trim | Count difference | Frequency error |
 |---|---|---|---|---|
-| 3.52 GHz, spread off | 16 | 41 | 486 | 0.03 ppm |
-| 3.52 GHz, spread on | 15 | 42 | 476 | -1.22 ppm |
-| 3.60 GHz, spread off | 20 | 38 | 515 | 0.00 ppm |
-| 3.60 GHz, spread on | 20 | 38 | 515 | -1.30 ppm |
-| 3.68 GHz, spread off | 25 | 36 | 555 | -0.03 ppm |
-| 3.68 GHz, spread on | 24 | 36 | 548 | -1.28 ppm |
+| 3.52 GHz, spread off | 13 | 41 | 483 | 0.03 ppm |
+| 3.52 GHz, spread on | 12 | 41 | 477 | -1.26 ppm |
+| 3.60 GHz, spread off | 17 | 38 | 515 | 0.00 ppm |
+| 3.60 GHz, spread on | 17 | 39 | 514 | -1.29 ppm |
+| 3.68 GHz, spread off | 22 | 36 | 556 | -0.03 ppm |
+| 3.68 GHz, spread on | 21 | 36 | 547 | -1.31 ppm |
 
-In the standby case vtune was 0.566 V at entry and the preset held tap 7 (0.562 V). The loop declared lock again 27.4 us after the exit, which is the lock count and not the relock time. With the watchdog counter one bit short (the planted fault) the same bench reports 3 failures, all in the reference-loss case.
+In the standby case vtune was 0.570 V at the standby write and 0.564 V at the end of the search, and the preset held tap 7 (0.562 V). The loop declared lock again 27.4 us after the exit, which is the lock count and not the relock time. In `search_nearest` the comparator's vtune was held at 0.6199 and 0.6159 V (midpoint 0.6180 V) and at 0.8820 and 0.8780 V (midpoint 0.8800 V), and the search parked on taps 9, 8, 16 and 15. With the watchdog counter one bit short (the planted fault) the same bench reports 3 failures, all in the reference-loss case.
 
-Yosys (`make rtl`, generic cells) gives 8538 cells for `klavet_logic`, with 907 flip-flops. 15 of them are the MASH registers that load the programmed integer on reset, which need an asynchronous load that the standard cells may not have.
+Yosys (`make rtl`, generic cells) gives 8602 cells for `klavet_logic`, with 908 flip-flops. 15 of them are the MASH registers that load the programmed integer on reset, which need an asynchronous load that the standard cells may not have.
