@@ -1,4 +1,4 @@
-charge pump replica loop gain and margin, idle power and leakage with en low
+charge pump replica loop gain and margin, path from the mean of out, idle power and leakage with en low
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -39,6 +39,31 @@ vout out 0 0.6
 * as it is.
 vprobe xdut.pbias xdut.pbias_drive dc 0 ac 0
 iprobe 0 xdut.pbias dc 0 ac 0
+
+* MEAN PATH PROBE
+* Capacitors that hold the pump's copies of node A's mean (out_mean and pbias) at their
+* operating point in AC. They are 1e-18 F except in the held runs, where they are 1 F. The
+* 0 V source counts the current that the mean filter draws from out in those runs.
+cmean_hold xdut.out_mean mean_hold 1e-18
+vmean_hold mean_hold 0 0
+cbias_hold xdut.pbias 0 1e-18
+
+* KNOWN NETWORKS
+* Two copies of the same structure with known values: a 1 MOhm, 100 fF mean filter (1 uS,
+* 100 ns) and a current into the driven node of 2 uS (first) or 0.5 uS (second) times the
+* filtered voltage. The worst of the first lies at DC and of the second at the top of the band.
+vcheck_a check_a 0 dc 0.6 ac 0
+rcheck_a check_a check_a_mean 1meg
+ccheck_a check_a_mean 0 100f
+gcheck_a 0 check_a check_a_mean 0 2u
+ccheck_a_hold check_a_mean check_a_hold 1e-18
+vcheck_a_hold check_a_hold 0 0
+vcheck_b check_b 0 dc 0.6 ac 0
+rcheck_b check_b check_b_mean 1meg
+ccheck_b check_b_mean 0 100f
+gcheck_b 0 check_b check_b_mean 0 0.5u
+ccheck_b_hold check_b_mean check_b_hold 1e-18
+vcheck_b_hold check_b_hold 0 0
 
 .nodeset v(xdut.pbias)=0.62 v(xdut.pbias_drive)=0.62 v(xdut.replica)=0.3 v(xdut.rep_zero)=0.3 v(xdut.vbuf)=0.3 v(xdut.out_mean)=0.3
 .csparam high = {vdd}
@@ -126,12 +151,91 @@ foreach level 0.3 0.6 0.9
   destroy $current_run
 end
 
+* MEAN PATH
+* Code 55, the highest in use, with the pumps idle and the bleed flowing, as in lock. Out
+* carries 1 V of AC, first with the pump as it is and then with out_mean and pbias held. The
+* held run still draws the mean filter's current from out, which the 0 V source beside the
+* hold returns, so the held current is what out alone drives (junctions, wires, the bleed
+* cascode). The rest is the path through the mean: the filter's own RC and the replica
+* loop's correction of the bleed. It is given as the charge of one reference cycle for
+* 100 mV, the worst from 15 Hz to 15 MHz, a decade above the loop's 1.5 MHz crossover. The
+* known networks run beside it in the same analyses.
+alter vt3 dc = 0
+alter iprobe ac = 0
+alter vcheck_a ac = 1
+alter vcheck_b ac = 1
+set mean_path_failed = 0
+foreach level 0.6 0.3 0.9
+  alter vout dc = $level
+  alter vout ac = 1
+  alter cmean_hold = 1e-18
+  alter cbias_hold = 1e-18
+  alter ccheck_a_hold = 1e-18
+  alter ccheck_b_hold = 1e-18
+  ac dec 10 15 15meg
+  set free_run = $curplot
+  alter cmean_hold = 1
+  alter cbias_hold = 1
+  alter ccheck_a_hold = 1
+  alter ccheck_b_hold = 1
+  ac dec 10 15 15meg
+  let hertz = real(frequency)
+  let charge_scale = 1e15 * 0.1 / 150e6
+  let path = {$free_run}.i(vout) - i(vout) - i(vmean_hold)
+  let path_check_a = {$free_run}.i(vcheck_a) - i(vcheck_a) - i(vcheck_a_hold)
+  let path_check_b = {$free_run}.i(vcheck_b) - i(vcheck_b) - i(vcheck_b_hold)
+
+  * Memory state fitted at 1.5 MHz: the path less its DC value is g s tau / (1 + s tau).
+  let fit = 50
+  let omega = 2 * pi * hertz[fit]
+  foreach name path path_check_a path_check_b
+    let {$name}_fc = charge_scale * vecmax(abs({$name}))
+    let inverse = 1 / ({$name}[fit] - {$name}[0])
+    let {$name}_g = 1 / real(inverse)
+    let {$name}_tau = -1 / (omega * {$name}_g * imag(inverse))
+  end
+  let path_dc_fc = charge_scale * real(path[0])
+
+  * Known answers: worst 1.33333 fC at DC and 0.663878 fC at 15 MHz, g -3 and -1.5 uS,
+  * tau 100 ns.
+  let error = abs(path_check_a_fc / 1.33333 - 1) + abs(path_check_b_fc / 0.663878 - 1)
+  let error = error + abs(path_check_a_g / -3u - 1) + abs(path_check_b_g / -1.5u - 1)
+  let error = error + abs(path_check_a_tau / 100n - 1) + abs(path_check_b_tau / 100n - 1)
+  if error > 1e-3
+    echo "mean path: the known networks read $&path_check_a_fc and $&path_check_b_fc fC, g $&path_check_a_g and $&path_check_b_g S, tau $&path_check_a_tau and $&path_check_b_tau s"
+    set mean_path_failed = 1
+  end
+  echo "mean path with out at $level V: worst $&path_fc fC, DC $&path_dc_fc fC, g $&path_g S, tau $&path_tau s"
+  if $level = 0.6
+    set mean_path_fc = "$&path_fc"
+    set mean_path_dc_fc = "$&path_dc_fc"
+    set memory_conductance_s = "$&path_g"
+    set memory_time_s = "$&path_tau"
+  end
+  if $level = 0.3
+    set mean_path_low_fc = "$&path_fc"
+  end
+  if $level = 0.9
+    set mean_path_high_fc = "$&path_fc"
+  end
+  setplot $result
+  destroy $free_run
+end
+
 * FIGURES
 echo "power_uw = $power_uw"
 echo "leak_na = $leak_na"
 echo "replica_loop_gain_db = $gain_worst"
 echo "replica_phase_margin_deg = $margin_worst"
 echo "replica_crossover_mhz = $crossing_worst"
+if $mean_path_failed = 0
+  echo "mean_path_fc = $mean_path_fc"
+  echo "mean_path_dc_fc = $mean_path_dc_fc"
+  echo "mean_path_low_fc = $mean_path_low_fc"
+  echo "mean_path_high_fc = $mean_path_high_fc"
+  echo "memory_conductance_s = $memory_conductance_s"
+  echo "memory_time_s = $memory_time_s"
+end
 
 * CPU TIME
 shell python3 $ROOT/scripts/cpu_seconds.py
