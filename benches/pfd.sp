@@ -10,17 +10,18 @@ vdd vdd 0 {vdd}
 vdd_phase vdd_phase 0 {vdd}
 
 * OUTPUT LOAD
-* Estimate of one pump source switch: 20 fF of gate and wire plus a kit inverter.
-.subckt switch_load vdd node
-cswitch node 0 20f
-xgate sense node vdd 0 sg13g2_inv_1
-.ends switch_load
+* The pump's input on each output: the A1 pin of its enable mux, selected, and 100 um of
+* wire at 20 fF per 100 um.
+.subckt pump_input vdd node
+cwire node 0 20f
+xgate sense 0 node vdd vdd 0 sg13g2_mux2_1
+.ends pump_input
 
 .subckt loads vdd up upb dn dnb
-xl1 vdd up switch_load
-xl2 vdd upb switch_load
-xl3 vdd dn switch_load
-xl4 vdd dnb switch_load
+xl1 vdd up pump_input
+xl2 vdd upb pump_input
+xl3 vdd dn pump_input
+xl4 vdd dnb pump_input
 .ends loads
 
 * PHASE CASES

@@ -7,11 +7,12 @@ pfd reset pulse with the inputs in phase, for the mismatch run
 vdd vdd 0 {vdd}
 
 * OUTPUT LOAD
-* Estimate of one pump source switch: 20 fF of gate and wire plus a kit inverter.
-.subckt switch_load vdd node
-cswitch node 0 20f
-xgate sense node vdd 0 sg13g2_inv_1
-.ends switch_load
+* The pump's input on each output: the A1 pin of its enable mux, selected, and 100 um of
+* wire at 20 fF per 100 um.
+.subckt pump_input vdd node
+cwire node 0 20f
+xgate sense 0 node vdd vdd 0 sg13g2_mux2_1
+.ends pump_input
 
 * INPUTS IN PHASE
 * Both inputs come from one source through separate 50 Ohm and kit buffers, so any
@@ -23,10 +24,10 @@ xref_buffer ref ref_in vdd 0 sg13g2_buf_2
 xdiv_buffer div div_in vdd 0 sg13g2_buf_2
 
 xpfd vdd 0 ref div 0 up upb dn dnb pfd
-xl1 vdd up switch_load
-xl2 vdd upb switch_load
-xl3 vdd dn switch_load
-xl4 vdd dnb switch_load
+xl1 vdd up pump_input
+xl2 vdd upb pump_input
+xl3 vdd dn pump_input
+xl4 vdd dnb pump_input
 
 .control
 tran 2p 21.2n 0 5p

@@ -80,6 +80,34 @@ The previous designs at typical, from the bench of that time (three 12-cycle run
 | `q_late_fc` (div 0.5 ns late) | -69.9 | 45.9 |
 | `q_early_fc` (div 0.5 ns early) | -118.2 | -23.7 |
 
+### Wire estimates
+
+The four drive lines, the code lines, the bleed's gate lines and the bias lines of the cell now carry 35 fF each, an estimate for 200 um along the slices at 17.5 fF per 100 um. On the drive lines that is about a third more load on `dn_drive` and `dnb_drive` and a sixth more on `up_drive` and `upb_drive`, whose switches are twice as wide. Schematic, `signoff sim signoff/klavet.toml pump_transient --corner CORNER -j 1` (fast with `--at node_a=0.6`), with the replica's compensation on `out_mean` in both columns.
+
+| Figure | typical, no wires | typical | slow, 0.6 V | slow, 0.85 V | slow, 0.9 V | fast |
+|---|---|---|---|---|---|---|
+| `slope_fc_per_ns` | 91.58 | 91.36 | 81.92 | 81.74 | 81.74 | 102.39 |
+| `slope_fraction` | 0.991 | 0.989 | 0.887 | 0.885 | 0.885 | 1.108 |
+| `intercept_fc` | 181.52 | 181.77 | 161.53 | 141.52 | 131.96 | 206.93 |
+| `zero_lead_ns` | 1.982 | 1.990 | 1.972 | 1.731 | 1.615 | 2.021 |
+| `affine_error_pct` (rows 2) | 0.34 | 1.03 | 1.10 | 1.03 | 1.28 | 1.57 |
+| `node_a_min_v`, `node_a_max_v` | 0.582, 0.612 | 0.582, 0.612 | 0.568, 0.612 | 0.820, 0.856 | 0.868, 0.903 | 0.600, 0.616 |
+| `enable_error_fc`, `enable_settle_cycles` | 19.7, 1 | 22.9, 2 | 25.7, 2 | 8.2, 1 | 12.3, 1 | 22.1, 2 |
+| `cpu_s` | 217 | 214 | 225 | 223 | 225 | 224 |
+
+The CPU times were read at a machine load of 6 to 11.
+
+The charges from the fitted line over 0.5 to 2.75 ns show where the departure comes from (fC, leads in steps of 0.25 ns):
+
+| Run | 0.5 | 0.75 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 | 2.25 | 2.5 | 2.75 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical, no wires | -0.55 | +0.41 | -0.37 | -0.10 | +0.68 | +0.45 | +0.05 | -0.30 | +0.05 | -0.32 |
+| typical | -2.03 | -0.15 | +0.82 | +0.97 | +0.84 | +0.83 | +0.46 | -0.18 | -0.60 | -0.95 |
+| slow, 0.6 V | -1.94 | -0.18 | +0.57 | +1.02 | +0.99 | +0.82 | +0.47 | -0.08 | -0.58 | -1.07 |
+| fast | -3.46 | +0.30 | +1.68 | +1.55 | +1.21 | +0.59 | +0.14 | -0.20 | -0.73 | -1.08 |
+
+With the wires the shortest down pulse (0.5 ns lead) delivers 1.5 to 3.5 fC less than the line, and the rest bends in the same way at every corner, so this is the slower edge of the down switches and not the step of the simulator. Every row still holds, with the least room at fast (1.57% against 2%).
+
 ## Failures and fixes
 
 - With the switches at the source, the pump delivered net negative charge in every case, even with the divider 0.5 ns late. Every pulse moved the source of the selected current devices by about 0.6 V and turned their channels on and off, so the gate charge of several pF at code 33 was drawn from `pbias` (the replica amplifier) and `ib` (the reference diode). Steering the current removed the offset of about -96 fC.
