@@ -118,7 +118,31 @@ Each was run on the typical deck without mismatch, with `itl2=50 noopiter` and t
 
 All five are typical runs of the deck as signoff wrote it (`signoff sim signoff/klavet.toml pump_transient --corner typical`), the first from that command and the others by hand on edited copies. With one cycle a lead the charges move smoothly with the lead (up to 3.6 fC), so the measured cycle still carries the previous lead, and the second cycle stays. A run at 10 ps, which would give the numerical error of the committed deck itself, was not made.
 
-## Open
+## Budgets
 
-- The `pump` deck takes 35.9, 47.5 and 27.2 CPU s a run on average at typical, slow and fast on this machine, against the 30 s aimed at. At slow the gmin steppings at the selector steps still take most of the run.
-- `pump_transient` took 624.1 CPU s at typical on this machine against the 200 s aimed at. No change of step, tolerance or schedule that we tried kept its figures.
+The plan's verification table allows `pump` 600 CPU s a corner for its 16 samples, `pump_transient` 400 s a run (five runs), `pfd_reset` 220 s a corner with 16 samples and `pump_bias` about 40 s a corner. The CI run of 141beb6 measured `pump` at 713, 900 and 590 s and `pump_transient` at 589 to 654 s a run, at a machine load of 9 to 12. On the present cell, which has the replica's compensation on `out_mean` and the wire estimates, the same commands gave:
+
+| Bench | Command | typical | slow | fast |
+|---|---|---|---|---|
+| `pump`, 16 samples and the nominal run | `signoff sim signoff/klavet.toml pump --corner C -j 1` | 308.9 (load 5 to 6) | 396.6 (load 6 to 10) | 242.3 (load 5 to 7) |
+| `pump_transient`, a run | `signoff sim signoff/klavet.toml pump_transient --corner C -j 1` | 214.2 | 224.5, 223.4 and 225.4 at 0.6, 0.85 and 0.9 V | 224.1 |
+| `pfd_reset`, 16 samples | `signoff sim signoff/klavet.toml pfd_reset --corner C -j 1` | | 129.7 (load 6) | 116.0 (load 6 to 8) |
+| `pump_bias` | `signoff sim signoff/klavet.toml pump_bias --corner C` | 21.8 | 17.9 | 23.0 |
+
+The `pump_transient` runs were made at a load of 6 to 11. Every figure is within its budget here. The deck and cell of 6441149, the state of that CI run, took 231.6 CPU s at typical on this machine at a load of 10 to 11 (`affine_error_pct` 0.3116%, as in the CI run), against 597 s in CI. The CPU seconds of one deck therefore differ by more than two times between CI and these runs at a similar load, and the budgets should be judged on the CI run itself.
+
+## Attempts on the transient deck
+
+Each cut was run on a copy of the committed deck with the present cell, and compared with the committed deck at the same corner and node A level.
+
+| Change | Run | CPU s | Largest change of a fitted `q_lead` | `affine_error_pct` |
+|---|---|---|---|---|
+| leads 0.5 to 2.75 ns only, 40 settling cycles | typical | 168.5 against 214.2 | 0.66 fC (0.5 ns) | 0.830 against 1.027 |
+| leads 0 to 2.75 ns, 30 settling cycles | typical | 154.7 | 0.15 fC | 1.002 against 1.027 |
+| same | slow, 0.9 V | 156.1 against 225.4 | 1.54 fC (0.5 ns) | 0.703 against 1.280 |
+| 30 settling cycles, every lead | typical | 208.6 | 0.12 fC | 1.039 against 1.027 |
+| same | slow, 0.6, 0.85 and 0.9 V | 207.0, 212.4, 213.2 | 0.09, 0.11, 0.15 fC | 1.097, 1.026, 1.281 against 1.097, 1.026, 1.280 |
+| same | fast | 204.6 against 224.1 | 1.04 fC (0.75 ns) | 1.704 against 1.565 |
+
+None was kept. Dropping the leads below the fitted range changes the history of the first fitted leads, and at slow with node A at 0.9 V node A then sits 20 mV higher during the sweep (0.887 against 0.868 V least), which moves the charges by up to 1.5 fC. With 30 settling cycles every lead but one stays within 0.15 fC at every corner, while the 0.75 ns lead at fast moves by 1.04 fC. The same deck at fast with node A at 0.6001 V in place of 0.6 V moved no charge by more than 0.002 fC, so this is not the simulator's scatter. The cycle count falls by 13% with 30 settling cycles, but the CPU seconds above, read at a load of 5 to 11, fell by only 2 to 9%.
+

@@ -19,40 +19,47 @@ The row figure `mean_path_fc` is the worst magnitude from 15 Hz to 15 MHz, times
 
 For one state the inverse of the path less its DC value is 1/g + 1/(g j omega tau), so g and tau follow from a single frequency. We fit at the crossover, where the loop's bandwidth and margin are set. The path is not one state (see the results), so tau from 1.5 MHz does not describe the tail below 300 kHz.
 
-Two known networks run in the same AC analyses: a 1 MOhm, 100 fF mean filter whose held node feeds back 2 uS or 0.5 uS of its voltage into the driven node. Their worst values lie at opposite ends of the band (1.33333 fC at DC and 0.663878 fC at 15 MHz) and their g and tau are -3 and -1.5 uS and 100 ns. If any of the six figures is off by more than 0.1% in sum, the bench prints none of its mean path figures, so the row fails. A copy of the deck with the sign of one hold current reversed, and one with the fit at 15 kHz, printed none.
+Two known networks run in the same AC analyses: a 1 MOhm, 100 fF mean filter whose held node feeds back 2 uS or 0.5 uS of its voltage into the driven node. Their worst values lie at opposite ends of the band (1.33333 fC at DC and 0.663878 fC at 15 MHz) and their g and tau are -3 and -1.5 uS and 100 ns. If any of the six figures is off by more than 0.1% in sum, the bench prints none of its mean path figures, so the row fails. A copy of the deck with the sign of one hold current reversed, and one with the fit moved to 4.7 kHz, printed none.
 
 ## Results
 
-Schematic, `signoff sim signoff/klavet.toml pump_bias --corner CORNER` on the cell with the compensation on `out_mean`.
+Schematic, `signoff sim signoff/klavet.toml pump_bias --corner CORNER` on the cell with the compensation on `out_mean` and the wire estimates.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| `mean_path_fc` (row `pump_mean_path`, 0.2) | 7.15 | 7.02 | 8.32 |
+| `mean_path_fc` (row `pump_mean_path`, 0.2) | 7.15 | 7.02 | 8.31 |
 | `mean_path_dc_fc` | 0.41 | 0.47 | 0.39 |
-| `mean_path_low_fc` (0.3 V) | 7.85 | 11.33 | 9.01 |
+| `mean_path_low_fc` (0.3 V) | 7.85 | 11.34 | 9.01 |
 | `mean_path_high_fc` (0.9 V) | 8.81 | 45.81 | 8.44 |
 | `memory_conductance_s` | -12.9e-6 | -14.7e-6 | -15.9e-6 |
 | `memory_time_s` | 66e-9 | 73e-9 | 45e-9 |
-| `cpu_s` (load 5 to 6) | 21.8 | 17.4 | 20.7 |
+| `cpu_s` (load 6) | 21.8 | 17.9 | 23.0 |
 
-The row is not met. At 0.6 V the path is the mean filter's -10 uS above 1.6 MHz plus the static correction. The fitted g is close to minus the sum of both. The simplest lines that give g and tau for another deck are those of the bench: the two AC runs at 15 Hz and 1.5 MHz, with and without the holds, then
+The row is not met. At 0.6 V the path is the mean filter's -10 uS above 1.6 MHz plus the static correction. The fitted g is close to minus the sum of both. The simplest lines that give g and tau for another deck are those of the bench. With the pump idle at its code, `out` held by `vout` (dc at node A's level, ac 1), the hold `cmean_hold xpump.out_mean mean_hold 1e-18` with `vmean_hold mean_hold 0 0`, and `cbias_hold xpump.pbias 0 1e-18`:
 
 ```
+ac dec 10 15 15meg
+set free_run = $curplot
+alter cmean_hold = 1
+alter cbias_hold = 1
+ac dec 10 15 15meg
 let path = {$free_run}.i(vout) - i(vout) - i(vmean_hold)
-let inverse = 1 / (path[1] - path[0])
+let inverse = 1 / (path[50] - path[0])
 let g = 1 / real(inverse)
 let tau = -1 / (2 * pi * 1.5e6 * g * imag(inverse))
 ```
+
+Point 50 of that grid is 1.5 MHz. The same lines on a 1 MOhm, 100 fF filter alone give -0.99998 uS and 100.003 ns.
 
 On the cell with the 6 pF on `vbuf` the same path peaked at 24 fC near 4.7 MHz with the pbias part alone (code 63, typical, a hand-run copy of the deck), against 1.9 fC for that part now.
 
 ## Attempts
 
-Each was run by hand on copies of the deck that signoff wrote, with the cell edited, code 55, node A at 0.6 V, from 10 Hz to 15 MHz.
+The first row is the bench on the cell before the wire estimates. The others were run by hand on copies of the deck that signoff wrote, with the cell edited, code 55, node A at 0.6 V, from 10 Hz to 15 MHz.
 
 | Change | typical | slow | fast | worst replica margin |
 |---|---|---|---|---|
-| cell as committed (100 kOhm, 1 pF, hold on `out_mean`) | 7.15 | 7.02 | 8.32 | 55.8 deg |
+| compensation on `out_mean` (100 kOhm, 1 pF, hold on `out_mean`) | 7.15 | 7.02 | 8.32 | 55.8 deg |
 | mean filter 3.3 MOhm, no 1 pF, no hold | 0.93 | 1.12 | 1.13 | 17.9 deg (slow, 0.9 V) |
 | mean filter 1 MOhm, no 1 pF, no hold | 2.28 | 2.55 | 2.77 | 20.5 deg (slow, 0.9 V) |
 

@@ -4,15 +4,15 @@ The 6 pF and the hold return to `out_mean`, the node that the amplifier forces t
 
 ## Results
 
-Bench `pump_bias`, schematic, `signoff sim signoff/klavet.toml pump_bias --corner CORNER`, no mismatch. Code 63, pumps idle, worst of `out` at 0.3, 0.6 and 0.9 V.
+Bench `pump_bias`, schematic with the wire estimates, `signoff sim signoff/klavet.toml pump_bias --corner CORNER`, no mismatch. Code 63, pumps idle, worst of `out` at 0.3, 0.6 and 0.9 V.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | `replica_loop_gain_db` | 70.6 | 49.4 | 80.2 |
-| `replica_phase_margin_deg` (row `pump_replica_margin`, 45) | 59.2 | 55.8 | 56.7 |
-| `replica_crossover_mhz` | 3.48 | 2.18 | 4.56 |
+| `replica_phase_margin_deg` (row `pump_replica_margin`, 45) | 59.2 | 55.8 | 56.8 |
+| `replica_crossover_mhz` | 3.48 | 2.18 | 4.55 |
 
-The margin is lowest with `out` at 0.6 V at typical and fast and at 0.9 V at slow, where the loop also crosses lowest (0.45 MHz). With the capacitor on `vbuf` the same runs gave 54.6, 56.2 and 52.5 deg at crossovers of 4.30, 2.85 and 5.50 MHz.
+The margin is lowest with `out` at 0.6 V at typical and fast and at 0.9 V at slow, where the loop also crosses lowest (0.45 MHz). Without the wire estimates the figures were the same to 0.01 deg and 0.01 MHz. With the capacitor on `vbuf` the same runs gave 54.6, 56.2 and 52.5 deg at crossovers of 4.30, 2.85 and 5.50 MHz.
 
 The pump's DC rows at typical (`signoff sim signoff/klavet.toml pump --corner typical`, 16 samples) moved by little: the mismatch reads 0.28 to 1.28% (0.30 to 1.30% before) and the least bleed ratio 0.2507 (the same). No log of these runs contains "Transient op".
 

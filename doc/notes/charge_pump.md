@@ -14,40 +14,49 @@ The pump is six binary slices of a 2.8 uA unit (1, 2, 4, 8, 16 and 32 units, eac
 - The down current device runs at W/L 1 (12 um by 12 um a unit). It saturates at 0.16 V with 0.21 V across it at typical, and at 0.21 V with 0.28 V across it at slow. Its gate line (`ib`) carries about 75 pF of slice gates and a 5.4 pF cmim.
 - Each slice has a bleed source, a quarter-size copy of its up path (code switch, current device on `pbias`, a steering pair on `en` and a cascode on each side). It is selected with the slice and so scales with the code, and it tracks the up current, replica correction included, at every output voltage. In lock the divider leads the reference by about 2 ns, so every variable pulse is a down pulse longer than the handover.
 - The cascode gates of each slice reach the shared `pcas` and `ncas` through pass gates. A local cmim of five times the cascode gate capacitance (50 fF a unit on the up side, 100 fF on the down side) holds each gate while the steered sources swing.
-- A replica of eight units, always on and built exactly as a slice, feeds a rail-to-rail amplifier (complementary input pairs, mirror-summed output). The amplifier moves `pbias` until the replica midpoint equals the mean of `out` (through 100 kOhm and 1 pF), so up and down match at the present output voltage, including where a cascode leaves saturation. `pbias` carries about 35 pF of gates and is the dominant pole of this loop. 49 kOhm in series with 6 pF on the replica midpoint sets the second pole near 10 MHz and leaves the midpoint nearly unloaded at DC. The amplifier output reaches `pbias` through a small rppd link that carries no current, across which the pump bench injects to measure the loop.
+- A replica of eight units, always on and built exactly as a slice, feeds a rail-to-rail amplifier (complementary input pairs, mirror-summed output). The amplifier moves `pbias` until the replica midpoint equals the mean of `out` (through 100 kOhm and 1 pF), so up and down match at the present output voltage, including where a cascode leaves saturation. `pbias` carries about 35 pF of gates and is the dominant pole of this loop. 33 kOhm in series with 6 pF loads the replica midpoint, and the capacitor and its 1 MOhm hold return to the mean of `out` (`out_mean`), so a move of node A's mean pushes no charge through the replica (the replica loop note). The amplifier output reaches `pbias` through a small rppd link that carries no current, across which the pump bench injects to measure the loop.
 - A second amplifier of the same kind, in unity gain, drives `vbuf`, which holds the internal nodes of disabled slices.
 - A slice whose bit is low has its cascode gates at the rails, and its cascode sources and current-device drains parked at `vbuf`. `en` changes only the steering (the note on the pump's enable).
+- The drive, code, bleed and bias lines run about 200 um along the six slices and carry a wire estimate of 35 fF each (17.5 fF per 100 um). The drawn pump will replace them.
 
 ## Results
 
 Bench `pump`. The control block runs one nested DC sweep: `out` from 0.3 to 0.9 V in 13 points, inside a selector that enables each slice in turn in three states (up on, dn on, both off). The bleed flows in all three states, so the idle current is taken from the other two. The currents and the bleed of every code 1 to 63 are the sums of their slices, which holds at DC because the slices share only gate nodes. The last selector pass is code 63 itself, which checks the sums (`sum_error_pct`). The bench also prints the output voltage of the worst point (`worst_out_v`). Bench `pump_bias` holds the replica loop gain, the idle power and the leakage with `en` low (the note on the pump's bench time).
 
-Schematic, cell with the wide amplifier (the replica amplifier note). The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER -j N`, and the `pump_bias` rows from `signoff sim signoff/klavet.toml pump_bias --corner CORNER`.
+Schematic, cell with the replica's compensation on `out_mean` and the wire estimates. The 16-sample columns come from `signoff sim signoff/klavet.toml pump --corner CORNER -j 1`, which also runs the nominal pump for `pump_systematic`, and the `pump_bias` rows from `signoff sim signoff/klavet.toml pump_bias --corner CORNER`.
 
 | Figure | typical, 16 samples | slow, 16 samples | fast, 16 samples |
 |---|---|---|---|
-| `mismatch_pct` (worst code, 0.3 to 0.9 V, limit 2) | 0.30 to 1.30 | 0.26 to 1.39 | 0.30 to 1.65 |
+| `mismatch_pct` (worst code, 0.3 to 0.9 V, row 2) | 0.28 to 1.28 | 0.25 to 1.43 | 0.26 to 1.62 |
 | worst sample, code, `out` | 16, code 1, 0.35 V | 13, code 1, 0.9 V | 16, code 1, 0.3 V |
+| `mismatch_pct`, nominal pump (row `pump_systematic`, 1) | 0.049 | 0.176 | 0.023 |
 | `icp_code1_ua` | 2.79 to 2.84 | 2.81 to 2.85 | 2.79 to 2.85 |
-| `icp_code24_ua` | 67.2 to 67.8 | 67.7 to 68.2 | 67.3 to 68.1 |
-| `icp_code32_ua` | 89.5 to 90.4 | 90.3 to 90.9 | 89.7 to 90.8 |
-| `icp_code55_ua` | 153.9 to 155.4 | 155.2 to 156.3 | 154.3 to 156.1 |
-| `icp_code63_ua` | 176.3 to 177.9 | 177.8 to 179.0 | 176.7 to 178.7 |
-| `bleed_ratio_min` (codes 24 to 55, `out` 0.3 to 0.9 V, row 0.22) | 0.2507 to 0.2516 | 0.2479 to 0.2486 | 0.2556 to 0.2567 |
-| `bleed_ratio_max` | 0.2516 to 0.2526 | 0.2488 to 0.2505 | 0.2565 to 0.2576 |
-| `sum_error_pct` | 0.011 to 0.013 | 0.140 to 0.141 | 0.022 |
-| `cpu_s` | 80 to 162 | 84 to 132 | 86 to 119 |
+| `icp_code24_ua` | 67.2 to 67.8 | 67.8 to 68.2 | 67.3 to 68.1 |
+| `icp_code32_ua` | 89.5 to 90.4 | 90.3 to 90.9 | 89.8 to 90.8 |
+| `icp_code55_ua` | 153.9 to 155.3 | 155.2 to 156.2 | 154.3 to 156.1 |
+| `icp_code63_ua` | 176.3 to 177.9 | 177.8 to 178.9 | 176.7 to 178.7 |
+| `bleed_ratio_min` (codes 24 to 55, `out` 0.3 to 0.9 V, row 0.22) | 0.2507 to 0.2517 | 0.2479 to 0.2487 | 0.2556 to 0.2568 |
+| `bleed_ratio_max` | 0.2515 to 0.2528 | 0.2486 to 0.2508 | 0.2564 to 0.2578 |
+| `sum_error_pct` | 0.015 to 0.081 | 0.096 to 0.176 | 0.021 to 0.092 |
+| `cpu_s`, a run | 11.4 to 28.6 | 17.6 to 26.1 | 11.5 to 25.1 |
 
 | Figure (`pump_bias`, no mismatch) | typical | slow | fast |
 |---|---|---|---|
-| `replica_loop_gain_db` (worst of `out` 0.3, 0.6, 0.9 V) | 71.4 | 50.2 | 80.6 |
-| `replica_phase_margin_deg` (row 45) | 54.3 | 58.9 | 50.2 |
-| `replica_crossover_mhz` | 5.18 | 3.20 | 6.75 |
-| `leak_na` (en low, 0.3 to 0.9 V) | 0.09 | 24.46 | 0.15 |
+| `replica_loop_gain_db` (worst of `out` 0.3, 0.6, 0.9 V) | 70.6 | 49.4 | 80.2 |
+| `replica_phase_margin_deg` (row 45) | 59.2 | 55.8 | 56.8 |
+| `replica_crossover_mhz` | 3.48 | 2.18 | 4.55 |
+| `mean_path_fc` (row `pump_mean_path`, 0.2) | 7.15 | 7.02 | 8.31 |
+| `leak_na` (en low, 0.3 to 0.9 V) | 2.47 | 24.28 | 3.31 |
 | `power_uw` (idle, code 40, ib and bleed included) | 417.7 | 392.9 | 446.4 |
-| `cpu_s` | 66.6 | 54.6 | 53.5 |
+| `cpu_s` | 21.8 | 17.9 | 23.0 |
 
-Before the amplifier change the same runs gave 0.34 to 1.27% at typical, 0.39 to 2.09% at slow (sample 16 missed) and 0.28 to 1.62% at fast, and replica margins of 59.5, 61.8 and 56.4 deg. The wider amplifier has more gain, so the replica loop crosses over higher (5.18 against 4.21 MHz at typical) with a few degrees less margin.
+The mean path has its own note. The en-low leakage at typical and fast is the hold's current, which now reaches `out` through the mean filter (the replica loop note).
+
+Before the compensation moved to `out_mean`, the same runs gave 0.30 to 1.30% at typical, 0.26 to 1.39% at slow and 0.30 to 1.65% at fast, and replica margins of 54.6, 56.2 and 52.5 deg.
+
+## Planted fault
+
+`tests/faults/pump_replica_units.patch` draws the replica's down current device with nine units where the replica has eight, so the replica loop sets every up current 9/8 of its down current. It is aimed at `pump_systematic`, which reads one nominal run a corner, in place of the 48 mismatch runs of `pump_mismatch`. On a patched copy of the tree (`signoff sim signoff/klavet.toml pump --corner CORNER --samples 0`) the nominal pump reads 11.26, 11.35 and 11.22% at typical, slow and fast, against 0.049, 0.176 and 0.023% for the clean cell, so the row fails at every corner. Each of those runs took 14 to 23 CPU s.
 
 ## Failures and fixes
 
@@ -62,6 +71,6 @@ Before the amplifier change the same runs gave 0.34 to 1.27% at typical, 0.39 to
 
 ## Open problems
 
-- At the slow corner the en-low leakage is 24.5 nA (12.4 nA before the enable change, 9.95 nA before the bleed). No row of the specification covers it.
-- The `pump` bench still takes 40 to 56 CPU s a run at slow (16 samples, loaded machine) against an aim of 25 s, because nearly every selector step there ends in gmin stepping (the bench time note).
-- The up current device leaves saturation above about 0.6 V at slow (the replica amplifier note). The replica loop covers it for DC matching, and `pump_transient` at slow with node A at 0.9 V checks the charge law there.
+- At the slow corner the en-low leakage is 24.3 nA (12.4 nA before the enable change, 9.95 nA before the bleed). No row of the specification covers it.
+- The path from node A's mean to the output current is 7.0 to 8.3 fC a cycle for 100 mV against the 0.2 fC of `pump_mean_path` (the mean path note).
+- The up current device leaves saturation above about 0.6 V at slow (the replica amplifier note). The replica loop covers it for DC matching, and `pump_transient` at slow with node A at 0.85 and 0.9 V checks the charge law there.
