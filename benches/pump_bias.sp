@@ -179,6 +179,7 @@ foreach level 0.6 0.3 0.9
   alter ccheck_a_hold = 1
   alter ccheck_b_hold = 1
   ac dec 10 15 15meg
+  set held_run = $curplot
   let hertz = real(frequency)
   let charge_scale = 1e15 * 0.1 / 150e6
   let path = {$free_run}.i(vout) - i(vout) - i(vmean_hold)
@@ -201,7 +202,7 @@ foreach level 0.6 0.3 0.9
   let error = abs(path_check_a_fc / 1.33333 - 1) + abs(path_check_b_fc / 0.663878 - 1)
   let error = error + abs(path_check_a_g / -3u - 1) + abs(path_check_b_g / -1.5u - 1)
   let error = error + abs(path_check_a_tau / 100n - 1) + abs(path_check_b_tau / 100n - 1)
-  if error > 1e-3
+  if not (error < 1e-3)
     echo "mean path: the known networks read $&path_check_a_fc and $&path_check_b_fc fC, g $&path_check_a_g and $&path_check_b_g S, tau $&path_check_a_tau and $&path_check_b_tau s"
     set mean_path_failed = 1
   end
@@ -220,6 +221,7 @@ foreach level 0.6 0.3 0.9
   end
   setplot $result
   destroy $free_run
+  destroy $held_run
 end
 
 * FIGURES
