@@ -37,7 +37,7 @@ The comparator offset in the file is the trip at tap 8 less the tap voltage at n
 - The bias cell's unused outputs float and leave the first operating point singular. Each deck ends them in 60 kOhm (0.6 V at 10 uA).
 - At slow the model's band search alone and its full calibration parted on about 0.5 MHz of the curves for some targets (3.56 and 3.65 GHz with spread off), which stopped the bench. The model's figures now take every band from the search alone and measure the gain in that band (Loop model, Figures), so the choice between two neighbours can no longer stop the bench.
 - A charge run integrated with Gear at a 200 ps largest step, the step of the settling run, found the zero-charge lead at 1.909 ns at typical, and its lead wandered by 7 ps from cycle to cycle. At a 25 ps step Gear gave 2.002 ns and the trapezoidal rule 2.002 ns, steady within 0.1 ps, so the numerical error of the coarse step was about 8.6 fC a cycle. The deck keeps 25 ps (dev runs of the deck, typical, schematic).
-- With the lead moved every cycle as the modulator moves it (ratio 12, spread from mid-ramp), the same deck at 200 ps put the mean lead of zero charge 23 ps below the steady lead. The lock section holds a steady lead.
+- With the lead moved every cycle as the modulator moves it (ratio 12, spread from mid-ramp, 170 cycles), the deck at 200 ps put the lead of zero charge 23 ps below the steady lead, but at 25 ps it fitted 2002.7 ps against the steady 2002.2 ps, with a slope of 0.869 of the DC down current. The lock section therefore holds a steady lead.
 - The operating point of the charge deck failed every stepping method while the divider's lead followed C1, and fell back to the transient operating point. The term is engaged 1 ns into the run, and every deck whose log shows the transient fallback now stops the bench.
 
 ## Tuning schedule
