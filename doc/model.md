@@ -30,7 +30,7 @@ With the pump enabled, the current into node A is the bleed of the trim code plu
 
 When the detector resets a pulse pair, a charge of `switching_charge_c * code / code_measured` lands on node A. The kick follows the detector's count of resets, so it does not depend on the order in which `up` and `dn` fall. Over one reference period with the divider ahead by `lead`, this gives the measured law Q = bleed T + up t_r - down (t_r + slope_fraction lead) + switching charge. The same slope is applied to the up side when the reference leads. With `pump_en` low, or with `+pump_open`, no current flows.
 
-The pump's bias network follows node A's mean with a delay, so its current moves with node A against that mean. The model carries this memory as a state x driven by node A, tau dx/dt = v_a - x, which adds g (v_a - x) to the pump's current while the pump is on (`pump.memory_conductance_s` is g and `pump.memory_time_s` is tau). An absent or zero entry leaves the memory out.
+The pump follows node A's mean through its mean filter and replica loop, so part of its current moves with node A against that mean. The model carries this memory as a state x driven by node A, tau dx/dt = v_a - x, which adds g (v_a - x) to the pump's current while the pump is on (`pump.memory_conductance_s` is g and `pump.memory_time_s` is tau). An absent or zero entry leaves the memory out.
 
 ## Filter
 
