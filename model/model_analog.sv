@@ -25,7 +25,8 @@ module model_analog (
     int   resets;
     logic holds;
     real  held_v;
-    real  current_a, kick_c;
+    real  current_a, kicks_c;
+    real  kicks_applied;            // switching charge already put on node A
     real  comparator_vtune;
     bit   pump_open, rail_high, rail_low;
     bit   calibrating;
@@ -45,7 +46,7 @@ module model_analog (
     model_pfd pfd (.ref_clk(ref_clk), .div_clk(div_clk), .hold(pfd_hold), .up(up), .dn(dn),
                    .resets(resets));
     model_pump pump (.enable(pump_en), .up(up), .dn(dn), .resets(resets), .code(trim), .open(pump_open),
-                     .current_a(current_a), .kick_c(kick_c));
+                     .current_a(current_a), .kicks_c(kicks_c));
     model_preset preset (.enable(preset_en), .search(preset_search), .tap(tap),
                          .vtune(comparator_vtune), .rail_high(rail_high), .rail_low(rail_low),
                          .cmp(cmp), .holds(holds), .held_v(held_v));
@@ -70,26 +71,27 @@ module model_analog (
             logging = !$test$plusargs("log_later");
         end
         filter.reset_to(0.0, initial_v);
+        kicks_applied = 0.0;
         oscillator.take(0, 0, calibrating);
         monitor_reset();
         phase_error_s = 0.0;
         ready = 1;
-        update(0.0);
+        update();
         start_divider();
     end
 
     // CONTINUOUS STATE
     // Every change of an input of the filter or oscillator carries the phase and the filter
     // to the present under the old inputs before the new ones take effect.
-    always @(current_a, pump_en, holds, held_v, band, osc_en, calibrating) if (ready) update(0.0);
-    always @(pump.kicked) if (ready) update(kick_c);
+    always @(current_a, kicks_c, pump_en, holds, held_v, band, osc_en, calibrating)
+        if (ready) update();
 
-    task update(input real kick);
+    task update();
         real now;
         now = $realtime;
         oscillator.advance(now);
-        if (kick != 0.0) filter.inject(now, kick);
-        else filter.restart(now, current_a, holds, held_v, pump_en && !pump_open);
+        filter.restart(now, current_a, holds, held_v, pump_en && !pump_open, kicks_c - kicks_applied);
+        kicks_applied = kicks_c;
         oscillator.take(band, osc_en, calibrating);
         oscillator.schedule();
         record(filter.node_a_v, filter.vtune_v);

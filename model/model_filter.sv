@@ -119,21 +119,16 @@ module model_filter;
     endfunction
 
     // NEW SEGMENT
-    // The state is carried to `now` under the old inputs before the new ones apply.
+    // The state is carried to `now` under the old inputs before the new ones apply. A
+    // switching charge lands on C2 as a step, because the pulse that carries it is far
+    // shorter than any time constant of the network.
     task restart(input real now, input real new_current, input bit held, input real held_v,
-                 input bit pumping);
+                 input bit pumping, input real kick);
         carry(now);
         if (held) node_a_v = held_v;
+        else node_a_v += kick * volts_per_coulomb;
         mode = held ? 1 : pumping ? 0 : 2;
         current = new_current;
-        prepare();
-    endtask
-
-    // Switching charge lands on C2 as a step, because the pulse that carries it is far
-    // shorter than any time constant of the network.
-    task inject(input real now, input real charge);
-        carry(now);
-        if (mode != 1) node_a_v += charge * volts_per_coulomb;
         prepare();
     endtask
 

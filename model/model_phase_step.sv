@@ -106,7 +106,7 @@ module model_phase_step;
         analog.filter.memory_v = node_a_v;
         analog.filter.gate_v = vtune_v;
         analog.filter.prepare();
-        analog.update(0.0);
+        analog.update();
     endtask
 
     // REFERENCE

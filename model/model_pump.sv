@@ -8,15 +8,23 @@ module model_pump (
     input  logic [5:0] code,
     input  bit         open,        // delivers nothing, as if never enabled
     output real        current_a,   // into node A
-    output real        kick_c       // charge of the last switching kick
+    output real        kicks_c      // switching charge of every reset so far
 );
     import model_parameters::*;
 
-    event kicked;
+    int counted;
 
     // Up and down alone deliver slope_fraction of their DC current, which is the slope of the
     // measured charge law. In the reset overlap both sides conduct their full DC currents.
-    always @(enable, up, dn, code, open) begin
+    // Each reset adds one switching charge, scaled by code from the code it was measured at.
+    // It follows the detector's count and not the order in which up and dn fall, which the
+    // language leaves open, and it changes in the same pass as the current, so that the
+    // analog part takes both at once.
+    always @(enable, up, dn, code, open, resets) begin
+        if (resets != counted) begin
+            counted = resets;
+            if (enable && !open) kicks_c += switching_charge_c * code / code_measured;
+        end
         if (!enable || open) current_a = 0.0;
         else if (up && dn)   current_a = bleed_a[code] + up_a[code] - down_a[code];
         else if (up)         current_a = bleed_a[code] + slope_fraction * up_a[code];
@@ -24,16 +32,10 @@ module model_pump (
         else                 current_a = bleed_a[code];
     end
 
-    // One switching charge for each pulse pair, scaled by code from the code it was measured at.
-    // It follows the detector's reset and not the order in which up and dn fall, which the
-    // language leaves open.
-    always @(resets) begin
-        if (enable && !open && switching_charge_c != 0.0) begin
-            kick_c = switching_charge_c * code / code_measured;
-            -> kicked;
-        end
+    initial begin
+        current_a = 0.0;
+        kicks_c = 0.0;
+        counted = 0;
     end
-
-    initial current_a = 0.0;
 
 endmodule

@@ -12,7 +12,7 @@ module filter_tb;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "filter_tb: +params is missing");
         load(path, 0);
         filter.reset_to(0.0, 0.5);
-        filter.restart(0.0, 50e-6, 1'b0, 0.0, 1'b1);
+        filter.restart(0.0, 50e-6, 1'b0, 0.0, 1'b1, 0.0);
         for (int i = 0; i < 7; i++) begin
             #(times[i] - $realtime);
             $display("STEP %.6f %.12f %.12f", $realtime, filter.vtune_at($realtime), filter.node_a_at($realtime));

@@ -12,16 +12,15 @@ module memory_tb;
 
         // held node A stepped from 0.6 to 0.7 V at 10 ns
         filter.reset_to(0.0, 0.6);
-        filter.restart(0.0, 0.0, 1'b1, 0.6, 1'b1);
-        #10 filter.restart($realtime, 0.0, 1'b1, 0.7, 1'b1);
+        filter.restart(0.0, 0.0, 1'b1, 0.6, 1'b1, 0.0);
+        #10 filter.restart($realtime, 0.0, 1'b1, 0.7, 1'b1, 0.0);
         repeat (4000) begin
             #0.5 $display("HELD %.4f %.12e", $realtime - 10.0, filter.memory_current_at($realtime));
         end
 
         // free node A with the pump on and no current, 20 fC onto C2
         filter.reset_to($realtime, 0.6);
-        filter.restart($realtime, 0.0, 1'b0, 0.0, 1'b1);
-        filter.inject($realtime, 20e-15);
+        filter.restart($realtime, 0.0, 1'b0, 0.0, 1'b1, 20e-15);
         begin
             real start;
             start = $realtime;

@@ -16,7 +16,7 @@ module oscillator_tb;
         if (!$value$plusargs("current=%f", current)) current = 0.0;
         load(path, 0);
         filter.reset_to(0.0, 0.6);
-        filter.restart(0.0, current, 1'b0, 0.0, 1'b1);
+        filter.restart(0.0, current, 1'b0, 0.0, 1'b1, 0.0);
         oscillator.take(0, 1'b1, 0);
         oscillator.phase_time = 0.0;
         oscillator.arm(1000.0);

@@ -5,13 +5,13 @@ module pump_order_tb;
 
     logic up, dn;
     int   resets, kicks;
-    real  current_a, kick_c;
+    real  current_a, kicks_c;
     bit   down_first;
 
     model_pump pump (.enable(1'b1), .up(up), .dn(dn), .resets(resets), .code(6'd40), .open(1'b0),
-                     .current_a(current_a), .kick_c(kick_c));
+                     .current_a(current_a), .kicks_c(kicks_c));
 
-    always @(pump.kicked) kicks++;
+    always @(kicks_c) if (kicks_c != 0.0) kicks++;
 
     initial begin
         string path;
@@ -34,7 +34,7 @@ module pump_order_tb;
             end
             resets++;
         end
-        #1 $display("KICKS %0d %.6e", kicks, kick_c);
+        #1 $display("KICKS %0d %.6e", kicks, kicks_c / kicks);
         $finish;
     end
 

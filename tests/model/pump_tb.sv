@@ -5,12 +5,12 @@ module pump_tb;
 
     logic ref_clk, div_clk, up, dn;
     int   resets;
-    real  current_a, kick_c, charge, lead_ns, last_change, last_current, start;
+    real  current_a, kicks_c, counted_kicks, charge, lead_ns, last_change, last_current, start;
     int   kicks, cycles;
 
     model_pfd pfd (.ref_clk(ref_clk), .div_clk(div_clk), .hold(1'b0), .up(up), .dn(dn), .resets(resets));
     model_pump pump (.enable(1'b1), .up(up), .dn(dn), .resets(resets), .code(6'd40), .open(1'b0),
-                     .current_a(current_a), .kick_c(kick_c));
+                     .current_a(current_a), .kicks_c(kicks_c));
 
     // Charge delivered, integrated over the constant stretches of the current
     always @(current_a) begin
@@ -19,8 +19,9 @@ module pump_tb;
         last_current = current_a;
     end
 
-    always @(pump.kicked) begin
-        charge += kick_c;
+    always @(kicks_c) begin
+        charge += kicks_c - counted_kicks;
+        counted_kicks = kicks_c;
         kicks++;
     end
 
@@ -33,6 +34,7 @@ module pump_tb;
         if (!$value$plusargs("lead_ns=%f", lead_ns)) $fatal(1, "pump_tb: +lead_ns is missing");
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 1;
         load(path, 0);
+        counted_kicks = 0.0;
         ref_clk = 0;
         div_clk = 0;
         start = 10.0;
