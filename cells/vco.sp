@@ -28,24 +28,87 @@ xc_bias bias vss cap_cmim w=40u l=40u ; 2.4 pF decoupling
 * vtune levels set by vref and follow the varactor threshold over process and temperature.
 xm_copy ladder_mirror ib vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size as xm_diode, 10 uA copy of ib
 xm_mirror ladder_mirror ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=32u l=1u ng=4 ; wide for a low saturation voltage, long for the vdd_osc rejection
-xm_source gate_bias_4 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=32u l=1u ng=4 ; matched, the 1.27 V top tap leaves it 0.16 V at the slow corner
-xr_step_4 gate_bias_4 gate_bias_3 vss rppd w=1u l=102.9u b=0 ; 0.25 V group step at 10 uA
-xr_step_3 gate_bias_3 gate_bias_2 vss rppd w=1u l=102.9u b=0 ; as xr_step_4
-xr_step_2 gate_bias_2 gate_bias_1 vss rppd w=1u l=102.9u b=0 ; as xr_step_4
-xr_offset gate_bias_1 replica vss rppd w=1u l=55.2u b=0 ; 0.14 V, centres the four groups on 0.6 V of vtune
-xm_replica replica replica vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; varactor length for the same threshold, near threshold at 10 uA
-xc_tap_1 gate_bias_1 vss cap_cmim w=26u l=26u ; 1 pF, holds the tap under the second harmonic of the gates
+xm_source tap_4 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=128u l=1u ng=16 ; 40 uA, so the 2.5 uA drawn at each tap is small against the ladder current
+xr_step_4 tap_4 tap_3 vss rppd w=1u l=27.606u b=0 ; 0.26 V group step at 37.5 uA
+xr_step_3 tap_3 tap_2 vss rppd w=1u l=29.695u b=0 ; group step at 35 uA
+xr_step_2 tap_2 tap_1 vss rppd w=1u l=32.227u b=0 ; group step at 32.5 uA
+xr_offset tap_1 replica vss rppd w=1u l=15.66u b=0 ; 0.14 V at 35 uA, centres the four groups on 0.6 V of vtune
+xm_replica replica replica vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ; varactor length for the same threshold, near threshold at 35 uA
+cw_tap_1 tap_1 vss 2f ; wire estimate, ladder tap to its level shift
+cw_tap_2 tap_2 vss 2f ; wire estimate
+cw_tap_3 tap_3 vss 2f ; wire estimate
+cw_tap_4 tap_4 vss 3f ; wire estimate, with the ladder source
+cw_mirror ladder_mirror vss 10f ; wire estimate, gate line along eight PMOS
+
+* TAP FOLLOWERS
+* A follower drives each group's gate feed, because the varactors' own charge moved the bare
+* ladder taps by up to 8% at 1.5 MHz. A diode-connected device of the follower's type and
+* current density takes each ladder tap down (or up for tap 1), so the follower's output sits at
+* the ladder voltage. Each follower gate is filtered at 0.8 MHz, which keeps the ladder, diode
+* and sink noise out of the varactor gates above the loop bandwidth.
+xm_sink_source sink_bias ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one finger of xm_mirror, 2.5 uA
+xm_sink_diode sink_bias sink_bias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long, so the tap sinks copy it within a few percent
+cw_sink_bias sink_bias vss 3f ; wire estimate, gate line to three sinks
+
+* tap 1, nmos, lifted by one nmos threshold
+xm_lift_source_1 lift_1 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2.5 uA into the ladder through xm_lift_1
+xm_lift_1 lift_1 lift_1 tap_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of xm_follow_1 at its current density
+xr_quiet_1 lift_1 follower_gate_1 vss rppd w=1u l=385u b=0 ; 100 kOhm
+xc_quiet_1 follower_gate_1 vss cap_cmim w=36.5u l=36.5u ; 2 pF, 0.8 MHz with xr_quiet_1
+xm_follow_1 follower_drain_n follower_gate_1 gate_bias_1 vss sg13_lv_nmos w=32u l=0.5u ng=16 ; 40 uA, 2 kOhm at the slow corner, enough for the group that never inverts strongly
+xm_sink_1 gate_bias_1 ib vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; 40 uA, four copies of xm_diode
+xm_drain_n follower_drain_n follower_drain_n vdd_osc vdd_osc sg13_lv_pmos w=32u l=0.5u ng=4 ; holds the lv follower drain under 1.32 V above its bulk
+cw_lift_1 lift_1 vss 2f ; wire estimate
+cw_gate_1 follower_gate_1 vss 3f ; wire estimate
+cw_drain_n follower_drain_n vss 2f ; wire estimate
+
+* taps 2 to 4, pmos, dropped by one pmos threshold
+xm_drop_sink_2 drop_2 sink_bias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2.5 uA from the ladder through xm_drop_2
+xm_drop_sink_3 drop_3 sink_bias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xm_drop_sink_2
+xm_drop_sink_4 drop_4 sink_bias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xm_drop_sink_2
+xm_drop_2 drop_2 drop_2 tap_2 tap_2 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one finger of xm_follow_2 at its current density, well on its source
+xm_drop_3 drop_3 drop_3 tap_3 tap_3 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xm_drop_2
+xm_drop_4 drop_4 drop_4 tap_4 tap_4 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as xm_drop_2
+xr_quiet_2 drop_2 follower_gate_2 vss rppd w=1u l=385u b=0 ; as xr_quiet_1
+xr_quiet_3 drop_3 follower_gate_3 vss rppd w=1u l=385u b=0 ; as xr_quiet_1
+xr_quiet_4 drop_4 follower_gate_4 vss rppd w=1u l=385u b=0 ; as xr_quiet_1
+xc_quiet_2 follower_gate_2 vss cap_cmim w=36.5u l=36.5u ; as xc_quiet_1
+xc_quiet_3 follower_gate_3 vss cap_cmim w=36.5u l=36.5u ; as xc_quiet_1
+xc_quiet_4 follower_gate_4 vss cap_cmim w=36.5u l=36.5u ; as xc_quiet_1
+xm_follow_2 follower_drain_p follower_gate_2 gate_bias_2 gate_bias_2 sg13_lv_pmos w=128u l=0.5u ng=32 ; 80 uA, 1 kOhm at the slow corner, well on its source
+xm_follow_3 follower_drain_p follower_gate_3 gate_bias_3 gate_bias_3 sg13_lv_pmos w=128u l=0.5u ng=32 ; as xm_follow_2
+xm_follow_4 follower_drain_p follower_gate_4 gate_bias_4 gate_bias_4 sg13_lv_pmos w=128u l=0.5u ng=32 ; as xm_follow_2
+xm_source_2 gate_bias_2 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=256u l=1u ng=32 ; 80 uA, eight copies of xm_mirror
+xm_source_3 gate_bias_3 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=256u l=1u ng=32 ; as xm_source_2
+xm_source_4 gate_bias_4 ladder_mirror vdd_osc vdd_osc sg13_hv_pmos w=256u l=1u ng=32 ; as xm_source_2, 0.17 V of drain at the slow corner
+xm_drain_p follower_drain_p follower_drain_p vss vss sg13_lv_nmos w=32u l=0.5u ng=4 ; keeps the lv followers under 1.32 V from source to drain
+cw_drop_2 drop_2 vss 2f ; wire estimate
+cw_drop_3 drop_3 vss 2f ; wire estimate
+cw_drop_4 drop_4 vss 2f ; wire estimate
+cw_gate_2 follower_gate_2 vss 3f ; wire estimate
+cw_gate_3 follower_gate_3 vss 3f ; wire estimate
+cw_gate_4 follower_gate_4 vss 3f ; wire estimate
+cw_drain_p follower_drain_p vss 4f ; wire estimate, drains of three followers
+
+* follower outputs
+* Each output holds 1 pF against the second harmonic of the gates and runs to the two feed
+* resistors of its group.
+xc_tap_1 gate_bias_1 vss cap_cmim w=26u l=26u ; 1 pF
 xc_tap_2 gate_bias_2 vss cap_cmim w=26u l=26u ; 1 pF
 xc_tap_3 gate_bias_3 vss cap_cmim w=26u l=26u ; 1 pF
 xc_tap_4 gate_bias_4 vss cap_cmim w=26u l=26u ; 1 pF
+cw_bias_1 gate_bias_1 vss 6f ; wire estimate, follower to both feed resistors
+cw_bias_2 gate_bias_2 vss 6f ; wire estimate
+cw_bias_3 gate_bias_3 vss 6f ; wire estimate
+cw_bias_4 gate_bias_4 vss 6f ; wire estimate
 
 * VARACTOR SLICES
 * The slices sit in isolated p-wells whose body follows vtune, so no oxide sees more than the
 * gate swing above vtune. Each well is the kit's isolbox (p-well to buried layer on vtune, ring on vdd_osc).
 xc_v1p tp gate_1p cap_cmim w=16u l=16u ; 384 fF, about four times the slice capacitance in inversion
 xc_v1n tn gate_1n cap_cmim w=16u l=16u ; matched
-xr_g1p gate_1p gate_bias_1 vss rppd w=1u l=77u b=0 ; 20 kOhm, four groups together load the tank as 5 kOhm per side
-xr_g1n gate_1n gate_bias_1 vss rppd w=1u l=77u b=0 ; matched
+xr_g1p gate_1p gate_bias_1 vss rppd w=1u l=77u b=0 ; 20 kOhm, the group stays short of strong inversion inside the window
+xr_g1n gate_1n gate_bias_1 vss rppd w=1u l=77u b=0 ; matched to xr_g1p
 xv_1p vtune gate_1p vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; l of 0.5 um for a 5:1 capacitance ratio, outer groups wider to hold the gain at the window's ends
 xv_1n vtune gate_1n vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; matched
 xd_1p vtune vdd_osc vss isolbox w=4u l=16u ; well of one 13-finger slice, 26.4 um2 and 31.6 um by estimate
@@ -53,8 +116,8 @@ xd_1n vtune vdd_osc vss isolbox w=4u l=16u ; matched
 
 xc_v2p tp gate_2p cap_cmim w=16u l=16u ; as group 1
 xc_v2n tn gate_2n cap_cmim w=16u l=16u ; as group 1
-xr_g2p gate_2p gate_bias_2 vss rppd w=1u l=77u b=0 ; as group 1
-xr_g2n gate_2n gate_bias_2 vss rppd w=1u l=77u b=0 ; as group 1
+xr_g2p gate_2p gate_bias_2 vss rppd w=1u l=53.9u b=0 ; 14 kOhm
+xr_g2n gate_2n gate_bias_2 vss rppd w=1u l=53.9u b=0 ; matched to xr_g2p
 xv_2p vtune gate_2p vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; inner group, 11 fingers
 xv_2n vtune gate_2n vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; matched
 xd_2p vtune vdd_osc vss isolbox w=4u l=14u ; well of one 11-finger slice, 22.6 um2 and 27.6 um by estimate
@@ -62,8 +125,8 @@ xd_2n vtune vdd_osc vss isolbox w=4u l=14u ; matched
 
 xc_v3p tp gate_3p cap_cmim w=16u l=16u ; as group 1
 xc_v3n tn gate_3n cap_cmim w=16u l=16u ; as group 1
-xr_g3p gate_3p gate_bias_3 vss rppd w=1u l=77u b=0 ; as group 1
-xr_g3n gate_3n gate_bias_3 vss rppd w=1u l=77u b=0 ; as group 1
+xr_g3p gate_3p gate_bias_3 vss rppd w=1u l=46.2u b=0 ; 12 kOhm
+xr_g3n gate_3n gate_bias_3 vss rppd w=1u l=46.2u b=0 ; matched to xr_g3p
 xv_3p vtune gate_3p vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; as group 2
 xv_3n vtune gate_3n vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; as group 2
 xd_3p vtune vdd_osc vss isolbox w=4u l=14u ; as group 2
@@ -71,8 +134,8 @@ xd_3n vtune vdd_osc vss isolbox w=4u l=14u ; as group 2
 
 xc_v4p tp gate_4p cap_cmim w=16u l=16u ; as group 1
 xc_v4n tn gate_4n cap_cmim w=16u l=16u ; as group 1
-xr_g4p gate_4p gate_bias_4 vss rppd w=1u l=77u b=0 ; as group 1
-xr_g4n gate_4n gate_bias_4 vss rppd w=1u l=77u b=0 ; as group 1
+xr_g4p gate_4p gate_bias_4 vss rppd w=1u l=38.5u b=0 ; 10 kOhm, the lag at 1.5 MHz is the feed resistance times the slice's inversion capacitance
+xr_g4n gate_4n gate_bias_4 vss rppd w=1u l=38.5u b=0 ; matched to xr_g4p
 xv_4p vtune gate_4p vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; as group 1
 xv_4n vtune gate_4n vtune vtune sg13_lv_nmos w=13u l=0.5u ng=13 rfmode=1 ; as group 1
 xd_4p vtune vdd_osc vss isolbox w=4u l=16u ; as group 1
