@@ -64,8 +64,8 @@ set vosc_v = "$&osc_level"
 setplot const
 let freq = vector(27)
 let fixed = vector(2)
-let cin = vector(3)
-let leak = vector(3)
+let cin = vector(5)
+let leak = vector(5)
 let slot = 0
 let vbc_forward_max_v = -10
 let vce_peak_v = 0
@@ -83,7 +83,7 @@ let count_point = 0
 
 * VTUNE LOAD AND LEAKAGE
 let index = 0
-foreach tune 0.3 0.6 0.9
+foreach tune 0.3 0.45 0.6 0.75 0.9
   alter vtune_src dc = $tune
   op
   let const.leak[const.index] = abs(i(vsense))
@@ -92,9 +92,87 @@ foreach tune 0.3 0.6 0.9
   let const.index = const.index + 1
 end
 
+* TUNING TRANSFER
+* Each group's gate-source voltage over vtune at 1.5 MHz against 10 Hz, AC at the operating
+* point. Only the DC state of the bank differs between bands here. An AC sweep of two points
+* gives one in ngspice, so the sweep has three.
+setplot const
+let group_gain_pct = vector(4)*0
+let group_phase_deg = vector(4)*0
+foreach code 0 15 31
+  let bit0 = $code - 2*floor($code/2)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit3 = floor($code/8) - 2*floor($code/16)
+  let bit4 = floor($code/16)
+  alter vk0 dc = bit0*$vdd_v
+  alter vk1 dc = bit1*$vdd_v
+  alter vk2 dc = bit2*$vdd_v
+  alter vk3 dc = bit3*$vdd_v
+  alter vk4 dc = bit4*$vdd_v
+  foreach tune 0.3 0.45 0.6 0.75 0.9
+    alter vtune_src dc = $tune
+    ac lin 3 10 1.5e6
+    let group = 0
+    foreach gate 1 2 3 4
+      let vgs = (v(xosc.xcore.gate_{$gate}p) - v(vtune_port))/v(vtune_port)
+      let ratio = vgs[2]/vgs[0]
+      let gain_pct = abs(mag(ratio) - 1)*100
+      let phase_deg = abs(cph(ratio))*180/pi
+      let const.group_gain_pct[group] = max(const.group_gain_pct[group], gain_pct)
+      let const.group_phase_deg[group] = max(const.group_phase_deg[group], phase_deg)
+      let group = group + 1
+    end
+  end
+end
+setplot const
+let tuning_gain_error_pct = vecmax(group_gain_pct)
+let tuning_phase_deg = vecmax(group_phase_deg)
+let group = 0
+foreach gate 1 2 3 4
+  let gain_pct = group_gain_pct[group]
+  let phase_deg = group_phase_deg[group]
+  let group = group + 1
+  echo "tuning_gain_group{$gate}_pct = $&gain_pct"
+  echo "tuning_phase_group{$gate}_deg = $&phase_deg"
+end
+echo "tuning_gain_error_pct = $&tuning_gain_error_pct"
+echo "tuning_phase_deg = $&tuning_phase_deg"
+
+* TUNING PATH
+* The same table as the model's tuning_path deck, band 15 at 0.6 V and 25 mV either side.
+* klavet/tuning_path.py prints each group's gate pole and zero and the oscillator's own.
+alter vk0 dc = $vdd_v
+alter vk1 dc = $vdd_v
+alter vk2 dc = $vdd_v
+alter vk3 dc = $vdd_v
+alter vk4 dc = 0
+alter vtune_src dc = 0.575
+ac dec 10 10 1e9
+set low_run = $curplot
+alter vtune_src dc = 0.6
+ac dec 10 10 1e9
+set mid_run = $curplot
+alter vtune_src dc = 0.625
+ac dec 10 10 1e9
+set high_run = $curplot
+foreach run $low_run $mid_run $high_run
+  setplot $run
+  foreach gate 1 2 3 4
+    let vgs{$gate} = (v(xosc.xcore.gate_{$gate}p) - v(vtune_port))/v(vtune_port)
+  end
+end
+setplot $high_run
+foreach gate 1 2 3 4
+  let low{$gate} = {$low_run}.vgs{$gate}
+  let mid{$gate} = {$mid_run}.vgs{$gate}
+end
+wrdata tuning_path.txt low1 low2 low3 low4 mid1 mid2 mid3 mid4 vgs1 vgs2 vgs3 vgs4
+shell python3 $ROOT/klavet/tuning_path.py tuning_path.txt
+
 * TUNING CURVES
 * Each point is its own run from the DC operating point. A ramp of vtune would drag the gate
-* bias of every group through its 20 kOhm and skew the local gain by several percent.
+* bias of every group through its 10 to 20 kOhm feed and skew the local gain by several percent.
 foreach code 0 15 31 16
   let bit0 = $code - 2*floor($code/2)
   let bit1 = floor($code/2) - 2*floor($code/4)
@@ -259,9 +337,11 @@ let kvco_code0_mhz_per_v = (freq[8] - freq[0])/0.6*1e3
 let kvco_code15_mhz_per_v = (freq[17] - freq[9])/0.6*1e3
 let kvco_code31_mhz_per_v = (freq[26] - freq[18])/0.6*1e3
 let vtune_cin_low_ff = cin[0]*1e15
-let vtune_cin_mid_ff = cin[1]*1e15
-let vtune_cin_high_ff = cin[2]*1e15
-let vtune_leakage_na = max(leak[0], max(leak[1], leak[2]))*1e9
+let vtune_cin_tune450_ff = cin[1]*1e15
+let vtune_cin_mid_ff = cin[2]*1e15
+let vtune_cin_tune750_ff = cin[3]*1e15
+let vtune_cin_high_ff = cin[4]*1e15
+let vtune_leakage_na = vecmax(leak)*1e9
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
 echo "band_overlap_min_pct = $&band_overlap_min_pct"
@@ -283,7 +363,9 @@ echo "tail_max_ma = $&tail_max_ma"
 echo "swing_end_min_v = $&swing_end_min_v"
 echo "power_mw = $&power_mw"
 echo "vtune_cin_low_ff = $&vtune_cin_low_ff"
+echo "vtune_cin_tune450_ff = $&vtune_cin_tune450_ff"
 echo "vtune_cin_mid_ff = $&vtune_cin_mid_ff"
+echo "vtune_cin_tune750_ff = $&vtune_cin_tune750_ff"
 echo "vtune_cin_high_ff = $&vtune_cin_high_ff"
 echo "vtune_leakage_na = $&vtune_leakage_na"
 
