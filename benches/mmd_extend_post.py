@@ -18,7 +18,8 @@ This script prints, as "name = number":
   20 ns to the next rising edge of out;
 - out_high_min_ns: shortest time out stays above vdd/2, from its crossing to the first sample
   below;
-- edges_while_disabled: rising edges of out from 225 to 240 ns, while en is low;
+- edges_while_disabled: rising edges of out from 225 to 240 ns, while en is low; a run that
+  ends before 240 ns fails;
 - register_lead_ps: mean time from a rising edge of outraw, which clocks the ratio register,
   to the rising edge of out that follows it;
 - ratio_change_first_ns and ratio_change_last_ns: earliest and latest crossing of vdd/2 by
@@ -56,6 +57,10 @@ def main():
         print(f"mmd_extend_post: unexpected table of shape {table.shape}", file=sys.stderr)
         sys.exit(1)
     time, vdd, vin, out, r0, r1, r2, r3, r4, retimed, raw = table.T
+    if time[-1] < DISABLED[1]:
+        print(f"mmd_extend_post: the run ends at {time[-1] * 1e9:.1f} ns, before the disabled window closes",
+              file=sys.stderr)
+        sys.exit(1)
     supply = vdd.mean()
     half = supply / 2
 

@@ -14,14 +14,14 @@ VDD = 1.2
 RAW_LEAD = 160e-12
 
 
-def waveforms(folder, ratios, bits_of):
+def waveforms(folder, ratios, bits_of, stop=250e-9):
     """Write mmd_extend.txt: out rises after each period of ratios[i] prescaler periods.
 
     bits_of(i) reaches the bits 0.5 ns after edge i, as from the bench's register, and the
     divider uses it for the period that starts at edge i + 2.
     """
     step = 5e-12
-    time = np.arange(0, 250e-9, step)
+    time = np.arange(0, stop, step)
     vin = np.sin(2 * np.pi * time / TP)
     edges = [10 * TP + 2e-12]
     for ratio in ratios:
@@ -99,6 +99,26 @@ def test_wrong_bits_are_miscounts(tmp_path):
     counted = [n for n in range(1, 100) if f"count_{n}" in figures]
     assert figures["miscounts"] == len(counted) > 0
     assert figures["single_gap_miscounts"] == 0
+
+
+def test_edges_while_disabled_are_counted_from_225_to_240_ns(tmp_path):
+    ratios = [12] * 40
+    edges = waveforms(tmp_path, ratios, lambda i: 12)
+    code, figures = run(tmp_path)
+    assert code == 0
+    inside = [edge for edge in edges if 225e-9 < edge < 240e-9]
+    assert len(inside) == 3
+    assert figures["edges_while_disabled"] == len(inside)
+    waveforms(tmp_path, [12] * 29, lambda i: 12)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["edges_while_disabled"] == 0
+
+
+def test_a_run_that_ends_inside_the_disabled_window_is_refused(tmp_path):
+    waveforms(tmp_path, [12] * 29, lambda i: 12, stop=235e-9)
+    code, _ = run(tmp_path)
+    assert code != 0
 
 
 def test_a_short_file_is_refused(tmp_path):
