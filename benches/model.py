@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from klavet import blocks, measure  # noqa: E402
+from klavet import blocks, measure, tuning_path  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1")
@@ -345,6 +345,15 @@ def vtune_load(corner, kit, band, vtune):
     return load
 
 
+def gate_network(corner, kit, band, vtune):
+    """Pole and zero of the oscillator's tuning path in the band in use at its lock voltage."""
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
+                  OSCILLATOR=oscillator_instance(), VTUNE=f"{vtune:.4f}",
+                  TIES=ties(bits("k", band, 5) | {"osc_en": 1}))
+    run_deck(corner, "gate", "tuning_path", "tuning_path.sp", fields)
+    return tuning_path.effective(corner.folder / "tuning_path.txt")
+
+
 def preset(corner, kit):
     """The 17 taps at node A and the comparator's trip less the tap, at COMPARATOR_TAPS."""
     nominal = [0.30 + 0.0375 * tap for tap in range(blocks.TAP_COUNT)]
@@ -404,13 +413,17 @@ def measure_blocks(corner):
                    band_overlap_pct=100 * overlap, band_overlap_pair=worst_pair,
                    tuning_drift_mhz_per_ns=max(drifts) / 1e6 * 1e-9)
 
-    # band in use and its vtune load
+    # band in use, its vtune load and its tuning path
     target = PRESCALE * RATIO_INT * REF_FREQUENCY * SPREAD_CENTRE
     centre = TUNE_VOLTAGES.index(CENTRE_TAP_VOLTAGE)
     band = blocks.band_search(curves[:, centre], target)
     vtune = blocks.lock_voltage(TUNE_VOLTAGES, curves[band], target)
-    load = vtune_load(corner, kit, band, vtune)
-    figures.update(band=band, vtune_lock_v=vtune, vtune_load_pf=load * 1e12)
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        load_job = pool.submit(vtune_load, corner, kit, band, vtune)
+        gate_job = pool.submit(gate_network, corner, kit, band, vtune)
+        load, gate = load_job.result(), gate_job.result()
+    figures.update(band=band, vtune_lock_v=vtune, vtune_load_pf=load * 1e12,
+                   gate_pole_mhz=gate["pole_hz"] / 1e6, gate_zero_mhz=gate["zero_hz"] / 1e6)
 
     # charge law at CODE_MEASURED
     law = blocks.lock_charge_law(leads, charges, resets, up[CODE_MEASURED], down[CODE_MEASURED],
@@ -439,7 +452,8 @@ def measure_blocks(corner):
         "corner": corner.name,
         "reference_hz": REF_FREQUENCY,
         "prescale": PRESCALE,
-        "vco": {"tune_v": list(TUNE_VOLTAGES), "freq_hz": curves.tolist(), **extremes},
+        "vco": {"tune_v": list(TUNE_VOLTAGES), "freq_hz": curves.tolist(), **extremes,
+                "gate_pole_hz": gate["pole_hz"], "gate_zero_hz": gate["zero_hz"]},
         "pump": {
             "up_a": up.tolist(), "down_a": down.tolist(), "bleed_a": bleed.tolist(),
             "code_measured": CODE_MEASURED,

@@ -12,6 +12,7 @@ The model bench (`benches/model.py`) measures every block that the loop model ne
 | `charge.sp` | bandgap, bias, kit buffers, PFD, pump at code 33, filter with 0.7 pF of vtune load | charge per cycle and up pulse width at the lock lead, then at four leads held three cycles each |
 | `filter.sp` | loop filter | R1, C1, C2, R3 and C3 from the port admittances at 100 Hz and 10 MHz |
 | `load.sp` | bandgap, bias, oscillator, prescaler | vtune capacitance at 1 MHz in the band in use, at its lock voltage |
+| `tuning_path.sp` (`klavet/tuning_path.py`) | bandgap, bias, oscillator, prescaler | pole and zero of the tuning path in the band in use at its lock voltage, for `vco.gate_pole_hz` and `vco.gate_zero_hz` |
 | `preset.sp` | bandgap, bias, preset, filter | the 17 taps at node A, and the comparator trip at taps 0, 8 and 16 |
 
 Frequency rises with the band code, because the wrapper inverts each bank bit. The bench checks that direction before it computes the overlap, and it refuses a band whose curve does not rise with vtune.
