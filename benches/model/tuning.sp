@@ -20,8 +20,9 @@ rtune tune_source vtune 100
 ctune vtune 0 @C3@
 
 .ic v(vtune)=@VTUNE@ @KICK@
-* KLU gave the same edges as the default solver here, for about 13% less CPU.
-.options method=trap klu
+* KLU gave the same edges as the default solver for about 13% less CPU, but with followers on
+* the varactor taps its operating point failed every stepping method at slow (band 0).
+.options method=trap
 .tran @STEP@ @STOP@
 .control
 run
