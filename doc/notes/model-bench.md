@@ -39,11 +39,12 @@ The comparator offset in the file is the trip at tap 8 less the tap voltage at n
 - At slow the model's band search alone and its full calibration parted on about 0.5 MHz of the curves for some targets (3.56 and 3.65 GHz with spread off), which stopped the bench. The model's figures now take every band from the search alone and measure the gain in that band (Loop model, Figures), so the choice between two neighbours can no longer stop the bench.
 - A charge run integrated with Gear at a 200 ps largest step, the step of the settling run, found the zero-charge lead at 1.909 ns at typical, and its lead wandered by 7 ps from cycle to cycle. At a 25 ps step Gear gave 2.002 ns and the trapezoidal rule 2.002 ns, steady within 0.1 ps, so the numerical error of the coarse step was about 8.6 fC a cycle. The deck keeps 25 ps (dev runs of the deck, typical, schematic).
 - With the lead moved every cycle as the modulator moves it (ratio 12, spread from mid-ramp, 170 cycles), the deck at 200 ps put the lead of zero charge 23 ps below the steady lead, but at 25 ps it fitted 2002.7 ps against the steady 2002.2 ps, with a slope of 0.869 of the DC down current. The lock section therefore holds a steady lead.
+- The pulsed pump does not show the idle memory in full. In dev runs of the charge deck at typical with holds of three to six cycles, each hold's charge was flat within 0.5 fC after its first cycle while node A moved by 30 to 60 mV, and with the memory's current taken off it drifted by up to 3 fC over the hold. The slope is 0.900 of the DC down current without the memory taken off and 0.928 with it. In the model the memory then shunts node A near the crossover with about 9 uS against about 340 uS of the filter there, so the loop gain it sees is close to the raw slope.
 - The operating point of the charge deck failed every stepping method while the divider's lead followed C1, and fell back to the transient operating point. The term is engaged 1 ns into the run, and every deck whose log shows the transient fallback now stops the bench.
 
 ## Tuning schedule
 
-Each band runs on its own. vtune starts at 0.30 V for a 5 ns start-up and then steps by 0.15 V every 4 ns, 21 ns in all, and each level is read over its last 2 ns. This timing is the one the bench had before, because shorter dwells moved the model's band choice at slow (below). The tuning deck now uses the KLU solver.
+Each band runs on its own. vtune starts at 0.30 V for a 5 ns start-up and then steps by 0.15 V every 4 ns, 21 ns in all, and each level is read over its last 2 ns. The shorter dwells below stopped the model at slow because two of its calibrations picked neighbouring bands, which can no longer happen with one calibration path. They were not taken up, because the tuning runs stayed within their 700 CPU s at every corner at this timing (Run time). The tuning deck runs on the default solver again, because KLU's operating point failed at slow with the followers on the varactor taps. The settling figures below were measured before the followers.
 
 We measured the settling on a copy of the typical tuning deck for band 15, held at 0.45 V for 25 ns, stepped to 0.60 V and at 45 ns to 0.75 V, 65 ns in all. The table gives the frequency over 1 ns about each time, against the mean over the last 3 ns of the same level.
 
@@ -77,61 +78,73 @@ We also tried the following on copies of the band 15 deck at typical and kept on
 - A maximum step of 10 ps. Every level read 0.30 to 0.32% lower than at 5 ps, well outside 0.05%, although the run took 25.8 CPU s against 30.1 s in separate runs.
 - KLU. The five readings agreed with the default solver to seven digits, at 30.1 against 34.7 CPU s in two runs side by side, and in the whole typical run no point of the 32 bands moved by more than 5.3 kHz. In the pump's DC sweep KLU stopped at point 12 (timestep too small in the bandgap), so the other decks keep the default solver.
 - `reltol=3e-3` took 33.6 CPU s against 30.1 s in separate runs, so it was dropped.
-- A 50 ps maximum step in the charge law run gave a reset pulse of 287.9 to 288.7 ps against 282.1 to 282.2 ps and a departure from the affine law of 0.72% against 0.21%, so the 25 ps step stays.
+- A 50 ps maximum step in the steady-lead charge law run that came before the lock charge run gave a reset pulse of 287.9 to 288.7 ps against 282.1 to 282.2 ps and a departure from the affine law of 0.72% against 0.21%.
 
 ## Results
 
-Whole bench at typical, slow and fast (`signoff sim signoff/klavet.toml model --corner CORNER`), schematic, with the committed bench at typical beside them (the same command on the bench as committed). The parameter files of these runs hold R1, C1, C2, R3 and C3, where C2 and C3 include the filter's wire estimates (20 fF and 15 fF).
+Whole bench at typical, slow and fast (`signoff sim signoff/klavet.toml model --corner CORNER`), schematic, with the followers on the varactor taps, the pump's compensation on `out_mean` with its wire estimates, and the logic's nearest-tap standby search.
 
-| Figure | Committed, typical | Typical | Slow | Fast |
-|---|---|---|---|---|
-| `vco_low_ghz` | 3.2763 | 3.2763 | 3.1502 | 3.4228 |
-| `vco_high_ghz` | 3.9403 | 3.9403 | 3.7983 | 4.0968 |
-| `band_overlap_pct` | 77.147 | 77.146 | 75.347 | 78.526 |
-| `band_overlap_pair` | 15 | 15 | 15 | 15 |
-| `tuning_drift_mhz_per_ns` | 0.82113 | 0.82057 | 0.73301 | 0.82572 |
-| `band` | 17 | 17 | 24 | 8 |
-| `vtune_lock_v` | 0.59111 | 0.59111 | 0.58863 | 0.59634 |
-| `vtune_load_pf` | 0.6901 | 0.6901 | 0.68343 | 0.70571 |
-| `slope_fraction` | 0.99471 | 0.99471 | 0.99361 | 1.0048 |
-| `switching_charge_fc` | 29.223 | 29.223 | 27.944 | 31.038 |
-| `charge_affine_error_pct` | 0.2065 | 0.2065 | 0.27832 | 0.48056 |
-| `reset_pulse_ps` | 282.13 | 282.13 | 373.18 | 213.61 |
-| `reset_pulse_min_ps` | 282.06 | 282.06 | 373.07 | 213.54 |
-| `reset_pulse_max_ps` | 282.2 | 282.2 | 373.32 | 213.69 |
-| `pump_down_code33_ua` | 92.781 | 92.781 | 83.946 | 103.89 |
-| `bleed_fraction_code33` | 0.25147 | 0.25147 | 0.24856 | 0.25609 |
-| `comparator_offset_tap0_mv` | 0.57586 | 0.57586 | 0.7699 | 0.59012 |
-| `comparator_offset_tap8_mv` | 0.38846 | 0.38846 | 0.53673 | 0.37026 |
-| `comparator_offset_tap16_mv` | 0.61483 | 0.61483 | 0.90403 | 0.44894 |
-| `tap0_v` | 0.30005 | 0.30005 | 0.30135 | 0.29953 |
-| `tap16_v` | 0.89876 | 0.89876 | 0.90347 | 0.89593 |
-| `bandwidth_min_mhz` | 1.4256 | 1.4256 | 1.4053 | 1.4986 |
-| `bandwidth_max_mhz` | 1.551 | 1.551 | 1.5112 | 1.569 |
-| `phase_margin_deg` | 55.653 | 55.653 | 54.567 | 55.946 |
-| `node_a_min_v` | 0.42828 | 0.42828 | 0.41618 | 0.3806 |
-| `node_a_max_v` | 0.79847 | 0.79847 | 0.74338 | 0.74189 |
-| `relock_us` | 2.4333 | 2.4333 | 2.78 | 2.1867 |
-| `spread_depth_pct` | 0.4998 | 0.4998 | 0.49975 | 0.49994 |
-| `peak_reduction_db` | 13.801 | 13.801 | 13.821 | 13.787 |
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| `vco_low_ghz` | 3.2788 | 3.1532 | 3.4247 |
+| `vco_high_ghz` | 3.9533 | 3.8105 | 4.1132 |
+| `band_overlap_pct` | 78.689 | 76.894 | 80.426 |
+| `tuning_drift_mhz_per_ns` | 1.1255 | 0.89039 | 1.5394 |
+| `band` | 17 | 24 | 8 |
+| `vtune_lock_v` | 0.56554 | 0.55768 | 0.57167 |
+| `vtune_load_pf` | 0.73384 | 0.71971 | 0.75753 |
+| `gate_pole_mhz` | 24.321 | 19.762 | 29.757 |
+| `gate_zero_mhz` | 27.175 | 21.991 | 33.302 |
+| `slope_fraction` | 0.92795 | 0.92267 | 0.93402 |
+| `switching_charge_fc` | 16.28 | 14.633 | 17.671 |
+| `zero_charge_lead_ps` | 1995.9 | 1984.9 | 2010.3 |
+| `lock_charge_fc` | 0.049804 | -0.013359 | 0.091161 |
+| `lock_lead_spread_ps` | 0.068846 | 0.081712 | 0.010729 |
+| `charge_affine_error_pct` | 1.0433 | 1.3525 | 1.1328 |
+| `reset_pulse_ps` | 284.99 | 376.53 | 212.15 |
+| `pump_down_code33_ua` | 92.781 | 83.946 | 103.89 |
+| `bleed_fraction_code33` | 0.25149 | 0.24857 | 0.25613 |
+| `pump_memory_us` | -10.352 | -12.839 | -11.456 |
+| `pump_memory_ns` | 93.994 | 105.16 | 70.364 |
+| `pump_memory_fc_per_100mv` | -6.9013 | -8.5595 | -7.6371 |
+| `pump_memory_misfit` | 0.055628 | 0.038271 | 0.067279 |
+| `pump_output_conductance_us` | -0.48254 | -0.50321 | -0.53667 |
+| `comparator_offset_tap8_mv` | 0.65845 | 0.78677 | 0.87036 |
+| `bandwidth_min_mhz` | 1.2818 | 1.2233 | 1.3354 |
+| `bandwidth_max_mhz` | 1.3738 | 1.2983 | 1.4149 |
+| `phase_margin_deg` | 54.431 | 53.741 | 54.001 |
+| `node_a_min_v` | 0.42496 | 0.43742 | 0.41894 |
+| `node_a_max_v` | 0.73694 | 0.72036 | 0.74236 |
+| `relock_us` | 2.42 | 2.8667 | 2.0467 |
+| `spread_depth_pct` | 0.50017 | 0.5003 | 0.50023 |
+| `peak_reduction_db` | 13.798 | 13.82 | 13.782 |
 
-Every model row is met at the three corners. The tuning runs keep the committed timing, and with KLU the 160 points at typical moved by 5.3 kHz at most (1.4 ppm), which shows only in the band overlap (77.1462 against 77.1467%) and the drift (0.8206 against 0.8211 MHz/ns). The fast run took the charge pump as it stood in the working tree when it started, with its 6 pF replica capacitor returned to vbuf, while the other runs had it returned to vss.
+Every model row is met at the three corners. The narrowest are `bandwidth_low` at slow (1.223 MHz against 1.2) and `relock_time` at slow (2.87 us against 3).
+
+The bandwidth sits lower than in the previous bench (1.43 to 1.57 MHz before, 1.22 to 1.41 MHz now), because the charge law now has a slope of 0.92 to 0.93 of the DC down current where the steady-lead law with node A held had 0.99 to 1.00, and because the memory (-10 to -13 uS) shunts node A near the crossover. A run at typical on the pump before its wire estimates and on the oscillator before the followers read 1.270 to 1.374 MHz with slope 0.928, so the drop comes from the charge law and the memory and not from the new cells. The trim constant K was worked out for a slope of 0.992, so the trimmed bandwidth no longer centres on 1.5 MHz.
+
+A typical run with KLU in the tuning deck (before it was dropped) gave every figure above to five digits, with the band overlap at 78.690 against 78.689%.
 
 ## Run time
 
-CPU seconds as the bench prints them, from the same runs. The machine was shared with other work at a load of 9 to 12 on 8 hardware threads, which inflates every figure. Parts that did not change differ by 8 to 13% between the two typical runs.
+CPU seconds as the bench prints them, from the same runs, with the load average over the run.
 
-| Figure | Committed, typical | Typical | Slow | Fast |
+| Part | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `cpu_pump_s` | 113 | 125 | 117 | 116 |
-| `cpu_charge_s` | 122 | 132 | 120 | 110 |
-| `cpu_preset_s` | 9.2 | 9.9 | 8.7 | 16 |
-| `cpu_filter_s` | 0.3 | 0.3 | 0.3 | 0.2 |
-| `cpu_tuning_s` | 1535 | 1116 | 936 | 1085 |
-| `cpu_load_s` | 2.8 | 2.4 | 2.4 | 3.3 |
-| `cpu_model_s` | 340 | 296 | 372 | 334 |
-| `cpu_s` | 2123 | 1682 | 1558 | 1665 |
+| tuning runs (`cpu_tuning_s`) | 700 | 626 | 563 | 582 |
+| charge law (`cpu_charge_s`) | 500 | 343 | 323 | 354 |
+| other decks (pump, memory, preset, filter, load, gate) | 100 | 46 | 47 | 52 |
+| model (`cpu_model_s`) | 200 | 211 | 172 | 177 |
+| whole bench (`cpu_s`) | 1500 | 1227 | 1106 | 1166 |
+| load average | | 2 to 6 | 3 to 4 | 1 to 3 |
 
-The 32 tuning runs keep their 21 ns each, so KLU is their only saving, and the bench stays far above the 600 s aimed at. At the committed timing the tuning runs alone take over 900 s, the model 296 to 372 s, and the pump and charge decks 225 to 257 s. A 3 ns dwell took a third off the tuning time at typical (Tuning schedule) and is the next step once the model's band searches agree. The temperature extremes would add two more sets of 32 tuning runs, so they are left out unless `MODEL_TEMPERATURES=1` is set.
+The tuning runs keep the 4 ns dwell and the default solver. KLU had them at 508 s at typical. The charge law holds 122 cycles at a 25 ps step. The pump's DC sweep came down from 51 to 33 s with the idle state between up and down.
 
-The bench prints each part as `cpu_NAME_s` and their total as `cpu_s`. `scripts/bench_cpu.py` counts a run's printed `cpu_s` alone and adds the parts only for a run that prints no total, so the model bench is no longer counted twice in its table.
+The model stays near its 200 s. The same parameter set took 179 s in the KLU run at typical and 211 s in this one, so the load moves it by about 15%. Two reductions were made and measured on the loaded case at 3.60 GHz with the memory and the gate present:
+
+- The filter's sums are written as macros and the modes of an absent memory or gate are skipped. Before that, the five-state filter cost 67% more than the three-state one on the same case without memory or gate, and after it 10%.
+- The pump adds each reset's switching charge in the same pass as its current, so a reset costs one new segment. The case ran 23164 segments in place of 27795, and its CPU fell by 3 to 5%.
+
+Of the model's time, the loaded cases take about 45% (23 runs of about 4 s), and most of a loaded case is the 4096 cycles that the logic needs to declare lock, which the figures cannot skip.
+
+The bench prints each part as `cpu_NAME_s` and their total as `cpu_s`. `scripts/bench_cpu.py` counts a run's printed `cpu_s` alone.
