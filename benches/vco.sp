@@ -51,7 +51,14 @@ cpre_n pre_n 0 45f
 * the tank starts it near its final swing and leaves the AC-coupled gates at their DC bias.
 ikick tn tp pulse(0 10m 10p 10p 10p 40p 1)
 
-.options method=trap
+* KLU gave the same figures as the default solver within 10 kHz and 0.02 points of linearity,
+* for about a tenth less CPU. Only the vectors that the control block reads are kept, which
+* takes a further sixth off and leaves every figure as it was.
+.options method=trap klu
+.save v(tp) v(tn) v(vtune_port) v(vdd) v(vdd_osc) i(vosc) i(vdd) i(vsense) v(pre_p) v(pre_n)
+.save v(xosc.xcore.base_p) v(xosc.xcore.base_n) v(xosc.xcore.emitter) v(xosc.xcoil.na) v(xosc.xcoil.nb)
+.save v(xosc.xcore.gate_1p) v(xosc.xcore.gate_2p) v(xosc.xcore.gate_3p) v(xosc.xcore.gate_4p)
+.save v(xosc.xcore.gate_1n) v(xosc.xcore.gate_2n) v(xosc.xcore.gate_3n) v(xosc.xcore.gate_4n)
 .control
 set noaskquit
 op
