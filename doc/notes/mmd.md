@@ -59,6 +59,21 @@ A 16 first appears in our sweep at 12.09 without spread and at a mean of 12.11 w
 
 - The earlier stand-in stepped the wanted ratio at fixed times, and the register took it at the next edge of `out`. The periods it gave depended on the corner's edge times. Its typical run counted 31, 31, 31, 31, 16, 24 with no 12 at all, and its slow run gave a single 12 between 16 and 24, the only miscount. A shift register clocked by `out` now plays one value a period at every corner.
 
+## Bench time
+
+The plan gives `mmd_extend` 300 CPU s a corner, and the last CI run took 507, 494 and 540 s under a load of 9 to 12. The transient runs 250 ns and sits at its 15 ps step limit at almost every point (16775 points and 58634 Newton iterations at typical). Its cost is therefore the deck's 617 MOS, 523 of them in the divider under test, times the points. The stimulus, the 25 periods and the disabled window stay as they are.
+
+We made three attempts at typical, each a full-length run of a copy of the deck that `signoff sim signoff/klavet.toml mmd_extend --corner typical` generated (schematic), at loads of 4 to 11:
+
+| Run | CPU s | Counts and power | Timing figures against the baseline |
+|---|---|---|---|
+| baseline, three runs | 179.6, 187.6, 190.8 | 25 periods, 0 miscounts, 4.5544 mW | |
+| 1. KLU, `xtrtol=7`, both | 190.4, 180.8, 184.2 | unchanged (26 periods with KLU, the extra one counted right) | within 0.52 ps rise, 0.003 ps delay, 7.6 ps narrowest high pulse, 0.02 ps register lead |
+| 2. run to 234 ns, en back at 226 ns, only the written vectors saved | 193.5 (6.3% fewer iterations) | unchanged | rise 81.2 to 80.7 ps |
+| 3. 20 or 25 ps step limit, `xtrtol=7`, run to 226 ns | 139.6, 110.0 | unchanged | delay +0.5, +1.1 ps; narrowest high pulse +9, +11 ps; register lead +0.3, +0.7 ps; latest ratio change +6, +11 ps |
+
+A reference run at a 5.5 ps step limit (494.9 s) puts the baseline's own error at 2.1 ps of rise, 0.6 ps of delay, 4 ps of narrowest high pulse, 0.4 ps of register lead and 9.5 ps of latest ratio change. The third attempt puts those figures two to four times as far from the reference, beyond the scatter of the first attempt, so it was not adopted. CPU seconds at this load scatter by about 5% between identical runs, which hides the second attempt's gain. The bench keeps its 15 ps step and stays over its budget.
+
 ## Open problem
 
 A single 3-cell period between two 4-cell periods miscounts the second of them as 8, because cell 3 would have to finish its window and arm again on the same edge. The `mmd_extend` bench runs three such periods (the 24 of 16, 12, 24, the 16 of 24, 12, 16 and the 24 of 16, 9, 24) and counts all three as 8 at typical, slow and fast, so the swallow bits of the 3-cell period (p0 = 0 in 12, p0 = 1 in 9) play no part. The same bench counts 12, 12, 24, 24 and 8, 16, 8 right at every corner, and so does the earlier stimulus with 16, 16, 12, 12, 24, 24 at slow. Runs of two or more periods in each range are counted exactly, as in the behavioural model for every pair of ratios and every power-up state of cell 3. The modulator never gives a single gap over the plan's range of means (see Ratio sequences), so the loop does not meet it. The bench prints these periods apart as `single_gap_miscounts`, and the project's row judges `miscounts` over the others.
