@@ -116,7 +116,7 @@ xd_1n vtune vdd_osc vss isolbox w=4u l=16u ; matched
 
 xc_v2p tp gate_2p cap_cmim w=16u l=16u ; as group 1
 xc_v2n tn gate_2n cap_cmim w=16u l=16u ; as group 1
-xr_g2p gate_2p gate_bias_2 vss rppd w=1u l=53.9u b=0 ; 14 kOhm
+xr_g2p gate_2p gate_bias_2 vss rppd w=1u l=53.9u b=0 ; 14 kOhm, graded between groups 1 and 4 by depth of inversion
 xr_g2n gate_2n gate_bias_2 vss rppd w=1u l=53.9u b=0 ; matched to xr_g2p
 xv_2p vtune gate_2p vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; inner group, 11 fingers
 xv_2n vtune gate_2n vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; matched
@@ -125,7 +125,7 @@ xd_2n vtune vdd_osc vss isolbox w=4u l=14u ; matched
 
 xc_v3p tp gate_3p cap_cmim w=16u l=16u ; as group 1
 xc_v3n tn gate_3n cap_cmim w=16u l=16u ; as group 1
-xr_g3p gate_3p gate_bias_3 vss rppd w=1u l=46.2u b=0 ; 12 kOhm
+xr_g3p gate_3p gate_bias_3 vss rppd w=1u l=46.2u b=0 ; 12 kOhm, as xr_g2p
 xr_g3n gate_3n gate_bias_3 vss rppd w=1u l=46.2u b=0 ; matched to xr_g3p
 xv_3p vtune gate_3p vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; as group 2
 xv_3n vtune gate_3n vtune vtune sg13_lv_nmos w=11u l=0.5u ng=11 rfmode=1 ; as group 2
