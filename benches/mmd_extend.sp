@@ -16,7 +16,8 @@ ib3 vdd ib_3 10u
 ibx vdd ib_x 10u
 
 * TANK STIMULUS, 3.6 GHZ, 50 OHM PER SIDE
-* 0.14 V peak per side, the vco bench's swing_end_min_v at slow.
+* 0.14 V peak per side, about the vco bench's swing_end_min_v at slow (0.137 V, band 0 at
+* 0.3 V, which no target at that corner uses).
 vtank_p tank_sp 0 dc {vdd_osc} sin({vdd_osc} {amp} 3.6g 0 0 0)
 vtank_n tank_sn 0 dc {vdd_osc} sin({vdd_osc} {amp} 3.6g 0 0 180)
 rtank_p tank_sp tank_p 50
