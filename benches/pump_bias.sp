@@ -42,28 +42,28 @@ iprobe 0 xdut.pbias dc 0 ac 0
 
 * MEAN PATH PROBE
 * Capacitors that hold the pump's copies of node A's mean (out_mean and pbias) at their
-* operating point in AC. They are 1e-18 F except in the held runs, where they are 1 F. The
-* 0 V source counts the current that the mean filter draws from out in those runs.
-cmean_hold xdut.out_mean mean_hold 1e-18
-vmean_hold mean_hold 0 0
+* operating point in AC. They are 1e-18 F except in the held runs, where they are 1 F.
+cmean_hold xdut.out_mean 0 1e-18
 cbias_hold xdut.pbias 0 1e-18
 
 * KNOWN NETWORKS
-* Two copies of the same structure with known values: a 1 MOhm, 100 fF mean filter (1 uS,
-* 100 ns) and a current into the driven node of 2 uS (first) or 0.5 uS (second) times the
-* filtered voltage. The worst of the first lies at DC and of the second at the top of the band.
+* Two one-state networks with known values, each a 100 ns mean of the driven node and a
+* current into that node proportional to the mean. The first takes its mean through 1 MOhm
+* into 100 fF from the driven node itself and feeds back 2 uS, so its path is a low-pass of
+* 3 uS. The second takes a high-pass mean (100 fF into 1 MOhm) from a copy of the driven node
+* and feeds back 1.5 uS. The worst of the first lies at DC and of the second at the top of
+* the band.
 vcheck_a check_a 0 dc 0.6 ac 0
 rcheck_a check_a check_a_mean 1meg
 ccheck_a check_a_mean 0 100f
 gcheck_a 0 check_a check_a_mean 0 2u
-ccheck_a_hold check_a_mean check_a_hold 1e-18
-vcheck_a_hold check_a_hold 0 0
+ccheck_a_hold check_a_mean 0 1e-18
 vcheck_b check_b 0 dc 0.6 ac 0
-rcheck_b check_b check_b_mean 1meg
-ccheck_b check_b_mean 0 100f
-gcheck_b 0 check_b check_b_mean 0 0.5u
-ccheck_b_hold check_b_mean check_b_hold 1e-18
-vcheck_b_hold check_b_hold 0 0
+echeck_b check_b_copy 0 check_b 0 1
+ccheck_b check_b_copy check_b_mean 100f
+rcheck_b check_b_mean 0 1meg
+gcheck_b 0 check_b check_b_mean 0 1.5u
+ccheck_b_hold check_b_mean 0 1e-18
 
 .nodeset v(xdut.pbias)=0.62 v(xdut.pbias_drive)=0.62 v(xdut.replica)=0.3 v(xdut.rep_zero)=0.3 v(xdut.vbuf)=0.3 v(xdut.out_mean)=0.3
 .csparam high = {vdd}
@@ -154,12 +154,12 @@ end
 * MEAN PATH
 * Code 55, the highest in use, with the pumps idle and the bleed flowing, as in lock. Out
 * carries 1 V of AC, first with the pump as it is and then with out_mean and pbias held. The
-* held run still draws the mean filter's current from out, which the 0 V source beside the
-* hold returns, so the held current is what out alone drives (junctions, wires, the bleed
-* cascode). The rest is the path through the mean: the filter's own RC and the replica
-* loop's correction of the bleed. It is given as the charge of one reference cycle for
-* 100 mV, the worst from 15 Hz to 15 MHz, a decade above the loop's 1.5 MHz crossover. The
-* known networks run beside it in the same analyses.
+* held current is what out drives at once (junctions, wires, gates, the bleed cascode), and
+* the difference is the path through the mean. A mean filter hung on out still shows in
+* full, as its conductance at low frequency, because the held run loads out with it. The
+* path is given as the charge of one reference cycle for 100 mV, the worst from 15 Hz to
+* 15 MHz, a decade above the loop's 1.5 MHz crossover. The known networks run beside it in
+* the same analyses.
 alter vt3 dc = 0
 alter iprobe ac = 0
 alter vcheck_a ac = 1
@@ -182,9 +182,9 @@ foreach level 0.6 0.3 0.9
   set held_run = $curplot
   let hertz = real(frequency)
   let charge_scale = 1e15 * 0.1 / 150e6
-  let path = {$free_run}.i(vout) - i(vout) - i(vmean_hold)
-  let path_check_a = {$free_run}.i(vcheck_a) - i(vcheck_a) - i(vcheck_a_hold)
-  let path_check_b = {$free_run}.i(vcheck_b) - i(vcheck_b) - i(vcheck_b_hold)
+  let path = {$free_run}.i(vout) - i(vout)
+  let path_check_a = {$free_run}.i(vcheck_a) - i(vcheck_a)
+  let path_check_b = {$free_run}.i(vcheck_b) - i(vcheck_b)
 
   * Memory state fitted at 1.5 MHz: the path less its DC value is g s tau / (1 + s tau).
   let fit = 50
@@ -197,10 +197,9 @@ foreach level 0.6 0.3 0.9
   end
   let path_dc_fc = charge_scale * real(path[0])
 
-  * Known answers: worst 1.33333 fC at DC and 0.663878 fC at 15 MHz, g -3 and -1.5 uS,
-  * tau 100 ns.
-  let error = abs(path_check_a_fc / 1.33333 - 1) + abs(path_check_b_fc / 0.663878 - 1)
-  let error = error + abs(path_check_a_g / -3u - 1) + abs(path_check_b_g / -1.5u - 1)
+  * Known answers: worst 2 fC at DC and 0.994418 fC at 15 MHz, g -3 and +1.5 uS, tau 100 ns.
+  let error = abs(path_check_a_fc / 2 - 1) + abs(path_check_b_fc / 0.994418 - 1)
+  let error = error + abs(path_check_a_g / -3u - 1) + abs(path_check_b_g / 1.5u - 1)
   let error = error + abs(path_check_a_tau / 100n - 1) + abs(path_check_b_tau / 100n - 1)
   if not (error < 1e-3)
     echo "mean path: the known networks read $&path_check_a_fc and $&path_check_b_fc fC, g $&path_check_a_g and $&path_check_b_g S, tau $&path_check_a_tau and $&path_check_b_tau s"
