@@ -12,6 +12,8 @@ xref_pmos_sink pmir ib vss vss sg13_lv_nmos w=24u l=12u ng=2                   ;
 xref_pmos_diode pmir pmir vdd vdd sg13_lv_pmos w=8u l=2u ng=2                  ; PMOS tail reference, twice minimum length and more
 xref_ncas_source ncas pmir vdd vdd sg13_lv_pmos w=4u l=2u ng=1                 ; 2.8 uA into the ncas diode
 xref_ncas_diode ncas ncas vss vss sg13_lv_nmos w=0.5u l=3u ng=1                ; low W/L sets the slice drain near 0.21 V
+xref_tail_source ntail pmir vdd vdd sg13_lv_pmos w=4u l=2u ng=1                ; 2.8 uA into the amplifier tail diode
+xref_tail_diode ntail ntail vss vss sg13_lv_nmos w=12u l=12u ng=1              ; one unit, keeps the amplifier tails off ib
 xref_pcas_sink pcas ib vss vss sg13_lv_nmos w=12u l=12u ng=1                   ; one unit, 2.8 uA out of the pcas diode
 xref_pcas_diode pcas pcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1                  ; low W/L sets the slice drain near vdd - 0.23 V
 xdecap_ncas ncas vss cap_cmim w=15u l=15u                                      ; 0.34 pF against cascode gate coupling
@@ -20,6 +22,23 @@ xdecap_nbias ib vss cap_cmim w=60u l=60u                                       ;
 cwire_ib ib vss 50f                                                            ; wire estimate, gate line along the slices
 cwire_ncas ncas vss 35f                                                        ; 200 um along the slices
 cwire_pcas pcas vss 35f                                                        ; 200 um along the slices
+
+* BLEED BIAS
+* One up unit over one down unit, both built as in a slice, with the up gate on its cascode
+* drain. pbleed is then the pbias that a replica would settle to with its midpoint near
+* 0.6 V, but it does not follow node A's mean. On pbias the bleed moved with the replica's
+* correction, 0.4 fC a cycle for 100 mV of the mean at 0.6 V and far more where a cascode
+* leaves saturation, and that current reached out a loop delay late.
+xbref_select bref_source vss vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1                ; as xup_select
+xbref_source bref_drain pbleed bref_source vdd sg13_lv_pmos w=10u l=5u ng=1         ; one up unit
+xbref_steer bref_steered vss bref_drain vdd sg13_lv_pmos w=2u l=0.13u ng=1          ; as xup_steer
+xbref_cascode pbleed pcas bref_steered vdd sg13_lv_pmos w=2u l=0.5u ng=2            ; as xup_cascode
+xbref_sink_cascode pbleed ncas bref_sink_steered vss sg13_lv_nmos w=2u l=1u ng=1    ; as xdn_cascode
+xbref_sink_steer bref_sink_steered vdd bref_sink_drain vss sg13_lv_nmos w=1u l=0.13u ng=1 ; as xdn_steer
+xbref_sink bref_sink_drain ib bref_sink_source vss sg13_lv_nmos w=12u l=12u ng=1    ; one down unit, 2.8 uA
+xbref_sink_select bref_sink_source vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; as xdn_select
+xdecap_pbleed vdd pbleed cap_cmim w=30u l=30u                                      ; 1.35 pF beside the bleed gates
+cwire_pbleed pbleed vss 35f                                                        ; 200 um along the slices
 
 * SLICE SELECT
 * The code bits alone select slices. A selected slice conducts whether en is high or low, so
@@ -83,12 +102,12 @@ cwire_bleed_on bleed_on vss 35f                                                ;
 cwire_bleed_off bleed_off vss 35f                                              ; 200 um along the slices
 
 * DAC SLICES
-xslice0 vdd vss up_drive upb_drive dn_drive dnb_drive bit0 bitb0 bleed_on bleed_off pcas ncas pbias ib vbuf out charge_pump_slice units=1
-xslice1 vdd vss up_drive upb_drive dn_drive dnb_drive bit1 bitb1 bleed_on bleed_off pcas ncas pbias ib vbuf out charge_pump_slice units=2
-xslice2 vdd vss up_drive upb_drive dn_drive dnb_drive bit2 bitb2 bleed_on bleed_off pcas ncas pbias ib vbuf out charge_pump_slice units=4
-xslice3 vdd vss up_drive upb_drive dn_drive dnb_drive bit3 bitb3 bleed_on bleed_off pcas ncas pbias ib vbuf out charge_pump_slice units=8
-xslice4 vdd vss up_drive upb_drive dn_drive dnb_drive bit4 bitb4 bleed_on bleed_off pcas ncas pbias ib vbuf out charge_pump_slice units=16
-xslice5 vdd vss up_drive upb_drive dn_drive dnb_drive bit5 bitb5 bleed_on bleed_off pcas ncas pbias ib vbuf out charge_pump_slice units=32
+xslice0 vdd vss up_drive upb_drive dn_drive dnb_drive bit0 bitb0 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=1
+xslice1 vdd vss up_drive upb_drive dn_drive dnb_drive bit1 bitb1 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=2
+xslice2 vdd vss up_drive upb_drive dn_drive dnb_drive bit2 bitb2 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=4
+xslice3 vdd vss up_drive upb_drive dn_drive dnb_drive bit3 bitb3 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=8
+xslice4 vdd vss up_drive upb_drive dn_drive dnb_drive bit4 bitb4 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=16
+xslice5 vdd vss up_drive upb_drive dn_drive dnb_drive bit5 bitb5 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=32
 
 * REPLICA
 * Eight units, always on, built exactly as a slice. A 1 mV difference in switch drop gave
@@ -115,22 +134,26 @@ cwire_pbias pbias vss 35f                                                      ;
 * pulse. The 6 pF and its hold return to that copy (out_mean), which the replica follows, so
 * both plates move together. Returned to vss or to vbuf, the capacitor drew its charge through
 * the replica whenever node A's mean moved, and the bleed carried it back over 1 to 2 us.
-xamp vdd vss replica out_mean pbias_drive ib pmir charge_pump_ota
+* The copy is filtered from vbuf and not from out, so node A carries only the buffer's gate.
+* Hung on out, the filter drew 10 uS from node A above 1.6 MHz.
+xamp vdd vss replica out_mean pbias_drive ntail pmir charge_pump_ota
 xpbias_link pbias_drive pbias vss rppd w=2u l=0.5u b=0                         ; carries no current, the pump bench injects across it to probe the loop
 xrep_load replica rep_zero vss rhigh w=0.5u l=10u b=0                          ; 33 kOhm, 57 deg at fast
 xrep_zero rep_zero out_mean cap_cmim w=63u l=63u                               ; 6 pF, zero near 800 kHz, well below the crossover
 xrep_hold rep_zero out_mean vss rhigh w=0.5u l=300u b=0                        ; 1 MOhm, a DC path for the operating point
-xmean_filter out out_mean vss rhigh w=0.5u l=31u b=0                           ; 100 kOhm, carries gate current and a few nA from the hold
+xmean_filter vbuf out_mean vss rhigh w=0.5u l=31u b=0                          ; 100 kOhm, carries gate current and a few nA from the hold
 xmean_cap out_mean vss cap_cmim w=26u l=26u                                    ; 1 pF, 100 ns, about 15 reference cycles
 
 * PARKING BUFFER
-xbuffer vdd vss out vbuf vbuf ib pmir charge_pump_ota
+* vbuf also feeds the mean filter, so the buffer's offset moves the point where the replica
+* matches up and down.
+xbuffer vdd vss out vbuf vbuf ntail pmir charge_pump_ota
 xdecap_vbuf vbuf vss cap_cmim w=36u l=36u                                      ; 2 pF, holds the parked nodes of unselected slices
 cwire_vbuf vbuf vss 35f                                                        ; wire estimate, 200 um along the slices
 cwire_out out vss 20f                                                          ; wire estimate
 .ends charge_pump
 
-.subckt charge_pump_slice vdd vss up upb dn dnb t tb bleed_on bleed_off pcas ncas pbias nbias vbuf out units=1
+.subckt charge_pump_slice vdd vss up upb dn dnb t tb bleed_on bleed_off pcas ncas pbias pbleed nbias vbuf out units=1
 
 * CASCODE GATES
 * A slice whose code bit is low gets its cascode gates at the rails and its cascode sources
@@ -148,11 +171,11 @@ xpcas_decap vdd pcas_local cap_cmim w={5.77u*sqrt(units)} l={5.77u*sqrt(units)} 
 xncas_decap ncas_local vss cap_cmim w={8.16u*sqrt(units)} l={8.16u*sqrt(units)}   ; 100 fF a unit, five times the down cascode gate
 
 * BLEED
-* A quarter-size copy of the up path, steered by en alone, so the bleed tracks the up current,
-* replica correction included, at every output voltage. With en low it dumps through its own
-* dummy cascode, which holds the current device's drain where it sits with en high.
+* A quarter-size copy of the up path on pbleed, steered by en alone. With en low it dumps
+* through its own dummy cascode, which holds the current device's drain where it sits with
+* en high.
 xbleed_select bleed_source tb vdd vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={units}       ; code bit, static
-xbleed_mirror bleed_drain pbias bleed_source vdd sg13_lv_pmos w={2.32u*units} l=5u ng={units} ; 0.25 of the up current at typical
+xbleed_mirror bleed_drain pbleed bleed_source vdd sg13_lv_pmos w={2.32u*units} l=5u ng={units} ; 0.25 of the up unit at typical
 xbleed_steer bleed_steered bleed_on bleed_drain vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={units} ; copies the up switch drop
 xbleed_dump bleed_dumped bleed_off bleed_drain vdd sg13_lv_pmos w={0.5u*units} l=0.13u ng={units} ; as xbleed_steer
 xbleed_park_n bleed_steered tb vbuf vss sg13_lv_nmos w=0.3u l=0.13u ng=1                    ; static
