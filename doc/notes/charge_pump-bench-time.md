@@ -129,7 +129,9 @@ The plan's verification table allows `pump` 600 CPU s a corner for its 16 sample
 | `pfd_reset`, 16 samples | `signoff sim signoff/klavet.toml pfd_reset --corner C -j 1` | | 129.7 (load 6) | 116.0 (load 6 to 8) |
 | `pump_bias` | `signoff sim signoff/klavet.toml pump_bias --corner C` | 21.8 | 17.9 | 23.0 |
 
-The `pump_transient` runs were made at a load of 6 to 11. Every figure is within its budget here. The deck and cell of 6441149, the state of that CI run, took 231.6 CPU s at typical on this machine at a load of 10 to 11 (`affine_error_pct` 0.3116%, as in the CI run), against 597 s in CI. The CPU seconds of one deck therefore differ by more than two times between CI and these runs at a similar load, and the budgets should be judged on the CI run itself.
+The `pump_transient` runs were made at a load of 6 to 11. Every figure is within its budget here.
+
+With the bleed on `pbleed`, the mean filter on `vbuf` and the amplifier tails on `ntail`, at a load of 4 to 5, `pump` (`-j 2`) took 321, 394 and 204 CPU s at typical, slow and fast, `pump_transient` 211, 214 to 224 and 201 s a run, and `pump_bias` 18.0, 14.2 and 16.7 s. `pfd_reset` does not instance the pump and was not rerun. The deck and cell of 6441149, the state of that CI run, took 231.6 CPU s at typical on this machine at a load of 10 to 11 (`affine_error_pct` 0.3116%, as in the CI run), against 597 s in CI. The CPU seconds of one deck therefore differ by more than two times between CI and these runs at a similar load, and the budgets should be judged on the CI run itself.
 
 ## Attempts on the transient deck
 

@@ -1,4 +1,4 @@
-Three bias lines reach every slice: `pcas` and `ncas` for the cascode gates, and `ib` (the slices' `nbias`) for the down current devices. `pbias`, the fourth, is the replica loop's and has its own note. Each slice takes `pcas` and `ncas` through pass gates and holds them with a local cmim of five times the cascode gate capacitance (50 fF a unit up, 100 fF down). The down current devices run at W/L 1 and saturate with margin, so their gates couple little to the switching nodes, and `ib` carries about 75 pF of their gates besides a 5.4 pF cmim.
+Four bias lines reach every slice: `pcas` and `ncas` for the cascode gates, `ib` (the slices' `nbias`) for the down current devices and `pbleed` for the bleed (the bleed note). `pbias`, the fifth, is the replica loop's and has its own note. Each slice takes `pcas` and `ncas` through pass gates and holds them with a local cmim of five times the cascode gate capacitance (50 fF a unit up, 100 fF down). The down current devices run at W/L 1 and saturate with margin, so their gates couple little to the switching nodes, and `ib` carries about 75 pF of their gates besides a 5.4 pF cmim.
 
 ## Results
 

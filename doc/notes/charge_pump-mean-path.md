@@ -1,68 +1,74 @@
-The pump follows node A's mean through two copies of it: the mean filter (`out` through 100 kOhm into 1 pF, `out_mean`) and the replica loop, which moves `pbias` until the replica midpoint sits at `out_mean`. Any current that reaches `out` through these copies depends on the past of node A, so the pump has memory. The loop sees it between a tenth and ten times its 1.5 MHz crossover, where the model's static charge law does not.
+The pump follows node A's mean through two copies of it: the mean filter (100 kOhm into 1 pF, `out_mean`) and the replica loop, which moves `pbias` until the replica midpoint sits at `out_mean`. Any current that reaches `out` through these copies depends on the past of node A, so the pump has memory. The loop sees it between a tenth and ten times its 1.5 MHz crossover, where the model's static charge law does not.
 
-Two parts remain with the replica's compensation on `out_mean`:
+With the pumps idle only the bleed and the output node itself reach `out`, so three things keep the copies away from it:
 
-- The mean filter itself. Node A charges the 1 pF (and the amplifier's input) through 100 kOhm, a current of (v_a - v_mean) / 100 kOhm. Above about 1.6 MHz this is 10 uS, or 6.7 fC a cycle for 100 mV.
-- The replica's tracking of the output conductance. When `out_mean` moves, the replica's up and down currents change by the sum of their output conductances, and the loop moves `pbias` and with it the bleed. At 0.6 V and code 55 this static correction is 0.39 to 0.47 fC a cycle for 100 mV, and it arrives late by the mean filter and the replica loop. Where a cascode leaves saturation (0.3 and 0.9 V) the correction is many times larger.
+- The mean filter takes its input from `vbuf`, the parking buffer's output, which follows `out`. Node A carries only the buffer's input gate. Hung on `out`, the filter drew (v_a - v_mean) / 100 kOhm, 10 uS above 1.6 MHz or 6.7 fC a cycle for 100 mV.
+- The bleed's current devices sit on `pbleed`, the gate of one up unit over one down unit, both built as in a slice. `pbleed` is what `pbias` would be with the replica midpoint near 0.6 V, but it does not move with node A's mean. On `pbias` the bleed followed the replica's correction of the output conductance, 0.39 to 0.47 fC a cycle for 100 mV at DC and far more where a cascode leaves saturation.
+- The tails of the replica amplifier and of the parking buffer mirror their own diode (`ntail`) in place of `ib`. With `out` at 0.3 V the amplifier's NMOS pair is off, its tail device falls into triode, and its drain follows `out_mean`. Through that device's gate-drain capacitance `out_mean` moved `ib`, whose pole with its 80 pF lies near 500 kHz, and `ib` set `pbleed`.
+
+The up current still moves with `pbias` while an up pulse is on. In lock the up pulses are only the PFD reset pulse, and the probe below does not cover them.
 
 ## Probe
 
-The `pump_bias` bench holds `out` at 0.6 V, sets code 55 (the highest in use) with the pumps idle and the bleed flowing, and puts 1 V of AC on `out`. The second AC run holds `out_mean` and `pbias` with 1 F each. In that run the mean filter still draws its current from `out` into the held node, and a 0 V source beside the hold returns it. The difference of the two currents is the path through the mean, with the filter's own RC counted in full. `vbuf` is not held, because it follows node A itself and not its mean.
+The `pump_bias` bench holds `out` at 0.6 V, sets code 55 (the highest in use) with the pumps idle and the bleed flowing, and puts 1 V of AC on `out`. A second AC run holds `out_mean` and `pbias` with 1 F each. The current at `out` in the held run is what `out` drives at once (junctions, wires, the buffer's gate, the bleed cascode), and the difference of the two currents is the path through the mean. `vbuf` is not held, because it follows node A itself and not its mean. A filter hung on `out` still shows in full, as its conductance at low frequency, because the held run loads `out` with its resistor.
 
-The row figure `mean_path_fc` is the worst magnitude from 15 Hz to 15 MHz, times 100 mV and the 6.667 ns reference period. The low end stands for DC and includes the static correction, since it reaches `out` late. The top end is a decade above the loop's crossover. The bench also prints:
+The row figure `mean_path_fc` is the worst magnitude from 15 Hz to 15 MHz, times 100 mV and the 6.667 ns reference period. The low end stands for DC and includes any static correction, since it reaches `out` late. The top end is a decade above the loop's crossover. The bench also prints:
 
 | Figure | Meaning |
 |---|---|
-| `mean_path_dc_fc` | the path at 15 Hz, the static correction alone |
+| `mean_path_dc_fc` | the path at 15 Hz |
 | `mean_path_low_fc`, `mean_path_high_fc` | the row figure with node A at 0.3 and 0.9 V |
 | `memory_conductance_s`, `memory_time_s` | g and tau of one state, output current = g (v_a - x) with tau dx/dt = v_a - x, fitted to the path less its DC value at 1.5 MHz |
 
-For one state the inverse of the path less its DC value is 1/g + 1/(g j omega tau), so g and tau follow from a single frequency. We fit at the crossover, where the loop's bandwidth and margin are set. The path is not one state (see the results), so tau from 1.5 MHz does not describe the tail below 300 kHz.
+For one state the inverse of the path less its DC value is 1/g + 1/(g j omega tau), so g and tau follow from a single frequency. We fit at the crossover, where the loop's bandwidth and margin are set.
 
-Two known networks run in the same AC analyses: a 1 MOhm, 100 fF mean filter whose held node feeds back 2 uS or 0.5 uS of its voltage into the driven node. Their worst values lie at opposite ends of the band (1.33333 fC at DC and 0.663878 fC at 15 MHz) and their g and tau are -3 and -1.5 uS and 100 ns. If any of the six figures is off by more than 0.1% in sum, the bench prints none of its mean path figures, so the row fails. A copy of the deck with the sign of one hold current reversed, and one with the fit moved to 4.7 kHz, printed none.
+Two known networks run in the same AC analyses. The first takes a 100 ns mean of its driven node through 1 MOhm into 100 fF and feeds 2 uS of the mean back into that node, so its path is a 3 uS low-pass (worst 2 fC at DC, g -3 uS). The second takes a high-pass mean (100 fF into 1 MOhm) from a copy of its driven node and feeds back 1.5 uS (worst 0.994418 fC at 15 MHz, g +1.5 uS). Both have tau of 100 ns. If the six figures are off by more than 0.1% in sum, the bench prints none of its mean path figures, so the row fails. Copies of the typical deck printed none with the path of the second network taken in reverse order, with the fit moved to 4.7 kHz, and with the worst taken at 15 MHz alone. The unchanged deck read 2 and 0.994408 fC, -2.99994 and 1.49996 uS, and 100.003 ns.
 
 ## Results
 
-Schematic, `signoff sim signoff/klavet.toml pump_bias --corner CORNER` on the cell with the compensation on `out_mean` and the wire estimates.
+Schematic, `signoff sim signoff/klavet.toml pump_bias --corner CORNER` on the committed cell.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| `mean_path_fc` (row `pump_mean_path`, 0.2) | 7.15 | 7.02 | 8.31 |
-| `mean_path_dc_fc` | 0.41 | 0.47 | 0.39 |
-| `mean_path_low_fc` (0.3 V) | 7.85 | 11.34 | 9.01 |
-| `mean_path_high_fc` (0.9 V) | 8.81 | 45.81 | 8.44 |
-| `memory_conductance_s` | -12.9e-6 | -14.7e-6 | -15.9e-6 |
-| `memory_time_s` | 66e-9 | 73e-9 | 45e-9 |
-| `cpu_s` (load 6) | 21.8 | 17.9 | 23.0 |
+| `mean_path_fc` (row `pump_mean_path`, 0.2) | 0.0225 | 0.0246 | 0.0226 |
+| `mean_path_dc_fc` | -1.3e-6 | -3.4e-7 | 3.7e-6 |
+| `mean_path_low_fc` (0.3 V) | 0.052 | 0.269 | 0.027 |
+| `mean_path_high_fc` (0.9 V) | 0.089 | 0.498 | 0.041 |
+| `memory_conductance_s` | -3.40e-8 | -5.32e-8 | -3.36e-8 |
+| `memory_time_s` | -2.66e-7 | -8.5e-8 | 5.67e-7 |
+| `replica_phase_margin_deg` (row 45) | 57.7 | 59.5 | 54.3 |
+| `cpu_s` (load 5) | 18.0 | 14.2 | 16.7 |
 
-The row is not met. At 0.6 V the path is the mean filter's -10 uS above 1.6 MHz plus the static correction. The fitted g is close to minus the sum of both. The simplest lines that give g and tau for another deck are those of the bench. With the pump idle at its code, `out` held by `vout` (dc at node A's level, ac 1), the hold `cmean_hold xpump.out_mean mean_hold 1e-18` with `vmean_hold mean_hold 0 0`, and `cbias_hold xpump.pbias 0 1e-18`:
+The row is met at every corner, with under 0.4% of what the filter on `out` gave. What remains is not one state, and the fitted tau comes out with either sign. A state of 5e-8 S is 0.035 fC a cycle for 100 mV, so the model can take the pump as free of memory.
 
-```
-ac dec 10 15 15meg
-set free_run = $curplot
-alter cmean_hold = 1
-alter cbias_hold = 1
-ac dec 10 15 15meg
-let path = {$free_run}.i(vout) - i(vout) - i(vmean_hold)
-let inverse = 1 / (path[50] - path[0])
-let g = 1 / real(inverse)
-let tau = -1 / (2 * pi * 1.5e6 * g * imag(inverse))
-```
+## Buffer offset
 
-Point 50 of that grid is 1.5 MHz. The same lines on a 1 MOhm, 100 fF filter alone give -0.99998 uS and 100.003 ns.
+The replica now matches up and down at `vbuf` and not at `out`. At typical and fast a few millivolts cost little, because the output conductance is low. At slow with `out` near 0.9 V every millivolt is about 0.1% of mismatch, and there the buffer's NMOS pair is left with little headroom. An operating point of the nominal pump at slow (code 32 idle) gave `vbuf` 0.8 mV above `out` at 0.6 V, and 4.0 and 5.3 mV below it at 0.85 and 0.9 V. Over the 16 slow samples at 0.9 V it was -3.3 to -9.7 mV (mean -6.2 mV, sigma 2.0 mV).
 
-On the cell with the 6 pF on `vbuf` the same path peaked at 24 fC near 4.7 MHz with the pbias part alone (code 63, typical, a hand-run copy of the deck), against 1.9 fC for that part now.
+We ran the 16 slow samples on the committed cell and on a copy with the filter on `out`, which keeps every device in the same order and so the same draws (`signoff sim signoff/klavet.toml pump --corner slow -j 2`).
+
+| Figure | filter on `vbuf` | filter on `out` |
+|---|---|---|
+| `mismatch_pct`, 16 samples | 0.31 to 1.12 | 0.30 to 1.14 |
+| mean of the 16 | 0.80 | 0.62 |
+| nominal pump (row `pump_systematic`) | 0.42 | 0.17 |
+
+Sample by sample the buffer moved the figure by -0.37 to +0.59 points. The worst sample is ruled by the code 1 slice's own mismatch and did not move. The cost is therefore about 0.25 points at slow near 0.9 V, on the nominal pump and on the average sample.
 
 ## Attempts
 
-The first row is the bench on the cell before the wire estimates. The others were run by hand on copies of the deck that signoff wrote, with the cell edited, code 55, node A at 0.6 V, from 10 Hz to 15 MHz.
+The first three rows come from the earlier deck, whose held run returned the filter's current through a 0 V source beside the hold. They were run by hand on copies of the deck that signoff wrote, code 55, node A at 0.6 V. The last four rows are `signoff sim signoff/klavet.toml pump_bias --corner CORNER` with the present deck, on copies of the tree whose cell differs from the committed one as stated.
 
 | Change | typical | slow | fast | worst replica margin |
 |---|---|---|---|---|
 | compensation on `out_mean` (100 kOhm, 1 pF, hold on `out_mean`) | 7.15 | 7.02 | 8.32 | 55.8 deg |
 | mean filter 3.3 MOhm, no 1 pF, no hold | 0.93 | 1.12 | 1.13 | 17.9 deg (slow, 0.9 V) |
 | mean filter 1 MOhm, no 1 pF, no hold | 2.28 | 2.55 | 2.77 | 20.5 deg (slow, 0.9 V) |
+| mean filter from `vbuf`, bleed on `pbias` | 1.36 | 1.45 | 1.71 | 56.8 deg |
+| bleed on `pbleed`, mean filter from `out` | 6.62 | 6.67 | 7.58 | 55.1 deg |
+| both, amplifier tails on `ib` | 0.048 | 0.039 | 0.060 | 55.1 deg |
+| both, amplifier tails on `ntail` (committed) | 0.0225 | 0.0246 | 0.0226 | 54.3 deg |
 
-Without the 1 pF the compensation's current moves `out_mean` with the replica above a few kHz, and at slow with `out` at 0.9 V the replica loop crosses at 0.1 to 0.2 MHz with too little margin. At slow and 0.9 V the path was also 108 to 110 fC against 46 fC now. A buffer that drives the compensation's return from `out_mean` would keep the loop and let the filter resistor grow, but it was not built.
+Without the 1 pF (second and third rows) the compensation's current moved `out_mean` with the replica above a few kHz, and at slow with `out` at 0.9 V the replica loop crossed at 0.1 to 0.2 MHz with too little margin. The static correction of `pbias` set a floor under any filter on `out`. Longer cascodes and more headroom in the current devices brought its DC value only from 0.63 to 0.46 fC (code 63, typical). A slower mean filter would have flattened the `pbias` part but not the filter's own 10 uS, and the replica would have lagged the spread's ramp of node A.
 
-The static correction sets a floor under any filter. With the pbias part alone (code 63, typical, 0.6 V), the DC value was 0.63 fC. Down cascodes of 2 um in place of 1 um gave 0.56 fC, up and bleed cascodes of 1 um as well 0.46 fC, and cascode biases raised so that the current devices see 0.36 V in place of 0.20 V gave 0.47 fC. The down current device keeps an output resistance of about 4 V over its current even with that headroom, so 0.2 fC needs about twice the output resistance on both sides of every slice and the replica. A slower mean filter (10 pF) flattened the pbias part to its DC value, but the filter's own 10 uS stays, and the replica would lag the spread's ramp of node A (3.6 to 8.7 mV/us) by ten times as much, where at slow and 0.9 V each millivolt is about 0.1% of mismatch.
+With the filter from `vbuf` alone, the `pbias` part peaked at 1.4 to 1.7 fC in AC against 0.38 to 0.46 fC at DC. With the bleed on `pbleed` alone, the filter's 10 uS showed at DC (6.6 to 7.6 fC). With both, the path at 0.6 V was 0.04 to 0.06 fC, but with `out` at 0.3 V it rose to 1.10 to 1.23 fC, a band-pass near 470 kHz. Holding single nodes in both AC runs of the typical deck found it: holding the amplifier's NMOS tail node took it from 1.18 to 0.10 fC, holding `ib` to 0.06 fC, and holding `pbleed` to 0.07 fC, while `pcas`, `ncas` and the replica's down drain changed nothing. The own tail diode brought the 0.3 V figure to 0.027 to 0.27 fC.

@@ -1,22 +1,20 @@
-The replica loop sets `pbias` so that the eight-unit replica's up and down currents are equal with its midpoint at the mean of `out`. The amplifier drives `pbias`, which carries about 35 pF of up, bleed and replica gates and is the dominant pole. The replica midpoint is the second high-impedance node. It is loaded by 33 kOhm (rhigh) in series with 6 pF (cmim), with a zero near 800 kHz, and a 1 MOhm hold across the capacitor gives the operating point a DC path. The amplifier's reference input takes `out` through 100 kOhm and 1 pF (`out_mean`), so the loop follows the mean of `out` and not the ripple of each pulse.
+The replica loop sets `pbias` so that the eight-unit replica's up and down currents are equal with its midpoint at the mean of `out`. The amplifier drives `pbias`, which carries about 35 pF of up, bleed and replica gates and is the dominant pole. The replica midpoint is the second high-impedance node. It is loaded by 33 kOhm (rhigh) in series with 6 pF (cmim), with a zero near 800 kHz, and a 1 MOhm hold across the capacitor gives the operating point a DC path. The amplifier's reference input takes `vbuf`, the parking buffer's copy of `out`, through 100 kOhm and 1 pF (`out_mean`), so the loop follows the mean of `out` and not the ripple of each pulse, and node A carries no part of the filter.
 
 The 6 pF and the hold return to `out_mean`, the node that the amplifier forces the replica midpoint to. When node A's mean moves, both plates of the capacitor move together and no charge is pushed through the replica.
 
 ## Results
 
-Bench `pump_bias`, schematic with the wire estimates, `signoff sim signoff/klavet.toml pump_bias --corner CORNER`, no mismatch. Code 63, pumps idle, worst of `out` at 0.3, 0.6 and 0.9 V.
+Bench `pump_bias`, schematic of the committed cell, `signoff sim signoff/klavet.toml pump_bias --corner CORNER`, no mismatch. Code 63, pumps idle, worst of `out` at 0.3, 0.6 and 0.9 V.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| `replica_loop_gain_db` | 70.6 | 49.4 | 80.2 |
-| `replica_phase_margin_deg` (row `pump_replica_margin`, 45) | 59.2 | 55.8 | 56.8 |
-| `replica_crossover_mhz` | 3.48 | 2.18 | 4.55 |
+| `replica_loop_gain_db` | 71.6 | 50.4 | 80.5 |
+| `replica_phase_margin_deg` (row `pump_replica_margin`, 45) | 57.7 | 59.5 | 54.3 |
+| `replica_crossover_mhz` | 4.36 | 2.67 | 5.81 |
 
-The margin is lowest with `out` at 0.6 V at typical and fast and at 0.9 V at slow, where the loop also crosses lowest (0.45 MHz). Without the wire estimates the figures were the same to 0.01 deg and 0.01 MHz. With the capacitor on `vbuf` the same runs gave 54.6, 56.2 and 52.5 deg at crossovers of 4.30, 2.85 and 5.50 MHz.
+The margin is lowest with `out` at 0.6 V at every corner. At slow with `out` at 0.9 V the loop crosses lowest (0.54 MHz, 60.1 deg). With the filter on `out` and the amplifier tails on `ib` the same runs gave 59.2, 55.8 and 56.8 deg at crossovers of 3.48, 2.18 and 4.55 MHz. With the capacitor on `vbuf` they gave 54.6, 56.2 and 52.5 deg at 4.30, 2.85 and 5.50 MHz.
 
-The pump's DC rows at typical (`signoff sim signoff/klavet.toml pump --corner typical`, 16 samples) moved by little: the mismatch reads 0.28 to 1.28% (0.30 to 1.30% before) and the least bleed ratio 0.2507 (the same). No log of these runs contains "Transient op".
-
-The hold's current, the amplifier's input error over 1 MOhm, now reaches `out` through the mean filter. With `en` low `out` draws 2.47 nA at typical and 3.31 nA at fast in place of 0.09 and 0.15 nA, and 24.3 nA at slow as before (`leak_na`). No row covers it, and in lock it is a static current of a few nA.
+The hold's current, the amplifier's input error over 1 MOhm, now flows through the mean filter into `vbuf` and not into `out`. With `en` low `out` draws 0.086 nA at typical and 0.137 nA at fast (2.47 and 3.31 nA while the filter hung on `out`), and 24.45 nA at slow, the off cascodes' leakage (`leak_na`). No log of these runs contains "Transient op".
 
 ## Failures and fixes
 
@@ -28,3 +26,4 @@ The hold's current, the amplifier's input error over 1 MOhm, now reaches `out` t
 - The cell had no place to open the loop. The amplifier now reaches `pbias` through a small rppd link that carries no current. The bench puts a voltage source across the link and a current source into `pbias`, both 0 at DC. Because the amplifier output is a current source whose input depends on `pbias` alone, the loop gain is exactly T = -(v + i) / (1 + v + i), with v the voltage at `pbias` for 1 V across the link and i the current from the amplifier side into `pbias` for 1 A injected. The formula was run on a two-node loop with a known gain, where it agreed to every printed digit.
 - The 6 pF went to vss at first. In the settling run of the loop, every movement of node A's mean then drew the capacitor's charge through the replica midpoint, and the replica loop moved `pbias` and the bleed with it, a slow charge error of about 4 fC a cycle after closing. The capacitor then returned to `vbuf`, but `vbuf` follows node A at once while the replica follows the filtered mean, so every move of node A's mean still pushed 6 pF times the move through the replica (about 570 fC for the 95 mV at closing), and the bleed gave it back over 1 to 2 us. On `vbuf` the margin was 48.0, 54.1 and 44.4 deg at 49 kOhm, and 54.6, 56.2 and 52.5 deg at 33 kOhm. Both the capacitor and the hold now end on `out_mean` (results above). The path that remains from node A's mean to the output current has its own note.
 - With the capacitor on `vbuf`, the model bench's DC sweep of the pump currents (no node guesses) found no operating point at selector step 9 at typical, and ngspice's transient fallback then stopped in the bandgap's npn. The replica loop's nodes now get the same guesses as in the `pump` bench.
+- With `out` at 0.3 V the amplifier's NMOS pair is off, its tail device falls into triode and the tail node follows `out_mean`. The tail's gate-drain capacitance then moved `ib`, and through `ib` the bleed's bias, by 1.1 to 1.2 fC a cycle for 100 mV of node A's mean near 470 kHz (the mean path note). The tails of this amplifier and of the parking buffer now mirror their own diode (`ntail`), which a PMOS copy of `pmir` feeds.

@@ -108,6 +108,23 @@ The charges from the fitted line over 0.5 to 2.75 ns show where the departure co
 
 With the wires the shortest down pulse (0.5 ns lead) delivers 1.5 to 3.5 fC less than the line, and the rest bends in the same way at every corner, so this is the slower edge of the down switches and not the step of the simulator. Every row still holds, with the least room at fast (1.57% against 2%).
 
+### Bleed on its own reference
+
+The bleed now sits on `pbleed` in place of `pbias`, the mean filter takes `vbuf`, and the amplifier tails mirror `ntail` (the mean path note). Schematic, `signoff sim signoff/klavet.toml pump_transient --corner CORNER` (typical and fast with `--at node_a=0.6`, slow with `-j 2`), at a load of 4 to 5.
+
+| Figure | typical | slow, 0.6 V | slow, 0.85 V | slow, 0.9 V | fast |
+|---|---|---|---|---|---|
+| `slope_fc_per_ns` | 91.57 | 82.06 | 81.62 | 81.45 | 102.64 |
+| `slope_fraction` | 0.991 | 0.888 | 0.883 | 0.881 | 1.111 |
+| `intercept_fc` | 182.16 | 162.02 | 138.82 | 125.03 | 207.41 |
+| `zero_lead_ns` | 1.989 | 1.975 | 1.701 | 1.535 | 2.021 |
+| `affine_error_pct` (rows 2) | 0.90 | 1.06 | 1.00 | 1.22 | 1.21 |
+| `node_a_min_v`, `node_a_max_v` | 0.581, 0.612 | 0.567, 0.612 | 0.818, 0.855 | 0.865, 0.902 | 0.600, 0.617 |
+| `enable_error_fc`, `enable_settle_cycles` | 22.4, 2 | 24.7, 1 | 5.6, 1 | 7.0, 1 | 22.0, 2 |
+| `cpu_s` | 211 | 214 | 217 | 224 | 201 |
+
+Every row holds with more room than before. No log contains "Transient op". At slow the zero-charge lead falls further toward the top of the window (1.54 ns at 0.9 V against 1.62 ns), because the bleed no longer follows the replica's correction there (0.234 of the pump current at 0.9 V, the bleed note). In lock at the window top the shortest lead is then about 0.46 ns, a little below the 0.5 ns where the fit starts, and the shortest down pulse is that lead plus the reset pulse.
+
 ## Failures and fixes
 
 - With the switches at the source, the pump delivered net negative charge in every case, even with the divider 0.5 ns late. Every pulse moved the source of the selected current devices by about 0.6 V and turned their channels on and off, so the gate charge of several pF at code 33 was drawn from `pbias` (the replica amplifier) and `ib` (the reference diode). Steering the current removed the offset of about -96 fC.
