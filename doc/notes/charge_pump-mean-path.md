@@ -4,7 +4,7 @@ With the pumps idle only the bleed and the output node itself reach `out`, so th
 
 - The mean filter takes its input from `vbuf`, the parking buffer's output, which follows `out`. Node A carries only the buffer's input gate. Hung on `out`, the filter drew (v_a - v_mean) / 100 kOhm, 10 uS above 1.6 MHz or 6.7 fC a cycle for 100 mV.
 - The bleed's current devices sit on `pbleed`, the gate of one up unit over one down unit, both built as in a slice. `pbleed` is what `pbias` would be with the replica midpoint near 0.6 V, but it does not move with node A's mean. On `pbias` the bleed followed the replica's correction of the output conductance, 0.39 to 0.47 fC a cycle for 100 mV at DC and far more where a cascode leaves saturation.
-- The tails of the replica amplifier and of the parking buffer mirror their own diode (`ntail`) in place of `ib`. With `out` at 0.3 V the amplifier's NMOS pair is off, its tail device falls into triode, and its drain follows `out_mean`. Through that device's gate-drain capacitance `out_mean` moved `ib`, whose pole with its 80 pF lies near 500 kHz, and `ib` set `pbleed`.
+- The tails of the replica amplifier and of the parking buffer mirror their own diode (`ntail`) in place of `ib`. With `out` at 0.3 V the amplifier's NMOS pair is off, its tail device falls into triode, and its drain follows `out_mean`. Through that device's gate-drain capacitance `out_mean` moved `ib` (about 80 pF of gates and cmim), and `ib` set `pbleed`. That path peaked near 470 kHz.
 
 The up current still moves with `pbias` while an up pulse is on. In lock the up pulses are only the PFD reset pulse, and the probe below does not cover them.
 
