@@ -403,8 +403,10 @@ def lock_charge_law(leads, charges, resets, up, down, bleed, period):
 # The pump's output current against node A with the pump idle is -G0 + g s tau / (1 + s tau)
 # - s C: its DC output conductance, a memory that follows node A's mean with time constant
 # tau, and its capacitance. The real part alone carries G0 and the memory. It is fitted from
-# MEMORY_LOW to MEMORY_HIGH, a decade above the crossover.
-MEMORY_LOW, MEMORY_HIGH, MEMORY_POINTS = 1e4, 3e7, 10    # Hz, Hz, points a decade
+# MEMORY_LOW to MEMORY_HIGH, about three times the crossover. Above that the replica loop and
+# the parking buffer put bumps of a few uS into the real part, which one state cannot follow
+# and which the 47 uS of C2 at 5 MHz hides from the loop.
+MEMORY_LOW, MEMORY_HIGH, MEMORY_POINTS = 1e4, 5e6, 10    # Hz, Hz, points a decade
 MEMORY_TIMES = np.logspace(-9, -5, 801)                   # s, tried in turn
 MEMORY_FLOOR = 1e-8              # S, 0.007 fC a reference cycle for 100 mV, taken as none
 

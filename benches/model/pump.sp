@@ -13,7 +13,7 @@ vout out 0 @NODE_A@
 
 * Without guesses for the replica loop the operating point of one selector step found no
 * solution after the replica capacitor moved to vbuf.
-.nodeset v(xpump.pbias)=0.62 v(xpump.pbias_drive)=0.62 v(xpump.replica)=0.6 v(xpump.rep_zero)=0.6 v(xpump.vbuf)=0.6 v(xpump.out_mean)=0.6
+.nodeset v(xpump.pbias)=0.62 v(xpump.pbias_drive)=0.62 v(xpump.replica)=0.6 v(xpump.rep_zero)=0.6 v(xpump.vbuf)=0.6 v(xpump.out_mean)=0.6 v(xpump.pbleed)=0.62
 
 * Newton fails from the last point at every selector step and dynamic gmin stepping takes
 * over, so a large itl2 only buys time, and the plain attempt from the junction guess is

@@ -8,7 +8,7 @@ The model bench (`benches/model.py`) measures every block that the loop model ne
 |---|---|---|
 | `tuning.sp`, one run a band | bandgap, bias, oscillator wrapper, prescaler with 45 fF a side | frequency of all 32 bands at 0.30, 0.45, 0.60, 0.75 and 0.90 V, each read over the last 2 ns of its level |
 | `pump.sp` | bandgap, bias, charge pump, node A held at 0.6 V | up, down and bleed current of each slice, and of all six |
-| `memory.sp` | bandgap, bias, pump at code 33, enabled and idle, node A driven at 0.6 V | output admittance from 10 kHz to 30 MHz, for the pump's memory |
+| `memory.sp` | bandgap, bias, pump at code 33, enabled and idle, node A driven at 0.6 V | output admittance from 10 kHz to 5 MHz, for the pump's memory |
 | `charge.sp` | bandgap, bias, kit buffers, PFD, pump at code 33, filter with 0.7 pF of vtune load | charge per cycle and up pulse width at the lock lead, then at four leads held three cycles each |
 | `filter.sp` | loop filter | R1, C1, C2, R3 and C3 from the port admittances at 100 Hz and 10 MHz |
 | `load.sp` | bandgap, bias, oscillator, prescaler | vtune capacitance at 1 MHz in the band in use, at its lock voltage |
