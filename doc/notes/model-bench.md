@@ -39,7 +39,7 @@ The comparator offset in the file is the trip at tap 8 less the tap voltage at n
 - At slow the model's band search alone and its full calibration parted on about 0.5 MHz of the curves for some targets (3.56 and 3.65 GHz with spread off), which stopped the bench. The model's figures now take every band from the search alone and measure the gain in that band (Loop model, Figures), so the choice between two neighbours can no longer stop the bench.
 - A charge run integrated with Gear at a 200 ps largest step, the step of the settling run, found the zero-charge lead at 1.909 ns at typical, and its lead wandered by 7 ps from cycle to cycle. At a 25 ps step Gear gave 2.002 ns and the trapezoidal rule 2.002 ns, steady within 0.1 ps, so the numerical error of the coarse step was about 8.6 fC a cycle. The deck keeps 25 ps (dev runs of the deck, typical, schematic).
 - With the lead moved every cycle as the modulator moves it (ratio 12, spread from mid-ramp, 170 cycles), the deck at 200 ps put the lead of zero charge 23 ps below the steady lead, but at 25 ps it fitted 2002.7 ps against the steady 2002.2 ps, with a slope of 0.869 of the DC down current. The lock section therefore holds a steady lead.
-- The pulsed pump does not show the idle memory in full. In dev runs of the charge deck at typical with holds of three to six cycles, each hold's charge was flat within 0.5 fC after its first cycle while node A moved by 30 to 60 mV, and with the memory's current taken off it drifted by up to 3 fC over the hold. The slope is 0.900 of the DC down current without the memory taken off and 0.928 with it. In the model the memory then shunts node A near the crossover with about 9 uS against about 340 uS of the filter there, so the loop gain it sees is close to the raw slope.
+- The pulsed pump did not show the idle memory in full while its mean filter hung on node A (memory of -10 uS at typical). In dev runs of the charge deck at typical with holds of three to six cycles, each hold's charge was flat within 0.5 fC after its first cycle while node A moved by 30 to 60 mV, and with the memory's current taken off it drifted by up to 3 fC over the hold. The slope is 0.900 of the DC down current without the memory taken off and 0.928 with it. In the model that memory then shunted node A near the crossover with about 9 uS against about 340 uS of the filter there, so the loop gain was close to the raw slope. With the mean filter on `vbuf` the memory is -1 to -2 uS.
 - The operating point of the charge deck failed every stepping method while the divider's lead followed C1, and fell back to the transient operating point. The term is engaged 1 ns into the run, and every deck whose log shows the transient fallback now stops the bench.
 
 ## Tuning schedule
@@ -82,7 +82,7 @@ We also tried the following on copies of the band 15 deck at typical and kept on
 
 ## Results
 
-Whole bench at typical, slow and fast (`signoff sim signoff/klavet.toml model --corner CORNER`), schematic, with the followers on the varactor taps, the pump's compensation on `out_mean` with its wire estimates, and the logic's nearest-tap standby search.
+Whole bench at typical, slow and fast (`signoff sim signoff/klavet.toml model --corner CORNER`), schematic, with the followers on the varactor taps, the pump with its mean filter on `vbuf`, its bleed on `pbleed` and its wire estimates, and the logic's nearest-tap standby search.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -95,52 +95,54 @@ Whole bench at typical, slow and fast (`signoff sim signoff/klavet.toml model --
 | `vtune_load_pf` | 0.73384 | 0.71971 | 0.75753 |
 | `gate_pole_mhz` | 24.321 | 19.762 | 29.757 |
 | `gate_zero_mhz` | 27.175 | 21.991 | 33.302 |
-| `slope_fraction` | 0.92795 | 0.92267 | 0.93402 |
-| `switching_charge_fc` | 16.28 | 14.633 | 17.671 |
-| `zero_charge_lead_ps` | 1995.9 | 1984.9 | 2010.3 |
-| `lock_charge_fc` | 0.049804 | -0.013359 | 0.091161 |
-| `lock_lead_spread_ps` | 0.068846 | 0.081712 | 0.010729 |
-| `charge_affine_error_pct` | 1.0433 | 1.3525 | 1.1328 |
+| `slope_fraction` | 0.92739 | 0.91833 | 0.93603 |
+| `switching_charge_fc` | 16.02 | 13.714 | 17.861 |
+| `zero_charge_lead_ps` | 1995.6 | 1982.5 | 2011.3 |
+| `lock_charge_fc` | 0.049854 | -0.00916 | 0.10245 |
+| `lock_lead_spread_ps` | 0.80701 | 0.22574 | 0.018664 |
+| `charge_affine_error_pct` | 1.051 | 1.2668 | 1.1688 |
 | `reset_pulse_ps` | 284.99 | 376.53 | 212.15 |
-| `pump_down_code33_ua` | 92.781 | 83.946 | 103.89 |
-| `bleed_fraction_code33` | 0.25149 | 0.24857 | 0.25613 |
-| `pump_memory_us` | -10.352 | -12.839 | -11.456 |
-| `pump_memory_ns` | 93.994 | 105.16 | 70.364 |
-| `pump_memory_fc_per_100mv` | -6.9013 | -8.5595 | -7.6371 |
-| `pump_memory_misfit` | 0.055628 | 0.038271 | 0.067279 |
-| `pump_output_conductance_us` | -0.48254 | -0.50321 | -0.53667 |
+| `pump_down_code33_ua` | 92.782 | 83.946 | 103.89 |
+| `bleed_fraction_code33` | 0.2517 | 0.24859 | 0.2566 |
+| `pump_memory_us` | -0.9783 | -1.9517 | -1.4791 |
+| `pump_memory_ns` | 154.53 | 147.35 | 97.409 |
+| `pump_memory_fc_per_100mv` | -0.6522 | -1.3011 | -0.9861 |
+| `pump_memory_misfit` | 0.13926 | 0.049645 | 0.11921 |
+| `pump_output_conductance_us` | 0.0076085 | 0.060375 | -0.042499 |
 | `comparator_offset_tap8_mv` | 0.65845 | 0.78677 | 0.87036 |
-| `bandwidth_min_mhz` | 1.2818 | 1.2233 | 1.3354 |
-| `bandwidth_max_mhz` | 1.3738 | 1.2983 | 1.4149 |
-| `phase_margin_deg` | 54.431 | 53.741 | 54.001 |
-| `node_a_min_v` | 0.42496 | 0.43742 | 0.41894 |
-| `node_a_max_v` | 0.73694 | 0.72036 | 0.74236 |
-| `relock_us` | 2.42 | 2.8667 | 2.0467 |
-| `spread_depth_pct` | 0.50017 | 0.5003 | 0.50023 |
-| `peak_reduction_db` | 13.798 | 13.82 | 13.782 |
+| `bandwidth_min_mhz` | 1.3429 | 1.2957 | 1.3871 |
+| `bandwidth_max_mhz` | 1.4425 | 1.3784 | 1.4723 |
+| `phase_margin_deg` | 55.504 | 54.835 | 55.319 |
+| `node_a_min_v` | 0.42503 | 0.43782 | 0.41829 |
+| `node_a_max_v` | 0.73733 | 0.7205 | 0.74304 |
+| `relock_us` | 2.4267 | 2.8667 | 2.0667 |
+| `spread_depth_pct` | 0.49996 | 0.50002 | 0.50006 |
+| `peak_reduction_db` | 13.8 | 13.823 | 13.784 |
 
-Every model row is met at the three corners. The narrowest are `bandwidth_low` at slow (1.223 MHz against 1.2) and `relock_time` at slow (2.87 us against 3).
+Every model row is met at the three corners. The narrowest is `relock_time` at slow (2.87 us against 3).
 
-The bandwidth sits lower than in the previous bench (1.43 to 1.57 MHz before, 1.22 to 1.41 MHz now), because the charge law now has a slope of 0.92 to 0.93 of the DC down current where the steady-lead law with node A held had 0.99 to 1.00, and because the memory (-10 to -13 uS) shunts node A near the crossover. A run at typical on the pump before its wire estimates and on the oscillator before the followers read 1.270 to 1.374 MHz with slope 0.928, so the drop comes from the charge law and the memory and not from the new cells. The trim constant K was worked out for a slope of 0.992, so the trimmed bandwidth no longer centres on 1.5 MHz.
+The bandwidth sits lower than in the previous bench (1.43 to 1.57 MHz before, 1.30 to 1.47 MHz now), because the charge law now has a slope of 0.92 to 0.94 of the DC down current, where the steady-lead law with node A held had 0.99 to 1.00. The trim constant K was worked out for a slope of 0.992, so the trimmed bandwidth no longer centres on 1.5 MHz. With the pump before its mean filter moved to `vbuf` (memory of -10 to -13 uS), the same bench read 1.22 to 1.41 MHz, and 1.223 MHz at slow.
 
-A typical run with KLU in the tuning deck (before it was dropped) gave every figure above to five digits, with the band overlap at 78.690 against 78.689%.
+A typical run with KLU in the tuning deck, before it was dropped, gave every tuning figure to five digits, with the band overlap at 78.690 against 78.689%.
 
 ## Run time
 
-CPU seconds as the bench prints them, from the same runs, with the load average over the run.
+CPU seconds as the bench prints them, from the same runs, with the load average over each run.
 
 | Part | Budget | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tuning runs (`cpu_tuning_s`) | 700 | 626 | 563 | 582 |
-| charge law (`cpu_charge_s`) | 500 | 343 | 323 | 354 |
-| other decks (pump, memory, preset, filter, load, gate) | 100 | 46 | 47 | 52 |
-| model (`cpu_model_s`) | 200 | 211 | 172 | 177 |
-| whole bench (`cpu_s`) | 1500 | 1227 | 1106 | 1166 |
-| load average | | 2 to 6 | 3 to 4 | 1 to 3 |
+| tuning runs (`cpu_tuning_s`) | 700 | 869 | 616 | 636 |
+| charge law (`cpu_charge_s`) | 500 | 522 | 339 | 362 |
+| other decks (pump, memory, preset, filter, load, gate) | 100 | 45 | 53 | 52 |
+| model (`cpu_model_s`) | 200 | 231 | 189 | 177 |
+| whole bench (`cpu_s`) | 1500 | 1668 | 1197 | 1227 |
+| load average | | 2 to 3 | 0 to 2 | 0 to 2 |
 
-The tuning runs keep the 4 ns dwell and the default solver. KLU had them at 508 s at typical. The charge law holds 122 cycles at a 25 ps step. The pump's DC sweep came down from 51 to 33 s with the idle state between up and down.
+The typical run is out of line with the others. Its tuning and charge runs took the same number of time points as in the run on the previous pump (4253 to 4255 a band, 34953 against 35232 in the charge run), which took 626 and 343 s, and the model part ran the same cases. The machine was slower during that run, and the figure is given as read. The measurement step alone at typical (`make model-parameters`) on the same cells just after the fast run, at a load of 0 to 2, read 609 s for the tuning runs, 364 s for the charge law and 51 s for the other decks.
 
-The model stays near its 200 s. The same parameter set took 179 s in the KLU run at typical and 211 s in this one, so the load moves it by about 15%. Two reductions were made and measured on the loaded case at 3.60 GHz with the memory and the gate present:
+The tuning runs keep the 4 ns dwell and the default solver. KLU had them at 508 s at typical. The charge law holds 122 cycles at a 25 ps step. The pump's DC sweep came down from 51 s to between 32 and 39 s with the idle state between up and down.
+
+The model stays near its 200 s, at 172 to 231 s over the runs on the merged cells. The same parameter set took 179 s and 211 s in two typical runs, so the machine moves it by about 15%. Two reductions were made and measured on the loaded case at 3.60 GHz with a memory and a gate present:
 
 - The filter's sums are written as macros and the modes of an absent memory or gate are skipped. Before that, the five-state filter cost 67% more than the three-state one on the same case without memory or gate, and after it 10%.
 - The pump adds each reset's switching charge in the same pass as its current, so a reset costs one new segment. The case ran 23164 segments in place of 27795, and its CPU fell by 3 to 5%.
