@@ -177,7 +177,7 @@ def test_gain_and_centre_move_hot_against_cold():
 
 def test_plan_adds_the_bands_that_a_small_move_would_pick():
     # The lowest spread centre (3.5112 GHz) lies 6 MHz above band 10 and the highest
-    # (3.6707 GHz) 5.5 MHz below band 18, so a move of 5 MHz brings in bands 9 and 19.
+    # (3.6708 GHz) 5.6 MHz above band 18, so a move of 5 MHz brings in bands 9 and 19.
     frequencies = [[3.3052e9 + band * 20e6] * 5 for band in range(32)]
     parameters = {"vco": {"freq_hz": frequencies}, "reference_hz": 150e6, "prescale": 2}
     assert bench.plan(parameters, shift=0.0) == set(range(10, 19))
