@@ -283,44 +283,47 @@ def searches(base, extremes, folder):
     return picked, cpu
 
 
-def trims(runner, bands, ratio):
-    """Trim code that the logic's gain measurement gives in each band, band overridden."""
+def trims(runner, targets, bands):
+    """Trim of the logic's whole calibration for the first target of each band.
+
+    The gain counts can differ by one with the history before them, which moves the trim by a
+    code near a rounding edge, so the trim comes from a whole calibration as in lock and not
+    from a gain measurement with the band overridden.
+    """
+    first = {}
+    for target, band in zip(targets, bands):
+        first.setdefault(band, target)
     lines = ["reset 4"]
-    for band in sorted(bands):
-        lines += ["write 0 00000000", f"write {model.CAL_OVERRIDE} {model.BAND_OVERRIDE | band:08x}",
-                  f"write {model.RATIO} {model.ratio_word(ratio):08x}",
+    for band, target in first.items():
+        lines += ["write 0 00000000", f"write {model.RATIO} {model.ratio_word(runner.ratio(target)):08x}",
                   f"write {model.CTRL} {model.CTRL_ENABLE | model.CTRL_SPREAD:08x}",
                   f"until_status {model.STATUS_CAL_DONE:x} {model.LOCK_LIMIT}", f"report band_{band}"]
-    output, _ = runner.run("gain", lines, lock=False)
+    output, _ = runner.run("calibration", lines, lock=False)
     reports = model.parse_reports(output)
-    codes = {}
-    for band in sorted(bands):
-        codes[band] = calibrated_trim(reports.get(f"band_{band}"), band)
-    return codes
+    return {band: calibrated_trim(reports.get(f"band_{band}"), band) for band in first}
 
 
 def calibrated_trim(report, band):
-    """The trim of one gain measurement's report, which must be done, not failed, in `band`."""
+    """The trim of one calibration's report, which must be done, not failed, in `band`."""
     if report is None:
-        raise BenchError(f"the gain measurement printed no report for band {band}")
+        raise BenchError(f"the calibration printed no report for band {band}")
     try:
         status, found, trim = int(report["status"], 16), int(report["band"]), int(report["trim"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"unreadable report of band {band}: {error}") from None
     if status & 0x4 or not status & model.STATUS_CAL_DONE:
-        raise BenchError(f"the gain measurement of band {band} did not finish (status {status:08x})")
+        raise BenchError(f"the calibration in band {band} did not finish (status {status:08x})")
     if found != band:
-        raise BenchError(f"the gain measurement of band {band} reports band {found}")
+        raise BenchError(f"the whole calibration picked band {found} where the search alone picked {band}")
     if not 1 <= trim < model.CODES:
         raise BenchError(f"band {band}: trim {trim} outside 1 to 63")
     return trim
 
 
 def drift_cases(calibration, running, bands):
-    """Every target locked on one extreme's curves with the band that the search picked on the
-    other's and the trim that the logic's gain measurement gives there. Each case gives node A
-    over the spread and the bandwidth at its top and floor."""
-    codes = trims(calibration, set(bands), calibration.ratio(TARGETS[0]))
+    """Every target locked on one extreme's curves with the band and trim of the calibration on
+    the other's. Each case gives node A over the spread and the bandwidth at its top and floor."""
+    codes = trims(calibration, TARGETS, bands)
     results = []
     for target, band in zip(TARGETS, bands):
         case = model.locked_case(running, target, True, trim=codes[band], band=band)

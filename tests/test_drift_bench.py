@@ -182,3 +182,20 @@ def test_plan_adds_the_bands_that_a_small_move_would_pick():
     parameters = {"vco": {"freq_hz": frequencies}, "reference_hz": 150e6, "prescale": 2}
     assert bench.plan(parameters, shift=0.0) == set(range(10, 19))
     assert bench.plan(parameters, shift=5e6) == set(range(9, 20))
+
+
+# MODEL RUNS
+
+def test_split_calibration_matches_the_logic_own_on_equal_curves(tmp_path, monkeypatch):
+    # With the same curves at both ends, the search alone, the calibration and the lock with
+    # the codes loaded must give the codes and bandwidth of one whole calibration and lock.
+    parameters = model.load_parameters(bench.PARAMETERS)
+    monkeypatch.setattr(bench, "TARGETS", (3.60e9,))
+    runner = model.Model(parameters, tmp_path)
+    whole = model.locked_case(runner, 3.60e9, True)
+    band = model.search_bands(runner, [(3.60e9, True)])
+    (case,) = bench.drift_cases(runner, runner, band)
+    assert (case["band"], case["trim"]) == (whole["band"], whole["trim"])
+    assert case["bandwidth_floor"] == pytest.approx(whole["bandwidth"], rel=1e-9)
+    assert case["node_a_min"] == pytest.approx(whole["node_a_min"], abs=1e-3)
+    assert case["node_a_max"] == pytest.approx(whole["node_a_max"], abs=1e-3)
