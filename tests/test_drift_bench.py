@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -199,3 +203,12 @@ def test_split_calibration_matches_the_logic_own_on_equal_curves(tmp_path, monke
     assert case["bandwidth_floor"] == pytest.approx(whole["bandwidth"], rel=1e-9)
     assert case["node_a_min"] == pytest.approx(whole["node_a_min"], abs=1e-3)
     assert case["node_a_max"] == pytest.approx(whole["node_a_max"], abs=1e-3)
+
+
+def test_the_bench_fails_without_its_corner(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(bench.ROOT / "benches" / "drift.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "drift bench failed" in result.stderr
+    assert " = " not in result.stdout
