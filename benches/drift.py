@@ -272,10 +272,10 @@ def searches(base, extremes, folder):
     the search reads, so the bench stops.
     """
     cases = [(target, True) for target in TARGETS]
-    picked, cpu = {}, 0.0
+    picked, cpu = {}, {}
     for name, runner in runners(base, extremes, folder, "search").items():
         picked[name] = model.search_bands(runner, cases)
-        cpu += runner.cpu
+        cpu[f"search_{name}"] = runner.cpu
         outside = sorted(set(picked[name]) - extremes[name].candidates)
         if outside:
             raise BenchError(f"at {name} the model's search picked bands {outside}, which the "
@@ -402,7 +402,9 @@ def main():
                    tuning_drift_mhz_per_ns=max(e.drift for e in extremes.values()) / 1e6 * 1e-9)
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value
-    figures["cpu_model_s"] = search_cpu + sum(runner.cpu for runner in final.values())
+    search_cpu.update({f"{name}_{run}": cpu for name, runner in final.items() for run, cpu in runner.run_cpu.items()})
+    (corner.folder / "model_cpu.json").write_text(json.dumps(search_cpu, indent=1) + "\n")
+    figures["cpu_model_s"] = sum(search_cpu.values())
     figures["cpu_s"] = model_bench.cpu_now()
     model_bench.print_figures(figures)
 

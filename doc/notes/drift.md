@@ -1,0 +1,57 @@
+The drift bench (`benches/drift.py`) checks that a calibration made at one end of the temperature range still holds at the other. It measures tuning curves on transistors at the typical process and supplies, at -40 C and at 125 C. The loop model is then calibrated on one temperature's curves and run on the other's without recalibration, cold to hot and hot to cold, for every target from 3.52 to 3.68 GHz in 10 MHz steps with spread on. The bench runs at the typical corner alone, because temperature is its variable and the model bench covers the process corners.
+
+## Measurements
+
+The tuning runs are those of the model bench (`tuning_curve` in `benches/model.py`, the deck template `benches/model/tuning.sp`), with the corner's header copied at the other temperature. The logic reads the oscillator in two ways, and the bench measures only that:
+
+- The band search counts at the 0.60 V tap, in each band on its path. For those bands the bench runs a probe, which is the first 13 ns of the tuning run (the 0.30, 0.45 and 0.60 V levels). Its 0.60 V reading is that of the whole run, and the bench stops if a band measured both ways differs by more than 1 kHz there.
+- The gain measurement and the closed loop use the curve of the band that the search picks. Every such band gets its whole curve (all five levels) at both temperatures, because a band picked at one end runs at the other.
+
+The bench finds these bands by following the logic's binary search on the measured frequencies, in counts of 2048 reference cycles at ratio 12 (one count is 1.76 MHz) against the spread centre. A decision within two counts of even is followed both ways, because a count is good to about one. The model's own search must then pick bands inside that set, or the bench stops. Bands that the search never reaches are filled in the model file from the nearest measured band, moved by the mean band spacing, and are not read.
+
+This is enough for the figures. The search reads a band only at the search tap, the gain measurement reads the 0.45 and 0.75 V taps of the picked band, and in lock vtune stays inside the measured 0.30 to 0.90 V. The model counts every evaluation of a curve outside that range, and the bench prints the count (`extrapolations`), which was 0 in every run below.
+
+A band that is expected to be picked is measured whole from the start, and the others start as probes. The expectation comes from the typical curves of the committed parameter set, moved by 5 MHz either way. A wrong guess costs time only, because a picked band that was first probed is run again whole.
+
+The pump, filter, preset, vtune load and divider come from the committed typical parameter set (`tests/cases/model_typical.json`, written by `make model-parameters`), so the figures hold the oscillator's drift alone. The pump current is V/R in the filter resistor's type, so its product with R1 follows temperature less than either does. vref moved by less than 1 mV over the range in a DC run of the bandgap and bias at typical (0.5993, 0.5998 and 0.5992 V at -40, 27 and 125 C), so the preset taps stay where the set has them.
+
+## Model runs
+
+Each direction runs three steps:
+
+1. The logic's band search alone for every target on the calibrating curves (`search_bands` in `klavet/model.py`).
+2. One whole calibration (search and gain measurement) for the first target of each band found, which gives that band's trim, as in the model bench.
+3. Every target locked on the other temperature's curves with its band and trim loaded through the CAL register, and held from lock to 400 cycles past the spread's floor.
+
+Node A is read over that window. The bandwidth is the crossover at the top and at the floor of the spread, with the local gain of the running curves and the down current of the trim.
+
+We take the trim from a whole calibration and not from a gain measurement with the band overridden. The two paths reach the 32768-cycle counts with a different history, and the counts then differ by one. At 3.60 GHz on the typical set that moved the trim from 39 to 38, since K / (count difference) lay near a rounding edge (38.5).
+
+## Results
+
+Schematic, typical process and supplies, `signoff sim signoff/klavet.toml drift --corner typical`, on the cells of 745b09d.
+
+| Figure | Cold to hot | Hot to cold | Row |
+|---|---|---|---|
+| Node A, lowest (V) | 0.449 | 0.365 | 0.3 least |
+| Node A, highest (V) | 0.783 | 0.747 | 0.9 most |
+| Bandwidth, least (MHz) | 1.339 | 1.518 | 1.2 least |
+| Bandwidth, greatest (MHz) | 1.427 | 1.644 | 1.8 most |
+| Phase margin, least (deg) | 56.3 | 55.1 | |
+| Bands picked | 12 to 21 | 13 to 22 | |
+| Trim codes | 35 to 40 | 38 to 43 | |
+
+The 0.45 to 0.75 V secant of the picked bands at 125 C is 0.921 to 0.933 of its value at -40 C, and their 0.60 V frequency moves by -4.6 to -7.3 MHz. A calibration at one end therefore leaves the bandwidth within 11% of 1.5 MHz at the other. Node A keeps 65 mV or more from the window at both ends.
+
+## Run time
+
+The same run took 556 CPU s in all, with the machine at a load of 8.7 to 10.6 on 8 hardware threads, which inflates every figure.
+
+| Part | Runs | CPU s |
+|---|---|---|
+| Whole tuning runs at -40 C | 11 | 153 |
+| Whole tuning runs at 125 C | 11 | 156 |
+| Probes at each temperature | 2 and 2 | 18 and 19 |
+| Model (two searches, two sets of calibrations, 34 locked cases) | | 209 |
+
+A whole tuning run costs about 14 s and a probe about 9 s. In the model, each search over the 17 targets took 14 to 16 s, each set of ten calibrations about 41 s, and each locked case 3 to 4 s (times of the run files). The bench now writes the model's CPU time by run to `model_cpu.json` in its run folder.
