@@ -221,7 +221,10 @@ def plan(parameters, shift=PLAN_SHIFT):
     These are measured whole when the search first reaches them, and the others as probes.
     A band planned wrongly costs time only, because a picked band is measured whole anyway.
     """
-    frequencies = np.asarray(parameters["vco"]["freq_hz"], dtype=float)[:, SEARCH_TAP]
+    vco = parameters["vco"]
+    if model_bench.CENTRE_TAP_VOLTAGE not in vco["tune_v"]:
+        raise BenchError("the parameter set has no curve point at the search tap")
+    frequencies = np.asarray(vco["freq_hz"], dtype=float)[:, list(vco["tune_v"]).index(model_bench.CENTRE_TAP_VOLTAGE)]
     scale = search_scale(float(parameters["reference_hz"]), int(parameters["prescale"]))
     planned = set()
     for target in centre_targets():

@@ -183,9 +183,13 @@ def test_plan_adds_the_bands_that_a_small_move_would_pick():
     # The lowest spread centre (3.5112 GHz) lies 6 MHz above band 10 and the highest
     # (3.6708 GHz) 5.6 MHz above band 18, so a move of 5 MHz brings in bands 9 and 19.
     frequencies = [[3.3052e9 + band * 20e6] * 5 for band in range(32)]
-    parameters = {"vco": {"freq_hz": frequencies}, "reference_hz": 150e6, "prescale": 2}
+    parameters = {"vco": {"tune_v": [0.30, 0.45, 0.60, 0.75, 0.90], "freq_hz": frequencies},
+                  "reference_hz": 150e6, "prescale": 2}
     assert bench.plan(parameters, shift=0.0) == set(range(10, 19))
     assert bench.plan(parameters, shift=5e6) == set(range(9, 20))
+    parameters["vco"]["tune_v"] = [0.30, 0.45, 0.65, 0.75, 0.90]
+    with pytest.raises(bench.BenchError):
+        bench.plan(parameters)
 
 
 # MODEL RUNS
