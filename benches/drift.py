@@ -134,9 +134,11 @@ class Extreme:
         if band not in self.curves:
             frequencies, drift = model_bench.tuning_curve(self.corner, self.kit, band, self.header,
                                                           f"_{self.name}")
-            if band in self.probes and abs(self.probes[band][-1] - frequencies[SEARCH_TAP]) > 1e3:
-                raise BenchError(f"band {band} at {self.name}: the probe and the curve differ at the "
-                                 f"search tap by {abs(self.probes[band][-1] - frequencies[SEARCH_TAP]):.0f} Hz")
+            if band in self.probes:
+                apart = abs(self.probes[band][-1] - frequencies[SEARCH_TAP])
+                if apart > 1e3:
+                    raise BenchError(f"band {band} at {self.name}: the probe and the curve differ by "
+                                     f"{apart:.0f} Hz at the search tap")
             self.curves[band] = list(frequencies)
             self.drift = max(self.drift, drift)
         return self.curves[band]
@@ -202,7 +204,8 @@ def curve_table(measured):
     curves = {band: np.asarray(measured[band], dtype=float) for band in known}
     for band in known:
         curve = curves[band]
-        if curve.shape != (len(TUNE_VOLTAGES),) or not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
+        if (curve.shape != (len(TUNE_VOLTAGES),) or not np.all(np.isfinite(curve))
+                or np.any(np.diff(curve) <= 0)):
             raise BenchError(f"band {band}: a curve must hold one rising frequency a tuning voltage")
     centres = np.array([curves[band][SEARCH_TAP] for band in known])
     spacing = np.polyfit(known, centres, 1)[0]
@@ -224,7 +227,8 @@ def plan(parameters, shift=PLAN_SHIFT):
     vco = parameters["vco"]
     if model_bench.CENTRE_TAP_VOLTAGE not in vco["tune_v"]:
         raise BenchError("the parameter set has no curve point at the search tap")
-    frequencies = np.asarray(vco["freq_hz"], dtype=float)[:, list(vco["tune_v"]).index(model_bench.CENTRE_TAP_VOLTAGE)]
+    column = list(vco["tune_v"]).index(model_bench.CENTRE_TAP_VOLTAGE)
+    frequencies = np.asarray(vco["freq_hz"], dtype=float)[:, column]
     scale = search_scale(float(parameters["reference_hz"]), int(parameters["prescale"]))
     planned = set()
     for target in centre_targets():
@@ -343,7 +347,7 @@ def worst(cases):
     """Extremes of node A and bandwidth over the cases."""
     if not cases:
         raise BenchError("no drift case ran")
-    bandwidths = [bandwidth for case in cases for bandwidth in (case["bandwidth_floor"], case["bandwidth_top"])]
+    bandwidths = [case[key] for case in cases for key in ("bandwidth_floor", "bandwidth_top")]
     return {"node_a_low_v": min(case["node_a_min"] for case in cases),
             "node_a_high_v": max(case["node_a_max"] for case in cases),
             "bandwidth_low_mhz": min(bandwidths) / 1e6,
@@ -405,7 +409,8 @@ def main():
                    tuning_drift_mhz_per_ns=max(e.drift for e in extremes.values()) / 1e6 * 1e-9)
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value
-    search_cpu.update({f"{name}_{run}": cpu for name, runner in final.items() for run, cpu in runner.run_cpu.items()})
+    for name, runner in final.items():
+        search_cpu.update({f"{name}_{run}": cpu for run, cpu in runner.run_cpu.items()})
     (corner.folder / "model_cpu.json").write_text(json.dumps(search_cpu, indent=1) + "\n")
     figures["cpu_model_s"] = sum(search_cpu.values())
     figures["cpu_s"] = model_bench.cpu_now()

@@ -216,3 +216,60 @@ def test_the_bench_fails_without_its_corner(tmp_path):
     assert result.returncode != 0
     assert "drift bench failed" in result.stderr
     assert " = " not in result.stdout
+
+
+# MEASUREMENT ORDER
+
+class FakeRuns:
+    """Tuning runs of a ladder of bands without ngspice, counted by kind."""
+
+    def __init__(self, monkeypatch, probe_offset=0.0):
+        self.curves, self.probes = [], []
+        self.probe_offset = probe_offset
+        monkeypatch.setattr(bench.model_bench, "header_at", lambda corner, temperature: None)
+        monkeypatch.setattr(bench.model_bench, "tuning_curve", self.curve)
+        monkeypatch.setattr(bench, "probe", self.probe)
+
+    @staticmethod
+    def levels(band):
+        return [3.30e9 + band * 20e6 + (voltage - 0.60) * 200e6 for voltage in bench.TUNE_VOLTAGES]
+
+    def curve(self, corner, kit, band, header, label):
+        self.curves.append((label, band))
+        return self.levels(band), 0.0
+
+    def probe(self, corner, kit, band, header, label):
+        self.probes.append((label, band))
+        return [value + self.probe_offset for value in self.levels(band)[:bench.SEARCH_TAP + 1]]
+
+
+def test_planned_bands_are_measured_whole_and_the_rest_probed(monkeypatch):
+    runs = FakeRuns(monkeypatch)
+    extreme = bench.Extreme(None, None, "cold", planned={13})
+    assert extreme.frequency(13) == pytest.approx(3.56e9)
+    assert extreme.frequency(16) == pytest.approx(3.62e9)
+    assert extreme.frequency(16) == pytest.approx(3.62e9)
+    assert runs.curves == [("_cold", 13)] and runs.probes == [("cold", 16)]
+    assert extreme.curve(16)[bench.SEARCH_TAP] == pytest.approx(3.62e9)
+    assert set(extreme.curves) == {13, 16}
+
+
+def test_a_probe_that_disagrees_with_its_curve_stops_the_bench(monkeypatch):
+    FakeRuns(monkeypatch, probe_offset=2e3)
+    extreme = bench.Extreme(None, None, "hot", planned=set())
+    extreme.frequency(16)
+    with pytest.raises(bench.BenchError):
+        extreme.curve(16)
+
+
+def test_every_band_the_search_may_pick_gets_its_curve(monkeypatch):
+    runs = FakeRuns(monkeypatch)
+    parameters = {"vco": {"tune_v": list(bench.TUNE_VOLTAGES),
+                          "freq_hz": [FakeRuns.levels(band) for band in range(32)]},
+                  "reference_hz": 150e6, "prescale": 2}
+    extremes = bench.measure_extremes(None, None, parameters)
+    for extreme in extremes.values():
+        assert extreme.candidates == bench.plan(parameters, shift=0.0)
+        assert extreme.candidates <= set(extreme.curves)
+        assert not set(extreme.probes) & set(extreme.curves)
+    assert len(runs.curves) == len(set(runs.curves))
