@@ -4,7 +4,7 @@ The drift bench (`benches/drift.py`) checks that a calibration made at one end o
 
 The tuning runs are those of the model bench (`tuning_curve` in `benches/model.py`, the deck template `benches/model/tuning.sp`), with the corner's header copied at the other temperature. The logic reads the oscillator in two ways, and the bench measures only that:
 
-- The band search counts at the 0.60 V tap, in each band on its path. For those bands the bench runs a probe, which is the first 13 ns of the tuning run (the 0.30, 0.45 and 0.60 V levels). Its 0.60 V reading is that of the whole run, and the bench stops if a band measured both ways differs by more than 1 kHz there.
+- The band search counts at the 0.60 V tap, in each band on its path. For those bands the bench runs a probe, which is the first 13 ns of the tuning run (the 0.30, 0.45 and 0.60 V levels). Its readings are those of the whole run (band 22 was measured both ways at both temperatures in the first run, and the three levels agreed to the last digit), and the bench stops if a band measured both ways differs by more than 1 kHz at the search tap.
 - The gain measurement and the closed loop use the curve of the band that the search picks. Every such band gets its whole curve (all five levels) at both temperatures, because a band picked at one end runs at the other.
 
 The bench finds these bands by following the logic's binary search on the measured frequencies, in counts of 2048 reference cycles at ratio 12 (one count is 1.76 MHz) against the spread centre. A decision within two counts of even is followed both ways, because a count is good to about one. The model's own search must then pick bands inside that set, or the bench stops. Bands that the search never reaches are filled in the model file from the nearest measured band, moved by the mean band spacing, and are not read.
