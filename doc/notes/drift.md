@@ -45,13 +45,15 @@ The 0.45 to 0.75 V secant of the picked bands at 125 C is 0.921 to 0.933 of its 
 
 ## Run time
 
-The same run took 556 CPU s in all, with the machine at a load of 8.7 to 10.6 on 8 hardware threads, which inflates every figure.
+A later run of the same bench on the same cells gave the same figures in 564 CPU s, with the machine at a load of 7.4 to 8.6 on 8 hardware threads, which inflates every figure.
 
 | Part | Runs | CPU s |
 |---|---|---|
-| Whole tuning runs at -40 C | 11 | 153 |
-| Whole tuning runs at 125 C | 11 | 156 |
+| Whole tuning runs at -40 C | 11 | 155 |
+| Whole tuning runs at 125 C | 11 | 161 |
 | Probes at each temperature | 2 and 2 | 18 and 19 |
-| Model (two searches, two sets of calibrations, 34 locked cases) | | 209 |
+| Model searches, 17 targets each | 2 | 27 |
+| Model calibrations, one a band | 10 and 10 | 86 |
+| Model locked cases | 34 | 99 |
 
-A whole tuning run costs about 14 s and a probe about 9 s. In the model, each search over the 17 targets took 14 to 16 s, each set of ten calibrations about 41 s, and each locked case 3 to 4 s (times of the run files). The bench now writes the model's CPU time by run to `model_cpu.json` in its run folder.
+A whole tuning run costs about 14 s and a probe about 9 s.
