@@ -51,7 +51,7 @@ def search_outcomes(frequency, target, scale, margin=MARGIN):
     """Bands that the logic's search may probe and bands it may pick for one target.
 
     frequency(band) gives the band's frequency at the search tap, target is the spread
-    centre and scale the counts per hertz. Decisions within `margin` counts of even take
+    centre and scale the counts per hertz. Decisions within `margin` counts of a tie take
     both ways. A search that can only fail raises.
     """
     probed, chosen = set(), set()

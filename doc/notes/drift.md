@@ -7,7 +7,7 @@ The tuning runs are those of the model bench (`tuning_curve` in `benches/model.p
 - The band search counts at the 0.60 V tap, in each band on its path. For those bands the bench runs a probe, which is the first 13 ns of the tuning run (the 0.30, 0.45 and 0.60 V levels). Its readings are those of the whole run (band 22 was measured both ways at both temperatures in the first run, and the three levels agreed to the last digit), and the bench stops if a band measured both ways differs by more than 1 kHz at the search tap.
 - The gain measurement and the closed loop use the curve of the band that the search picks. Every such band gets its whole curve (all five levels) at both temperatures, because a band picked at one end runs at the other.
 
-The bench finds these bands by following the logic's binary search on the measured frequencies, in counts of 2048 reference cycles at ratio 12 (one count is 1.76 MHz) against the spread centre. A decision within two counts of even is followed both ways, because a count is good to about one. The model's own search must then pick bands inside that set, or the bench stops. Bands that the search never reaches are filled in the model file from the nearest measured band, moved by the mean band spacing, and are not read.
+The bench finds these bands by following the logic's binary search on the measured frequencies, in counts of 2048 reference cycles at ratio 12 (one count is 1.76 MHz) against the spread centre. A decision that lies within two counts of a tie is followed both ways, because a count is good to about one. The model's own search must then pick bands inside that set, or the bench stops. Bands that the search never reaches are filled in the model file from the nearest measured band, moved by the mean band spacing, and are not read.
 
 This is enough for the figures. The search reads a band only at the search tap, the gain measurement reads the 0.45 and 0.75 V taps of the picked band, and in lock vtune stays inside the measured 0.30 to 0.90 V. The model counts every evaluation of a curve outside that range, and the bench prints the count (`extrapolations`), which was 0 in every run below.
 
