@@ -29,31 +29,33 @@ We take the trim from a whole calibration and not from a gain measurement with t
 
 ## Results
 
-Schematic, typical process and supplies, `signoff sim signoff/klavet.toml drift --corner typical`, on the cells of 745b09d.
+Schematic, typical process and supplies, `signoff sim signoff/klavet.toml drift --corner typical`, on the cells of b74210d, which has a follower on each varactor tap.
 
 | Figure | Cold to hot | Hot to cold | Row |
 |---|---|---|---|
-| Node A, lowest (V) | 0.449 | 0.365 | 0.3 least |
-| Node A, highest (V) | 0.783 | 0.747 | 0.9 most |
-| Bandwidth, least (MHz) | 1.339 | 1.518 | 1.2 least |
-| Bandwidth, greatest (MHz) | 1.427 | 1.644 | 1.8 most |
-| Phase margin, least (deg) | 56.3 | 55.1 | |
-| Bands picked | 12 to 21 | 13 to 22 | |
-| Trim codes | 35 to 40 | 38 to 43 | |
+| Node A, lowest (V) | 0.436 | 0.402 | 0.3 least |
+| Node A, highest (V) | 0.759 | 0.713 | 0.9 most |
+| Bandwidth, least (MHz) | 1.355 | 1.474 | 1.2 least |
+| Bandwidth, greatest (MHz) | 1.448 | 1.632 | 1.8 most |
+| Phase margin, least (deg) | 56.2 | 55.1 | |
+| Bands picked | 12 to 21 | 12 to 21 | |
+| Trim codes | 33 to 38 | 35 to 40 | |
 
-The 0.45 to 0.75 V secant of the picked bands at 125 C is 0.921 to 0.933 of its value at -40 C, and their 0.60 V frequency moves by -4.6 to -7.3 MHz. A calibration at one end therefore leaves the bandwidth within 11% of 1.5 MHz at the other. Node A keeps 65 mV or more from the window at both ends.
+The 0.45 to 0.75 V secant of the picked bands at 125 C is 0.927 to 0.939 of its value at -40 C, and their 0.60 V frequency moves by -4.3 to -7.1 MHz. A calibration at one end therefore leaves the bandwidth within 10% of 1.5 MHz at the other, and node A keeps 100 mV or more from the window at both ends.
+
+Before the followers (cells of 745b09d, three runs with equal figures) the bench gave node A from 0.365 to 0.783 V and bandwidths from 1.339 to 1.644 MHz, with a secant ratio of 0.921 to 0.933.
 
 ## Run time
 
-A later run of the same bench on the same cells gave the same figures in 564 CPU s, with the machine at a load of 7.4 to 8.6 on 8 hardware threads, which inflates every figure.
+The run above took 638 CPU s in all, at a load of 3.3 to 6.1 on 8 hardware threads. The followers made each tuning run about 15% longer, and three runs before them took 556 to 570 s at a load of 4.5 to 10.6.
 
 | Part | Runs | CPU s |
 |---|---|---|
-| Whole tuning runs at -40 C | 11 | 155 |
-| Whole tuning runs at 125 C | 11 | 161 |
-| Probes at each temperature | 2 and 2 | 18 and 19 |
-| Model searches, 17 targets each | 2 | 27 |
-| Model calibrations, one a band | 10 and 10 | 86 |
+| Whole tuning runs at -40 C | 12 | 193 |
+| Whole tuning runs at 125 C | 11 | 175 |
+| Probes at -40 C and 125 C | 3 and 2 | 31 and 23 |
+| Model searches, 17 targets each | 2 | 28 |
+| Model calibrations, one a band | 10 and 10 | 88 |
 | Model locked cases | 34 | 99 |
 
-A whole tuning run costs about 14 s and a probe about 9 s.
+A whole tuning run costs about 16 s and a probe about 10 s. Twenty whole runs (ten picked bands at two temperatures) are the least the model bench's tuning schedule allows, about 320 s, and three of the whole runs above (band 11 at -40 C and band 22 at both ends) were planned but not picked. The model's part is set by the logic's own count windows and lock detection. A shorter dwell in the model bench's tuning schedule would shorten every run here as well.
