@@ -47,7 +47,7 @@ Before the followers (cells of 745b09d, three runs with equal figures) the bench
 
 ## Run time
 
-The run above took 638 CPU s in all, at a load of 3.3 to 6.1 on 8 hardware threads, and a second run on the same cells took 599 s at a load of 4.5 to 7.2 with the same figures. The followers made each tuning run about 15% longer, and three runs before them took 556 to 570 s at a load of 4.5 to 10.6.
+The run above took 638 CPU s in all, at a load of 3.3 to 6.1 on 8 cores. Two more runs on the same cells gave the same figures in 599 s (load 4.5 to 7.2) and 680 s (load 1.1 to 5.7), so the bench sits at about the 600 s that the plan allows it. Most of the spread between runs is in the model (204 to 265 s), which ran on a machine shared with other work in every case. The followers made each tuning run about 15% longer, and three runs before them took 556 to 570 s at a load of 4.5 to 10.6.
 
 | Part | Runs | CPU s |
 |---|---|---|
