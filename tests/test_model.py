@@ -104,7 +104,7 @@ def rk4(matrix, state, step, count):
 def test_memory_current_after_a_step_of_node_a_carries_the_known_charge(tmp_path, parameters, conductance):
     time = 150e-9
     changed = with_entries(parameters, pump={"memory_conductance_s": conductance, "memory_time_s": time})
-    output = run_bench(tmp_path, "memory_tb", model.model_text(changed))
+    output = run_bench(tmp_path, "states_tb", model.model_text(changed))
     held = np.array([[float(x) for x in line.split()[1:]] for line in output.splitlines()
                      if line.startswith("HELD")])
     after, current = held[:, 0] * 1e-9, held[:, 1]
@@ -117,7 +117,7 @@ def test_memory_current_after_a_step_of_node_a_carries_the_known_charge(tmp_path
 @pytest.mark.parametrize("conductance", [6e-6, -6e-6])
 def test_free_network_with_memory_follows_the_state_equations(tmp_path, parameters, conductance):
     changed = with_entries(parameters, pump={"memory_conductance_s": conductance, "memory_time_s": 120e-9})
-    output = run_bench(tmp_path, "memory_tb", model.model_text(changed))
+    output = run_bench(tmp_path, "states_tb", model.model_text(changed))
     free = np.array([[float(x) for x in line.split()[1:]] for line in output.splitlines()
                      if line.startswith("FREE")])
     matrix = model.network_matrix(changed["filter"], model.PUMPING, (conductance, 120e-9))
@@ -134,7 +134,7 @@ def test_free_network_with_memory_follows_the_state_equations(tmp_path, paramete
 def test_gate_network_step_response(tmp_path, parameters, zero_hz):
     pole = 35e6
     changed = with_entries(parameters, vco={"gate_pole_hz": pole, "gate_zero_hz": zero_hz})
-    output = run_bench(tmp_path, "gate_tb", flat_band_text(changed, 3.6e9, slope=0.2e9))
+    output = run_bench(tmp_path, "states_tb", flat_band_text(changed, 3.6e9, slope=0.2e9))
     rows = np.array([[float(x) for x in line.split()[1:]] for line in output.splitlines()
                      if line.startswith("GATE")])
     after = rows[:, 0] * 1e-9
