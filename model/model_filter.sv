@@ -192,21 +192,12 @@ module model_filter;
         t_weight_4 = eigenvector[mode][2][4] * amplitude_4;
 
         // the gate network passes gate_direct of vtune at once and the rest through its state
-        if (gate_direct == 1.0) begin
-            e_offset   = t_offset;
-            e_ramp     = t_ramp;
-            e_weight_1 = t_weight_1;
-            e_weight_2 = t_weight_2;
-            e_weight_3 = t_weight_3;
-            e_weight_4 = t_weight_4;
-        end else begin
-            e_offset   = gate_direct * t_offset + (1.0 - gate_direct) * `OFFSET(4);
-            e_ramp     = gate_direct * t_ramp + (1.0 - gate_direct) * eigenvector[mode][4][0] * drive_0;
-            e_weight_1 = gate_direct * t_weight_1 + (1.0 - gate_direct) * eigenvector[mode][4][1] * amplitude_1;
-            e_weight_2 = gate_direct * t_weight_2 + (1.0 - gate_direct) * eigenvector[mode][4][2] * amplitude_2;
-            e_weight_3 = gate_direct * t_weight_3 + (1.0 - gate_direct) * eigenvector[mode][4][3] * amplitude_3;
-            e_weight_4 = gate_direct * t_weight_4 + (1.0 - gate_direct) * eigenvector[mode][4][4] * amplitude_4;
-        end
+        e_offset   = gate_direct * t_offset + (1.0 - gate_direct) * `OFFSET(4);
+        e_ramp     = gate_direct * t_ramp + (1.0 - gate_direct) * eigenvector[mode][4][0] * drive_0;
+        e_weight_1 = gate_direct * t_weight_1 + (1.0 - gate_direct) * eigenvector[mode][4][1] * amplitude_1;
+        e_weight_2 = gate_direct * t_weight_2 + (1.0 - gate_direct) * eigenvector[mode][4][2] * amplitude_2;
+        e_weight_3 = gate_direct * t_weight_3 + (1.0 - gate_direct) * eigenvector[mode][4][3] * amplitude_3;
+        e_weight_4 = gate_direct * t_weight_4 + (1.0 - gate_direct) * eigenvector[mode][4][4] * amplitude_4;
 
         segment++;
         quiet_after = 1e30;
