@@ -51,9 +51,9 @@ C3 = "0.5p"
 EXTREMES = {"cold": -40.0, "hot": 125.0}
 
 # PUMP
-# The charge law runs on a vtune load of 0.7 pF, the oscillator's input measured at the lock
-# voltage at the three corners (0.68 to 0.72 pF), because the band in use is known only
-# after the tuning runs.
+# The charge law runs on a vtune load of 0.7 pF, near the oscillator's input at the lock
+# voltage (0.72 to 0.76 pF over the corners with the tap followers), because the band in use
+# is known only after the tuning runs. The load sits behind R3 and carries no DC charge.
 NODE_A = 0.6
 CODE_MEASURED = 33
 CHARGE_LOAD = 0.7e-12
