@@ -54,6 +54,9 @@ TRANSISTOR_CLOSING = 12e-9
 # Divider period at ratio 16 and the lowest band, a bound for the closing edge
 LONGEST_DIVIDER_PERIOD = 10e-9
 
+# Largest step of the ten-cycle transistor run, 50 a cycle at 3.6 GHz
+TRANSISTOR_STEP = "5.5p"
+
 # Cosim output delay. A delay much shorter than the time step stops ngspice with a time
 # reversal in the Icarus shim when it rejects a step, so the cosim keeps 1 ns.
 COSIM_DELAY = 1e-9
@@ -82,6 +85,10 @@ TAP_RUN_SETTLED = 4e-9
 # ngspice lines that void a run; a singular matrix that gmin stepping then solves does not
 FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|could not find|aborted|"
                      r"no such vector|not converge", re.I)
+
+# After gmin and source stepping fail, ngspice starts the transient from a short run of its own
+# ("Transient op"), which can leave slow bias loops such as the pump's replica unsettled.
+FALLBACK = re.compile(r"transient op (started|finished)", re.I)
 
 
 class BenchError(RuntimeError):
@@ -221,7 +228,16 @@ def run_text(corner, name, text, template):
     failed = [line for line in log.splitlines() if FAILURE.search(line)]
     if process.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed: {' | '.join(failed[:3]) or process.returncode}")
+    check_start(name, log)
     return log, cpu
+
+
+def check_start(name, log):
+    """Refuses a run that started from ngspice's transient fallback."""
+    fallback = [line.strip() for line in log.splitlines() if FALLBACK.search(line)]
+    if fallback:
+        raise BenchError(f"{name}: no operating point converged, the run started from "
+                         f"the transient fallback ({fallback[0]})")
 
 
 def run_many(corner, jobs):
@@ -434,8 +450,9 @@ def run_settle(corner, kit, band, trim, vtune, table, load, offset):
                   REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
                   TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), VTUNE=vtune,
                   STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
-    _, cpu = run_deck(corner, "settle", "settle.sp", fields)
-    corner.cpu_seconds["settle"] = cpu
+    nodeset, op_cpu = held_nodeset(corner, "settle", "settle.sp", fields, vtune)
+    _, cpu = run_deck(corner, "settle", "settle.sp", dict(fields, NODESET=nodeset))
+    corner.cpu_seconds["settle"] = cpu + op_cpu
     return measure.read_wrdata(corner.folder / "settle.txt", SETTLE_NAMES)
 
 
@@ -504,11 +521,12 @@ def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     return ref, div, own_phase, first, ratios, div_all
 
 
-def cycle_charges(time, wave, ref, load):
+def cycle_charges(time, wave, ref, load, capacitors=(C1, C2, C3)):
     """Charge into the filter over each reference cycle, from its capacitor voltages.
 
-    The varactors put about 40 mV of the oscillator's swing on vtune, so each voltage is
-    averaged over CHARGE_WINDOW (about five oscillator periods) around the sampling instant.
+    `capacitors` are C1, C2 and C3 of the filter. The varactors put about 40 mV of the
+    oscillator's swing on vtune, so each voltage is averaged over CHARGE_WINDOW (about five
+    oscillator periods) around the sampling instant.
     """
     before = ref - REF_PERIOD / 2
     after = ref + REF_PERIOD / 2
@@ -522,7 +540,8 @@ def cycle_charges(time, wave, ref, load):
         return measure.sample_at(time, wave[net], grid.ravel()).reshape(grid.shape).mean(axis=1)
 
     charge = np.zeros(len(before))
-    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + load)):
+    c1, c2, c3 = capacitors
+    for net, capacitance in (("nz", c1), ("a", c2), ("vtune", c3 + load)):
         charge += capacitance * (averaged(net, after) - averaged(net, before))
     return charge, inside
 
@@ -531,22 +550,30 @@ def run_transistor(corner, kit, band, trim, vtune, offset):
     vvp = compile_logic(corner, "loop_logic", "loop", logic_parameters(TRANSISTOR_CLOSING))
     fields = dict(PRELUDE=prelude(corner, kit), VVP=vvp.name, REFERENCE=reference(corner, phase_error, COSIM_DELAY),
                   VTUNE=vtune, TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)),
-                  STEP="4p", MAXSTEP="4p",
+                  STEP=TRANSISTOR_STEP, MAXSTEP=TRANSISTOR_STEP,
                   STOP=f"{closing_stop(TRANSISTOR_CLOSING, phase_error, TRANSISTOR_CYCLES):.6e}")
-    nodeset, op_cpu = transistor_nodeset(corner, fields, vtune)
+    nodeset, op_cpu = held_nodeset(corner, "transistor", "transistor.sp", fields, vtune)
     _, cpu = run_deck(corner, "transistor", "transistor.sp", dict(fields, NODESET=nodeset))
     corner.cpu_seconds["transistor"] = cpu + op_cpu
     return measure.read_wrdata(corner.folder / "transistor.txt", TRANSISTOR_NAMES)
 
 
-def transistor_nodeset(corner, fields, vtune):
-    """.nodeset lines from the transistor deck's operating point with node A held at vtune."""
-    text = fill("transistor.sp", dict(fields, ROOT=str(ROOT), OUT="transistor_op.txt", NODESET=""))
-    text = re.sub(r"^\.ic .*$", f"vop_hold a 0 {vtune}", text, count=1, flags=re.M)
-    text = re.sub(r"^\.tran .*$", "", text, count=1, flags=re.M)
-    text = re.sub(r"^\.control$.*^\.endc$", ".control\nop\nprint all\nquit\n.endc", text,
-                  count=1, flags=re.M | re.S)
-    log, cpu = run_text(corner, "transistor_op", text, "transistor.sp")
+def held_deck(text, vtune):
+    """A loop deck turned into an operating point with node A held at `vtune`."""
+    for pattern, replacement, flags in ((r"^\.ic .*$", f"vop_hold a 0 {vtune}", re.M),
+                                        (r"^\.tran .*$", "", re.M),
+                                        (r"^\.control$.*^\.endc$", ".control\nop\nprint all\nquit\n.endc",
+                                         re.M | re.S)):
+        text, count = re.subn(pattern, replacement, text, count=1, flags=flags)
+        if count != 1:
+            raise BenchError(f"the loop deck has no line for {pattern!r}")
+    return text
+
+
+def held_nodeset(corner, name, template, fields, vtune):
+    """.nodeset lines from a loop deck's operating point with node A held at vtune."""
+    text = fill(template, dict(fields, ROOT=str(ROOT), OUT=f"{name}_op.txt", NODESET=""))
+    log, cpu = run_text(corner, f"{name}_op", held_deck(text, vtune), template)
     return nodeset_lines(log), cpu
 
 
@@ -569,7 +596,7 @@ TRANSISTOR_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r
 
 # FIGURES
 
-def compared_cycles(corner, time, wave, latency, load, estimate):
+def compared_cycles(corner, time, wave, latency, load, estimate, capacitors=(C1, C2, C3)):
     """Edge pairs, realised ratios and the charge of each cycle of a closed-loop run.
 
     Edges are paired about `estimate`, the static phase offset that the pump currents give.
@@ -579,7 +606,7 @@ def compared_cycles(corner, time, wave, latency, load, estimate):
     recorded = realised_ratios(time, wave, div_all, level)
     if list(recorded) != list(ratios[:len(recorded)]):
         raise BenchError("the modulator's ratios differ from its cycle model")
-    charge, inside = cycle_charges(time, wave, ref, load)
+    charge, inside = cycle_charges(time, wave, ref, load, capacitors)
     return dict(ref=ref, div=div, own_phase=own_phase, first=first, recorded=recorded,
                 difference=div - ref, charge=charge, inside=inside)
 
@@ -641,6 +668,26 @@ def transistor_figures(corner, time, wave, load, estimate, static):
         "judged_corrections": judged,
         "power_mw": power * 1e3,
         "transistor_initial_phase_error_ns": (cycles["difference"][0] - static) * 1e9,
+    }
+
+
+def slow_state_figures(corner, time, wave, load, estimate, parts, down):
+    """Fast slope and slow state of the pump's charge over the settling run.
+
+    Each cycle's charge is taken with the filter capacitors measured at the corner.
+    """
+    capacitors = (parts["c1_f"], parts["c2_f"], parts["c3_f"])
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate, capacitors)
+    difference = cycles["difference"][cycles["inside"]]
+    fit = measure.pump_slow_state(difference, cycles["charge"])
+    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, cycles["charge"]]),
+               delimiter=",", header="edge_difference_s,charge_c", comments="")
+    return {
+        "pump_fast_slope_fraction": fit["fast_slope_a"] / down,
+        "pump_slow_state_signed_pct": fit["slow_state_pct"],
+        "pump_slow_state_pct": abs(fit["slow_state_pct"]),
+        "pump_slow_state_cycles": fit["time_constant_cycles"],
+        "pump_charge_residual_fc": fit["residual_rms_c"] * 1e15,
     }
 
 
@@ -764,8 +811,12 @@ def agreement_figures(corner, time, wave, load, estimate, static, parameters):
                delimiter=",", comments="",
                header="time_s,edge_difference_s,less_modulator_s,model_edge_difference_s,model_less_modulator_s")
     (corner.folder / "model_step_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    parts = measure.step_error_parts(difference, stepped, own, stepped_own, static, WINDOW)
     return {
-        "step_error_pct": measure.step_error_pct(difference, stepped, own, stepped_own, static),
+        "step_error_pct": parts["total_pct"],
+        "step_error_offset_pct": parts["offset_pct"],
+        "step_error_response_pct": parts["response_pct"],
+        "static_offset_miss_ps": abs(parts["miss_s"]) * 1e12,
         "model_static_offset_ns": float(np.mean((stepped - stepped_own)[-WINDOW:])) * 1e9,
         "transistor_static_less_modulator_ns": float(np.mean((difference - own)[-WINDOW:])) * 1e9,
         "model_start_c1_v": start[0], "model_start_node_a_v": start[1], "model_start_vtune_v": start[2],
@@ -845,10 +896,9 @@ def main():
 
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settle = pool.submit(run_settle, corner, kit, band, trim, vtune, table, load, offset)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
-        # queued behind the two long runs, so no more than two decks run at once
         pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
                                       up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
@@ -865,6 +915,7 @@ def main():
     figures.update(slope_fraction=law["slope_fraction"], switching_charge_fc=law["switching_charge_c"] * 1e15,
                    reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"])
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
+    figures.update(slow_state_figures(corner, *settle_run, load, offset, parts, down[trim]))
 
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value

@@ -123,6 +123,89 @@ def step_error_pct(transistor, model, transistor_own, model_own, offset=0.0):
     return float(100 * np.sqrt(np.mean(difference ** 2)) / scale)
 
 
+def step_error_parts(transistor, model, transistor_own, model_own, offset=0.0, window=64):
+    """`step_error_pct` split into the model's static miss and the rest of the response.
+
+    The miss is the mean difference of the two responses over the last `window` cycles. The
+    offset part is that miss over the rms of the transistor response, and the response part
+    the rms of the difference with the miss taken off, over the same. Both are in percent;
+    they add in quadrature to the whole figure only when the rest has no mean.
+    """
+    total = step_error_pct(transistor, model, transistor_own, model_own, offset)
+    transistor, model, transistor_own, model_own = (np.asarray(a, dtype=float)
+                                                    for a in (transistor, model, transistor_own, model_own))
+    if len(transistor) < window:
+        raise MeasurementError(f"{len(transistor)} cycles, {window} needed for the static miss")
+    reference = transistor - transistor_own - offset
+    difference = (model - model_own - offset) - reference
+    miss = float(np.mean(difference[-window:]))
+    scale = np.sqrt(np.mean(reference ** 2))
+    return {
+        "total_pct": total,
+        "offset_pct": float(100 * abs(miss) / scale),
+        "response_pct": float(100 * np.sqrt(np.mean((difference - miss) ** 2)) / scale),
+        "miss_s": miss,
+    }
+
+
+# PUMP MEMORY
+
+def pump_slow_state(differences, charges, longest=None, points=400):
+    """Fast slope and one slow state of the pump's charge, fitted cycle by cycle.
+
+    The charge of cycle n is fitted as
+
+        q[n] = c + s * d[n] + x[n],    x[n] = r * x[n-1] + h * q[n-1],    x[0] = 0,
+
+    where d is the PFD time difference of the cycle (divider edge less reference edge), s the
+    fast slope and x a state that follows the measured charge history with the time constant
+    -1 / ln(r) cycles. For every r on a logarithmic grid from 1 cycle to `longest` (the run's
+    length when not given), c, s and h are solved by least squares, and the r with the least
+    residual is kept. A state that takes a fraction G = h / (1 - r) of the charge at DC raises
+    the slope seen by a slow change of d from s to s / (1 - G); the result gives that rise,
+    G / (1 - G), in percent of s.
+    """
+    difference = np.asarray(differences, dtype=float)
+    charge = np.asarray(charges, dtype=float)
+    if difference.ndim != 1 or difference.shape != charge.shape:
+        raise MeasurementError("time differences and charges differ in shape")
+    if len(charge) < 32:
+        raise MeasurementError(f"{len(charge)} cycles, 32 or more needed for the slow state")
+    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(charge))):
+        raise MeasurementError("time differences or charges that are not numbers")
+    if np.ptp(difference) == 0:
+        raise MeasurementError("the time difference never moves")
+    longest = len(charge) if longest is None else longest
+    if longest <= 1:
+        raise MeasurementError("the longest time constant must exceed one cycle")
+
+    best = None
+    for cycles in np.geomspace(1.0, longest, points):
+        r = np.exp(-1 / cycles)
+        history = np.zeros_like(charge)
+        for n in range(1, len(charge)):
+            history[n] = r * history[n - 1] + charge[n - 1]
+        columns = np.column_stack([np.ones_like(charge), difference, history])
+        solution, *_ = np.linalg.lstsq(columns, charge, rcond=None)
+        residual = float(np.sum((columns @ solution - charge) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, cycles, r, solution)
+    residual, cycles, r, (intercept, slope, gain) = best
+    if slope <= 0:
+        raise MeasurementError("the fitted charge does not rise with the time difference")
+    share = gain / (1 - r)
+    if share >= 1:
+        raise MeasurementError("the fitted slow state would not settle")
+    return {
+        "fast_slope_a": float(slope),
+        "intercept_c": float(intercept),
+        "state_gain": float(gain),
+        "time_constant_cycles": float(cycles),
+        "slow_state_pct": float(100 * share / (1 - share)),
+        "residual_rms_c": float(np.sqrt(residual / len(charge))),
+    }
+
+
 def cycle_counts(fast_edges, div_edges):
     """Number of fast-clock rising edges in each divider period."""
     fast = np.asarray(fast_edges, dtype=float)

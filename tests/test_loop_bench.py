@@ -69,6 +69,28 @@ def test_failure_lines(line, fails):
     assert bool(bench.FAILURE.search(line)) == fails
 
 
+def test_a_run_from_the_transient_fallback_fails():
+    converged = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    bench.check_start("settle", converged)
+    fallback = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(bench.BenchError, match="transient fallback"):
+        bench.check_start("settle", fallback)
+    with pytest.raises(bench.BenchError):
+        bench.check_start("settle", "Note: Transient op finished successfully\n")
+
+
+def test_held_deck_holds_node_a_and_only_finds_the_operating_point():
+    deck = "\n".join(["title", ".ic v(a)=0.6 v(vtune)=0.6", ".tran 5p 2.4u 0 200p", ".control",
+                       "set xtrtol=7", "run", "wrdata out v(a)", "quit", ".endc", ".end"])
+    held = bench.held_deck(deck, 0.61).splitlines()
+    assert "vop_hold a 0 0.61" in held
+    assert not any(line.startswith((".ic", ".tran")) or "wrdata" in line for line in held)
+    assert held[held.index(".control") + 1:held.index(".endc")] == ["op", "print all", "quit"]
+    with pytest.raises(bench.BenchError):
+        bench.held_deck(deck.replace(".ic", "* ic"), 0.61)
+
+
 def test_charges_follow_the_capacitor_voltages():
     time = np.linspace(0, 10 * PERIOD, 10001)
     ref = (np.arange(2, 8) + 0.5) * PERIOD

@@ -212,3 +212,95 @@ def test_step_error_refuses_an_offset_that_is_not_a_number():
     settled, own = step_trajectory()
     with pytest.raises(measure.MeasurementError):
         measure.step_error_pct(settled, settled, own, own, float("nan"))
+
+
+# STEP ERROR PARTS
+
+def step_case():
+    cycles = np.arange(300)
+    own = 0.3e-9 * np.sin(cycles * 1.7)
+    response = 0.5e-9 * np.exp(-cycles / 40) * np.cos(cycles / 25)
+    return own, response
+
+
+def test_step_error_parts_split_a_static_miss_from_the_response():
+    own, response = step_case()
+    offset = -2.0e-9
+    transistor = offset + response + own
+    model = offset + 1.1 * response + 20e-12 + own
+    parts = measure.step_error_parts(transistor, model, own, own, offset)
+    scale = np.sqrt(np.mean(response ** 2))
+    tail = 0.1 * response[-64:].mean()
+    assert parts["miss_s"] == pytest.approx(20e-12 + tail, abs=1e-15)
+    assert parts["offset_pct"] == pytest.approx(100 * (20e-12 + tail) / scale, rel=1e-9)
+    assert parts["response_pct"] == pytest.approx(
+        100 * np.sqrt(np.mean((0.1 * response - tail) ** 2)) / scale, rel=1e-9)
+    assert parts["total_pct"] == measure.step_error_pct(transistor, model, own, own, offset)
+    # a model that settles early reads the same size of miss with the other sign
+    early = measure.step_error_parts(transistor, offset + response - 20e-12 + own, own, own, offset)
+    assert early["miss_s"] == pytest.approx(-20e-12, abs=1e-15)
+    assert early["offset_pct"] == pytest.approx(100 * 20e-12 / scale, rel=1e-6)
+    assert early["response_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_parts_refuse_a_short_or_garbled_run():
+    own, response = step_case()
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_parts(response[:40], response[:40], own[:40], own[:40])
+    garbled = response.copy()
+    garbled[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.step_error_parts(response, garbled, own, own)
+
+
+# PUMP SLOW STATE
+
+def pump_run(slope, gain, cycles, count=360, seed=3):
+    """Charges of a pump with a known fast slope and slow state, over a settling-like run."""
+    generator = np.random.default_rng(seed)
+    n = np.arange(count)
+    difference = -2.0e-9 + 0.5e-9 * np.exp(-n / 50) * np.cos(n / 30) + 0.4e-9 * generator.standard_normal(count)
+    intercept = 2.0e-9 * slope
+    r = np.exp(-1 / cycles)
+    charge = np.zeros(count)
+    state = 0.0
+    for k in range(count):
+        if k:
+            state = r * state + gain * charge[k - 1]
+        charge[k] = intercept + slope * difference[k] + state + 0.3e-15 * generator.standard_normal()
+    return difference, charge
+
+
+@pytest.mark.parametrize("gain, cycles", [(0.004, 40.0), (-0.004, 40.0), (0.002, 120.0)])
+def test_slow_state_of_a_known_pump(gain, cycles):
+    difference, charge = pump_run(90e-6, gain, cycles)
+    fit = measure.pump_slow_state(difference, charge)
+    share = gain / (1 - np.exp(-1 / cycles))
+    assert fit["fast_slope_a"] == pytest.approx(90e-6, rel=0.01)
+    assert fit["slow_state_pct"] == pytest.approx(100 * share / (1 - share), rel=0.1)
+    assert fit["time_constant_cycles"] == pytest.approx(cycles, rel=0.25)
+
+
+def test_slow_state_of_a_pump_without_memory_is_small():
+    difference, charge = pump_run(90e-6, 0.0, 40.0)
+    fit = measure.pump_slow_state(difference, charge)
+    assert abs(fit["slow_state_pct"]) < 0.5
+    doubled = measure.pump_slow_state(difference, 2 * charge)
+    assert doubled["fast_slope_a"] == pytest.approx(2 * fit["fast_slope_a"], rel=1e-6)
+    assert doubled["slow_state_pct"] == pytest.approx(fit["slow_state_pct"], abs=1e-6)
+
+
+def test_slow_state_refuses_a_charge_of_the_wrong_sign_or_garbled_input():
+    difference, charge = pump_run(90e-6, 0.004, 40.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(difference, -charge)
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(difference[:-1], charge)
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(difference[:20], charge[:20])
+    garbled = charge.copy()
+    garbled[7] = np.inf
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(difference, garbled)
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(np.full_like(difference, -2e-9), charge)

@@ -23,6 +23,12 @@ cvtune_load vtune 0 @LOAD@ ; oscillator's vtune input at the lock voltage, measu
 
 @REFERENCE@
 @TIES@
+
+* STARTING POINT
+* The operating point with node A held at the lock voltage guides the one below. Without it
+* gmin and source stepping failed at typical and the run started from the transient fallback,
+* which leaves the pump's replica midpoint unsettled.
+@NODESET@
 .ic v(a)=@VTUNE@ v(xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
 
 * Gear, because trapezoidal steps across the pump's edges left 1.5 to 2 fC of error in each
