@@ -91,6 +91,10 @@ FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|could not find|abor
 FALLBACK = re.compile(r"transient op (started|finished)", re.I)
 
 
+# Runs before the two long runs, and the filter run after the charge law
+BLOCK_RUNS = ("band", "taps", "load", "pump", "filter")
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -357,11 +361,29 @@ def pump_currents(corner, kit, vtune, codes):
             loop_lines += [f"alter vd_up dc = {high * up}", f"alter vd_upb dc = {high * (1 - up)}",
                            f"alter vd_dn dc = {high * dn}", f"alter vd_dnb dc = {high * (1 - dn)}",
                            "op", f"let {side}_{code} = i(vout)", f"print {side}_{code}"]
+    for name, node in HELD_PRINTS.items():
+        loop_lines += [f"let hold_{name} = v({node})", f"print hold_{name}"]
     fields = dict(PRELUDE=prelude(corner, kit), DRIVERS="\n".join(drivers), VTUNE=vtune,
-                  LOOP="\n".join(loop_lines))
+                  TIES=ties(bits("s", TAP_CENTRE, 5) | {"pst_en": 0, "pst_search": 0}), LOOP="\n".join(loop_lines))
     log, cpu = run_deck(corner, "pump", "pump.sp", fields)
     corner.cpu_seconds["pump"] = cpu
-    return pump_table(log, codes)
+    return pump_table(log, codes), held_values(log)
+
+
+# Operating point of the references and the idle preset, for the settling run's core
+HELD_PRINTS = {"vref": "vref", "pg": "xbias.pg", "vcp": "xbias.vcp",
+               "tsel": "xpreset.tsel", "buf_out": "xpreset.buf_out"}
+
+
+def held_values(log):
+    try:
+        values = blocks.printed_values(log, [f"hold_{name}" for name in HELD_PRINTS])
+    except measure.MeasurementError as error:
+        raise BenchError(f"pump deck: {error}") from None
+    held = {name: values[f"hold_{name}"] for name in HELD_PRINTS}
+    if not all(0 < value < 1.5 for value in held.values()):
+        raise BenchError(f"operating point outside the supplies: {held}")
+    return held
 
 
 def pump_table(log, codes):
@@ -386,6 +408,86 @@ def pump_table(log, codes):
 
 
 # STEP 3: SETTLING RUN
+
+# The settling run keeps on transistors only what the loop's nodes see. The bias keeps the two
+# output pairs that feed the pump and the preset, the preset its switch onto node A and its
+# comparator on vtune, each with its other nodes held at the operating point; the bandgap goes.
+BIAS_KEPT = ("xm_ib_cp", "xmc_ib_cp", "xm_ib_pst", "xmc_ib_pst")
+BIAS_HELD = ("pg", "vcp")
+PRESET_DROPPED = ("xreg_", "xlad_", "xinv_s", "xm1_", "xm2_", "xm3_", "xm4_", "xm5_", "xbuf_",
+                  "cw_tsel", "cw_buf")
+PRESET_KEPT = ("xsw_n", "xsw_p", "xcmp_ota", "xcmp_inv")
+PRESET_HELD = ("tsel", "buf_out")
+
+
+def cell_lines(netlist, name):
+    """Port line and element lines of subcircuit `name` in a flat netlist."""
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", netlist, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"cell {name} not found in the netlist")
+    ports = found.group(1).split()
+    lines = [line for line in found.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    if any(line.startswith("+") for line in lines):
+        raise BenchError(f"cell {name} has continued lines")
+    return ports, lines
+
+
+def held_cell(netlist, name, reduced, keep, held):
+    """Subcircuit `reduced`: the elements of `name` that `keep` accepts, and sources holding
+    each node of `held` (name to voltage) at its operating point."""
+    ports, lines = cell_lines(netlist, name)
+    if "vss" not in ports:
+        raise BenchError(f"cell {name} has no vss port")
+    kept = [line for line in lines if keep(line.split()[0].lower())]
+    text = [f".subckt {reduced} {' '.join(ports)}"] + kept
+    text += [f"vhold_{node} {node} vss {voltage:.6f}" for node, voltage in held.items()]
+    return "\n".join(text + [f".ends {reduced}"]), kept
+
+
+def settle_core(netlist, core, values):
+    """The loop's core for the settling run, from the cells and the core as drawn.
+
+    `values` holds the operating point (vref, the bias gates pg and vcp, and the preset's mux
+    output tsel and buffer output buf_out) of the full core at the lock voltage.
+    """
+    bias, kept = held_cell(netlist, "bias", "bias_held", lambda name: name in BIAS_KEPT,
+                           {node: values[node] for node in BIAS_HELD})
+    if len(kept) != len(BIAS_KEPT):
+        raise BenchError(f"bias: {len(kept)} of the {len(BIAS_KEPT)} output devices found")
+    dropped = set()
+
+    def keep_preset(name):
+        for prefix in PRESET_DROPPED:
+            if name.startswith(prefix):
+                dropped.add(prefix)
+                return False
+        return True
+
+    preset, kept = held_cell(netlist, "vtune_preset", "vtune_preset_held", keep_preset,
+                             {node: values[node] for node in PRESET_HELD})
+    names = {line.split()[0].lower() for line in kept}
+    if dropped != set(PRESET_DROPPED) or not names.issuperset(PRESET_KEPT):
+        raise BenchError("the preset cell no longer has the parts that the settling run drops or keeps")
+
+    lines = core.splitlines()
+    header = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+klavet_core\b", line, re.I)]
+    bandgap = [k for k, line in enumerate(lines) if re.match(r"xbandgap\s", line, re.I)]
+    if len(header) != 1 or len(bandgap) != 1:
+        raise BenchError("the core has no single klavet_core with one bandgap")
+    ground = lines[header[0]].split()[4]
+    lines[bandgap[0]] = f"vhold_vref vref {ground} {values['vref']:.6f}"
+    text = "\n".join(lines)
+    text = re.sub(r"^(\.subckt\s+)klavet_core\b", r"\1settle_core", text, flags=re.M | re.I)
+    text = re.sub(r"^(\.ends\s+)klavet_core\b", r"\1settle_core", text, flags=re.M | re.I)
+    text, biases = re.subn(r"^(xbias\s.*\s)bias\s*$", r"\1bias_held", text, flags=re.M | re.I)
+    text, presets = re.subn(r"^(xpreset\s.*\s)vtune_preset\s*$", r"\1vtune_preset_held", text, flags=re.M | re.I)
+    # the pump's charge is read from a probe between its output and node A
+    text, pumps = re.subn(r"^(xpump\s.*\s)a(\s+charge_pump)\s*$", r"\1pump_out\2\nvpump pump_out a 0",
+                          text, flags=re.M | re.I)
+    if biases != 1 or presets != 1 or pumps != 1:
+        raise BenchError("the core's bias, preset or pump instance was not found")
+    return "\n\n".join([bias, preset, text])
+
 
 def fitted_table(voltages, frequencies):
     """Prescaler frequency against vtune, extended linearly past the measured points."""
@@ -443,16 +545,16 @@ def closing_stop(earliest, phase_error, cycles):
     return earliest + 2 * LONGEST_DIVIDER_PERIOD - phase_error + (cycles + 0.6) * REF_PERIOD
 
 
-def run_settle(corner, kit, band, trim, vtune, table, load, offset):
+def run_settle(corner, kit, trim, vtune, table, load, offset, held):
     phase_error = offset + INITIAL_PHASE_ERROR
     vvp = compile_logic(corner, "settle_logic", "settle", logic_parameters(SETTLE_CLOSING))
-    fields = dict(PRELUDE=prelude(corner, kit), CNTL=table[0], FREQ=table[1], VVP=vvp.name,
+    core = settle_core(corner.netlist.read_text(), (ROOT / "top" / "klavet_core.sp").read_text(), held)
+    fields = dict(PRELUDE=prelude(corner, kit), CORE=core, CNTL=table[0], FREQ=table[1], VVP=vvp.name,
                   REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
-                  TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), VTUNE=vtune,
+                  TIES=ties(bits("t", trim, 6) | {"pst_en": 0, "pst_search": 0}), VTUNE=vtune,
                   STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
-    nodeset, op_cpu = held_nodeset(corner, "settle", "settle.sp", fields, vtune)
-    _, cpu = run_deck(corner, "settle", "settle.sp", dict(fields, NODESET=nodeset))
-    corner.cpu_seconds["settle"] = cpu + op_cpu
+    _, cpu = run_deck(corner, "settle", "settle.sp", fields)
+    corner.cpu_seconds["settle"] = cpu
     return measure.read_wrdata(corner.folder / "settle.txt", SETTLE_NAMES)
 
 
@@ -521,12 +623,11 @@ def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     return ref, div, own_phase, first, ratios, div_all
 
 
-def cycle_charges(time, wave, ref, load, capacitors=(C1, C2, C3)):
+def cycle_charges(time, wave, ref, load):
     """Charge into the filter over each reference cycle, from its capacitor voltages.
 
-    `capacitors` are C1, C2 and C3 of the filter. The varactors put about 40 mV of the
-    oscillator's swing on vtune, so each voltage is averaged over CHARGE_WINDOW (about five
-    oscillator periods) around the sampling instant.
+    The varactors put about 40 mV of the oscillator's swing on vtune, so each voltage is
+    averaged over CHARGE_WINDOW (about five oscillator periods) around the sampling instant.
     """
     before = ref - REF_PERIOD / 2
     after = ref + REF_PERIOD / 2
@@ -540,8 +641,7 @@ def cycle_charges(time, wave, ref, load, capacitors=(C1, C2, C3)):
         return measure.sample_at(time, wave[net], grid.ravel()).reshape(grid.shape).mean(axis=1)
 
     charge = np.zeros(len(before))
-    c1, c2, c3 = capacitors
-    for net, capacitance in (("nz", c1), ("a", c2), ("vtune", c3 + load)):
+    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + load)):
         charge += capacitance * (averaged(net, after) - averaged(net, before))
     return charge, inside
 
@@ -589,14 +689,14 @@ def nodeset_lines(log):
     return "\n".join(lines)
 
 
-SETTLE_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4", "ref_source", "div_source"]
+SETTLE_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4", "ref_source", "div_source", "pump"]
 TRANSISTOR_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4",
                     "tp", "tn", "i_vdd", "i_osc"]
 
 
 # FIGURES
 
-def compared_cycles(corner, time, wave, latency, load, estimate, capacitors=(C1, C2, C3)):
+def compared_cycles(corner, time, wave, latency, load, estimate):
     """Edge pairs, realised ratios and the charge of each cycle of a closed-loop run.
 
     Edges are paired about `estimate`, the static phase offset that the pump currents give.
@@ -606,7 +706,7 @@ def compared_cycles(corner, time, wave, latency, load, estimate, capacitors=(C1,
     recorded = realised_ratios(time, wave, div_all, level)
     if list(recorded) != list(ratios[:len(recorded)]):
         raise BenchError("the modulator's ratios differ from its cycle model")
-    charge, inside = cycle_charges(time, wave, ref, load, capacitors)
+    charge, inside = cycle_charges(time, wave, ref, load)
     return dict(ref=ref, div=div, own_phase=own_phase, first=first, recorded=recorded,
                 difference=div - ref, charge=charge, inside=inside)
 
@@ -671,16 +771,27 @@ def transistor_figures(corner, time, wave, load, estimate, static):
     }
 
 
-def slow_state_figures(corner, time, wave, load, estimate, parts, down):
+def pump_charges(time, current, ref):
+    """Charge of the pump's output current over each reference cycle, centred on its edge."""
+    half = REF_PERIOD / 2
+    inside = (ref - half >= time[0]) & (ref + half <= time[-1])
+    charges = [blocks.window_charge(time, current, edge - half, edge + half) for edge in ref[inside]]
+    return np.array(charges), inside
+
+
+def slow_state_figures(corner, time, wave, load, estimate, down):
     """Fast slope and slow state of the pump's charge over the settling run.
 
-    Each cycle's charge is taken with the filter capacitors measured at the corner.
+    The charge of each cycle is the pump's output current integrated over that cycle, so no
+    capacitance of node A enters it. Taken from the filter capacitors instead, the charge that
+    settles on the pump's and the preset's own capacitance at node A is missed, and 10% on C2
+    moved the fitted state by a factor of two.
     """
-    capacitors = (parts["c1_f"], parts["c2_f"], parts["c3_f"])
-    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate, capacitors)
-    difference = cycles["difference"][cycles["inside"]]
-    fit = measure.pump_slow_state(difference, cycles["charge"])
-    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, cycles["charge"]]),
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
+    charges, inside = pump_charges(time, wave["pump"], cycles["ref"])
+    difference = cycles["difference"][inside]
+    fit = measure.pump_slow_state(difference, charges)
+    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges]),
                delimiter=",", header="edge_difference_s,charge_c", comments="")
     return {
         "pump_fast_slope_fraction": fit["fast_slope_a"] / down,
@@ -882,7 +993,7 @@ def main():
     f_start = PRESCALE * start_ratio * REF_FREQUENCY
     vtune = lock_voltage(f_start, frequencies, voltages)
     load = vtune_load(corner, kit, band, vtune)
-    up, down, bleed = pump_currents(corner, kit, vtune, sorted({1, trim}))
+    (up, down, bleed), held = pump_currents(corner, kit, vtune, sorted({1, trim}))
     offset = -bleed[trim] / down[trim] * REF_PERIOD
     filter_at_corner = loop.LoopFilter(load=load)
     current = down[trim] * loop.CHARGE_SLOPE
@@ -897,7 +1008,7 @@ def main():
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        settle = pool.submit(run_settle, corner, kit, band, trim, vtune, table, load, offset)
+        settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
         pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
                                       up[trim], down[trim], bleed[trim])
@@ -915,10 +1026,12 @@ def main():
     figures.update(slope_fraction=law["slope_fraction"], switching_charge_fc=law["switching_charge_c"] * 1e15,
                    reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"])
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
-    figures.update(slow_state_figures(corner, *settle_run, load, offset, parts, down[trim]))
+    figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim]))
 
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value
+    figures["cpu_blocks_s"] = sum(corner.cpu_seconds[key] for key in BLOCK_RUNS)
+    figures["cpu_s"] = sum(corner.cpu_seconds.values())
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 

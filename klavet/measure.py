@@ -150,7 +150,7 @@ def step_error_parts(transistor, model, transistor_own, model_own, offset=0.0, w
 
 # PUMP MEMORY
 
-def pump_slow_state(differences, charges, longest=None, points=400):
+def pump_slow_state(differences, charges, longest=None, points=200):
     """Fast slope and one slow state of the pump's charge, fitted cycle by cycle.
 
     The charge of cycle n is fitted as
@@ -159,9 +159,9 @@ def pump_slow_state(differences, charges, longest=None, points=400):
 
     where d is the PFD time difference of the cycle (divider edge less reference edge), s the
     fast slope and x a state that follows the measured charge history with the time constant
-    -1 / ln(r) cycles. For every r on a logarithmic grid from 1 cycle to `longest` (the run's
-    length when not given), c, s and h are solved by least squares, and the r with the least
-    residual is kept. A state that takes a fraction G = h / (1 - r) of the charge at DC raises
+    -1 / ln(r) cycles. For every r on a logarithmic grid from 1 cycle to `longest` (a third of
+    the run when not given, since a longer state cannot be told from the run's own settling),
+    c, s and h are solved by least squares, and the r with the least residual is kept. A state that takes a fraction G = h / (1 - r) of the charge at DC raises
     the slope seen by a slow change of d from s to s / (1 - G); the result gives that rise,
     G / (1 - G), in percent of s.
     """
@@ -175,7 +175,7 @@ def pump_slow_state(differences, charges, longest=None, points=400):
         raise MeasurementError("time differences or charges that are not numbers")
     if np.ptp(difference) == 0:
         raise MeasurementError("the time difference never moves")
-    longest = len(charge) if longest is None else longest
+    longest = len(charge) / 3 if longest is None else longest
     if longest <= 1:
         raise MeasurementError("the longest time constant must exceed one cycle")
 

@@ -91,6 +91,110 @@ def test_held_deck_holds_node_a_and_only_finds_the_operating_point():
         bench.held_deck(deck.replace(".ic", "* ic"), 0.61)
 
 
+CELLS = """\
+.subckt bias vdd vss vref ib_cp ib_pst
+xamp pg vref vdd vss amp
+xm_ib_cp s_cp pg vdd vdd sg13_lv_pmos w=80u l=2u ng=8
+xmc_ib_cp ib_cp vcp s_cp s_cp sg13_lv_pmos w=80u l=2u ng=8
+xm_ib_pst s_pst pg vdd vdd sg13_lv_pmos w=80u l=2u ng=8
+xmc_ib_pst ib_pst vcp s_pst s_pst sg13_lv_pmos w=80u l=2u ng=8
+xns vcp nd vss vss sg13_lv_nmos w=1u l=2u
+.ends bias
+.subckt vtune_preset vdd vss vref s0 en search a vtune cmp ib
+xbias_in ib ib vss vss sg13_lv_nmos w=1u l=2u
+xreg_pass tap16 reg_g vdd vdd sg13_lv_pmos w=4u l=0.5u
+xlad_00 tap0 tap1 vss rppd w=1u l=14u b=0
+xinv_s0 s0b s0 vdd vss sg13g2_inv_1
+xinv_en enb en vdd vss sg13g2_inv_1
+xm1_0n m1_0 s0b tap0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm2_0n m2_0 s1b m1_0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm3_0n m3_0 s2b m2_0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm4_0n m4 s3b m3_0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm5_0n tsel s4b m4 vss sg13_lv_nmos w=0.5u l=0.13u
+cw_tsel tsel vss 30f
+xbuf_ota vdd vss buf_out tsel buf_o2 vbn vbp ib vbpc vtune_preset_ota
+cw_buf buf_out vss 20f
+xsw_n a en buf_out vss sg13_lv_nmos w=4u l=0.13u
+xsw_p a enb buf_out vdd sg13_lv_pmos w=4u l=0.13u
+cw_a a vss 20f
+xcmp_ota vdd vss vtune tsel cmp_o2 vbn vbp ib vbpc vtune_preset_ota
+xcmp_inv cmp cmp_o3 vdd vss sg13g2_inv_1
+.ends vtune_preset
+"""
+
+CORE = """\
+.subckt klavet_core vdd vdd_osc vss ref_in
++ a vtune
+xbandgap vdd_osc vss vref bandgap
+xbias vdd vss vref ib_cp ib_pst bias
+xpump vdd vss ib_cp a charge_pump
+xpreset vdd vss vref s0 pst_en pst_search a vtune cmp ib_pst vtune_preset
+.ends klavet_core
+"""
+
+HELD = {"vref": 0.6, "pg": 0.8, "vcp": 0.66, "tsel": 0.599, "buf_out": 0.5992}
+
+
+def test_settle_core_keeps_what_the_loop_nodes_see():
+    text = bench.settle_core(CELLS, CORE, HELD)
+    bias = text.split(".ends bias_held")[0]
+    assert bias.startswith(".subckt bias_held vdd vss vref ib_cp ib_pst")
+    assert [line.split()[0] for line in bias.splitlines()[1:]] == \
+        ["xm_ib_cp", "xmc_ib_cp", "xm_ib_pst", "xmc_ib_pst", "vhold_pg", "vhold_vcp"]
+    assert "vhold_pg pg vss 0.800000" in bias
+    preset = text.split(".subckt vtune_preset_held")[1].split(".ends")[0]
+    names = [line.split()[0] for line in preset.splitlines()[1:]]
+    assert names == ["xbias_in", "xinv_en", "xsw_n", "xsw_p", "cw_a", "xcmp_ota", "xcmp_inv",
+                     "vhold_tsel", "vhold_buf_out"]
+    assert "vhold_buf_out buf_out vss 0.599200" in preset
+    core = text.split(".subckt settle_core")[1]
+    assert "xbandgap" not in core and "vhold_vref vref vss 0.600000" in core
+    assert "xbias vdd vss vref ib_cp ib_pst bias_held" in core
+    assert core.rstrip().endswith(".ends settle_core")
+    assert "vtune_preset_held" in core
+    # the pump reaches node A through the probe that its charge is read from
+    assert "xpump vdd vss ib_cp pump_out charge_pump\nvpump pump_out a 0" in core
+
+
+@pytest.mark.parametrize("edit", [
+    lambda cells, core: (cells.replace("xsw_n", "xswitch_n"), core),
+    lambda cells, core: (cells.replace("xmc_ib_pst", "xmc_pst"), core),
+    lambda cells, core: (cells.replace("xlad_00", "xladder"), core),
+    lambda cells, core: (cells, core.replace("xbandgap vdd_osc vss vref bandgap\n", "")),
+    lambda cells, core: (cells.replace(".subckt vtune_preset ", ".subckt preset "), core),
+])
+def test_settle_core_refuses_cells_it_does_not_know(edit):
+    cells, core = edit(CELLS, CORE)
+    with pytest.raises(bench.BenchError):
+        bench.settle_core(cells, core, HELD)
+
+
+def test_pump_charges_integrate_each_cycle_about_its_reference_edge():
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    ref = (np.arange(1, 11) + 0.25) * PERIOD
+    widths = 1.5e-9 + 0.1e-9 * np.arange(10)
+    current = np.full_like(time, 25e-6)
+    for edge, width in zip(ref, widths):
+        current[(time >= edge - width) & (time < edge)] -= 98e-6
+    charges, inside = bench.pump_charges(time, current, ref)
+    assert inside.all()
+    assert charges == pytest.approx(25e-6 * PERIOD - 98e-6 * widths, abs=0.15e-15)
+    # a cycle whose window leaves the run is not counted
+    charges, inside = bench.pump_charges(time, current, np.concatenate(([0.2 * PERIOD], ref)))
+    assert not inside[0] and inside[1:].all() and len(charges) == 10
+
+
+def test_held_values_are_read_from_the_pump_deck():
+    log = "\n".join(f"hold_{name} = {value:.6e}" for name, value in HELD.items())
+    assert bench.held_values(log) == pytest.approx(HELD)
+    with pytest.raises(bench.BenchError):
+        bench.held_values(log.replace("hold_vcp = 6.6", "hold_vcp = x6.6"))
+    with pytest.raises(bench.BenchError):
+        bench.held_values(log.replace("hold_pg", "held_pg"))
+    with pytest.raises(bench.BenchError):
+        bench.held_values(log.replace("hold_tsel = 5.99", "hold_tsel = -5.99"))
+
+
 def test_charges_follow_the_capacitor_voltages():
     time = np.linspace(0, 10 * PERIOD, 10001)
     ref = (np.arange(2, 8) + 0.5) * PERIOD

@@ -255,7 +255,7 @@ def test_step_error_parts_refuse_a_short_or_garbled_run():
 
 # PUMP SLOW STATE
 
-def pump_run(slope, gain, cycles, count=360, seed=3):
+def pump_run(slope, gain, cycles, count=360, seed=3, noise=0.1e-15):
     """Charges of a pump with a known fast slope and slow state, over a settling-like run."""
     generator = np.random.default_rng(seed)
     n = np.arange(count)
@@ -267,7 +267,7 @@ def pump_run(slope, gain, cycles, count=360, seed=3):
     for k in range(count):
         if k:
             state = r * state + gain * charge[k - 1]
-        charge[k] = intercept + slope * difference[k] + state + 0.3e-15 * generator.standard_normal()
+        charge[k] = intercept + slope * difference[k] + state + noise * generator.standard_normal()
     return difference, charge
 
 

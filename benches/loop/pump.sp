@@ -12,6 +12,10 @@ xcp_en cp_en vdd_logic 0 sg13g2_tiehi
 * OUTPUT HELD AT THE LOCK VOLTAGE
 vout out 0 @VTUNE@
 
+* IDLE PRESET AT THE CENTRE TAP
+xpreset vdd 0 vref s0 s1 s2 s3 s4 pst_en pst_search out out cmp ib_pst vtune_preset
+@TIES@
+
 .control
 @LOOP@
 quit

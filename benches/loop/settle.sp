@@ -1,9 +1,13 @@
 settling run, transistor core with a behavioural oscillator and dividers fitted at this corner
 @PRELUDE@
-.include @ROOT@/top/klavet_core.sp
+
+* CORE
+* The loop's core with the bandgap, the bias and the idle preset reduced to what node A, vtune
+* and the pump's bias inputs see, the rest held at its operating point at this corner.
+@CORE@
 
 xcore vdd vdd_osc 0 ref_in div_clk hold t0 t1 t2 t3 t4 t5 cp_en pst_en pst_search s0 s1 s2 s3 s4 cmp a vtune
-+ ib_vco ib_pre ib_odiv ib_mmd0 ib_mmd1 ib_mmd2 ib_mmd3 ib_mmdx ib_c2c klavet_core
++ ib_vco ib_pre ib_odiv ib_mmd0 ib_mmd1 ib_mmd2 ib_mmd3 ib_mmdx ib_c2c settle_core
 
 * BEHAVIOURAL OSCILLATOR, PRESCALER AND DIVIDER
 * The prescaler frequency against vtune is the one measured on transistors at this corner.
@@ -24,17 +28,16 @@ cvtune_load vtune 0 @LOAD@ ; oscillator's vtune input at the lock voltage, measu
 @REFERENCE@
 @TIES@
 
-* STARTING POINT
-* The operating point with node A held at the lock voltage guides the one below. Without it
-* gmin and source stepping failed at typical and the run started from the transient fallback,
-* which leaves the pump's replica midpoint unsettled.
-@NODESET@
 .ic v(a)=@VTUNE@ v(xcore.xfilter.nz)=@VTUNE@ v(vtune)=@VTUNE@
 
+* SOLVER
 * Gear, because trapezoidal steps across the pump's edges left 1.5 to 2 fC of error in each
 * cycle's charge, and that alone moved the 64-cycle estimate by tens of ppm. The deck has no
 * transistor oscillator for Gear to damp.
-.options method=gear
+* KLU, because with the default solver gmin and source stepping both failed at typical and the
+* run started from the transient fallback, which leaves the pump's replica midpoint unsettled.
+* KLU refuses a .nodeset on a node that only sources drive, so the deck has none.
+.options method=gear klu
 .tran 5p @STOP@ 0 @MAXSTEP@
 .control
 * With any XSPICE device ngspice cuts trtol to 1, which halves the step of this deck and
@@ -42,7 +45,7 @@ cvtune_load vtune 0 @LOAD@ ; oscillator's vtune input at the lock voltage, measu
 * oscillator's control, so the analog default of 7 is kept.
 set xtrtol=7
 run
-wrdata @OUT@ v(xcore.ref_clk) v(div_clk) v(a) v(xcore.xfilter.nz) v(vtune) v(r0) v(r1) v(r2) v(r3) v(r4) v(ref_source) v(div_a)
+wrdata @OUT@ v(xcore.ref_clk) v(div_clk) v(a) v(xcore.xfilter.nz) v(vtune) v(r0) v(r1) v(r2) v(r3) v(r4) v(ref_source) v(div_a) i(v.xcore.vpump)
 quit
 .endc
 .end

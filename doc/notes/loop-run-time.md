@@ -1,3 +1,44 @@
+# Loop bench run time
+
+A corner of the `loop` bench has 3300 CPU s: 400 for the block runs before the two long runs, 500 for the charge law, 1300 for the settling run and 1100 for the ten-cycle transistor run. The charge-law run starts beside the two long runs, so three simulators run at once and nothing else runs beside them.
+
+## The settling run's core
+
+The settling run keeps on transistors what the loop's nodes see and holds the rest of the static and idle blocks at their operating point. The bench builds this core from the cells and from `klavet_core` at every corner, so it follows them.
+
+| Block | In the settling run |
+|---|---|
+| reference buffer, PFD, pump, filter | on transistors |
+| bias | the two output pairs that feed the pump (`ib_cp`) and the preset (`ib_pst`), their gates `pg` and `vcp` held |
+| bandgap | removed, vref held |
+| preset | its own bias, the switch onto node A with the `en` inverter, the comparator on vtune, all on transistors; the ladder, regulator, tap mux, select inverters and buffer removed, with the mux output `tsel` and the buffer output `buf_out` held |
+| tie cells | only those of the pump's code and the preset's controls |
+
+The held voltages come from the bench's pump deck, which now holds the idle preset beside the bandgap, bias and pump at the corner. At typical the reduced core's operating point agrees with the whole core's within 1 uV on every node they share. The pump reaches node A through a 0 V probe, from which the pump's charge of every cycle is read.
+
+The settling run solves with KLU, which also gives it a converged operating point (the slow-start note).
+
+## Levers judged at typical
+
+We ran the whole settling run (360 cycles, Gear) six times on the same inputs: the cells after the pump's replica compensation moved to `out_mean`, typical, schematic, band 16, trim 35, lock voltage 0.605 V, vtune load 0.678 pF (`signoff sim` of a copy of the bench's first steps, then each deck by `ngspice -b`). The agreement step of the bench ran on each waveform with one charge-law run and one filter run. The machine's load was 6 to 10 throughout, so the CPU seconds below are inflated by up to a third. They compare fairly with each other, because the runs overlapped.
+
+| Run | Deck | `lock_error_ppm` (signed) | Static offset | `step_error_pct` (offset, response) | Iterations | CPU |
+|---|---|---|---|---|---|---|
+| base200 | whole core, default solver, `.nodeset`, 200 ps largest step | -2.67 | -2.0269 ns | 16.77% (15.56, 7.16) | 262417 | 1025 s |
+| base150 | as base200 with 150 ps | +0.65 | -2.0246 ns | 15.15% (13.26, 6.77) | 263517 | 1034 s |
+| klu200 | whole core, KLU, no `.nodeset` | +1.96 | -2.0267 ns | 16.47% (15.32, 7.27) | 262867 | 983 s |
+| red200 | reduced core, default solver, `.nodeset` | +6.04 | -2.0263 ns | 16.72% (14.92, 7.35) | 263691 | 707 s |
+| lever200 | reduced core, KLU | +3.32 | -2.0267 ns | 16.99% (15.37, 7.27) | 264340 | 687 s |
+| probe200 | reduced core, KLU, pump probe (the deck as committed) | -4.20 | -2.0272 ns | 17.09% (15.91, 7.38) | 265016 | 682 s |
+
+The two baselines differ by 3.32 ppm, 2.3 ps and 1.62 points. Against base200 every lever run moved the static offset by 0.6 ps or less and `step_error_pct` by 0.32 points or less. The lock error moved by 4.6 (klu200), 8.7 (red200), 6.0 (lever200) and 1.5 ppm (probe200). The committed deck (probe200) therefore moves all three figures by less than the baselines differ, and the levers are adopted with it. Note that lever200 and probe200 differ only by a 0 V source, and their lock errors differ by 7.5 ppm. The 64-cycle estimate of the settling run therefore scatters by more than the two baselines show, and the other runs' lock errors lie within that scatter.
+
+- The reduced core costs a third less CPU with the same number of iterations, because device evaluation is most of the run and the deck has 559 MOS devices instead of 745, 7 resistors instead of 42 and none of the 9 npn.
+- KLU saved 4% of the whole core's CPU. It is kept for the start.
+- A largest step of 150 ps cost the same as 200 ps.
+
+## First timing
+
 We timed the pieces of the loop before deciding how to run it, all at typical with one thread.
 
 | Deck | Simulated time | CPU |
@@ -9,7 +50,7 @@ We timed the pieces of the loop before deciding how to run it, all at typical wi
 The whole transistor deck costs about 10 s per ns, so the 2.4 us that the loop needs to settle from 0.5 ns would take about 7 hours a corner. The settling run cost 0.7 to 1 s per ns with a 50 ps maximum step. A first settling run of 420 cycles with a 30-minute limit on its driver was cut off before it finished, and a run of 400 cycles took 42 CPU minutes.
 
 - Cause: about 700 MOS devices in the core (the pump's slices and kit buffers, the preset's mux and amplifiers, bias) give 6 ms per Newton iteration, and every reference cycle needs 150 to 250 time points around the detector and pump edges.
-- What we did: a maximum step of 200 ps, which saved 30% of the time points in a 60 ns comparison and leaves the pump edges to the step control and the oscillator's breakpoints; 360 cycles after the loop closes, which the behavioural loop showed to be within 3 ppm; divider-count runs of 34 ns; and the settling run and the ten-cycle transistor run side by side, so a corner takes about as long as the settling run plus the measurements before it. KLU saved 5%, which is not worth a second solver.
+- What we did: a maximum step of 200 ps, which saved 30% of the time points in a 60 ns comparison and leaves the pump edges to the step control and the oscillator's breakpoints; 360 cycles after the loop closes, which the behavioural loop showed to be within 3 ppm; divider-count runs of 34 ns; and the settling run and the ten-cycle transistor run side by side, so a corner takes about as long as the settling run plus the measurements before it.
 
 The bench's CPU figures were wrong while the two runs shared the process. Each deck's time was the growth of the CPU time of all finished child processes over its own run, so the run that ended second also counted the first: the typical run printed 1506 s for the settling run and 3047 s for the transistor run, against 3224 s for the whole bench (`signoff sim signoff/klavet.toml loop --corner typical`, on a machine loaded with three loop runs and the pump's samples). Each deck's time is now that of its own ngspice process, read when it is reaped.
 

@@ -13,3 +13,24 @@ two of the loop bench's decks stopped at their first time point.
   oscillator too). Its operating point without the initial condition converged. The bench
   now first finds the operating point with node A held at the lock voltage and passes every
   node voltage to the run as `.nodeset`, and the run then starts (typical, 40 ps checked).
+
+## The settling run started from the transient fallback
+
+The typical settling run of the CI run of 7e9e2d8 found no operating point: dynamic gmin, true
+gmin and source stepping all failed, and ngspice started the transient from its own short run
+("Transient op finished successfully"). That fallback leaves slow bias loops such as the pump's
+replica midpoint unsettled, and the first cycles of the run feed the agreement row. The same
+deck at typical on the present cells does the same (`signoff sim signoff/klavet.toml loop
+--corner typical`, schematic).
+
+- With node A held at the lock voltage the operating point of the same deck converges by
+  dynamic gmin stepping in 4.8 CPU s, and with its node voltages as `.nodeset` the run's own
+  operating point converges at once.
+- With KLU and no `.nodeset` it converges by dynamic gmin stepping, with the whole core and
+  with the core that the settling run now uses.
+- KLU and `.nodeset` do not go together. KLU stops the run ("KLU mode cannot create a new
+  element") for a node that only sources drive, such as the dac bridges' ratio outputs, the
+  reset source, `vdd_osc` and the held vref.
+
+The settling run now uses KLU with no `.nodeset`, and the bench fails every run whose log
+shows the fallback, at every corner and in every deck.
