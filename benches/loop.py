@@ -410,14 +410,15 @@ def pump_table(log, codes):
 # STEP 3: SETTLING RUN
 
 # The settling run keeps on transistors only what the loop's nodes see. The bias keeps the two
-# output pairs that feed the pump and the preset, the preset its switch onto node A and its
-# comparator on vtune, each with its other nodes held at the operating point; the bandgap goes.
+# output pairs that feed the pump and the preset, the preset its switch onto node A, its search
+# offset and its comparator on vtune, each with the nodes that the removed parts drove held at
+# the operating point; the bandgap goes.
 BIAS_KEPT = ("xm_ib_cp", "xmc_ib_cp", "xm_ib_pst", "xmc_ib_pst")
 BIAS_HELD = ("pg", "vcp")
-PRESET_DROPPED = ("xreg_", "xlad_", "xinv_s", "xm1_", "xm2_", "xm3_", "xm4_", "xm5_", "xbuf_",
-                  "cw_tsel", "cw_buf")
+PRESET_DROPPED = (r"xreg_", r"xlad_", r"xinv_s\d", r"xm\d_", r"xbuf_", r"cw_tsel\b", r"cw_buf\b")
 PRESET_KEPT = ("xsw_n", "xsw_p", "xcmp_ota", "xcmp_inv")
-PRESET_HELD = ("tsel", "buf_out")
+PRESET_HELD = ("buf_out",)
+PRESET_HELD_IF_USED = ("tsel",)
 
 
 def cell_lines(netlist, name):
@@ -432,15 +433,31 @@ def cell_lines(netlist, name):
     return ports, lines
 
 
-def held_cell(netlist, name, reduced, keep, held):
+def element_nodes(line):
+    """Nodes of one element line: every token of a subcircuit call but its model and
+    parameters, or the two terminals of anything else."""
+    tokens = line.split(";")[0].split()
+    if tokens[0].lower().startswith("x"):
+        return [token for token in tokens[1:] if "=" not in token][:-1]
+    return tokens[1:3]
+
+
+def held_cell(netlist, name, reduced, keep, held, held_if_used=()):
     """Subcircuit `reduced`: the elements of `name` that `keep` accepts, and sources holding
-    each node of `held` (name to voltage) at its operating point."""
+    the nodes of `held` (name to voltage) at their operating point. Every node of `held` must
+    be used by the kept elements, and a node of `held_if_used` is held only where it is."""
     ports, lines = cell_lines(netlist, name)
     if "vss" not in ports:
         raise BenchError(f"cell {name} has no vss port")
     kept = [line for line in lines if keep(line.split()[0].lower())]
+    used = {node for line in kept for node in element_nodes(line)}
+    missing = [node for node in held if node not in used]
+    if missing:
+        raise BenchError(f"cell {name}: no kept element uses {missing}")
+    nodes = list(held) + [node for node in held_if_used if node in used]
     text = [f".subckt {reduced} {' '.join(ports)}"] + kept
-    text += [f"vhold_{node} {node} vss {voltage:.6f}" for node, voltage in held.items()]
+    text += [f"vhold_{node} {node} vss {held[node] if node in held else held_if_used[node]:.6f}"
+             for node in nodes]
     return "\n".join(text + [f".ends {reduced}"]), kept
 
 
@@ -457,14 +474,15 @@ def settle_core(netlist, core, values):
     dropped = set()
 
     def keep_preset(name):
-        for prefix in PRESET_DROPPED:
-            if name.startswith(prefix):
-                dropped.add(prefix)
+        for pattern in PRESET_DROPPED:
+            if re.match(pattern, name):
+                dropped.add(pattern)
                 return False
         return True
 
     preset, kept = held_cell(netlist, "vtune_preset", "vtune_preset_held", keep_preset,
-                             {node: values[node] for node in PRESET_HELD})
+                             {node: values[node] for node in PRESET_HELD},
+                             {node: values[node] for node in PRESET_HELD_IF_USED})
     names = {line.split()[0].lower() for line in kept}
     if dropped != set(PRESET_DROPPED) or not names.issuperset(PRESET_KEPT):
         raise BenchError("the preset cell no longer has the parts that the settling run drops or keeps")

@@ -106,6 +106,7 @@ xreg_pass tap16 reg_g vdd vdd sg13_lv_pmos w=4u l=0.5u
 xlad_00 tap0 tap1 vss rppd w=1u l=14u b=0
 xinv_s0 s0b s0 vdd vss sg13g2_inv_1
 xinv_en enb en vdd vss sg13g2_inv_1
+xinv_search searchb search vdd vss sg13g2_inv_1
 xm1_0n m1_0 s0b tap0 vss sg13_lv_nmos w=0.5u l=0.13u
 xm2_0n m2_0 s1b m1_0 vss sg13_lv_nmos w=0.5u l=0.13u
 xm3_0n m3_0 s2b m2_0 vss sg13_lv_nmos w=0.5u l=0.13u
@@ -117,7 +118,9 @@ cw_buf buf_out vss 20f
 xsw_n a en buf_out vss sg13_lv_nmos w=4u l=0.13u
 xsw_p a enb buf_out vdd sg13_lv_pmos w=4u l=0.13u
 cw_a a vss 20f
-xcmp_ota vdd vss vtune tsel cmp_o2 vbn vbp ib vbpc vtune_preset_ota
+xsh_off sh_g searchb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsh_r buf_out tsh vss rppd w=1u l=7.45u b=0
+xcmp_ota vdd vss vtune tsh cmp_o2 vbn vbp ib vbpc vtune_preset_ota
 xcmp_inv cmp cmp_o3 vdd vss sg13g2_inv_1
 .ends vtune_preset
 """
@@ -144,9 +147,12 @@ def test_settle_core_keeps_what_the_loop_nodes_see():
     assert "vhold_pg pg vss 0.800000" in bias
     preset = text.split(".subckt vtune_preset_held")[1].split(".ends")[0]
     names = [line.split()[0] for line in preset.splitlines()[1:]]
-    assert names == ["xbias_in", "xinv_en", "xsw_n", "xsw_p", "cw_a", "xcmp_ota", "xcmp_inv",
-                     "vhold_tsel", "vhold_buf_out"]
+    assert names == ["xbias_in", "xinv_en", "xinv_search", "xsw_n", "xsw_p", "cw_a", "xsh_off", "xsh_r",
+                     "xcmp_ota", "xcmp_inv", "vhold_buf_out"]
     assert "vhold_buf_out buf_out vss 0.599200" in preset
+    # a comparator that reads the mux output directly gets it held as well
+    older = bench.settle_core(CELLS.replace("vtune tsh cmp_o2", "vtune tsel cmp_o2"), CORE, HELD)
+    assert "vhold_tsel tsel vss 0.599000" in older
     core = text.split(".subckt settle_core")[1]
     assert "xbandgap" not in core and "vhold_vref vref vss 0.600000" in core
     assert "xbias vdd vss vref ib_cp ib_pst bias_held" in core
@@ -160,6 +166,7 @@ def test_settle_core_keeps_what_the_loop_nodes_see():
     lambda cells, core: (cells.replace("xsw_n", "xswitch_n"), core),
     lambda cells, core: (cells.replace("xmc_ib_pst", "xmc_pst"), core),
     lambda cells, core: (cells.replace("xlad_00", "xladder"), core),
+    lambda cells, core: (cells.replace(" buf_out", " sw_in"), core),
     lambda cells, core: (cells, core.replace("xbandgap vdd_osc vss vref bandgap\n", "")),
     lambda cells, core: (cells.replace(".subckt vtune_preset ", ".subckt preset "), core),
 ])
