@@ -2,7 +2,7 @@ loop filter impedance at node A
 
 xdut a vtune 0 loop_filter
 iin 0 a dc 0 ac 1
-cload vtune 0 0.3p                              ; varactor gates, estimate from the oscillator bench
+cload vtune 0 0.71p                             ; oscillator's vtune input at lock, 0.68 to 0.73 pF over corners
 
 .control
 ac dec 50 1e3 1e9

@@ -18,7 +18,7 @@ xc2 a vss cap_cmim w=31.6u l=31.6u              ; C2 1.5 pF, pole near 5.7 MHz
 
 * THIRD POLE
 xr3 a vtune vss rppd w=1u l=23.08u b=0          ; R3 6 kOhm
-xc3 vtune vss cap_cmim w=18.25u l=18.25u        ; C3 0.5 pF, pole near 54 MHz with the varactor load
+xc3 vtune vss cap_cmim w=18.25u l=18.25u        ; C3 0.5 pF, R3 corner near 22 MHz with 0.71 pF of varactor load
 
 * WIRE ESTIMATE
 cw_a a vss 20f                                  ; node A routing to pump, preset and filter

@@ -14,7 +14,7 @@ class LoopFilter:
     c2: float = 1.5e-12
     r3: float = 6e3
     c3: float = 0.5e-12
-    load: float = 0.3e-12          # oscillator's vtune input
+    load: float = 0.71e-12         # oscillator's vtune input at lock, 0.68 to 0.73 pF over corners
 
     def transimpedance(self, frequency):
         """vtune per unit of pump current into node A."""
@@ -79,8 +79,9 @@ PRESCALE = 2
 CHARGE_SLOPE = 0.992
 
 
-# Default K of the logic's CAL register, which trim_constant() gives for ratio 12 and the nominal filter
-LOGIC_TRIM_CONSTANT = 19792
+# Default K of the logic's CAL register, which trim_constant() gives for ratio 12 and the nominal
+# filter with the vtune load measured at lock
+LOGIC_TRIM_CONSTANT = 20294
 
 # BAND SEARCH
 # The divider is held at ratio 12 and counted over SEARCH_WINDOW reference cycles for each
