@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from klavet import blocks, loop, measure, model, modulator  # noqa: E402
+from klavet import blocks, loop, measure, model, modulator, tuning_path  # noqa: E402
 
 DECKS = ROOT / "benches" / "loop"
 KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_8")
@@ -92,7 +92,7 @@ FALLBACK = re.compile(r"transient op (started|finished)", re.I)
 
 
 # Runs before the two long runs, and the filter run after the charge law
-BLOCK_RUNS = ("band", "taps", "load", "pump", "filter")
+BLOCK_RUNS = ("band", "taps", "load", "tuning_path", "pump", "filter")
 
 
 class BenchError(RuntimeError):
@@ -340,6 +340,35 @@ def lock_voltage(frequency, frequencies, voltages):
     return float(np.interp(frequency, frequencies, voltages))
 
 
+def oscillator_tuning_path(corner, kit, band, vtune):
+    """The oscillator's tuning transfer at the lock voltage as one pole and one zero."""
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
+                  OSCILLATOR=OSCILLATOR_INSTANCE, TIES=ties(bits("k", band, 5) | {"osc_en": 1}),
+                  VTUNE=f"{vtune:.4f}")
+    _, cpu = run_model_deck(corner, "tuning_path", "tuning_path.sp", fields)
+    corner.cpu_seconds["tuning_path"] = cpu
+    return tuning_path.effective(corner.folder / "tuning_path.txt")
+
+
+OSCILLATOR_INSTANCE = "xoscillator vdd vdd_osc 0 vtune osc_en k0 k1 k2 k3 k4 ib_vco tp tn oscillator"
+
+# The behavioural oscillator's gate network is a low-pass of this resistance at the pole
+GATE_RESISTANCE = 1e3
+
+
+def gate_fields(path):
+    """Settling deck fields that put the tuning path's pole and zero in front of its oscillator.
+
+    The control is m vtune + (1 - m) x, where x follows vtune through one pole and m is the pole
+    over the zero, which gives (1 + s / wz) / (1 + s / wp).
+    """
+    pole, zero = path["pole_hz"], path["zero_hz"]
+    if not (np.isfinite(pole) and np.isfinite(zero) and pole > 0 and zero > 0):
+        raise BenchError(f"tuning path pole {pole} Hz and zero {zero} Hz")
+    capacitance = 1 / (2 * np.pi * pole * GATE_RESISTANCE)
+    return {"GATE_R": f"{GATE_RESISTANCE:.6g}", "GATE_C": f"{capacitance:.6e}", "GATE_MIX": f"{pole / zero:.9f}"}
+
+
 # STEP 2: PUMP CURRENT PER CODE
 
 def pump_currents(corner, kit, vtune, codes):
@@ -563,13 +592,14 @@ def closing_stop(earliest, phase_error, cycles):
     return earliest + 2 * LONGEST_DIVIDER_PERIOD - phase_error + (cycles + 0.6) * REF_PERIOD
 
 
-def run_settle(corner, kit, trim, vtune, table, load, offset, held):
+def run_settle(corner, kit, trim, vtune, table, load, offset, held, path):
     phase_error = offset + INITIAL_PHASE_ERROR
     vvp = compile_logic(corner, "settle_logic", "settle", logic_parameters(SETTLE_CLOSING))
     core = settle_core(corner.netlist.read_text(), (ROOT / "top" / "klavet_core.sp").read_text(), held)
     fields = dict(PRELUDE=prelude(corner, kit), CORE=core, CNTL=table[0], FREQ=table[1], VVP=vvp.name,
                   REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
                   TIES=ties(bits("t", trim, 6) | {"pst_en": 0, "pst_search": 0}), VTUNE=vtune,
+                  **gate_fields(path),
                   STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
@@ -1011,11 +1041,13 @@ def main():
     f_start = PRESCALE * start_ratio * REF_FREQUENCY
     vtune = lock_voltage(f_start, frequencies, voltages)
     load = vtune_load(corner, kit, band, vtune)
+    path = oscillator_tuning_path(corner, kit, band, vtune)
     (up, down, bleed), held = pump_currents(corner, kit, vtune, sorted({1, trim}))
     offset = -bleed[trim] / down[trim] * REF_PERIOD
     filter_at_corner = loop.LoopFilter(load=load)
     current = down[trim] * loop.CHARGE_SLOPE
     figures.update(vtune_lock_v=vtune, vtune_load_pf=load * 1e12,
+                   gate_pole_mhz=path["pole_hz"] / 1e6, gate_zero_mhz=path["zero_hz"] / 1e6,
                    pump_up_ua=up[trim] * 1e6, pump_down_ua=down[trim] * 1e6,
                    bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
                    static_offset_estimate_ns=offset * 1e9,
@@ -1026,7 +1058,7 @@ def main():
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held)
+        settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held, path)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
         pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
                                       up[trim], down[trim], bleed[trim])

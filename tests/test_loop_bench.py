@@ -526,6 +526,25 @@ def test_step_parameters_keep_the_settling_run_straight_segments():
     assert model.step_text(parameters, 16, 35, 0.6).count("\nband ") == 1
 
 
+@pytest.mark.parametrize("pole, zero", [(35e6, 70e6), (35e6, 20e6)])
+def test_gate_network_has_the_measured_pole_and_zero(pole, zero):
+    fields = bench.gate_fields({"pole_hz": pole, "zero_hz": zero})
+    resistance, capacitance, mix = (float(fields[key]) for key in ("GATE_R", "GATE_C", "GATE_MIX"))
+    for frequency in (1e5, 1.5e6, 20e6, 35e6, 200e6):
+        s = 2j * np.pi * frequency
+        network = mix + (1 - mix) / (1 + s * resistance * capacitance)
+        assert network == pytest.approx((1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole)), rel=1e-6)
+    swapped = bench.gate_fields({"pole_hz": zero, "zero_hz": pole})
+    assert float(swapped["GATE_MIX"]) == pytest.approx(1 / mix)
+
+
+@pytest.mark.parametrize("path", [{"pole_hz": 0.0, "zero_hz": 70e6}, {"pole_hz": 35e6, "zero_hz": -1.0},
+                                  {"pole_hz": float("nan"), "zero_hz": 70e6}])
+def test_gate_network_refuses_a_bad_path(path):
+    with pytest.raises(bench.BenchError):
+        bench.gate_fields(path)
+
+
 def test_filter_state_averages_the_ripple():
     time = np.arange(0, 20e-9, 1e-12)
     ripple = 0.02 * np.sin(2 * np.pi * 3.6e9 * time)

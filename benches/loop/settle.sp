@@ -18,7 +18,13 @@ xcore vdd vdd_osc 0 ref_in div_clk hold t0 t1 t2 t3 t4 t5 cp_en pst_en pst_searc
 .model to_digital adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
 vrst rst 0 pwl(0 1.2 100p 1.2 110p 0 500p 0 510p 1.2)
 arst [rst] [rst_d] to_digital
-aosc vtune pre_clk pre_osc
+* The frequency follows vtune through the varactor gates' pole and zero, measured at this
+* corner. The network is ideal, because it is part of the behavioural oscillator.
+egate_in gate_in 0 vtune 0 1
+rgate gate_in gate_lag @GATE_R@
+cgate gate_lag 0 @GATE_C@
+bgate gate_control 0 v = @GATE_MIX@ * v(vtune) + (1 - @GATE_MIX@) * v(gate_lag)
+aosc gate_control pre_clk pre_osc
 * d_cosim maps the first node of a vector to its highest bit
 acosim [rst_d pre_clk] [div_d r4_d r3_d r2_d r1_d r0_d start_d enable_d] modulator
 aout [div_d r4_d r3_d r2_d r1_d r0_d] [div_a r4 r3 r2 r1 r0] to_analog

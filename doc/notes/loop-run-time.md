@@ -84,4 +84,6 @@ The two trajectories differ by up to 21 ps. The 64-cycle windows that end in the
 
 ## Ten-cycle transistor run
 
-The CI run accepted 27226 points over 105 ns, 80% of them at the 4 ps maximum step. The first compared reference edge came at 26.1 ns and the run stopped at 104.5 ns, one reference cycle more than ten, because the stop allows two divider periods of 10 ns before closing. A 5.5 ps step (50 a period) would save about a quarter of the points, but the trapezoidal rule then shifts the tank frequency by about 0.13% instead of 0.07%, away from the curve that the oscillator deck measured at 4 ps. We left this deck unchanged as well.
+The CI run of 141beb6 accepted 27226 points over 105 ns, 80% of them at the 4 ps largest step. The first compared reference edge came at 26.1 ns and the run stopped at 104.5 ns, one reference cycle more than ten, because the stop allows two divider periods of 10 ns before closing.
+
+The run now takes 5.5 ps as its largest step, 50 steps an oscillator cycle. The trapezoidal rule then shifts the tank frequency by about 0.13% instead of 0.07% of the curve that the oscillator deck measures at 4 ps, so the run starts about 2 MHz away from the frequency of its lock voltage, which the loop corrects within its first cycles. At typical (`signoff sim signoff/klavet.toml loop --corner typical`, schematic, load 6 to 8) the run took 949 CPU s with 0 count errors in 11 periods, 0 wrong corrections of 12 and 15.60 mW, against 0, 0 of 12 and 15.6 mW at 4 ps in the CI run of 141beb6.
