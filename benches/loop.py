@@ -392,7 +392,8 @@ def pump_currents(corner, kit, vtune, codes):
                            "op", f"let {side}_{code} = i(vout)", f"print {side}_{code}"]
     for name, node in HELD_PRINTS.items():
         loop_lines += [f"let hold_{name} = v({node})", f"print hold_{name}"]
-    fields = dict(PRELUDE=prelude(corner, kit), DRIVERS="\n".join(drivers), VTUNE=vtune,
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp", "ib_pst")),
+                  DRIVERS="\n".join(drivers), VTUNE=vtune,
                   TIES=ties(bits("s", TAP_CENTRE, 5) | {"pst_en": 0, "pst_search": 0}), LOOP="\n".join(loop_lines))
     log, cpu = run_deck(corner, "pump", "pump.sp", fields)
     corner.cpu_seconds["pump"] = cpu

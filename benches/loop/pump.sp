@@ -1,8 +1,7 @@
 pump current per DAC code at the lock voltage
 @PRELUDE@
 
-xbandgap vdd_osc 0 vref bandgap
-xbias vdd 0 vref ib_vco ib_pre ib_odiv ib_mmd0 ib_mmd1 ib_mmd2 ib_mmd3 ib_mmdx ib_c2c ib_cp ib_pst bias
+@BIAS@
 xpump vdd 0 up upb dn dnb t0 t1 t2 t3 t4 t5 cp_en ib_cp out charge_pump
 
 * CONTROL THROUGH KIT BUFFERS
