@@ -225,6 +225,9 @@ def run_text(corner, name, text, template):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    # every deck's CPU time is kept as it ends, so a bench that stops later still records it
+    with open(corner.folder / "cpu.log", "a") as record:
+        record.write(f"{name} {cpu:.2f}\n")
     log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
     out_path.unlink()
     err_path.unlink()
