@@ -845,10 +845,12 @@ def slow_state_figures(corner, time, wave, load, estimate, down):
     fit = measure.pump_slow_state(difference, charges)
     np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges]),
                delimiter=",", header="edge_difference_s,charge_c", comments="")
+    # a state that the run cannot resolve leaves its row undecided, which fails
+    size = float("nan") if fit["at_longest"] else abs(fit["slow_state_pct"])
     return {
         "pump_fast_slope_fraction": fit["fast_slope_a"] / down,
         "pump_slow_state_signed_pct": fit["slow_state_pct"],
-        "pump_slow_state_pct": abs(fit["slow_state_pct"]),
+        "pump_slow_state_pct": size,
         "pump_slow_state_cycles": fit["time_constant_cycles"],
         "pump_charge_residual_fc": fit["residual_rms_c"] * 1e15,
     }

@@ -161,9 +161,11 @@ def pump_slow_state(differences, charges, longest=None, points=200):
     fast slope and x a state that follows the measured charge history with the time constant
     -1 / ln(r) cycles. For every r on a logarithmic grid from 1 cycle to `longest` (a third of
     the run when not given, since a longer state cannot be told from the run's own settling),
-    c, s and h are solved by least squares, and the r with the least residual is kept. A state that takes a fraction G = h / (1 - r) of the charge at DC raises
-    the slope seen by a slow change of d from s to s / (1 - G); the result gives that rise,
-    G / (1 - G), in percent of s.
+    c, s and h are solved by least squares, and the r with the least residual is kept. A state
+    that takes a fraction G = h / (1 - r) of the charge at DC raises the slope seen by a slow
+    change of d from s to s / (1 - G); the result gives that rise, G / (1 - G), in percent of s.
+    A best time constant at `longest` is flagged, because the run then cannot tell the state
+    from a drift, and its size follows the limit.
     """
     difference = np.asarray(differences, dtype=float)
     charge = np.asarray(charges, dtype=float)
@@ -180,7 +182,8 @@ def pump_slow_state(differences, charges, longest=None, points=200):
         raise MeasurementError("the longest time constant must exceed one cycle")
 
     best = None
-    for cycles in np.geomspace(1.0, longest, points):
+    grid = np.geomspace(1.0, longest, points)
+    for cycles in grid:
         r = np.exp(-1 / cycles)
         history = np.zeros_like(charge)
         for n in range(1, len(charge)):
@@ -201,6 +204,7 @@ def pump_slow_state(differences, charges, longest=None, points=200):
         "intercept_c": float(intercept),
         "state_gain": float(gain),
         "time_constant_cycles": float(cycles),
+        "at_longest": bool(cycles == grid[-1]),
         "slow_state_pct": float(100 * share / (1 - share)),
         "residual_rms_c": float(np.sqrt(residual / len(charge))),
     }

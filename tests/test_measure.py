@@ -290,6 +290,12 @@ def test_slow_state_of_a_pump_without_memory_is_small():
     assert doubled["slow_state_pct"] == pytest.approx(fit["slow_state_pct"], abs=1e-6)
 
 
+def test_slow_state_longer_than_the_run_can_tell_is_flagged():
+    difference, charge = pump_run(90e-6, 0.0005, 400.0)
+    assert measure.pump_slow_state(difference, charge)["at_longest"]
+    assert not measure.pump_slow_state(*pump_run(90e-6, 0.004, 40.0))["at_longest"]
+
+
 def test_slow_state_refuses_a_charge_of_the_wrong_sign_or_garbled_input():
     difference, charge = pump_run(90e-6, 0.004, 40.0)
     with pytest.raises(measure.MeasurementError):
