@@ -1050,16 +1050,11 @@ def main():
     path = oscillator_tuning_path(corner, kit, band, vtune)
     (up, down, bleed), held = pump_currents(corner, kit, vtune, sorted({1, trim}))
     offset = -bleed[trim] / down[trim] * REF_PERIOD
-    filter_at_corner = loop.LoopFilter(load=load)
-    current = down[trim] * loop.CHARGE_SLOPE
     figures.update(vtune_lock_v=vtune, vtune_load_pf=load * 1e12,
                    gate_pole_mhz=path["pole_hz"] / 1e6, gate_zero_mhz=path["zero_hz"] / 1e6,
                    pump_up_ua=up[trim] * 1e6, pump_down_ua=down[trim] * 1e6,
                    bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
-                   static_offset_estimate_ns=offset * 1e9,
-                   crossover_mhz=loop.crossover(current, kvco, PRESCALE * start_ratio, filter_at_corner) / 1e6,
-                   phase_margin_deg=loop.phase_margin(current, kvco, PRESCALE * start_ratio, filter_at_corner,
-                                                      delay=REF_PERIOD / 2))
+                   static_offset_estimate_ns=offset * 1e9)
 
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
@@ -1070,6 +1065,13 @@ def main():
                                       up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
         law, parts = pump_and_filter.result()
+    # crossover and margin of the trim with the corner's filter parts, load and charge slope
+    filter_at_corner = loop.LoopFilter(r1=parts["r1_ohm"], c1=parts["c1_f"], c2=parts["c2_f"],
+                                       r3=parts["r3_ohm"], c3=parts["c3_f"], load=load)
+    current = down[trim] * law["slope_fraction"]
+    figures.update(crossover_mhz=loop.crossover(current, kvco, PRESCALE * start_ratio, filter_at_corner) / 1e6,
+                   phase_margin_deg=loop.phase_margin(current, kvco, PRESCALE * start_ratio, filter_at_corner,
+                                                      delay=REF_PERIOD / 2))
     figures.update(settle_figures(corner, *settle_run, load, offset))
     figures["settle_vtune_low_v"], figures["settle_vtune_high_v"] = tuning_span(settle_run[1]["vtune"], voltages)
     figures["lock_error_ppm"] = abs(figures["lock_error_signed_ppm"])
