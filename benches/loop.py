@@ -860,9 +860,6 @@ def slow_state_figures(corner, time, wave, load, estimate, down):
 
 MODEL_DECKS = ROOT / "benches" / "model"
 
-# Charge law at the trim code, from the model bench's deck
-CHARGE_FIRST_EDGE, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_STEP
-
 # Output delay of the model's divider. A constant delay only moves the model's release, so it
 # need not match the settling run's path.
 MODEL_DIVIDER_DELAY = 0.5e-9
@@ -887,40 +884,39 @@ def filter_parts(corner, kit):
     return blocks.printed_filter_parts(log)
 
 
-def charge_schedule(vdd, down, bleed):
-    return blocks.charge_schedule(vdd, down, bleed, REF_PERIOD)
+def model_runner(corner, part):
+    """A runner of the model bench's decks for klavet.blocks, its CPU time counted under `part`."""
+    def run(name, template, fields):
+        _, cpu = run_model_deck(corner, name, template, fields)
+        corner.cpu_seconds[part] = corner.cpu_seconds.get(part, 0) + cpu
+    return run
 
 
-def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed):
-    """Slope fraction, switching charge and reset overlap of the pump at the trim code."""
-    divider, fixture, measured, stop = charge_schedule(corner.vdd, down, bleed)
-    pwl = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)  # noqa: E731
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), VDD=corner.vdd,
-                  FIRST_EDGE=f"{CHARGE_FIRST_EDGE:.4e}", HIGH=f"{REF_PERIOD / 2 - 100e-12:.6e}",
-                  PERIOD=f"{REF_PERIOD:.6e}", DIVIDER=pwl(divider), FIXTURE=pwl(fixture),
-                  LOAD=f"{load:.6e}", NODE_A=f"{vtune:.4f}",
-                  TIES=ties(bits("t", trim, 6) | {"cp_en": 1}), STEP=CHARGE_STEP, STOP=f"{stop:.6e}")
-    _, cpu = run_model_deck(corner, "charge", "charge.sp", fields)
-    corner.cpu_seconds["charge"] = cpu
-    time, wave = measure.read_wrdata(corner.folder / "charge.txt", ["current", "up", "dn"])
-    return charge_law_from(time, wave, measured, corner.vdd / 2, up, down, bleed, stop)
+def pump_memory(corner, kit, trim, vtune):
+    """Conductance and time constant of the pump's memory at the trim code and lock voltage."""
+    levels = bits("t", trim, 6) | {"cp_en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), TIES=ties(levels))
+    return blocks.pump_memory_run(model_runner(corner, "memory"), corner.folder, fields, vtune)
 
 
-def charge_law_from(time, wave, measured, level, up, down, bleed, stop):
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"charge: the run ends at {time[-1] * 1e9:.2f} ns")
-    leads, charges, resets = blocks.lead_charges(time, wave, measured, level)
-    reset = float(np.mean(resets))
-    law = blocks.charge_law(leads, charges, up, down, bleed, reset, REF_PERIOD)
-    return dict(law, reset_overlap_s=reset)
+def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory):
+    """The pump's charge law at the lock lead, at the trim code and lock voltage, with the
+    memory's own current taken off the pulses."""
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
+                  TIES=ties(bits("t", trim, 6) | {"cp_en": 1}))
+    held = (memory["memory_conductance_s"], memory["memory_time_s"])
+    leads, charges, resets = blocks.lock_charge_run(model_runner(corner, "charge"), corner.folder, fields,
+                                                    corner.vdd, REF_PERIOD, trim, vtune, load, memory=held)
+    return blocks.lock_charge_law(leads, charges, resets, up, down, bleed, REF_PERIOD)
 
 
 def model_blocks(corner, kit, trim, vtune, load, up, down, bleed):
-    law = pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed)
-    return law, filter_parts(corner, kit)
+    memory = pump_memory(corner, kit, trim, vtune)
+    law = pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory)
+    return law, memory, filter_parts(corner, kit)
 
 
-def step_parameters(band, trim, voltages, frequencies, currents, law, parts, load):
+def step_parameters(band, trim, voltages, frequencies, currents, law, memory, parts, load, path):
     """One-band parameter set of the loop model, all from this bench's runs at the corner."""
     voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
     middle = len(voltages) // 2
@@ -930,10 +926,13 @@ def step_parameters(band, trim, voltages, frequencies, currents, law, parts, loa
         "reference_hz": REF_FREQUENCY,
         "prescale": PRESCALE,
         "vco": {"band": band, "tune_v": list(map(float, knots)),
-                "freq_hz": list(map(float, np.interp(knots, voltages, frequencies)))},
+                "freq_hz": list(map(float, np.interp(knots, voltages, frequencies))),
+                "gate_pole_hz": path["pole_hz"], "gate_zero_hz": path["zero_hz"]},
         "pump": {"code": trim, "up_a": up, "down_a": down, "bleed_a": bleed,
                  "slope_fraction": law["slope_fraction"], "switching_charge_c": law["switching_charge_c"],
-                 "reset_overlap_s": law["reset_overlap_s"]},
+                 "reset_overlap_s": law["reset_overlap_s"],
+                 "memory_conductance_s": memory["memory_conductance_s"],
+                 "memory_time_s": memory["memory_time_s"]},
         "filter": dict({key: float(value) for key, value in parts.items()}, load_f=load),
         "divider": {"latency_edges": MMD_LATENCY, "delay_s": MODEL_DIVIDER_DELAY},
     }
@@ -1064,7 +1063,7 @@ def main():
         pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
                                       up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
-        law, parts = pump_and_filter.result()
+        law, memory, parts = pump_and_filter.result()
     # crossover and margin of the trim with the corner's filter parts, load and charge slope
     filter_at_corner = loop.LoopFilter(r1=parts["r1_ohm"], c1=parts["c1_f"], c2=parts["c2_f"],
                                        r3=parts["r3_ohm"], c3=parts["c3_f"], load=load)
@@ -1080,9 +1079,11 @@ def main():
 
     # the settling run's phase step repeated in the model
     parameters = step_parameters(band, trim, voltages, frequencies, (up[trim], down[trim], bleed[trim]),
-                                 law, parts, load)
+                                 law, memory, parts, load, path)
     figures.update(slope_fraction=law["slope_fraction"], switching_charge_fc=law["switching_charge_c"] * 1e15,
-                   reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"])
+                   reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"],
+                   zero_charge_lead_ns=law["zero_charge_lead_s"] * 1e9,
+                   pump_memory_us=memory["memory_conductance_s"] * 1e6, pump_memory_ns=memory["memory_time_s"] * 1e9)
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
     figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim]))
 

@@ -448,72 +448,53 @@ def test_nodeset_lines_from_a_printed_operating_point():
 
 # MODEL AGREEMENT
 
-def test_charge_schedule_holds_each_lead_and_measures_its_second_cycle():
-    down, bleed = 100e-6, 25e-6
-    divider, fixture, measured, stop = bench.charge_schedule(1.2, down, bleed)
-    assert [lead for *_, lead in measured] == list(blocks.CHARGE_LEADS)
-    cycles = blocks.CHARGE_SETTLE_CYCLES + blocks.CHARGE_CYCLES_PER_LEAD * len(blocks.CHARGE_LEADS)
-    assert len(divider) == 1 + 4 * cycles
-    opening, closing, reference, lead = measured[0]
-    assert reference == pytest.approx(blocks.CHARGE_FIRST_EDGE + (blocks.CHARGE_SETTLE_CYCLES + 1) * PERIOD)
-    assert closing - opening == pytest.approx(PERIOD)
-    # the fixture takes out the mean current of an ideal pump at each lead
-    assert fixture[-1][1] == pytest.approx(down * blocks.CHARGE_LEADS[-1] / PERIOD - bleed)
-    assert stop > measured[-1][1]
+def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, cpu_seconds={}, header=tmp_path / "header.spice",
+                                   netlist=tmp_path / "cells.spice")
+    asked = {}
 
+    def memory_run(run, folder, fields, node_a_v):
+        asked["memory"] = (fields["TIES"], node_a_v)
+        return {"memory_conductance_s": -3e-6, "memory_time_s": 70e-9}
 
-def charge_waves(slope_fraction, switching, up, down, bleed, reset=0.3e-9, cut=None):
-    """Pump current, up and dn of the charge run for a pump with a known affine law."""
-    divider, _, measured, stop = bench.charge_schedule(1.2, down, bleed)
-    time = np.arange(0, stop + 1e-10, 2e-12)
-    current = np.full_like(time, bleed)
-    up_wave, dn_wave = np.zeros_like(time), np.zeros_like(time)
-    leads = [blocks.CHARGE_SETTLE_LEAD] * blocks.CHARGE_SETTLE_CYCLES
-    for lead in blocks.CHARGE_LEADS:
-        leads += [lead] * blocks.CHARGE_CYCLES_PER_LEAD
-    for cycle, lead in enumerate(leads):
-        reference = blocks.CHARGE_FIRST_EDGE + cycle * PERIOD
-        down_on = (time >= reference - lead) & (time < reference + reset)
-        up_on = (time >= reference) & (time < reference + reset)
-        dn_wave[down_on], up_wave[up_on] = 1.2, 1.2
-        current[down_on & ~up_on] -= slope_fraction * down
-        current[up_on] += up - down
-        kick = (time >= reference + reset) & (time < reference + reset + 100e-12)
-        current[kick] += switching / 100e-12
-    if cut is not None:
-        keep = time < cut
-        time, current, up_wave, dn_wave = time[keep], current[keep], up_wave[keep], dn_wave[keep]
-    return time, {"current": current, "up": up_wave, "dn": dn_wave}, measured, stop
+    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0)):
+        asked["charge"] = (fields["TIES"], code, node_a_v, load_f, memory)
+        return "leads", "charges", "resets"
 
+    def charge_law(leads, charges, resets, up, down, bleed, period):
+        asked["law"] = (leads, up, down, bleed)
+        return {"slope_fraction": 0.92}
 
-@pytest.mark.parametrize("slope_fraction, switching", [(0.9, 20e-15), (1.05, -10e-15)])
-def test_charge_law_recovers_a_known_pump(slope_fraction, switching):
-    up, down, bleed = 101e-6, 99e-6, 25e-6
-    time, wave, measured, stop = charge_waves(slope_fraction, switching, up, down, bleed)
-    law = bench.charge_law_from(time, wave, measured, 0.6, up, down, bleed, stop)
-    assert law["slope_fraction"] == pytest.approx(slope_fraction, rel=0.01)
-    assert law["switching_charge_c"] == pytest.approx(switching, abs=1e-15)
-    assert law["reset_overlap_s"] == pytest.approx(0.3e-9, abs=5e-12)
-
-
-def test_charge_law_refuses_a_short_run():
-    up, down, bleed = 101e-6, 99e-6, 25e-6
-    divider, _, measured, stop = bench.charge_schedule(1.2, down, bleed)
-    time, wave, measured, stop = charge_waves(1.0, 0.0, up, down, bleed, cut=stop / 2)
-    with pytest.raises(bench.BenchError):
-        bench.charge_law_from(time, wave, measured, 0.6, up, down, bleed, stop)
+    monkeypatch.setattr(bench.blocks, "pump_memory_run", memory_run, raising=False)
+    monkeypatch.setattr(bench.blocks, "lock_charge_run", charge_run, raising=False)
+    monkeypatch.setattr(bench.blocks, "lock_charge_law", charge_law, raising=False)
+    monkeypatch.setattr(bench, "filter_parts", lambda corner, kit: {"c1_f": 40e-12})
+    law, memory, parts = bench.model_blocks(corner, tmp_path / "kit.sp", 35, 0.61, 0.71e-12, 99e-6, 98e-6, 24e-6)
+    assert law == {"slope_fraction": 0.92} and parts == {"c1_f": 40e-12}
+    assert memory["memory_time_s"] == 70e-9
+    ties, code, node_a, load, held = asked["charge"]
+    assert (code, node_a, load, held) == (35, 0.61, 0.71e-12, (-3e-6, 70e-9))
+    assert "xtie_t0 t0 vdd_logic 0 sg13g2_tiehi" in ties and "xtie_t2 t2 vdd_logic 0 sg13g2_tielo" in ties
+    assert "xtie_cp_en cp_en vdd_logic 0 sg13g2_tiehi" in ties
+    idle, node_a = asked["memory"]
+    assert node_a == 0.61 and "xtie_up up vdd_logic 0 sg13g2_tielo" in idle and "xtie_upb upb vdd_logic 0 sg13g2_tiehi" in idle
+    assert asked["law"] == ("leads", 99e-6, 98e-6, 24e-6)
 
 
 def test_step_parameters_keep_the_settling_run_straight_segments():
     voltages = [0.455, 0.605, 0.755]
     frequencies = [3.5535e9, 3.5853e9, 3.6162e9]
     law = {"slope_fraction": 0.99, "switching_charge_c": 30e-15, "reset_overlap_s": 0.28e-9}
+    memory = {"memory_conductance_s": 2e-7, "memory_time_s": 95e-9}
     parts = {"r1_ohm": 12e3, "c1_f": 40e-12, "c2_f": 1.5e-12, "r3_ohm": 6e3, "c3_f": 0.5e-12}
+    path = {"pole_hz": 30e6, "zero_hz": 60e6}
     parameters = bench.step_parameters(16, 35, voltages, frequencies, (98e-6, 97e-6, 24e-6), law,
-                                       parts, 0.68e-12)
+                                       memory, parts, 0.68e-12, path)
     vco = parameters["vco"]
     assert vco["band"] == 16 and parameters["pump"]["code"] == 35
     assert parameters["pump"]["down_a"] == 97e-6 and parameters["pump"]["bleed_a"] == 24e-6
+    assert parameters["pump"]["memory_conductance_s"] == 2e-7 and parameters["pump"]["memory_time_s"] == 95e-9
+    assert (vco["gate_pole_hz"], vco["gate_zero_hz"]) == (30e6, 60e6)
     assert parameters["filter"]["load_f"] == 0.68e-12
     curve = model.TuningCurve(vco["tune_v"], vco["freq_hz"])
     for volts in (0.40, 0.50, 0.59, 0.62, 0.70, 0.80):
