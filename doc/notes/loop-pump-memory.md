@@ -16,7 +16,10 @@ Settling runs at typical, schematic, 360 cycles after closing:
 |---|---|---|---|---|---|
 | replica compensation returned to `vbuf` | `signoff sim signoff/klavet.toml loop --corner typical` before the settling run's start was mended (it started from the transient fallback), charge from the nominal capacitors | 0.84 | 24.9% | 58 cycles | 1.30 fC rms |
 | replica compensation returned to `out_mean` | run probe200 of the run-time note, charge from the probe | 0.88 | 8.3% | 14 cycles | 0.76 fC rms |
+| bleed on its own reference, mean filter on `vbuf`, amplifier tails on `ntail` | the loop corners note, charge from the probe | 0.889 | 8.9% | 11 cycles | 1.00 fC rms |
 
-The first row agrees with the fit that found the memory (a slope of 0.85 that rises by 0.2 over about 30 cycles). With the compensation on `out_mean` the state is a third as large and five times faster, and its time constant (94 ns) lies near the pump's 100 ns mean filter. It is still four times the row's 2%, so `loop_pump_slow_state` is not met at typical.
+The first row agrees with the fit that found the memory (a slope of 0.85 that rises by 0.2 over about 30 cycles). With the compensation on `out_mean` the state is a third as large and five times faster, and its time constant (94 ns) lies near the pump's 100 ns mean filter. It is still four times the row's 2%, so `loop_pump_slow_state` is not met at typical. The pump's own mean-path note finds the same part: the mean filter draws (v_a - v_mean) / 100 kOhm from node A, 6.7 fC a cycle for 100 mV above 1.6 MHz.
+
+With the present pump the fast corner gives 9.6% at 9.9 cycles. At slow the best time constant lies at the longest one that the fit tries, and the bench prints the row's figure as undecided (the loop corners note).
 
 The fit is tested on charges made from a known fast slope, state and time constant (`tests/test_measure.py`). With 0.1 fC of white noise on each cycle it finds the state within a tenth of its size, and it reads under 0.5% for a pump with no state. With 0.3 fC it scattered by 0.5% rms over eight seeds, and with 1 fC by 1.6% (time constants up to 120 cycles).

@@ -18,6 +18,21 @@ The held voltages come from the bench's pump deck, which now holds the idle pres
 
 The settling run solves with KLU, which also gives it a converged operating point (the slow-start note).
 
+## CPU by part at three corners
+
+Runs of the loop bench one corner at a time on the present cells (the loop corners note), at a load of 2 to 5. The charge law is the one at the lock lead, run afterwards on the same corner folder, because the earlier charge deck started from the transient fallback at typical.
+
+| Part, budget | typical | slow | fast |
+|---|---|---|---|
+| blocks: band search, taps, load, tuning path, pump (400 s) | 184 s | 170 s | 189 s |
+| charge law at the lock lead and the pump's memory (500 s) | 362 s | 309 s | 540 s |
+| settling run (1300 s) | 677 s | 719 s | 725 s |
+| transistor run with its operating point (1100 s) | 944 s | 802 s | 1272 s |
+| model step | 0.4 s | 0.3 s | 0.3 s |
+| whole corner (3300 s) | 2167 s | 2001 s | 2728 s |
+
+The transistor run and the charge law are over their budgets at fast. Why the fast transistor run costs a third more than the typical one has not been looked into.
+
 ## Levers judged at typical
 
 We ran the whole settling run (360 cycles, Gear) six times on the same inputs: the cells after the pump's replica compensation moved to `out_mean`, typical, schematic, band 16, trim 35, lock voltage 0.605 V, vtune load 0.678 pF (`signoff sim` of a copy of the bench's first steps, then each deck by `ngspice -b`). The agreement step of the bench ran on each waveform with one charge-law run and one filter run. The machine's load was 6 to 10 throughout, so the CPU seconds below are inflated by up to a third. They compare fairly with each other, because the runs overlapped.

@@ -37,4 +37,4 @@ shows the fallback, at every corner and in every deck.
 
 ## The pump deck after the pump's wire estimates
 
-With the wire estimates on the pump's drive and bias lines, the loop bench's pump deck stopped at typical in its third operating point (code 1, both switches off): gmin and source stepping failed, and the transient fallback ran into a timestep too small at the bandgap's npn. Nine of the bias cell's outputs were left open in that deck, and a floating mirror output leaves the matrix singular, so every operating point started again from gmin stepping. With those outputs ended in 60 kOhm, as in the model bench's decks, all six operating points converge by dynamic gmin stepping. The pump's currents at code 35 moved by 0.003% and the cascode gate `vcp` that the settling run holds by 0.3 mV.
+With the wire estimates on the pump's drive and bias lines, the loop bench's pump deck stopped at typical in its third operating point (code 1, both switches off): gmin and source stepping failed, and the transient fallback ran into a timestep too small at the bandgap's npn. Nine of the bias cell's outputs were left open in that deck, and a floating mirror output leaves the matrix singular, so every operating point started again from gmin stepping. With those outputs ended in 60 kOhm, as in the model bench's decks, all six operating points converge by dynamic gmin stepping. The pump's currents at code 35 moved by 0.002% and the cascode gate `vcp` that the settling run holds by 0.3 mV.
