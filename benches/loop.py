@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from klavet import blocks, loop, measure, model, modulator  # noqa: E402
+from klavet import blocks, loop, measure, model, modulator, tuning_path  # noqa: E402
 
 DECKS = ROOT / "benches" / "loop"
 KIT_CELLS = ("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_8")
@@ -54,6 +54,9 @@ TRANSISTOR_CLOSING = 12e-9
 # Divider period at ratio 16 and the lowest band, a bound for the closing edge
 LONGEST_DIVIDER_PERIOD = 10e-9
 
+# Largest step of the ten-cycle transistor run, 50 a cycle at 3.6 GHz
+TRANSISTOR_STEP = "5.5p"
+
 # Cosim output delay. A delay much shorter than the time step stops ngspice with a time
 # reversal in the Icarus shim when it rejects a step, so the cosim keeps 1 ns.
 COSIM_DELAY = 1e-9
@@ -82,6 +85,14 @@ TAP_RUN_SETTLED = 4e-9
 # ngspice lines that void a run; a singular matrix that gmin stepping then solves does not
 FAILURE = re.compile(r"^\s*error|\berror:|timestep too small|could not find|aborted|"
                      r"no such vector|not converge", re.I)
+
+# After gmin and source stepping fail, ngspice starts the transient from a short run of its own
+# ("Transient op"), which can leave slow bias loops such as the pump's replica unsettled.
+FALLBACK = re.compile(r"transient op (started|finished)", re.I)
+
+
+# Runs before the two long runs, and the filter run after the charge law
+BLOCK_RUNS = ("band", "taps", "load", "tuning_path", "pump", "filter")
 
 
 class BenchError(RuntimeError):
@@ -214,6 +225,9 @@ def run_text(corner, name, text, template):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    # every deck's CPU time is kept as it ends, so a bench that stops later still records it
+    with open(corner.folder / "cpu.log", "a") as record:
+        record.write(f"{name} {cpu:.2f}\n")
     log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
     out_path.unlink()
     err_path.unlink()
@@ -221,7 +235,16 @@ def run_text(corner, name, text, template):
     failed = [line for line in log.splitlines() if FAILURE.search(line)]
     if process.returncode != 0 or failed:
         raise BenchError(f"{name}: ngspice failed: {' | '.join(failed[:3]) or process.returncode}")
+    check_start(name, log)
     return log, cpu
+
+
+def check_start(name, log):
+    """Refuses a run that started from ngspice's transient fallback."""
+    fallback = [line.strip() for line in log.splitlines() if FALLBACK.search(line)]
+    if fallback:
+        raise BenchError(f"{name}: no operating point converged, the run started from "
+                         f"the transient fallback ({fallback[0]})")
 
 
 def run_many(corner, jobs):
@@ -320,6 +343,35 @@ def lock_voltage(frequency, frequencies, voltages):
     return float(np.interp(frequency, frequencies, voltages))
 
 
+def oscillator_tuning_path(corner, kit, band, vtune):
+    """The oscillator's tuning transfer at the lock voltage as one pole and one zero."""
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
+                  OSCILLATOR=OSCILLATOR_INSTANCE, TIES=ties(bits("k", band, 5) | {"osc_en": 1}),
+                  VTUNE=f"{vtune:.4f}")
+    _, cpu = run_model_deck(corner, "tuning_path", "tuning_path.sp", fields)
+    corner.cpu_seconds["tuning_path"] = cpu
+    return tuning_path.effective(corner.folder / "tuning_path.txt")
+
+
+OSCILLATOR_INSTANCE = "xoscillator vdd vdd_osc 0 vtune osc_en k0 k1 k2 k3 k4 ib_vco tp tn oscillator"
+
+# The behavioural oscillator's gate network is a low-pass of this resistance at the pole
+GATE_RESISTANCE = 1e3
+
+
+def gate_fields(path):
+    """Settling deck fields that put the tuning path's pole and zero in front of its oscillator.
+
+    The control is m vtune + (1 - m) x, where x follows vtune through one pole and m is the pole
+    over the zero, which gives (1 + s / wz) / (1 + s / wp).
+    """
+    pole, zero = path["pole_hz"], path["zero_hz"]
+    if not (np.isfinite(pole) and np.isfinite(zero) and pole > 0 and zero > 0):
+        raise BenchError(f"tuning path pole {pole} Hz and zero {zero} Hz")
+    capacitance = 1 / (2 * np.pi * pole * GATE_RESISTANCE)
+    return {"GATE_R": f"{GATE_RESISTANCE:.6g}", "GATE_C": f"{capacitance:.6e}", "GATE_MIX": f"{pole / zero:.9f}"}
+
+
 # STEP 2: PUMP CURRENT PER CODE
 
 def pump_currents(corner, kit, vtune, codes):
@@ -341,11 +393,30 @@ def pump_currents(corner, kit, vtune, codes):
             loop_lines += [f"alter vd_up dc = {high * up}", f"alter vd_upb dc = {high * (1 - up)}",
                            f"alter vd_dn dc = {high * dn}", f"alter vd_dnb dc = {high * (1 - dn)}",
                            "op", f"let {side}_{code} = i(vout)", f"print {side}_{code}"]
-    fields = dict(PRELUDE=prelude(corner, kit), DRIVERS="\n".join(drivers), VTUNE=vtune,
-                  LOOP="\n".join(loop_lines))
+    for name, node in HELD_PRINTS.items():
+        loop_lines += [f"let hold_{name} = v({node})", f"print hold_{name}"]
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp", "ib_pst")),
+                  DRIVERS="\n".join(drivers), VTUNE=vtune,
+                  TIES=ties(bits("s", TAP_CENTRE, 5) | {"pst_en": 0, "pst_search": 0}), LOOP="\n".join(loop_lines))
     log, cpu = run_deck(corner, "pump", "pump.sp", fields)
     corner.cpu_seconds["pump"] = cpu
-    return pump_table(log, codes)
+    return pump_table(log, codes), held_values(log)
+
+
+# Operating point of the references and the idle preset, for the settling run's core
+HELD_PRINTS = {"vref": "vref", "pg": "xbias.pg", "vcp": "xbias.vcp",
+               "tsel": "xpreset.tsel", "buf_out": "xpreset.buf_out"}
+
+
+def held_values(log):
+    try:
+        values = blocks.printed_values(log, [f"hold_{name}" for name in HELD_PRINTS])
+    except measure.MeasurementError as error:
+        raise BenchError(f"pump deck: {error}") from None
+    held = {name: values[f"hold_{name}"] for name in HELD_PRINTS}
+    if not all(0 < value < 1.5 for value in held.values()):
+        raise BenchError(f"operating point outside the supplies: {held}")
+    return held
 
 
 def pump_table(log, codes):
@@ -370,6 +441,104 @@ def pump_table(log, codes):
 
 
 # STEP 3: SETTLING RUN
+
+# The settling run keeps on transistors only what the loop's nodes see. The bias keeps the two
+# output pairs that feed the pump and the preset, the preset its switch onto node A, its search
+# offset and its comparator on vtune, each with the nodes that the removed parts drove held at
+# the operating point; the bandgap goes.
+BIAS_KEPT = ("xm_ib_cp", "xmc_ib_cp", "xm_ib_pst", "xmc_ib_pst")
+BIAS_HELD = ("pg", "vcp")
+PRESET_DROPPED = (r"xreg_", r"xlad_", r"xinv_s\d", r"xm\d_", r"xbuf_", r"cw_tsel\b", r"cw_buf\b")
+PRESET_KEPT = ("xsw_n", "xsw_p", "xcmp_ota", "xcmp_inv")
+PRESET_HELD = ("buf_out",)
+PRESET_HELD_IF_USED = ("tsel",)
+
+
+def cell_lines(netlist, name):
+    """Port line and element lines of subcircuit `name` in a flat netlist."""
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", netlist, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"cell {name} not found in the netlist")
+    ports = found.group(1).split()
+    lines = [line for line in found.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    if any(line.startswith("+") for line in lines):
+        raise BenchError(f"cell {name} has continued lines")
+    return ports, lines
+
+
+def element_nodes(line):
+    """Nodes of one element line: every token of a subcircuit call but its model and
+    parameters, or the two terminals of anything else."""
+    tokens = line.split(";")[0].split()
+    if tokens[0].lower().startswith("x"):
+        return [token for token in tokens[1:] if "=" not in token][:-1]
+    return tokens[1:3]
+
+
+def held_cell(netlist, name, reduced, keep, held, held_if_used=()):
+    """Subcircuit `reduced`: the elements of `name` that `keep` accepts, and sources holding
+    the nodes of `held` (name to voltage) at their operating point. Every node of `held` must
+    be used by the kept elements, and a node of `held_if_used` is held only where it is."""
+    ports, lines = cell_lines(netlist, name)
+    if "vss" not in ports:
+        raise BenchError(f"cell {name} has no vss port")
+    kept = [line for line in lines if keep(line.split()[0].lower())]
+    used = {node for line in kept for node in element_nodes(line)}
+    missing = [node for node in held if node not in used]
+    if missing:
+        raise BenchError(f"cell {name}: no kept element uses {missing}")
+    nodes = list(held) + [node for node in held_if_used if node in used]
+    text = [f".subckt {reduced} {' '.join(ports)}"] + kept
+    text += [f"vhold_{node} {node} vss {held[node] if node in held else held_if_used[node]:.6f}"
+             for node in nodes]
+    return "\n".join(text + [f".ends {reduced}"]), kept
+
+
+def settle_core(netlist, core, values):
+    """The loop's core for the settling run, from the cells and the core as drawn.
+
+    `values` holds the operating point (vref, the bias gates pg and vcp, and the preset's mux
+    output tsel and buffer output buf_out) of the full core at the lock voltage.
+    """
+    bias, kept = held_cell(netlist, "bias", "bias_held", lambda name: name in BIAS_KEPT,
+                           {node: values[node] for node in BIAS_HELD})
+    if len(kept) != len(BIAS_KEPT):
+        raise BenchError(f"bias: {len(kept)} of the {len(BIAS_KEPT)} output devices found")
+    dropped = set()
+
+    def keep_preset(name):
+        for pattern in PRESET_DROPPED:
+            if re.match(pattern, name):
+                dropped.add(pattern)
+                return False
+        return True
+
+    preset, kept = held_cell(netlist, "vtune_preset", "vtune_preset_held", keep_preset,
+                             {node: values[node] for node in PRESET_HELD},
+                             {node: values[node] for node in PRESET_HELD_IF_USED})
+    names = {line.split()[0].lower() for line in kept}
+    if dropped != set(PRESET_DROPPED) or not names.issuperset(PRESET_KEPT):
+        raise BenchError("the preset cell no longer has the parts that the settling run drops or keeps")
+
+    lines = core.splitlines()
+    header = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+klavet_core\b", line, re.I)]
+    bandgap = [k for k, line in enumerate(lines) if re.match(r"xbandgap\s", line, re.I)]
+    if len(header) != 1 or len(bandgap) != 1:
+        raise BenchError("the core has no single klavet_core with one bandgap")
+    ground = lines[header[0]].split()[4]
+    lines[bandgap[0]] = f"vhold_vref vref {ground} {values['vref']:.6f}"
+    text = "\n".join(lines)
+    text = re.sub(r"^(\.subckt\s+)klavet_core\b", r"\1settle_core", text, flags=re.M | re.I)
+    text = re.sub(r"^(\.ends\s+)klavet_core\b", r"\1settle_core", text, flags=re.M | re.I)
+    text, biases = re.subn(r"^(xbias\s.*\s)bias\s*$", r"\1bias_held", text, flags=re.M | re.I)
+    text, presets = re.subn(r"^(xpreset\s.*\s)vtune_preset\s*$", r"\1vtune_preset_held", text, flags=re.M | re.I)
+    # the pump's charge is read from a probe between its output and node A
+    text, pumps = re.subn(r"^(xpump\s.*\s)a(\s+charge_pump)\s*$", r"\1pump_out\2\nvpump pump_out a 0",
+                          text, flags=re.M | re.I)
+    if biases != 1 or presets != 1 or pumps != 1:
+        raise BenchError("the core's bias, preset or pump instance was not found")
+    return "\n\n".join([bias, preset, text])
+
 
 def fitted_table(voltages, frequencies):
     """Prescaler frequency against vtune, extended linearly past the measured points."""
@@ -427,12 +596,14 @@ def closing_stop(earliest, phase_error, cycles):
     return earliest + 2 * LONGEST_DIVIDER_PERIOD - phase_error + (cycles + 0.6) * REF_PERIOD
 
 
-def run_settle(corner, kit, band, trim, vtune, table, load, offset):
+def run_settle(corner, kit, trim, vtune, table, load, offset, held, path):
     phase_error = offset + INITIAL_PHASE_ERROR
     vvp = compile_logic(corner, "settle_logic", "settle", logic_parameters(SETTLE_CLOSING))
-    fields = dict(PRELUDE=prelude(corner, kit), CNTL=table[0], FREQ=table[1], VVP=vvp.name,
+    core = settle_core(corner.netlist.read_text(), (ROOT / "top" / "klavet_core.sp").read_text(), held)
+    fields = dict(PRELUDE=prelude(corner, kit), CORE=core, CNTL=table[0], FREQ=table[1], VVP=vvp.name,
                   REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
-                  TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)), VTUNE=vtune,
+                  TIES=ties(bits("t", trim, 6) | {"pst_en": 0, "pst_search": 0}), VTUNE=vtune,
+                  **gate_fields(path),
                   STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
@@ -531,22 +702,30 @@ def run_transistor(corner, kit, band, trim, vtune, offset):
     vvp = compile_logic(corner, "loop_logic", "loop", logic_parameters(TRANSISTOR_CLOSING))
     fields = dict(PRELUDE=prelude(corner, kit), VVP=vvp.name, REFERENCE=reference(corner, phase_error, COSIM_DELAY),
                   VTUNE=vtune, TIES=ties(static_levels(band, trim, TAP_CENTRE, None, 0)),
-                  STEP="4p", MAXSTEP="4p",
+                  STEP=TRANSISTOR_STEP, MAXSTEP=TRANSISTOR_STEP,
                   STOP=f"{closing_stop(TRANSISTOR_CLOSING, phase_error, TRANSISTOR_CYCLES):.6e}")
-    nodeset, op_cpu = transistor_nodeset(corner, fields, vtune)
+    nodeset, op_cpu = held_nodeset(corner, "transistor", "transistor.sp", fields, vtune)
     _, cpu = run_deck(corner, "transistor", "transistor.sp", dict(fields, NODESET=nodeset))
     corner.cpu_seconds["transistor"] = cpu + op_cpu
     return measure.read_wrdata(corner.folder / "transistor.txt", TRANSISTOR_NAMES)
 
 
-def transistor_nodeset(corner, fields, vtune):
-    """.nodeset lines from the transistor deck's operating point with node A held at vtune."""
-    text = fill("transistor.sp", dict(fields, ROOT=str(ROOT), OUT="transistor_op.txt", NODESET=""))
-    text = re.sub(r"^\.ic .*$", f"vop_hold a 0 {vtune}", text, count=1, flags=re.M)
-    text = re.sub(r"^\.tran .*$", "", text, count=1, flags=re.M)
-    text = re.sub(r"^\.control$.*^\.endc$", ".control\nop\nprint all\nquit\n.endc", text,
-                  count=1, flags=re.M | re.S)
-    log, cpu = run_text(corner, "transistor_op", text, "transistor.sp")
+def held_deck(text, vtune):
+    """A loop deck turned into an operating point with node A held at `vtune`."""
+    for pattern, replacement, flags in ((r"^\.ic .*$", f"vop_hold a 0 {vtune}", re.M),
+                                        (r"^\.tran .*$", "", re.M),
+                                        (r"^\.control$.*^\.endc$", ".control\nop\nprint all\nquit\n.endc",
+                                         re.M | re.S)):
+        text, count = re.subn(pattern, replacement, text, count=1, flags=flags)
+        if count != 1:
+            raise BenchError(f"the loop deck has no line for {pattern!r}")
+    return text
+
+
+def held_nodeset(corner, name, template, fields, vtune):
+    """.nodeset lines from a loop deck's operating point with node A held at vtune."""
+    text = fill(template, dict(fields, ROOT=str(ROOT), OUT=f"{name}_op.txt", NODESET=""))
+    log, cpu = run_text(corner, f"{name}_op", held_deck(text, vtune), template)
     return nodeset_lines(log), cpu
 
 
@@ -562,7 +741,7 @@ def nodeset_lines(log):
     return "\n".join(lines)
 
 
-SETTLE_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4", "ref_source", "div_source"]
+SETTLE_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4", "ref_source", "div_source", "pump"]
 TRANSISTOR_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r4",
                     "tp", "tn", "i_vdd", "i_osc"]
 
@@ -644,12 +823,42 @@ def transistor_figures(corner, time, wave, load, estimate, static):
     }
 
 
+def pump_charges(time, current, ref):
+    """Charge of the pump's output current over each reference cycle, centred on its edge."""
+    half = REF_PERIOD / 2
+    inside = (ref - half >= time[0]) & (ref + half <= time[-1])
+    charges = [blocks.window_charge(time, current, edge - half, edge + half) for edge in ref[inside]]
+    return np.array(charges), inside
+
+
+def slow_state_figures(corner, time, wave, load, estimate, down):
+    """Fast slope and slow state of the pump's charge over the settling run.
+
+    The charge of each cycle is the pump's output current integrated over that cycle, so no
+    capacitance of node A enters it. Taken from the filter capacitors instead, the charge that
+    settles on the pump's and the preset's own capacitance at node A is missed, and 10% on C2
+    moved the fitted state by a factor of two.
+    """
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
+    charges, inside = pump_charges(time, wave["pump"], cycles["ref"])
+    difference = cycles["difference"][inside]
+    fit = measure.pump_slow_state(difference, charges)
+    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges]),
+               delimiter=",", header="edge_difference_s,charge_c", comments="")
+    # a state that the run cannot resolve leaves its row undecided, which fails
+    size = float("nan") if fit["at_longest"] else abs(fit["slow_state_pct"])
+    return {
+        "pump_fast_slope_fraction": fit["fast_slope_a"] / down,
+        "pump_slow_state_signed_pct": fit["slow_state_pct"],
+        "pump_slow_state_pct": size,
+        "pump_slow_state_cycles": fit["time_constant_cycles"],
+        "pump_charge_residual_fc": fit["residual_rms_c"] * 1e15,
+    }
+
+
 # STEP 4: MODEL AGREEMENT
 
 MODEL_DECKS = ROOT / "benches" / "model"
-
-# Charge law at the trim code, from the model bench's deck
-CHARGE_FIRST_EDGE, CHARGE_STEP = blocks.CHARGE_FIRST_EDGE, blocks.CHARGE_STEP
 
 # Output delay of the model's divider. A constant delay only moves the model's release, so it
 # need not match the settling run's path.
@@ -675,40 +884,39 @@ def filter_parts(corner, kit):
     return blocks.printed_filter_parts(log)
 
 
-def charge_schedule(vdd, down, bleed):
-    return blocks.charge_schedule(vdd, down, bleed, REF_PERIOD)
+def model_runner(corner, part):
+    """A runner of the model bench's decks for klavet.blocks, its CPU time counted under `part`."""
+    def run(name, template, fields):
+        _, cpu = run_model_deck(corner, name, template, fields)
+        corner.cpu_seconds[part] = corner.cpu_seconds.get(part, 0) + cpu
+    return run
 
 
-def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed):
-    """Slope fraction, switching charge and reset overlap of the pump at the trim code."""
-    divider, fixture, measured, stop = charge_schedule(corner.vdd, down, bleed)
-    pwl = lambda points: " ".join(f"{t:.6e} {v:.6g}" for t, v in points)  # noqa: E731
-    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), VDD=corner.vdd,
-                  FIRST_EDGE=f"{CHARGE_FIRST_EDGE:.4e}", HIGH=f"{REF_PERIOD / 2 - 100e-12:.6e}",
-                  PERIOD=f"{REF_PERIOD:.6e}", DIVIDER=pwl(divider), FIXTURE=pwl(fixture),
-                  LOAD=f"{load:.6e}", NODE_A=f"{vtune:.4f}",
-                  TIES=ties(bits("t", trim, 6) | {"cp_en": 1}), STEP=CHARGE_STEP, STOP=f"{stop:.6e}")
-    _, cpu = run_model_deck(corner, "charge", "charge.sp", fields)
-    corner.cpu_seconds["charge"] = cpu
-    time, wave = measure.read_wrdata(corner.folder / "charge.txt", ["current", "up", "dn"])
-    return charge_law_from(time, wave, measured, corner.vdd / 2, up, down, bleed, stop)
+def pump_memory(corner, kit, trim, vtune):
+    """Conductance and time constant of the pump's memory at the trim code and lock voltage."""
+    levels = bits("t", trim, 6) | {"cp_en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)), TIES=ties(levels))
+    return blocks.pump_memory_run(model_runner(corner, "memory"), corner.folder, fields, vtune)
 
 
-def charge_law_from(time, wave, measured, level, up, down, bleed, stop):
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"charge: the run ends at {time[-1] * 1e9:.2f} ns")
-    leads, charges, resets = blocks.lead_charges(time, wave, measured, level)
-    reset = float(np.mean(resets))
-    law = blocks.charge_law(leads, charges, up, down, bleed, reset, REF_PERIOD)
-    return dict(law, reset_overlap_s=reset)
+def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory):
+    """The pump's charge law at the lock lead, at the trim code and lock voltage, with the
+    memory's own current taken off the pulses."""
+    fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
+                  TIES=ties(bits("t", trim, 6) | {"cp_en": 1}))
+    held = (memory["memory_conductance_s"], memory["memory_time_s"])
+    leads, charges, resets = blocks.lock_charge_run(model_runner(corner, "charge"), corner.folder, fields,
+                                                    corner.vdd, REF_PERIOD, trim, vtune, load, memory=held)
+    return blocks.lock_charge_law(leads, charges, resets, up, down, bleed, REF_PERIOD)
 
 
 def model_blocks(corner, kit, trim, vtune, load, up, down, bleed):
-    law = pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed)
-    return law, filter_parts(corner, kit)
+    memory = pump_memory(corner, kit, trim, vtune)
+    law = pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory)
+    return law, memory, filter_parts(corner, kit)
 
 
-def step_parameters(band, trim, voltages, frequencies, currents, law, parts, load):
+def step_parameters(band, trim, voltages, frequencies, currents, law, memory, parts, load, path):
     """One-band parameter set of the loop model, all from this bench's runs at the corner."""
     voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
     middle = len(voltages) // 2
@@ -718,10 +926,13 @@ def step_parameters(band, trim, voltages, frequencies, currents, law, parts, loa
         "reference_hz": REF_FREQUENCY,
         "prescale": PRESCALE,
         "vco": {"band": band, "tune_v": list(map(float, knots)),
-                "freq_hz": list(map(float, np.interp(knots, voltages, frequencies)))},
+                "freq_hz": list(map(float, np.interp(knots, voltages, frequencies))),
+                "gate_pole_hz": path["pole_hz"], "gate_zero_hz": path["zero_hz"]},
         "pump": {"code": trim, "up_a": up, "down_a": down, "bleed_a": bleed,
                  "slope_fraction": law["slope_fraction"], "switching_charge_c": law["switching_charge_c"],
-                 "reset_overlap_s": law["reset_overlap_s"]},
+                 "reset_overlap_s": law["reset_overlap_s"],
+                 "memory_conductance_s": memory["memory_conductance_s"],
+                 "memory_time_s": memory["memory_time_s"]},
         "filter": dict({key: float(value) for key, value in parts.items()}, load_f=load),
         "divider": {"latency_edges": MMD_LATENCY, "delay_s": MODEL_DIVIDER_DELAY},
     }
@@ -764,8 +975,12 @@ def agreement_figures(corner, time, wave, load, estimate, static, parameters):
                delimiter=",", comments="",
                header="time_s,edge_difference_s,less_modulator_s,model_edge_difference_s,model_less_modulator_s")
     (corner.folder / "model_step_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    parts = measure.step_error_parts(difference, stepped, own, stepped_own, static, WINDOW)
     return {
-        "step_error_pct": measure.step_error_pct(difference, stepped, own, stepped_own, static),
+        "step_error_pct": parts["total_pct"],
+        "step_error_offset_pct": parts["offset_pct"],
+        "step_error_response_pct": parts["response_pct"],
+        "static_offset_miss_ps": abs(parts["miss_s"]) * 1e12,
         "model_static_offset_ns": float(np.mean((stepped - stepped_own)[-WINDOW:])) * 1e9,
         "transistor_static_less_modulator_ns": float(np.mean((difference - own)[-WINDOW:])) * 1e9,
         "model_start_c1_v": start[0], "model_start_node_a_v": start[1], "model_start_vtune_v": start[2],
@@ -831,28 +1046,31 @@ def main():
     f_start = PRESCALE * start_ratio * REF_FREQUENCY
     vtune = lock_voltage(f_start, frequencies, voltages)
     load = vtune_load(corner, kit, band, vtune)
-    up, down, bleed = pump_currents(corner, kit, vtune, sorted({1, trim}))
+    path = oscillator_tuning_path(corner, kit, band, vtune)
+    (up, down, bleed), held = pump_currents(corner, kit, vtune, sorted({1, trim}))
     offset = -bleed[trim] / down[trim] * REF_PERIOD
-    filter_at_corner = loop.LoopFilter(load=load)
-    current = down[trim] * loop.CHARGE_SLOPE
     figures.update(vtune_lock_v=vtune, vtune_load_pf=load * 1e12,
+                   gate_pole_mhz=path["pole_hz"] / 1e6, gate_zero_mhz=path["zero_hz"] / 1e6,
                    pump_up_ua=up[trim] * 1e6, pump_down_ua=down[trim] * 1e6,
                    bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
-                   static_offset_estimate_ns=offset * 1e9,
-                   crossover_mhz=loop.crossover(current, kvco, PRESCALE * start_ratio, filter_at_corner) / 1e6,
-                   phase_margin_deg=loop.phase_margin(current, kvco, PRESCALE * start_ratio, filter_at_corner,
-                                                      delay=REF_PERIOD / 2))
+                   static_offset_estimate_ns=offset * 1e9)
 
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settle = pool.submit(run_settle, corner, kit, band, trim, vtune, table, load, offset)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held, path)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
-        # queued behind the two long runs, so no more than two decks run at once
         pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
                                       up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
-        law, parts = pump_and_filter.result()
+        law, memory, parts = pump_and_filter.result()
+    # crossover and margin of the trim with the corner's filter parts, load and charge slope
+    filter_at_corner = loop.LoopFilter(r1=parts["r1_ohm"], c1=parts["c1_f"], c2=parts["c2_f"],
+                                       r3=parts["r3_ohm"], c3=parts["c3_f"], load=load)
+    current = down[trim] * law["slope_fraction"]
+    figures.update(crossover_mhz=loop.crossover(current, kvco, PRESCALE * start_ratio, filter_at_corner) / 1e6,
+                   phase_margin_deg=loop.phase_margin(current, kvco, PRESCALE * start_ratio, filter_at_corner,
+                                                      delay=REF_PERIOD / 2))
     figures.update(settle_figures(corner, *settle_run, load, offset))
     figures["settle_vtune_low_v"], figures["settle_vtune_high_v"] = tuning_span(settle_run[1]["vtune"], voltages)
     figures["lock_error_ppm"] = abs(figures["lock_error_signed_ppm"])
@@ -861,13 +1079,18 @@ def main():
 
     # the settling run's phase step repeated in the model
     parameters = step_parameters(band, trim, voltages, frequencies, (up[trim], down[trim], bleed[trim]),
-                                 law, parts, load)
+                                 law, memory, parts, load, path)
     figures.update(slope_fraction=law["slope_fraction"], switching_charge_fc=law["switching_charge_c"] * 1e15,
-                   reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"])
+                   reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"],
+                   zero_charge_lead_ns=law["zero_charge_lead_s"] * 1e9,
+                   pump_memory_us=memory["memory_conductance_s"] * 1e6, pump_memory_ns=memory["memory_time_s"] * 1e9)
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
+    figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim]))
 
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value
+    figures["cpu_blocks_s"] = sum(corner.cpu_seconds[key] for key in BLOCK_RUNS)
+    figures["cpu_s"] = sum(corner.cpu_seconds.values())
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 

@@ -69,6 +69,139 @@ def test_failure_lines(line, fails):
     assert bool(bench.FAILURE.search(line)) == fails
 
 
+def test_a_run_from_the_transient_fallback_fails():
+    converged = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    bench.check_start("settle", converged)
+    fallback = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(bench.BenchError, match="transient fallback"):
+        bench.check_start("settle", fallback)
+    with pytest.raises(bench.BenchError):
+        bench.check_start("settle", "Note: Transient op finished successfully\n")
+
+
+def test_held_deck_holds_node_a_and_only_finds_the_operating_point():
+    deck = "\n".join(["title", ".ic v(a)=0.6 v(vtune)=0.6", ".tran 5p 2.4u 0 200p", ".control",
+                       "set xtrtol=7", "run", "wrdata out v(a)", "quit", ".endc", ".end"])
+    held = bench.held_deck(deck, 0.61).splitlines()
+    assert "vop_hold a 0 0.61" in held
+    assert not any(line.startswith((".ic", ".tran")) or "wrdata" in line for line in held)
+    assert held[held.index(".control") + 1:held.index(".endc")] == ["op", "print all", "quit"]
+    with pytest.raises(bench.BenchError):
+        bench.held_deck(deck.replace(".ic", "* ic"), 0.61)
+
+
+CELLS = """\
+.subckt bias vdd vss vref ib_cp ib_pst
+xamp pg vref vdd vss amp
+xm_ib_cp s_cp pg vdd vdd sg13_lv_pmos w=80u l=2u ng=8
+xmc_ib_cp ib_cp vcp s_cp s_cp sg13_lv_pmos w=80u l=2u ng=8
+xm_ib_pst s_pst pg vdd vdd sg13_lv_pmos w=80u l=2u ng=8
+xmc_ib_pst ib_pst vcp s_pst s_pst sg13_lv_pmos w=80u l=2u ng=8
+xns vcp nd vss vss sg13_lv_nmos w=1u l=2u
+.ends bias
+.subckt vtune_preset vdd vss vref s0 en search a vtune cmp ib
+xbias_in ib ib vss vss sg13_lv_nmos w=1u l=2u
+xreg_pass tap16 reg_g vdd vdd sg13_lv_pmos w=4u l=0.5u
+xlad_00 tap0 tap1 vss rppd w=1u l=14u b=0
+xinv_s0 s0b s0 vdd vss sg13g2_inv_1
+xinv_en enb en vdd vss sg13g2_inv_1
+xinv_search searchb search vdd vss sg13g2_inv_1
+xm1_0n m1_0 s0b tap0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm2_0n m2_0 s1b m1_0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm3_0n m3_0 s2b m2_0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm4_0n m4 s3b m3_0 vss sg13_lv_nmos w=0.5u l=0.13u
+xm5_0n tsel s4b m4 vss sg13_lv_nmos w=0.5u l=0.13u
+cw_tsel tsel vss 30f
+xbuf_ota vdd vss buf_out tsel buf_o2 vbn vbp ib vbpc vtune_preset_ota
+cw_buf buf_out vss 20f
+xsw_n a en buf_out vss sg13_lv_nmos w=4u l=0.13u
+xsw_p a enb buf_out vdd sg13_lv_pmos w=4u l=0.13u
+cw_a a vss 20f
+xsh_off sh_g searchb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsh_r buf_out tsh vss rppd w=1u l=7.45u b=0
+xcmp_ota vdd vss vtune tsh cmp_o2 vbn vbp ib vbpc vtune_preset_ota
+xcmp_inv cmp cmp_o3 vdd vss sg13g2_inv_1
+.ends vtune_preset
+"""
+
+CORE = """\
+.subckt klavet_core vdd vdd_osc vss ref_in
++ a vtune
+xbandgap vdd_osc vss vref bandgap
+xbias vdd vss vref ib_cp ib_pst bias
+xpump vdd vss ib_cp a charge_pump
+xpreset vdd vss vref s0 pst_en pst_search a vtune cmp ib_pst vtune_preset
+.ends klavet_core
+"""
+
+HELD = {"vref": 0.6, "pg": 0.8, "vcp": 0.66, "tsel": 0.599, "buf_out": 0.5992}
+
+
+def test_settle_core_keeps_what_the_loop_nodes_see():
+    text = bench.settle_core(CELLS, CORE, HELD)
+    bias = text.split(".ends bias_held")[0]
+    assert bias.startswith(".subckt bias_held vdd vss vref ib_cp ib_pst")
+    assert [line.split()[0] for line in bias.splitlines()[1:]] == \
+        ["xm_ib_cp", "xmc_ib_cp", "xm_ib_pst", "xmc_ib_pst", "vhold_pg", "vhold_vcp"]
+    assert "vhold_pg pg vss 0.800000" in bias
+    preset = text.split(".subckt vtune_preset_held")[1].split(".ends")[0]
+    names = [line.split()[0] for line in preset.splitlines()[1:]]
+    assert names == ["xbias_in", "xinv_en", "xinv_search", "xsw_n", "xsw_p", "cw_a", "xsh_off", "xsh_r",
+                     "xcmp_ota", "xcmp_inv", "vhold_buf_out"]
+    assert "vhold_buf_out buf_out vss 0.599200" in preset
+    # a comparator that reads the mux output directly gets it held as well
+    older = bench.settle_core(CELLS.replace("vtune tsh cmp_o2", "vtune tsel cmp_o2"), CORE, HELD)
+    assert "vhold_tsel tsel vss 0.599000" in older
+    core = text.split(".subckt settle_core")[1]
+    assert "xbandgap" not in core and "vhold_vref vref vss 0.600000" in core
+    assert "xbias vdd vss vref ib_cp ib_pst bias_held" in core
+    assert core.rstrip().endswith(".ends settle_core")
+    assert "vtune_preset_held" in core
+    # the pump reaches node A through the probe that its charge is read from
+    assert "xpump vdd vss ib_cp pump_out charge_pump\nvpump pump_out a 0" in core
+
+
+@pytest.mark.parametrize("edit", [
+    lambda cells, core: (cells.replace("xsw_n", "xswitch_n"), core),
+    lambda cells, core: (cells.replace("xmc_ib_pst", "xmc_pst"), core),
+    lambda cells, core: (cells.replace("xlad_00", "xladder"), core),
+    lambda cells, core: (cells.replace(" buf_out", " sw_in"), core),
+    lambda cells, core: (cells, core.replace("xbandgap vdd_osc vss vref bandgap\n", "")),
+    lambda cells, core: (cells.replace(".subckt vtune_preset ", ".subckt preset "), core),
+])
+def test_settle_core_refuses_cells_it_does_not_know(edit):
+    cells, core = edit(CELLS, CORE)
+    with pytest.raises(bench.BenchError):
+        bench.settle_core(cells, core, HELD)
+
+
+def test_pump_charges_integrate_each_cycle_about_its_reference_edge():
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    ref = (np.arange(1, 11) + 0.25) * PERIOD
+    widths = 1.5e-9 + 0.1e-9 * np.arange(10)
+    current = np.full_like(time, 25e-6)
+    for edge, width in zip(ref, widths):
+        current[(time >= edge - width) & (time < edge)] -= 98e-6
+    charges, inside = bench.pump_charges(time, current, ref)
+    assert inside.all()
+    assert charges == pytest.approx(25e-6 * PERIOD - 98e-6 * widths, abs=0.15e-15)
+    # a cycle whose window leaves the run is not counted
+    charges, inside = bench.pump_charges(time, current, np.concatenate(([0.2 * PERIOD], ref)))
+    assert not inside[0] and inside[1:].all() and len(charges) == 10
+
+
+def test_held_values_are_read_from_the_pump_deck():
+    log = "\n".join(f"hold_{name} = {value:.6e}" for name, value in HELD.items())
+    assert bench.held_values(log) == pytest.approx(HELD)
+    with pytest.raises(bench.BenchError):
+        bench.held_values(log.replace("hold_vcp = 6.6", "hold_vcp = x6.6"))
+    with pytest.raises(bench.BenchError):
+        bench.held_values(log.replace("hold_pg", "held_pg"))
+    with pytest.raises(bench.BenchError):
+        bench.held_values(log.replace("hold_tsel = 5.99", "hold_tsel = -5.99"))
+
+
 def test_charges_follow_the_capacitor_voltages():
     time = np.linspace(0, 10 * PERIOD, 10001)
     ref = (np.arange(2, 8) + 0.5) * PERIOD
@@ -315,72 +448,53 @@ def test_nodeset_lines_from_a_printed_operating_point():
 
 # MODEL AGREEMENT
 
-def test_charge_schedule_holds_each_lead_and_measures_its_second_cycle():
-    down, bleed = 100e-6, 25e-6
-    divider, fixture, measured, stop = bench.charge_schedule(1.2, down, bleed)
-    assert [lead for *_, lead in measured] == list(blocks.CHARGE_LEADS)
-    cycles = blocks.CHARGE_SETTLE_CYCLES + blocks.CHARGE_CYCLES_PER_LEAD * len(blocks.CHARGE_LEADS)
-    assert len(divider) == 1 + 4 * cycles
-    opening, closing, reference, lead = measured[0]
-    assert reference == pytest.approx(blocks.CHARGE_FIRST_EDGE + (blocks.CHARGE_SETTLE_CYCLES + 1) * PERIOD)
-    assert closing - opening == pytest.approx(PERIOD)
-    # the fixture takes out the mean current of an ideal pump at each lead
-    assert fixture[-1][1] == pytest.approx(down * blocks.CHARGE_LEADS[-1] / PERIOD - bleed)
-    assert stop > measured[-1][1]
+def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=1.2, cpu_seconds={}, header=tmp_path / "header.spice",
+                                   netlist=tmp_path / "cells.spice")
+    asked = {}
 
+    def memory_run(run, folder, fields, node_a_v):
+        asked["memory"] = (fields["TIES"], node_a_v)
+        return {"memory_conductance_s": -3e-6, "memory_time_s": 70e-9}
 
-def charge_waves(slope_fraction, switching, up, down, bleed, reset=0.3e-9, cut=None):
-    """Pump current, up and dn of the charge run for a pump with a known affine law."""
-    divider, _, measured, stop = bench.charge_schedule(1.2, down, bleed)
-    time = np.arange(0, stop + 1e-10, 2e-12)
-    current = np.full_like(time, bleed)
-    up_wave, dn_wave = np.zeros_like(time), np.zeros_like(time)
-    leads = [blocks.CHARGE_SETTLE_LEAD] * blocks.CHARGE_SETTLE_CYCLES
-    for lead in blocks.CHARGE_LEADS:
-        leads += [lead] * blocks.CHARGE_CYCLES_PER_LEAD
-    for cycle, lead in enumerate(leads):
-        reference = blocks.CHARGE_FIRST_EDGE + cycle * PERIOD
-        down_on = (time >= reference - lead) & (time < reference + reset)
-        up_on = (time >= reference) & (time < reference + reset)
-        dn_wave[down_on], up_wave[up_on] = 1.2, 1.2
-        current[down_on & ~up_on] -= slope_fraction * down
-        current[up_on] += up - down
-        kick = (time >= reference + reset) & (time < reference + reset + 100e-12)
-        current[kick] += switching / 100e-12
-    if cut is not None:
-        keep = time < cut
-        time, current, up_wave, dn_wave = time[keep], current[keep], up_wave[keep], dn_wave[keep]
-    return time, {"current": current, "up": up_wave, "dn": dn_wave}, measured, stop
+    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0)):
+        asked["charge"] = (fields["TIES"], code, node_a_v, load_f, memory)
+        return "leads", "charges", "resets"
 
+    def charge_law(leads, charges, resets, up, down, bleed, period):
+        asked["law"] = (leads, up, down, bleed)
+        return {"slope_fraction": 0.92}
 
-@pytest.mark.parametrize("slope_fraction, switching", [(0.9, 20e-15), (1.05, -10e-15)])
-def test_charge_law_recovers_a_known_pump(slope_fraction, switching):
-    up, down, bleed = 101e-6, 99e-6, 25e-6
-    time, wave, measured, stop = charge_waves(slope_fraction, switching, up, down, bleed)
-    law = bench.charge_law_from(time, wave, measured, 0.6, up, down, bleed, stop)
-    assert law["slope_fraction"] == pytest.approx(slope_fraction, rel=0.01)
-    assert law["switching_charge_c"] == pytest.approx(switching, abs=1e-15)
-    assert law["reset_overlap_s"] == pytest.approx(0.3e-9, abs=5e-12)
-
-
-def test_charge_law_refuses_a_short_run():
-    up, down, bleed = 101e-6, 99e-6, 25e-6
-    divider, _, measured, stop = bench.charge_schedule(1.2, down, bleed)
-    time, wave, measured, stop = charge_waves(1.0, 0.0, up, down, bleed, cut=stop / 2)
-    with pytest.raises(bench.BenchError):
-        bench.charge_law_from(time, wave, measured, 0.6, up, down, bleed, stop)
+    monkeypatch.setattr(bench.blocks, "pump_memory_run", memory_run, raising=False)
+    monkeypatch.setattr(bench.blocks, "lock_charge_run", charge_run, raising=False)
+    monkeypatch.setattr(bench.blocks, "lock_charge_law", charge_law, raising=False)
+    monkeypatch.setattr(bench, "filter_parts", lambda corner, kit: {"c1_f": 40e-12})
+    law, memory, parts = bench.model_blocks(corner, tmp_path / "kit.sp", 35, 0.61, 0.71e-12, 99e-6, 98e-6, 24e-6)
+    assert law == {"slope_fraction": 0.92} and parts == {"c1_f": 40e-12}
+    assert memory["memory_time_s"] == 70e-9
+    ties, code, node_a, load, held = asked["charge"]
+    assert (code, node_a, load, held) == (35, 0.61, 0.71e-12, (-3e-6, 70e-9))
+    assert "xtie_t0 t0 vdd_logic 0 sg13g2_tiehi" in ties and "xtie_t2 t2 vdd_logic 0 sg13g2_tielo" in ties
+    assert "xtie_cp_en cp_en vdd_logic 0 sg13g2_tiehi" in ties
+    idle, node_a = asked["memory"]
+    assert node_a == 0.61 and "xtie_up up vdd_logic 0 sg13g2_tielo" in idle and "xtie_upb upb vdd_logic 0 sg13g2_tiehi" in idle
+    assert asked["law"] == ("leads", 99e-6, 98e-6, 24e-6)
 
 
 def test_step_parameters_keep_the_settling_run_straight_segments():
     voltages = [0.455, 0.605, 0.755]
     frequencies = [3.5535e9, 3.5853e9, 3.6162e9]
     law = {"slope_fraction": 0.99, "switching_charge_c": 30e-15, "reset_overlap_s": 0.28e-9}
+    memory = {"memory_conductance_s": 2e-7, "memory_time_s": 95e-9}
     parts = {"r1_ohm": 12e3, "c1_f": 40e-12, "c2_f": 1.5e-12, "r3_ohm": 6e3, "c3_f": 0.5e-12}
+    path = {"pole_hz": 30e6, "zero_hz": 60e6}
     parameters = bench.step_parameters(16, 35, voltages, frequencies, (98e-6, 97e-6, 24e-6), law,
-                                       parts, 0.68e-12)
+                                       memory, parts, 0.68e-12, path)
     vco = parameters["vco"]
     assert vco["band"] == 16 and parameters["pump"]["code"] == 35
     assert parameters["pump"]["down_a"] == 97e-6 and parameters["pump"]["bleed_a"] == 24e-6
+    assert parameters["pump"]["memory_conductance_s"] == 2e-7 and parameters["pump"]["memory_time_s"] == 95e-9
+    assert (vco["gate_pole_hz"], vco["gate_zero_hz"]) == (30e6, 60e6)
     assert parameters["filter"]["load_f"] == 0.68e-12
     curve = model.TuningCurve(vco["tune_v"], vco["freq_hz"])
     for volts in (0.40, 0.50, 0.59, 0.62, 0.70, 0.80):
@@ -391,6 +505,25 @@ def test_step_parameters_keep_the_settling_run_straight_segments():
             expected = frequencies[side] + slope * (volts - voltages[side])
         assert curve.frequency(volts) == pytest.approx(expected, rel=1e-9)
     assert model.step_text(parameters, 16, 35, 0.6).count("\nband ") == 1
+
+
+@pytest.mark.parametrize("pole, zero", [(35e6, 70e6), (35e6, 20e6)])
+def test_gate_network_has_the_measured_pole_and_zero(pole, zero):
+    fields = bench.gate_fields({"pole_hz": pole, "zero_hz": zero})
+    resistance, capacitance, mix = (float(fields[key]) for key in ("GATE_R", "GATE_C", "GATE_MIX"))
+    for frequency in (1e5, 1.5e6, 20e6, 35e6, 200e6):
+        s = 2j * np.pi * frequency
+        network = mix + (1 - mix) / (1 + s * resistance * capacitance)
+        assert network == pytest.approx((1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole)), rel=1e-6)
+    swapped = bench.gate_fields({"pole_hz": zero, "zero_hz": pole})
+    assert float(swapped["GATE_MIX"]) == pytest.approx(1 / mix)
+
+
+@pytest.mark.parametrize("path", [{"pole_hz": 0.0, "zero_hz": 70e6}, {"pole_hz": 35e6, "zero_hz": -1.0},
+                                  {"pole_hz": float("nan"), "zero_hz": 70e6}])
+def test_gate_network_refuses_a_bad_path(path):
+    with pytest.raises(bench.BenchError):
+        bench.gate_fields(path)
 
 
 def test_filter_state_averages_the_ripple():
