@@ -1,8 +1,11 @@
 CONFIG  := signoff/klavet.toml
 CORNER  ?= typical
 PYTHON  ?= python3
+# Sign-off workers. A loop corner runs three simulators as one worker, so six workers keep
+# about twelve simulators on eight cores while the loop corners run.
+JOBS    ?= 6
 BENCHES := bandgap bias ref_buffer pfd pfd_reset pump pump_bias pump_transient loop_filter vtune_preset \
-           vco vco_temperature vco_bank level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos model logic loop
+           vco vco_temperature vco_bank level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos model drift logic loop
 
 .PHONY: all setup loop test unit signoff rtl $(BENCHES) clean
 
@@ -30,7 +33,7 @@ rtl:
 	yosys -q -l build/rtl/logic_synth.log -p "read_slang --top klavet_logic rtl/*.sv; synth -top klavet_logic; check -assert; stat"
 
 signoff:
-	signoff run $(CONFIG); status=$$?; \
+	signoff run -j $(JOBS) $(CONFIG); status=$$?; \
 	echo "CPU time of the sign-off run and all it started (second line, user then system):"; times; \
 	echo "CPU time of each bench run:"; $(PYTHON) scripts/bench_cpu.py build/signoff/klavet; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
