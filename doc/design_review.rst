@@ -321,3 +321,131 @@ Findings of the review of the first loop
      - minor
      - The jitter estimate must use the real duty cycle.
      - Pending (``jitter``).
+
+Findings of the review of the calibrated loop
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - The varactor taps drain only through the shared ladder, so group 3's gate-source
+       voltage follows vtune by 0.924 at 1.58 MHz (band 16, typical). The trim measures the
+       DC gain and the loop crosses over where the gain is 5 to 10% lower.
+     - serious
+     - Each tap has its own follower (R44). The gate feeds are 20, 14, 12 and 10 kOhm for
+       groups 1 to 4, because the 20 kOhm feed alone lags 1.16 to 1.30 deg at 1.5 MHz with
+       ideal taps. The remaining gate pole and zero are measured at the corner and carried
+       by the model's oscillator and in front of the settling run's behavioural oscillator.
+     - Rows ``vco_tuning_gain`` (2%) and ``vco_tuning_phase`` (1 deg), every group of bands
+       0, 15 and 31 at every corner; ``tests/test_tuning_path.py``;
+       ``test_gate_network_step_response``; ``relock_time`` rerun.
+   * - R35
+     - The pump's bias network has poles at the crossover: the replica's compensation on
+       ``vbuf`` and the mean filter on node A give the pump a memory that the fitted charge
+       slope shows as 0.85 rising by 0.2 over about 30 cycles.
+     - serious
+     - The compensation returns to ``out_mean``, the mean filter takes its input from
+       ``vbuf``, the bleed has a bias of its own and the amplifier tails a diode of their
+       own. The model's pump carries a memory state driven by node A.
+     - Row ``pump_mean_path`` (0.2 fC a cycle per 100 mV) and ``loop_pump_slow_state``
+       (2% of the fast slope) at every corner;
+       ``test_memory_current_after_a_step_of_node_a_carries_the_known_charge``.
+   * - R36
+     - The model's static offset missed the transistors' by 11 to 19 ps, because its charge
+       law came from a trapezoidal deck with node A held and two cycles a lead.
+     - serious
+     - The charge law is measured with Gear, node A free on the filter, after more than
+       100 cycles at the lock lead, and the switching charge is taken from the zero-charge
+       lead found there. ``step_error_pct`` is printed with its offset and response parts.
+     - Row ``loop_static_offset`` (3 ps) at every corner;
+       ``test_step_error_parts_split_a_static_miss_from_the_response``.
+   * - R37
+     - The typical settling run started from ngspice's transient fallback.
+     - serious
+     - The settling run solves with KLU and reaches a converged operating point at every
+       corner. Every loop and model deck whose log shows the fallback is refused.
+     - ``test_a_run_from_the_transient_fallback_fails``; the ``loop`` and ``model``
+       benches at every corner.
+   * - R38
+     - The sign-off took 107 of CI's 120 minutes.
+     - serious
+     - Every bench has a CPU budget. The loop rows come first in the limits file, the
+       settling run holds the static blocks at their operating point (adopted on six
+       full-length typical runs), the transistor run takes 50 steps an oscillator cycle,
+       and the pump fault is aimed at ``pump_systematic``, which reads one run a corner.
+     - The CI wall time and each bench's CPU seconds by corner in the README.
+   * - R39
+     - The model's switching kick depended on the simulator's process order.
+     - serious
+     - The kick fires on the detector's reset event.
+     - ``test_pump_charge_per_cycle_at_a_fixed_lead_is_the_charge_law``;
+       ``test_switching_kick_follows_the_reset_in_either_order``.
+   * - R40
+     - The model bench's two calibrations picked neighbouring bands at slow.
+     - minor
+     - One calibration path: the logic's search alone gives each case its band.
+     - ``test_a_case_near_a_band_tie_holds_its_rows_in_either_band`` (curves moved by
+       0.5 MHz either way).
+   * - R41
+     - The pump's switch-drive, code and bias lines had no wire estimates.
+     - minor
+     - Estimates on every drive, code, bleed and bias line, with their lengths. The PFD
+       benches are loaded by the pump's input mux.
+     - ``pfd_reset_pulse`` (16 samples at slow and fast), ``pump_affine`` and
+       ``pump_affine_top`` rerun.
+   * - R42
+     - Stale loads and texts: 0.3 pF of vtune load in the filter bench and the loop
+       arithmetic, K worked out on it, a third pole read from C3 alone, the divider rows'
+       swing.
+     - minor
+     - The measured load (0.71 pF) in the ``loop_filter`` bench and ``klavet/loop.py``; K
+       recomputed from the measured load and charge slope; the filter comment names the R3
+       corner; the divider rows give the 0.14 V a side that their benches drive.
+     - ``tests/test_loop.py`` (K from the loop arithmetic); ``bandwidth_low`` and
+       ``bandwidth_high``.
+   * - R43
+     - The pending list's section of parts not built held built parts.
+     - minor
+     - Only parts not built stay there; shortfalls are open items in plain words and
+       run-time aims are in the README.
+     - Reading ``signoff/pending``.
+   * - R44
+     - A ladder at ten times the current does not flatten the tuning path.
+     - serious
+     - A follower on each tap (about 1 kOhm at 1.5 MHz, against 14 to 28 kOhm before).
+     - As R34.
+   * - R45
+     - The slow state came from where the replica load returned, and ``pump_transient``
+       cannot see it because it holds node A.
+     - serious
+     - As R35.
+     - As R35.
+   * - R46
+     - The run-time table did not add up and left runs out.
+     - serious
+     - The plan's table holds every run; each bench's CPU seconds are printed.
+     - ``make test`` prints the CPU seconds of each bench by corner
+       (``scripts/bench_cpu.py``); the README records them.
+   * - R47
+     - The loop's chain set the wall time, and the levers' acceptance was tighter than
+       the simulator's own scatter.
+     - serious
+     - The charge-law run starts beside the two long runs, six sign-off workers keep the
+       simulators near the cores, and a lever is adopted when it moves the figures by less
+       than two baseline runs differ.
+     - The CI wall time in the README; the six runs in the loop bench's run-time note.
+   * - R48
+     - Both half-tap fixes for the standby search broke the window check.
+     - serious
+     - A switched offset of half a step in the comparator's reference, on only during the
+       search, which now parks on the nearest tap.
+     - Rows ``preset_comparator_offset`` and ``preset_search_offset`` at every corner;
+       ``tests/test_model_window.py`` (0.91 V raises ``irq``, 0.89 V does not); the logic
+       bench's ``search_nearest`` case; ``relock_time`` rerun.
