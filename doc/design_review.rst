@@ -313,8 +313,8 @@ Findings of the review of the first loop
      - Relock keeps little margin with the bleed.
      - minor
      - The PFD is held through standby by ``pfd_hold`` and released with the divider on the
-       starting reference edge. The standby search parks on the tap below vtune, so the
-       start error can reach a whole tap (pending ``logic``).
+       starting reference edge. The standby search parks on the tap nearest vtune (R48),
+       so the start error is at most half a tap and the ripple that the comparator samples.
      - ``logic`` bench (standby case); ``relock_time`` (model).
    * - R33
      - The bleed raises the pump's noise about sixfold.
