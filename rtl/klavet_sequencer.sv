@@ -119,11 +119,13 @@ module klavet_sequencer (
     logic        multiplying;
     logic [33:0] target_scaled;
     logic [33:0] count_scaled;
-    logic [33:0] low_scaled;              // the band below the target, kept for the last step
+    logic [33:0] distance;                // from the target, either side
+    logic [33:0] low_distance;            // of the band below, kept for the last step
     logic        below_target;
 
-    assign count_scaled   = 34'(count) * 34'd4800;
-    assign below_target   = count_scaled < target_scaled;
+    assign count_scaled = 34'(count) * 34'd4800;
+    assign below_target = count_scaled < target_scaled;
+    assign distance     = below_target ? target_scaled - count_scaled : count_scaled - target_scaled;
 
     // TRIM DIVISION
     // trim = round(K / difference) = floor((2K + difference) / (2 difference)), found
@@ -194,7 +196,7 @@ module klavet_sequencer (
             count_difference <= '0;
             difference       <= '0;
             count_low        <= '0;
-            low_scaled       <= '0;
+            low_distance     <= '0;
             target_scaled    <= '0;
             quotient         <= '0;
             target_product   <= '0;
@@ -362,14 +364,16 @@ module klavet_sequencer (
                                             tap     <= TAP_LOW;
                                             timer   <= settle_cycles;
                                         end else begin
-                                            low_scaled <= count_scaled;
-                                            band       <= code + 5'd1;
-                                            stage      <= 3'd6;
+                                            low_distance <= distance;
+                                            band         <= code + 5'd1;
+                                            stage        <= 3'd6;
                                         end
                                     end else begin
-                                        // nearer of the two bands around the target
-                                        if (count_scaled - target_scaled >= target_scaled - low_scaled)
-                                            band <= code;
+                                        // nearer of the two bands, a tie keeping the lower one
+                                        // The recount of the upper band can fall below the target
+                                        // when the band lies within a count of it, so both
+                                        // distances are taken as magnitudes.
+                                        if (distance >= low_distance) band <= code;
                                         current <= KVCO;
                                         stage   <= '0;
                                         tap     <= TAP_LOW;

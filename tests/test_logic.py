@@ -116,6 +116,40 @@ def test_calibration_that_cannot_succeed_leaves_the_loop_open(logic_tb, writes):
     assert events(output, "closed") == []
 
 
+
+# NEAREST BAND
+# Band 20 counts 3 below the 2048-count target in sequencer_band_tb, and the recount of band
+# 21 is set per case.
+@pytest.fixture(scope="module")
+def sequencer_band_tb(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("sequencer"), "sequencer_band_tb", "sequencer_band_tb.sv")
+
+
+def band_search(binary, **plusargs):
+    command = ["vvp", "-n", str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    output = subprocess.run(command, check=True, capture_output=True, text=True).stdout
+    found = re.findall(r"^SEARCH band (\d+) windows (\d+) cal_fail (\d+)$", output, re.M)
+    assert len(found) == 1, output[-2000:]
+    return tuple(int(v) for v in found[0])
+
+
+@pytest.mark.parametrize("upper, band", [
+    (2047, 21),    # below the target and nearer
+    (2044, 20),    # below the target and farther
+    (2050, 21),    # above and nearer
+    (2052, 20),    # above and farther
+    (2048, 21),    # on the target
+    (2045, 20),    # as far below as band 20, the tie keeps the lower band
+    (2051, 20),    # as far above
+])
+def test_band_search_keeps_the_nearer_of_the_last_two(sequencer_band_tb, upper, band):
+    assert band_search(sequencer_band_tb, upper=upper) == (band, 7, 0)
+
+
+def test_band_search_ends_when_the_recount_reaches_the_target(sequencer_band_tb):
+    assert band_search(sequencer_band_tb, low_recount=2048, upper=2047) == (20, 6, 0)
+
+
 # LOCK DETECTION
 def test_lock_after_4096_quiet_cycles(logic_tb):
     output = simulate(logic_tb, "lock", {0: 0x1, 1: 12 << 24, 6: OVERRIDE_20_36}, hold_us=40)
