@@ -62,7 +62,7 @@ The sequencer runs by itself after reset, because `enable` resets to 1. The band
 
 With the default registers a calibration takes about 570 us from reset. `STATUS` reports the state as a code: `OFF` 0, `BIAS` 1, `START` 2, `BAND` 3, `KVCO` 4, `DIVIDE` 5, `CLOSE` 6, `LOCKING` 7, `LOCKED` 8, `SEARCH` 9, `PARK` 10, `STANDBY` 11, `WAKE` 12 and `FAIL` 13.
 
-Band search compares each count, taken at the calibration ratio of 12, with the programmed ratio. With spread on it aims at the spread centre, the ratio times 0.9975. Both sides are scaled to integers (the count times 4800 against the window times the ratio times 400 or 399, in units of 2^-24). After the five bank bits the search counts the band it found and the band above, and keeps the one nearer the target. Calibration fails with `cal_fail` when the target lies above band 31 or below band 0 at the 0.60 V tap, or when the count difference is below `floor`.
+Band search compares each count, taken at the calibration ratio of 12, with the programmed ratio. With spread on it aims at the spread centre, the ratio times 0.9975. Both sides are scaled to integers (the count times 4800 against the window times the ratio times 400 or 399, in units of 2^-24). After the five bank bits the search counts the band it found and the band above, and keeps the one whose count lies nearer the target, on whichever side. A tie keeps the lower band. The band above can count below the target at this step although it counted above it in the search, because a count can be one off. When the band found recounts at or above the target, it is kept and the band above is not counted. Calibration fails with `cal_fail` when the target lies above band 31 or below band 0 at the 0.60 V tap, or when the count difference is below `floor`.
 
 At the loop closing the divider is stopped, and on one reference edge the logic releases the divider, releases the PFD, opens the preset and enables the pump. Because `pfd_hold` leaves a flip-flop of that edge, the PFD ignores it and compares the next reference edge with the first divider edge.
 
@@ -152,21 +152,21 @@ The `logic` bench (`benches/logic.py`) closes `klavet_logic` around the loop mod
 
 The closed-loop cases after the lock cases start from the band and trim of the 3.60 GHz spread-on calibration through `CAL_OVERRIDE`, to save run time. The bench prints `failures`, the name of each failed check, `unknown_outputs` and `cpu_s`.
 
-`tests/test_logic.py` runs the logic alone against an ideal loop and comparator, the standby search among its cases at nine voltages. `tests/test_model_window.py` runs the testbench's `window` case, which locks the model with the typical parameter set and then holds the comparator's vtune at 0.91, 0.29, 0.89 or 0.31 V for 1000 cycles. It expects `irq` and `out_of_window` with `locked` low for the first two, and lock held without `irq` for the others.
+`tests/test_logic.py` runs the logic alone against an ideal loop and comparator, the standby search among its cases at nine voltages. It also runs the sequencer alone (`tests/rtl/sequencer_band_tb.sv`) with the count of every window set by the testbench, for the choice between the last two bands with the band above counting below, on and above the target, nearer and farther than the band below, and tied with it. `tests/test_model_window.py` runs the testbench's `window` case, which locks the model with the typical parameter set and then holds the comparator's vtune at 0.91, 0.29, 0.89 or 0.31 V for 1000 cycles. It expects `irq` and `out_of_window` with `locked` low for the first two, and lock held without `irq` for the others.
 
 ## Results
 
-These come from `signoff sim signoff/klavet.toml logic --corner typical` with the committed typical parameter set (model), run with `LOGIC_JOBS=1`. The bench ran 125 checks with 0 failures and 0 unknown outputs in 52.1 CPU seconds, at a machine load of about 8 on 8 cores.
+These come from `signoff sim signoff/klavet.toml logic --corner typical` with the committed typical parameter set (model), run with `LOGIC_JOBS=1`. The bench ran 125 checks with 0 failures and 0 unknown outputs in 56.3 CPU seconds, at a machine load of about 2 on 8 cores.
 
 | Case | Band | Trim | Count difference | Frequency error |
 |---|---|---|---|---|
-| 3.52 GHz, spread off | 13 | 41 | 483 | 0.03 ppm |
-| 3.52 GHz, spread on | 12 | 41 | 477 | -1.26 ppm |
-| 3.60 GHz, spread off | 17 | 38 | 515 | 0.00 ppm |
-| 3.60 GHz, spread on | 17 | 39 | 514 | -1.29 ppm |
-| 3.68 GHz, spread off | 22 | 36 | 556 | -0.03 ppm |
-| 3.68 GHz, spread on | 21 | 36 | 547 | -1.31 ppm |
+| 3.52 GHz, spread off | 13 | 39 | 521 | 0.03 ppm |
+| 3.52 GHz, spread on | 12 | 40 | 512 | -1.26 ppm |
+| 3.60 GHz, spread off | 17 | 37 | 555 | 0.00 ppm |
+| 3.60 GHz, spread on | 17 | 37 | 555 | -1.33 ppm |
+| 3.68 GHz, spread off | 22 | 34 | 597 | -0.03 ppm |
+| 3.68 GHz, spread on | 21 | 35 | 588 | -1.31 ppm |
 
-In the standby case vtune was 0.570 V at the standby write and 0.564 V at the end of the search, and the preset held tap 7 (0.562 V). The loop declared lock again 27.4 us after the exit, which is the lock count and not the relock time. In `search_nearest` the comparator's vtune was held at 0.6199 and 0.6159 V (midpoint 0.6180 V) and at 0.8820 and 0.8780 V (midpoint 0.8800 V), and the search parked on taps 9, 8, 16 and 15. With the watchdog counter one bit short (the planted fault) the same bench reports 3 failures, all in the reference-loss case.
+In the standby case vtune was 0.546 V at the standby write and 0.542 V at the end of the search, and the preset held tap 7 (0.562 V). The loop declared lock again 27.4 us after the exit, which is the lock count and not the relock time. In `search_nearest` the comparator's vtune was held at 0.6199 and 0.6159 V (midpoint 0.6180 V) and at 0.8820 and 0.8780 V (midpoint 0.8800 V), and the search parked on taps 9, 8, 16 and 15. With the watchdog counter one bit short (the planted fault, applied to a copy) the same bench reports 3 failures, all in the reference-loss case.
 
-Yosys (`make rtl`, generic cells) gives 8602 cells for `klavet_logic`, with 908 flip-flops. 15 of them are the MASH registers that load the programmed integer on reset, which need an asynchronous load that the standard cells may not have.
+Yosys (`make rtl`, generic cells) gives 8632 cells for `klavet_logic`, with 914 flip-flops. 15 of them are the MASH registers that load the programmed integer on reset, which need an asynchronous load that the standard cells may not have.
