@@ -8,7 +8,21 @@ module sequencer_band_tb;
     localparam int TIMEOUT = 40000;       // reference cycles
 
     logic        clk, rst_n;
-    logic [4:0]  band, tap, window_tap;
+    logic        enable = 1'b1, standby = 1'b0, spread_en = 1'b0, auto_recal = 1'b0;
+    logic        recal = 1'b0, clear = 1'b0;
+    logic [4:0]  ratio_int = 5'd12;
+    logic [23:0] ratio_frac = '0;
+    logic [19:0] trim_constant = 20'd20000;
+    logic [15:0] band_window = 16'(WINDOW), kvco_window = 16'd1024;
+    logic [15:0] count_floor = 16'd64, settle_cycles = 16'd16;
+    logic [4:0]  band_override = 5'd16;
+    logic [5:0]  trim_override = 6'd32;
+    logic        band_override_en = 1'b0, trim_override_en = 1'b1;   // no Kvco windows
+    logic        cmp = 1'b0, settings_idle = 1'b1, reference_lost = 1'b0;
+    logic [4:0]  window_tap = 5'd8;
+    logic        slip = 1'b0, window_fault = 1'b0, stable = 1'b0;
+
+    logic [4:0]  band, tap;
     logic [5:0]  trim;
     logic        pump_en, preset_en, preset_search, osc_en, div_en, pfd_hold;
     logic        window, modulator_run, spread_run, lock_start, lock_watch;
@@ -17,59 +31,7 @@ module sequencer_band_tb;
     logic [19:0] count, count_difference;
     logic        count_ready;
 
-    klavet_sequencer dut (
-        .clk              (clk),
-        .rst_n            (rst_n),
-        .enable           (1'b1),
-        .standby          (1'b0),
-        .spread_en        (1'b0),
-        .auto_recal       (1'b0),
-        .recal            (1'b0),
-        .clear            (1'b0),
-        .ratio_int        (5'd12),
-        .ratio_frac       (24'd0),
-        .trim_constant    (20'd20000),
-        .band_window      (16'(WINDOW)),
-        .kvco_window      (16'd1024),
-        .count_floor      (16'd64),
-        .settle_cycles    (16'd16),
-        .band_override    (5'd16),
-        .band_override_en (1'b0),
-        .trim_override    (6'd32),
-        .trim_override_en (1'b1),
-        .band             (band),
-        .trim             (trim),
-        .pump_en          (pump_en),
-        .preset_en        (preset_en),
-        .preset_search    (preset_search),
-        .tap              (tap),
-        .cmp              (1'b0),
-        .osc_en           (osc_en),
-        .div_en           (div_en),
-        .pfd_hold         (pfd_hold),
-        .window           (window),
-        .count            (count),
-        .count_ready      (count_ready),
-        .modulator_run    (modulator_run),
-        .spread_run       (spread_run),
-        .settings_idle    (1'b1),
-        .reference_lost   (1'b0),
-        .lock_start       (lock_start),
-        .lock_watch       (lock_watch),
-        .window_tap       (5'd8),
-        .slip             (1'b0),
-        .window_fault     (1'b0),
-        .stable           (1'b0),
-        .locked           (locked),
-        .cal_done         (cal_done),
-        .cal_fail         (cal_fail),
-        .lost_lock        (lost_lock),
-        .out_of_window    (out_of_window),
-        .in_standby       (in_standby),
-        .state            (state),
-        .count_difference (count_difference),
-        .irq              (irq)
-    );
+    klavet_sequencer dut (.*);
 
     initial clk = 1'b0;
     always #(1000.0 / 300.0) clk = !clk;
