@@ -14,7 +14,7 @@ class LoopFilter:
     c2: float = 1.5e-12
     r3: float = 6e3
     c3: float = 0.5e-12
-    load: float = 0.71e-12         # oscillator's vtune input at lock, 0.68 to 0.73 pF over corners
+    load: float = 0.737e-12        # oscillator's vtune input at lock, 0.720 to 0.758 pF over corners
 
     def transimpedance(self, frequency):
         """vtune per unit of pump current into node A."""
@@ -74,14 +74,14 @@ UNIT_CURRENT = 2.8e-6
 REF_FREQUENCY = 150e6
 PRESCALE = 2
 
-# Charge per unit of lead over code times UNIT_CURRENT at code 33, from pump_transient at
-# typical (91.62 fC/ns against 92.4, schematic)
-CHARGE_SLOPE = 0.992
+# Charge per unit of lead over the DC down current at code 33, from the model bench's charge
+# law at the lock lead (0.918, 0.927 and 0.936 at slow, typical and fast, schematic)
+CHARGE_SLOPE = 0.927
 
 
 # Default K of the logic's CAL register, which trim_constant() gives for ratio 12 and the nominal
 # filter with the vtune load measured at lock
-LOGIC_TRIM_CONSTANT = 20294
+LOGIC_TRIM_CONSTANT = 21755
 
 # BAND SEARCH
 # The divider is held at ratio 12 and counted over SEARCH_WINDOW reference cycles for each

@@ -153,7 +153,7 @@ module klavet_registers (
             ratio_frac       <= '0;
             spread_step      <= 16'd419;
             spread_half      <= 16'd2400;
-            trim_constant    <= 20'd20294;
+            trim_constant    <= 20'd21755;
             band_window      <= 16'd2048;
             kvco_window      <= 16'd32768;
             count_floor      <= 16'd64;

@@ -82,7 +82,7 @@ def test_band_search_picks_the_nearest_band_and_trims(logic_tb, target, spread, 
     assert status["band"] == band
     expected = count(KVCO * 0.30, 32768)
     assert abs(status["difference"] - expected) <= 2
-    assert status["trim"] == round(20294 / status["difference"])
+    assert status["trim"] == round(21755 / status["difference"])
 
 
 def test_recalibration_takes_a_ratio_written_after_it(logic_tb):
@@ -201,7 +201,7 @@ def test_register_map_and_reset_values(logic_tb):
     reads = {int(a): (int(v, 16), int(e)) for a, v, e in
              re.findall(r"^READ (\d+) ([0-9a-f]+) error (\d)$", output, re.M)}
     assert len(reads) == 64
-    mapped = {0: 0x5, 1: 12 << 24, 2: (2400 << 16) | 419, 3: 20294, 4: (32768 << 16) | 2048,
+    mapped = {0: 0x5, 1: 12 << 24, 2: (2400 << 16) | 419, 3: 21755, 4: (32768 << 16) | 2048,
               5: (750 << 16) | 64, 6: (32 << 16) | 16}
     for address, value in mapped.items():
         assert reads[address] == (value, 0), address

@@ -30,7 +30,7 @@ def test_phase_margin_with_and_without_half_a_period_of_delay():
     delayed = loop.phase_margin(current, 200e6, 24, FILTER, delay=1 / 300e6)
     assert 56 < margin < 60
     assert margin - delayed == pytest.approx(360 * 1.5e6 / 300e6, rel=1e-6)
-    # the varactor load takes margin, 61 deg with 0.3 pF against 58 deg with the 0.71 pF measured
+    # the varactor load takes margin, 61 deg with 0.3 pF against 58 deg with the 0.737 pF measured
     light = loop.LoopFilter(load=0.3e-12)
     assert loop.phase_margin(loop.pump_current_for(1.5e6, 200e6, 24, light), 200e6, 24, light) > margin + 2
 

@@ -13,7 +13,7 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 TAP_LOW, TAP_CENTRE, TAP_HIGH = 4, 8, 12
-KVCO_WINDOW, TRIM_CONSTANT = 32768, 19792
+KVCO_WINDOW, TRIM_CONSTANT = 32768, 21755
 TARGET = 3.6e9
 
 

@@ -215,7 +215,7 @@ module logic_bench_tb;
         calibrate(900.0, done);
         check("calibrated", done && !status_bit(2), $sformatf("status %h", status_word));
         check("trim_formula",
-              status_word[21:16] == trim_of(20294, $signed(count_word)),
+              status_word[21:16] == trim_of(21755, $signed(count_word)),
               $sformatf("trim %0d difference %0d", status_word[21:16], $signed(count_word)));
 
         wait_locked(150.0, ok);

@@ -105,7 +105,7 @@ Addresses are word addresses on `paddr[5:0]`. The block answers with no wait sta
 | | | 23:0 | fraction | 0 |
 | 2 | `SPREAD` | 15:0 | step per divider cycle, fraction units | 419 |
 | | | 31:16 | half period, divider cycles | 2400 |
-| 3 | `CAL_K` | 19:0 | trim constant K | 19792 |
+| 3 | `CAL_K` | 19:0 | trim constant K | 21755 |
 | 4 | `CAL_WINDOW` | 15:0 | band window, reference cycles | 2048 |
 | | | 31:16 | Kvco window, reference cycles | 32768 |
 | 5 | `CAL_FLOOR` | 15:0 | least count difference | 64 |
