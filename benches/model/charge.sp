@@ -38,7 +38,10 @@ cvaractor vtune 0 @LOAD@
 * Gear as in the settling run. A largest step of 200 ps moved the zero-charge lead by 93 ps
 * and let it wander by 7 ps from cycle to cycle, where 25 ps held it within 0.1 ps and gave
 * the lead of the trapezoidal rule at 25 ps within 0.6 ps.
-.options method=gear
+* KLU, because with the default solver the operating point failed every stepping method at
+* typical (code 35 at 0.614 V) and at every corner with code 33 at 0.6 V. Where both solvers
+* converged (slow, code 35) the two runs took the same 34121 points and gave the same law.
+.options method=gear klu
 .tran 5p @STOP@ 0 25p
 .control
 run
