@@ -22,3 +22,15 @@ We reran the model bench at each corner (`signoff sim signoff/klavet.toml model 
 | fast | spread on | +9.8 mV | 2.187 us | 2.067 us | 2.207 us | 2.187 us |
 
 `relock_time` is the worse of the two runs: 2.447, 2.960 and 2.187 us at typical, slow and fast, against 3 us. At every corner relock grows steadily with the start error, from -54 to +54 mV. At slow with spread on it reads 2.440, 2.633, 2.780, 2.860, 2.960, 3.013 and 3.100 us at -54, -36, -18, 0, +18, +36 and +54 mV. A start below vtune shortens relock and a start above lengthens it. The nearest tap halves the largest start error, but about half of its starts now lie above vtune, where the old search never put them. At slow both of the bench's runs started above vtune and came out 0.18 to 0.21 us slower than with the tap below. Relock at slow meets 3 us only while the start error stays under about +30 mV. The half tap and the search trip's error (at most 10% of it, the comparator's own offset included) account for up to 21 mV of that, which leaves about 10 mV for the ripple and spread movement that the comparator sees, against the 35 mV that R32 allows.
+
+### After K = 21755
+
+The trim constant moved from 20294 to 21755, which raises the trimmed bandwidth at slow from 1.30 to 1.38 MHz to 1.43 to 1.48 MHz. We reran the model bench at each corner (`signoff sim signoff/klavet.toml model --corner C`, blocks on the schematic) and the two relock runs on each corner's new parameter set with `+start_error_v` at 54 mV either way (a script in the run folder that calls `klavet.model.spread_run` with the extra plusarg, not committed).
+
+| Corner | `relock_time` (bench) | Spread off, -54 / +54 mV | Spread on, -54 / +54 mV |
+|---|---|---|---|
+| typical | 2.42 us | 2.220 / 2.560 us | 2.267 / 2.620 us |
+| slow | 2.86 us | 2.353 / 2.987 us | 2.407 / 3.093 us |
+| fast | 2.10 us | 1.980 / 2.147 us | 1.960 / 2.200 us |
+
+`relock_time` holds at every corner. With a start error of +54 mV, the bound that R32 gives, relock at slow with spread on still takes 3.093 us, 93 ns over 3 us. This stays an open item. A start error of +54 mV needs more than 30 mV of ripple and spread movement at the comparator on top of the search's own error, and the comparator's view of that ripple has not been measured on transistors.
