@@ -448,4 +448,7 @@ Findings of the review of the calibrated loop
        search, which now parks on the nearest tap.
      - Rows ``preset_comparator_offset`` and ``preset_search_offset`` at every corner;
        ``tests/test_model_window.py`` (0.91 V raises ``irq``, 0.89 V does not); the logic
-       bench's ``search_nearest`` case; ``relock_time`` rerun.
+       bench's ``search_nearest`` case; ``relock_time`` rerun at every corner (2.42, 2.86 and
+       2.10 us). The relock runs with the start error held 54 mV above vtune read 2.620, 3.093
+       and 2.200 us with spread on, so the slow corner is open at that bound (pending
+       ``relock_start_error``).
