@@ -112,9 +112,10 @@ On a fresh machine, two commands do all the set-up:
 `make BENCH` runs one bench at the typical corner (`make vco CORNER=slow` at another),
 for the benches `bandgap bias ref_buffer pfd pfd_reset pump pump_bias pump_transient
 loop_filter vtune_preset vco vco_temperature vco_bank level_shifter coil div2 mmd_cell
-mmd_extend cml_to_cmos model logic loop`. `make model-parameters` runs the model bench's
+mmd_extend cml_to_cmos model drift logic loop`. `make model-parameters` runs the model bench's
 measurement step at typical and writes the committed parameter set
-`tests/cases/model_typical.json`, which the logic bench uses.
+`tests/cases/model_typical.json`, which the logic bench and the `drift` bench's pump and
+filter use.
 
 ## Layout of the project
 
@@ -189,13 +190,28 @@ it at every corner, and each figure names its run:
 
 | Run | Contents | Figures |
 |---|---|---|
-| settling run | bandgap, bias, reference buffer, PFD, pump, filter and preset on transistors; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, loaded by the measured vtune capacitance, and the modulator with a counting divider of the transistor divider's latency in `d_cosim`); 360 reference cycles after the loop closes with the spread mid-ramp | `lock_error_ppm`, `static_offset_ns`, `initial_phase_error_ns`, `settle_wrong_corrections` |
+| settling run | the reference buffer, PFD, pump, filter and the preset's switch and comparator on transistors, with the bias pairs that feed them; the bandgap, the rest of the bias and the preset's ladder and mux are removed and the nodes they drove held at the bench's own operating point of the whole core; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, behind the measured gate network of the varactor taps and loaded by the measured vtune capacitance, and the modulator with a counting divider of the transistor divider's latency in `d_cosim`); 360 reference cycles after the loop closes with the spread mid-ramp | `lock_error_ppm`, `static_offset_ns`, `initial_phase_error_ns`, `settle_wrong_corrections`, `pump_slow_state_pct` |
 | transistor run | every analog block on transistors with the modulator in `d_cosim`, started near lock from an operating point found with node A held at the lock voltage, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
+| charge law | the pump at the trim code with node A free, after at least 100 cycles at the lead where the settling run locks, integrated with Gear; it runs beside the two long runs | the charge slope, the zero-charge lead and the pump's memory for the model |
 
-The settling run integrates with Gear. With the trapezoidal rule, each cycle's charge
-carried about 2 fC of numerical error from the pump's edges, which moved the 64-cycle
-estimate by tens of ppm; the deck has no transistor oscillator for Gear to damp. The
-transistor run keeps the trapezoidal rule and a 4 ps step.
+The settling run integrates with Gear and solves with KLU. With the trapezoidal rule, each
+cycle's charge carried about 2 fC of numerical error from the pump's edges, which moved the
+64-cycle estimate by tens of ppm; the deck has no transistor oscillator for Gear to damp.
+The held nodes and KLU were adopted on six full-length typical runs that differ from each
+other by more than the levers moved the figures (`doc/notes/loop-run-time.md`). Note that the
+held nodes are ideal sources standing in for the bandgap, bias and ladder inside this one
+run, which is listed as an open item. The transistor run keeps the trapezoidal rule and a
+5.5 ps step, 50 steps an oscillator cycle. Every deck starts from a converged operating
+point, and the bench fails a run whose log shows ngspice's transient fallback.
+
+The pump's charge of each cycle is read from a 0 V probe between the pump and node A. The
+bench fits it against the PFD time difference with a fast slope and one slow state, and
+`pump_slow_state_pct` is the rise of the slope that the slow state gives at DC.
+`step_error_pct` is printed with its two parts beside it. The static miss is the mean
+difference of the model's and the run's responses over the last 64 cycles, printed as
+`static_offset_miss_ps`; the offset part is that miss over the rms of the transistor
+response, and the response part the rms of the difference with the miss taken off, over
+the same.
 
 The bleed makes the loop settle with the divider early, so every run closes the loop with
 the divider ahead of the reference, and the runs state their phase error and judge their
