@@ -132,8 +132,8 @@ class Extreme:
 
     def curve(self, band):
         if band not in self.curves:
-            frequencies, drift = model_bench.tuning_curve(self.corner, self.kit, band, self.header,
-                                                          f"_{self.name}")
+            frequencies, drift = tuning_run(self.corner, self.kit, band, self.header, self.name,
+                                            len(TUNE_VOLTAGES))
             if band in self.probes:
                 apart = abs(self.probes[band][-1] - frequencies[SEARCH_TAP])
                 if apart > 1e3:
@@ -149,22 +149,34 @@ class Extreme:
                             **self.curves})
 
 
-def probe_schedule():
-    """The tuning run's schedule up to and including the search tap's level."""
+# TUNING RUNS
+# Only the three vectors that are read are saved. The written waves of a whole bench run were
+# the same to the last digit as with every vector kept, and a tuning run takes about 4% less CPU.
+KEPT = ".save v(tp) v(tn) v(vtune)"
+
+
+def schedule(levels):
+    """The tuning run's PWL points and windows up to and including the given number of levels."""
     points, windows, _ = model_bench.tuning_schedule()
-    levels = SEARCH_TAP + 1
-    points = points[:2 * levels - 1]
-    return points, windows[:levels], windows[levels - 1][1]
+    return points[:2 * levels - 1], windows[:levels], windows[levels - 1][1]
 
 
-def probe(corner, kit, band, header, label):
-    """The first levels of a tuning run, up to the search tap, in the same deck and schedule.
+def kept_deck(corner):
+    """The model bench's tuning deck with a .save of the read vectors."""
+    text = (model_bench.DECKS / "tuning.sp").read_text()
+    if text.count("\n.tran ") != 1:
+        raise BenchError("the tuning deck must hold exactly one .tran line")
+    path = corner.folder / "tuning_kept.sp"
+    path.write_text(text.replace("\n.tran ", f"\n{KEPT}\n.tran ", 1))
+    return path
 
-    The run is the first part of the band's whole tuning run, so its reading at the search tap
-    is the one the whole run would give.
-    """
-    points, windows, stop = probe_schedule()
-    name = f"probe_{label}_{band:02d}"
+
+def tuning_run(corner, kit, band, header, label, levels):
+    """Frequencies of the first `levels` levels of a band's tuning run, and the largest drift
+    between the halves of a window."""
+    points, windows, stop = schedule(levels)
+    kind = "tuning" if levels == len(TUNE_VOLTAGES) else "probe"
+    name = f"{kind}_{label}_{band:02d}"
     fields = dict(PRELUDE=model_bench.prelude(corner, kit, header),
                   OSCILLATOR=model_bench.oscillator_instance(),
                   BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
@@ -172,12 +184,25 @@ def probe(corner, kit, band, header, label):
                   C3=model_bench.C3, TUNE=" ".join(f"{t:.4e} {v}" for t, v in points),
                   VTUNE=TUNE_VOLTAGES[0], KICK=model_bench.kick(corner), STEP=model_bench.TUNE_STEP,
                   STOP=f"{stop:.4e}")
-    model_bench.run_deck(corner, f"probe_{label}", name, "tuning.sp", fields)
+    model_bench.run_deck(corner, f"{kind}_{label}", name, kept_deck(corner), fields)
     time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["tp", "tn", "vtune"])
     if time[-1] < stop * 0.999:
         raise BenchError(f"{name}: the run ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
     differential = wave["tp"] - wave["tn"]
-    return [blocks.window_frequency(time, differential, start, end) for start, end in windows]
+    frequencies, drift = [], 0.0
+    for start, end in windows:
+        middle = (start + end) / 2
+        frequencies.append(blocks.window_frequency(time, differential, start, end))
+        early = blocks.window_frequency(time, differential, start, middle, least_cycles=2)
+        late = blocks.window_frequency(time, differential, middle, end, least_cycles=2)
+        drift = max(drift, abs(late - early) / (end - start) * 2)
+    return frequencies, drift
+
+
+def probe(corner, kit, band, header, label):
+    """The levels up to the search tap. The run is the first part of the band's whole tuning
+    run, so its reading at the search tap is the one the whole run would give."""
+    return tuning_run(corner, kit, band, header, label, SEARCH_TAP + 1)[0]
 
 
 def standin(levels):
