@@ -44,6 +44,9 @@ BANDS = model.BANDS
 # About the largest move of a band's search-tap frequency from 27 C to either extreme
 PLAN_SHIFT = 5e6
 
+# Vectors that the tuning runs and probes read
+KEPT = ".save v(tp) v(tn) v(vtune)"
+
 
 # SEARCH PATHS
 
@@ -113,7 +116,7 @@ class Extreme:
 
     def __init__(self, corner, kit, name, planned):
         self.corner, self.kit, self.name = corner, kit, name
-        self.header = model_bench.header_at(corner, EXTREMES[name])
+        self.header = kept_header(model_bench.header_at(corner, EXTREMES[name]))
         self.planned = set(planned)
         self.curves = {}
         self.probes = {}
@@ -132,8 +135,8 @@ class Extreme:
 
     def curve(self, band):
         if band not in self.curves:
-            frequencies, drift = tuning_run(self.corner, self.kit, band, self.header, self.name,
-                                            len(TUNE_VOLTAGES))
+            frequencies, drift = model_bench.tuning_curve(self.corner, self.kit, band, self.header,
+                                                          f"_{self.name}")
             if band in self.probes:
                 apart = abs(self.probes[band][-1] - frequencies[SEARCH_TAP])
                 if apart > 1e3:
@@ -149,34 +152,33 @@ class Extreme:
                             **self.curves})
 
 
-# TUNING RUNS
-# Only the three vectors that are read are saved. The written waves of a whole bench run were
-# the same to the last digit as with every vector kept, and a tuning run takes about 4% less CPU.
-KEPT = ".save v(tp) v(tn) v(vtune)"
+def kept_header(header):
+    """A copy of a header that saves only the vectors a tuning run reads.
 
-
-def schedule(levels):
-    """The tuning run's PWL points and windows up to and including the given number of levels."""
-    points, windows, _ = model_bench.tuning_schedule()
-    return points[:2 * levels - 1], windows[:levels], windows[levels - 1][1]
-
-
-def kept_deck(corner):
-    """The model bench's tuning deck with a .save of the read vectors."""
-    text = (model_bench.DECKS / "tuning.sp").read_text()
-    if text.count("\n.tran ") != 1:
-        raise BenchError("the tuning deck must hold exactly one .tran line")
-    path = corner.folder / "tuning_kept.sp"
-    path.write_text(text.replace("\n.tran ", f"\n{KEPT}\n.tran ", 1))
+    Every wave file of a whole bench run was the same to the last digit as with every vector
+    kept, and a tuning run took about 4% less CPU.
+    """
+    path = header.with_name(header.stem + "_kept.spice")
+    path.write_text(header.read_text().rstrip("\n") + f"\n{KEPT}\n")
     return path
 
 
-def tuning_run(corner, kit, band, header, label, levels):
-    """Frequencies of the first `levels` levels of a band's tuning run, and the largest drift
-    between the halves of a window."""
-    points, windows, stop = schedule(levels)
-    kind = "tuning" if levels == len(TUNE_VOLTAGES) else "probe"
-    name = f"{kind}_{label}_{band:02d}"
+def probe_schedule():
+    """The tuning run's schedule up to and including the search tap's level."""
+    points, windows, _ = model_bench.tuning_schedule()
+    levels = SEARCH_TAP + 1
+    points = points[:2 * levels - 1]
+    return points, windows[:levels], windows[levels - 1][1]
+
+
+def probe(corner, kit, band, header, label):
+    """The first levels of a tuning run, up to the search tap, in the same deck and schedule.
+
+    The run is the first part of the band's whole tuning run, so its reading at the search tap
+    is the one the whole run would give.
+    """
+    points, windows, stop = probe_schedule()
+    name = f"probe_{label}_{band:02d}"
     fields = dict(PRELUDE=model_bench.prelude(corner, kit, header),
                   OSCILLATOR=model_bench.oscillator_instance(),
                   BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
@@ -184,25 +186,12 @@ def tuning_run(corner, kit, band, header, label, levels):
                   C3=model_bench.C3, TUNE=" ".join(f"{t:.4e} {v}" for t, v in points),
                   VTUNE=TUNE_VOLTAGES[0], KICK=model_bench.kick(corner), STEP=model_bench.TUNE_STEP,
                   STOP=f"{stop:.4e}")
-    model_bench.run_deck(corner, f"{kind}_{label}", name, kept_deck(corner), fields)
+    model_bench.run_deck(corner, f"probe_{label}", name, "tuning.sp", fields)
     time, wave = measure.read_wrdata(corner.folder / f"{name}.txt", ["tp", "tn", "vtune"])
     if time[-1] < stop * 0.999:
         raise BenchError(f"{name}: the run ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
     differential = wave["tp"] - wave["tn"]
-    frequencies, drift = [], 0.0
-    for start, end in windows:
-        middle = (start + end) / 2
-        frequencies.append(blocks.window_frequency(time, differential, start, end))
-        early = blocks.window_frequency(time, differential, start, middle, least_cycles=2)
-        late = blocks.window_frequency(time, differential, middle, end, least_cycles=2)
-        drift = max(drift, abs(late - early) / (end - start) * 2)
-    return frequencies, drift
-
-
-def probe(corner, kit, band, header, label):
-    """The levels up to the search tap. The run is the first part of the band's whole tuning
-    run, so its reading at the search tap is the one the whole run would give."""
-    return tuning_run(corner, kit, band, header, label, SEARCH_TAP + 1)[0]
+    return [blocks.window_frequency(time, differential, start, end) for start, end in windows]
 
 
 def standin(levels):

@@ -77,34 +77,30 @@ def test_search_agrees_with_the_logic_on_the_typical_curves(tmp_path):
 # CURVES
 
 def test_probe_is_the_start_of_the_tuning_run():
-    points, windows, stop = bench.schedule(bench.SEARCH_TAP + 1)
+    points, windows, stop = bench.probe_schedule()
     whole_points, whole_windows, whole_stop = bench.model_bench.tuning_schedule()
-    assert bench.schedule(len(bench.TUNE_VOLTAGES)) == (whole_points, whole_windows, whole_stop)
     assert points == whole_points[:len(points)]
     assert windows == whole_windows[:bench.SEARCH_TAP + 1]
     assert stop == windows[-1][1] < whole_stop
     assert points[-1][1] == bench.TUNE_VOLTAGES[bench.SEARCH_TAP]
 
 
-class Folder:
-    def __init__(self, path):
-        self.folder = path
+def test_kept_header_adds_the_save_and_keeps_the_rest(tmp_path):
+    header = tmp_path / "header_m40.spice"
+    header.write_text(".lib models mos_tt\n.temp -40\n")
+    kept = bench.kept_header(header)
+    assert kept != header and header.read_text() == ".lib models mos_tt\n.temp -40\n"
+    assert kept.read_text().splitlines() == [".lib models mos_tt", ".temp -40", bench.KEPT]
 
 
-def test_kept_deck_is_the_model_deck_with_one_save(tmp_path):
-    kept = bench.kept_deck(Folder(tmp_path)).read_text().splitlines()
-    original = (bench.model_bench.DECKS / "tuning.sp").read_text().splitlines()
-    tran = kept.index(next(line for line in kept if line.startswith(".tran ")))
-    assert kept[tran - 1] == bench.KEPT
-    assert kept[:tran - 1] + kept[tran:] == original
+def test_kept_header_saves_every_vector_the_runs_read():
+    saved = set(bench.KEPT.split()[1:])
+    assert saved == {f"v({net})" for net in ("tp", "tn", "vtune")}
 
 
-@pytest.mark.parametrize("text", ["no analysis\n.end\n", "a\n.tran 5p 1n\n.tran 5p 2n\n"])
-def test_kept_deck_refuses_a_deck_without_one_tran(tmp_path, monkeypatch, text):
-    (tmp_path / "tuning.sp").write_text(text)
-    monkeypatch.setattr(bench.model_bench, "DECKS", tmp_path)
-    with pytest.raises(bench.BenchError):
-        bench.kept_deck(Folder(tmp_path / "out"))
+def test_kept_header_fails_without_its_header(tmp_path):
+    with pytest.raises(OSError):
+        bench.kept_header(tmp_path / "header_p125.spice")
 
 
 def test_standin_continues_the_last_slope():
@@ -249,18 +245,21 @@ class FakeRuns:
         self.curves, self.probes = [], []
         self.probe_offset = probe_offset
         monkeypatch.setattr(bench.model_bench, "header_at", lambda corner, temperature: None)
-        monkeypatch.setattr(bench, "tuning_run", self.run)
+        monkeypatch.setattr(bench, "kept_header", lambda header: header)
+        monkeypatch.setattr(bench.model_bench, "tuning_curve", self.curve)
+        monkeypatch.setattr(bench, "probe", self.probe)
 
     @staticmethod
     def levels(band):
         return [3.30e9 + band * 20e6 + (voltage - 0.60) * 200e6 for voltage in bench.TUNE_VOLTAGES]
 
-    def run(self, corner, kit, band, header, label, levels):
-        if levels == len(bench.TUNE_VOLTAGES):
-            self.curves.append((label, band))
-            return self.levels(band), 0.0
+    def curve(self, corner, kit, band, header, label):
+        self.curves.append((label, band))
+        return self.levels(band), 0.0
+
+    def probe(self, corner, kit, band, header, label):
         self.probes.append((label, band))
-        return [value + self.probe_offset for value in self.levels(band)[:levels]], 0.0
+        return [value + self.probe_offset for value in self.levels(band)[:bench.SEARCH_TAP + 1]]
 
 
 def test_planned_bands_are_measured_whole_and_the_rest_probed(monkeypatch):
@@ -269,7 +268,7 @@ def test_planned_bands_are_measured_whole_and_the_rest_probed(monkeypatch):
     assert extreme.frequency(13) == pytest.approx(3.56e9)
     assert extreme.frequency(16) == pytest.approx(3.62e9)
     assert extreme.frequency(16) == pytest.approx(3.62e9)
-    assert runs.curves == [("cold", 13)] and runs.probes == [("cold", 16)]
+    assert runs.curves == [("_cold", 13)] and runs.probes == [("cold", 16)]
     assert extreme.curve(16)[bench.SEARCH_TAP] == pytest.approx(3.62e9)
     assert set(extreme.curves) == {13, 16}
 
