@@ -156,7 +156,7 @@ def kept_header(header):
     """A copy of a header that saves only the vectors a tuning run reads.
 
     Every wave file of a whole bench run was the same to the last digit as with every vector
-    kept, and a tuning run took about 4% less CPU.
+    kept. One deck ran 0.5 to 3% faster.
     """
     path = header.with_name(header.stem + "_kept.spice")
     path.write_text(header.read_text().rstrip("\n") + f"\n{KEPT}\n")
