@@ -13,7 +13,7 @@ This is enough for the figures. The search reads a band only at the search tap, 
 
 A band that is expected to be picked is measured whole from the start, and the others start as probes. The expectation comes from the typical curves of the committed parameter set, moved by 5 MHz either way. A wrong guess costs time only, because a picked band that was first probed is run again whole.
 
-The pump, filter, preset, vtune load and divider come from the committed typical parameter set (`tests/cases/model_typical.json`, written by `make model-parameters`), so the figures hold the oscillator's drift alone. The pump current is V/R in the filter resistor's type, so its product with R1 follows temperature less than either does. vref moved by less than 1 mV over the range in a scratch DC run of the bandgap and bias cells at the typical process (0.5993, 0.5998 and 0.5992 V at -40, 27 and 125 C), so the preset taps stay where the set has them. The set is the one that `make model-parameters` last wrote, before the pump's later changes and the tap followers, and the bench does not check it against the cells.
+The pump, filter, preset, vtune load and divider come from the committed typical parameter set (`tests/cases/model_typical.json`, written by `make model-parameters`), so the figures hold the oscillator's drift alone. The pump current is V/R in the filter resistor's type, so its product with R1 follows temperature less than either does. vref moved by less than 1 mV over the range in a scratch DC run of the bandgap and bias cells at the typical process (0.5993, 0.5998 and 0.5992 V at -40, 27 and 125 C), so the preset taps stay where the set has them. The set was written by `make model-parameters` on the present pump and oscillator cells. A model bench run at typical after the trim constant moved to 21755 (`signoff sim signoff/klavet.toml model --corner typical`) measured the same set except the switching charge (0.19% more), the charge slope (0.9276 against 0.9274) and the reset overlap (0.1 ps less). The bench itself does not check the set against the cells.
 
 ## Model runs
 
