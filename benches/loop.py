@@ -831,24 +831,38 @@ def pump_charges(time, current, ref):
     return np.array(charges), inside
 
 
+def cycle_levels(time, voltage, ref):
+    """Mean of a voltage over the same windows as pump_charges."""
+    half = REF_PERIOD / 2
+    return np.array([blocks.window_charge(time, voltage, edge - half, edge + half) / REF_PERIOD
+                     for edge in ref])
+
+
 def slow_state_figures(corner, time, wave, load, estimate, down):
     """Fast slope and slow state of the pump's charge over the settling run.
 
     The charge of each cycle is the pump's output current integrated over that cycle, so no
     capacitance of node A enters it. Taken from the filter capacitors instead, the charge that
     settles on the pump's and the preset's own capacitance at node A is missed, and 10% on C2
-    moved the fitted state by a factor of two.
+    moved the fitted state by a factor of two. Node A's level is read on C1, because node A
+    itself carries each pulse's ripple, which follows the cycle's own difference.
     """
     cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
     charges, inside = pump_charges(time, wave["pump"], cycles["ref"])
+    levels = cycle_levels(time, wave["nz"], cycles["ref"][inside])
     difference = cycles["difference"][inside]
-    fit = measure.pump_slow_state(difference, charges)
-    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges]),
-               delimiter=",", header="edge_difference_s,charge_c", comments="")
+    fit = measure.pump_slow_state(difference, charges, levels)
+    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges, levels]),
+               delimiter=",", header="edge_difference_s,charge_c,c1_v", comments="")
     # a state that the run cannot resolve leaves its row undecided, which fails
     size = float("nan") if fit["at_longest"] else abs(fit["slow_state_pct"])
+    if fit["at_longest"]:
+        print(f"loop bench: pump_slow_state_pct undecided, the fit's best time constant is the "
+              f"longest it tries ({fit['time_constant_cycles']:.0f} cycles)", file=sys.stderr)
     return {
         "pump_fast_slope_fraction": fit["fast_slope_a"] / down,
+        "pump_next_cycle_share_pct": 100 * fit["next_cycle_share"],
+        "pump_level_fc_per_v": fit["level_c_per_v"] * 1e15,
         "pump_slow_state_signed_pct": fit["slow_state_pct"],
         "pump_slow_state_pct": size,
         "pump_slow_state_cycles": fit["time_constant_cycles"],

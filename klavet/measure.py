@@ -150,50 +150,57 @@ def step_error_parts(transistor, model, transistor_own, model_own, offset=0.0, w
 
 # PUMP MEMORY
 
-def pump_slow_state(differences, charges, longest=None, points=200):
+def pump_slow_state(differences, charges, levels, longest=None, points=200):
     """Fast slope and one slow state of the pump's charge, fitted cycle by cycle.
 
     The charge of cycle n is fitted as
 
-        q[n] = c + s * d[n] + x[n],    x[n] = r * x[n-1] + h * q[n-1],    x[0] = 0,
+        q[n] = c + s0 * d[n] + s1 * d[n-1] + k * v[n] + x[n],
+        x[n] = r * x[n-1] + h * q[n-1],    x[1] = 0,
 
-    where d is the PFD time difference of the cycle (divider edge less reference edge), s the
-    fast slope and x a state that follows the measured charge history with the time constant
-    -1 / ln(r) cycles. For every r on a logarithmic grid from 1 cycle to `longest` (a third of
-    the run when not given, since a longer state cannot be told from the run's own settling),
-    c, s and h are solved by least squares, and the r with the least residual is kept. A state
-    that takes a fraction G = h / (1 - r) of the charge at DC raises the slope seen by a slow
-    change of d from s to s / (1 - G); the result gives that rise, G / (1 - G), in percent of s.
-    A best time constant at `longest` is flagged, because the run then cannot tell the state
-    from a drift, and its size follows the limit.
+    where d is the PFD time difference of the cycle (divider edge less reference edge), v the
+    level of node A without the ripple of each pulse (the voltage of C1), and x a state that
+    follows the measured charge history with the time constant -1 / ln(r) cycles. The fast
+    slope s = s0 + s1 is the charge of one pulse, part of which is delivered in the next
+    cycle's window. k is the pump's output conductance as charge per cycle and volt. For every
+    r on a logarithmic grid from 1 cycle to `longest` (a third of the run when not given),
+    c, s0, s1, k and h are solved by least squares, and the r with the least residual is kept.
+    A state that takes a fraction G = h / (1 - r) of the charge at DC raises the slope seen by
+    a slow change of d from s to s / (1 - G); the result gives that rise, G / (1 - G), in
+    percent of s. A best time constant at `longest` is flagged, because the run then cannot
+    tell the state from a drift, and its size follows the limit.
     """
     difference = np.asarray(differences, dtype=float)
     charge = np.asarray(charges, dtype=float)
-    if difference.ndim != 1 or difference.shape != charge.shape:
-        raise MeasurementError("time differences and charges differ in shape")
+    level = np.asarray(levels, dtype=float)
+    if difference.ndim != 1 or not difference.shape == charge.shape == level.shape:
+        raise MeasurementError("time differences, charges and node A levels differ in shape")
     if len(charge) < 32:
         raise MeasurementError(f"{len(charge)} cycles, 32 or more needed for the slow state")
-    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(charge))):
-        raise MeasurementError("time differences or charges that are not numbers")
+    if not all(np.all(np.isfinite(x)) for x in (difference, charge, level)):
+        raise MeasurementError("time differences, charges or levels that are not numbers")
     if np.ptp(difference) == 0:
         raise MeasurementError("the time difference never moves")
     longest = len(charge) / 3 if longest is None else longest
     if longest <= 1:
         raise MeasurementError("the longest time constant must exceed one cycle")
 
+    # cycle 0 has no previous difference, so it only feeds the state
+    fixed = np.column_stack([np.ones(len(charge) - 1), difference[1:], difference[:-1], level[1:]])
     best = None
     grid = np.geomspace(1.0, longest, points)
     for cycles in grid:
         r = np.exp(-1 / cycles)
         history = np.zeros_like(charge)
-        for n in range(1, len(charge)):
+        for n in range(2, len(charge)):
             history[n] = r * history[n - 1] + charge[n - 1]
-        columns = np.column_stack([np.ones_like(charge), difference, history])
-        solution, *_ = np.linalg.lstsq(columns, charge, rcond=None)
-        residual = float(np.sum((columns @ solution - charge) ** 2))
+        columns = np.column_stack([fixed, history[1:]])
+        solution, *_ = np.linalg.lstsq(columns, charge[1:], rcond=None)
+        residual = float(np.sum((columns @ solution - charge[1:]) ** 2))
         if best is None or residual < best[0]:
             best = (residual, cycles, r, solution)
-    residual, cycles, r, (intercept, slope, gain) = best
+    residual, cycles, r, (intercept, slope_now, slope_next, conductance, gain) = best
+    slope = slope_now + slope_next
     if slope <= 0:
         raise MeasurementError("the fitted charge does not rise with the time difference")
     share = gain / (1 - r)
@@ -201,12 +208,14 @@ def pump_slow_state(differences, charges, longest=None, points=200):
         raise MeasurementError("the fitted slow state would not settle")
     return {
         "fast_slope_a": float(slope),
+        "next_cycle_share": float(slope_next / slope),
         "intercept_c": float(intercept),
+        "level_c_per_v": float(conductance),
         "state_gain": float(gain),
         "time_constant_cycles": float(cycles),
         "at_longest": bool(cycles == grid[-1]),
         "slow_state_pct": float(100 * share / (1 - share)),
-        "residual_rms_c": float(np.sqrt(residual / len(charge))),
+        "residual_rms_c": float(np.sqrt(residual / (len(charge) - 1))),
     }
 
 

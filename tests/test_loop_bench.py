@@ -191,6 +191,18 @@ def test_pump_charges_integrate_each_cycle_about_its_reference_edge():
     assert not inside[0] and inside[1:].all() and len(charges) == 10
 
 
+def test_cycle_levels_average_each_window_about_its_reference_edge():
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    ref = (np.arange(1, 11) + 0.25) * PERIOD
+    # a ramp averages to its value at the window's centre, a square wave of one period to its mean
+    ramp = 0.7 - 2e6 * time
+    assert bench.cycle_levels(time, ramp, ref) == pytest.approx(0.7 - 2e6 * ref, abs=1e-9)
+    square = 0.65 + 0.03 * np.sign(np.sin(2 * np.pi * time / PERIOD))
+    assert bench.cycle_levels(time, square, ref) == pytest.approx(np.full(10, 0.65), abs=1e-5)
+    with pytest.raises(measure.MeasurementError):
+        bench.cycle_levels(time, ramp, np.array([0.2 * PERIOD]))
+
+
 def test_held_values_are_read_from_the_pump_deck():
     log = "\n".join(f"hold_{name} = {value:.6e}" for name, value in HELD.items())
     assert bench.held_values(log) == pytest.approx(HELD)

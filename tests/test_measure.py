@@ -255,58 +255,89 @@ def test_step_error_parts_refuse_a_short_or_garbled_run():
 
 # PUMP SLOW STATE
 
-def pump_run(slope, gain, cycles, count=360, seed=3, noise=0.1e-15):
-    """Charges of a pump with a known fast slope and slow state, over a settling-like run."""
+def pump_run(slope, gain, cycles, count=360, seed=3, noise=0.1e-15, next_share=0.0, conductance=0.0):
+    """Charges of a pump with a known fast slope, next-cycle tail, output conductance and slow
+    state over a settling-like run, with node A's level falling as the spread takes it."""
     generator = np.random.default_rng(seed)
     n = np.arange(count)
     difference = -2.0e-9 + 0.5e-9 * np.exp(-n / 50) * np.cos(n / 30) + 0.4e-9 * generator.standard_normal(count)
+    level = 0.63 + 0.09 * np.exp(-n / 120)
     intercept = 2.0e-9 * slope
     r = np.exp(-1 / cycles)
     charge = np.zeros(count)
     state = 0.0
     for k in range(count):
+        previous = difference[k - 1] if k else difference[0]
         if k:
             state = r * state + gain * charge[k - 1]
-        charge[k] = intercept + slope * difference[k] + state + noise * generator.standard_normal()
-    return difference, charge
+        charge[k] = (intercept + slope * (1 - next_share) * difference[k] + slope * next_share * previous
+                     + conductance * (level[k] - 0.63) + state + noise * generator.standard_normal())
+    return difference, charge, level
 
 
 @pytest.mark.parametrize("gain, cycles", [(0.004, 40.0), (-0.004, 40.0), (0.002, 120.0)])
 def test_slow_state_of_a_known_pump(gain, cycles):
-    difference, charge = pump_run(90e-6, gain, cycles)
-    fit = measure.pump_slow_state(difference, charge)
+    difference, charge, level = pump_run(90e-6, gain, cycles)
+    fit = measure.pump_slow_state(difference, charge, level)
     share = gain / (1 - np.exp(-1 / cycles))
     assert fit["fast_slope_a"] == pytest.approx(90e-6, rel=0.01)
     assert fit["slow_state_pct"] == pytest.approx(100 * share / (1 - share), rel=0.1)
     assert fit["time_constant_cycles"] == pytest.approx(cycles, rel=0.25)
 
 
+def test_slow_state_apart_from_the_next_cycle_tail_and_the_output_conductance():
+    difference, charge, level = pump_run(90e-6, 0.002, 20.0, next_share=0.03, conductance=-30e-15)
+    fit = measure.pump_slow_state(difference, charge, level)
+    share = 0.002 / (1 - np.exp(-1 / 20))
+    assert fit["fast_slope_a"] == pytest.approx(90e-6, rel=0.01)
+    assert fit["next_cycle_share"] == pytest.approx(0.03, abs=0.003)
+    assert fit["level_c_per_v"] == pytest.approx(-30e-15, rel=0.1)
+    assert fit["slow_state_pct"] == pytest.approx(100 * share / (1 - share), rel=0.1)
+
+
 def test_slow_state_of_a_pump_without_memory_is_small():
-    difference, charge = pump_run(90e-6, 0.0, 40.0)
-    fit = measure.pump_slow_state(difference, charge)
+    difference, charge, level = pump_run(90e-6, 0.0, 40.0)
+    fit = measure.pump_slow_state(difference, charge, level)
     assert abs(fit["slow_state_pct"]) < 0.5
-    doubled = measure.pump_slow_state(difference, 2 * charge)
+    doubled = measure.pump_slow_state(difference, 2 * charge, level)
     assert doubled["fast_slope_a"] == pytest.approx(2 * fit["fast_slope_a"], rel=1e-6)
     assert doubled["slow_state_pct"] == pytest.approx(fit["slow_state_pct"], abs=1e-6)
 
 
+def test_output_conductance_on_a_drifting_node_a_is_no_slow_state():
+    difference, charge, level = pump_run(90e-6, 0.001, 20.0, conductance=-40e-15)
+    share = 0.001 / (1 - np.exp(-1 / 20))
+    fit = measure.pump_slow_state(difference, charge, level)
+    assert fit["slow_state_pct"] == pytest.approx(100 * share / (1 - share), rel=0.1)
+    assert not fit["at_longest"]
+    # blind to node A's level, the longest state stands in for it
+    blind = measure.pump_slow_state(difference, charge, np.full_like(level, 0.63))
+    assert blind["at_longest"]
+
+
 def test_slow_state_longer_than_the_run_can_tell_is_flagged():
-    difference, charge = pump_run(90e-6, 0.0005, 400.0)
-    assert measure.pump_slow_state(difference, charge)["at_longest"]
+    difference, charge, level = pump_run(90e-6, 0.0005, 400.0)
+    assert measure.pump_slow_state(difference, charge, level)["at_longest"]
     assert not measure.pump_slow_state(*pump_run(90e-6, 0.004, 40.0))["at_longest"]
 
 
 def test_slow_state_refuses_a_charge_of_the_wrong_sign_or_garbled_input():
-    difference, charge = pump_run(90e-6, 0.004, 40.0)
+    difference, charge, level = pump_run(90e-6, 0.004, 40.0)
     with pytest.raises(measure.MeasurementError):
-        measure.pump_slow_state(difference, -charge)
+        measure.pump_slow_state(difference, -charge, level)
     with pytest.raises(measure.MeasurementError):
-        measure.pump_slow_state(difference[:-1], charge)
+        measure.pump_slow_state(difference[:-1], charge, level)
     with pytest.raises(measure.MeasurementError):
-        measure.pump_slow_state(difference[:20], charge[:20])
+        measure.pump_slow_state(difference, charge, level[:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(difference[:20], charge[:20], level[:20])
     garbled = charge.copy()
     garbled[7] = np.inf
     with pytest.raises(measure.MeasurementError):
-        measure.pump_slow_state(difference, garbled)
+        measure.pump_slow_state(difference, garbled, level)
+    garbled_level = level.copy()
+    garbled_level[9] = np.nan
     with pytest.raises(measure.MeasurementError):
-        measure.pump_slow_state(np.full_like(difference, -2e-9), charge)
+        measure.pump_slow_state(difference, charge, garbled_level)
+    with pytest.raises(measure.MeasurementError):
+        measure.pump_slow_state(np.full_like(difference, -2e-9), charge, level)
