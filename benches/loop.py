@@ -343,6 +343,14 @@ def lock_voltage(frequency, frequencies, voltages):
     return float(np.interp(frequency, frequencies, voltages))
 
 
+def compared_lock_voltage(frequencies, voltages):
+    """Lock voltage at the mean ratio that the modulator commands over the settling run's
+    last WINDOW cycles, where the static offsets are compared."""
+    commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, SETTLE_CYCLES)
+    ratio = float(np.mean(commanded[-WINDOW:]))
+    return lock_voltage(PRESCALE * ratio * REF_FREQUENCY, frequencies, voltages)
+
+
 def oscillator_tuning_path(corner, kit, band, vtune):
     """The oscillator's tuning transfer at the lock voltage as one pole and one zero."""
     fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
@@ -1069,12 +1077,18 @@ def main():
                    bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
                    static_offset_estimate_ns=offset * 1e9)
 
+    # The spread takes node A about 12 mV down over the settling run. The pump's charge falls
+    # by 20 to 50 fC/V as node A rises, so the charge law is measured where the last WINDOW
+    # cycles lock, at the voltage that the static offsets are compared at.
+    compared = compared_lock_voltage(frequencies, voltages)
+    figures["charge_law_node_a_v"] = compared
+
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
     with ThreadPoolExecutor(max_workers=3) as pool:
         settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held, path)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
-        pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
+        pump_and_filter = pool.submit(model_blocks, corner, kit, trim, compared, load,
                                       up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
         law, memory, parts = pump_and_filter.result()

@@ -265,6 +265,18 @@ def test_lock_voltage_refuses_to_extrapolate():
         bench.lock_voltage(3.54e9, frequencies, voltages)
 
 
+def test_charge_law_voltage_is_where_the_spread_has_taken_the_last_window():
+    frequencies, voltages = np.array([3.56e9, 3.59e9, 3.62e9]), np.array([0.45, 0.6, 0.75])
+    start = modulator.commanded_ratios(bench.RATIO_INT, 0, bench.SPREAD, 1)[0]
+    at_start = bench.lock_voltage(bench.PRESCALE * start * bench.REF_FREQUENCY, frequencies, voltages)
+    compared = bench.compared_lock_voltage(frequencies, voltages)
+    # down-spread from count 1200: the last 64 of 360 cycles command about 0.07% less, 2.6 MHz
+    commanded = modulator.commanded_ratios(bench.RATIO_INT, 0, bench.SPREAD, bench.SETTLE_CYCLES)
+    drop = bench.PRESCALE * bench.REF_FREQUENCY * (start - np.mean(commanded[-bench.WINDOW:]))
+    assert 2.0e6 < drop < 3.2e6
+    assert at_start - compared == pytest.approx(drop / 200e6, rel=1e-6)
+
+
 def synthetic_run(error_ppm, edges=220, lead=1.0e-9, latency=bench.MMD_LATENCY, step=None):
     """Waveforms of a loop whose oscillator follows the commanded ratio at a known error.
 
