@@ -668,19 +668,34 @@ def period_ratios(first, count, ratios, latency):
     return np.asarray(realised)
 
 
+def modulator_own_phase(first, count, latency):
+    """The modulator's own phase at `count` divider edges from edge `first` on, and the
+    ratio that it sets at each edge."""
+    cycles = first + count + 8
+    ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
+    commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
+    realised = period_ratios(first, count - 1, ratios, latency)
+    wanted = model.wanted_ratios(commanded, first, first + count - 1, latency)
+    return measure.modulator_phase(realised, wanted, REF_PERIOD / wanted), ratios
+
+
 def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     """Paired edges, PFD time differences and the modulator's own phase at each pair."""
     ref_all = measure.crossings(time, wave[ref], level)
     div_all = divider_edges(time, wave[div], level)
     ref, div = measure.pair_edges(ref_all, div_all, offset=offset)
     first = int(np.searchsorted(div_all, div[0] - 1e-12))
-    cycles = len(div_all) + 8
-    ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
-    commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
-    realised = period_ratios(first, len(div) - 1, ratios, latency)
-    wanted = model.wanted_ratios(commanded, first, first + len(div) - 1, latency)
-    own_phase = measure.modulator_phase(realised, wanted, REF_PERIOD / wanted)
+    own_phase, _ = modulator_own_phase(first, len(div), latency)
+    ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, len(div_all) + 8)
     return ref, div, own_phase, first, ratios, div_all
+
+
+def settling_dither():
+    """Lead offsets that the modulator puts on the settling run's last WINDOW cycles, less
+    their mean. The run's compared edge is the fourth divider edge after the modulator's
+    reset, and it compares SETTLE_CYCLES + 2 edges."""
+    own, _ = modulator_own_phase(3, SETTLE_CYCLES + 2, MMD_LATENCY)
+    return -(own[-WINDOW:] - np.mean(own[-WINDOW:]))
 
 
 def cycle_charges(time, wave, ref, load):
@@ -923,13 +938,16 @@ def pump_memory(corner, kit, trim, vtune):
 
 def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory):
     """The pump's charge law at the lock lead, at the trim code and lock voltage, with the
-    memory's own current taken off the pulses."""
+    lead moved through the modulator's own steps of the settling run's last WINDOW cycles
+    and the memory's own current taken off the pulses."""
     fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
                   TIES=ties(bits("t", trim, 6) | {"cp_en": 1}))
+    dither = settling_dither()
     held = (memory["memory_conductance_s"], memory["memory_time_s"])
-    leads, charges, resets = blocks.lock_charge_run(model_runner(corner, "charge"), corner.folder, fields,
-                                                    corner.vdd, REF_PERIOD, trim, vtune, load, memory=held)
-    return blocks.lock_charge_law(leads, charges, resets, up, down, bleed, REF_PERIOD)
+    leads, charges, resets, levels = blocks.dithered_charge_run(
+        model_runner(corner, "charge"), corner.folder, fields, corner.vdd, REF_PERIOD, trim, vtune, load,
+        dither, memory=held)
+    return blocks.dithered_charge_law(leads, charges, resets, levels, dither, up, down, bleed, REF_PERIOD)
 
 
 def model_blocks(corner, kit, trim, vtune, load, up, down, bleed):
@@ -1077,9 +1095,10 @@ def main():
                    bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
                    static_offset_estimate_ns=offset * 1e9)
 
-    # The spread takes node A about 12 mV down over the settling run. The pump's charge falls
-    # by 20 to 50 fC/V as node A rises, so the charge law is measured where the last WINDOW
-    # cycles lock, at the voltage that the static offsets are compared at.
+    # The spread takes node A 12 mV down over the settling run, and the pump's charge falls by
+    # 16 to 34 fC a cycle per volt as node A rises (the slow-state fit's level term). The charge
+    # law is therefore measured at the lock voltage of the last WINDOW cycles, where the static
+    # offsets are compared.
     compared = compared_lock_voltage(frequencies, voltages)
     figures["charge_law_node_a_v"] = compared
 

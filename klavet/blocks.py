@@ -269,21 +269,32 @@ HOLD_CYCLES = 3
 LOCK_SETTLING = 0.15             # share of a lead error taken out each cycle
 LOCK_CAPACITANCE = 42e-12        # C1, C2, C3 and the vtune load, nominal
 LOCK_LEAD_SPREAD = 20e-12        # the lock cycles must agree on their lead within this
+LOCK_DITHERED = 72               # longest dither, so that 38 lock cycles come before its last pass
 UNIT_CURRENT = 2.8e-6
-CHARGE_VECTORS = ("current", "up", "dn", "ref", "div", "a")
+CHARGE_VECTORS = ("current", "up", "dn", "ref", "div", "a", "nz")
 
 
 def lock_cycle_count():
     return LOCK_CYCLES + HOLD_CYCLES * len(LOCK_EXCURSIONS)
 
 
-def lock_charge_fields(vdd, period, code, node_a_v, load_f):
-    """Fields of the lock charge deck other than PRELUDE, BIAS and TIES, and its stop time."""
+def lock_charge_fields(vdd, period, code, node_a_v, load_f, dither=()):
+    """Fields of the lock charge deck other than PRELUDE, BIAS and TIES, and its stop time.
+
+    `dither` holds lead offsets (s) that the lock section steps through in turn, one a cycle
+    from the opening of its window, so that its last len(dither) cycles take them in order.
+    """
     if not 1 <= code < CODE_COUNT:
         raise MeasurementError(f"pump code {code} is out of range")
+    if not len(dither) <= LOCK_DITHERED:
+        raise MeasurementError(f"{len(dither)} dither steps, at most {LOCK_DITHERED} fit the lock section")
     gain = LOCK_SETTLING * LOCK_CAPACITANCE / (code * UNIT_CURRENT)
     release = LOCK_FIRST_EDGE + LOCK_CYCLES * period - CHARGE_WINDOW_LEAD
     offsets = [(0.0, 0.0)]
+    for cycle in range(LOCK_CYCLES if len(dither) else 0):
+        opening = LOCK_FIRST_EDGE + cycle * period - CHARGE_WINDOW_LEAD
+        step = dither[(cycle - LOCK_CYCLES) % len(dither)] * 1e9
+        offsets += [(opening, offsets[-1][1]), (opening + 100e-12, step)]
     for index, excursion in enumerate(LOCK_EXCURSIONS):
         change = release + index * HOLD_CYCLES * period
         offsets += [(change, offsets[-1][1]), (change + 100e-12, excursion * 1e9)]
@@ -357,6 +368,69 @@ def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, me
     run("charge", "charge.sp", dict(fields, **own))
     time, wave = read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
     return lock_charge_cycles(time, wave, vdd / 2, period, memory)
+
+
+def lock_levels(time, wave, period):
+    """Mean voltage of C1 over each cycle's window of a lock charge run."""
+    levels = []
+    for cycle in range(lock_cycle_count()):
+        opening = LOCK_FIRST_EDGE + cycle * period - CHARGE_WINDOW_LEAD
+        levels.append(window_charge(time, wave["nz"], opening, opening + period) / period)
+    return np.array(levels)
+
+
+def dithered_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0)):
+    """Lead, pulse charge, up-pulse width and C1's level of every cycle of the lock charge
+    deck with its lead stepped through `dither` during lock."""
+    own, _ = lock_charge_fields(vdd, period, code, node_a_v, load_f, dither)
+    run("charge", "charge.sp", dict(fields, **own))
+    time, wave = read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
+    return lock_charge_cycles(time, wave, vdd / 2, period, memory) + (lock_levels(time, wave, period),)
+
+
+def dithered_charge_law(leads, charges, resets, levels, dither, up, down, bleed, period):
+    """Charge law whose zero-charge lead is the mean lead over one pass of the dither at lock.
+
+    The slope is fitted over every cycle of a hold but its first. The zero-charge lead is the
+    mean lead of the last len(dither) lock cycles, less the charge that C1's drift over them
+    shows, over that slope. The ammeter's own mean is not used, because under Gear it read
+    0.1 to 0.4 fC a cycle beside a C1 that stood still.
+    """
+    leads, charges, resets, levels = (np.asarray(x, dtype=float) for x in (leads, charges, resets, levels))
+    count = lock_cycle_count()
+    if not leads.shape == charges.shape == resets.shape == levels.shape == (count,):
+        raise MeasurementError(f"the charge law needs {count} cycles of lead, charge, pulse width and level")
+    if not 2 <= len(dither) <= LOCK_DITHERED:
+        raise MeasurementError(f"{len(dither)} dither steps, 2 to {LOCK_DITHERED} are needed")
+    if down <= 0 or up <= 0 or bleed < 0:
+        raise MeasurementError("pump currents of the wrong sign")
+    lock = np.arange(LOCK_CYCLES - len(dither), LOCK_CYCLES)
+    servo = leads[lock] - np.asarray(dither, dtype=float)
+    half = len(lock) // 2
+    drift = abs(np.mean(servo[half:]) - np.mean(servo[:half]))
+    if drift > LOCK_LEAD_SPREAD:
+        raise MeasurementError(f"the lead has not settled at lock ({drift * 1e12:.1f} ps between the "
+                               f"halves of the last {len(dither)} cycles)")
+    held = np.arange(LOCK_CYCLES, count)
+    fitted = held[(held - LOCK_CYCLES) % HOLD_CYCLES != 0]
+    slope, intercept = np.polyfit(leads[fitted], charges[fitted], 1)
+    if slope >= 0:
+        raise MeasurementError("the charge does not fall as the divider leads further")
+    stored = LOCK_CAPACITANCE * (levels[lock[-1]] - levels[lock[0]]) / (len(lock) - 1)
+    zero = float(np.mean(leads[lock]) - stored / slope)
+    reset = float(np.mean(resets[lock]))
+    fraction = float(-slope / down)
+    residual = charges[fitted] - (intercept + slope * leads[fitted])
+    span = abs(slope) * np.ptp(leads[fitted])
+    return {
+        "slope_fraction": fraction,
+        "switching_charge_c": float(down * (reset + fraction * zero) - bleed * period - up * reset),
+        "reset_overlap_s": reset,
+        "zero_charge_lead_s": zero,
+        "lock_charge_c": float(stored),
+        "lock_lead_spread_s": float(drift),
+        "affine_error_pct": float(100 * np.max(np.abs(residual)) / span),
+    }
 
 
 def lock_charge_law(leads, charges, resets, up, down, bleed, period):

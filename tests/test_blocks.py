@@ -145,12 +145,16 @@ def law_zero(slope_fraction, switching, reset, up, down, bleed):
 
 
 def lock_waves(slope_fraction, switching, reset=0.28e-9, swap=False, jitter=2e-12, up=93e-6, down=92e-6,
-               bleed=23e-6, memory=(0.0, 0.0)):
-    """Reference, divider, up, dn, node A and pump current of a lock charge run for a pump with
-    a known affine law, the lock cycles at its zero-charge lead and the excursions after them.
-    Node A steps by 20 mV at each excursion, and a memory adds its current to the pump's."""
+               bleed=23e-6, memory=(0.0, 0.0), dither=(), off=0.0):
+    """Reference, divider, up, dn, node A, C1 and pump current of a lock charge run for a pump
+    with a known affine law, the lock cycles at its zero-charge lead (stepped through `dither`
+    and `off` away from it) and the excursions after them. Node A steps by 20 mV at each
+    excursion, a memory adds its current to the pump's, and C1 takes the lock cycles' charge."""
     zero = law_zero(slope_fraction, switching, reset, up, down, bleed)
     wobble = jitter * np.sin(np.arange(blocks.LOCK_CYCLES))
+    if len(dither):
+        wobble = wobble + off + np.array([dither[(n - blocks.LOCK_CYCLES) % len(dither)]
+                                          for n in range(blocks.LOCK_CYCLES)])
     leads = list(zero + wobble) + [blocks.LOCK_LEAD_GUESS + excursion for excursion in blocks.LOCK_EXCURSIONS
                                    for _ in range(blocks.HOLD_CYCLES)]
     count = len(leads)
@@ -173,8 +177,9 @@ def lock_waves(slope_fraction, switching, reset=0.28e-9, swap=False, jitter=2e-1
     node_a = 0.6 + 0.02 * np.clip(excursion + 1, 0, None) % 3
     current = current + blocks.memory_current(time, node_a, memory)
     names = ("div", "ref") if swap else ("ref", "div")
+    rate = -slope_fraction * down * off / (blocks.LOCK_CAPACITANCE * PERIOD)
     wave = {names[0]: level[0], names[1]: level[1], "up": level[2], "dn": level[3], "current": current,
-            "a": node_a}
+            "a": node_a, "nz": 0.6 + rate * time}
     return time, wave, zero
 
 
@@ -263,6 +268,61 @@ def test_lock_charge_fields_release_the_lead_and_hold_each_excursion():
     assert stop > first + blocks.HOLD_CYCLES * len(blocks.LOCK_EXCURSIONS) * PERIOD - 0.2e-9
     with pytest.raises(MeasurementError):
         blocks.lock_charge_fields(1.2, PERIOD, 0, 0.6, 0.7e-12)
+
+
+MASH_LIKE = 1e-9 * np.array([-0.58, -0.05, 0.49, 0.07, -0.52, 0.61, -0.42, 0.4, 0.0, -0.2, 0.3, -0.1])
+
+
+def test_dithered_charge_law_of_a_known_pump():
+    time, wave, zero = lock_waves(0.9, 20e-15, dither=MASH_LIKE)
+    cycles = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    levels = blocks.lock_levels(time, wave, PERIOD)
+    law = blocks.dithered_charge_law(*cycles, levels, MASH_LIKE, **LOCK_PUMP, period=PERIOD)
+    assert law["slope_fraction"] == pytest.approx(0.9, rel=2e-3)
+    assert law["zero_charge_lead_s"] == pytest.approx(zero + np.mean(MASH_LIKE), abs=0.5e-12)
+    assert law["switching_charge_c"] == pytest.approx(20e-15, abs=0.3e-15)
+
+
+def test_dithered_charge_law_takes_c1_drift_off_the_mean_lead():
+    time, wave, zero = lock_waves(0.9, 20e-15, dither=MASH_LIKE, off=15e-12)
+    cycles = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    levels = blocks.lock_levels(time, wave, PERIOD)
+    law = blocks.dithered_charge_law(*cycles, levels, MASH_LIKE, **LOCK_PUMP, period=PERIOD)
+    assert law["zero_charge_lead_s"] == pytest.approx(zero + np.mean(MASH_LIKE), abs=0.5e-12)
+    still = blocks.dithered_charge_law(*cycles, np.full_like(levels, 0.6), MASH_LIKE, **LOCK_PUMP, period=PERIOD)
+    assert still["zero_charge_lead_s"] == pytest.approx(zero + np.mean(MASH_LIKE) + 15e-12, abs=0.5e-12)
+
+
+def test_dithered_charge_law_refuses_an_unsettled_servo_a_rising_charge_and_a_short_record():
+    time, wave, _ = lock_waves(0.9, 20e-15, dither=MASH_LIKE)
+    cycles = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    levels = blocks.lock_levels(time, wave, PERIOD)
+    leads, charges, resets = cycles
+    drifting = leads.copy()
+    drifting[blocks.LOCK_CYCLES - 6:blocks.LOCK_CYCLES] += 60e-12
+    with pytest.raises(MeasurementError, match="settled"):
+        blocks.dithered_charge_law(drifting, charges, resets, levels, MASH_LIKE, **LOCK_PUMP, period=PERIOD)
+    with pytest.raises(MeasurementError, match="fall"):
+        blocks.dithered_charge_law(leads, -charges, resets, levels, MASH_LIKE, **LOCK_PUMP, period=PERIOD)
+    with pytest.raises(MeasurementError):
+        blocks.dithered_charge_law(leads, charges, resets, levels[:-1], MASH_LIKE, **LOCK_PUMP, period=PERIOD)
+    with pytest.raises(MeasurementError):
+        blocks.dithered_charge_law(leads, charges, resets, levels, MASH_LIKE[:1], **LOCK_PUMP, period=PERIOD)
+
+
+def test_lock_charge_fields_step_the_dither_in_order_at_the_end_of_lock():
+    fields, _ = blocks.lock_charge_fields(1.2, PERIOD, 33, 0.6, 0.7e-12, MASH_LIKE)
+    values = [float(v) for v in fields["OFFSET"].split()]
+    times, offsets = np.array(values[0::2]), np.array(values[1::2])
+    release = blocks.LOCK_FIRST_EDGE + blocks.LOCK_CYCLES * PERIOD - blocks.CHARGE_WINDOW_LEAD
+    # each cycle's value holds from 100 ps after its window opens until the next one opens
+    openings = blocks.LOCK_FIRST_EDGE + np.arange(blocks.LOCK_CYCLES) * PERIOD - blocks.CHARGE_WINDOW_LEAD
+    held = np.interp(openings + 1e-9, times, offsets)
+    assert held[-len(MASH_LIKE):] == pytest.approx(MASH_LIKE * 1e9, abs=1e-4)
+    assert held[-len(MASH_LIKE) - 1] == pytest.approx(MASH_LIKE[-1] * 1e9, abs=1e-4)
+    assert np.interp(release + 1e-9, times, offsets) == pytest.approx(blocks.LOCK_EXCURSIONS[0] * 1e9)
+    with pytest.raises(MeasurementError):
+        blocks.lock_charge_fields(1.2, PERIOD, 33, 0.6, 0.7e-12, np.zeros(blocks.LOCK_CYCLES))
 
 
 # PUMP MEMORY

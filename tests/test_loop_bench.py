@@ -481,17 +481,19 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
         asked["memory"] = (fields["TIES"], node_a_v)
         return {"memory_conductance_s": -3e-6, "memory_time_s": 70e-9}
 
-    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0)):
+    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0)):
         asked["charge"] = (fields["TIES"], code, node_a_v, load_f, memory)
-        return "leads", "charges", "resets"
+        asked["dither"] = dither
+        return "leads", "charges", "resets", "levels"
 
-    def charge_law(leads, charges, resets, up, down, bleed, period):
-        asked["law"] = (leads, up, down, bleed)
+    def charge_law(leads, charges, resets, levels, dither, up, down, bleed, period):
+        asked["law"] = (leads, levels, up, down, bleed)
+        assert dither is asked["dither"]
         return {"slope_fraction": 0.92}
 
     monkeypatch.setattr(bench.blocks, "pump_memory_run", memory_run, raising=False)
-    monkeypatch.setattr(bench.blocks, "lock_charge_run", charge_run, raising=False)
-    monkeypatch.setattr(bench.blocks, "lock_charge_law", charge_law, raising=False)
+    monkeypatch.setattr(bench.blocks, "dithered_charge_run", charge_run, raising=False)
+    monkeypatch.setattr(bench.blocks, "dithered_charge_law", charge_law, raising=False)
     monkeypatch.setattr(bench, "filter_parts", lambda corner, kit: {"c1_f": 40e-12})
     law, memory, parts = bench.model_blocks(corner, tmp_path / "kit.sp", 35, 0.61, 0.71e-12, 99e-6, 98e-6, 24e-6)
     assert law == {"slope_fraction": 0.92} and parts == {"c1_f": 40e-12}
@@ -502,7 +504,18 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
     assert "xtie_cp_en cp_en vdd_logic 0 sg13g2_tiehi" in ties
     idle, node_a = asked["memory"]
     assert node_a == 0.61 and "xtie_up up vdd_logic 0 sg13g2_tielo" in idle and "xtie_upb upb vdd_logic 0 sg13g2_tiehi" in idle
-    assert asked["law"] == ("leads", 99e-6, 98e-6, 24e-6)
+    assert asked["law"] == ("leads", "levels", 99e-6, 98e-6, 24e-6)
+    assert len(asked["dither"]) == bench.WINDOW
+
+
+def test_settling_dither_is_the_modulator_phase_of_the_last_window():
+    dither = bench.settling_dither()
+    own, _ = bench.modulator_own_phase(3, bench.SETTLE_CYCLES + 2, bench.MMD_LATENCY)
+    assert len(dither) == bench.WINDOW and np.mean(dither) == pytest.approx(0, abs=1e-15)
+    # a lead is the divider edge ahead of the reference, against the phase's sign
+    assert dither == pytest.approx(-(own[-bench.WINDOW:] - np.mean(own[-bench.WINDOW:])), abs=1e-15)
+    # the MASH moves the lead over about three prescaler periods (0.56 ns each)
+    assert 0.2e-9 < np.std(dither) < 0.6e-9 and 1.0e-9 < np.ptp(dither) < 1.7e-9
 
 
 def test_step_parameters_keep_the_settling_run_straight_segments():

@@ -45,7 +45,7 @@ cvaractor vtune 0 @LOAD@
 .tran 5p @STOP@ 0 25p
 .control
 run
-wrdata @OUT@ i(vsense) v(up) v(dn) v(ref) v(div) v(a)
+wrdata @OUT@ i(vsense) v(up) v(dn) v(ref) v(div) v(a) v(xfilter.nz)
 quit
 .endc
 .end
