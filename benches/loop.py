@@ -57,6 +57,10 @@ LONGEST_DIVIDER_PERIOD = 10e-9
 # Largest step of the ten-cycle transistor run, 50 a cycle at 3.6 GHz
 TRANSISTOR_STEP = "5.5p"
 
+# Largest step of the settling run. At fast its static offset moved by 3.4 ps from 200 to
+# 50 ps and by 0.5 ps from 50 to 25 ps, so 200 ps was too coarse for the 3 ps row.
+SETTLE_STEP = "50p"
+
 # Cosim output delay. A delay much shorter than the time step stops ngspice with a time
 # reversal in the Icarus shim when it rejects a step, so the cosim keeps 1 ns.
 COSIM_DELAY = 1e-9
@@ -612,7 +616,7 @@ def run_settle(corner, kit, trim, vtune, table, load, offset, held, path):
                   REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
                   TIES=ties(bits("t", trim, 6) | {"pst_en": 0, "pst_search": 0}), VTUNE=vtune,
                   **gate_fields(path),
-                  STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
+                  STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP=SETTLE_STEP)
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
     return measure.read_wrdata(corner.folder / "settle.txt", SETTLE_NAMES)
