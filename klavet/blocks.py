@@ -418,19 +418,8 @@ def dithered_charge_law(leads, charges, resets, levels, dither, up, down, bleed,
         raise MeasurementError("the charge does not fall as the divider leads further")
     stored = LOCK_CAPACITANCE * (levels[lock[-1]] - levels[lock[0]]) / (len(lock) - 1)
     zero = float(np.mean(leads[lock]) - stored / slope)
-    reset = float(np.mean(resets[lock]))
-    fraction = float(-slope / down)
-    residual = charges[fitted] - (intercept + slope * leads[fitted])
-    span = abs(slope) * np.ptp(leads[fitted])
-    return {
-        "slope_fraction": fraction,
-        "switching_charge_c": float(down * (reset + fraction * zero) - bleed * period - up * reset),
-        "reset_overlap_s": reset,
-        "zero_charge_lead_s": zero,
-        "lock_charge_c": float(stored),
-        "lock_lead_spread_s": float(drift),
-        "affine_error_pct": float(100 * np.max(np.abs(residual)) / span),
-    }
+    return law_figures(leads[fitted], charges[fitted], slope, intercept, zero, float(np.mean(resets[lock])),
+                       stored, drift, up, down, bleed, period)
 
 
 def lock_charge_law(leads, charges, resets, up, down, bleed, period):
@@ -438,8 +427,7 @@ def lock_charge_law(leads, charges, resets, up, down, bleed, period):
 
     The slope is fitted over the last lock cycles and every cycle of a hold but its first.
     The zero-charge lead is the mean lead of the last lock cycles, less their mean charge
-    over that slope, and the switching charge is what puts the law's zero there:
-    bleed*T + up*t_r - down*(t_r + slope_fraction*lead) + switching = 0.
+    over that slope.
     """
     leads, charges, resets = (np.asarray(x, dtype=float) for x in (leads, charges, resets))
     count = lock_cycle_count()
@@ -458,18 +446,24 @@ def lock_charge_law(leads, charges, resets, up, down, bleed, period):
     if slope >= 0:
         raise MeasurementError("the charge does not fall as the divider leads further")
     zero = float(np.mean(leads[lock]) - np.mean(charges[lock]) / slope)
-    reset = float(np.mean(resets[lock]))
+    return law_figures(leads[fitted], charges[fitted], slope, intercept, zero, float(np.mean(resets[lock])),
+                       float(np.mean(charges[lock])), spread, up, down, bleed, period)
+
+
+def law_figures(leads, charges, slope, intercept, zero, reset, lock_charge, spread, up, down, bleed, period):
+    """The law's entries from its fitted line, zero-charge lead and up-pulse width. The
+    switching charge is what puts the law's zero there:
+    bleed*T + up*t_r - down*(t_r + slope_fraction*lead) + switching = 0."""
     fraction = float(-slope / down)
-    residual = charges[fitted] - (intercept + slope * leads[fitted])
-    span = abs(slope) * np.ptp(leads[fitted])
+    residual = charges - (intercept + slope * leads)
     return {
         "slope_fraction": fraction,
         "switching_charge_c": float(down * (reset + fraction * zero) - bleed * period - up * reset),
         "reset_overlap_s": reset,
         "zero_charge_lead_s": zero,
-        "lock_charge_c": float(np.mean(charges[lock])),
+        "lock_charge_c": float(lock_charge),
         "lock_lead_spread_s": float(spread),
-        "affine_error_pct": float(100 * np.max(np.abs(residual)) / span),
+        "affine_error_pct": float(100 * np.max(np.abs(residual)) / (abs(slope) * np.ptp(leads))),
     }
 
 

@@ -85,7 +85,8 @@ The modulator's own phase is taken off each trajectory before they are compared.
 | `step_error_pct` | rms difference of the two trajectories over the settling run, each less its own phase and less `static_offset_ns`, over the rms of the transistor one |
 | `model_static_offset_ns` | mean of the model trajectory less its own phase over the last 64 cycles |
 | `transistor_static_less_modulator_ns` | the same for the settling run |
-| `slope_fraction`, `switching_charge_fc`, `reset_overlap_ps` | charge law of the pump at the trim code, from `benches/model/charge.sp` at the lock voltage and the measured vtune load |
+| `slope_fraction`, `switching_charge_fc`, `reset_overlap_ps` | charge law of the pump at the trim code, from `benches/model/charge.sp` at the lock voltage of the last 64 cycles and the measured vtune load, its lead stepped through the modulator's own phase of those cycles during lock |
+| `zero_charge_lead_ns`, `charge_law_node_a_v` | zero-charge lead of that law and the node A voltage it was measured at |
 | `cpu_charge_s`, `cpu_filter_s`, `cpu_model_step_s` | CPU time of the charge run, the filter run and the model step |
 
 The model's parameters for the step are all measured by the `loop` bench at its corner: the band's three tap frequencies, the pump currents at the trim code, the charge law, the filter parts and the vtune load. The settling run's oscillator is linear between its taps, so two extra knots 5 mV either side of the middle tap keep the model's curve on the same straight segments. The trajectories are written to `model_phase.csv` and the parameter set to `model_step_parameters.json`.
