@@ -4,26 +4,29 @@ The first runs of the loop bench at slow and fast failed in two ways: at slow th
 
 ## Results with the present cells
 
-Each column is `signoff sim signoff/klavet.toml loop --corner CORNER`, schematic, one corner at a time, on the pump with its bleed on its own reference, the oscillator with tap followers and the preset with its search offset, K = 20294. The machine's load was 2 to 5 throughout. The agreement figures come from the bench's agreement step run afterwards on the same settling run, with the charge law at the lock lead (Gear, node A free, 110 cycles at the lock lead, the switching charge from the zero-charge lead) and the model with the pump's memory and the gate network. That charge-law deck needed KLU at typical, where it started from the transient fallback.
+Each column is `signoff sim signoff/klavet.toml loop --corner CORNER`, schematic, on the pump with its bleed on its own reference, the oscillator with tap followers and the preset with its search offset, K = 21755. The charge law is measured at the lock voltage of the last 64 cycles with the lead stepped through the modulator's own phase (the static offset note), the settling run takes a 50 ps largest step, and the slow-state fit carries the previous cycle's difference and C1's level (the pump memory note). Up to two corners ran at once, at a load of 4 to 6.
 
 | Figure | Run | typical | slow | fast |
 |---|---|---|---|---|
-| band, trim code | blocks | 16, 35 | 23, 35 | 7, 36 |
+| band, trim code | blocks | 16, 38 | 23, 38 | 7, 39 |
 | gain 0.45 to 0.75 V | oscillator deck | 211.1 MHz/V | 208.4 MHz/V | 205.5 MHz/V |
 | vtune load at lock | AC | 0.715 pF | 0.680 pF | 0.734 pF |
 | gate pole, zero | tuning path AC | 24.9, 28.9 MHz | 20.8, 23.9 MHz | 30.5, 37.1 MHz |
-| `lock_error_ppm` (signed) | settling run | 3.75 (-3.75) | 1.34 (+1.34) | 3.94 (+3.94) |
-| static offset | settling run | -2.0174 ns | -2.0015 ns | -2.0226 ns |
-| model's offset, miss (row `loop_static_offset`, 3 ps) | model against settling run | -2.0272 ns, 0.99 ps | -2.0050 ns, 7.27 ps | -2.0239 ns, 9.49 ps |
-| `step_error_pct` (offset, response) | model against settling run | 7.68% (1.04, 7.58) | 7.17% (7.68, 7.78) | 13.06% (10.60, 7.43) |
-| pump's slow state (row `loop_pump_slow_state`, 2%) | settling run | 8.92%, 11 cycles | undecided (-8.75% at the 121-cycle limit) | 9.59%, 9.9 cycles |
-| fast slope over down current | settling run | 0.889 | 0.874 | 0.893 |
+| `lock_error_ppm` (signed) | settling run | 2.62 (-2.62) | 3.27 (-3.27) | 0.51 (+0.51) |
+| static offset | settling run | -2.0113 ns | -2.0003 ns | -2.0206 ns |
+| model's offset, miss (row `loop_static_offset`, 3 ps) | model against settling run | -2.0234 ns, 1.37 ps | -2.0034 ns, 7.76 ps | -2.0312 ns, 0.25 ps |
+| `step_error_pct` (offset, response) | model against settling run | 7.58% (1.51, 7.44) | 6.76% (8.49, 6.81) | 6.76% (0.29, 6.76) |
+| pump's slow state (row `loop_pump_slow_state`, 2%) | settling run | 4.04%, 20.3 cycles | 2.83%, 28.4 cycles | 4.90%, 18.0 cycles |
+| fast slope over down current | settling run | 0.922 | 0.897 | 0.927 |
 | `count_errors` | transistor run | 0 of 11 | 0 of 12 | 0 of 11 |
 | `wrong_corrections` | transistor run | 0 of 12 | 0 of 12 | 0 of 12 |
-| power | transistor run | 16.10 mW | 13.51 mW | 18.17 mW |
+| power | transistor run | 16.12 mW | 13.53 mW | 18.20 mW |
+
+The static offset is the settling run's mean over the last 64 cycles. The model's offset is less its own modulator phase, and it is compared with the settling run's offset less that phase (-2.0221, -2.0112 and -2.0314 ns).
+
+With K = 20294 (trim codes 35, 35 and 36), the charge law at a steady lead and the settling run at 200 ps, the agreement step read misses of 0.99, 7.27 and 9.49 ps and slow states of 8.92%, undecided and 9.59% with the earlier fit.
 
 ## What is not met
 
-- `loop_static_offset`: the model settles 7.3 ps from the settling run at slow and 9.5 ps at fast. At typical it is within 1 ps.
-- The bench as run used the earlier charge deck (trapezoidal, node A held, two cycles a lead). At typical that deck started from the transient fallback and the bench stopped there. At slow and fast it gave 18.10% (offset 21.34, response 8.16) and 16.07% (offset 15.33, response 4.38), with misses of 20.2 and 13.7 ps.
-- `loop_pump_slow_state`: the pump's charge follows its own history with 8.9% of its fast slope and a time constant of 11 cycles at typical, which lies near the pump's 100 ns mean filter. At slow the best time constant lies at the longest one the fit tries (a third of the run), and the state grows with that limit (-2.1% at 40 cycles, -8.7% at 121, -21% at 360) while the residual moves only from 1.104 to 1.085 fC. The run cannot tell that state from a drift, so the bench prints the row's figure as undecided.
+- `loop_static_offset` at slow, 7.76 ps. The static offset note shows that the settling run moved by 6.1 ps there from the 200 ps to the 50 ps step, and that the row is as fine as the numerical scatter of the two decks that it compares.
+- `loop_pump_slow_state` at every corner, 2.83 to 4.90%. The pump memory note shows where the state is not, and its cause in the pump is open.

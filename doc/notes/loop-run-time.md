@@ -20,18 +20,20 @@ The settling run solves with KLU, which also gives it a converged operating poin
 
 ## CPU by part at three corners
 
-Runs of the loop bench one corner at a time on the present cells (the loop corners note), at a load of 2 to 5. The charge law is the one at the lock lead, run afterwards on the same corner folder, because the earlier charge deck started from the transient fallback at typical.
+Whole runs of the loop bench on the present cells (the loop corners note), with the charge law stepped through the modulator's phase and the settling run at a 50 ps largest step. Up to two corners overlapped, at a load of 4 to 6 on 8 cores.
 
 | Part, budget | typical | slow | fast |
 |---|---|---|---|
-| blocks: band search, taps, load, tuning path, pump (400 s) | 184 s | 170 s | 189 s |
-| charge law at the lock lead and the pump's memory (500 s) | 362 s | 309 s | 540 s |
-| settling run (1300 s) | 677 s | 719 s | 725 s |
-| transistor run with its operating point (1100 s) | 944 s | 802 s | 1272 s |
-| model step | 0.4 s | 0.3 s | 0.3 s |
-| whole corner (3300 s) | 2167 s | 2001 s | 2728 s |
+| blocks: band search, taps, load, tuning path, pump (400 s) | 209 s | 204 s | 218 s |
+| charge law at the lock lead and the pump's memory (500 s) | 350 s | 349 s | 403 s |
+| settling run (1300 s) | 856 s | 811 s | 1004 s |
+| transistor run with its operating point (1100 s) | 1055 s | 820 s | 1209 s |
+| model step | 0.2 s | 0.2 s | 0.3 s |
+| whole corner (3300 s) | 2471 s | 2185 s | 2834 s |
 
-The transistor run and the charge law are over their budgets at fast. Why the fast transistor run costs a third more than the typical one has not been looked into.
+The transistor run is over its budget at fast. Why the fast transistor run costs a seventh more than the typical one has not been looked into.
+
+The settling run took 200 ps as its largest step until the static offset note showed that its static offset moved by 3.4 ps at fast and 4.6 to 6.1 ps at slow from 200 to 50 ps, against a 3 ps row. At 50 ps the settling run costs 14 to 21% more than at 200 ps (typical 856 against 752 s, slow 811 against 671 s, whole runs at the same load). At fast, with the deck run by itself beside other work, 25 ps took 1184 CPU s against 986 s at 50 ps and moved the static offset by only 0.5 ps more.
 
 ## Levers judged at typical
 
