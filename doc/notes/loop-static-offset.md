@@ -1,22 +1,22 @@
 # Static offset of the model against the settling run
 
-The row `loop_static_offset` compares the static phase offset of the loop model with that of the settling run, each less its own modulator phase, as means over the last 64 reference cycles of the phase step. It allows 3 ps. The model's pump takes its whole DC behaviour from the charge law that the `loop` bench measures with the lock charge deck (Gear, node A free on the filter and the vtune load, the lead servoed on C1 until the mean charge is zero). At code 35 and fast, 1 fC a cycle moves the lock lead by about 10 ps, so the row asks the law to match the settling run's pump within about 0.3 fC a cycle.
+The row `loop_static_offset` compares the static phase offset of the loop model with that of the settling run, each less its own modulator phase, as means over the last 64 reference cycles of the phase step. It allows 3 ps. The model's pump takes its whole DC behaviour from the charge law that the `loop` bench measures with the lock charge deck (Gear, node A free on the filter and the vtune load, the lead servoed on C1 until the mean charge is zero). With a slope near 100 fC/ns, 1 fC a cycle moves the lock lead by about 10 ps, so the row asks the law to match the settling run's pump within about 0.3 fC a cycle.
 
 The first whole runs missed by 20.2 ps at slow and 13.7 ps at fast with the earlier trapezoidal deck. With the Gear deck at the run's starting lock voltage the agreement step, rerun on those settling runs, read 0.99 ps at typical, 7.27 ps at slow and 9.49 ps at fast.
 
 ## Attempt 1: the law at the compared lock voltage
 
-The spread takes node A 12.0 mV down over the settling run (0.6548 to 0.6428 V at slow, 0.6421 to 0.6301 V at fast, as means over the last 64 cycles). The slow-state fit finds that the pump's charge falls by 16 to 34 fC a cycle per volt as node A rises (the pump memory note), so the law measured at the starting voltage was 0.2 to 0.4 fC short. The bench now measures the law at the lock voltage of the mean ratio that the modulator commands over the last 64 cycles.
+The spread takes node A 12.0 mV down over the settling run (0.6548 to 0.6428 V at slow, 0.6421 to 0.6301 V at fast, as means over the last 64 cycles). The slow-state fit finds that the pump's charge falls by 16 to 38 fC a cycle per volt as node A rises (the pump memory note), so the law measured at the starting voltage was 0.2 to 0.5 fC short. The bench now measures the law at the lock voltage of the mean ratio that the modulator commands over the last 64 cycles.
 
 ## Attempt 2: the law under the modulator's steps
 
 In the settling run the MASH moves the lead by 0.40 ns rms from cycle to cycle, while the lock charge deck held one lead. The pump's charge is close to affine in a steady lead (0.5 to 1 fC/ns² of curvature over 1 to 3 ns), so the steady zero should hold on average, but it did not. We stepped the deck's lead through the modulator's own phase of the settling run's last 64 cycles (0.40 ns rms, 1.35 ns peak to peak), from the start of the lock section, and took the zero-charge lead as the mean lead over the last full pass, less the charge that C1's drift over it shows. The ammeter's mean is not used, because under Gear it read +0.13 fC a cycle at a steady lead and -0.4 fC with the steps while C1 stood still. The slope still comes from the held excursions.
 
-With the steps the zero-charge lead lies 9.8 ps further out at fast (2.0035 against 1.9937 ns) and 4.2 ps at slow (1.9745 against 1.9703 ns). Under the modulator the pump therefore delivers 0.4 to 1 fC a cycle more than at the same mean lead held still.
+With the steps the zero-charge lead lies 9.8 ps further out at fast (2.0035 against 1.9937 ns) and 4.2 ps at slow (1.9745 against 1.9703 ns). Under the modulator the pump therefore delivers 0.3 to 1 fC a cycle more into node A than at the same mean lead held still.
 
 ## Attempt 3: the settling run's largest step
 
-The settling run takes 200 ps as its largest step, and the charge deck 25 ps. A check of the charge balance over cycles 60 to 360 of the fast settling run found the pump's probe 0.43 fC a cycle more negative than the charge that the filter capacitors took (0.04 fC at slow). No DC path at node A explains it (the held preset draws 1.3 pA and the filter 13 fA at 0.63 V), so it is the integration. We reran the fast settling deck with a 50 ps largest step.
+The settling run takes 200 ps as its largest step, and the charge deck 25 ps. A check of the charge balance over cycles 60 to 360 of the fast settling run found the pump's probe 0.43 fC a cycle more negative than the charge that the filter capacitors took (0.04 fC at slow). No DC path at node A explains it (at fast and 0.63 V the held preset draws 1.3 pA and the filter 13 fA), so it is the integration. We reran the fast settling deck with a 50 ps largest step.
 
 ## Results
 
@@ -32,7 +32,7 @@ Each figure is the agreement step of the bench run on the given settling run wit
 
 At typical the steps move the zero-charge lead by only -0.1 ps (1.9910 against 1.9911 ns), so attempt 2 matters at slow and fast, where the 200 ps rows show it closing the gap.
 
-The 50 ps runs moved the settling run's own static offset by +3.4 ps at fast and by -4.6 ps at slow, against the same law. A further run at fast with a 25 ps largest step moved it by 0.5 ps more (-2.0294 against -2.0300 and -2.0334 ns at 50 and 200 ps, each less its own modulator phase) and read 3.99 ps with attempts 1 and 2. At 200 ps the settling run therefore lies 3.4 to 4.6 ps from the 50 ps run, in either direction, while at fast the 50 ps run lies within 0.5 ps of the 25 ps one. The small misses of the 200 ps rows at slow and fast came partly from that error. Slow was not run at 25 ps. The bench now runs the settling run at 50 ps (attempt 3), which costs about a third more CPU in that run.
+The 50 ps runs moved the settling run's own static offset by +3.4 ps at fast and by -4.6 ps at slow, against the same law. A further run at fast with a 25 ps largest step moved it by 0.5 ps more (-2.0294 against -2.0300 and -2.0334 ns at 50 and 200 ps, each less its own modulator phase) and read 3.99 ps with attempts 1 and 2. At 200 ps the settling run therefore lies 3.4 to 4.6 ps from the 50 ps run, in either direction, while at fast the 50 ps run lies within 0.5 ps of the 25 ps one. The small misses of the 200 ps rows at slow and fast came partly from that error. Slow was not run at 25 ps. The bench now runs the settling run at 50 ps (attempt 3), which costs 14 to 21% more CPU in that run at typical and slow (the run-time note).
 
 ## Whole runs with the three changes
 
@@ -52,4 +52,9 @@ The row is met at typical and fast and missed at slow. At slow the same law agai
 
 ## What is left
 
-Both decks that the row compares move by 3 to 6 ps with their numerical set-up, the settling run with its largest step and the stepped charge law with its trim code, and neither movement is a change of the circuit. The row cannot be judged to 3 ps until both are converged to about 1 ps. For the settling run that means a step study at every corner (only fast was run at 25 ps). For the law it means a lock section with several passes of the steps, or a zero-charge lead taken from a line through C1's level over the pass instead of its two ends. The three attempts are spent, so the row stays open at slow.
+Both sides of the row move by several ps with choices that are not the circuit. The settling run moved by 3.4 to 6.1 ps between the 200 and 50 ps steps. The stepped law's shift from the steady one went from +4.2 to -1.1 ps at slow between trim codes 35 and 38, and we know of no pump effect that turns over between those codes, so we take it as the spread of one 64-cycle pass under the servo. The row cannot be judged to 3 ps until both are within about 1 ps.
+
+- For the settling run, a step study at every corner (only fast was run at 25 ps).
+- For the law, a lock section with several passes of the steps, or its mean charge from a line through C1's level over the pass instead of the pass's two ends.
+
+The three attempts are spent, so the row stays open at slow with 7.76 ps.
