@@ -35,6 +35,10 @@ TAP_LOW, TAP_CENTRE, TAP_HIGH = 4, 8, 12
 SETTLE_CYCLES = 360
 TRANSISTOR_CYCLES = 10
 WINDOW = 64
+
+# The settling run's compared edge is the fourth divider edge after the modulator's reset.
+# The charge law steps its lead through the modulator's phase from there, before the run ends.
+SETTLE_FIRST_EDGE = 3
 # Phase errors at closing (divider edge less reference edge), against the static phase
 # offset that the pump's DC currents give. The loop settles 0.2 to 0.35 ns further ahead
 # than that (pump_transient's zero-charge lead at the three corners), because the down pulse
@@ -696,10 +700,16 @@ def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
 
 def settling_dither():
     """Lead offsets that the modulator puts on the settling run's last WINDOW cycles, less
-    their mean. The run's compared edge is the fourth divider edge after the modulator's
-    reset, and it compares SETTLE_CYCLES + 2 edges."""
-    own, _ = modulator_own_phase(3, SETTLE_CYCLES + 2, MMD_LATENCY)
+    their mean, for a run that compares SETTLE_CYCLES + 2 edges from SETTLE_FIRST_EDGE on."""
+    own, _ = modulator_own_phase(SETTLE_FIRST_EDGE, SETTLE_CYCLES + 2, MMD_LATENCY)
     return -(own[-WINDOW:] - np.mean(own[-WINDOW:]))
+
+
+def check_first_edge(first):
+    """Refuses a settling run whose compared edges are not the ones that settling_dither took."""
+    if first != SETTLE_FIRST_EDGE:
+        raise BenchError(f"the settling run compares from divider edge {first}, the charge law "
+                         f"stepped its lead as from edge {SETTLE_FIRST_EDGE}")
 
 
 def cycle_charges(time, wave, ref, load):
@@ -1136,6 +1146,7 @@ def main():
                    zero_charge_lead_ns=law["zero_charge_lead_s"] * 1e9,
                    pump_memory_us=memory["memory_conductance_s"] * 1e6, pump_memory_ns=memory["memory_time_s"] * 1e9)
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
+    check_first_edge(figures["model_lead_edges"])
     figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim]))
 
     for key, value in corner.cpu_seconds.items():

@@ -510,12 +510,15 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
 
 def test_settling_dither_is_the_modulator_phase_of_the_last_window():
     dither = bench.settling_dither()
-    own, _ = bench.modulator_own_phase(3, bench.SETTLE_CYCLES + 2, bench.MMD_LATENCY)
+    own, _ = bench.modulator_own_phase(bench.SETTLE_FIRST_EDGE, bench.SETTLE_CYCLES + 2, bench.MMD_LATENCY)
     assert len(dither) == bench.WINDOW and np.mean(dither) == pytest.approx(0, abs=1e-15)
     # a lead is the divider edge ahead of the reference, against the phase's sign
     assert dither == pytest.approx(-(own[-bench.WINDOW:] - np.mean(own[-bench.WINDOW:])), abs=1e-15)
     # the MASH moves the lead over about three prescaler periods (0.56 ns each)
     assert 0.2e-9 < np.std(dither) < 0.6e-9 and 1.0e-9 < np.ptp(dither) < 1.7e-9
+    bench.check_first_edge(bench.SETTLE_FIRST_EDGE)
+    with pytest.raises(bench.BenchError):
+        bench.check_first_edge(bench.SETTLE_FIRST_EDGE + 1)
 
 
 def test_step_parameters_keep_the_settling_run_straight_segments():
