@@ -62,7 +62,8 @@ LONGEST_DIVIDER_PERIOD = 10e-9
 TRANSISTOR_STEP = "5.5p"
 
 # Largest step of the settling run. At fast its static offset moved by 3.4 ps from 200 to
-# 50 ps and by 0.5 ps from 50 to 25 ps, so 200 ps was too coarse for the 3 ps row.
+# 50 ps and by 0.5 ps from 50 to 25 ps. At slow it moved by -6.1 ps and then +7.3 ps, so no
+# step tried holds it within the 3 ps of loop_static_offset there.
 SETTLE_STEP = "50p"
 
 # Cosim output delay. A delay much shorter than the time step stops ngspice with a time

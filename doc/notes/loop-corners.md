@@ -28,5 +28,5 @@ With K = 20294 (trim codes 35, 35 and 36), the charge law at a steady lead and t
 
 ## What is not met
 
-- `loop_static_offset` at slow, 7.76 ps. The static offset note shows that the settling run moved by 6.1 ps there from the 200 ps to the 50 ps step, and that the row is as fine as the numerical scatter of the two decks that it compares.
+- `loop_static_offset` at slow, 7.76 ps. The static offset note shows that the settling run's static offset there moved by -6.1 ps from the 200 ps to the 50 ps step and by +7.3 ps from 50 to 25 ps (a miss of 0.44 ps against the same law), so the row is as fine as the numerical scatter of the decks that it compares.
 - `loop_pump_slow_state` at every corner, 2.83 to 4.90%. The pump memory note shows where the state is not, and its cause in the pump is open.

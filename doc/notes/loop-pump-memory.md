@@ -44,7 +44,7 @@ With both terms the fast slope comes within 0.01 of the slope of the lock charge
 | level term | -20.6 fC/V | -38.1 fC/V | -17.3 fC/V |
 | residual | 0.48 fC rms | 0.42 fC rms | 0.32 fC rms |
 
-The row is missed at every corner. The same fit on the 200 ps settling runs of the same trim codes read 4.44% at typical and -1.80% at slow, so at slow the step alone moves the figure across the 2% limit.
+The row is missed at every corner. The same fit on the 200 ps settling runs of the same trim codes read 4.44% at typical and -1.80% at slow, and on the slow deck rerun at 25 ps -2.23%. At slow the step alone moves the figure across the 2% limit, while at typical and fast it stays at twice the limit.
 
 ## The probe and the fit
 

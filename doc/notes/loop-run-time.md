@@ -33,7 +33,7 @@ Whole runs of the loop bench on the present cells (the loop corners note), with 
 
 The transistor run is over its budget at fast. Why the fast transistor run costs a seventh more than the typical one has not been looked into.
 
-The settling run took 200 ps as its largest step until the static offset note showed that its static offset moved by 3.4 ps at fast and 4.6 to 6.1 ps at slow from 200 to 50 ps, against a 3 ps row. At 50 ps the settling run costs 14 to 21% more than at 200 ps (typical 856 against 752 s, slow 811 against 671 s, whole runs at the same load). At fast, with the deck run by itself beside other work, 25 ps took 1184 CPU s against 986 s at 50 ps and moved the static offset by only 0.5 ps more.
+The settling run took 200 ps as its largest step until the static offset note showed that its static offset moved by 3.4 ps at fast and 4.6 to 6.1 ps at slow from 200 to 50 ps, against a 3 ps row. At 50 ps the settling run costs 14 to 21% more than at 200 ps (typical 856 against 752 s, slow 811 against 671 s, whole runs at the same load). At fast, with the deck run by itself beside other work, 25 ps took 1184 CPU s against 986 s at 50 ps and moved the static offset by only 0.5 ps more. At slow 25 ps took 1285 CPU s and moved it back by 7.3 ps, so the step alone does not settle the static offset at slow.
 
 ## Levers judged at typical
 

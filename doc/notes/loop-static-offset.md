@@ -32,7 +32,7 @@ Each figure is the agreement step of the bench run on the given settling run wit
 
 At typical the steps move the zero-charge lead by only -0.1 ps (1.9910 against 1.9911 ns), so attempt 2 matters at slow and fast, where the 200 ps rows show it closing the gap.
 
-The 50 ps runs moved the settling run's own static offset by +3.4 ps at fast and by -4.6 ps at slow, against the same law. A further run at fast with a 25 ps largest step moved it by 0.5 ps more (-2.0294 against -2.0300 and -2.0334 ns at 50 and 200 ps, each less its own modulator phase) and read 3.99 ps with attempts 1 and 2. At 200 ps the settling run therefore lies 3.4 to 4.6 ps from the 50 ps run, in either direction, while at fast the 50 ps run lies within 0.5 ps of the 25 ps one. The small misses of the 200 ps rows at slow and fast came partly from that error. Slow was not run at 25 ps. The bench now runs the settling run at 50 ps (attempt 3), which costs 14 to 21% more CPU in that run at typical and slow (the run-time note).
+The 50 ps runs moved the settling run's own static offset by +3.4 ps at fast and by -4.6 ps at slow, against the same law. A further run at fast with a 25 ps largest step moved it by 0.5 ps more (-2.0294 against -2.0300 and -2.0334 ns at 50 and 200 ps, each less its own modulator phase) and read 3.99 ps with attempts 1 and 2. At 200 ps the settling run therefore lies 3.4 to 4.6 ps from the 50 ps run, in either direction, while at fast the 50 ps run lies within 0.5 ps of the 25 ps one. The small misses of the 200 ps rows at slow and fast came partly from that error. The bench now runs the settling run at 50 ps (attempt 3), which costs 14 to 21% more CPU in that run at typical and slow (the run-time note).
 
 ## Whole runs with the three changes
 
@@ -48,13 +48,13 @@ The 50 ps runs moved the settling run's own static offset by +3.4 ps at fast and
 | `static_offset_miss_ps` (row, 3 ps) | 1.37 ps | 7.76 ps | 0.25 ps |
 | `step_error_pct` (offset, response) | 7.58% (1.51, 7.44) | 6.76% (8.49, 6.81) | 6.76% (0.29, 6.76) |
 
-The row is met at typical and fast and missed at slow. At slow the same law against the 200 ps settling run of the whole slow run with attempt 1 alone (same trim code, same deck but for the step) reads 1.67 ps, so the miss at slow is the 6.1 ps by which the 50 ps step moved the settling run there. At slow and trim code 35 the steps moved the zero-charge lead by +4.2 ps, and at code 38 by -1.1 ps (1.9661 against 1.9672 ns at a steady lead). The stepped law moves by a few ps as well. Its lead follows C1 through the servo, which answers each step's charge (at slow and code 38 the servo's part of the lead sat 16 to 20 ps lower in the first quarter of the averaged pass than in the other three), and it averages one pass of 64 cycles.
+The row is met at typical and fast and missed at slow. At slow the same law against the 200 ps settling run of the whole slow run with attempt 1 alone (same trim code, same deck but for the step) reads 1.67 ps, and against the same deck rerun at 25 ps (1285 CPU s) 0.44 ps. The settling run's static offset less its modulator phase was -2.0051, -2.0112 and -2.0038 ns at 200, 50 and 25 ps, so at slow it moved by -6.1 ps and then by +7.3 ps, and no step tried holds it within the row. The miss at slow is that movement. At slow and trim code 35 the steps moved the zero-charge lead by +4.2 ps, and at code 38 by -1.1 ps (1.9661 against 1.9672 ns at a steady lead). The stepped law moves by a few ps as well. Its lead follows C1 through the servo, which answers each step's charge (at slow and code 38 the servo's part of the lead sat 16 to 20 ps lower in the first quarter of the averaged pass than in the other three), and it averages one pass of 64 cycles.
 
 ## What is left
 
-Both sides of the row move by several ps with choices that are not the circuit. The settling run moved by 3.4 to 6.1 ps between the 200 and 50 ps steps. The stepped law's shift from the steady one went from +4.2 to -1.1 ps at slow between trim codes 35 and 38, and we know of no pump effect that turns over between those codes, so we take it as the spread of one 64-cycle pass under the servo. The row cannot be judged to 3 ps until both are within about 1 ps.
+Both sides of the row move by several ps with choices that are not the circuit. The settling run moved by 3.4 to 7.3 ps from one largest step to the next at fast and slow. The stepped law's shift from the steady one went from +4.2 to -1.1 ps at slow between trim codes 35 and 38, and we know of no pump effect that turns over between those codes, so we take it as the spread of one 64-cycle pass under the servo. The row cannot be judged to 3 ps until both are within about 1 ps.
 
-- For the settling run, a step study at every corner (only fast was run at 25 ps).
+- For the settling run, a step study at every corner below 25 ps, or a tighter local error control, because at slow 25 ps did not settle the figure.
 - For the law, a lock section with several passes of the steps, or its mean charge from a line through C1's level over the pass instead of the pass's two ends.
 
 The three attempts are spent, so the row stays open at slow with 7.76 ps.
