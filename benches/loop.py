@@ -35,6 +35,10 @@ TAP_LOW, TAP_CENTRE, TAP_HIGH = 4, 8, 12
 SETTLE_CYCLES = 360
 TRANSISTOR_CYCLES = 10
 WINDOW = 64
+
+# The settling run's compared edge is the fourth divider edge after the modulator's reset.
+# The charge law steps its lead through the modulator's phase from there, before the run ends.
+SETTLE_FIRST_EDGE = 3
 # Phase errors at closing (divider edge less reference edge), against the static phase
 # offset that the pump's DC currents give. The loop settles 0.2 to 0.35 ns further ahead
 # than that (pump_transient's zero-charge lead at the three corners), because the down pulse
@@ -56,6 +60,11 @@ LONGEST_DIVIDER_PERIOD = 10e-9
 
 # Largest step of the ten-cycle transistor run, 50 a cycle at 3.6 GHz
 TRANSISTOR_STEP = "5.5p"
+
+# Largest step of the settling run. At fast its static offset moved by 3.4 ps from 200 to
+# 50 ps and by 0.5 ps from 50 to 25 ps. At slow it moved by -6.1 ps and then +7.3 ps, so no
+# step tried holds it within the 3 ps of loop_static_offset there.
+SETTLE_STEP = "50p"
 
 # Cosim output delay. A delay much shorter than the time step stops ngspice with a time
 # reversal in the Icarus shim when it rejects a step, so the cosim keeps 1 ns.
@@ -343,6 +352,14 @@ def lock_voltage(frequency, frequencies, voltages):
     return float(np.interp(frequency, frequencies, voltages))
 
 
+def compared_lock_voltage(frequencies, voltages):
+    """Lock voltage at the mean ratio that the modulator commands over the settling run's
+    last WINDOW cycles, where the static offsets are compared."""
+    commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, SETTLE_CYCLES)
+    ratio = float(np.mean(commanded[-WINDOW:]))
+    return lock_voltage(PRESCALE * ratio * REF_FREQUENCY, frequencies, voltages)
+
+
 def oscillator_tuning_path(corner, kit, band, vtune):
     """The oscillator's tuning transfer at the lock voltage as one pole and one zero."""
     fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_vco", "ib_pre")),
@@ -604,7 +621,7 @@ def run_settle(corner, kit, trim, vtune, table, load, offset, held, path):
                   REFERENCE=reference(corner, phase_error, -DIV_PATH), LOAD=f"{load:.6e}",
                   TIES=ties(bits("t", trim, 6) | {"pst_en": 0, "pst_search": 0}), VTUNE=vtune,
                   **gate_fields(path),
-                  STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP="200p")
+                  STOP=f"{closing_stop(SETTLE_CLOSING, phase_error, SETTLE_CYCLES):.6e}", MAXSTEP=SETTLE_STEP)
     _, cpu = run_deck(corner, "settle", "settle.sp", fields)
     corner.cpu_seconds["settle"] = cpu
     return measure.read_wrdata(corner.folder / "settle.txt", SETTLE_NAMES)
@@ -660,19 +677,40 @@ def period_ratios(first, count, ratios, latency):
     return np.asarray(realised)
 
 
+def modulator_own_phase(first, count, latency):
+    """The modulator's own phase at `count` divider edges from edge `first` on, and the
+    ratio that it sets at each edge."""
+    cycles = first + count + 8
+    ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
+    commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
+    realised = period_ratios(first, count - 1, ratios, latency)
+    wanted = model.wanted_ratios(commanded, first, first + count - 1, latency)
+    return measure.modulator_phase(realised, wanted, REF_PERIOD / wanted), ratios
+
+
 def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     """Paired edges, PFD time differences and the modulator's own phase at each pair."""
     ref_all = measure.crossings(time, wave[ref], level)
     div_all = divider_edges(time, wave[div], level)
     ref, div = measure.pair_edges(ref_all, div_all, offset=offset)
     first = int(np.searchsorted(div_all, div[0] - 1e-12))
-    cycles = len(div_all) + 8
-    ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
-    commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
-    realised = period_ratios(first, len(div) - 1, ratios, latency)
-    wanted = model.wanted_ratios(commanded, first, first + len(div) - 1, latency)
-    own_phase = measure.modulator_phase(realised, wanted, REF_PERIOD / wanted)
+    own_phase, _ = modulator_own_phase(first, len(div), latency)
+    ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, len(div_all) + 8)
     return ref, div, own_phase, first, ratios, div_all
+
+
+def settling_dither():
+    """Lead offsets that the modulator puts on the settling run's last WINDOW cycles, less
+    their mean, for a run that compares SETTLE_CYCLES + 2 edges from SETTLE_FIRST_EDGE on."""
+    own, _ = modulator_own_phase(SETTLE_FIRST_EDGE, SETTLE_CYCLES + 2, MMD_LATENCY)
+    return -(own[-WINDOW:] - np.mean(own[-WINDOW:]))
+
+
+def check_first_edge(first):
+    """Refuses a settling run whose compared edges are not the ones that settling_dither took."""
+    if first != SETTLE_FIRST_EDGE:
+        raise BenchError(f"the settling run compares from divider edge {first}, the charge law "
+                         f"stepped its lead as from edge {SETTLE_FIRST_EDGE}")
 
 
 def cycle_charges(time, wave, ref, load):
@@ -831,24 +869,38 @@ def pump_charges(time, current, ref):
     return np.array(charges), inside
 
 
+def cycle_levels(time, voltage, ref):
+    """Mean of a voltage over the same windows as pump_charges."""
+    half = REF_PERIOD / 2
+    return np.array([blocks.window_charge(time, voltage, edge - half, edge + half) / REF_PERIOD
+                     for edge in ref])
+
+
 def slow_state_figures(corner, time, wave, load, estimate, down):
     """Fast slope and slow state of the pump's charge over the settling run.
 
     The charge of each cycle is the pump's output current integrated over that cycle, so no
     capacitance of node A enters it. Taken from the filter capacitors instead, the charge that
     settles on the pump's and the preset's own capacitance at node A is missed, and 10% on C2
-    moved the fitted state by a factor of two.
+    moved the fitted state by a factor of two. Node A's level is read on C1, because node A
+    itself carries each pulse's ripple, which follows the cycle's own difference.
     """
     cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
     charges, inside = pump_charges(time, wave["pump"], cycles["ref"])
+    levels = cycle_levels(time, wave["nz"], cycles["ref"][inside])
     difference = cycles["difference"][inside]
-    fit = measure.pump_slow_state(difference, charges)
-    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges]),
-               delimiter=",", header="edge_difference_s,charge_c", comments="")
+    fit = measure.pump_slow_state(difference, charges, levels)
+    np.savetxt(corner.folder / "pump_charge.csv", np.column_stack([difference, charges, levels]),
+               delimiter=",", header="edge_difference_s,charge_c,c1_v", comments="")
     # a state that the run cannot resolve leaves its row undecided, which fails
     size = float("nan") if fit["at_longest"] else abs(fit["slow_state_pct"])
+    if fit["at_longest"]:
+        print(f"loop bench: pump_slow_state_pct undecided, the fit's best time constant is the "
+              f"longest it tries ({fit['time_constant_cycles']:.0f} cycles)", file=sys.stderr)
     return {
         "pump_fast_slope_fraction": fit["fast_slope_a"] / down,
+        "pump_next_cycle_share_pct": 100 * fit["next_cycle_share"],
+        "pump_level_fc_per_v": fit["level_c_per_v"] * 1e15,
         "pump_slow_state_signed_pct": fit["slow_state_pct"],
         "pump_slow_state_pct": size,
         "pump_slow_state_cycles": fit["time_constant_cycles"],
@@ -901,13 +953,16 @@ def pump_memory(corner, kit, trim, vtune):
 
 def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory):
     """The pump's charge law at the lock lead, at the trim code and lock voltage, with the
-    memory's own current taken off the pulses."""
+    lead moved through the modulator's own steps of the settling run's last WINDOW cycles
+    and the memory's own current taken off the pulses."""
     fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
                   TIES=ties(bits("t", trim, 6) | {"cp_en": 1}))
+    dither = settling_dither()
     held = (memory["memory_conductance_s"], memory["memory_time_s"])
-    leads, charges, resets = blocks.lock_charge_run(model_runner(corner, "charge"), corner.folder, fields,
-                                                    corner.vdd, REF_PERIOD, trim, vtune, load, memory=held)
-    return blocks.lock_charge_law(leads, charges, resets, up, down, bleed, REF_PERIOD)
+    leads, charges, resets, levels = blocks.dithered_charge_run(
+        model_runner(corner, "charge"), corner.folder, fields, corner.vdd, REF_PERIOD, trim, vtune, load,
+        dither, memory=held)
+    return blocks.dithered_charge_law(leads, charges, resets, levels, dither, up, down, bleed, REF_PERIOD)
 
 
 def model_blocks(corner, kit, trim, vtune, load, up, down, bleed):
@@ -1055,12 +1110,19 @@ def main():
                    bleed_ua=bleed[trim] * 1e6, unit_current_ua=down[1] * 1e6,
                    static_offset_estimate_ns=offset * 1e9)
 
+    # The spread takes node A 12 mV down over the settling run, and the pump's charge falls by
+    # 16 to 34 fC a cycle per volt as node A rises (the slow-state fit's level term). The charge
+    # law is therefore measured at the lock voltage of the last WINDOW cycles, where the static
+    # offsets are compared.
+    compared = compared_lock_voltage(frequencies, voltages)
+    figures["charge_law_node_a_v"] = compared
+
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
     with ThreadPoolExecutor(max_workers=3) as pool:
         settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held, path)
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
-        pump_and_filter = pool.submit(model_blocks, corner, kit, trim, vtune, load,
+        pump_and_filter = pool.submit(model_blocks, corner, kit, trim, compared, load,
                                       up[trim], down[trim], bleed[trim])
         settle_run, transistor_run = settle.result(), transistor.result()
         law, memory, parts = pump_and_filter.result()
@@ -1085,6 +1147,7 @@ def main():
                    zero_charge_lead_ns=law["zero_charge_lead_s"] * 1e9,
                    pump_memory_us=memory["memory_conductance_s"] * 1e6, pump_memory_ns=memory["memory_time_s"] * 1e9)
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
+    check_first_edge(figures["model_lead_edges"])
     figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim]))
 
     for key, value in corner.cpu_seconds.items():

@@ -191,6 +191,18 @@ def test_pump_charges_integrate_each_cycle_about_its_reference_edge():
     assert not inside[0] and inside[1:].all() and len(charges) == 10
 
 
+def test_cycle_levels_average_each_window_about_its_reference_edge():
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    ref = (np.arange(1, 11) + 0.25) * PERIOD
+    # a ramp averages to its value at the window's centre, a square wave of one period to its mean
+    ramp = 0.7 - 2e6 * time
+    assert bench.cycle_levels(time, ramp, ref) == pytest.approx(0.7 - 2e6 * ref, abs=1e-9)
+    square = 0.65 + 0.03 * np.sign(np.sin(2 * np.pi * time / PERIOD))
+    assert bench.cycle_levels(time, square, ref) == pytest.approx(np.full(10, 0.65), abs=1e-5)
+    with pytest.raises(measure.MeasurementError):
+        bench.cycle_levels(time, ramp, np.array([0.2 * PERIOD]))
+
+
 def test_held_values_are_read_from_the_pump_deck():
     log = "\n".join(f"hold_{name} = {value:.6e}" for name, value in HELD.items())
     assert bench.held_values(log) == pytest.approx(HELD)
@@ -251,6 +263,18 @@ def test_lock_voltage_refuses_to_extrapolate():
         bench.lock_voltage(3.63e9, frequencies, voltages)
     with pytest.raises(bench.BenchError):
         bench.lock_voltage(3.54e9, frequencies, voltages)
+
+
+def test_charge_law_voltage_is_where_the_spread_has_taken_the_last_window():
+    frequencies, voltages = np.array([3.56e9, 3.59e9, 3.62e9]), np.array([0.45, 0.6, 0.75])
+    start = modulator.commanded_ratios(bench.RATIO_INT, 0, bench.SPREAD, 1)[0]
+    at_start = bench.lock_voltage(bench.PRESCALE * start * bench.REF_FREQUENCY, frequencies, voltages)
+    compared = bench.compared_lock_voltage(frequencies, voltages)
+    # down-spread from count 1200: the last 64 of 360 cycles command about 0.07% less, 2.6 MHz
+    commanded = modulator.commanded_ratios(bench.RATIO_INT, 0, bench.SPREAD, bench.SETTLE_CYCLES)
+    drop = bench.PRESCALE * bench.REF_FREQUENCY * (start - np.mean(commanded[-bench.WINDOW:]))
+    assert 2.0e6 < drop < 3.2e6
+    assert at_start - compared == pytest.approx(drop / 200e6, rel=1e-6)
 
 
 def synthetic_run(error_ppm, edges=220, lead=1.0e-9, latency=bench.MMD_LATENCY, step=None):
@@ -457,17 +481,19 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
         asked["memory"] = (fields["TIES"], node_a_v)
         return {"memory_conductance_s": -3e-6, "memory_time_s": 70e-9}
 
-    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0)):
+    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0)):
         asked["charge"] = (fields["TIES"], code, node_a_v, load_f, memory)
-        return "leads", "charges", "resets"
+        asked["dither"] = dither
+        return "leads", "charges", "resets", "levels"
 
-    def charge_law(leads, charges, resets, up, down, bleed, period):
-        asked["law"] = (leads, up, down, bleed)
+    def charge_law(leads, charges, resets, levels, dither, up, down, bleed, period):
+        asked["law"] = (leads, levels, up, down, bleed)
+        assert dither is asked["dither"]
         return {"slope_fraction": 0.92}
 
     monkeypatch.setattr(bench.blocks, "pump_memory_run", memory_run, raising=False)
-    monkeypatch.setattr(bench.blocks, "lock_charge_run", charge_run, raising=False)
-    monkeypatch.setattr(bench.blocks, "lock_charge_law", charge_law, raising=False)
+    monkeypatch.setattr(bench.blocks, "dithered_charge_run", charge_run, raising=False)
+    monkeypatch.setattr(bench.blocks, "dithered_charge_law", charge_law, raising=False)
     monkeypatch.setattr(bench, "filter_parts", lambda corner, kit: {"c1_f": 40e-12})
     law, memory, parts = bench.model_blocks(corner, tmp_path / "kit.sp", 35, 0.61, 0.71e-12, 99e-6, 98e-6, 24e-6)
     assert law == {"slope_fraction": 0.92} and parts == {"c1_f": 40e-12}
@@ -478,7 +504,21 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
     assert "xtie_cp_en cp_en vdd_logic 0 sg13g2_tiehi" in ties
     idle, node_a = asked["memory"]
     assert node_a == 0.61 and "xtie_up up vdd_logic 0 sg13g2_tielo" in idle and "xtie_upb upb vdd_logic 0 sg13g2_tiehi" in idle
-    assert asked["law"] == ("leads", 99e-6, 98e-6, 24e-6)
+    assert asked["law"] == ("leads", "levels", 99e-6, 98e-6, 24e-6)
+    assert len(asked["dither"]) == bench.WINDOW
+
+
+def test_settling_dither_is_the_modulator_phase_of_the_last_window():
+    dither = bench.settling_dither()
+    own, _ = bench.modulator_own_phase(bench.SETTLE_FIRST_EDGE, bench.SETTLE_CYCLES + 2, bench.MMD_LATENCY)
+    assert len(dither) == bench.WINDOW and np.mean(dither) == pytest.approx(0, abs=1e-15)
+    # a lead is the divider edge ahead of the reference, against the phase's sign
+    assert dither == pytest.approx(-(own[-bench.WINDOW:] - np.mean(own[-bench.WINDOW:])), abs=1e-15)
+    # the MASH moves the lead over about three prescaler periods (0.56 ns each)
+    assert 0.2e-9 < np.std(dither) < 0.6e-9 and 1.0e-9 < np.ptp(dither) < 1.7e-9
+    bench.check_first_edge(bench.SETTLE_FIRST_EDGE)
+    with pytest.raises(bench.BenchError):
+        bench.check_first_edge(bench.SETTLE_FIRST_EDGE + 1)
 
 
 def test_step_parameters_keep_the_settling_run_straight_segments():
