@@ -176,8 +176,9 @@ from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
    extrapolate). The oscillator's vtune input capacitance is measured at that voltage, and
    the up, down and bleed currents at the trim code through bandgap, bias and pump.
 5. The settling run and the transistor run, side by side (below).
-6. Model agreement. The bench measures the pump's charge law at the trim code and the
-   filter parts itself, builds a one-band model parameter set from its own measurements,
+6. Model agreement. The bench measures the pump's charge law at the trim code, at the
+   lock voltage of the settling run's last 64 cycles and with the lead stepped through the
+   modulator's own phase of those cycles, and the filter parts itself, builds a one-band model parameter set from its own measurements,
    and repeats the settling run's phase step in the loop model from the run's filter state
    at its first compared edge. `step_error_pct` is the rms difference of the two
    trajectories, each less its own modulator phase and less the settling run's static
@@ -200,8 +201,8 @@ cycle's charge carried about 2 fC of numerical error from the pump's edges, whic
 The held nodes and KLU were adopted on six full-length typical runs that differ from each
 other by more than the levers moved the figures (`doc/notes/loop-run-time.md`). Note that the
 held nodes are ideal sources standing in for the bandgap, bias and ladder inside this one
-run, which is listed as an open item. The transistor run keeps the trapezoidal rule and a
-5.5 ps step, 50 steps an oscillator cycle. Every deck starts from a converged operating
+run, which is listed as an open item. The settling run takes 50 ps as its largest step. The transistor run keeps the
+trapezoidal rule and a 5.5 ps step, 50 steps an oscillator cycle. Every deck starts from a converged operating
 point, and the bench fails a run whose log shows ngspice's transient fallback.
 
 The pump's charge of each cycle is read from a 0 V probe between the pump and node A. The
