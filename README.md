@@ -30,20 +30,21 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 ## Results
 
-Every figure below comes from the CI run of commit 141beb6 (`.ci/run` on a clean clone,
+Every figure below comes from the CI run of commit 2ca9f6a (`.ci/run` on a clean clone,
 `signoff run signoff/klavet.toml` whole), on the schematic, since no block is drawn yet.
 Rows marked model come from the `model` bench, which measures the blocks on transistors at
 the corner and runs the loop model on them; the loop rows come from the `loop` bench's
 settling run or its ten-cycle transistor run, as named. Mismatch rows give the range over
-their 16 samples. The open items, including every row that is not met or not built, are
-in `signoff/pending`.
+their 16 samples. The run ended `SIGNOFF OPEN`. The open items, including every row that
+is not met or not built, are in `signoff/pending`.
 
-The loop meets its lock rows at every corner. The settling runs close from 0.53 to 0.57 ns
-of phase error against the loop's static offset of about -2.03 ns and read well under
-10 ppm over the last 64 cycles. The ten-cycle transistor runs count every divider period
-right and correct in the right sense in every judged cycle. The model's phase step does not
-yet agree with the transistors within 20%: the transistor loop overshoots deeper than the
-model, and the model settles 11 to 19 ps from the transistor offset.
+The loop meets its lock rows at every corner. The settling runs close from 0.51 to 0.53 ns
+of phase error against the loop's static offset of about -2.01 ns and read under 4 ppm over
+the last 64 cycles. The ten-cycle transistor runs count every divider period right and
+correct in the right sense in every judged cycle. The model's phase step agrees with the
+transistors within 7.6%. Its static offset lies within 1.4 ps of the settling run's at
+typical and fast but 7.8 ps away at slow, and the pump's charge still carries a slow state
+of 2.8 to 4.9% of its fast slope; both project rows stay open.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
@@ -53,44 +54,57 @@ and vtune. `make loop` writes it; the committed plot was drawn from that CI run'
 
 | Row | Kind, run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| `vco_low_end`, `vco_high_end` | transistors, `model` | 3.276, 3.940 GHz | 3.150, 3.798 GHz | 3.423, 4.097 GHz | 3.52 at most, 3.68 at least |
-| `band_overlap` | transistors, `model` | 77.1% | 75.3% | 78.5% | 30% |
-| `bandwidth_low`, `bandwidth_high` | model | 1.413, 1.537 MHz | 1.392, 1.497 MHz | 1.496, 1.566 MHz | 1.2 to 1.8 MHz |
-| `phase_margin` | model | 55.7 deg | 54.7 deg | 56.0 deg | 45 deg |
-| `tune_window_low`, `tune_window_high` | model | 0.430, 0.798 V | 0.418, 0.743 V | 0.381, 0.742 V | 0.3 to 0.9 V |
-| `spread_depth` | model | 0.4998% | 0.4998% | 0.4999% | 0.45 to 0.55% |
+| `vco_low_end`, `vco_high_end` | transistors, `model` | 3.279, 3.953 GHz | 3.153, 3.810 GHz | 3.425, 4.113 GHz | 3.52 at most, 3.68 at least |
+| `band_overlap` | transistors, `model` | 78.7% | 76.9% | 80.4% | 30% |
+| `bandwidth_low`, `bandwidth_high` | model | 1.459, 1.554 MHz | 1.430, 1.481 MHz | 1.497, 1.603 MHz | 1.2 to 1.8 MHz |
+| `phase_margin` | model | 54.9 deg | 54.0 deg | 55.0 deg | 45 deg |
+| `tune_window_low`, `tune_window_high` | model | 0.417, 0.743 V | 0.431, 0.724 V | 0.408, 0.748 V | 0.3 to 0.9 V |
+| `spread_depth` | model | 0.4997% | 0.4997% | 0.4998% | 0.45 to 0.55% |
 | `peak_reduction` | model | 13.80 dB | 13.82 dB | 13.79 dB | 12 dB |
-| `relock_time` | model | 2.43 us | 2.78 us | 2.19 us | 3 us |
-| `pump_mismatch` | `pump`, 16 samples | 0.30 to 1.30% | 0.26 to 1.39% | 0.30 to 1.65% | 2% |
-| `power` | `loop`, transistor run | 15.6 mW | | | 90 mW |
-| `lock_typical`, `lock` | `loop`, settling run | 0.35 ppm | 0.64 ppm | 2.67 ppm | 10 ppm |
+| `relock_time` | model | 2.42 us | 2.86 us | 2.10 us | 3 us |
+| `pump_mismatch` | `pump`, 16 samples | 0.25 to 0.92% | 0.31 to 1.12% | 0.31 to 1.09% | 2% |
+| `power` | `loop`, transistor run | 16.12 mW | 13.53 mW | 18.20 mW | 90 mW |
+| `lock_typical`, `lock` | `loop`, settling run | 2.62 ppm | 3.27 ppm | 0.51 ppm | 10 ppm |
 | `divider_count` | `loop`, transistor run | 0 | 0 | 0 | 0 |
 | `correction_sign` | `loop`, transistor run | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
-| `model_agreement` | `loop`, model against settling run | 20.3%, not met | 25.6%, not met | 23.0%, not met | 20% |
-| `logic_bench`, `logic_reset` | `logic`, Icarus | 0 failures of 120 checks, 0 unknown outputs | | | 0, 0 |
+| `model_agreement` | `loop`, model against settling run | 7.58% | 6.76% | 6.76% | 20% |
+| `logic_bench`, `logic_reset` | `logic`, Icarus | 0 failures, 0 unknown outputs | | | 0, 0 |
 | `random_jitter`, `reference_spur`, flow rows | | not built | | | |
 
-The project's own rows, met at every corner:
+`model_agreement` is printed with its two parts (offset, response): 1.51 and 7.44% at
+typical, 8.49 and 6.81% at slow, 0.29 and 6.76% at fast.
+
+The project's own rows:
 
 | Row | Bench | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| `vco_vbc_forward`, `vco_vce_peak`, `vco_vce_dc` | `vco` | 0.181, 1.70, 1.288 V | 0.042, 1.63, 1.265 V | 0.152, 1.70, 1.328 V | 0.4, 2.5, 1.4 V |
-| `vco_kvco_local_min`, `vco_kvco_local_max` | `vco`, every 0.15 V step of bands 0, 15 and 31 | 164.9, 265.1 MHz/V | 142.2, 237.6 MHz/V | 184.2, 295.2 MHz/V | 130 to 310 MHz/V |
-| `vco_kvco_linearity` | `vco`, local gain against the 0.45 to 0.75 V secant over 0.41 to 0.79 V | 4.63% | 4.80% | 5.57% | 6% |
+| `loop_static_offset` | `loop`, model against settling run | 1.37 ps | 7.76 ps, not met | 0.25 ps | 3 ps |
+| `loop_pump_slow_state` | `loop`, settling run | 4.04%, not met | 2.83%, not met | 4.90%, not met | 2% |
+| `vco_vbc_forward`, `vco_vce_peak`, `vco_vce_dc` | `vco` | 0.165, 1.69, 1.289 V | 0.029, 1.63, 1.265 V | 0.135, 1.70, 1.328 V | 0.4, 2.5, 1.4 V |
+| `vco_kvco_local_min`, `vco_kvco_local_max` | `vco`, every 0.15 V step of bands 0, 15 and 31 | 167.1, 267.8 MHz/V | 144.9, 241.2 MHz/V | 186.2, 299.2 MHz/V | 130 to 310 MHz/V |
+| `vco_kvco_linearity` | `vco`, local gain against the 0.45 to 0.75 V secant over 0.41 to 0.79 V | 3.89% | 4.93% | 5.32% | 6% |
+| `vco_tuning_gain`, `vco_tuning_phase` | `vco`, each group's gate-source voltage over vtune, AC at 1.5 MHz against DC, bands 0, 15 and 31 | 0.076%, 0.73 deg | 0.115%, 0.78 deg | 0.055%, 0.69 deg | 2%, 1 deg |
 | `vco_prescaler_count`, `vco_counter_check` | `vco` | 0, 0 | 0, 0 | 0, 0 | 0 |
-| `pump_bleed` | `pump`, 16 samples, codes 24 to 55, out 0.3 to 0.9 V | 0.251 least | 0.248 least | 0.256 least | 0.22 |
-| `pump_replica_margin` | `pump_bias` | 54.6 deg | 56.2 deg | 52.5 deg | 45 deg |
-| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns | 0.31% | 0.83% | 0.79% | 2% |
-| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V | | 1.12, 1.37% | | 2% |
-| `pfd_reset_pulse` | `pfd_reset`, 16 samples | | 367 to 389 ps | 208 to 222 ps | 200 to 400 ps |
+| `pump_bleed` | `pump`, 16 samples, codes 24 to 55, out 0.3 to 0.9 V | 0.248 least | 0.234 least | 0.253 least | 0.22 |
+| `pump_systematic` | `pump`, nominal | 0.034% | 0.420% | 0.022% | 1% |
+| `pump_replica_margin` | `pump_bias` | 57.7 deg | 59.5 deg | 54.3 deg | 45 deg |
+| `pump_mean_path` | `pump_bias`, pump idle, per 100 mV of node A's mean | 0.0225 fC | 0.0246 fC | 0.0226 fC | 0.2 fC |
+| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns | 0.90% | 1.06% | 1.21% | 2% |
+| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V | | 1.00, 1.22% | | 2% |
+| `pfd_reset_pulse` | `pfd_reset`, 16 samples | | 367 to 390 ps | 208 to 222 ps | 200 to 400 ps |
 | `div2_count_errors` | `div2`, tank at 0.14 V a side | 0 | 0 | 0 | 0 |
 | `cml_to_cmos_count_errors`, `cml_to_cmos_duty` | `cml_to_cmos`, tank at 0.14 V a side | 0, 50.5% | 0, 50.6% | 0, 50.4% | 0, 45 to 55% |
 | `mmd_extend_count_errors` | `mmd_extend`, 9 16 9 and 8 16 8 included | 0 | 0 | 0 | 0 |
+| `preset_comparator_offset` | `vtune_preset`, trip from the tap with the search offset off, taps 0, 8 and 16 | 1.29 mV | 1.11 mV | 1.50 mV | 5 mV |
+| `preset_search_offset` | `vtune_preset`, trip from the midpoint with the search offset on, over half a step, taps 1, 8 and 16 | 5.87% | 8.03% | 8.00% | 10% |
+| `drift_node_a_low`, `drift_node_a_high` | `drift`, model on curves at -40 and 125 C | 0.401, 0.762 V | | | 0.3 to 0.9 V |
+| `drift_bandwidth_low`, `drift_bandwidth_high` | `drift`, as above | 1.389, 1.662 MHz | | | 1.2 to 1.8 MHz |
 
-Loop details from the same run (`loop` bench): band 16, 24 and 8 at typical, slow and fast;
-gain 209.0, 209.7 and 206.2 MHz/V; trim 35, 34 and 35; crossover from the trim 1.49, 1.33
-and 1.62 MHz (nominal filter); vtune load 0.68, 0.70 and 0.72 pF; static offset -2.026,
--2.043 and -2.039 ns; phase error at closing 0.546, 0.570 and 0.532 ns against it.
+Loop details from the same run (`loop` bench): band 16, 23 and 7 at typical, slow and fast;
+gain 211.1, 208.4 and 205.5 MHz/V; trim 38, 38 and 39 with K = 21755; crossover from the
+trim 1.51, 1.47 and 1.56 MHz (nominal filter); vtune load 0.715, 0.680 and 0.734 pF;
+static offset -2.011, -2.000 and -2.021 ns; phase error at closing 0.528, 0.525 and
+0.514 ns against it.
 
 ## Getting started
 
@@ -227,29 +241,53 @@ of the transistor run; kit cells that stand for the logic sit on a separate supp
 
 ## Run time
 
-The whole of `.ci/run` ran on a clean clone of commit 141beb6 with the shared documents
-beside it and an empty HOME, on this machine (8 hardware threads). Its specification check
-took 4339 s of wall time and ended open, every miss on the pending list. CPU seconds of each
-bench, from `scripts/bench_cpu.py` on that run's folders before the faults ran (the
-sign-off runs only the benches that a row reads):
+The whole of `.ci/run` ran on a clean clone of commit 2ca9f6a with the shared documents
+beside it and an empty HOME, on this machine (8 hardware threads), with the sign-off's six
+workers (`JOBS` in the Makefile). It took 3171 s of wall time: the RTL build and the
+project's tests about 2 minutes, the specification check 3013 s, the two faults 34 s. The
+sign-off and all it started used 317 CPU minutes. The machine's load stood at 12 to 15
+while the loop and model corners ran together, so their CPU seconds below are inflated
+against the runs of one corner at a time in the benches' notes.
 
-| Bench | typical | slow | fast |
-|---|---|---|---|
-| `loop`, whole | 5371 | 4932 | 5491 |
-| `loop`, settling run | 2649 | 2404 | 2653 |
-| `model` | 2123 | 2059 | 2187 |
-| `pump`, 16 samples | 713 | 900 | 590 |
-| `pump_transient` | 597 | 612, and 625 and 654 at node A 0.85 and 0.9 V | 589 |
-| `mmd_extend` | 507 | 494 | 540 |
-| `vco` | 308 | 309 | 337 |
-| `pfd_reset`, 16 samples | | 217 | 221 |
-| `logic` | 167 | | |
-| `pump_bias`, `div2`, `cml_to_cmos` | 40, 45, 23 | 28, 41, 25 | 44, 41, 24 |
+CPU seconds of each bench from `scripts/bench_cpu.py` on that run's folders (`make test`
+prints this table at its end), against the budgets of the plan's verification time:
 
-The benches add up to 514 CPU minutes. In that run three faults reran the pump's 48 samples,
-the model bench at every corner and the logic bench on top; the model bench's fault took
-about 100 CPU minutes and over 30 minutes of wall time, so it is not a sign-off fault now
-(pending `fault_circuit_model`), and the sign-off keeps the pump and logic faults. That is far above the 200 minutes
-that the project allows. The loop alone takes about 85 CPU minutes a corner: its settling
-run integrates with Gear (2400 to 2650 s under this load) and its ten-cycle transistor run
-keeps a 4 ps step. On a 2-core machine this sign-off would exceed the 120-minute CI limit.
+| Bench | typical | slow | fast | Budget |
+|---|---|---|---|---|
+| `loop`, whole | 3204 | 2804 | 3451 | 3300 a corner |
+| `loop`, blocks (band search, taps, load, tuning path, pump) | 280 | 268 | 289 | 400 |
+| `loop`, charge law and memory | 494 | 474 | 513 | 500 |
+| `loop`, settling run | 1136 | 1032 | 1216 | 1300 |
+| `loop`, transistor run | 1289 | 1026 | 1430 | 1100 |
+| `model` | 1630 | 1576 | 1701 | 1500 a corner |
+| `pump`, 16 samples and the nominal | 393 | 454 | 258 | 600 a corner |
+| `pump_transient` | 241 | 253, and 253 and 252 at node A 0.85 and 0.9 V | 249 | 400 a run |
+| `mmd_extend` | 199 | 206 | 215 | 300 a corner |
+| `vco`, with its AC rows | 128 | 125 | 133 | 350 a corner |
+| `pfd_reset`, 16 samples | | 115 | 112 | 220 a corner |
+| `pump_bias`, `div2`, `cml_to_cmos`, `vtune_preset` | 19, 16, 9, 28 | 15, 16, 9, 27 | 18, 16, 10, 33 | 100 a corner together |
+| `logic` | 79 | | | 170 |
+| `drift` | 715 | | | 600 |
+
+The benches add up to 316 CPU minutes against 366. CPU seconds on this machine grow with
+its load: `mmd_extend` took 494 to 540 s in an earlier CI run at a load of 9 to 12, and
+199 to 215 s here with the same deck. Over their budgets in this run:
+
+- The loop's transistor run at typical and fast, and the whole loop corner at fast. Run one
+  corner at a time at a load of 4 to 6, the transistor run took 1055, 820 and 1209 s and the
+  whole corner 2471, 2185 and 2834 s (the loop's run-time note), so only the fast
+  transistor run is over its budget unloaded. Why it costs a third more than at typical has
+  not been looked into.
+- The loop's charge law at fast (513 s; 403 s unloaded).
+- The model bench at every corner. Run three corners side by side on main at a load of
+  about 9 (`signoff sim signoff/klavet.toml model --corner C`), it took 1289, 1265 and
+  1368 s, with its tuning runs at 659, 660 and 713 s against 700.
+- The `drift` bench (715 s here; 709 to 772 s in five runs at typical). Its note records
+  three attempts: saving only the read vectors (adopted, bit-identical figures), a 3 ns
+  dwell and DC reference currents (both moved the figures and were not adopted). The 20
+  tuning runs of the picked bands, the probes and the model part set a floor near 680 s.
+
+The pump fault reruns `pump_systematic` (the nominal pump, one run a corner) and the logic
+fault the logic bench, 34 s of wall time together. The filter fault that moves a model row
+is not a sign-off fault because it reruns the model bench at every corner (pending
+`fault_circuit_model`).

@@ -72,7 +72,7 @@ We made three attempts at typical, each a full-length run of a copy of the deck 
 | 2. run to 234 ns, en back at 226 ns, only the written vectors saved | 193.5 (6.3% fewer iterations) | unchanged | rise 81.2 to 80.7 ps |
 | 3. 20 or 25 ps step limit, `xtrtol=7`, run to 226 ns | 139.6, 110.0 | unchanged | delay +0.5, +1.1 ps; narrowest high pulse +9, +11 ps; register lead +0.3, +0.7 ps; latest ratio change +6, +11 ps |
 
-A reference run at a 5.5 ps step limit (494.9 s) puts the baseline's own error at 2.1 ps of rise, 0.6 ps of delay, 4 ps of narrowest high pulse, 0.4 ps of register lead and 9.5 ps of latest ratio change. The third attempt puts those figures two to four times as far from the reference, beyond the scatter of the first attempt, so it was not adopted. CPU seconds at this load scatter by about 5% between identical runs, which hides the second attempt's gain. The bench keeps its 15 ps step and stays over its budget.
+A reference run at a 5.5 ps step limit (494.9 s) puts the baseline's own error at 2.1 ps of rise, 0.6 ps of delay, 4 ps of narrowest high pulse, 0.4 ps of register lead and 9.5 ps of latest ratio change. The third attempt puts those figures two to four times as far from the reference, beyond the scatter of the first attempt, so it was not adopted. CPU seconds at this load scatter by about 5% between identical runs, which hides the second attempt's gain. The bench keeps its 15 ps step. In the CI run of 2ca9f6a, where `mmd_extend` ran after the loop and model corners had eased the load, it took 199, 206 and 215 s at typical, slow and fast, inside its budget, so the earlier 494 to 540 s came from the load more than from the deck.
 
 ## Open problem
 
