@@ -356,16 +356,23 @@ Findings of the review of the calibrated loop
        own. The model's pump carries a memory state driven by node A.
      - Row ``pump_mean_path`` (0.2 fC a cycle per 100 mV) and ``loop_pump_slow_state``
        (2% of the fast slope) at every corner;
-       ``test_memory_current_after_a_step_of_node_a_carries_the_known_charge``.
+       ``test_memory_current_after_a_step_of_node_a_carries_the_known_charge``. The mean
+       path reads 0.023 to 0.025 fC, but the slow state still reads 4.04, 2.83 and 4.90% at
+       typical, slow and fast (CI run of 2ca9f6a); it follows the pump's pulses, not node
+       A, and is open.
    * - R36
      - The model's static offset missed the transistors' by 11 to 19 ps, because its charge
        law came from a trapezoidal deck with node A held and two cycles a lead.
      - serious
      - The charge law is measured with Gear, node A free on the filter, after more than
        100 cycles at the lock lead, and the switching charge is taken from the zero-charge
-       lead found there. ``step_error_pct`` is printed with its offset and response parts.
+       lead found there, at the lock voltage of the last 64 cycles and with the lead
+       stepped through the modulator's own phase. The settling run takes a 50 ps largest
+       step. ``step_error_pct`` is printed with its offset and response parts.
      - Row ``loop_static_offset`` (3 ps) at every corner;
-       ``test_step_error_parts_split_a_static_miss_from_the_response``.
+       ``test_step_error_parts_split_a_static_miss_from_the_response``. The row reads 1.37,
+       7.76 and 0.25 ps at typical, slow and fast (CI run of 2ca9f6a) and is open at slow,
+       where the settling run's own offset moves by 6 to 7 ps with its largest step.
    * - R37
      - The typical settling run started from ngspice's transient fallback.
      - serious
