@@ -678,14 +678,13 @@ def period_ratios(first, count, ratios, latency):
 
 
 def modulator_own_phase(first, count, latency):
-    """The modulator's own phase at `count` divider edges from edge `first` on, and the
-    ratio that it sets at each edge."""
+    """The modulator's own phase at `count` divider edges from edge `first` on."""
     cycles = first + count + 8
     ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, cycles)
     commanded = modulator.commanded_ratios(RATIO_INT, 0, SPREAD, cycles)
     realised = period_ratios(first, count - 1, ratios, latency)
     wanted = model.wanted_ratios(commanded, first, first + count - 1, latency)
-    return measure.modulator_phase(realised, wanted, REF_PERIOD / wanted), ratios
+    return measure.modulator_phase(realised, wanted, REF_PERIOD / wanted)
 
 
 def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
@@ -694,7 +693,7 @@ def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
     div_all = divider_edges(time, wave[div], level)
     ref, div = measure.pair_edges(ref_all, div_all, offset=offset)
     first = int(np.searchsorted(div_all, div[0] - 1e-12))
-    own_phase, _ = modulator_own_phase(first, len(div), latency)
+    own_phase = modulator_own_phase(first, len(div), latency)
     ratios = modulator.mash_ratios(RATIO_INT, 0, SPREAD, len(div_all) + 8)
     return ref, div, own_phase, first, ratios, div_all
 
@@ -702,7 +701,7 @@ def loop_phase(time, wave, level, latency, offset, ref="ref", div="div"):
 def settling_dither():
     """Lead offsets that the modulator puts on the settling run's last WINDOW cycles, less
     their mean, for a run that compares SETTLE_CYCLES + 2 edges from SETTLE_FIRST_EDGE on."""
-    own, _ = modulator_own_phase(SETTLE_FIRST_EDGE, SETTLE_CYCLES + 2, MMD_LATENCY)
+    own = modulator_own_phase(SETTLE_FIRST_EDGE, SETTLE_CYCLES + 2, MMD_LATENCY)
     return -(own[-WINDOW:] - np.mean(own[-WINDOW:]))
 
 

@@ -364,10 +364,15 @@ def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, me
     `run(name, template, fields)` runs a deck of benches/model in `folder`, and `fields`
     holds its PRELUDE, BIAS and TIES. `memory` is the pump's (conductance, time constant).
     """
-    own, _ = lock_charge_fields(vdd, period, code, node_a_v, load_f)
-    run("charge", "charge.sp", dict(fields, **own))
-    time, wave = read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
+    time, wave = run_lock_charge_deck(run, folder, fields, vdd, period, code, node_a_v, load_f)
     return lock_charge_cycles(time, wave, vdd / 2, period, memory)
+
+
+def run_lock_charge_deck(run, folder, fields, vdd, period, code, node_a_v, load_f, dither=()):
+    """Waveforms of the lock charge deck."""
+    own, _ = lock_charge_fields(vdd, period, code, node_a_v, load_f, dither)
+    run("charge", "charge.sp", dict(fields, **own))
+    return read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
 
 
 def lock_levels(time, wave, period):
@@ -382,9 +387,7 @@ def lock_levels(time, wave, period):
 def dithered_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0)):
     """Lead, pulse charge, up-pulse width and C1's level of every cycle of the lock charge
     deck with its lead stepped through `dither` during lock."""
-    own, _ = lock_charge_fields(vdd, period, code, node_a_v, load_f, dither)
-    run("charge", "charge.sp", dict(fields, **own))
-    time, wave = read_wrdata(Path(folder) / "charge.txt", CHARGE_VECTORS)
+    time, wave = run_lock_charge_deck(run, folder, fields, vdd, period, code, node_a_v, load_f, dither)
     return lock_charge_cycles(time, wave, vdd / 2, period, memory) + (lock_levels(time, wave, period),)
 
 

@@ -510,7 +510,7 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
 
 def test_settling_dither_is_the_modulator_phase_of_the_last_window():
     dither = bench.settling_dither()
-    own, _ = bench.modulator_own_phase(bench.SETTLE_FIRST_EDGE, bench.SETTLE_CYCLES + 2, bench.MMD_LATENCY)
+    own = bench.modulator_own_phase(bench.SETTLE_FIRST_EDGE, bench.SETTLE_CYCLES + 2, bench.MMD_LATENCY)
     assert len(dither) == bench.WINDOW and np.mean(dither) == pytest.approx(0, abs=1e-15)
     # a lead is the divider edge ahead of the reference, against the phase's sign
     assert dither == pytest.approx(-(own[-bench.WINDOW:] - np.mean(own[-bench.WINDOW:])), abs=1e-15)
