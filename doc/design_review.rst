@@ -456,6 +456,6 @@ Findings of the review of the calibrated loop
      - Rows ``preset_comparator_offset`` and ``preset_search_offset`` at every corner;
        ``tests/test_model_window.py`` (0.91 V raises ``irq``, 0.89 V does not); the logic
        bench's ``search_nearest`` case; ``relock_time`` rerun at every corner (2.42, 2.86 and
-       2.10 us). The relock runs with the start error held 54 mV above vtune read 2.620, 3.093
-       and 2.200 us with spread on, so the slow corner is open at that bound (pending
+       2.10 us, model on the schematic blocks, CI run of 2ca9f6a). The relock runs with the start error held 54 mV above vtune read 2.620, 3.093
+       and 2.200 us with spread on (model, the standby-tap note), so the slow corner is open at that bound (pending
        ``relock_start_error``).

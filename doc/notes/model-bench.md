@@ -41,6 +41,7 @@ The comparator offset in the file is the trip at tap 8 less the tap voltage at n
 - With the lead moved every cycle as the modulator moves it (ratio 12, spread from mid-ramp, 170 cycles), the deck at 200 ps put the lead of zero charge 23 ps below the steady lead, but at 25 ps it fitted 2002.7 ps against the steady 2002.2 ps, with a slope of 0.869 of the DC down current. The lock section therefore holds a steady lead.
 - The pulsed pump did not show the idle memory in full while its mean filter hung on node A (memory of -10 uS at typical). In dev runs of the charge deck at typical with holds of three to six cycles, each hold's charge was flat within 0.5 fC after its first cycle while node A moved by 30 to 60 mV, and with the memory's current taken off it drifted by up to 3 fC over the hold. The slope is 0.900 of the DC down current without the memory taken off and 0.928 with it. In the model that memory then shunted node A near the crossover with about 9 uS against about 340 uS of the filter there, so the loop gain was close to the raw slope. With the mean filter on `vbuf` the memory is -1 to -2 uS.
 - The operating point of the charge deck failed every stepping method while the divider's lead followed C1, and fell back to the transient operating point. The term is engaged 1 ns into the run, and every deck whose log shows the transient fallback now stops the bench.
+- With the pump's mean filter on `vbuf`, the charge deck's operating point again failed every stepping method at typical (code 35 at 0.614 V) and with code 33 at 0.6 V at every corner, so the loop bench stopped at typical in the CI run of 329465b. The deck now solves with KLU, which converges at every corner. Where both solvers converged (slow, code 35) the two runs took the same 34121 points and gave the same law (dev runs of the deck, schematic).
 
 ## Tuning schedule
 
