@@ -30,8 +30,9 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 ## Results
 
-Every figure below comes from the CI run of commit 2ca9f6a (`.ci/run` on a clean clone,
-`signoff run signoff/klavet.toml` whole), on the schematic, since no block is drawn yet.
+Every figure below comes from the CI run of commit f41449d (`.ci/run` on a clean clone,
+`signoff run signoff/klavet.toml` whole), on the schematic, since no block is drawn yet. The
+CI run of 2ca9f6a before it gave every figure the same.
 Rows marked model come from the `model` bench, which measures the blocks on transistors at
 the corner and runs the loop model on them; the loop rows come from the `loop` bench's
 settling run or its ten-cycle transistor run, as named. Mismatch rows give the range over
@@ -50,7 +51,8 @@ of 2.8 to 4.9% of its fast slope; both project rows stay open.
 
 The plot is the settling run at typical (schematic, transistor core with the behavioural
 oscillator and divider): the PFD time difference, the same less the modulator's own phase,
-and vtune. `make loop` writes it; the committed plot was drawn from that CI run's record.
+and vtune. `make loop` writes it; the committed plot was drawn from the record of the CI run of
+2ca9f6a, whose settling run gave the same figures.
 
 | Row | Kind, run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -241,53 +243,53 @@ of the transistor run; kit cells that stand for the logic sit on a separate supp
 
 ## Run time
 
-The whole of `.ci/run` ran on a clean clone of commit 2ca9f6a with the shared documents
+The whole of `.ci/run` ran on a clean clone of commit f41449d with the shared documents
 beside it and an empty HOME, on this machine (8 hardware threads), with the sign-off's six
-workers (`JOBS` in the Makefile). It took 3171 s of wall time: the RTL build and the
-project's tests about 2 minutes, the specification check 3013 s, the two faults 34 s. The
-sign-off and all it started used 317 CPU minutes. The machine's load stood at 12 to 15
-while the loop and model corners ran together, so their CPU seconds below are inflated
-against the runs of one corner at a time in the benches' notes.
+workers (`JOBS` in the Makefile). It took 2912 s of wall time: the RTL build and the
+project's tests about 2 minutes, the specification check 2788 s, the two faults 32 s. The
+sign-off and all it started used 288 CPU minutes. The run of 2ca9f6a before it took 3171 s
+and 317 CPU minutes with the same figures. The load average read 7.7 to 9.8 midway through, while the
+loop and model corners ran together, so their CPU seconds below are inflated against the
+runs of one corner at a time in the benches' notes.
 
-CPU seconds of each bench from `scripts/bench_cpu.py` on that run's folders (`make test`
+CPU seconds of each bench from `scripts/bench_cpu.py` on the run of f41449d (`make test`
 prints this table at its end), against the budgets of the plan's verification time:
 
 | Bench | typical | slow | fast | Budget |
 |---|---|---|---|---|
-| `loop`, whole | 3204 | 2804 | 3451 | 3300 a corner |
-| `loop`, blocks (band search, taps, load, tuning path, pump) | 280 | 268 | 289 | 400 |
-| `loop`, charge law and memory | 494 | 474 | 513 | 500 |
-| `loop`, settling run | 1136 | 1032 | 1216 | 1300 |
-| `loop`, transistor run | 1289 | 1026 | 1430 | 1100 |
-| `model` | 1630 | 1576 | 1701 | 1500 a corner |
-| `pump`, 16 samples and the nominal | 393 | 454 | 258 | 600 a corner |
-| `pump_transient` | 241 | 253, and 253 and 252 at node A 0.85 and 0.9 V | 249 | 400 a run |
-| `mmd_extend` | 199 | 206 | 215 | 300 a corner |
-| `vco`, with its AC rows | 128 | 125 | 133 | 350 a corner |
-| `pfd_reset`, 16 samples | | 115 | 112 | 220 a corner |
-| `pump_bias`, `div2`, `cml_to_cmos`, `vtune_preset` | 19, 16, 9, 28 | 15, 16, 9, 27 | 18, 16, 10, 33 | 100 a corner together |
-| `logic` | 79 | | | 170 |
-| `drift` | 715 | | | 600 |
+| `loop`, whole | 2831 | 2425 | 3030 | 3300 a corner |
+| `loop`, blocks (band search, taps, load, tuning path, pump) | 263 | 263 | 272 | 400 |
+| `loop`, charge law and memory | 407 | 404 | 428 | 500 |
+| `loop`, settling run | 1001 | 892 | 1073 | 1300 |
+| `loop`, transistor run | 1157 | 863 | 1253 | 1100 |
+| `model` | 1369 | 1355 | 1424 | 1500 a corner |
+| `model`, tuning runs | 712 | 719 | 754 | 700 |
+| `pump`, 16 samples and the nominal | 355 | 458 | 273 | 600 a corner |
+| `pump_transient` | 241 | 254, and 264 and 266 at node A 0.85 and 0.9 V | 243 | 400 a run |
+| `mmd_extend` | 224 | 219 | 223 | 300 a corner |
+| `vco`, with its AC rows | 138 | 129 | 150 | 350 a corner |
+| `pfd_reset`, 16 samples | | 156 | 153 | 220 a corner |
+| `pump_bias`, `div2`, `cml_to_cmos`, `vtune_preset` | 22, 20, 11, 30 | 16, 20, 12, 30 | 23, 18, 10, 37 | 100 a corner together |
+| `logic` | 75 | | | 170 |
+| `drift` | 702 | | | 600 |
 
-The benches add up to 316 CPU minutes against 366. CPU seconds on this machine grow with
-its load: `mmd_extend` took 494 to 540 s in an earlier CI run at a load of 9 to 12, and
-199 to 215 s here with the same deck. Over their budgets in this run:
+The benches add up to 287 CPU minutes against 366. CPU seconds on this machine grow with
+its load: in the run of 2ca9f6a, at a load of 12 to 15, the loop took 3204, 2804 and 3451 s
+and the model bench 1630, 1576 and 1701 s, and `mmd_extend` took 494 to 540 s in an earlier
+CI run at a load of 9 to 12 with the same deck. Over their budgets in the run of f41449d:
 
-- The loop's transistor run at typical and fast, and the whole loop corner at fast. Run one
-  corner at a time at a load of 4 to 6, the transistor run took 1055, 820 and 1209 s and the
-  whole corner 2471, 2185 and 2834 s (the loop's run-time note), so only the fast
-  transistor run is over its budget unloaded. Why it costs a third more than at typical has
-  not been looked into.
-- The loop's charge law at fast (513 s; 403 s unloaded).
-- The model bench at every corner. Run three corners side by side on main at a load of
-  about 9 (`signoff sim signoff/klavet.toml model --corner C`), it took 1289, 1265 and
-  1368 s, with its tuning runs at 659, 660 and 713 s against 700.
-- The `drift` bench (715 s here; 709 to 772 s in five runs at typical). Its note records
-  three attempts: saving only the read vectors (adopted, bit-identical figures), a 3 ns
-  dwell and DC reference currents (both moved the figures and were not adopted). The 20
-  tuning runs of the picked bands, the probes and the model part set a floor near 680 s.
+- The loop's transistor run at typical and fast (1157 and 1253 s against 1100). Run one
+  corner at a time at a load of 4 to 6, it took 1055, 820 and 1209 s (the loop's run-time
+  note), so only the fast run is over its budget unloaded. Why it costs a third more than at
+  typical has not been looked into.
+- The model bench's tuning runs at every corner (712 to 754 s against 700), while the model
+  bench as a whole stays within its 1500 s.
+- The `drift` bench (702 s; 709 to 772 s in five runs at typical). Its note records three
+  attempts: saving only the read vectors (adopted, bit-identical figures), a 3 ns dwell and
+  DC reference currents (both moved the figures and were not adopted). The 20 tuning runs
+  of the picked bands, the probes and the model part set a floor near 680 s.
 
 The pump fault reruns `pump_systematic` (the nominal pump, one run a corner) and the logic
-fault the logic bench, 34 s of wall time together. The filter fault that moves a model row
+fault the logic bench, 32 s of wall time together. The filter fault that moves a model row
 is not a sign-off fault because it reruns the model bench at every corner (pending
 `fault_circuit_model`).
