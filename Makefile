@@ -7,7 +7,7 @@ JOBS    ?= 6
 BENCHES := bandgap bias ref_buffer pfd pfd_reset pump pump_bias pump_transient loop_filter vtune_preset \
            vco vco_temperature vco_bank level_shifter coil div2 mmd_cell mmd_extend cml_to_cmos model drift logic loop
 
-.PHONY: all setup loop test unit signoff rtl $(BENCHES) clean
+.PHONY: all setup loop test unit signoff rtl layout $(BENCHES) clean
 
 all: loop
 
@@ -18,6 +18,10 @@ setup:
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/klavet.sim.loop/spec/loop/$(CORNER)/phase.csv doc/plots/lock_transient.png
+
+# LAYOUT: the charge pump's drawn part so far, and its plot (not signed off yet; signoff/pending, row layout)
+layout:
+	$(PYTHON) layout/charge_pump.py build/gds/charge_pump.gds --png
 
 # TESTS: the project's own tests, then the whole sign-off
 test: setup unit signoff
