@@ -133,6 +133,15 @@ measurement step at typical and writes the committed parameter set
 `tests/cases/model_typical.json`, which the logic bench and the `drift` bench's pump and
 filter use.
 
+`make layout` runs `layout/charge_pump.py`, which writes `build/gds/charge_pump.gds` and the
+plot `doc/plots/charge_pump_layout.png`. It draws only the first part of the pump so far:
+the up and down current devices of the six slices in common-centroid arrays with dummies,
+their gate lines, slice tracks and tap rings. The kit's DRC deck found no violations on it
+(run by hand, density left out), and the kit's LVS deck, run for its extraction alone,
+gives each slice its 2**k units (layout note under `doc/notes/`). The rest of the pump is
+not drawn, so the layout is not signed off and no bench simulates it (`signoff/pending`,
+row `layout`).
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -145,6 +154,7 @@ filter use.
 | `klavet/` | measurement code, block measurements, the loop gain and trim, the model's driver and figures, the modulator's cycle model |
 | `tests/` | tests of that code, of the RTL and of the model; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted test bugs |
 | `signoff/` | `klavet.toml`, the locked limits and the open items in `pending` |
+| `layout/` | the KLayout script of the charge pump's drawing (part drawn so far) |
 | `doc/` | design review table, notes on the logic and the model, design notes, plots |
 
 ## The model and the logic
