@@ -1,4 +1,5 @@
 CONFIG  := signoff/klavet.toml
+PUMP_CONFIG := signoff/charge_pump.toml
 CORNER  ?= typical
 PYTHON  ?= python3
 # Sign-off workers. A loop corner runs three simulators as one worker, so six workers keep
@@ -19,12 +20,20 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/klavet.sim.loop/spec/loop/$(CORNER)/phase.csv doc/plots/lock_transient.png
 
-# LAYOUT: the charge pump's drawn part so far, and its plot (not signed off yet; signoff/pending, row layout)
+# LAYOUT: the drawn charge pump, its plot, and the extraction that its bench simulates.
+# The drawing is matched with the pump's schematic less its wire estimates (cwire_*), which
+# the IP's benches keep until they take the extraction. Magic writes one device a finger;
+# the bench takes the same netlist with its parallel fingers joined.
 layout:
+	mkdir -p build/schematic
+	grep -v '^cwire_' cells/charge_pump.sp > build/schematic/charge_pump.sp
 	$(PYTHON) layout/charge_pump.py build/gds/charge_pump.gds --png
+	signoff extract -D pump_extraction= $(PUMP_CONFIG) charge_pump --to build/magic
+	mkdir -p build/extracted
+	$(PYTHON) scripts/merge_fingers.py build/magic/charge_pump.spice build/extracted/charge_pump_merged.spice
 
 # TESTS: the project's own tests, then the whole sign-off
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
@@ -36,11 +45,15 @@ rtl:
 	yosys -q -p "read_slang --top klavet_modulator rtl/*.sv; synth -top klavet_modulator; check -assert"
 	yosys -q -l build/rtl/logic_synth.log -p "read_slang --top klavet_logic rtl/*.sv; synth -top klavet_logic; check -assert; stat"
 
+# The drawn pump's own configuration first: DRC, LVS and its row on the extraction.
 signoff:
+	signoff run -j $(JOBS) $(PUMP_CONFIG); pump=$$?; \
 	signoff run -j $(JOBS) $(CONFIG); status=$$?; \
-	echo "CPU time of the sign-off run and all it started (second line, user then system):"; times; \
-	echo "CPU time of each bench run:"; $(PYTHON) scripts/bench_cpu.py build/signoff/klavet; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "CPU time of both sign-off runs and all they started (second line, user then system):"; times; \
+	echo "CPU time of each bench run, drawn pump:"; $(PYTHON) scripts/bench_cpu.py build/signoff/charge_pump; \
+	echo "CPU time of each bench run, IP:"; $(PYTHON) scripts/bench_cpu.py build/signoff/klavet; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	if [ $$pump -ne 0 ]; then exit $$pump; fi; exit $$status
 
 # LOOP MODEL PARAMETERS
 # The model bench's measurement step alone, at typical. The file is copied only when the run

@@ -407,6 +407,10 @@ Findings of the review of the calibrated loop
        benches are loaded by the pump's input mux.
      - ``pfd_reset_pulse`` (16 samples at slow and fast), ``pump_affine`` and
        ``pump_affine_top`` rerun.
+       The drawn pump's extraction gives 207 to 266 fF on the switch-drive lines, 411 to
+       1697 fF on the bias lines and 600 fF at node A (charge pump layout note). The IP's
+       benches keep the estimates until they take the extraction (pending
+       ``extracted_pump``).
    * - R42
      - Stale loads and texts: 0.3 pF of vtune load in the filter bench and the loop
        arithmetic, K worked out on it, a third pole read from C3 alone, the divider rows'

@@ -27,3 +27,7 @@ done
 yosys -q -p "help read_slang" >/dev/null 2>&1 || { echo "setup: yosys has no read_slang" >&2; exit 1; }
 
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore numpy pytest matplotlib
+
+# The pump's layout script draws through KLayout's Python module.
+python3 -c "import pya" 2>/dev/null || \
+    python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore klayout

@@ -133,14 +133,30 @@ measurement step at typical and writes the committed parameter set
 `tests/cases/model_typical.json`, which the logic bench and the `drift` bench's pump and
 filter use.
 
-`make layout` runs `layout/charge_pump.py`, which writes `build/gds/charge_pump.gds` and the
-plot `doc/plots/charge_pump_layout.png`. It draws only the first part of the pump so far:
-the up and down current devices of the six slices in common-centroid arrays with dummies,
-their gate lines, slice tracks and tap rings. The kit's DRC deck found no violations on it
-(run by hand, density left out), and the kit's LVS deck, run for its extraction alone,
-gives each slice its 2**k units (layout note under `doc/notes/`). The rest of the pump is
-not drawn, so the layout is not signed off and no bench simulates it (`signoff/pending`,
-row `layout`).
+`make layout` runs `layout/charge_pump.py`, which draws the whole charge pump with its DAC,
+bleed, replica amplifier and parking buffer into `build/gds/charge_pump.gds` and the plot
+`doc/plots/charge_pump_layout.png`, then extracts its capacitance with `signoff extract` and
+joins Magic's per-finger devices (`scripts/merge_fingers.py`). `make test` runs
+`signoff run signoff/charge_pump.toml` before the IP's configuration. It checks DRC, LVS
+against the schematic less its wire estimates, and `pump_systematic` on the extraction.
+
+| Figure | Schematic | Extracted layout |
+|---|---|---|
+| `pump_systematic`, typical, slow, fast | 0.034, 0.420, 0.022% | 0.034, 0.420, 0.022% |
+| Area | | 291,051 um² |
+| Wiring capacitance at node A (`out`) | 20 fF estimated | 600 fF |
+| Wiring capacitance of `pbias`, `ib`, `pcas`, `ncas`, `pbleed` | 35 to 50 fF estimated | 718, 1697, 425, 437, 411 fF |
+| Wiring capacitance of the four switch-drive lines | 35 fF estimated | 207 to 266 fF |
+
+The extracted figures come from `signoff run signoff/charge_pump.toml` on this drawing, and
+the schematic figures from `signoff sim signoff/klavet.toml pump --samples 0` at each corner.
+The IP's benches (`pump` with its 16 samples, `pump_transient`, `model`, `loop`) still
+simulate the schematic with its wire estimates, so every other figure in this README is
+schematic. On the extraction the drawn pump adds about 0.6 pF at node A, which the loop
+model and the charge law do not yet hold. The loop bench at typical then missed `lock`,
+`correction_sign` and `model_agreement`, and `pump_affine` read 2.54% at slow. The charge
+pump's layout note gives the runs and the fix, and `signoff/pending` keeps the step (part
+`extracted_pump`).
 
 ## Layout of the project
 
@@ -153,8 +169,8 @@ row `layout`).
 | `model/` | the real-number model of the loop around the unchanged RTL |
 | `klavet/` | measurement code, block measurements, the loop gain and trim, the model's driver and figures, the modulator's cycle model |
 | `tests/` | tests of that code, of the RTL and of the model; `tests/cases/` holds the inputs the project writes, `tests/faults/` the planted test bugs |
-| `signoff/` | `klavet.toml`, the locked limits and the open items in `pending` |
-| `layout/` | the KLayout script of the charge pump's drawing (part drawn so far) |
+| `signoff/` | `klavet.toml`, the drawn pump's `charge_pump.toml`, the locked limits and the open items in `pending` |
+| `layout/` | the KLayout script of the charge pump's drawing |
 | `doc/` | design review table, notes on the logic and the model, design notes, plots |
 
 ## The model and the logic

@@ -1,32 +1,73 @@
-# Charge pump layout: the current-source arrays
+# Charge pump layout
 
-`layout/charge_pump.py` (`make layout`) draws the first part of the drawn pump: the up
-current devices (sg13_lv_pmos 10/5 um) and the down current devices (sg13_lv_nmos
-12/12 um) of the six DAC slices. Each is an 8 x 8 array of units, 63 for the slices and
-one spare beside slice 0 near the centre, with a dummy column at each end. Slices 1 to 5
-sit on pairs of places reflected through the array's centre, so their centroids are the
-array's. Each row has its gate line, thirteen second-metal tracks (source and drain of each
-slice, and the dummies' rail), and a tap strip; third-metal spines join the rows.
+`layout/charge_pump.py` (`make layout`) draws the whole pump of `cells/charge_pump.sp` from the kit's PCells and standard cells, with every wire and via at explicit coordinates. `signoff/charge_pump.toml` signs it off: the kit's DRC deck, LVS against the schematic less its wire estimates, Magic's capacitance extraction, and the row `pump_systematic` on that extraction at every corner.
 
-Runs made on 2026-12-22, by hand, on `build/gds/charge_pump.gds` (not part of CI):
-- the kit's KLayout DRC deck (`run_drc.py --no_density`): no violations;
-- the kit's KLayout LVS deck with `--net_only --combine_devices`: one PMOS per slice with
-  W = 10, 20, 40, 80, 160 and 320 um (L = 5 um), one NMOS per slice with W = 12 to 384 um
-  (L = 12 um), dummies with source and drain on their rail, gates on pbias and ib, and one
-  ring net per array. No comparison with the schematic was run: the rest of the pump is not
-  drawn.
+## Floorplan
+
+- The up (sg13_lv_pmos 10/5 um) and down (sg13_lv_nmos 12/12 um) current devices of the six slices sit in two 8 x 8 arrays, with a dummy column at each end. Slices 1 to 5 take pairs of places reflected through the array's centre; slice 0 and a spare take the pair nearest it. The dummies have gate, source and drain on their rail.
+- Column A holds the replica rows at the bottom, then the switches, cascodes and bleed of slices 0 to 5. Every slice device is built from the replica's unit fingers, so code k is k units in the drawing as in the schematic. Column B holds the replica amplifier, the hold resistor's row, the parking buffer, the reference and cascode bias, and the switch-drive row of kit cells.
+- Each device row has a tap strip below and a channel of second-metal tracks above. Analog nets come first, then the row's rail as a screen, then the switch drive. `pbleed`, `vbuf` and `out` each take a track of their own between rail screens. Third-metal spines join the rows of each column, and fourth-metal joins cross between the columns at the bottom.
+- The MIM decoupling capacitors of the cascode locals, bias lines, `vbuf` and the mean filter stand beside the spines that they decouple, not under them. The 300 um hold resistor (rhigh) runs along the bottom.
+- No guard ring is drawn between the analog core and the switch drivers. The drivers are in column B, away from the arrays, and every row has its own tap strip.
+
+## Results
+
+From `signoff run signoff/charge_pump.toml` (SIGNOFF PASS) on the drawing of this commit. The schematic figures are from `signoff sim signoff/klavet.toml pump --corner C --samples 0`, schematic with its wire estimates.
+
+| Figure | Schematic | Extracted layout |
+|---|---|---|
+| `pump_systematic`, typical, slow, fast | 0.0342, 0.4196, 0.0221% | 0.0342, 0.4197, 0.0221% |
+| Area | | 291,051 um² (571 x 510 um) |
+| Wiring capacitance, whole pump | | 14.4 pF |
+| `pump` nominal run, CPU s, typical, slow, fast | 19.2, 25.6, 13.1 | 24.2, 28.4, 28.2 |
+
+DRC had no errors (density rules are run only on cells marked for them, antennas not at all). LVS matched. The layout fault (`tests/faults/layout_strip_count.patch`, every row device drawn one source or drain strip short) failed LVS as it must.
+
+The extracted runs cost 26% more than the schematic at typical, 11% at slow and 115% at fast. The fast schematic run is the outlier (13.1 s against 19 to 26 s elsewhere), because the pump deck's operating points go through gmin stepping at a varying number of its selector steps (pump bench-time note). The 20% aim is missed at typical and fast on these single runs, and the three runs add up to 81 CPU s.
+
+### Extracted capacitance against the wire estimates
+
+The wire estimates of R41 assumed 200 um lines at 17.5 fF per 100 um. Wiring capacitance from the extraction, to ground and neighbours together (`scripts/net_caps.py`):
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| `out` (node A) | 20 fF | 600 fF |
+| `up_drive`, `upb_drive`, `dn_drive`, `dnb_drive` | 35 fF each | 266, 213, 258, 207 fF |
+| `bleed_on`, `bleed_off` | 35 fF each | 217, 226 fF |
+| `ib` | 50 fF | 1697 fF |
+| `pbias` | 35 fF | 718 fF |
+| `pcas`, `ncas` | 35 fF each | 425, 437 fF |
+| `pbleed` | 35 fF | 411 fF |
+| `vbuf` | 35 fF | 539 fF |
+| `replica` | 5 fF | 127 fF |
+
+The drawn lines are longer than 200 um, because column A stands about 470 um tall and every row's tracks add their own length. The IP's benches still simulate the schematic with these estimates (see below).
+
+### Node A's capacitance
+
+The pump's output capacitance, read from the imaginary part of the memory deck's admittance with the pump idle at code 33 to 36 and node A at 0.6 V, is 0.15 to 0.34 pF on the schematic at typical and 0.75 to 1.09 pF on the extraction at the three corners (0.1 to 5 MHz). The extraction puts about 0.6 pF at node A, 40% of C2.
+
+The loop bench at typical on the extraction (`signoff sim signoff/klavet.toml loop --corner typical`, the klavet configuration then listing the drawn pump) missed `lock_typical` (11.7 ppm), `correction_sign` (1) and `model_agreement` (68%). Its charge law's slope fell to 0.739 of the down current, and the crossover from the trim to 1.24 MHz. We reran the loop's lock charge deck from that run by hand with the schematic pump in place of the extraction: slope 0.928 and affine error 0.63%, against 0.739 and 2.98% on the extraction. Dropping the wiring capacitors of one group of nets at a time gave slopes of 0.857 for `out`, 0.802 for the slices' steered, dumped, drain and source nodes, 0.745 for the drive lines, 0.751 for the replica loop's nets, 0.750 for the cascode lines and 0.742 for the bleed and reference bias.
+
+The deck's ammeter sits at the pump's port, so the charge that a pulse leaves on the pump's own output capacitance is not counted in that cycle. It reaches the filter later, as node A relaxes through R1 (about 18 ns with C2), and looks like a slow state. With C times node A's change added to the ammeter's charge, the extracted slope came back to 0.875 at 0.6 pF, 0.921 at 0.8 pF and 0.950 at 0.93 pF, with affine errors of 1.05, 0.60 and 0.42%. The zero-charge lead stays at 1.557 ns against 1.999 ns on the schematic, mostly from the drive lines (2.259 ns without their capacitance).
+
+`pump_transient` measures through the same kind of ammeter. On the extraction it gave `pump_affine` 1.94, 2.54 and 1.67% at typical, slow and fast, and `pump_affine_top` 4.19 and 3.91% at slow with node A at 0.85 and 0.9 V. Dropping the drive lines' wiring brought slow to 1.96, 1.84 and 2.08%, and dropping the slices' internal nodes brought it to 2.01, 2.55 and 2.75%.
+
+A loop designer would take the pump's output capacitance into C2 and into the model. The filter's drawn C2 shrinks by the extracted 0.6 pF, the model's C2 adds the measured output capacitance, and the charge law and the settling run's pump charges add that capacitance times node A's change. None of this is built, so `signoff/klavet.toml` keeps the schematic pump with its wire estimates, and the step stays in `signoff/pending` (part `extracted_pump`).
 
 ## Failures met and their fixes
 
-- Every array landed on top of the other: `pya.DTrans(x, y)` with two numbers is not a
-  displacement. Fix: `pya.DTrans(pya.DVector(x, y))`.
-- The array's own offset was overwritten by the row loop's variable of the same name. Fix:
-  the offset is `y0`.
+- Every array landed on top of the other: `pya.DTrans(x, y)` with two numbers is not a displacement. Fix: `pya.DTrans(pya.DVector(x, y))`.
 - pSD.b (0.26 um between the PMOS units' pSD): unit pitch 6.3 to 6.4 um.
-- LU.a and LU.b: devices more than the latch-up distance from a tap with only a ring
-  round the array. Fix: a tap strip above every row, with the gate lines joined on third
-  metal so that the strips cross no gate wire.
-- M2.d: the lone second-metal pad of the gate's via stack was below the least area. Fix: a
-  0.29 x 0.6 um pad.
-- pSD.b at the ring's corners of the NMOS array: side bars 0.45 um from the end bars, with
-  first metal over the gap to close the ring.
+- LU.a and LU.b: devices beyond the latch-up distance from a tap with only a ring round the array. Fix: a tap strip beside every row.
+- M2.d and M3.d: lone pads of via stacks below the least area. Fix: 0.29 x 0.6 um pads.
+- Off-grid vertices at the standard cells' pins, where the half-widths of the via pads fell on 2.5 nm. Fix: every box snapped to the 5 nm grid.
+- LVS kept the dummies as devices while their gates sat on `pbias`. Fix: each dummy's gate tied to its rail with source and drain, so the extraction drops it as shorted.
+- Folding slice devices into wider fingers gave 1.51% untrimmed mismatch at fast and a bleed ratio of 0.23, because a folded device no longer matched the replica's unit. Fix: no folding, every slice built from unit fingers.
+- The first full drawing moved the replica loop's bumps in the pump's output admittance into the band of the memory fit, and the loop bench stopped with the memory's time constant at the edge of its search. The bleed gate `pbleed` ran between its devices' drain and source tracks and picked up node A, and `out` ran beside `vbuf`. Dropping their couplings from the netlist showed both. Fix: `pbleed`, `vbuf` and `out` each between rail screens, which cut the pump's real admittance at 1.6 MHz from -2.22 to -1.64 uS (schematic -0.94 uS) and at 10 MHz from 5.62 to 2.48 uS (schematic 0.66 uS). The fit then held in the memory deck run by hand at code 36 with node A at 0.45, 0.6 and 0.75 V at typical and slow, and 0.45 and 0.6 V at fast.
+- The replica loop's margin fell from 57.9 deg (schematic) to 50.9 deg with the replica far from its amplifier. Moving the replica and amplifier rows to the bottom, next to the joins, gave 52.0 deg (`pump_bias` at typical, first drawing).
+- With switch-drive tracks beside analog tracks, `pump_affine` read 3.95% at typical on the first drawing. Putting the rail's track between them as a screen and ordering the drive nets gave 2.22%.
+
+## Extraction for the benches
+
+Magic writes one MOS a finger, 1663 in all. `scripts/merge_fingers.py` joins parallel fingers into 380 devices with summed width and drops fully shorted dummies, and the bench simulates that netlist. At typical, the nominal `pump` run gave 0.034197% on the schematic (39.9 CPU s), 0.034220% on Magic's netlist (211.3 CPU s) and 0.034198% on the merged netlist (44.9 CPU s), each from `signoff sim ... pump --corner typical`.
