@@ -20,13 +20,10 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/klavet.sim.loop/spec/loop/$(CORNER)/phase.csv doc/plots/lock_transient.png
 
-# LAYOUT: the drawn charge pump, its plot, and the extraction that its bench simulates.
-# The drawing is matched with the pump's schematic less its wire estimates (cwire_*), which
-# the IP's benches keep until they take the extraction. Magic writes one device a finger;
-# the bench takes the same netlist with its parallel fingers joined.
+# LAYOUT: the drawn charge pump, its plot, and the extraction that the benches simulate.
+# Magic writes one device a finger; the benches take the same netlist with its parallel
+# fingers joined.
 layout:
-	mkdir -p build/schematic
-	grep -v '^cwire_' cells/charge_pump.sp > build/schematic/charge_pump.sp
 	$(PYTHON) layout/charge_pump.py build/gds/charge_pump.gds --png
 	signoff extract -D pump_extraction= $(PUMP_CONFIG) charge_pump --to build/magic
 	mkdir -p build/extracted

@@ -39,12 +39,16 @@ WINDOW = 64
 # The settling run's compared edge is the fourth divider edge after the modulator's reset.
 # The charge law steps its lead through the modulator's phase from there, before the run ends.
 SETTLE_FIRST_EDGE = 3
-# Phase errors at closing (divider edge less reference edge), against the static phase
-# offset that the pump's DC currents give. The loop settles 0.2 to 0.35 ns further ahead
-# than that (pump_transient's zero-charge lead at the three corners), because the down pulse
-# loses more charge to switching than the short up pulse. The settling run therefore starts
-# about 0.5 ns late against the loop's own offset and the transistor run close to it; both
-# print their error against the offset that the settling run finds.
+# Phase errors at closing (divider edge less reference edge). The settling run starts
+# SETTLE_LATE late against the loop's own offset, the zero-charge lead of the pump's charge
+# law at the trim code, so that its step stands well above the few ps that the modulator's
+# residual leaves on the compared phase. Started against the offset that the pump's DC
+# currents give, the step followed the switching charge: 0.5 ns on the schematic pump, but
+# on the drawn pump 0.1 ns at typical (model agreement 40% on that residual), 0.27 ns at slow
+# from 0.6 ns (25%), and 0.8 ns at fast, which took vtune past the measured curve. The
+# transistor run starts 0.2 ns early against the DC offset, and the behavioural loop 0.2 ns
+# late. Every run prints its error against the offset that the settling run finds.
+SETTLE_LATE = 0.5e-9
 INITIAL_PHASE_ERROR = 0.2e-9
 TRANSISTOR_PHASE_ERROR = -0.2e-9
 
@@ -83,8 +87,10 @@ MMD_LATENCY = 2
 # Averaging window of the filter voltages, about five oscillator periods
 CHARGE_WINDOW = 1.4e-9
 
-# Nominal filter capacitors, for the charge each cycle puts into the filter
-C1, C2, C3 = 40e-12, 1.5e-12, 0.5e-12
+# Nominal capacitors of the filter cell, for the charge each cycle puts into the filter. Where
+# the pump is on transistors, node A's capacitance is the measured C2 with the pump's own
+# output capacitance beside it (model_blocks).
+C1, C2, C3 = 40e-12, 0.9e-12, 0.5e-12
 
 # Oscillator runs at the preset taps, long enough for 20 prescaler periods after start-up
 TAP_RUN_STOP = 16e-9
@@ -613,8 +619,8 @@ def closing_stop(earliest, phase_error, cycles):
     return earliest + 2 * LONGEST_DIVIDER_PERIOD - phase_error + (cycles + 0.6) * REF_PERIOD
 
 
-def run_settle(corner, kit, trim, vtune, table, load, offset, held, path):
-    phase_error = offset + INITIAL_PHASE_ERROR
+def run_settle(corner, kit, trim, vtune, table, load, phase_error, held, path):
+    """The settling run, closing with the divider `phase_error` behind the reference."""
     vvp = compile_logic(corner, "settle_logic", "settle", logic_parameters(SETTLE_CLOSING))
     core = settle_core(corner.netlist.read_text(), (ROOT / "top" / "klavet_core.sp").read_text(), held)
     fields = dict(PRELUDE=prelude(corner, kit), CORE=core, CNTL=table[0], FREQ=table[1], VVP=vvp.name,
@@ -712,7 +718,7 @@ def check_first_edge(first):
                          f"stepped its lead as from edge {SETTLE_FIRST_EDGE}")
 
 
-def cycle_charges(time, wave, ref, load):
+def cycle_charges(time, wave, ref, load, node_a_capacitance):
     """Charge into the filter over each reference cycle, from its capacitor voltages.
 
     The varactors put about 40 mV of the oscillator's swing on vtune, so each voltage is
@@ -730,7 +736,7 @@ def cycle_charges(time, wave, ref, load):
         return measure.sample_at(time, wave[net], grid.ravel()).reshape(grid.shape).mean(axis=1)
 
     charge = np.zeros(len(before))
-    for net, capacitance in (("nz", C1), ("a", C2), ("vtune", C3 + load)):
+    for net, capacitance in (("nz", C1), ("a", node_a_capacitance), ("vtune", C3 + load)):
         charge += capacitance * (averaged(net, after) - averaged(net, before))
     return charge, inside
 
@@ -785,17 +791,18 @@ TRANSISTOR_NAMES = ["ref", "div", "a", "nz", "vtune", "r0", "r1", "r2", "r3", "r
 
 # FIGURES
 
-def compared_cycles(corner, time, wave, latency, load, estimate):
+def compared_cycles(corner, time, wave, latency, load, estimate, node_a_capacitance=C2):
     """Edge pairs, realised ratios and the charge of each cycle of a closed-loop run.
 
     Edges are paired about `estimate`, the static phase offset that the pump currents give.
+    `node_a_capacitance` is C2 with the pump's output capacitance beside it.
     """
     level = corner.vdd / 2
     ref, div, own_phase, first, ratios, div_all = loop_phase(time, wave, level, latency, estimate)
     recorded = realised_ratios(time, wave, div_all, level)
     if list(recorded) != list(ratios[:len(recorded)]):
         raise BenchError("the modulator's ratios differ from its cycle model")
-    charge, inside = cycle_charges(time, wave, ref, load)
+    charge, inside = cycle_charges(time, wave, ref, load, node_a_capacitance)
     return dict(ref=ref, div=div, own_phase=own_phase, first=first, recorded=recorded,
                 difference=div - ref, charge=charge, inside=inside)
 
@@ -805,7 +812,7 @@ def corrections(cycles, offset):
     return measure.wrong_corrections(cycles["difference"][cycles["inside"]], cycles["charge"], offset)
 
 
-def settle_figures(corner, time, wave, load, estimate, sources=("ref_source", "div_source")):
+def settle_figures(corner, time, wave, load, estimate, sources=("ref_source", "div_source"), node_a_capacitance=C2):
     """Figures of the settling run.
 
     The loop's static phase offset is the mean PFD time difference over the last WINDOW
@@ -817,7 +824,7 @@ def settle_figures(corner, time, wave, load, estimate, sources=("ref_source", "d
     crossings are exact. Edges at the PFD inputs fall between time points and read a few
     ps off, which is too coarse for a 64-cycle slope.
     """
-    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate, node_a_capacitance)
     difference = cycles["difference"]
     if len(difference) < 2 * WINDOW:
         raise BenchError(f"{len(difference)} settling cycles, {2 * WINDOW} needed")
@@ -840,9 +847,9 @@ def settle_figures(corner, time, wave, load, estimate, sources=("ref_source", "d
     }
 
 
-def transistor_figures(corner, time, wave, load, estimate, static):
+def transistor_figures(corner, time, wave, load, estimate, static, node_a_capacitance=C2):
     """Figures of the ten-cycle transistor run, judged against the settling run's offset."""
-    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
+    cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate, node_a_capacitance)
     ref, div = cycles["ref"], cycles["div"]
     wrong, judged = corrections(cycles, static)
     periods = period_ratios(cycles["first"], len(div) - 1, cycles["recorded"], MMD_LATENCY)
@@ -860,11 +867,15 @@ def transistor_figures(corner, time, wave, load, estimate, static):
     }
 
 
-def pump_charges(time, current, ref):
-    """Charge of the pump's output current over each reference cycle, centred on its edge."""
+def pump_charges(time, current, node_a, ref, capacitance):
+    """Charge of the pump's output current over each reference cycle, centred on its edge,
+    with its output capacitance times node A's change over the cycle, which the ammeter at
+    its port does not carry."""
     half = REF_PERIOD / 2
     inside = (ref - half >= time[0]) & (ref + half <= time[-1])
-    charges = [blocks.window_charge(time, current, edge - half, edge + half) for edge in ref[inside]]
+    charges = [blocks.window_charge(time, current, edge - half, edge + half)
+               + capacitance * float(np.diff(np.interp([edge - half, edge + half], time, node_a))[0])
+               for edge in ref[inside]]
     return np.array(charges), inside
 
 
@@ -875,17 +886,18 @@ def cycle_levels(time, voltage, ref):
                      for edge in ref])
 
 
-def slow_state_figures(corner, time, wave, load, estimate, down):
+def slow_state_figures(corner, time, wave, load, estimate, down, capacitance):
     """Fast slope and slow state of the pump's charge over the settling run.
 
-    The charge of each cycle is the pump's output current integrated over that cycle, so no
-    capacitance of node A enters it. Taken from the filter capacitors instead, the charge that
-    settles on the pump's and the preset's own capacitance at node A is missed, and 10% on C2
-    moved the fitted state by a factor of two. Node A's level is read on C1, because node A
-    itself carries each pulse's ripple, which follows the cycle's own difference.
+    The charge of each cycle is the pump's output current integrated over that cycle, with the
+    pump's own output `capacitance` times node A's change over it, because the probe sits at
+    the pump's port. No capacitor of the filter enters it. Taken from the filter capacitors
+    instead, the charge that settles on the preset's own capacitance at node A is missed, and
+    10% on C2 moved the fitted state by a factor of two. Node A's level is read on C1, because
+    node A itself carries each pulse's ripple, which follows the cycle's own difference.
     """
     cycles = compared_cycles(corner, time, wave, MMD_LATENCY, load, estimate)
-    charges, inside = pump_charges(time, wave["pump"], cycles["ref"])
+    charges, inside = pump_charges(time, wave["pump"], wave["a"], cycles["ref"], capacitance)
     levels = cycle_levels(time, wave["nz"], cycles["ref"][inside])
     difference = cycles["difference"][inside]
     fit = measure.pump_slow_state(difference, charges, levels)
@@ -960,14 +972,17 @@ def pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory):
     held = (memory["memory_conductance_s"], memory["memory_time_s"])
     leads, charges, resets, levels = blocks.dithered_charge_run(
         model_runner(corner, "charge"), corner.folder, fields, corner.vdd, REF_PERIOD, trim, vtune, load,
-        dither, memory=held)
+        dither, memory=held, capacitance=memory["output_capacitance_f"])
     return blocks.dithered_charge_law(leads, charges, resets, levels, dither, up, down, bleed, REF_PERIOD)
 
 
 def model_blocks(corner, kit, trim, vtune, load, up, down, bleed):
+    """The pump's memory and charge law, and the filter parts with C2 taking the pump's output
+    capacitance, which sits beside it at node A."""
     memory = pump_memory(corner, kit, trim, vtune)
     law = pump_charge_law(corner, kit, trim, vtune, load, up, down, bleed, memory)
-    return law, memory, filter_parts(corner, kit)
+    parts = filter_parts(corner, kit)
+    return law, memory, dict(parts, c2_f=parts["c2_f"] + memory["output_capacitance_f"])
 
 
 def step_parameters(band, trim, voltages, frequencies, currents, law, memory, parts, load, path):
@@ -1118,13 +1133,14 @@ def main():
 
     # settling run and ten cycles on transistors, side by side
     table = fitted_table(voltages, frequencies)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, offset, held, path)
+    # The charge law runs first, beside the transistor run, because its zero-charge lead sets
+    # the settling run's start.
+    with ThreadPoolExecutor(max_workers=2) as pool:
         transistor = pool.submit(run_transistor, corner, kit, band, trim, vtune, offset)
-        pump_and_filter = pool.submit(model_blocks, corner, kit, trim, compared, load,
-                                      up[trim], down[trim], bleed[trim])
+        law, memory, parts = model_blocks(corner, kit, trim, compared, load, up[trim], down[trim], bleed[trim])
+        start = -law["zero_charge_lead_s"] + SETTLE_LATE
+        settle = pool.submit(run_settle, corner, kit, trim, vtune, table, load, start, held, path)
         settle_run, transistor_run = settle.result(), transistor.result()
-        law, memory, parts = pump_and_filter.result()
     # crossover and margin of the trim with the corner's filter parts, load and charge slope
     filter_at_corner = loop.LoopFilter(r1=parts["r1_ohm"], c1=parts["c1_f"], c2=parts["c2_f"],
                                        r3=parts["r3_ohm"], c3=parts["c3_f"], load=load)
@@ -1132,11 +1148,12 @@ def main():
     figures.update(crossover_mhz=loop.crossover(current, kvco, PRESCALE * start_ratio, filter_at_corner) / 1e6,
                    phase_margin_deg=loop.phase_margin(current, kvco, PRESCALE * start_ratio, filter_at_corner,
                                                       delay=REF_PERIOD / 2))
-    figures.update(settle_figures(corner, *settle_run, load, offset))
+    node_a = parts["c2_f"]
+    figures.update(settle_figures(corner, *settle_run, load, offset, node_a_capacitance=node_a))
     figures["settle_vtune_low_v"], figures["settle_vtune_high_v"] = tuning_span(settle_run[1]["vtune"], voltages)
     figures["lock_error_ppm"] = abs(figures["lock_error_signed_ppm"])
     static = figures["static_offset_ns"] * 1e-9
-    figures.update(transistor_figures(corner, *transistor_run, load, offset, static))
+    figures.update(transistor_figures(corner, *transistor_run, load, offset, static, node_a))
 
     # the settling run's phase step repeated in the model
     parameters = step_parameters(band, trim, voltages, frequencies, (up[trim], down[trim], bleed[trim]),
@@ -1144,10 +1161,12 @@ def main():
     figures.update(slope_fraction=law["slope_fraction"], switching_charge_fc=law["switching_charge_c"] * 1e15,
                    reset_overlap_ps=law["reset_overlap_s"] * 1e12, charge_affine_error_pct=law["affine_error_pct"],
                    zero_charge_lead_ns=law["zero_charge_lead_s"] * 1e9,
-                   pump_memory_us=memory["memory_conductance_s"] * 1e6, pump_memory_ns=memory["memory_time_s"] * 1e9)
+                   pump_memory_us=memory["memory_conductance_s"] * 1e6, pump_memory_ns=memory["memory_time_s"] * 1e9,
+                   pump_output_pf=memory["output_capacitance_f"] * 1e12)
     figures.update(agreement_figures(corner, *settle_run, load, offset, static, parameters))
     check_first_edge(figures["model_lead_edges"])
-    figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim]))
+    figures.update(slow_state_figures(corner, *settle_run, load, offset, down[trim],
+                                      memory["output_capacitance_f"]))
 
     for key, value in corner.cpu_seconds.items():
         figures[f"cpu_{key}_s"] = value

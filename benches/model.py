@@ -310,13 +310,13 @@ def pump_currents(corner, kit):
     return blocks.pump_currents(current)
 
 
-def charge_run(corner, kit, memory):
+def charge_run(corner, kit, memory, capacitance):
     """Lead, pulse charge and up-pulse width of every cycle of the lock charge run at CODE_MEASURED."""
     fields = dict(PRELUDE=prelude(corner, kit), BIAS=blocks.bias_lines(("ib_cp",)),
                   TIES=ties(bits("t", CODE_MEASURED, 6) | {"cp_en": 1}))
     run = lambda name, template, own: run_deck(corner, "charge", name, template, own)  # noqa: E731
     return blocks.lock_charge_run(run, corner.folder, fields, corner.vdd, REF_PERIOD, CODE_MEASURED,
-                                  NODE_A, CHARGE_LOAD, memory=memory)
+                                  NODE_A, CHARGE_LOAD, memory=memory, capacitance=capacitance)
 
 
 def pump_memory(corner, kit):
@@ -389,7 +389,8 @@ def measure_blocks(corner):
     pool = ThreadPoolExecutor(max_workers=THREADS)
     try:
         charge_job = pool.submit(charge_run, corner, kit,
-                                 (memory["memory_conductance_s"], memory["memory_time_s"]))
+                                 (memory["memory_conductance_s"], memory["memory_time_s"]),
+                                 memory["output_capacitance_f"])
         pump_job = pool.submit(pump_currents, corner, kit)
         preset_job = pool.submit(preset, corner, kit)
         filter_job = pool.submit(filter_parts, corner, kit)
@@ -443,7 +444,8 @@ def measure_blocks(corner):
                    pump_memory_ns=memory["memory_time_s"] * 1e9,
                    pump_memory_fc_per_100mv=memory["memory_conductance_s"] * 0.1 * REF_PERIOD * 1e15,
                    pump_memory_misfit=memory["memory_misfit"],
-                   pump_output_conductance_us=memory["output_conductance_s"] * 1e6)
+                   pump_output_conductance_us=memory["output_conductance_s"] * 1e6,
+                   pump_output_pf=memory["output_capacitance_f"] * 1e12)
     figures.update({f"comparator_offset_tap{tap}_mv": offset * 1e3 for tap, offset in offsets.items()})
     figures.update(tap0_v=taps[0], tap16_v=taps[-1])
 
@@ -463,7 +465,7 @@ def measure_blocks(corner):
             "memory_conductance_s": memory["memory_conductance_s"],
             "memory_time_s": memory["memory_time_s"],
         },
-        "filter": dict(parts, load_f=load),
+        "filter": dict(parts, c2_f=parts["c2_f"] + memory["output_capacitance_f"], load_f=load),
         "preset": {"taps_v": taps, "comparator_offset_v": offsets[8]},
         "divider": {"latency_edges": 2, "delay_s": 0.5e-9},
     }

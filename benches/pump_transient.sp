@@ -40,6 +40,9 @@ xpump vdd 0 up upb dn dnb code_high code_low code_low code_low code_low code_hig
 * node a ripples as in the loop.
 vsense out a 0
 xfilter a vtune 0 loop_filter
+* Bench only. A current into node a that is zero in the transient and 1 A in the AC analysis
+* that reads the pump's output capacitance (OUTPUT CAPACITANCE below).
+iprobe 0 a dc 0 ac 0
 cvaractor vtune 0 0.44p
 .ic v(a)={node_a} v(xfilter.nz)={node_a} v(vtune)={node_a}
 
@@ -56,6 +59,31 @@ lanchor anchor anchor_mid 100u
 ranchor anchor_mid a 2k
 
 .control
+* OUTPUT CAPACITANCE
+* The ammeter sits at the pump's port, so the charge that a cycle leaves on the pump's own
+* output capacitance (its devices' drains and node A's wiring inside the cell) does not pass
+* it, and reaches the filter in later cycles as node a relaxes. Each window of the lead sweep
+* adds that capacitance times node a's change over the window to its charge; the enable test
+* reads the ammeter alone. The capacitance is read first, with the pump enabled and idle
+* (reference and divider low, hold high) at node a's level, from the admittance that node a
+* sees through the ammeter from 0.5 to 5 MHz, as the least-squares C of its imaginary part
+* -w C.
+let en_on = vector(4)
+let en_on[2] = 1
+let en_on[3] = 1
+alter @ven[pwl] = en_on
+alter @iprobe[acmag] = 1
+ac lin 10 0.5meg 5meg
+let omega = 2 * pi * real(frequency)
+let pump_side = imag(i(vsense) / v(a))
+let pump_output_pf = -1e12 * mean(omega * pump_side) / mean(omega * omega)
+alter @iprobe[acmag] = 0
+echo "pump_output_pf = $&pump_output_pf"
+* the schedule's vectors belong in the constants' plot, which every later analysis sees
+set output_pf = "$&pump_output_pf"
+setplot const
+let pump_output_pf = $output_pf
+
 * SCHEDULE
 * The lead is the reference edge time less the divider edge time, so a positive lead has the
 * divider early, as in lock. The PFD runs at a lead of 2 ns, near the zero-charge lead, for
@@ -178,7 +206,9 @@ while step < lead_count
   set window_stop = "$&window_stop"
   meas tran window_charge integ i(vsense) from=$window_start to=$window_stop
   meas tran window_node_a avg v(a) from=$window_start to=$window_stop
-  let charge_fc[step] = 1e15 * window_charge
+  meas tran window_a_start find v(a) at=$window_start
+  meas tran window_a_stop find v(a) at=$window_stop
+  let charge_fc[step] = 1e15 * window_charge + 1e3 * pump_output_pf * (window_a_stop - window_a_start)
   if window_node_a < node_a_min_v
     let node_a_min_v = window_node_a
   end

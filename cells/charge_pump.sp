@@ -1,5 +1,7 @@
 * Junction areas and perimeters of every MOS are the kit's automatic values, which use the
-* drawn width, ng and the same 0.34 um diffusion extension (z1) as the layout.
+* drawn width, ng and the same 0.34 um diffusion extension (z1) as the layout. The cell holds
+* no wire estimates: the IP's benches simulate the extraction of its drawing
+* (layout/charge_pump.py, make layout), which gives every net its wiring capacitance.
 
 .subckt charge_pump vdd vss up upb dn dnb t0 t1 t2 t3 t4 t5 en ib out
 
@@ -19,9 +21,6 @@ xref_pcas_diode pcas pcas vdd vdd sg13_lv_pmos w=1u l=2u ng=1                  ;
 xdecap_ncas ncas vss cap_cmim w=15u l=15u                                      ; 0.34 pF against cascode gate coupling
 xdecap_pcas vdd pcas cap_cmim w=15u l=15u                                      ; 0.34 pF
 xdecap_nbias ib vss cap_cmim w=60u l=60u                                       ; 5.4 pF at the slices, beside about 75 pF of their gates
-cwire_ib ib vss 50f                                                            ; wire estimate, gate line along the slices
-cwire_ncas ncas vss 35f                                                        ; 200 um along the slices
-cwire_pcas pcas vss 35f                                                        ; 200 um along the slices
 
 * BLEED BIAS
 * One up unit over one down unit, both built as in a slice, with the up gate on its cascode
@@ -38,7 +37,6 @@ xbref_sink_steer bref_sink_steered vdd bref_sink_drain vss sg13_lv_nmos w=1u l=0
 xbref_sink bref_sink_drain ib bref_sink_source vss sg13_lv_nmos w=12u l=12u ng=1    ; one down unit, 2.8 uA
 xbref_sink_select bref_sink_source vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; as xdn_select
 xdecap_pbleed vdd pbleed cap_cmim w=30u l=30u                                      ; 1.35 pF beside the bleed gates
-cwire_pbleed pbleed vss 35f                                                        ; 200 um along the slices
 
 * SLICE SELECT
 * The code bits alone select slices. A selected slice conducts whether en is high or low, so
@@ -57,18 +55,6 @@ xinv_bit4 bit4 bitb4 vdd vss sg13g2_inv_1
 xinv_bit5 bit5 bitb5 vdd vss sg13g2_inv_1
 
 * CODE LINES
-cwire_bit0 bit0 vss 35f                                                        ; 200 um along the slices, 17.5 fF per 100 um
-cwire_bit1 bit1 vss 35f                                                        ; 200 um
-cwire_bit2 bit2 vss 35f                                                        ; 200 um
-cwire_bit3 bit3 vss 35f                                                        ; 200 um
-cwire_bit4 bit4 vss 35f                                                        ; 200 um
-cwire_bit5 bit5 vss 35f                                                        ; 200 um
-cwire_bitb0 bitb0 vss 35f                                                      ; 200 um
-cwire_bitb1 bitb1 vss 35f                                                      ; 200 um
-cwire_bitb2 bitb2 vss 35f                                                      ; 200 um
-cwire_bitb3 bitb3 vss 35f                                                      ; 200 um
-cwire_bitb4 bitb4 vss 35f                                                      ; 200 um
-cwire_bitb5 bitb5 vss 35f                                                      ; 200 um
 
 * SWITCH DRIVE
 * With en low every selected slice dumps up and down, so out is tristated. en selects between
@@ -86,10 +72,6 @@ xbuf_dn dn_drive dn_gated vdd vss sg13g2_buf_4
 xbuf_dnb dnb_drive dnb_gated vdd vss sg13g2_buf_4
 
 * DRIVE LINES
-cwire_up_drive up_drive vss 35f                                                ; 200 um along the slices
-cwire_upb_drive upb_drive vss 35f                                              ; 200 um along the slices
-cwire_dn_drive dn_drive vss 35f                                                ; 200 um along the slices
-cwire_dnb_drive dnb_drive vss 35f                                              ; 200 um along the slices
 
 * BLEED DRIVE
 * Gate levels of the bleed's PMOS steering pair: bleed_on is low, turning the steering switch
@@ -98,8 +80,6 @@ xinv_bleed_on bleed_on en vdd vss sg13g2_inv_1
 xinv_bleed_off bleed_off bleed_on vdd vss sg13g2_inv_1
 
 * BLEED LINES
-cwire_bleed_on bleed_on vss 35f                                                ; 200 um along the slices
-cwire_bleed_off bleed_off vss 35f                                              ; 200 um along the slices
 
 * DAC SLICES
 xslice0 vdd vss up_drive upb_drive dn_drive dnb_drive bit0 bitb0 bleed_on bleed_off pcas ncas pbias pbleed ib vbuf out charge_pump_slice units=1
@@ -121,8 +101,6 @@ xrep_dn_cascode replica ncas rep_dn_steered vss sg13_lv_nmos w=16u l=1u ng=8
 xrep_dn_steer rep_dn_steered vdd rep_dn_drain vss sg13_lv_nmos w=8u l=0.13u ng=8
 xrep_dn_source rep_dn_drain ib rep_dn_source vss sg13_lv_nmos w=96u l=12u ng=8
 xrep_dn_select rep_dn_source vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=8
-cwire_replica replica vss 5f                                                   ; wire estimate
-cwire_pbias pbias vss 35f                                                      ; 200 um along the slices
 
 * REPLICA LOOP
 * pbias carries about 35 pF of slice gates and is the dominant pole. A Miller capacitor
@@ -149,8 +127,6 @@ xmean_cap out_mean vss cap_cmim w=26u l=26u                                    ;
 * matches up and down.
 xbuffer vdd vss out vbuf vbuf ntail pmir charge_pump_ota
 xdecap_vbuf vbuf vss cap_cmim w=36u l=36u                                      ; 2 pF, holds the parked nodes of unselected slices
-cwire_vbuf vbuf vss 35f                                                        ; wire estimate, 200 um along the slices
-cwire_out out vss 20f                                                          ; wire estimate
 .ends charge_pump
 
 .subckt charge_pump_slice vdd vss up upb dn dnb t tb bleed_on bleed_off pcas ncas pbias pbleed nbias vbuf out units=1

@@ -14,7 +14,7 @@ xc1g nz vss cap_cmim w=57.74u l=57.74u
 xc1h nz vss cap_cmim w=57.74u l=57.74u
 
 * SECOND POLE
-xc2 a vss cap_cmim w=31.6u l=31.6u              ; C2 1.5 pF, pole near 5.7 MHz
+xc2 a vss cap_cmim w=24.5u l=24.5u              ; C2 0.9 pF; the drawn pump adds 0.73 to 0.80 pF of its own at node A, about 1.6 pF in all
 
 * THIRD POLE
 xr3 a vtune vss rppd w=1u l=23.08u b=0          ; R3 6 kOhm

@@ -408,9 +408,8 @@ Findings of the review of the calibrated loop
      - ``pfd_reset_pulse`` (16 samples at slow and fast), ``pump_affine`` and
        ``pump_affine_top`` rerun.
        The drawn pump's extraction gives 207 to 266 fF on the switch-drive lines, 411 to
-       1697 fF on the bias lines and 600 fF at node A (charge pump layout note). The IP's
-       benches keep the estimates until they take the extraction (pending
-       ``extracted_pump``).
+       1697 fF on the bias lines and 600 fF at node A (charge pump layout note). The
+       estimates are gone: every bench that holds the pump simulates the extraction.
    * - R42
      - Stale loads and texts: 0.3 pF of vtune load in the filter bench and the loop
        arithmetic, K worked out on it, a third pole read from C3 alone, the divider rows'
@@ -463,3 +462,14 @@ Findings of the review of the calibrated loop
        2.10 us, model on the schematic blocks, CI run of 2ca9f6a). The relock runs with the start error held 54 mV above vtune read 2.620, 3.093
        and 2.200 us with spread on (model, the standby-tap note), so the slow corner is open at that bound (pending
        ``relock_start_error``).
+   * - R49
+     - The drawn pump puts 0.76 pF of its own at node A (0.23 pF on the schematic), which
+       the charge law, ``pump_transient`` and the settling run's probe at the pump's port
+       did not count, and the loop's offset moved by -0.1 to +0.3 ns against the DC
+       estimate, which set the settling run's step.
+     - serious
+     - The pump's output capacitance read from its admittance and counted with node A's
+       change in every charge; the model's C2 takes it; C2 drawn 0.9 pF; the settling run
+       starts 0.5 ns late against the charge law's zero-charge lead.
+     - The loop and model benches at every corner on the extraction; ``pump_affine`` at
+       fast (2.16%) stands in ``signoff/pending`` (charge pump layout note).

@@ -323,12 +323,14 @@ def memory_current(time, node_a, memory):
     return conductance * (node_a - state)
 
 
-def lock_charge_cycles(time, wave, level, period, memory=(0.0, 0.0)):
+def lock_charge_cycles(time, wave, level, period, memory=(0.0, 0.0), capacitance=0.0):
     """Lead, charge and up-pulse width of every cycle of a lock charge run.
 
     The lead is read at the detector's inputs, the reference edge less the divider edge. The
     charge is that of the pulses, the current of the pump's memory (conductance, time
-    constant) driven by node A taken off, because the model adds the memory of its own.
+    constant) driven by node A taken off, because the model adds the memory of its own. The
+    ammeter sits at the pump's port, so the charge that each cycle leaves on the pump's own
+    output `capacitance` is added as that capacitance times node A's change over the window.
     """
     cycles = lock_cycle_count()
     stop = LOCK_FIRST_EDGE + cycles * period - CHARGE_WINDOW_LEAD
@@ -353,19 +355,21 @@ def lock_charge_cycles(time, wave, level, period, memory=(0.0, 0.0)):
             raise MeasurementError(f"at a lead of {lead * 1e9:.3f} ns the down pulse is "
                                    f"{(down_width - up_width) * 1e9:.3f} ns longer than the up pulse")
         leads.append(lead)
-        charges.append(window_charge(time, pulses, opening, closing))
+        own = capacitance * float(np.diff(np.interp([opening, closing], time, wave["a"]))[0])
+        charges.append(window_charge(time, pulses, opening, closing) + own)
         resets.append(up_width)
     return np.array(leads), np.array(charges), np.array(resets)
 
 
-def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0)):
+def lock_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, memory=(0.0, 0.0), capacitance=0.0):
     """Lead, pulse charge and up-pulse width of every cycle of the lock charge deck.
 
     `run(name, template, fields)` runs a deck of benches/model in `folder`, and `fields`
-    holds its PRELUDE, BIAS and TIES. `memory` is the pump's (conductance, time constant).
+    holds its PRELUDE, BIAS and TIES. `memory` is the pump's (conductance, time constant)
+    and `capacitance` its output capacitance.
     """
     time, wave = run_lock_charge_deck(run, folder, fields, vdd, period, code, node_a_v, load_f)
-    return lock_charge_cycles(time, wave, vdd / 2, period, memory)
+    return lock_charge_cycles(time, wave, vdd / 2, period, memory, capacitance)
 
 
 def run_lock_charge_deck(run, folder, fields, vdd, period, code, node_a_v, load_f, dither=()):
@@ -384,11 +388,12 @@ def lock_levels(time, wave, period):
     return np.array(levels)
 
 
-def dithered_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0)):
+def dithered_charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0),
+                        capacitance=0.0):
     """Lead, pulse charge, up-pulse width and C1's level of every cycle of the lock charge
     deck with its lead stepped through `dither` during lock."""
     time, wave = run_lock_charge_deck(run, folder, fields, vdd, period, code, node_a_v, load_f, dither)
-    return lock_charge_cycles(time, wave, vdd / 2, period, memory) + (lock_levels(time, wave, period),)
+    return lock_charge_cycles(time, wave, vdd / 2, period, memory, capacitance) + (lock_levels(time, wave, period),)
 
 
 def dithered_charge_law(leads, charges, resets, levels, dither, up, down, bleed, period):
@@ -482,9 +487,11 @@ MEMORY_TIMES = np.logspace(-9, -5, 801)                   # s, tried in turn
 MEMORY_FLOOR = 1e-8              # S, 0.007 fC a reference cycle for 100 mV, taken as none
 
 
-def memory_fit(frequency, real_part):
+def memory_fit(frequency, real_part, imaginary_part=None):
     """Memory conductance g (S), its time constant tau (s), the DC output conductance G0 (S)
-    and the rms misfit over the largest change, from the real part of the output admittance."""
+    and the rms misfit over the largest change, from the real part of the output admittance,
+    and with the imaginary part the output capacitance C (F), the least-squares C of
+    g w tau / (1 + (w tau)^2) - w C."""
     frequency = np.asarray(frequency, dtype=float)
     real_part = np.asarray(real_part, dtype=float)
     if frequency.ndim != 1 or frequency.shape != real_part.shape or len(frequency) < 10:
@@ -509,9 +516,20 @@ def memory_fit(frequency, real_part):
     elif time in (MEMORY_TIMES[0], MEMORY_TIMES[-1]):
         raise MeasurementError(f"the memory's time constant lies at the edge of the search ({time:.2e} s)")
     change = max(abs(conductance), np.ptp(real_part))
-    return {"memory_conductance_s": float(conductance), "memory_time_s": float(time),
-            "output_conductance_s": float(-constant),
-            "memory_misfit": misfit / change if change > 0 else 0.0}
+    fit = {"memory_conductance_s": float(conductance), "memory_time_s": float(time),
+           "output_conductance_s": float(-constant),
+           "memory_misfit": misfit / change if change > 0 else 0.0}
+    if imaginary_part is not None:
+        imaginary_part = np.asarray(imaginary_part, dtype=float)
+        if imaginary_part.shape != frequency.shape or not np.all(np.isfinite(imaginary_part)):
+            raise MeasurementError("the admittance's imaginary part is not a finite run beside its frequencies")
+        omega = 2 * np.pi * frequency
+        memory = conductance * omega * time / (1 + (omega * time) ** 2)
+        capacitance = float(np.sum(omega * (memory - imaginary_part)) / np.sum(omega ** 2))
+        if capacitance <= 0:
+            raise MeasurementError(f"the pump's output capacitance reads {capacitance * 1e12:.3f} pF")
+        fit["output_capacitance_f"] = capacitance
+    return fit
 
 
 def pump_memory_run(run, folder, fields, node_a_v):
@@ -522,8 +540,8 @@ def pump_memory_run(run, folder, fields, node_a_v):
     """
     run("memory", "memory.sp", dict(fields, NODE_A=f"{node_a_v:.4f}", POINTS=MEMORY_POINTS,
                                     LOW=MEMORY_LOW, HIGH=MEMORY_HIGH))
-    frequency, (real_part, _) = sweep_table(Path(folder) / "memory.txt", 2)
-    return memory_fit(frequency, real_part)
+    frequency, (real_part, imaginary_part) = sweep_table(Path(folder) / "memory.txt", 2)
+    return memory_fit(frequency, real_part, imaginary_part)
 
 
 # FILTER

@@ -11,7 +11,7 @@ from .measure import MeasurementError
 class LoopFilter:
     r1: float = 12e3
     c1: float = 40e-12
-    c2: float = 1.5e-12
+    c2: float = 1.5e-12            # node A to ground: the filter's 0.9 pF C2 and the pump's own 0.73 to 0.80 pF (extracted)
     r3: float = 6e3
     c3: float = 0.5e-12
     load: float = 0.737e-12        # oscillator's vtune input at lock, 0.720 to 0.758 pF over corners

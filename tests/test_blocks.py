@@ -208,6 +208,15 @@ def test_lock_charge_law_takes_the_memory_off_the_pulses():
     assert abs(blind["slope_fraction"] - 0.9) > 0.01
 
 
+def test_lock_charge_cycles_add_the_charge_left_on_the_pump_s_own_capacitance():
+    time, wave, _ = lock_waves(0.9, 20e-15)
+    plain = blocks.lock_charge_cycles(time, wave, 0.6, PERIOD)
+    stepped = dict(wave, a=wave["a"] + 1e5 * time)     # node A rising 0.1 mV a ns
+    own = blocks.lock_charge_cycles(time, stepped, 0.6, PERIOD, capacitance=0.8e-12)
+    assert own[1] - plain[1] == pytest.approx(0.8e-12 * 1e5 * PERIOD, rel=1e-6)
+    assert np.array_equal(own[0], plain[0]) and np.array_equal(own[2], plain[2])
+
+
 def test_memory_current_after_a_step_of_node_a():
     time = np.linspace(0, 1e-6, 20001)
     node_a = np.where(time >= 0.2e-6, 0.65, 0.6)
@@ -342,6 +351,19 @@ def test_memory_fit_of_a_known_pump(conductance, time):
     assert fit["memory_misfit"] < 1e-3
     doubled = blocks.memory_fit(frequency, memory_admittance(frequency, 2 * conductance, time).real)
     assert doubled["memory_conductance_s"] == pytest.approx(2 * conductance, rel=1e-3)
+
+
+@pytest.mark.parametrize("conductance, time", [(2e-6, 150e-9), (-1e-6, 300e-9), (0.0, 100e-9)])
+def test_memory_fit_reads_the_output_capacitance_from_the_imaginary_part(conductance, time):
+    frequency = np.logspace(5, np.log10(5e6), 18)
+    admittance = memory_admittance(frequency, conductance, time, capacitance=0.76e-12)
+    fit = blocks.memory_fit(frequency, admittance.real, admittance.imag)
+    assert fit["output_capacitance_f"] == pytest.approx(0.76e-12, rel=1e-3)
+    assert "output_capacitance_f" not in blocks.memory_fit(frequency, admittance.real)
+    with pytest.raises(MeasurementError):
+        blocks.memory_fit(frequency, admittance.real, -admittance.imag)
+    with pytest.raises(MeasurementError):
+        blocks.memory_fit(frequency, admittance.real, admittance.imag[:-1])
 
 
 def test_memory_fit_of_a_pump_without_memory_and_of_garbled_sweeps():

@@ -183,11 +183,16 @@ def test_pump_charges_integrate_each_cycle_about_its_reference_edge():
     current = np.full_like(time, 25e-6)
     for edge, width in zip(ref, widths):
         current[(time >= edge - width) & (time < edge)] -= 98e-6
-    charges, inside = bench.pump_charges(time, current, ref)
+    flat = np.full_like(time, 0.6)
+    charges, inside = bench.pump_charges(time, current, flat, ref, 0.8e-12)
     assert inside.all()
     assert charges == pytest.approx(25e-6 * PERIOD - 98e-6 * widths, abs=0.15e-15)
+    # the charge left on the pump's own capacitance is C times node A's change over the window
+    rising = 0.6 + 2e5 * time
+    charges, _ = bench.pump_charges(time, current, rising, ref, 0.8e-12)
+    assert charges == pytest.approx(25e-6 * PERIOD - 98e-6 * widths + 0.8e-12 * 2e5 * PERIOD, abs=0.15e-15)
     # a cycle whose window leaves the run is not counted
-    charges, inside = bench.pump_charges(time, current, np.concatenate(([0.2 * PERIOD], ref)))
+    charges, inside = bench.pump_charges(time, current, flat, np.concatenate(([0.2 * PERIOD], ref)), 0.8e-12)
     assert not inside[0] and inside[1:].all() and len(charges) == 10
 
 
@@ -219,9 +224,9 @@ def test_charges_follow_the_capacitor_voltages():
     ref = (np.arange(2, 8) + 0.5) * PERIOD
     step = np.where(time > 4.5 * PERIOD, 0.01, 0.0)
     wave = {"nz": 0.6 + step, "a": 0.6 + step, "vtune": 0.6 + step}
-    charge, inside = bench.cycle_charges(time, wave, ref, 0.44e-12)
+    charge, inside = bench.cycle_charges(time, wave, ref, 0.44e-12, 2.3e-12)
     assert inside.all()
-    expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + bench.C2 + bench.C3 + 0.44e-12), 0)
+    expected = np.where(np.abs(ref - 4.5 * PERIOD) < PERIOD / 2, 0.01 * (bench.C1 + 2.3e-12 + bench.C3 + 0.44e-12), 0)
     assert charge == pytest.approx(expected, abs=1e-18)
 
 
@@ -230,7 +235,7 @@ def test_charges_ignore_the_oscillator_ripple_on_vtune():
     ref = (np.arange(2, 8) + 0.5) * PERIOD
     ripple = 0.02 * np.sin(2 * np.pi * 3.6e9 * time)
     wave = {"nz": np.full_like(time, 0.6), "a": np.full_like(time, 0.6), "vtune": 0.6 + ripple}
-    charge, inside = bench.cycle_charges(time, wave, ref, 0.44e-12)
+    charge, inside = bench.cycle_charges(time, wave, ref, 0.44e-12, bench.C2)
     assert inside.all()
     assert np.max(np.abs(charge)) < 0.5e-15
 
@@ -479,10 +484,11 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
 
     def memory_run(run, folder, fields, node_a_v):
         asked["memory"] = (fields["TIES"], node_a_v)
-        return {"memory_conductance_s": -3e-6, "memory_time_s": 70e-9}
+        return {"memory_conductance_s": -3e-6, "memory_time_s": 70e-9, "output_capacitance_f": 0.3e-12}
 
-    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0)):
-        asked["charge"] = (fields["TIES"], code, node_a_v, load_f, memory)
+    def charge_run(run, folder, fields, vdd, period, code, node_a_v, load_f, dither, memory=(0.0, 0.0),
+                   capacitance=0.0):
+        asked["charge"] = (fields["TIES"], code, node_a_v, load_f, memory, capacitance)
         asked["dither"] = dither
         return "leads", "charges", "resets", "levels"
 
@@ -494,12 +500,13 @@ def test_model_blocks_pass_the_trim_code_and_the_memory_to_the_charge_law(tmp_pa
     monkeypatch.setattr(bench.blocks, "pump_memory_run", memory_run, raising=False)
     monkeypatch.setattr(bench.blocks, "dithered_charge_run", charge_run, raising=False)
     monkeypatch.setattr(bench.blocks, "dithered_charge_law", charge_law, raising=False)
-    monkeypatch.setattr(bench, "filter_parts", lambda corner, kit: {"c1_f": 40e-12})
+    monkeypatch.setattr(bench, "filter_parts", lambda corner, kit: {"c1_f": 40e-12, "c2_f": 1.5e-12})
     law, memory, parts = bench.model_blocks(corner, tmp_path / "kit.sp", 35, 0.61, 0.71e-12, 99e-6, 98e-6, 24e-6)
-    assert law == {"slope_fraction": 0.92} and parts == {"c1_f": 40e-12}
+    # C2 takes the pump's output capacitance beside it at node A
+    assert law == {"slope_fraction": 0.92} and parts == {"c1_f": 40e-12, "c2_f": pytest.approx(1.8e-12)}
     assert memory["memory_time_s"] == 70e-9
-    ties, code, node_a, load, held = asked["charge"]
-    assert (code, node_a, load, held) == (35, 0.61, 0.71e-12, (-3e-6, 70e-9))
+    ties, code, node_a, load, held, capacitance = asked["charge"]
+    assert (code, node_a, load, held, capacitance) == (35, 0.61, 0.71e-12, (-3e-6, 70e-9), 0.3e-12)
     assert "xtie_t0 t0 vdd_logic 0 sg13g2_tiehi" in ties and "xtie_t2 t2 vdd_logic 0 sg13g2_tielo" in ties
     assert "xtie_cp_en cp_en vdd_logic 0 sg13g2_tiehi" in ties
     idle, node_a = asked["memory"]

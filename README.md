@@ -138,7 +138,12 @@ bleed, replica amplifier and parking buffer into `build/gds/charge_pump.gds` and
 `doc/plots/charge_pump_layout.png`, then extracts its capacitance with `signoff extract` and
 joins Magic's per-finger devices (`scripts/merge_fingers.py`). `make test` runs
 `signoff run signoff/charge_pump.toml` before the IP's configuration. It checks DRC, LVS
-against the schematic less its wire estimates, and `pump_systematic` on the extraction.
+against the schematic, and `pump_systematic` on the extraction. `signoff/klavet.toml` lists
+the same drawing and extraction, so every bench of the IP that holds the pump (`pump` with
+its 16 samples, `pump_bias`, `pump_transient`, `model`, `loop`) simulates the extracted
+layout; the pump's schematic has no wire estimates left.
+
+![Charge pump layout](doc/plots/charge_pump_layout.png)
 
 | Figure | Schematic | Extracted layout |
 |---|---|---|
@@ -147,16 +152,15 @@ against the schematic less its wire estimates, and `pump_systematic` on the extr
 | Wiring capacitance at node A (`out`) | 20 fF estimated | 600 fF |
 | Wiring capacitance of `pbias`, `ib`, `pcas`, `ncas`, `pbleed` | 35 to 50 fF estimated | 718, 1697, 425, 437, 411 fF |
 | Wiring capacitance of the four switch-drive lines | 35 fF estimated | 207 to 266 fF |
+| Pump's output capacitance at node A, 0.6 V, code 33, typical | 0.230 pF | 0.756 pF |
 
-The extracted figures come from `signoff run signoff/charge_pump.toml` on this drawing, and
-the schematic figures from `signoff sim signoff/klavet.toml pump --samples 0` at each corner.
-The IP's benches (`pump` with its 16 samples, `pump_transient`, `model`, `loop`) still
-simulate the schematic with its wire estimates, so every other figure in this README is
-schematic. On the extraction the drawn pump adds about 0.6 pF at node A, which the loop
-model and the charge law do not yet hold. The loop bench at typical then missed `lock`,
-`correction_sign` and `model_agreement`, and `pump_affine` read 2.54% at slow. The charge
-pump's layout note gives the runs and the fix, and `signoff/pending` keeps the step (part
-`extracted_pump`).
+The schematic figures of `pump_systematic` come from `signoff sim signoff/klavet.toml pump
+--samples 0` at each corner before the estimates were dropped, the output capacitance from
+the model bench at typical on each, and the extracted figures from
+`signoff run signoff/charge_pump.toml`. The extraction puts about 0.5 pF more at node A than
+the schematic, so C2 is drawn 0.9 pF instead of 1.5 pF, and every charge that the benches
+read at the pump's port adds the pump's output capacitance times node A's change. The
+charge pump's layout note gives each step with its runs.
 
 ## Layout of the project
 
@@ -235,7 +239,7 @@ it at every corner, and each figure names its run:
 |---|---|---|
 | settling run | the reference buffer, PFD, pump, filter and the preset's switch and comparator on transistors, with the bias pairs that feed them; the bandgap, the rest of the bias and the preset's ladder and mux are removed and the nodes they drove held at the bench's own operating point of the whole core; the oscillator, prescaler and divider behavioural (a digital oscillator whose frequency against vtune is the one measured in step 2, behind the measured gate network of the varactor taps and loaded by the measured vtune capacitance, and the modulator with a counting divider of the transistor divider's latency in `d_cosim`); 360 reference cycles after the loop closes with the spread mid-ramp | `lock_error_ppm`, `static_offset_ns`, `initial_phase_error_ns`, `settle_wrong_corrections`, `pump_slow_state_pct` |
 | transistor run | every analog block on transistors with the modulator in `d_cosim`, started near lock from an operating point found with node A held at the lock voltage, ten reference cycles after the loop closes | `count_errors`, `wrong_corrections`, `power_mw`, `transistor_initial_phase_error_ns` |
-| charge law | the pump at the trim code with node A free, after at least 100 cycles at the lead where the settling run locks, integrated with Gear; it runs beside the two long runs | the charge slope, the zero-charge lead and the pump's memory for the model |
+| charge law | the pump at the trim code with node A free, after at least 100 cycles at the lead where the settling run locks, integrated with Gear; it runs beside the transistor run and before the settling run, which starts 0.5 ns late against its zero-charge lead | the charge slope, the zero-charge lead, and the pump's memory and output capacitance for the model |
 
 The settling run integrates with Gear and solves with KLU. With the trapezoidal rule, each
 cycle's charge carried about 2 fC of numerical error from the pump's edges, which moved the
@@ -247,8 +251,9 @@ run, which is listed as an open item. The settling run takes 50 ps as its larges
 trapezoidal rule and a 5.5 ps step, 50 steps an oscillator cycle. Every deck starts from a converged operating
 point, and the bench fails a run whose log shows ngspice's transient fallback.
 
-The pump's charge of each cycle is read from a 0 V probe between the pump and node A. The
-bench fits it against the PFD time difference with a fast slope and one slow state, and
+The pump's charge of each cycle is read from a 0 V probe between the pump and node A, with
+the pump's own output capacitance times node A's change over the cycle added, since that
+charge does not pass the probe. The bench fits it against the PFD time difference with a fast slope and one slow state, and
 `pump_slow_state_pct` is the rise of the slope that the slow state gives at DC.
 `step_error_pct` is printed with its two parts beside it. The static miss is the mean
 difference of the model's and the run's responses over the last 64 cycles, printed as
@@ -261,8 +266,8 @@ the divider ahead of the reference, and the runs state their phase error and jud
 corrections against the loop's own static phase offset, the mean PFD time difference over
 the last 64 cycles of the settling run. Lock error is the least-squares slope over the last
 64 cycles of the divider edge less the reference edge, less the modulator's own phase.
-Correction sign compares the charge that enters the filter capacitors over each reference
-cycle with the departure of the PFD time difference from the static offset. Count errors
+Correction sign compares the charge that enters the filter capacitors and the pump's own
+capacitance at node A over each reference cycle with the departure of the PFD time difference from the static offset. Count errors
 compare the oscillator cycles between divider edges with twice the ratio that the
 modulator set. Power is the mean from both supplies over the last five reference cycles
 of the transistor run; kit cells that stand for the logic sit on a separate supply.
