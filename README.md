@@ -30,83 +30,91 @@ ref_in ---->| ref_buffer|-->PFD-->| charge_pump |------->| loop_filter |------->
 
 ## Results
 
-Every figure below comes from the CI run of commit f41449d (`.ci/run` on a clean clone,
-`signoff run signoff/klavet.toml` whole), on the schematic, since no block is drawn yet. The
-CI run of 2ca9f6a before it gave every figure the same.
+Every figure below comes from the CI run of commit ba70e09 (`.ci/run` on a clean clone,
+`signoff run signoff/klavet.toml` whole). The charge pump is simulated as its extracted
+layout in every bench that holds it, every other block as its schematic; the rows of the
+benches without the pump gave the same figures as in the CI run of f41449d, on the
+schematic pump.
 Rows marked model come from the `model` bench, which measures the blocks on transistors at
 the corner and runs the loop model on them; the loop rows come from the `loop` bench's
 settling run or its ten-cycle transistor run, as named. Mismatch rows give the range over
 their 16 samples. The run ended `SIGNOFF OPEN`. The open items, including every row that
 is not met or not built, are in `signoff/pending`.
 
-The loop meets its lock rows at every corner. The settling runs close from 0.51 to 0.53 ns
-of phase error against the loop's static offset of about -2.01 ns and read under 4 ppm over
-the last 64 cycles. The ten-cycle transistor runs count every divider period right and
-correct in the right sense in every judged cycle. The model's phase step agrees with the
-transistors within 7.6%. Its static offset lies within 1.4 ps of the settling run's at
-typical and fast but 7.8 ps away at slow, and the pump's charge still carries a slow state
-of 2.8 to 4.9% of its fast slope; both project rows stay open.
+The loop meets its lock rows at every corner with the drawn pump. The settling runs close
+from 0.50 to 0.54 ns of phase error against the loop's static offset (-1.58, -1.34 and
+-1.88 ns at typical, slow and fast) and read 8.6, 0.4 and 9.7 ppm over the last 64 cycles;
+fast lies 3% under its limit. The ten-cycle transistor runs count every divider period
+right and correct in the right sense in every judged cycle. The model's phase step agrees
+with the transistors within 13.2%. Its static offset lies 2.2, 5.6 and 15.0 ps from the
+settling run's, and the pump's charge carries a slow state of 5.1 to 7.6% of its fast
+slope; both project rows stay open. `pump_affine` misses at fast on the extraction
+(2.16%) and stands in `signoff/pending`.
 
 ![Lock transient](doc/plots/lock_transient.png)
 
-The plot is the settling run at typical (schematic, transistor core with the behavioural
-oscillator and divider): the PFD time difference, the same less the modulator's own phase,
-and vtune. `make loop` writes it; the committed plot was drawn from the record of the CI run of
-2ca9f6a, whose settling run gave the same figures.
+The plot is the settling run at typical (extracted pump, the rest of the transistor core
+on its schematic, with the behavioural oscillator and divider): the PFD time difference,
+the same less the modulator's own phase, and vtune. `make loop` writes it; the committed
+plot was drawn by `scripts/plot_lock.py` from the record of the CI run of ba70e09.
 
 | Row | Kind, run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
 | `vco_low_end`, `vco_high_end` | transistors, `model` | 3.279, 3.953 GHz | 3.153, 3.810 GHz | 3.425, 4.113 GHz | 3.52 at most, 3.68 at least |
 | `band_overlap` | transistors, `model` | 78.7% | 76.9% | 80.4% | 30% |
-| `bandwidth_low`, `bandwidth_high` | model | 1.459, 1.554 MHz | 1.430, 1.481 MHz | 1.497, 1.603 MHz | 1.2 to 1.8 MHz |
-| `phase_margin` | model | 54.9 deg | 54.0 deg | 55.0 deg | 45 deg |
-| `tune_window_low`, `tune_window_high` | model | 0.417, 0.743 V | 0.431, 0.724 V | 0.408, 0.748 V | 0.3 to 0.9 V |
-| `spread_depth` | model | 0.4997% | 0.4997% | 0.4998% | 0.45 to 0.55% |
+| `bandwidth_low`, `bandwidth_high` | model | 1.444, 1.537 MHz | 1.397, 1.447 MHz | 1.494, 1.599 MHz | 1.2 to 1.8 MHz |
+| `phase_margin` | model | 54.3 deg | 53.8 deg | 54.2 deg | 45 deg |
+| `tune_window_low`, `tune_window_high` | model | 0.431, 0.738 V | 0.439, 0.720 V | 0.424, 0.742 V | 0.3 to 0.9 V |
+| `spread_depth` | model | 0.4996% | 0.4998% | 0.4996% | 0.45 to 0.55% |
 | `peak_reduction` | model | 13.80 dB | 13.82 dB | 13.79 dB | 12 dB |
-| `relock_time` | model | 2.42 us | 2.86 us | 2.10 us | 3 us |
-| `pump_mismatch` | `pump`, 16 samples | 0.25 to 0.92% | 0.31 to 1.12% | 0.31 to 1.09% | 2% |
-| `power` | `loop`, transistor run | 16.12 mW | 13.53 mW | 18.20 mW | 90 mW |
-| `lock_typical`, `lock` | `loop`, settling run | 2.62 ppm | 3.27 ppm | 0.51 ppm | 10 ppm |
+| `relock_time` | model | 2.39 us | 2.77 us | 2.08 us | 3 us |
+| `pump_mismatch` | `pump`, 16 samples, extracted | 0.26 to 1.47% | 0.45 to 1.68% | 0.32 to 1.85% | 2% |
+| `power` | `loop`, transistor run | 16.25 mW | 13.65 mW | 18.34 mW | 90 mW |
+| `lock_typical`, `lock` | `loop`, settling run | 8.58 ppm | 0.38 ppm | 9.67 ppm | 10 ppm |
 | `divider_count` | `loop`, transistor run | 0 | 0 | 0 | 0 |
-| `correction_sign` | `loop`, transistor run | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
-| `model_agreement` | `loop`, model against settling run | 7.58% | 6.76% | 6.76% | 20% |
+| `correction_sign` | `loop`, transistor run | 0 of 12 | 0 of 12 | 0 of 10 | 0 |
+| `model_agreement` | `loop`, model against settling run | 8.27% | 13.19% | 13.12% | 20% |
 | `logic_bench`, `logic_reset` | `logic`, Icarus | 0 failures, 0 unknown outputs | | | 0, 0 |
 | `random_jitter`, `reference_spur`, flow rows | | not built | | | |
 
-`model_agreement` is printed with its two parts (offset, response): 1.51 and 7.44% at
-typical, 8.49 and 6.81% at slow, 0.29 and 6.76% at fast.
+`model_agreement` is printed with its two parts (offset, response): 2.32 and 9.63% at
+typical, 6.14 and 8.94% at slow, 15.76 and 7.62% at fast.
 
 The project's own rows:
 
 | Row | Bench | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| `loop_static_offset` | `loop`, model against settling run | 1.37 ps | 7.76 ps, not met | 0.25 ps | 3 ps |
-| `loop_pump_slow_state` | `loop`, settling run | 4.04%, not met | 2.83%, not met | 4.90%, not met | 2% |
+| `loop_static_offset` | `loop`, model against settling run | 2.17 ps | 5.61 ps, not met | 14.97 ps, not met | 3 ps |
+| `loop_pump_slow_state` | `loop`, settling run | 6.79%, not met | 7.56%, not met | 5.15%, not met | 2% |
 | `vco_vbc_forward`, `vco_vce_peak`, `vco_vce_dc` | `vco` | 0.165, 1.69, 1.289 V | 0.029, 1.63, 1.265 V | 0.135, 1.70, 1.328 V | 0.4, 2.5, 1.4 V |
 | `vco_kvco_local_min`, `vco_kvco_local_max` | `vco`, every 0.15 V step of bands 0, 15 and 31 | 167.1, 267.8 MHz/V | 144.9, 241.2 MHz/V | 186.2, 299.2 MHz/V | 130 to 310 MHz/V |
 | `vco_kvco_linearity` | `vco`, local gain against the 0.45 to 0.75 V secant over 0.41 to 0.79 V | 3.89% | 4.93% | 5.32% | 6% |
 | `vco_tuning_gain`, `vco_tuning_phase` | `vco`, each group's gate-source voltage over vtune, AC at 1.5 MHz against DC, bands 0, 15 and 31 | 0.076%, 0.73 deg | 0.115%, 0.78 deg | 0.055%, 0.69 deg | 2%, 1 deg |
 | `vco_prescaler_count`, `vco_counter_check` | `vco` | 0, 0 | 0, 0 | 0, 0 | 0 |
-| `pump_bleed` | `pump`, 16 samples, codes 24 to 55, out 0.3 to 0.9 V | 0.248 least | 0.234 least | 0.253 least | 0.22 |
-| `pump_systematic` | `pump`, nominal | 0.034% | 0.420% | 0.022% | 1% |
-| `pump_replica_margin` | `pump_bias` | 57.7 deg | 59.5 deg | 54.3 deg | 45 deg |
-| `pump_mean_path` | `pump_bias`, pump idle, per 100 mV of node A's mean | 0.0225 fC | 0.0246 fC | 0.0226 fC | 0.2 fC |
-| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns | 0.90% | 1.06% | 1.21% | 2% |
-| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V | | 1.00, 1.22% | | 2% |
+| `pump_bleed` | `pump`, 16 samples, codes 24 to 55, out 0.3 to 0.9 V, extracted | 0.247 least | 0.234 least | 0.253 least | 0.22 |
+| `pump_systematic` | `pump`, nominal, extracted | 0.034% | 0.420% | 0.022% | 1% |
+| `pump_replica_margin` | `pump_bias`, extracted | 52.0 deg | 54.3 deg | 48.6 deg | 45 deg |
+| `pump_mean_path` | `pump_bias`, pump idle, per 100 mV of node A's mean, extracted | 0.144 fC | 0.130 fC | 0.162 fC | 0.2 fC |
+| `pump_affine` | `pump_transient`, locked leads 0.5 to 2.75 ns, extracted | 1.42% | 0.89% | 2.16%, not met | 2% |
+| `pump_affine_top` | `pump_transient`, node A 0.85 and 0.9 V, extracted | | 0.49, 0.44% | | 2% |
 | `pfd_reset_pulse` | `pfd_reset`, 16 samples | | 367 to 390 ps | 208 to 222 ps | 200 to 400 ps |
 | `div2_count_errors` | `div2`, tank at 0.14 V a side | 0 | 0 | 0 | 0 |
 | `cml_to_cmos_count_errors`, `cml_to_cmos_duty` | `cml_to_cmos`, tank at 0.14 V a side | 0, 50.5% | 0, 50.6% | 0, 50.4% | 0, 45 to 55% |
 | `mmd_extend_count_errors` | `mmd_extend`, 9 16 9 and 8 16 8 included | 0 | 0 | 0 | 0 |
 | `preset_comparator_offset` | `vtune_preset`, trip from the tap with the search offset off, taps 0, 8 and 16 | 1.29 mV | 1.11 mV | 1.50 mV | 5 mV |
 | `preset_search_offset` | `vtune_preset`, trip from the midpoint with the search offset on, over half a step, taps 1, 8 and 16 | 5.87% | 8.03% | 8.00% | 10% |
-| `drift_node_a_low`, `drift_node_a_high` | `drift`, model on curves at -40 and 125 C | 0.401, 0.762 V | | | 0.3 to 0.9 V |
-| `drift_bandwidth_low`, `drift_bandwidth_high` | `drift`, as above | 1.389, 1.662 MHz | | | 1.2 to 1.8 MHz |
+| `drift_node_a_low`, `drift_node_a_high` | `drift`, model on curves at -40 and 125 C | 0.416, 0.757 V | | | 0.3 to 0.9 V |
+| `drift_bandwidth_low`, `drift_bandwidth_high` | `drift`, as above | 1.375, 1.644 MHz | | | 1.2 to 1.8 MHz |
 
 Loop details from the same run (`loop` bench): band 16, 23 and 7 at typical, slow and fast;
-gain 211.1, 208.4 and 205.5 MHz/V; trim 38, 38 and 39 with K = 21755; crossover from the
-trim 1.51, 1.47 and 1.56 MHz (nominal filter); vtune load 0.715, 0.680 and 0.734 pF;
-static offset -2.011, -2.000 and -2.021 ns; phase error at closing 0.528, 0.525 and
-0.514 ns against it.
+gain 211.1, 208.1 and 205.5 MHz/V; trim 38, 38 and 39 with K = 21755; crossover from the
+trim 1.48, 1.44 and 1.54 MHz (the corner's measured filter with the pump's output
+capacitance at node A); vtune load 0.715, 0.680 and 0.734 pF; the pump's output
+capacitance 0.758, 0.867 and 0.731 pF; charge slope 0.909, 0.907 and 0.932 of the down
+current; static offset -1.581, -1.344 and -1.884 ns against zero-charge leads of 1.557,
+1.323 and 1.850 ns; phase error at closing 0.519, 0.500 and 0.536 ns against the offset.
+The `logic` and `drift` benches use `tests/cases/model_typical.json`, rewritten by
+`make model-parameters` on the extracted pump.
 
 ## Getting started
 
@@ -123,7 +131,7 @@ On a fresh machine, two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | the main job: the typical closed loop (`loop` bench) and the lock-transient plot `doc/plots/lock_transient.png` |
-| `make test` | the tests: the RTL build and synthesis, the project's own tests, then `signoff run signoff/klavet.toml` whole, then the open items (this is what `.ci/run` calls) |
+| `make test` | the tests: the RTL build and synthesis, the project's own tests, the pump's drawing and extraction (`make layout`), then `signoff run signoff/charge_pump.toml` and `signoff run signoff/klavet.toml` whole, then the open items (this is what `.ci/run` calls) |
 
 `make BENCH` runs one bench at the typical corner (`make vco CORNER=slow` at another),
 for the benches `bandgap bias ref_buffer pfd pfd_reset pump pump_bias pump_transient
@@ -153,6 +161,26 @@ layout; the pump's schematic has no wire estimates left.
 | Wiring capacitance of `pbias`, `ib`, `pcas`, `ncas`, `pbleed` | 35 to 50 fF estimated | 718, 1697, 425, 437, 411 fF |
 | Wiring capacitance of the four switch-drive lines | 35 fF estimated | 207 to 266 fF |
 | Pump's output capacitance at node A, 0.6 V, code 33, typical | 0.230 pF | 0.756 pF |
+
+The pump's figures that changed, schematic pump with its wire estimates (CI run of
+f41449d, charges through the probe at the pump's port alone, C2 1.5 pF) against the
+extracted layout (CI run of ba70e09, the pump's output capacitance counted, C2 0.9 pF),
+typical, slow and fast:
+
+| Figure | Schematic | Extracted layout |
+|---|---|---|
+| `pump_mismatch`, 16 samples | 0.25 to 0.92, 0.31 to 1.12, 0.31 to 1.09% | 0.26 to 1.47, 0.45 to 1.68, 0.32 to 1.85% |
+| `pump_affine` | 0.90, 1.06, 1.21% | 1.42, 0.89, 2.16% (fast not met) |
+| `pump_affine_top`, slow, node A 0.85 and 0.9 V | 1.00, 1.22% | 0.49, 0.44% |
+| `pump_replica_margin` | 57.7, 59.5, 54.3 deg | 52.0, 54.3, 48.6 deg |
+| `pump_mean_path` | 0.0225, 0.0246, 0.0226 fC | 0.144, 0.130, 0.162 fC |
+| Loop's static offset (settling run) | -2.011, -2.000, -2.021 ns | -1.581, -1.344, -1.884 ns |
+| `lock` | 2.62, 3.27, 0.51 ppm | 8.58, 0.38, 9.67 ppm |
+| `correction_sign` | 0 of 12 at each | 0 of 12, 12 and 10 |
+| `model_agreement` | 7.58, 6.76, 6.76% | 8.27, 13.19, 13.12% |
+| `loop_static_offset` | 1.37, 7.76, 0.25 ps | 2.17, 5.61, 14.97 ps |
+| `loop_pump_slow_state` | 4.04, 2.83, 4.90% | 6.79, 7.56, 5.15% |
+| `power` | 16.12, 13.53, 18.20 mW | 16.25, 13.65, 18.34 mW |
 
 The schematic figures of `pump_systematic` come from `signoff sim signoff/klavet.toml pump
 --samples 0` at each corner before the estimates were dropped, the output capacitance from
@@ -274,53 +302,63 @@ of the transistor run; kit cells that stand for the logic sit on a separate supp
 
 ## Run time
 
-The whole of `.ci/run` ran on a clean clone of commit f41449d with the shared documents
+The whole of `.ci/run` ran on a clean clone of commit ba70e09 with the shared documents
 beside it and an empty HOME, on this machine (8 hardware threads), with the sign-off's six
-workers (`JOBS` in the Makefile). It took 2912 s of wall time: the RTL build and the
-project's tests about 2 minutes, the specification check 2788 s, the two faults 32 s. The
-sign-off and all it started used 288 CPU minutes. The run of 2ca9f6a before it took 3171 s
-and 317 CPU minutes with the same figures. The load average read 7.7 to 9.8 midway through, while the
-loop and model corners ran together, so their CPU seconds below are inflated against the
-runs of one corner at a time in the benches' notes.
+workers (`JOBS` in the Makefile). It took 2783 s of wall time, within the 60 minutes: the
+RTL build, the project's tests and the drawing and extraction of the pump about 3 minutes,
+the drawn pump's configuration about 1 minute (its specification check 32 s), the IP's
+specification check 2599 s and its two faults 42 s. Both sign-off runs and all they started
+used 264 CPU minutes. The CI run of f41449d, on the schematic pump, took 2912 s and 288 CPU
+minutes.
 
-CPU seconds of each bench from `scripts/bench_cpu.py` on the run of f41449d (`make test`
-prints this table at its end), against the budgets of the plan's verification time:
+CPU seconds of each bench from `scripts/bench_cpu.py` on the run of ba70e09 (`make test`
+prints this table at its end), against the budgets of the plan's verification time, with
+the run of f41449d on the schematic pump beside the benches that hold the pump:
 
 | Bench | typical | slow | fast | Budget |
 |---|---|---|---|---|
-| `loop`, whole | 2831 | 2425 | 3030 | 3300 a corner |
-| `loop`, blocks (band search, taps, load, tuning path, pump) | 263 | 263 | 272 | 400 |
-| `loop`, charge law and memory | 407 | 404 | 428 | 500 |
-| `loop`, settling run | 1001 | 892 | 1073 | 1300 |
-| `loop`, transistor run | 1157 | 863 | 1253 | 1100 |
-| `model` | 1369 | 1355 | 1424 | 1500 a corner |
-| `model`, tuning runs | 712 | 719 | 754 | 700 |
-| `pump`, 16 samples and the nominal | 355 | 458 | 273 | 600 a corner |
-| `pump_transient` | 241 | 254, and 264 and 266 at node A 0.85 and 0.9 V | 243 | 400 a run |
-| `mmd_extend` | 224 | 219 | 223 | 300 a corner |
-| `vco`, with its AC rows | 138 | 129 | 150 | 350 a corner |
-| `pfd_reset`, 16 samples | | 156 | 153 | 220 a corner |
-| `pump_bias`, `div2`, `cml_to_cmos`, `vtune_preset` | 22, 20, 11, 30 | 16, 20, 12, 30 | 23, 18, 10, 37 | 100 a corner together |
-| `logic` | 75 | | | 170 |
-| `drift` | 702 | | | 600 |
+| `loop`, whole | 2387 (2831) | 2054 (2425) | 2612 (3030) | 3300 a corner |
+| `loop`, blocks (band search, taps, load, tuning path, pump) | 202 (263) | 203 (263) | 209 (272) | 400 |
+| `loop`, charge law and memory | 370 (407) | 379 (404) | 369 (428) | 500 |
+| `loop`, settling run | 810 (1001) | 693 (892) | 899 (1073) | 1300 |
+| `loop`, transistor run | 1004 (1157) | 779 (863) | 1135 (1253) | 1100 |
+| `model` | 1223 (1369) | 1215 (1355) | 1257 (1424) | 1500 a corner |
+| `model`, tuning runs | 608 (712) | 591 (719) | 644 (754) | 700 |
+| `pump`, 16 samples and the nominal | 413 (355) | 506 (458) | 275 (273) | 600 a corner |
+| `pump`, nominal, drawn pump's configuration | 20 | 25 | 24 | |
+| `pump_transient` | 259 (241) | 265, and 272 and 283 at node A 0.85 and 0.9 V (254, 264, 266) | 247 (243) | 400 a run |
+| `mmd_extend` | 214 | 204 | 225 | 300 a corner |
+| `vco`, with its AC rows | 106 | 107 | 118 | 350 a corner |
+| `pfd_reset`, 16 samples | | 116 | 112 | 220 a corner |
+| `pump_bias`, `div2`, `cml_to_cmos`, `vtune_preset` | 25 (22), 19, 10, 32 | 19 (16), 18, 10, 32 | 21 (23), 20, 11, 42 | 100 a corner together |
+| `logic` | 56 | | | 170 |
+| `drift` | 735 | | | 600 |
 
-The benches add up to 287 CPU minutes against 366. CPU seconds on this machine grow with
-its load: in the run of 2ca9f6a, at a load of 12 to 15, the loop took 3204, 2804 and 3451 s
+The extraction adds at most 20% to the benches that hold the pump in these two runs: the
+`pump` bench 16, 10 and 1% at typical, slow and fast, `pump_transient` 1 to 7%, and the
+loop and model benches cost less than on the schematic. The two runs ran at different
+loads, which moves CPU seconds on this machine by more than some of these differences (see
+below); single runs of the nominal pump alone, one corner at a time, cost 26, 11 and 115%
+more on the extraction (charge pump layout note). The benches add up to 260 CPU minutes
+against 366, the drawn pump's configuration 1 minute of them.
+
+CPU seconds on this machine grow with its load: in the run of 2ca9f6a, at a load of 12 to 15, the loop took 3204, 2804 and 3451 s
 and the model bench 1630, 1576 and 1701 s, and `mmd_extend` took 494 to 540 s in an earlier
-CI run at a load of 9 to 12 with the same deck. Over their budgets in the run of f41449d:
+CI run at a load of 9 to 12 with the same deck. Over their budgets in the run of ba70e09:
 
-- The loop's transistor run at typical and fast (1157 and 1253 s against 1100). Run one
-  corner at a time at a load of 4 to 6, it took 1055, 820 and 1209 s (the loop's run-time
-  note), so only the fast run is over its budget unloaded. Why it costs a third more than at
-  typical has not been looked into.
-- The model bench's tuning runs at every corner (712 to 754 s against 700), while the model
-  bench as a whole stays within its 1500 s.
-- The `drift` bench (702 s; 709 to 772 s in five runs at typical). Its note records three
+- The loop's transistor run at fast (1135 s against 1100; 1253 s in the run of f41449d).
+  Run one corner at a time at a load of 4 to 6 on the schematic pump, it took 1055, 820 and
+  1209 s (the loop's run-time note). Why it costs a third more than at typical has not been
+  looked into.
+- The `drift` bench (735 s; 702 s in the run of f41449d and 709 to 772 s in five runs at
+  typical). Its note records three
   attempts: saving only the read vectors (adopted, bit-identical figures), a 3 ns dwell and
   DC reference currents (both moved the figures and were not adopted). The 20 tuning runs
   of the picked bands, the probes and the model part set a floor near 680 s.
 
-The pump fault reruns `pump_systematic` (the nominal pump, one run a corner) and the logic
-fault the logic bench, 32 s of wall time together. The filter fault that moves a model row
+The pump fault patches the schematic and the drawing alike, rebuilds the extraction with
+`make layout` and reruns `pump_systematic` (the nominal pump, one run a corner); the logic
+fault reruns the logic bench; the two took 42 s of wall time together. The drawn pump's
+layout fault fails LVS in 6 s. The filter fault that moves a model row
 is not a sign-off fault because it reruns the model bench at every corner (pending
 `fault_circuit_model`).

@@ -17,7 +17,7 @@ The pump is six binary slices of a 2.8 uA unit (1, 2, 4, 8, 16 and 32 units, eac
 - A replica of eight units, always on and built exactly as a slice, feeds a rail-to-rail amplifier (complementary input pairs, mirror-summed output). The amplifier moves `pbias` until the replica midpoint equals the mean of `out` (`vbuf` through 100 kOhm into 1 pF), so up and down match at the present output voltage, including where a cascode leaves saturation. `pbias` carries about 35 pF of gates and is the dominant pole of this loop. 33 kOhm in series with 6 pF loads the replica midpoint, and the capacitor and its 1 MOhm hold return to the mean of `out` (`out_mean`), so a move of node A's mean pushes no charge through the replica (the replica loop note). The amplifier output reaches `pbias` through a small rppd link that carries no current, across which the pump bench injects to measure the loop.
 - A second amplifier of the same kind, in unity gain, drives `vbuf`, which holds the internal nodes of disabled slices and feeds the mean filter, so that node A carries only this amplifier's input gate. The tails of both amplifiers mirror their own diode (`ntail`) rather than `ib`.
 - A slice whose bit is low has its cascode gates at the rails, and its cascode sources and current-device drains parked at `vbuf`. `en` changes only the steering (the note on the pump's enable).
-- The drive, code, bleed and bias lines run about 200 um along the six slices and carry a wire estimate of 35 fF each (17.5 fF per 100 um). The drawn pump will replace them.
+- The drive, code, bleed and bias lines carried a wire estimate of 35 fF each (about 200 um along the six slices at 17.5 fF per 100 um). The drawn pump replaced them: the benches simulate its extraction, which gives 207 to 1697 fF on these lines (charge pump layout note). The results below are on the schematic with the estimates, as their runs name.
 
 ## Results
 

@@ -69,10 +69,11 @@ Runs of these steps, each `signoff sim signoff/klavet.toml BENCH --corner C` on 
 | Output capacitance counted, C2 1.5 pF | lock 11.68 ppm, correction_sign 0, model_agreement 41.1%, slope 0.909 | | |
 | Output capacitance counted, C2 0.9 pF | lock 7.92 ppm, correction_sign 0, model_agreement 40.3% (step 0.10 ns) | | |
 | As above, start 0.6 ns against the DC offset | lock 7.93 ppm, model_agreement 8.37% | lock 1.84 ppm, model_agreement 25.4% (step 0.27 ns) | stopped: vtune reached 0.755 V, past the measured 0.751 V (step about 0.8 ns) |
-| `pump_transient`, output capacitance counted, C2 0.9 pF: `pump_affine`, `pump_affine_top` | 1.38% (node A 0.85 and 0.9 V: 1.51, 1.50%) | 0.89%; 0.49, 0.44% | 2.16%, not met; 1.77, 1.78% |
+| `pump_transient`, output capacitance counted, C2 1.5 pF: `pump_affine` (node A 0.85 and 0.9 V) | 1.38% (1.51, 1.50%) | | |
+| `pump_transient`, output capacitance counted, C2 0.9 pF: `pump_affine`, `pump_affine_top` | 1.42% (CI run of ba70e09) | 0.89%; 0.49, 0.44% | 2.16%, not met (node A 0.85 and 0.9 V: 1.77, 1.78%) |
 | Same deck on the schematic, C2 1.5 pF | 0.89%; 0.68, 0.73% | | |
 
-`pump_affine` on the extraction read 1.94, 2.54 and 1.67% at typical, slow and fast through the ammeter alone, and 1.38, 0.89 and 2.16% with the output capacitance counted. At fast the charge of the locked leads bows by about 5 fC against its line; the cause is not found, and the row stands in `signoff/pending`.
+`pump_affine` on the extraction read 1.94, 2.54 and 1.67% at typical, slow and fast through the ammeter alone, and 1.42, 0.89 and 2.16% with the output capacitance counted and C2 at 0.9 pF. At fast the charge of the locked leads bows by about 5 fC against its line; the cause is not found, and the row stands in `signoff/pending`.
 
 The model bench on the extraction with C2 0.9 pF met every row at every corner (bandwidth 1.44 to 1.54, 1.40 to 1.45 and 1.49 to 1.60 MHz, margin 54.3, 53.8 and 54.2 deg, relock 2.39, 2.77 and 2.08 us). On the schematic with C2 1.5 pF and the capacitance counted, the model bench at typical read bandwidth 1.52 to 1.62 MHz and the charge slope 0.986 of the down current against 0.927 before, and the loop bench at typical model_agreement 3.08%, static offset miss 0.47 ps and the pump's slow state 4.37% (against 7.58%, 1.37 ps and 4.04% in the CI run of f41449d). Those schematic runs are the only ones of that combination; the IP is now signed off on the extraction. The `pump` bench on the extraction met its rows (`pump_mismatch` 0.26 to 1.47, 0.45 to 1.68 and 0.32 to 1.85% against 0.25 to 0.92, 0.31 to 1.12 and 0.31 to 1.09% on the schematic), and `pump_bias` gave a replica margin of 52.0, 54.3 and 48.6 deg (schematic 57.7, 59.5 and 54.3) and a mean path of 0.144, 0.130 and 0.162 fC per 100 mV (schematic 0.023 to 0.025).
 
@@ -91,7 +92,7 @@ The loop bench on the extraction with all of the above (`signoff sim signoff/kla
 | Crossover, margin from the trim | 1.48 MHz, 55.0 deg | 1.44 MHz, 54.0 deg | 1.54 MHz, 54.9 deg | |
 | CPU s of the bench (settling, transistor, charge law) | 2329 (807, 991, 347) | 1997 (685, 768, 362) | 2521 (880, 1097, 355) | 3300 |
 
-These three ran together with a drift and a logic run on the eight cores. The lock error at fast lies 3% under its limit. The static offset miss and the slow state stand in `signoff/pending` with these figures.
+These three ran together with a drift and a logic run on the eight cores. The CI run of ba70e09 gave the same figures. The lock error at fast lies 3% under its limit. The static offset miss and the slow state stand in `signoff/pending` with these figures.
 
 ## Failures met and their fixes
 
