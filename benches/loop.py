@@ -874,7 +874,7 @@ def pump_charges(time, current, node_a, ref, capacitance):
     half = REF_PERIOD / 2
     inside = (ref - half >= time[0]) & (ref + half <= time[-1])
     charges = [blocks.window_charge(time, current, edge - half, edge + half)
-               + capacitance * float(np.diff(np.interp([edge - half, edge + half], time, node_a))[0])
+               + blocks.stored_charge(time, node_a, capacitance, edge - half, edge + half)
                for edge in ref[inside]]
     return np.array(charges), inside
 

@@ -172,6 +172,12 @@ def window_charge(time, current, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
 
 
+def stored_charge(time, node_a, capacitance, start, stop):
+    """Charge that a `capacitance` at node A takes between two instants, C times node A's
+    change: what a probe at the pump's port misses of the pump's own output capacitance."""
+    return capacitance * float(np.diff(np.interp([start, stop], time, node_a))[0])
+
+
 # CHARGE LAW RUN AT STEADY LEADS
 # The lead is the reference edge less the divider edge, so a positive lead has the divider
 # early, as in lock. Ten cycles at a 2 ns lead let the bias lines follow the pump's activity,
@@ -355,8 +361,8 @@ def lock_charge_cycles(time, wave, level, period, memory=(0.0, 0.0), capacitance
             raise MeasurementError(f"at a lead of {lead * 1e9:.3f} ns the down pulse is "
                                    f"{(down_width - up_width) * 1e9:.3f} ns longer than the up pulse")
         leads.append(lead)
-        own = capacitance * float(np.diff(np.interp([opening, closing], time, wave["a"]))[0])
-        charges.append(window_charge(time, pulses, opening, closing) + own)
+        charges.append(window_charge(time, pulses, opening, closing)
+                       + stored_charge(time, wave["a"], capacitance, opening, closing))
         resets.append(up_width)
     return np.array(leads), np.array(charges), np.array(resets)
 
