@@ -206,7 +206,7 @@ Findings of the review of the first loop
        pump's charge slope, so the crossover came out near 1.1 MHz.
      - serious
      - The ``loop`` bench and the logic trim with ``round(K / (count_high - count_low))`` and
-       the same K (19792); the bench prints the crossover that the trim gives.
+       the same K (21755); the bench prints the crossover that the trim gives.
      - ``tests/test_loop.py`` (trim with the resistors 10% high); ``bandwidth_low`` and
        ``bandwidth_high`` from the model after the logic's own band search and trim.
    * - R17

@@ -209,13 +209,14 @@ charge pump's layout note gives each step with its runs.
 
 The logic (`doc/logic.md`) runs the plan's sequence: bias settling, band search by
 2048-cycle counts at the 0.60 V tap, the gain count over 32768 cycles at the 0.45 and
-0.75 V taps, `trim = round(K / (count_high - count_low))` with K = 19792, the loop closed
-with divider and PFD released on one reference edge, lock after 4096 cycles without a
-slip, slip and window detection, a reference watchdog in the `div_clk` domain, and standby
-with the divider stopped on a whole cycle. The model (`doc/model.md`) instantiates the RTL
-unchanged and closes the loop around it with the measured tuning curves of all 32 bands,
-the pump's measured charge law, the filter stepped exactly between events, the preset and
-comparator, and the divider with the transistor divider's latency.
+0.75 V taps, `trim = round(K / (count_high - count_low))` with K = 21755, the reset value
+of `CAL_K`, the loop closed with divider and PFD released on one reference edge, lock after
+4096 cycles without a slip, slip and window detection, a reference watchdog in the
+`div_clk` domain, and standby with the divider stopped on a whole cycle. The model
+(`doc/model.md`) instantiates the RTL unchanged and closes the loop around it with the
+measured tuning curves of all 32 bands, the pump's measured charge law, the filter stepped
+exactly between events, the preset and comparator, and the divider with the transistor
+divider's latency.
 
 The `model` bench measures the blocks at its corner on transistors (tuning curves of all
 32 bands at five voltages, the pump's currents at every code and its charge law, the
