@@ -1,5 +1,6 @@
 CONFIG  := signoff/klavet.toml
 PUMP_CONFIG := signoff/charge_pump.toml
+EXTRACTED := build/extracted/charge_pump_merged.spice
 CORNER  ?= typical
 PYTHON  ?= python3
 # Sign-off workers. A loop corner runs three simulators as one worker, so six workers keep
@@ -16,9 +17,10 @@ setup:
 	bash scripts/setup.sh
 
 # MAIN JOB: the typical closed loop and its lock-transient plot
-loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) scripts/plot_lock.py build/signoff/klavet.sim.loop/spec/loop/$(CORNER)/phase.csv doc/plots/lock_transient.png
+# The plot is drawn even when a row is missed, and the target still ends with the bench's status.
+loop: setup $(EXTRACTED)
+	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	$(PYTHON) scripts/plot_lock.py build/signoff/klavet.sim.loop/spec/loop/$(CORNER)/phase.csv doc/plots/lock_transient.png && exit $$status
 
 # LAYOUT: the drawn charge pump, its plot, and the extraction that the benches simulate.
 # Magic writes one device a finger; the benches take the same netlist with its parallel
@@ -27,7 +29,11 @@ layout:
 	$(PYTHON) layout/charge_pump.py build/gds/charge_pump.gds --png
 	signoff extract -D pump_extraction= $(PUMP_CONFIG) charge_pump --to build/magic
 	mkdir -p build/extracted
-	$(PYTHON) scripts/merge_fingers.py build/magic/charge_pump.spice build/extracted/charge_pump_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/magic/charge_pump.spice $(EXTRACTED)
+
+# A fresh clone has no extraction, and every bench that holds the pump simulates it.
+$(EXTRACTED):
+	$(MAKE) layout
 
 # TESTS: the project's own tests, then the whole sign-off
 test: setup unit layout signoff
@@ -56,7 +62,7 @@ signoff:
 # The model bench's measurement step alone, at typical. The file is copied only when the run
 # has written it, which it does once every measurement has succeeded.
 .PHONY: model-parameters
-model-parameters: setup
+model-parameters: setup $(EXTRACTED)
 	rm -rf build/model-parameters
 	MODEL_STEP=measure signoff sim $(CONFIG) model --corner typical --out build/model-parameters; \
 	test -f build/model-parameters/spec/model/typical/model_parameters.json
@@ -64,7 +70,7 @@ model-parameters: setup
 	cp build/model-parameters/spec/model/typical/model_parameters.json tests/cases/model_typical.json
 
 # ONE BENCH AT ONE CORNER
-$(filter-out loop,$(BENCHES)):
+$(filter-out loop,$(BENCHES)): $(EXTRACTED)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:
